@@ -1,0 +1,65 @@
+.subckt mux8 d0 d1 d2 d3 d4 d5 d6 d7 db0 db1 db2 db3 db4 db5 db6 db7 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 outp outn nbias pbias vdd vss cwire=0.15f
+
+* TAIL
+Ntail tail nbias vss vss nmos_lvt l=20n nfin=256 $ 0.75 mA at 2.9 uA a fin, vdsat 0.13 V at ss_hot
+
+* BRANCHES
+* Branch k conducts while ph k is high and ph k+5 is high, the UI window [k, k+1).
+Nd0 outn d0 top0 vss nmos_lvt l=20n nfin=128 $ source near 0.22 V at ss_hot, leaving the tail 0.15 V; larger slows the output
+Ndb0 outp db0 top0 vss nmos_lvt l=20n nfin=128 $ matched to Nd0
+Nupper0 top0 ph0 mid0 vss nmos_lvt l=20n nfin=160 $ 35 mV drop at 0.75 mA with the gate at the rail
+Nlower0 mid0 ph5 tail vss nmos_lvt l=20n nfin=160 $ as the upper switch
+Nd1 outn d1 top1 vss nmos_lvt l=20n nfin=128
+Ndb1 outp db1 top1 vss nmos_lvt l=20n nfin=128
+Nupper1 top1 ph1 mid1 vss nmos_lvt l=20n nfin=160
+Nlower1 mid1 ph6 tail vss nmos_lvt l=20n nfin=160
+Nd2 outn d2 top2 vss nmos_lvt l=20n nfin=128
+Ndb2 outp db2 top2 vss nmos_lvt l=20n nfin=128
+Nupper2 top2 ph2 mid2 vss nmos_lvt l=20n nfin=160
+Nlower2 mid2 ph7 tail vss nmos_lvt l=20n nfin=160
+Nd3 outn d3 top3 vss nmos_lvt l=20n nfin=128
+Ndb3 outp db3 top3 vss nmos_lvt l=20n nfin=128
+Nupper3 top3 ph3 mid3 vss nmos_lvt l=20n nfin=160
+Nlower3 mid3 ph0 tail vss nmos_lvt l=20n nfin=160
+Nd4 outn d4 top4 vss nmos_lvt l=20n nfin=128
+Ndb4 outp db4 top4 vss nmos_lvt l=20n nfin=128
+Nupper4 top4 ph4 mid4 vss nmos_lvt l=20n nfin=160
+Nlower4 mid4 ph1 tail vss nmos_lvt l=20n nfin=160
+Nd5 outn d5 top5 vss nmos_lvt l=20n nfin=128
+Ndb5 outp db5 top5 vss nmos_lvt l=20n nfin=128
+Nupper5 top5 ph5 mid5 vss nmos_lvt l=20n nfin=160
+Nlower5 mid5 ph2 tail vss nmos_lvt l=20n nfin=160
+Nd6 outn d6 top6 vss nmos_lvt l=20n nfin=128
+Ndb6 outp db6 top6 vss nmos_lvt l=20n nfin=128
+Nupper6 top6 ph6 mid6 vss nmos_lvt l=20n nfin=160
+Nlower6 mid6 ph3 tail vss nmos_lvt l=20n nfin=160
+Nd7 outn d7 top7 vss nmos_lvt l=20n nfin=128
+Ndb7 outp db7 top7 vss nmos_lvt l=20n nfin=128
+Nupper7 top7 ph7 mid7 vss nmos_lvt l=20n nfin=160
+Nlower7 mid7 ph4 tail vss nmos_lvt l=20n nfin=160
+
+* LOADS
+Nloadp outp pbias vdd vdd pmos_lvt l=20n nfin=64 $ 0.3 V drop at 0.75 mA in triode, gate set by the replica
+Nloadn outn pbias vdd vdd pmos_lvt l=20n nfin=64 $ matched to Nloadp
+
+* WIRE LOAD
+Cw_outp outp vss {cwire*cscale}
+Cw_outn outn vss {cwire*cscale}
+Cw_tail tail vss {cwire*cscale}
+Cw_top0 top0 vss {cwire*cscale}
+Cw_top1 top1 vss {cwire*cscale}
+Cw_top2 top2 vss {cwire*cscale}
+Cw_top3 top3 vss {cwire*cscale}
+Cw_top4 top4 vss {cwire*cscale}
+Cw_top5 top5 vss {cwire*cscale}
+Cw_top6 top6 vss {cwire*cscale}
+Cw_top7 top7 vss {cwire*cscale}
+Cw_mid0 mid0 vss {cwire*cscale}
+Cw_mid1 mid1 vss {cwire*cscale}
+Cw_mid2 mid2 vss {cwire*cscale}
+Cw_mid3 mid3 vss {cwire*cscale}
+Cw_mid4 mid4 vss {cwire*cscale}
+Cw_mid5 mid5 vss {cwire*cscale}
+Cw_mid6 mid6 vss {cwire*cscale}
+Cw_mid7 mid7 vss {cwire*cscale}
+.ends mux8

@@ -1,0 +1,29 @@
+.subckt predriver inp inn outp outn nbias pbias vdd vss cwire=0.15f
+
+* INPUT PAIR
+Ninp outn inp tail vss nmos_lvt l=20n nfin=120 $ 1.5 mA at about 0.45 V gate drive, tail left 0.2 V
+Ninn outp inn tail vss nmos_lvt l=20n nfin=120 $ matched to Ninp
+
+* TAIL
+Ntail tail nbias vss vss nmos_lvt l=20n nfin=120 $ 1.5 mA at 12.5 uA a fin, the density of the bias diode
+
+* ACTIVE-INDUCTOR LOADS
+Nloadp outp gatep vdd vdd pmos_lvt l=20n nfin=120 $ 0.25 V drop at 1.5 mA in triode, gate 0.11 V at ss_hot to 0.29 V at ff
+Nloadn outn gaten vdd vdd pmos_lvt l=20n nfin=120 $ matched to Nloadp
+Rgatep gatep pbias {2k*rscale} $ Rs with Cgg and the cross capacitor: zero near 6 GHz, gate recovers in 25 ps
+Rgaten gaten pbias {2k*rscale} $ matched to Rgatep
+
+* Each load gate is coupled to the opposite output through more than the load's Cgd, so above
+* the Rs corner the gate moves against its own drain and the load impedance rises. The
+* capacitor scales with cscale and Cgd does not, so it is sized to stay above Cgd at ff; at
+* ss_cold, where the load nears saturation, the low side then undershoots by about 0.1 V.
+Ccrossp gatep outn {5f*cscale} $ 1.2 times Cgd of the load at the crossing at ff
+Ccrossn gaten outp {5f*cscale} $ matched to Ccrossp
+
+* WIRE LOAD
+Cw_outp outp vss {cwire*cscale}
+Cw_outn outn vss {cwire*cscale}
+Cw_tail tail vss {cwire*cscale}
+Cw_gatep gatep vss {cwire*cscale}
+Cw_gaten gaten vss {cwire*cscale}
+.ends predriver

@@ -1,0 +1,64 @@
+yosys -import
+
+set rtl   $::env(RTL)
+set build $::env(BUILD)
+set cdl   $::env(CDL)
+set libs  [lsort [glob $build/lib/*.lib]]
+set seq   [lsearch -inline -all $libs *SEQ*]
+if {[llength $seq] != 1} { error "expected one sequential library in $build/lib, found [llength $seq]" }
+
+# CELLS WITHOUT A SCHEMATIC NETLIST
+set schematic [dict create]
+set handle [open $cdl]
+foreach line [split [read $handle] \n] {
+    if {[regexp -nocase {^\.subckt\s+(\S+)} $line -> name]} { dict set schematic $name 1 }
+}
+close $handle
+set dont_use {}
+foreach lib $libs {
+    set handle [open $lib]
+    set text [read $handle]
+    close $handle
+    foreach {match name} [regexp -all -inline -line {^\s*cell\s*\(\s*"?([A-Za-z0-9_]+)} $text] {
+        if {![dict exists $schematic $name]} { lappend dont_use -dont_use $name }
+    }
+}
+puts "cells without a schematic netlist: [expr {[llength $dont_use] / 2}]"
+
+# READ AND MAP GENERIC
+foreach lib $libs { read_liberty -lib $lib }
+read_verilog -sv $rtl
+hierarchy -check -top serializer
+synth -top serializer -flatten
+dfflegalize -cell {$_DFF_P_} 01 -cell {$_DFF_N_} 01
+splitnets
+opt_clean
+
+# FLOPS
+# Flops that drive a port are mapped to the Q-output cells so that no inverter follows them.
+select -set port_flops o:* %ci2 t:\$_DFF_P_ t:\$_DFF_N_ %u %i
+dfflibmap -liberty $seq {*}$dont_use -dont_use DFFH*N* -dont_use DFFL*N* -dont_use *ASR* @port_flops
+dfflibmap -liberty $seq {*}$dont_use -dont_use DFFHQx* -dont_use DFFLQx*
+select -assert-none t:\$_DFF_*
+
+# LOGIC
+set liberty_args {}
+foreach lib $libs { lappend liberty_args -liberty $lib }
+abc {*}$liberty_args {*}$dont_use
+opt_clean -purge
+select -assert-none t:\$_*
+
+# CLOCK TREE
+# The kit's schematic flops drive d about 25 ps after their clock at ff_cold, under the 40 ps
+# that the retimers need after the clk2g pin, so three buffers delay the clock of every flop.
+# Each clkbufmap puts its buffer next to the sinks, which gives BUFx2, BUFx2, BUFx4f from the pin.
+setattr -set clkbuf_sink 1 =DFF*/CLK
+clkbufmap -buf BUFx2_ASAP7_75t_L Y:A
+clkbufmap -buf BUFx2_ASAP7_75t_L Y:A
+clkbufmap -buf BUFx4f_ASAP7_75t_L Y:A
+select -assert-count 3 t:BUF*
+
+# REPORTS AND NETLIST
+tee -o $build/stat.txt stat {*}$liberty_args
+write_verilog -noattr $build/serializer_netlist.v
+write_json $build/serializer.json

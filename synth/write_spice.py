@@ -1,0 +1,172 @@
+#!/usr/bin/env python3
+import json
+import re
+import sys
+from pathlib import Path
+
+TOP = "serializer"
+SUPPLY = {"VDD": "vdd", "VSS": "vss"}
+CONSTANT = {"0": "vss", "1": "vdd"}
+
+
+def spice_name(name):
+    return re.sub(r"[^A-Za-z0-9_]", "_", name.replace("[", "_").replace("]", ""))
+
+
+def read_cdl(path):
+    """Cell name -> (pins, device lines) from the kit's schematic netlist."""
+    cells = {}
+    name = None
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if not words or line.startswith("*"):
+            continue
+        if words[0].upper() == ".SUBCKT":
+            name, pins, body = words[1], words[2:], []
+        elif words[0].upper() == ".ENDS":
+            cells[name] = (pins, body)
+            name = None
+        elif name is None:
+            raise SystemExit(f"write_spice: line outside a cell in {path}: {line}")
+        elif words[0][0].upper() == "M":
+            body.append(line)
+        else:
+            raise SystemExit(f"write_spice: unexpected line in {name}: {line}")
+    return cells
+
+
+def kit_notice(path):
+    """The copyright and licence lines that head the kit's netlist."""
+    lines = []
+    for line in Path(path).read_text().splitlines():
+        if not line.startswith("*"):
+            break
+        lines.append(line.rstrip())
+    return lines
+
+
+def device_line(line):
+    # The OSDI model takes nfin alone, and device names must start with N.
+    words = [w for w in line.split() if not w.lower().startswith("w=")]
+    words[0] = "N" + words[0]
+    return " ".join(words)
+
+
+def top_ports(module):
+    """Flat SPICE port names in order, each with its bit."""
+    names = {"words": "w"}
+    ports = []
+    for port, info in module["ports"].items():
+        bits = info["bits"]
+        base = names.get(port, port)
+        if len(bits) == 1:
+            ports.append((base, bits[0], info["direction"]))
+        else:
+            ports += [(f"{base}{i}", bit, info["direction"]) for i, bit in enumerate(bits)]
+    return ports
+
+
+def main():
+    if len(sys.argv) != 4:
+        raise SystemExit("usage: write_spice.py SERIALIZER.json CELLS.cdl OUT.sp")
+    json_path, cdl_path, out_path = sys.argv[1:]
+    module = json.loads(Path(json_path).read_text())["modules"][TOP]
+    cdl = read_cdl(cdl_path)
+
+    # NET NAMES
+    net = {}
+    ports = top_ports(module)
+    for name, bit, _ in ports:
+        if isinstance(bit, str):
+            raise SystemExit(f"write_spice: port {name} is tied to a constant")
+        if bit in net:
+            raise SystemExit(f"write_spice: ports {net[bit]} and {name} are one net")
+        net[bit] = name
+    for name, info in sorted(module["netnames"].items()):
+        if info.get("hide_name"):
+            continue
+        bits = info["bits"]
+        for i, bit in enumerate(bits):
+            if isinstance(bit, int) and bit not in net:
+                net[bit] = spice_name(name if len(bits) == 1 else f"{name}[{i}]")
+
+    def node(bit):
+        if isinstance(bit, str):
+            if bit not in CONSTANT:
+                raise SystemExit(f"write_spice: undefined constant '{bit}' in the netlist")
+            return CONSTANT[bit]
+        return net.setdefault(bit, f"n{bit}")
+
+    # INSTANCES
+    instances = []
+    drivers = {}
+    used = {}
+    for index, (name, cell) in enumerate(module["cells"].items(), start=1):
+        kind = cell["type"]
+        if kind not in cdl:
+            raise SystemExit(f"write_spice: cell {kind} ({name}) has no schematic in {cdl_path}")
+        pins, body = cdl[kind]
+        used[kind] = used.get(kind, 0) + 1
+        connections = cell["connections"]
+        directions = cell.get("port_directions", {})
+        unknown = set(connections) - set(pins)
+        if unknown:
+            raise SystemExit(f"write_spice: {kind} has no pin {sorted(unknown)} in the schematic")
+        nodes = []
+        for pin in pins:
+            if pin in SUPPLY:
+                nodes.append(SUPPLY[pin])
+            elif pin in connections:
+                bits = connections[pin]
+                if len(bits) != 1:
+                    raise SystemExit(f"write_spice: {kind} pin {pin} is {len(bits)} bits wide")
+                nodes.append(node(bits[0]))
+                if directions.get(pin) == "output":
+                    drivers[bits[0]] = kind
+            elif directions.get(pin) == "output":
+                nodes.append(f"open{index}_{pin}")
+            else:
+                raise SystemExit(f"write_spice: input {pin} of {kind} ({name}) is not connected")
+        instances.append(f"X{index} {' '.join(nodes)} {kind}")
+
+    # PORT DRIVERS
+    # The lane times its retimers from the clock pin to d, so a gate behind a flop is an error.
+    for name, bit, direction in ports:
+        if direction == "output" and not re.match(r"DFF[HL]Q?x", drivers.get(bit, "")):
+            raise SystemExit(f"write_spice: output {name} is driven by {drivers.get(bit, 'nothing')}, not a flop")
+
+    # NETLIST
+    nets = sorted({n for line in instances for n in line.split()[1:-1]} - {"vdd", "vss"},
+                  key=lambda n: (not any(n == p[0] for p in ports), n))
+    devices = sum(len(cdl[kind][1]) * count for kind, count in used.items())
+    internal = sum(len({w for line in cdl[kind][1] for w in line.split()[1:5]} - set(cdl[kind][0])) * count
+                   for kind, count in used.items())
+    nodes = len(nets) + 2 + internal
+
+    rtl = "rtl/serializer.sv"
+    text = [f"* Generated by synth/write_spice.py from {rtl} through synth/synth.tcl; do not edit.",
+            "* Regenerate with: make -C synth netlist",
+            f"* {sum(used.values())} cells, {devices} devices, {nodes} nodes",
+            "*",
+            "* Cell schematics are copied from the ASAP7 standard cell netlist under this notice:"]
+    text += kit_notice(cdl_path)
+    text += ["", f".subckt {TOP} {' '.join(p[0] for p in ports)} vdd vss cwire=0.15f"]
+    text += instances
+    text += ["", "* WIRE LOAD"]
+    text += [f"Cw_{n} {n} vss {{cwire*cscale}}" for n in nets]
+    text += [f".ends {TOP}", "", "* KIT CELLS"]
+    for kind in sorted(used):
+        pins, body = cdl[kind]
+        text += [f".subckt {kind} {' '.join(pins)}"] + [device_line(line) for line in body] + [".ends", ""]
+    Path(out_path).write_text("\n".join(text))
+
+    print(f"cells = {sum(used.values())}")
+    print(f"devices = {devices}")
+    print(f"nodes = {nodes}")
+    print(f"top_nets = {len(nets)}")
+    for kind in sorted(used):
+        print(f"  {used[kind]:3d} {kind}")
+
+
+if __name__ == "__main__":
+    main()
