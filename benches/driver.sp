@@ -3,6 +3,7 @@ MITE driver bench, predrivers and driver into the reference load
 .include cells.spice
 
 .param n=0
+* Termination code of the corner, the one nearest 50 ohm; 71 is the typical code.
 .param tcode=71
 .param bit0={tcode-2*floor(tcode/2)}
 .param bit1={floor(tcode/2)-2*floor(tcode/4)}

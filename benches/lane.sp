@@ -38,6 +38,7 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata lane.dat v(farp) v(farn) v(padp) v(padn) v(vdd_die) i(vsup) i(vfar) i(vref_supply)
+rusage all
 echo "lane_sim_done = 1"
 .endc
 .end

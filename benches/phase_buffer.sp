@@ -4,10 +4,11 @@ phase buffer: one 2 GHz phase into two multiplexers and a retimer, and one into 
 
 .param period=500p tphase=20p tdata=25p rsource=100 ui=62.5p
 * the other seven phases reach the multiplexers this long after their bench sources, as through a buffer at tt
-.param buffer_delay=25p
-* The output stays high this much longer than the input, so that at each handover the incoming
-* switch conducts before the outgoing one stops.
-.param intended_high=255p
+.param buffer_delay=27p
+* The output stays high 6.5 ps longer than the input, so that at each handover the incoming switch
+* conducts before the outgoing one stops. The overlap is the one with the least handover glitch in
+* the mux bench with phase buffers and retimers.
+.param intended_high=256.5p
 .csparam period={period}
 .csparam intended_high={intended_high}
 .csparam supply_voltage={vdd}
@@ -37,6 +38,8 @@ Xbuffer in out vdut 0 phase_buffer
 * ammeter for the load charge
 Vload out ph0 0
 Xretimer d ph0 q qb vdd 0 retimer
+* The slave latch is bistable with its clock low at the start, which can stall the operating point.
+.nodeset v(xretimer.sn)=0
 Xmain vdd 0 vdd 0 vdd 0 vdd 0 0 vdd 0 vdd 0 vdd 0 vdd ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
 + main_p main_n nbias_mux pbias_mux vdd 0 mux8
 Xpost vdd 0 vdd 0 vdd 0 vdd 0 0 vdd 0 vdd 0 vdd 0 vdd ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph0

@@ -4,10 +4,11 @@ retimer: data from a source impedance, clock from a phase buffer, output into tw
 
 .param period=500p tedge=25p tphase=20p rsource=100 rdata=2k ui=62.5p
 .param setup=100p hold=100p
-* data moves this far inside the stated window, so the phase buffer's spread over corners cannot loosen the test
-.param margin=5p
-* first retimer clock edge: phase source crossing plus the phase buffer delay at tt
-.param buffer_delay=25p
+* Data moves this far inside the stated window, so the phase buffer's delay spread over corners
+* (21 to 36 ps) cannot loosen the test.
+.param margin=10p
+* first retimer clock edge: phase source crossing plus the middle of the phase buffer's rising delay over corners
+.param buffer_delay=29p
 .param first={100p+tphase/2+buffer_delay}
 .csparam period={period}
 .csparam first={first}
@@ -27,7 +28,7 @@ Xbias iref nbias_mux nbias_pre nbias_drv pbias_mux pbias_pre vdd 0 bias
 
 * CLOCK
 * Retimer 0 is clocked by ph4 of the lane (clk), which also drives the main mux (pin ph4) and the
-* post mux (pin ph3). The other seven phases come straight from the bench, as through a buffer at tt.
+* post mux (pin ph3). The other seven phases come straight from the bench, delayed as through a buffer.
 Vphase source 0 pulse(0 {vdd} 100p {tphase} {tphase} {period/2-tphase} {period})
 Rsource source phase {rsource}
 Xbuffer phase clk vdd 0 phase_buffer
@@ -70,6 +71,8 @@ Rdata dsource d {rdata}
 * ammeter for the clock charge
 Vclock clk clock_pin 0
 Xretimer d clock_pin q qb vdut 0 retimer
+* The slave latch is bistable with its clock low at the start, which can stall the operating point.
+.nodeset v(xretimer.sn)=0
 
 * LOAD
 * Retimer 0 feeds branch 0 of both multiplexers, whose other branches hold fixed data.

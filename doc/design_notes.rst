@@ -1,0 +1,95 @@
+Design notes
+============
+
+Each note is a failure met while building the lane: what failed, its cause and the fix.
+Figures are from schematic simulation (ngspice, ASAP7 BSIM-CMG) of the named bench at the
+named corner, unless a note says otherwise.
+
+Lane
+----
+
+- **Behavioural lane first.** The lane was closed first with stand-ins for every analog
+  block (``benches/behavioural/``) around the synthesised serializer, then the blocks were
+  swapped for transistors. Runs at tt, ``scripts/mite_bench lane --n 8``:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Blocks on transistors
+       - Errors / bits
+       - Eye height
+       - Eye width
+       - CPU s
+     * - serializer only
+       - 0 / 127
+       - 161 mV
+       - 0.90 UI
+       - 689 (271 bits simulated)
+     * - plus termination, pad, decap
+       - 0 / 127
+       - 159 mV
+       - 0.90 UI
+       - 730 (213 bits)
+     * - every block
+       - 0 / 127
+       - 144 mV
+       - 0.82 UI
+       - 1156 (213 bits)
+
+- **Stand-in retimer stopped the operating point.** With the real bias and current-mode
+  blocks but the stand-in retimer, whose ideal switches have hysteresis, gmin and source
+  stepping and the transient operating point all failed at tt. The stand-in was dropped
+  and the real retimer taken in the same step.
+- **Start from zero left the bias loops unsettled.** A run from zero (``uic``, supply ramped
+  over 0.5 ns) gave 38 to 60 errors at tt, ss_cold and ff_cold. The pbias loops have 1 pF
+  and 2 pF dominant capacitors to vdd slewed by a one-fin sink, so they were still far from
+  their point at the end of the 13 ns run; at ss_cold the lane drew 0.01 mA. The lane now
+  starts from its DC operating point, which converges with dynamic gmin stepping at every
+  corner. Power-up settling of the loops is left to the sequencer's bias wait.
+- **CPU time of the lane is about 5 CPU seconds a bit, against an aim of 1.5.** The lane holds
+  1924 transistors; the serializer's 1298 kit-cell transistors cost about 1.8 CPU seconds
+  a UI alone at a 1 ps step. The time goes into BSIM-CMG evaluation. The serializer is
+  already 38 flops. The benches' minutes are set from the measured runs (``lane_cpu_s``
+  is printed by every lane run), and the aim stays unmet.
+
+Serializer
+----------
+
+- **Kit schematic flops are faster than their Liberty.** Clock to output was about 30 ps at
+  tt without clock buffers against 51 to 57 ps in the Liberty tables, under the 40 ps floor
+  of the retimer window. Fix: three clock buffers (``clkbufmap``) in the serializer's clock
+  path. Clock to d is now 47 to 80 ps over the five corners (``benches/serializer.sp``).
+
+Current-mode path
+-----------------
+
+- **Predriver load impedance fell with frequency.** With Rs to pbias_pre alone, Cgd pulls the
+  load gate along with its drain above 1/(Rs Cgg): ``benches/predriver_ac.sp`` gave
+  \|Z(10 GHz)\|/\|Z(DC)\| of 0.92 to 0.94 over corners. Fix: each load gate is coupled to
+  the opposite output through 5 fF, more than Cgd, so the gate moves against its drain.
+  The ratio is now 1.01 to 1.05, and the predriver edge is 16 to 21 ps against 23 to 26 ps
+  with Rs shorted.
+- **Large cross capacitors latched the low side.** 10 fF with Rs of 5 kohm undershot the low
+  level by 0.31 V and took several UI to recover, because the capacitors form positive
+  feedback and the on-side load is near saturation at the low level. 4 fF with 3 kohm fixed
+  that but fell below Cgd at ff, where cscale is 0.8. 5 fF with 2 kohm keeps the impedance
+  rising at every corner at the cost of about 0.1 V of undershoot at ss_cold.
+- **Error amplifier could not reach the load gate level.** At ss_hot the PMOS loads need
+  pbias near 0.1 V, below the output range of a one-stage NMOS-input amplifier. Fix: two
+  stages, with the dominant pole on pbias.
+- **Mux and predriver tails short at ss_cold.** The PMOS copies feeding the tail diodes ran in
+  triode. Fix: a low-density PMOS mirror and a diode whose drain sits where the tail's does.
+- **Replica scale error.** A replica at 1/12 of the tail but 1/12.8 of the other devices left
+  the mux low level 21 mV off at ss_hot. Fix: every mux size a multiple of 16 and the
+  replica at exactly 1/16.
+- **Mux tail in triode at ss_hot.** The data device is a source follower from vdd, so its
+  gate-source voltage and two switch drops left the tail drain at 54 to 64 mV. Fix: data
+  devices of 128 fins, switches of 160 and a tail of 256 fins at 2.9 uA a fin; the tail
+  drain is 0.155 V at ss_hot (``benches/bias.sp``).
+- **Mux loop overshoot at ff_cold.** 15% with 1 pF; the dominant capacitor is now 2 pF.
+- **Driver bench stopped with "timestep too small"** at n = 16 with the real termination.
+  Fix: Gear integration and source resistance on the static code lines in the deck.
+- **Off-side leakage of the driver at ss_hot** lowers the launch swing to 0.335 Vppd and reads
+  0.28 dB of de-emphasis at code 0. Not fixed: the row holds with 12% margin.
+- **Driver total current moves with the code** by up to 4% (7.70 to 8.04 mA at ss_cold),
+  because a steered unit's drain sits at the post source node. Not fixed.
