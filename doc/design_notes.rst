@@ -30,27 +30,40 @@ Lane
        - 159 mV
        - 0.90 UI
        - 730 (213 bits)
-     * - every block
+     * - every block, first phase buffer and retimer
        - 0 / 127
        - 144 mV
        - 0.82 UI
        - 1156 (213 bits)
+     * - every block, final (sign-off run, code 11)
+       - 0 / 127
+       - 150 mV
+       - 0.83 UI
+       - 1126 (213 bits)
 
 - **Stand-in retimer stopped the operating point.** With the real bias and current-mode
   blocks but the stand-in retimer, whose ideal switches have hysteresis, gmin and source
   stepping and the transient operating point all failed at tt. The stand-in was dropped
   and the real retimer taken in the same step.
 - **Start from zero left the bias loops unsettled.** A run from zero (``uic``, supply ramped
-  over 0.5 ns) gave 38 to 60 errors at tt, ss_cold and ff_cold. The pbias loops have 1 pF
-  and 2 pF dominant capacitors to vdd slewed by a one-fin sink, so they were still far from
-  their point at the end of the 13 ns run; at ss_cold the lane drew 0.01 mA. The lane now
-  starts from its DC operating point, which converges with dynamic gmin stepping at every
-  corner. Power-up settling of the loops is left to the sequencer's bias wait.
-- **CPU time of the lane is about 5 CPU seconds a bit, against an aim of 1.5.** The lane holds
-  1924 transistors; the serializer's 1298 kit-cell transistors cost about 1.8 CPU seconds
-  a UI alone at a 1 ps step. The time goes into BSIM-CMG evaluation. The serializer is
-  already 38 flops. The benches' minutes are set from the measured runs (``lane_cpu_s``
-  is printed by every lane run), and the aim stays unmet.
+  over 0.5 ns) gave 38 to 60 errors at tt, ss_cold and ff_cold, and at ss_cold the lane drew
+  0.01 mA. The pbias loops have 1 pF and 2 pF dominant capacitors to vdd slewed by a one-fin
+  sink, so they were still far from their point at the end of the 13 ns run.
+- **The lane's operating point failed at ss_cold and ff_cold.** With the final phase buffer,
+  dynamic and true gmin stepping, source stepping and the transient operating point all
+  failed (singular matrix at a kit flop's and a phase buffer device's internal node). Fix: the
+  lane starts from zero with the supply and the six bias nets set to the bias block's own
+  operating point at the run's corner (``benches/bias_op.sp``, which converges at every
+  corner). The other nodes settle within the 5.2 ns lead-in, and the kit flops are cleared
+  by the reset. Power-up settling of the loops is left to the sequencer's bias wait.
+- **CPU time of the lane is about 5.3 CPU seconds a bit, against an aim of 1.5.** The lane deck
+  holds 2082 transistors and 6520 circuit equations. In the sign-off run of commit 5ce24fd the
+  lane took 1126 CPU seconds at tt and 1119 at ss_cold for 213 simulated bits (5.29 and 5.25
+  CPU seconds a bit); we timed these whole runs rather than a separate 20-bit lane. The
+  serializer's 1298 kit-cell transistors alone cost about 1.8 CPU seconds a UI at a 1 ps step,
+  and the time goes into BSIM-CMG evaluation. The serializer is already 38 flops. The lane
+  bench's limit is set from these runs (75 minutes, against about 22 minutes of wall time per
+  corner with ten runs side by side on eight cores), and the aim stays unmet.
 
 Serializer
 ----------
@@ -93,3 +106,38 @@ Current-mode path
   0.28 dB of de-emphasis at code 0. Not fixed: the row holds with 12% margin.
 - **Driver total current moves with the code** by up to 4% (7.70 to 8.04 mA at ss_cold),
   because a steered unit's drain sits at the post source node. Not fixed.
+
+Clocking
+--------
+
+- **First phase buffer far too weak for the real phase line.** It was sized for 2.5 fF, but
+  each phase line carries four 160-fin mux switch gates and a retimer clock, 16 to 18 fF of
+  gate charge. Its edges were 52 to 58 ps at ss_cold, and with the first retimer the mux
+  handover glitch was 91 mV at tt and 119 mV at ss_cold. Fix: four stages (2+3, 2+4, 20+28,
+  72+120 fins). These runs were exploration runs outside the project's benches and are not
+  kept; the final figures are in ``benches/phase_buffer.sp`` and ``benches/mux8_phases.sp``.
+- **A symmetric phase leaves a gap at every handover.** The outgoing lower switch and the
+  incoming upper switch each need 0.45 to 0.5 V on the gate, so near the phase crossing
+  neither branch conducts and the mux tail node falls (0.19 to 0.12 V at ss_cold). With a
+  balanced buffer (high time 247.5 ps) the mux low output rose 67 mV at tt and 113 mV at
+  ss_cold. Fix: the second stage pulls up with twice the fins it pulls down with, so every
+  phase rises early and falls late and stays high 6.5 ps longer than its input. Swept high
+  times gave a glitch (tt / ss_cold) of 14 / 41 mV at 253.6 ps, 25 / 27 mV at 256.9 ps and
+  29 / 35 mV at 260.6 ps, where the data edge slows to 20 ps; 256.9 ps has the smallest worst
+  case. About 22 to 27 mV remains at every corner from the charge on the idle branches'
+  top nodes, which the phases cannot reach.
+- **Rising phase edge of 13 ps at ss_hot.** The switch channels form near 0.45 V and stall the
+  rising edge there. Fix: 120 PMOS against 72 NMOS fins in the output stage; 11.5 ps at ss_hot.
+- **First retimer output stage could not drive two 128-fin data gates.** Its edges were 74 ps at
+  ss_cold, and the mux switches kicked q and qb by 244 mV, so four setup cases failed in
+  ``benches/retimer.sp``. Fix: two inverters on each latch node (3+3 then 16+16 fins); now
+  12.3 ps edges, 37 ps clock to q at ss_cold and kicks of 36 to 45 mV.
+- **q and qb crossing moved with the inverter ratios** from 32% to 78% of vdd at tt. Equal
+  sides in both stages cross at 49 to 51% of vdd at every corner.
+- **Retimer bench set its data against a fixed clock delay.** The new buffer's delay spreads
+  from 21 to 36 ps over corners, so the setup check failed at ss_hot and the hold check at
+  ff_cold with a 5 ps margin. Fix: the bench places data against the middle of the spread
+  with a 10 ps margin.
+- **Block benches with retimers lost their operating point at ss_cold**, because the slave
+  latches are bistable with every clock low. The block benches set a ``.nodeset`` on each
+  retimer's latch node. The lane starts from the bias point instead (see Lane).

@@ -1,9 +1,9 @@
 Design review findings
 ======================
 
-The plan was reviewed before design work, and a second reading of the plan and the
-specification added two cases. This table holds every finding, our fix, and the run
-or test that covers it. Where the covering part is not built yet the row says so, and
+The architecture was reviewed before design work (R1 to R11), and a second reading of the
+architecture and the specification added two cases (S1, S2). This table holds every finding,
+our fix, and the run or test that covers it. Where the covering part is not built yet the row says so, and
 the item stands in ``signoff/pending``.
 
 .. list-table::
@@ -37,13 +37,15 @@ the item stands in ``signoff/pending``.
      - serious
      - Load gate returned through Rs to pbias_pre from a replica loop; the off side
        rests at the rail.
-     - ``benches/driver.sp`` at ss_cold, n = 0, and ``benches/predriver_ac.sp``.
+     - ``benches/driver.sp`` at ss_cold, n = 0 (0.380 Vppd, driver source node 0.191 V,
+       7.70 mA) and ``benches/predriver_ac.sp``; the blocks bench at every corner.
    * - R4
      - Triode mux loads with a mirrored tail did not track corners; at ss_hot the
        low level pushed the tail out of saturation.
      - serious
      - pbias_mux from a replica half-cell loop holds the swing at 0.3 V.
-     - ``benches/mux8.sp`` at ss_hot and ff_cold.
+     - ``benches/mux8.sp`` at ss_hot and ff_cold (tail drain 0.158 and 0.303 V at mid-UI,
+       swing 0.290 and 0.324 V).
    * - R5
      - Extracted cell netlists and repeated seeds put the lane runs out of CI's
        time.
@@ -51,7 +53,8 @@ the item stands in ``signoff/pending``.
      - Serializer from the kit's schematic cell netlists with 0.15 fF a net; lane
        runs use nominal block benches only; the model-row fault aims at a blocks
        figure.
-     - The timed 20-bit lane in the design notes; CI prints each bench's time.
+     - The timed lane runs at tt and ss_cold in the design notes (5.3 CPU seconds a
+       bit against the aim of 1.5, unmet and listed); CI prints each bench's time.
    * - R6
      - The package resonance was put at 205 MHz; it is at 650 MHz with a Q of 122.
      - minor

@@ -1,0 +1,253 @@
+Block benches
+=============
+
+These are schematic figures (ngspice, ASAP7 BSIM-CMG, 0.15 fF of wire load a net) from the
+block decks in ``benches/``, each run with ``scripts/run_deck benches/NAME.sp CORNER``. The
+blocks were sized with these runs. The sign-off benches rerun the driver and termination decks
+at every corner; the others are not part of sign-off.
+
+Driver and predrivers
+---------------------
+
+``benches/driver.sp``: the real predrivers drive the driver into the reference load (termination
+at the corner's code, pad, and a matched lossless line into 50 ohm to vdd), eight ones and eight
+zeros, code n = 0 (``--param n=0 --param tcode=CODE``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - termination code
+     - 71
+     - 43
+     - 40
+     - 99
+     - 99
+   * - launch swing (Vppd)
+     - 0.389
+     - 0.380
+     - 0.335
+     - 0.401
+     - 0.389
+   * - de-emphasis at n = 20 (dB)
+     - 7.90
+     - 7.40
+     - 6.82
+     - 8.21
+     - 7.95
+   * - driver tail (mA)
+     - 7.91
+     - 7.70
+     - 7.61
+     - 8.04
+     - 8.13
+   * - driver source node, minimum (V)
+     - 0.251
+     - 0.191
+     - 0.198
+     - 0.302
+     - 0.320
+   * - predriver high / low (V)
+     - 0.700 / 0.450
+     - 0.665 / 0.426
+     - 0.661 / 0.421
+     - 0.735 / 0.475
+     - 0.734 / 0.484
+   * - pad 10-90% edge (ps)
+     - 15.4
+     - 16.0
+     - 20.0
+     - 12.0
+     - 16.4
+
+De-emphasis at tt against the code (dB), monotonic with a largest step of 0.57 dB:
+
+==== ==== ==== ==== ==== ==== ==== ==== ==== ==== ==== ==== ==== ==== ==== ==== ==== ==== ==== ==== ====
+0    1    2    3    4    5    6    7    8    9    10   11   12   13   14   15   16   17   18   19   20
+==== ==== ==== ==== ==== ==== ==== ==== ==== ==== ==== ==== ==== ==== ==== ==== ==== ==== ==== ==== ====
+0.08 0.38 0.67 0.97 1.27 1.58 1.91 2.24 2.58 2.93 3.30 3.68 4.07 4.48 4.90 5.34 5.81 6.29 6.80 7.34 7.90
+==== ==== ==== ==== ==== ==== ==== ==== ==== ==== ==== ==== ==== ==== ==== ==== ==== ==== ==== ==== ====
+
+Predriver peaking
+-----------------
+
+``benches/predriver.sp`` and ``benches/predriver_ac.sp``: load impedance of one side at 10 GHz
+over DC, with the cross-coupled gates, with Rs shorted, and with Rs alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - \|Z(10 GHz)\|/\|Z(DC)\|: design / Rs shorted / Rs alone
+     - 1.037 / 0.992 / 0.929
+     - 1.053 / 0.994 / 0.938
+     - 1.044 / 0.995 / 0.943
+     - 1.014 / 0.986 / 0.921
+     - 1.009 / 0.992 / 0.929
+   * - predriver 10-90% edge, design (Rs shorted) (ps)
+     - 17.6 (23.6)
+     - 16.2 (23.5)
+     - 19.4 (23.5)
+     - 17.5 (25.7)
+     - 20.8 (23.7)
+   * - low-level undershoot (V)
+     - 0.037
+     - 0.096
+     - 0.023
+     - 0.017
+     - 0.001
+
+Multiplexer
+-----------
+
+``benches/mux8.sp`` loads the mux with the real predriver; ``benches/mux8_phases.sp`` drives it
+from real phase buffers and retimers and reads the glitch at each phase handover.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - low level / swing (V)
+     - 0.387 / 0.310
+     - 0.362 / 0.300
+     - 0.371 / 0.290
+     - 0.409 / 0.324
+     - 0.413 / 0.319
+   * - tail drain at mid-UI / its saturation voltage (V)
+     - 0.242 / 0.098
+     - 0.189 / 0.091
+     - 0.158 / 0.128
+     - 0.303 / 0.079
+     - 0.280 / 0.114
+   * - 10-90% edge with real phases (ps)
+     - 16.4
+     - 16.2
+     - 17.8
+     - 19.0
+     - 19.5
+   * - handover glitch with real phases (mV)
+     - 25.0
+     - 26.7
+     - 22.0
+     - 27.2
+     - 21.5
+
+Clocking
+--------
+
+``benches/phase_buffer.sp`` drives two real multiplexers and a retimer from one phase line;
+``benches/retimer.sp`` drives the data gates of two real multiplexers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - phase buffer delay (ps)
+     - 30.5
+     - 34.9
+     - 39.7
+     - 24.4
+     - 27.8
+   * - phase rise / fall (ps)
+     - 8.1 / 6.6
+     - 8.4 / 6.8
+     - 11.5 / 8.9
+     - 5.4 / 4.8
+     - 8.2 / 6.7
+   * - phase high time (ps, 256.5 intended)
+     - 256.8
+     - 257.7
+     - 257.3
+     - 256.0
+     - 256.2
+   * - retimer clock to q (ps)
+     - 31.2
+     - 37.2
+     - 43.0
+     - 23.6
+     - 27.4
+   * - retimer q, qb 10-90% edge (ps)
+     - 11.3
+     - 12.3
+     - 17.2
+     - 8.2
+     - 10.7
+
+Serializer
+----------
+
+``benches/serializer.sp`` clocks the kit-cell netlist at 2 GHz, loads three words and checks
+119 bits and phases. Clock to d is 58.2 to 60.9 ps at tt, 65.5 to 68.9 ps at ss_cold, 74.5 to
+79.7 ps at ss_hot, 47.3 to 48.9 ps at ff_cold and 54.2 to 56.3 ps at ff_hot, inside the 40 to
+140 ps window, with no bit wrong at any corner.
+
+Termination and supply
+----------------------
+
+``benches/termination.sp`` sweeps all 128 codes with the pad at vdd less 0.1 V. A code bit at 1
+turns its trim leg off, so the resistance rises with the code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - code nearest 50 ohm
+     - 71
+     - 43
+     - 40
+     - 99
+     - 99
+   * - error at that code (%)
+     - +0.31
+     - +0.12
+     - -0.08
+     - -0.09
+     - +0.17
+   * - room to code 0 / 127
+     - 71 / 56
+     - 43 / 84
+     - 40 / 87
+     - 99 / 28
+     - 99 / 28
+   * - change from idle to low level (%)
+     - 0.06
+     - 0.06
+     - 0.29
+     - 0.02
+     - 0.67
+   * - largest step (% of conductance)
+     - 0.709
+     - 0.594
+     - 0.573
+     - 0.897
+     - 0.873
+
+``benches/supply.sp`` checks the supply network: without the damping resistor it resonates at
+649.75 MHz with a Q of 122 (known answer 649.7 MHz). With the decap's 1.5 ohm the impedance
+peak is 4.65 ohm at 668 MHz with a Q of 1.6 at tt, and 6.72 ohm at 732 MHz with a Q of 2.2 at
+ff, a decay time of about 1 ns.

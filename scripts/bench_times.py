@@ -1,0 +1,15 @@
+#!/usr/bin/env python3
+"""Print the time of each sign-off bench run, from the figures that mite_bench prints."""
+import pathlib
+import re
+import sys
+
+spec = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/mite/spec")
+logs = sorted(spec.glob("*/*/command.log"))
+if not logs:
+    raise SystemExit(f"bench_times: no command logs under {spec}")
+for log in logs:
+    bench, corner = log.parent.parent.name, log.parent.name
+    match = re.search(r"(?m)^bench_seconds = ([0-9.]+)", log.read_text())
+    seconds = match.group(1) if match else "none (the run did not finish)"
+    print(f"bench {bench} {corner}: {seconds} s")

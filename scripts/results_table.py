@@ -1,0 +1,74 @@
+#!/usr/bin/env python3
+"""Write the README's table of results from a sign-off run's values and lane logs."""
+import argparse
+import csv
+import pathlib
+import re
+import tomllib
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+LANE_FIGURES = [("lane_errors", "errors"), ("lane_bits", "bits compared"), ("eye_height_mv", "eye height (mV)"),
+                ("eye_width_ui", "eye width (UI)"), ("energy_pj_per_bit", "energy (pJ/bit)"),
+                ("supply_ripple_mvpp", "die supply ripple at this code (mVpp)"), ("deemph_code", "de-emphasis code"),
+                ("termination_code", "termination code"), ("lane_cpu_s_per_bit", "CPU s a simulated bit")]
+
+
+def number(value):
+    value = float(value)
+    return f"{value:.3g}" if abs(value) < 1000 else f"{value:.0f}"
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--spec", default=str(ROOT / "build" / "signoff" / "mite" / "spec"))
+    parser.add_argument("--run", required=True, help="name of the run that made the figures")
+    args = parser.parse_args()
+    spec = pathlib.Path(args.spec)
+
+    with open(ROOT / "signoff" / "mite.limits.toml", "rb") as handle:
+        rows = tomllib.load(handle)["spec"]
+    values = {}
+    with open(spec / "values.csv") as handle:
+        for record in csv.DictReader(handle):
+            values.setdefault(record["row"], []).append((record["where"], float(record["value"]), record["netlist"]))
+
+    lines = [f"Figures from {args.run}, schematic transistor simulation in ngspice. The worst corner",
+             "is shown; a row with no value is not built yet and stands in `signoff/pending`.", "",
+             "| row | figure | worst | limit | corner | from |", "|---|---|---|---|---|---|"]
+    for row in rows:
+        limit = f"at least {row['min']}" if "min" in row else f"at most {row['max']}"
+        if row.get("stretch"):
+            limit += " (stretch)"
+        found = values.get(row["name"])
+        if found:
+            pick = min if "min" in row else max
+            where, value, netlist = pick(found, key=lambda item: item[1])
+            source = "transistors" if netlist == "schematic" else netlist
+            lines.append(f"| {row['name']} | {row['about']} | {number(value)} {row['unit']} | {limit} | {where} | {source} |")
+        else:
+            lines.append(f"| {row['name']} | {row['about']} | not built | {limit} | | |")
+
+    lines += ["", "The lane at each corner, from the same run. Each lane run simulates 213 bits, of which",
+              "127 are compared after a 5.2 ns lead-in, so it shows the eye but proves no low error rate.", "",
+              "| figure | " + " | ".join(CORNERS) + " |", "|---" * (len(CORNERS) + 1) + "|"]
+    logs = {c: (spec / "lane" / c / "command.log").read_text() for c in CORNERS}
+    for name, label in LANE_FIGURES:
+        cells = []
+        for corner in CORNERS:
+            match = re.search(rf"(?m)^{name} = ([-+0-9.eE]+)", logs[corner])
+            if not match:
+                raise SystemExit(f"results_table: {name} missing from the lane log at {corner}")
+            cells.append(number(match.group(1)))
+        lines.append(f"| {label} | " + " | ".join(cells) + " |")
+
+    readme = ROOT / "README.md"
+    text = readme.read_text()
+    begin, end = "<!-- results:begin -->", "<!-- results:end -->"
+    head, rest = text.split(begin, 1)
+    _, tail = rest.split(end, 1)
+    readme.write_text(head + begin + "\n" + "\n".join(lines) + "\n" + end + tail)
+
+
+if __name__ == "__main__":
+    main()

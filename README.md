@@ -1,0 +1,132 @@
+# MITE
+
+MITE is a 16 GBd NRZ transmitter slice for chiplets on an organic package. It takes a 32-bit
+word at 500 MHz and launches it, with two-tap de-emphasis by current steering, into a 30 mm
+package stripline. The lane is clocked at eighth rate by eight phases of 2 GHz: an 8:1
+current-mode multiplexer carries the data, an identical multiplexer one UI later carries the
+inverted post-cursor, and two predrivers with active-inductor loads feed an open-drain driver
+whose main and post tails split 8 mA in 64 units. A calibrated 50 ohm termination to the rail
+sits at each pad. The circuits are hand-written SPICE on the ASAP7 LVT FinFET models at 0.7 V,
+the serializer is SystemVerilog synthesised to the kit's cells, and the lane is simulated whole
+in ngspice.
+
+This is a pre-layout design. Every figure below comes from schematic simulation or from the
+project's own models, as each row says.
+
+## Block diagram
+
+```
+words[31:0] 500 MHz --> serializer 32:8 (kit cells, clk2g) --> d[7:0], two nibbles a 2 GHz cycle
+phase[7:0] 2 GHz --> phase_buffer x8 --> ph[7:0] --+--> retimer x8 (bit k on ph k+4) --> q, qb
+                     phase_buffer (clk2g)          |            |                        |
+                                                   +--> mux8 main (ph k, ph k+5)   mux8 post (ph k+1, ph k+6)
+                                                            |                        | outputs crossed
+                                                       predriver main          predriver post
+                                                            +------> driver <--------+
+                                                     64 tail units, n of them steered to post
+termination x2 (to vdd, 7-bit code) --> padp, padn (150 fF each) --> 30 mm channel --> 50 ohm to 0.7 V, slicer
+iref 100 uA --> bias --> tail gates, replica loops for the PMOS loads        decap 100 pF with 1.5 ohm
+```
+
+## Results
+
+<!-- results:begin -->
+Figures from the sign-off run `signoff run signoff/mite.toml` of commit 5ce24fd on 2026-12-20, schematic transistor simulation in ngspice. The worst corner
+is shown; a row with no value is not built yet and stands in `signoff/pending`.
+
+| row | figure | worst | limit | corner | from |
+|---|---|---|---|---|---|
+| prbs_typical | PRBS7 through pads and channel, errors at the far-end slicer, transistors | 0 errors | at most 0 | tt | transistors |
+| prbs_corners | PRBS7 through pads and channel, errors at the far-end slicer, transistors | 0 errors | at most 0 | tt | transistors |
+| prbs_bits | bits compared at the far-end slicer in one lane run, transistors | 127 bits | at least 127 | tt | transistors |
+| eye_height | far-end differential eye height at the chosen de-emphasis, transistors | 130 mV | at least 60 | ss_hot | transistors |
+| eye_width | far-end differential eye width at the chosen de-emphasis, transistors | 0.824 UI | at least 0.55 | ss_hot | transistors |
+| energy | energy per bit of the lane with its phase buffers, transistors | 0.597 pJ/bit | at most 2.4 | tt | transistors |
+| ripple | die supply ripple while sending PRBS7 at 6 dB de-emphasis, transistors | not built | at most 20 | | |
+| launch_swing | launch swing at the pad into the bench load at 0 dB de-emphasis, transistors | 0.335 Vppd | at least 0.3 | ss_hot | transistors |
+| deemphasis_range | largest de-emphasis at the pad, transistors | 6.82 dB | at least 6 | ss_hot | transistors |
+| deemphasis_step | largest step between adjacent de-emphasis codes at the pad, transistors | 0.64 dB | at most 1.0 | ff_cold | transistors |
+| deemphasis_monotonic | de-emphasis steps that do not increase, transistors | 0 steps | at most 0 | tt | transistors |
+| termination | worst termination error from 50 ohm after calibration, transistors | not built | at most 8 | | |
+| model_eye_height | model against transistors on far-end eye height | not built | at most 20 | | |
+| model_eye_width | model against transistors on far-end eye width | not built | at most 20 | | |
+| statistical_eye_width | estimated far-end eye width at 1e-12 from the model, with its stated random jitter and supply noise | not built | at least 0.35 (stretch) | | |
+| logic_bench | self-checking logic bench around the model | not built | at most 0 | | |
+| logic_cases | cases run by the logic bench, one of them a calibration that cannot succeed | not built | at least 2 | | |
+| logic_reset | output bits unknown after reset in Icarus | not built | at most 0 | | |
+| flow_setup | worst setup slack of the routed logic at the slow and fast corners with 5% derate | not built | at least 0 | | |
+| flow_hold | worst hold slack of the routed logic at the slow and fast corners with 5% derate | not built | at least 0 | | |
+| flow_routing | violations left after detailed routing of the logic | not built | at most 0 | | |
+
+The lane at each corner, from the same run. Each lane run simulates 213 bits, of which
+127 are compared after a 5.2 ns lead-in, so it shows the eye but proves no low error rate.
+
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| errors | 0 | 0 | 0 | 0 | 0 |
+| bits compared | 127 | 127 | 127 | 127 | 127 |
+| eye height (mV) | 150 | 154 | 130 | 154 | 139 |
+| eye width (UI) | 0.832 | 0.856 | 0.824 | 0.816 | 0.792 |
+| energy (pJ/bit) | 0.597 | 0.562 | 0.576 | 0.632 | 0.656 |
+| die supply ripple at this code (mVpp) | 3.67 | 3.83 | 3.39 | 4.21 | 4.41 |
+| de-emphasis code | 11 | 11 | 10 | 11 | 11 |
+| termination code | 71 | 43 | 40 | 99 | 99 |
+| CPU s a simulated bit | 5.29 | 5.25 | 5.24 | 5.4 | 5.32 |
+<!-- results:end -->
+
+## Set-up
+
+The machine needs ngspice (45, with OSDI), Yosys, Icarus Verilog, g++ and make, the ASAP7 kit
+under `$PDK_ROOT`, and the sign-off command `signoff`. Two commands do the rest:
+
+```
+make lane      # builds everything, runs the lane at tt and prints its figures
+make test      # builds everything and runs the project's tests
+```
+
+`make lane CORNER=ss_cold` runs another corner of the locked five (tt, ss_cold, ss_hot,
+ff_cold, ff_hot). A lane run takes about 20 CPU minutes.
+
+## Sign-off
+
+`signoff run signoff/mite.toml` runs the project's benches at every corner and holds each
+figure to the locked limits of the specification. The configuration includes the locked
+limits, lists the leaf blocks as cells and runs two command benches through
+`scripts/mite_bench`:
+
+| bench | what it runs at each corner | figures |
+|---|---|---|
+| blocks | termination sweep, then the predrivers and driver into the reference load at every de-emphasis code | launch_swing_vppd, deemph_max_db, deemph_step_max_db, deemph_reversals |
+| lane | termination sweep and a de-emphasis search, then the whole transistor lane with PRBS7 through the channel | lane_bits, lane_errors, eye_height_mv, eye_width_ui, energy_pj_per_bit |
+
+Only a run whose last line is SIGNOFF PASS is signed off. While rows are open the run ends
+SIGNOFF OPEN, and `signoff/pending` lists every open row and every part not yet built, each
+with its reason. `.ci/run` runs the tests and the whole sign-off on every landing.
+
+## Layout
+
+| path | contents |
+|---|---|
+| `circuits/` | one subcircuit a block, and the lane top `mite_tx.sp` |
+| `benches/` | ngspice decks for each block and the lane; `behavioural/` holds the stand-ins the lane was first closed with |
+| `rtl/`, `synth/` | the serializer and its synthesis to a kit-cell SPICE netlist |
+| `channel/` | the package line: analytic model, ladder generator, generated ladder and its test |
+| `meas/` | measurement library and `mite_measure` (eye, errors, energy, ripple, pattern figures) |
+| `scripts/` | `mite_bench` (sign-off benches) and `run_deck` (one deck at one corner) |
+| `signoff/` | configuration, the copied lock and the pending list |
+| `doc/` | design review table, design notes and plots |
+
+## Channel
+
+The channel is our own model of a 30 mm package stripline, two uncoupled 50 ohm lines for the
+odd mode. Per metre it has Rdc = 60 ohm, a skin term (1+j) 0.0348 sqrt(f) ohm, an external L
+of 316.7 nH, C = 126.7 pF and a loss tangent of 0.01, which gives 190 ps of lossless delay and
+8.0 dB of loss at 8 GHz, almost all in the conductor. The analytic line is in
+`channel/rlgc.hpp`. The SPICE view `channel/channel.sp` is written by `channel/gen_channel.cpp`:
+60 pi sections, each with three R-L skin branches in series and one R-C dielectric branch in
+shunt, not scaled by rscale or cscale. `make -C channel test` compares the ladder with the
+line in ngspice: |S21| lies within 0.245 dB from 10 MHz to 20 GHz, the loss at 8 GHz is
+7.97 dB, and the 62.5 ps pulse response matches an inverse DFT of the analytic S21 to 0.4% in
+peak, 1.6 ps in peak time and 0.2% in area. No compliance with any standard is claimed.
+
+![channel loss](doc/channel_loss.png)
