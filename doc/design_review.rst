@@ -98,8 +98,10 @@ the item stands in ``signoff/pending``.
      - serious
      - Each load gate is coupled to the opposite output through a capacitor larger
        than Cgd, so the gate moves against its drain.
-     - ``benches/predriver_ac.sp`` prints the load impedance ratio and the peaking
-       with and without Rs.
+     - The project's row predriver_load_rises in ``signoff/mite.toml``: the blocks
+       bench runs ``benches/predriver_ac.sp`` at every corner and holds the load
+       impedance at 10 GHz at or above its DC value. The same deck prints the ratio
+       with Rs shorted and with Rs alone (0.92 to 0.94, the failing case).
    * - S2
      - A 40-code disagreement limit trips at about 15 mV of comparator offset at ss,
        about 3 sigma, and loads the reset code on good parts.

@@ -26,8 +26,10 @@ def main():
     args = parser.parse_args()
     spec = pathlib.Path(args.spec)
 
-    with open(ROOT / "signoff" / "mite.limits.toml", "rb") as handle:
-        rows = tomllib.load(handle)["spec"]
+    rows = []
+    for name in ["mite.limits.toml", "mite.toml"]:
+        with open(ROOT / "signoff" / name, "rb") as handle:
+            rows += tomllib.load(handle).get("spec", [])
     values = {}
     with open(spec / "values.csv") as handle:
         for record in csv.DictReader(handle):

@@ -96,7 +96,7 @@ limits, lists the leaf blocks as cells and runs two command benches through
 
 | bench | what it runs at each corner | figures |
 |---|---|---|
-| blocks | termination sweep, then the predrivers and driver into the reference load at every de-emphasis code | launch_swing_vppd, deemph_max_db, deemph_step_max_db, deemph_reversals |
+| blocks | termination sweep, the predrivers and driver into the reference load at every de-emphasis code, and the predriver's load impedance | launch_swing_vppd, deemph_max_db, deemph_step_max_db, deemph_reversals, pre_zload_ratio_10g |
 | lane | termination sweep and a de-emphasis search, then the whole transistor lane with PRBS7 through the channel | lane_bits, lane_errors, eye_height_mv, eye_width_ui, energy_pj_per_bit |
 
 Only a run whose last line is SIGNOFF PASS is signed off. While rows are open the run ends
@@ -130,3 +130,10 @@ line in ngspice: |S21| lies within 0.245 dB from 10 MHz to 20 GHz, the loss at 8
 peak, 1.6 ps in peak time and 0.2% in area. No compliance with any standard is claimed.
 
 ![channel loss](doc/channel_loss.png)
+
+## Eye
+
+The far-end eye at ss_hot, the worst corner of the sign-off run of commit 5ce24fd, drawn by
+`scripts/plot_eye.py` from that run's waveform (schematic, 127 bits at code 10):
+
+![far-end eye at ss_hot](doc/eye_ss_hot.png)
