@@ -31,7 +31,7 @@ iref 100 uA --> bias --> tail gates, replica loops for the PMOS loads        dec
 ## Results
 
 <!-- results:begin -->
-Figures from the sign-off run `signoff run signoff/mite.toml` of commit 5ce24fd on 2026-12-20, schematic transistor simulation in ngspice. The worst corner
+Figures from the CI run (`.ci/run`, which runs `signoff run signoff/mite.toml`) on a fresh clone of commit 5024afa on 2026-12-20, schematic transistor simulation in ngspice. The worst corner
 is shown; a row with no value is not built yet and stands in `signoff/pending`.
 
 | row | figure | worst | limit | corner | from |
@@ -57,6 +57,7 @@ is shown; a row with no value is not built yet and stands in `signoff/pending`.
 | flow_setup | worst setup slack of the routed logic at the slow and fast corners with 5% derate | not built | at least 0 | | |
 | flow_hold | worst hold slack of the routed logic at the slow and fast corners with 5% derate | not built | at least 0 | | |
 | flow_routing | violations left after detailed routing of the logic | not built | at most 0 | | |
+| predriver_load_rises | predriver load impedance at 10 GHz over DC, transistors | 1.01 ratio | at least 1.0 | ff_hot | transistors |
 
 The lane at each corner, from the same run. Each lane run simulates 213 bits, of which
 127 are compared after a 5.2 ns lead-in, so it shows the eye but proves no low error rate.
@@ -71,13 +72,14 @@ The lane at each corner, from the same run. Each lane run simulates 213 bits, of
 | die supply ripple at this code (mVpp) | 3.67 | 3.83 | 3.39 | 4.21 | 4.41 |
 | de-emphasis code | 11 | 11 | 10 | 11 | 11 |
 | termination code | 71 | 43 | 40 | 99 | 99 |
-| CPU s a simulated bit | 5.29 | 5.25 | 5.24 | 5.4 | 5.32 |
+| CPU s a simulated bit | 6 | 6 | 5.65 | 6.2 | 5.94 |
 <!-- results:end -->
 
 ## Set-up
 
-The machine needs ngspice (45, with OSDI), Yosys, Icarus Verilog, g++ and make, the ASAP7 kit
-under `$PDK_ROOT`, and the sign-off command `signoff`. Two commands do the rest:
+The machine needs ngspice (45, with OSDI), Yosys, Icarus Verilog, g++, make and Python 3.11 or
+newer, the ASAP7 kit under `$PDK_ROOT`, and the sign-off command `signoff`. The plots alone
+need numpy and matplotlib. Two commands do the rest:
 
 ```
 make lane      # builds everything, runs the lane at tt and prints its figures
