@@ -2,9 +2,11 @@ Block benches
 =============
 
 These are schematic figures (ngspice, ASAP7 BSIM-CMG, 0.15 fF of wire load a net) from the
-block decks in ``benches/``, each run with ``scripts/run_deck benches/NAME.sp CORNER``. The
-blocks were sized with these runs. The sign-off benches rerun the driver and termination decks
-at every corner; the others are not part of sign-off.
+block decks in ``benches/``, each run with ``scripts/run_deck benches/NAME.sp CORNER`` while the
+blocks were sized. The circuits and decks have not changed since commit 5ce24fd. The blocks bench
+of the CI run of 5024afa reran the driver, termination and predriver-load decks at every corner
+and gave the same launch swing, de-emphasis, termination codes and load ratios as below; the
+other decks were not rerun after the last circuit change and are not part of sign-off.
 
 Driver and predrivers
 ---------------------

@@ -73,6 +73,20 @@ Serializer
   of the retimer window. Fix: three clock buffers (``clkbufmap``) in the serializer's clock
   path. Clock to d is now 47 to 80 ps over the five corners (``benches/serializer.sp``).
 
+- **Serializer bench lost its operating point at ss_cold and ff_cold.** The kit flops are
+  bistable and ngspice found no DC solution for the netlist alone. Fix: the serializer bench
+  runs from zero (``uic``) and its reset cycles clear the state. The lane meets the same problem
+  and starts from the bias point (see Lane).
+
+Channel
+-------
+
+- **Two skin branches missed the S21 limit.** A ladder with two parallel R-L skin branches
+  was 0.69 dB off the analytic line; three branches give 0.245 dB (four give 0.20 dB), so the
+  ladder uses three. Without correcting the series target for the pi section, an exact ladder
+  of 60 sections was already 0.3 dB off at 20 GHz; the fit includes that correction
+  (``make -C channel test``).
+
 Current-mode path
 -----------------
 
