@@ -2,9 +2,10 @@ BUILD := ../build/channel
 CXX := g++
 CXXFLAGS := -O2 -std=c++17 -Wall -Wextra
 
-.PHONY: all test plot clean
+.PHONY: all netlist test plot clean
 
-all: channel.sp
+# The committed netlist is the product. Building never rewrites it; `make netlist` does, on purpose.
+all: $(BUILD)/gen_channel $(BUILD)/test_channel
 
 $(BUILD):
 	mkdir -p $@
@@ -15,8 +16,8 @@ $(BUILD)/gen_channel: gen_channel.cpp rlgc.hpp | $(BUILD)
 $(BUILD)/test_channel: test_channel.cpp rlgc.hpp | $(BUILD)
 	$(CXX) $(CXXFLAGS) -o $@ test_channel.cpp
 
-channel.sp: $(BUILD)/gen_channel
-	$(BUILD)/gen_channel $@
+netlist: $(BUILD)/gen_channel
+	$(BUILD)/gen_channel channel.sp
 
 # The committed netlist is compared with a fresh one, never rewritten here.
 test: $(BUILD)/gen_channel $(BUILD)/test_channel

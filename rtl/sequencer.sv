@@ -1,0 +1,148 @@
+// Bring-up sequencer from reset to data.
+module sequencer (
+  input  logic       clk500,
+  input  logic       rst_n,
+  input  logic       enable,         // CTRL.enable, low returns to reset
+  input  logic       term_override,  // calibration skipped
+  input  logic       start_cal,      // CTRL.start_cal, acted on in data
+  input  logic       cal_finished,
+  input  logic       cal_failed,
+  output logic [2:0] state,
+  output logic       driver_enable,
+  output logic       cal_enable,
+  output logic       term_load,      // store the calibrated code
+  output logic       term_restore,   // store the reset code
+  output logic       cal_done,
+  output logic       cal_fail,
+  output logic       timeout
+);
+
+  localparam int BiasWaitCycles = 256;  // 512 ns, the bias loops settle in about 200 ns at ss_cold
+  localparam int CalTimeoutCycles = 128;  // over twice the 58 cycles of a calibration
+  localparam int DriverSettleCycles = 16;  // 32 ns for the driver tails and the pads
+
+  localparam int Longest    = BiasWaitCycles > CalTimeoutCycles ? BiasWaitCycles : CalTimeoutCycles;
+  localparam int CountWidth = $clog2(Longest > DriverSettleCycles ? Longest : DriverSettleCycles);
+
+  typedef enum logic [2:0] {
+    Reset       = 3'd0,
+    BiasWait    = 3'd1,
+    Calibration = 3'd2,
+    DriverOn    = 3'd3,
+    Data        = 3'd4
+  } state_t;
+
+  state_t                state_q, state_d;
+  logic [CountWidth-1:0] count_q, count_d;  // cycles in the present state
+  logic                  driver_enable_q, driver_enable_d;
+  logic                  cal_enable_q, cal_enable_d;
+  logic                  cal_done_q, cal_done_d;
+  logic                  cal_fail_q, cal_fail_d;
+  logic                  timeout_q, timeout_d;
+
+  // NEXT STATE
+  // One counter serves every state's time-out because it restarts on each state change.
+  always_comb begin : next_state
+    state_d      = state_q;
+    count_d      = count_q + 1'b1;
+    cal_done_d   = cal_done_q;
+    cal_fail_d   = cal_fail_q;
+    timeout_d    = timeout_q;
+    term_load    = 1'b0;
+    term_restore = 1'b0;
+
+    case (state_q)
+      Reset: begin
+        count_d = '0;
+        if (enable) state_d = BiasWait;
+      end
+
+      BiasWait: begin
+        if (count_q == CountWidth'(BiasWaitCycles - 1)) begin
+          if (term_override) state_d = DriverOn;
+          else               state_d = Calibration;
+          cal_done_d = 1'b0;
+          cal_fail_d = 1'b0;
+          timeout_d  = 1'b0;
+        end
+      end
+
+      Calibration: begin
+        if (cal_finished) begin
+          state_d      = DriverOn;
+          cal_done_d   = !cal_failed;
+          cal_fail_d   = cal_failed;
+          term_load    = !cal_failed;
+          term_restore = cal_failed;
+        end else if (count_q == CountWidth'(CalTimeoutCycles - 1)) begin
+          state_d      = DriverOn;
+          cal_fail_d   = 1'b1;
+          timeout_d    = 1'b1;
+          term_restore = 1'b1;
+        end
+      end
+
+      DriverOn: begin
+        if (count_q == CountWidth'(DriverSettleCycles - 1)) state_d = Data;
+      end
+
+      Data: begin
+        count_d = '0;
+        if (start_cal && !term_override) begin
+          state_d    = Calibration;
+          cal_done_d = 1'b0;
+          cal_fail_d = 1'b0;
+          timeout_d  = 1'b0;
+        end
+      end
+
+      default: state_d = Reset;
+    endcase
+
+    if (!enable) state_d = Reset;
+    if (state_d != state_q) count_d = '0;
+
+    driver_enable_d = state_d == DriverOn || state_d == Data;
+    cal_enable_d    = state_d == Calibration;
+  end
+
+  // STATE
+  // The enables are flops of their own so that the analog blocks see no decode glitch.
+  always_ff @(posedge clk500) begin
+    if (!rst_n) begin
+      state_q         <= Reset;
+      count_q         <= '0;
+      driver_enable_q <= 1'b0;
+      cal_enable_q    <= 1'b0;
+      cal_done_q      <= 1'b0;
+      cal_fail_q      <= 1'b0;
+      timeout_q       <= 1'b0;
+    end else begin
+      state_q         <= state_d;
+      count_q         <= count_d;
+      driver_enable_q <= driver_enable_d;
+      cal_enable_q    <= cal_enable_d;
+      cal_done_q      <= cal_done_d;
+      cal_fail_q      <= cal_fail_d;
+      timeout_q       <= timeout_d;
+    end
+  end
+
+  // OUTPUTS
+  assign state         = state_q;
+  assign driver_enable = driver_enable_q;
+  assign cal_enable    = cal_enable_q;
+  assign cal_done      = cal_done_q;
+  assign cal_fail      = cal_fail_q;
+  assign timeout       = timeout_q;
+
+  // ASSERTIONS
+`ifndef SYNTHESIS
+  always @(posedge clk500) begin
+    if (rst_n) assert (!(driver_enable_q && cal_enable_q)) else $error("driver and calibration on together");
+    if (rst_n) assert (!(cal_done_q && cal_fail_q)) else $error("cal_done and cal_fail together");
+    if (rst_n) assert (state_q <= Data) else $error("sequencer in an undefined state %0d", state_q);
+  end
+`endif
+
+endmodule

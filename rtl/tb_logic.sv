@@ -1,0 +1,441 @@
+// Self-checking bench of the logic around a behavioural replica and comparator.
+module tb_logic;
+
+  // Delays are in bench steps, four to a clk500 half cycle, because the RTL carries no time unit.
+  localparam int HalfCycle = 4;
+  localparam int Cycle     = 2 * HalfCycle;
+
+  localparam logic [3:0] AddrCtrl   = 4'd0;
+  localparam logic [3:0] AddrDeemph = 4'd1;
+  localparam logic [3:0] AddrTerm   = 4'd2;
+  localparam logic [3:0] AddrStatus = 4'd3;
+
+  localparam int StateReset       = 0;
+  localparam int StateBiasWait    = 1;
+  localparam int StateCalibration = 2;
+  localparam int StateDriverOn    = 3;
+  localparam int StateData        = 4;
+
+  localparam int  ResetCode    = 71;
+  localparam int  BringUpLimit = 2000;   // cycles from enable to data
+  localparam real VddMv        = 700.0;
+  localparam real ReferenceMv  = 525.0;  // 3/4 vdd from the divider
+  localparam int  NodeSettle   = 12;     // bench steps, 3 ns from a code or swap change
+
+  logic        clk500 = 1'b0;
+  logic        rst_n = 1'b0;
+  logic [3:0]  addr = AddrStatus;
+  logic [7:0]  wdata = 8'h00;
+  logic        we = 1'b0;
+  logic [7:0]  rdata;
+  logic [31:0] words_in = 32'h0;
+  logic [31:0] words_out;
+  logic        driver_enable;
+  logic [19:0] deemph_code;
+  logic [6:0]  term_code;
+  logic        cal_enable;
+  logic        comp_swap;
+  logic        comp_out = 1'bx;
+
+  mite_logic dut (.*);
+
+  always #HalfCycle clk500 = ~clk500;
+
+  // CHECK COUNTS
+  int    failures = 0;
+  int    cases = 0;
+  int    checks = 0;
+  int    case_failures = 0;
+  string case_name = "";
+  bit    in_case = 1'b0;
+
+  // A check that fails between cases counts as a failed case of its own.
+  task automatic check(input bit ok, input string what);
+    checks++;
+    if (!ok) begin
+      if (in_case) case_failures++;
+      else failures++;
+      if (in_case) $display("FAIL [%s] at cycle %0d: %s", case_name, $time / Cycle, what);
+      else         $display("FAIL between cases at cycle %0d: %s", $time / Cycle, what);
+    end
+  endtask
+
+  task automatic begin_case(input string name);
+    case_name = name;
+    case_failures = 0;
+    in_case = 1'b1;
+  endtask
+
+  task automatic end_case();
+    cases++;
+    in_case = 1'b0;
+    if (case_failures != 0) failures++;
+    $display("case %-34s %s", case_name, case_failures == 0 ? "pass" : "FAIL");
+  endtask
+
+  // REPLICA AND COMPARATOR
+  // The replica node falls linearly with the code and equals the reference at ideal_code.
+  // The comparator decides on each rising edge and its output is unknown while it is off
+  // or while its inputs are still settling, so any early or stray use shows as an X.
+  typedef enum int {Linear, StuckLow, StuckHigh, ReferenceOpen, ReferenceShort} fault_t;
+
+  fault_t fault = Linear;
+  real    slope_mv = 1.0;     // node change per code
+  real    ideal_code = 71.0;
+  real    offset_mv = 0.0;    // latch offset, added after the swap
+  time    input_change = 0;
+
+  function automatic real node_mv(input int code);
+    case (fault)
+      ReferenceOpen:  return VddMv;
+      ReferenceShort: return 0.0;
+      default:        return ReferenceMv + slope_mv * (ideal_code - real'(code));
+    endcase
+  endfunction
+
+  always @(term_code or comp_swap or cal_enable) input_change = $time;
+
+  always @(posedge clk500) begin
+    real inp, inn;
+    logic decision;
+    if (comp_swap) begin
+      inp = ReferenceMv;
+      inn = node_mv(int'(term_code));
+    end else begin
+      inp = node_mv(int'(term_code));
+      inn = ReferenceMv;
+    end
+    if (!cal_enable || $isunknown(term_code) || $isunknown(comp_swap) || $time - input_change < NodeSettle) decision = 1'bx;
+    else if (fault == StuckLow)  decision = 1'b0;
+    else if (fault == StuckHigh) decision = 1'b1;
+    else                         decision = inp - inn + offset_mv > 0.0;
+    comp_out <= #1 decision;
+  end
+
+  // SEQUENCER MONITOR
+  // Every cycle after reset: outputs known, enables consistent with the state, and the
+  // time spent in each state recorded.
+  int bias_wait_cycles = dut.u_sequencer.BiasWaitCycles;
+  int cal_timeout_cycles = dut.u_sequencer.CalTimeoutCycles;
+  int driver_settle_cycles = dut.u_sequencer.DriverSettleCycles;
+
+  // Each port is tested alone because Icarus can report an unknown bit in a concatenation
+  // of known signals.
+  function automatic bit unknown_output();
+    return $isunknown(rdata) || $isunknown(words_out) || $isunknown(driver_enable) ||
+           $isunknown(deemph_code) || $isunknown(term_code) || $isunknown(cal_enable) ||
+           $isunknown(comp_swap);
+  endfunction
+
+  bit monitor = 1'b0;
+  int present_state = StateReset;
+  int state_cycles = 0;
+  int last_bias_wait = -1;
+  int last_calibration = -1;
+  int last_driver_on = -1;
+  int calibration_visits = 0;
+  int data_with_driver = 0;
+  int first_search = -1;
+  int second_search = -1;
+
+  always @(negedge clk500) if (monitor) begin
+    int state;
+    state = int'(dut.state);
+    check(!unknown_output(),
+          $sformatf("unknown output: rdata=%b driver_enable=%b term_code=%b cal_enable=%b comp_swap=%b",
+                    rdata, driver_enable, term_code, cal_enable, comp_swap));
+    check(cal_enable === (state == StateCalibration), $sformatf("cal_enable=%b in state %0d", cal_enable, state));
+    check(driver_enable === (state == StateDriverOn || state == StateData),
+          $sformatf("driver_enable=%b in state %0d", driver_enable, state));
+    check(!comp_swap || cal_enable, "comp_swap high outside calibration");
+    if (state == StateData && driver_enable === 1'b1) data_with_driver++;
+    if (dut.u_termcal.finished) begin
+      first_search = int'(dut.u_termcal.first_q);
+      second_search = int'(dut.u_termcal.code_q);
+    end
+
+    if (state != present_state) begin
+      case (present_state)
+        StateBiasWait:    last_bias_wait = state_cycles;
+        StateCalibration: last_calibration = state_cycles;
+        StateDriverOn:    last_driver_on = state_cycles;
+        default: ;
+      endcase
+      if (state == StateCalibration) calibration_visits++;
+      present_state = state;
+      state_cycles = 1;
+    end else begin
+      state_cycles++;
+    end
+  end
+
+  // HOST PORT
+  task automatic write_register(input logic [3:0] address, input logic [7:0] value);
+    @(negedge clk500);
+    addr  = address;
+    wdata = value;
+    we    = 1'b1;
+    @(negedge clk500);
+    we    = 1'b0;
+    addr  = AddrStatus;
+  endtask
+
+  task automatic read_register(input logic [3:0] address, output logic [7:0] value);
+    @(negedge clk500);
+    addr = address;
+    #1;
+    value = rdata;
+    addr = AddrStatus;
+  endtask
+
+  task automatic apply_reset();
+    monitor = 1'b0;
+    @(negedge clk500);
+    rst_n = 1'b0;
+    repeat (2) @(negedge clk500);
+    rst_n = 1'b1;
+    present_state = StateReset;
+    state_cycles = 0;
+    last_bias_wait = -1;
+    last_calibration = -1;
+    last_driver_on = -1;
+    calibration_visits = 0;
+    data_with_driver = 0;
+    first_search = -1;
+    second_search = -1;
+    monitor = 1'b1;
+  endtask
+
+  int waited_cycles = 0;
+
+  task automatic wait_for_data(input int limit);
+    waited_cycles = 0;
+    while (int'(dut.state) != StateData && waited_cycles < limit) begin
+      @(negedge clk500);
+      waited_cycles++;
+    end
+    check(int'(dut.state) == StateData, $sformatf("no data state within %0d cycles", limit));
+    repeat (4) @(negedge clk500);
+  endtask
+
+  task automatic start_calibration();
+    int waited = 0;
+    write_register(AddrCtrl, 8'h05);
+    while (int'(dut.state) != StateCalibration && waited < 4) begin
+      @(negedge clk500);
+      waited++;
+    end
+    check(int'(dut.state) == StateCalibration, "start_cal did not reach calibration");
+  endtask
+
+  task automatic set_comparator(input fault_t kind, input real slope, input real ideal, input real offset);
+    fault      = kind;
+    slope_mv   = slope;
+    ideal_code = ideal;
+    offset_mv  = offset;
+  endtask
+
+  // END OF A BRING-UP
+  // Status, the TERM register and the pins must agree, with the sequencer in data.
+  task automatic check_data(input bit done, input bit fail, input bit timed_out);
+    logic [7:0] status, term;
+    read_register(AddrStatus, status);
+    read_register(AddrTerm, term);
+    check(status[2:0] == 3'(StateData), $sformatf("STATUS.state = %0d, expected data", status[2:0]));
+    check(status[3] === done, $sformatf("cal_done = %b, expected %b", status[3], done));
+    check(status[4] === fail, $sformatf("cal_fail = %b, expected %b", status[4], fail));
+    check(status[5] === timed_out, $sformatf("timeout = %b, expected %b", status[5], timed_out));
+    check(term_code === term[6:0], $sformatf("term_code pin %0d against TERM.code %0d", term_code, term[6:0]));
+    check(driver_enable === 1'b1, "driver_enable low in data");
+    check(data_with_driver > 0, "data never seen with driver_enable high");
+    check(bias_wait_cycles == last_bias_wait,
+          $sformatf("bias wait lasted %0d cycles, expected %0d", last_bias_wait, bias_wait_cycles));
+    check(driver_settle_cycles == last_driver_on,
+          $sformatf("driver on lasted %0d cycles, expected %0d", last_driver_on, driver_settle_cycles));
+    if (fail) check(term_code == 7'(ResetCode), $sformatf("term_code %0d after a failure, expected %0d", term_code, ResetCode));
+  endtask
+
+  task automatic calibration_case(input string name, input fault_t kind, input real slope, input real ideal,
+                                  input real offset, input bit good);
+    real error;
+    int  bring_up;
+    begin_case(name);
+    set_comparator(kind, slope, ideal, offset);
+    apply_reset();
+    write_register(AddrTerm, 8'd20);
+    write_register(AddrCtrl, 8'h01);
+    wait_for_data(BringUpLimit);
+    bring_up = waited_cycles;
+    check_data(good, !good, 1'b0);
+    check(calibration_visits == 1, $sformatf("%0d visits to calibration", calibration_visits));
+    error = real'(term_code) - ideal;
+    if (good) check(error <= 1.0 && error >= -1.0,
+                    $sformatf("code %0d, ideal %0.2f", term_code, ideal));
+    $display("  first_search_code = %0d, second_search_code = %0d, term_code = %0d, calibration_cycles = %0d, bring_up_cycles = %0d",
+             first_search, second_search, term_code, last_calibration, bring_up);
+    end_case();
+  endtask
+
+  // PRBS7 REFERENCE
+  // The sequence as the lane's bench script computes it, one new bit a step.
+  function automatic logic [31:0] prbs_word(input int index);
+    logic [6:0]  state;
+    logic        fresh;
+    logic [31:0] word;
+    state = 7'h7f;
+    word  = '0;
+    for (int k = 0; k < 32 * (index + 1); k++) begin
+      fresh = state[6] ^ state[5];
+      state = {state[5:0], fresh};
+      if (k >= 32 * index) word[k - 32 * index] = fresh;
+    end
+    return word;
+  endfunction
+
+  // CASES
+  initial begin
+    logic [7:0]  value;
+    int          expected;
+    int          seed;
+    logic [31:0] sent;
+
+    seed = 11;
+
+    // BENCH CONSTANTS
+    // Words 0 and 11 of the reference are those of the lane's bench script.
+    begin_case("bench constants");
+    check(bias_wait_cycles > 0 && cal_timeout_cycles > 0 && driver_settle_cycles > 0, "sequencer counts not read");
+    check(prbs_word(0) == 32'h4f14_3040 && prbs_word(11) == 32'h1fd5_33ba, "bench PRBS7 reference disagrees with the lane's");
+    end_case();
+
+    // CALIBRATION
+    calibration_case("good calibration, tt slope", Linear, 1.0, 71.3, 0.0, 1'b1);
+    calibration_case("ff slope, offset +15 mV", Linear, 1.2, 99.4, 15.0, 1'b1);
+    calibration_case("ff slope, offset -15 mV", Linear, 1.2, 99.4, -15.0, 1'b1);
+    calibration_case("ss slope, offset +20 mV", Linear, 0.7, 40.2, 20.0, 1'b1);
+    calibration_case("ss slope, offset -20 mV", Linear, 0.7, 40.2, -20.0, 1'b1);
+    calibration_case("comparator stuck low", StuckLow, 1.0, 71.3, 0.0, 1'b0);
+    calibration_case("comparator stuck high", StuckHigh, 1.0, 71.3, 0.0, 1'b0);
+    calibration_case("reference open, node at vdd", ReferenceOpen, 1.0, 71.3, 0.0, 1'b0);
+    calibration_case("reference shorted, node at 0", ReferenceShort, 1.0, 71.3, 0.0, 1'b0);
+    calibration_case("searches 86 codes apart", Linear, 0.7, 64.0, 30.0, 1'b0);
+
+    // CALIBRATION TIME-OUT, TERMCAL HELD BY A BENCH FORCE ON ITS SETTLE COUNTER
+    begin_case("calibration time-out");
+    set_comparator(Linear, 1.0, 71.3, 0.0);
+    apply_reset();
+    write_register(AddrTerm, 8'd20);
+    force dut.u_termcal.settle_q = '0;
+    write_register(AddrCtrl, 8'h01);
+    wait_for_data(BringUpLimit);
+    release dut.u_termcal.settle_q;
+    check_data(1'b0, 1'b1, 1'b1);
+    check(last_calibration == cal_timeout_cycles,
+          $sformatf("calibration lasted %0d cycles, expected the time-out of %0d", last_calibration, cal_timeout_cycles));
+    end_case();
+
+    // TERM OVERRIDE
+    begin_case("TERM override skips calibration");
+    set_comparator(StuckLow, 1.0, 71.3, 0.0);
+    apply_reset();
+    write_register(AddrTerm, 8'h80 | 8'd33);
+    write_register(AddrCtrl, 8'h01);
+    wait_for_data(BringUpLimit);
+    check_data(1'b0, 1'b0, 1'b0);
+    check(calibration_visits == 0, "calibration ran under override");
+    check(term_code == 7'd33, $sformatf("term_code %0d, expected the written 33", term_code));
+    write_register(AddrCtrl, 8'h05);
+    repeat (8) @(negedge clk500);
+    check(calibration_visits == 0 && int'(dut.state) == StateData, "start_cal acted on under override");
+    end_case();
+
+    // RECALIBRATION FROM DATA
+    begin_case("start_cal recalibrates from data");
+    set_comparator(Linear, 1.0, 71.3, 0.0);
+    apply_reset();
+    write_register(AddrCtrl, 8'h01);
+    wait_for_data(BringUpLimit);
+    set_comparator(Linear, 1.0, 52.6, 0.0);
+    start_calibration();
+    read_register(AddrCtrl, value);
+    check(value == 8'h01, $sformatf("CTRL reads %h after start_cal, expected 01", value));
+    wait_for_data(BringUpLimit);
+    check(calibration_visits == 2, $sformatf("%0d visits to calibration, expected 2", calibration_visits));
+    check(term_code == 7'd52 || term_code == 7'd53, $sformatf("recalibrated code %0d, ideal 52.6", term_code));
+    end_case();
+
+    // FAILED RECALIBRATION
+    begin_case("failed recalibration restores 71");
+    set_comparator(StuckHigh, 1.0, 52.6, 0.0);
+    start_calibration();
+    wait_for_data(BringUpLimit);
+    check(calibration_visits == 3, $sformatf("%0d visits to calibration, expected 3", calibration_visits));
+    check_data(1'b0, 1'b1, 1'b0);
+    end_case();
+
+    // ENABLE CLEARED
+    begin_case("enable cleared returns to reset");
+    write_register(AddrCtrl, 8'h00);
+    repeat (2) @(negedge clk500);
+    check(int'(dut.state) == StateReset && driver_enable === 1'b0 && cal_enable === 1'b0,
+          $sformatf("state %0d driver_enable %b after enable cleared", dut.state, driver_enable));
+    write_register(AddrCtrl, 8'h01);
+    repeat (100) @(negedge clk500);
+    write_register(AddrCtrl, 8'h00);
+    repeat (2) @(negedge clk500);
+    check(int'(dut.state) == StateReset && driver_enable === 1'b0, "no return to reset from bias wait");
+    set_comparator(Linear, 1.0, 71.3, 0.0);
+    write_register(AddrCtrl, 8'h01);
+    wait_for_data(BringUpLimit);
+    check_data(1'b1, 1'b0, 1'b0);
+    end_case();
+
+    // DEEMPH CLAMP
+    begin_case("DEEMPH clamp at 20");
+    for (int v = 0; v < 256; v++) begin
+      write_register(AddrDeemph, 8'(v));
+      read_register(AddrDeemph, value);
+      expected = v > 20 ? 20 : v;
+      check(value == 8'(expected), $sformatf("DEEMPH write %0d reads %0d, expected %0d", v, value, expected));
+      for (int j = 0; j < 20; j++)
+        check(deemph_code[j] === (expected > j), $sformatf("deemph_code %b at n = %0d", deemph_code, expected));
+    end
+    check(int'(dut.state) == StateData && driver_enable === 1'b1, "left data during DEEMPH writes");
+    end_case();
+
+    // PRBS7 WORDS
+    // Word 0 appears one cycle after the edge that stores prbs_select, then one word a cycle.
+    begin_case("PRBS7 words against the reference");
+    write_register(AddrCtrl, 8'h03);
+    @(negedge clk500);
+    for (int m = 0; m < 12; m++) begin
+      check(words_out === prbs_word(m), $sformatf("word %0d = %h, expected %h", m, words_out, prbs_word(m)));
+      @(negedge clk500);
+    end
+    write_register(AddrCtrl, 8'h01);
+    write_register(AddrCtrl, 8'h03);
+    @(negedge clk500);
+    check(words_out === prbs_word(0), "PRBS7 does not restart at word 0 when selected again");
+    check(int'(dut.state) == StateData && driver_enable === 1'b1, "left data during PRBS7");
+    end_case();
+
+    // HOST WORDS
+    begin_case("host words pass with one cycle of latency");
+    write_register(AddrCtrl, 8'h01);
+    for (int m = 0; m < 16; m++) begin
+      sent = $random(seed);
+      words_in = sent;
+      @(negedge clk500);
+      check(words_out === sent, $sformatf("words_out %h, expected %h", words_out, sent));
+    end
+    check(int'(dut.state) == StateData && driver_enable === 1'b1, "left data during host words");
+    end_case();
+
+    $display("checks = %0d", checks);
+    $display("failures = %0d", failures);
+    $display("cases = %0d", cases);
+    if (failures != 0 || cases == 0) $fatal(1, "%0d of %0d cases failed", failures, cases);
+    $finish(0);
+  end
+
+endmodule
