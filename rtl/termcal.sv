@@ -8,7 +8,7 @@ module termcal (
   output logic       swap,
   output logic       finished,  // held until enable falls
   output logic       fail,
-  output logic [6:0] result     // rounded mean of the two searches
+  output logic [6:0] result     // mean of the two searches, corrected and rounded
 );
 
   // Each trial code is held for SettleCycles before comp_out is sampled, which gives the
@@ -35,7 +35,7 @@ module termcal (
 
   logic                   keep;
   logic [6:0]             decided;
-  logic [7:0]             sum;
+  logic [8:0]             sum;
   logic [7:0]             spread;
   logic                   at_rail;
 
@@ -46,7 +46,9 @@ module termcal (
   assign decided = keep ? code_q : code_q & ~bit_q;
 
   // VERDICT
-  assign sum     = {1'b0, first_q} + {1'b0, decided} + 8'd1;
+  // Each search ends on the last code below its crossing, half a code low on average, so the
+  // mean is taken half a code up before it is rounded.
+  assign sum     = {2'b0, first_q} + {2'b0, decided} + 9'd2;
   assign spread  = first_q > decided ? {1'b0, first_q - decided} : {1'b0, decided - first_q};
   assign at_rail = first_q == '0 || first_q == '1 || decided == '0 || decided == '1;
 

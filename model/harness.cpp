@@ -1,0 +1,132 @@
+#include "harness.hpp"
+
+namespace model {
+
+Logic::Logic() : Logic(nullptr) {}
+
+Logic::Logic(VerilatedContext* context)
+    : own_context_(context ? nullptr : new VerilatedContext),
+      context_(context ? context : own_context_.get()),
+      top_(new Vmite_logic{context_, "TOP"})
+{
+    top_->clk500 = 0;
+    top_->rst_n = 0;
+    top_->addr = 0;
+    top_->wdata = 0;
+    top_->we = 0;
+    top_->words_in = 0;
+    top_->comp_out = 0;
+    top_->eval();
+}
+
+void Logic::half_cycle(int level)
+{
+    context_->timeInc(1);
+    top_->clk500 = level;
+    top_->eval();
+}
+
+// comp_out is set from the outputs of the last edge and sampled on the next rising edge.
+void Logic::cycle()
+{
+    if (comparator_)
+        top_->comp_out = comparator_->decide(top_->term_code, top_->comp_swap, top_->cal_enable);
+    half_cycle(1);
+    half_cycle(0);
+    ++cycles_;
+    note_step();
+}
+
+void Logic::note_step()
+{
+    if (!top_->cal_enable) {
+        last_code_ = -1;
+        return;
+    }
+    const int code = top_->term_code;
+    const int swap = top_->comp_swap;
+    if (code == last_code_ && swap == last_swap_)
+        return;
+    last_code_ = code;
+    last_swap_ = swap;
+    CalibrationStep step;
+    step.cycle = cycles_;
+    step.swap = swap;
+    step.code = code;
+    if (comparator_) {
+        step.node = comparator_->node(code);
+        step.decision = comparator_->decide(code, swap, true);
+    }
+    steps_.push_back(step);
+}
+
+void Logic::reset(int cycles)
+{
+    top_->rst_n = 0;
+    for (int k = 0; k < cycles; ++k)
+        cycle();
+    top_->rst_n = 1;
+    cycle();
+}
+
+void Logic::write(int address, int data)
+{
+    top_->addr = static_cast<uint8_t>(address);
+    top_->wdata = static_cast<uint8_t>(data);
+    top_->we = 1;
+    cycle();
+    top_->we = 0;
+}
+
+int Logic::read(int address)
+{
+    top_->addr = static_cast<uint8_t>(address);
+    top_->eval();
+    return top_->rdata;
+}
+
+Status Logic::status()
+{
+    const int value = read(Register::status);
+    Status result;
+    result.state = value & 7;
+    result.cal_done = value >> 3 & 1;
+    result.cal_fail = value >> 4 & 1;
+    result.timeout = value >> 5 & 1;
+    return result;
+}
+
+bool Logic::run_until(int state, long cycles)
+{
+    for (long k = 0; k < cycles; ++k) {
+        if (status().state == state)
+            return true;
+        cycle();
+    }
+    return status().state == state;
+}
+
+std::vector<int> Logic::data_bits(int count)
+{
+    std::vector<int> bits;
+    bits.reserve(static_cast<std::size_t>(count) + 32);
+    while (static_cast<int>(bits.size()) < count) {
+        const uint32_t word = top_->words_out;
+        for (int i = 0; i < 32; ++i)
+            bits.push_back(static_cast<int>(word >> i & 1u));
+        cycle();
+    }
+    bits.resize(static_cast<std::size_t>(count));
+    return bits;
+}
+
+int Logic::deemph_code() const
+{
+    const uint32_t code = top_->deemph_code;
+    int units = 0;
+    while (units < 20 && (code >> units & 1u))
+        ++units;
+    return code == ((1u << units) - 1u) ? units : -1;
+}
+
+}

@@ -1,0 +1,376 @@
+#include "link.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <random>
+#include <stdexcept>
+
+namespace model {
+
+using channel::pi;
+
+// NETWORK
+complex far_load_impedance(const Network& network, double frequency)
+{
+    const double omega = 2.0 * pi * frequency;
+    return 1.0 / complex{1.0 / network.far_load, omega * network.far_capacitance};
+}
+
+complex line_input_impedance(const Network& network, double frequency)
+{
+    const channel::Abcd m = channel::line_abcd(network.line, frequency);
+    const complex load = far_load_impedance(network, frequency);
+    return (m.a * load + m.b) / (m.c * load + m.d);
+}
+
+// The pad node takes the current, and the line carries its voltage to the far end as
+// V2 = V1 / (A + B / ZL).
+complex transimpedance(const Network& network, double frequency)
+{
+    const double omega = 2.0 * pi * frequency;
+    const channel::Abcd m = channel::line_abcd(network.line, frequency);
+    const complex load = far_load_impedance(network, frequency);
+    const complex pad_admittance = complex{1.0 / network.termination, omega * network.near_capacitance}
+                                   + 1.0 / line_input_impedance(network, frequency);
+    return 1.0 / pad_admittance / (m.a + m.b / load);
+}
+
+// FFT
+namespace {
+
+void transform(std::vector<complex>& values, double sign)
+{
+    const std::size_t size = values.size();
+    if (size == 0 || (size & (size - 1)) != 0)
+        throw std::invalid_argument("FFT length must be a power of two");
+
+    for (std::size_t i = 1, j = 0; i < size; ++i) {
+        std::size_t bit = size >> 1;
+        for (; j & bit; bit >>= 1)
+            j ^= bit;
+        j ^= bit;
+        if (i < j)
+            std::swap(values[i], values[j]);
+    }
+
+    for (std::size_t length = 2; length <= size; length <<= 1) {
+        const double angle = sign * 2.0 * pi / static_cast<double>(length);
+        const complex turn{std::cos(angle), std::sin(angle)};
+        for (std::size_t start = 0; start < size; start += length) {
+            complex twiddle{1.0};
+            for (std::size_t k = 0; k < length / 2; ++k) {
+                const complex even = values[start + k];
+                const complex odd = values[start + k + length / 2] * twiddle;
+                values[start + k] = even + odd;
+                values[start + k + length / 2] = even - odd;
+                twiddle *= turn;
+            }
+        }
+    }
+}
+
+// Spectrum of a unit-area box of the ramp's length starting at t = 0.
+complex ramp_spectrum(double ramp, double frequency)
+{
+    if (ramp <= 0.0 || frequency == 0.0)
+        return 1.0;
+    const double x = pi * frequency * ramp;
+    return std::polar(std::sin(x) / x, -x);
+}
+
+}
+
+void inverse_fft(std::vector<complex>& values) { transform(values, +1.0); }
+
+void forward_fft(std::vector<complex>& values) { transform(values, -1.0); }
+
+// RESPONSES
+double ramp_from_edge(double edge_10_90) { return edge_10_90 / 0.8; }
+
+std::vector<double> impulse_response(const Network& network, double ramp)
+{
+    const int size = response_points;
+    const double frequency_step = 1.0 / response_period;  // Hz
+    std::vector<complex> spectrum(static_cast<std::size_t>(size));
+    for (int k = 0; k <= size / 2; ++k) {
+        const double frequency = k * frequency_step;
+        spectrum[static_cast<std::size_t>(k)] = transimpedance(network, frequency) * ramp_spectrum(ramp, frequency);
+    }
+    spectrum[static_cast<std::size_t>(size / 2)] = spectrum[static_cast<std::size_t>(size / 2)].real();
+    for (int k = size / 2 + 1; k < size; ++k)
+        spectrum[static_cast<std::size_t>(k)] = std::conj(spectrum[static_cast<std::size_t>(size - k)]);
+
+    inverse_fft(spectrum);
+
+    std::vector<double> impulse(static_cast<std::size_t>(size));
+    for (int n = 0; n < size; ++n)
+        impulse[static_cast<std::size_t>(n)] = spectrum[static_cast<std::size_t>(n)].real() / response_period;
+    return impulse;
+}
+
+std::vector<double> step_response(const Network& network, double ramp)
+{
+    // trapezoids, so that the step is not half a sample late
+    std::vector<double> step = impulse_response(network, ramp);
+    double sum = 0.0;
+    for (double& value : step) {
+        const double area = value * time_step;
+        value = sum + 0.5 * area;
+        sum += area;
+    }
+    return step;
+}
+
+// DRIVER
+Taps ideal_taps(int code, double total)
+{
+    return {total * (64 - code) / 64.0, total * code / 64.0};
+}
+
+double drive_current(const Taps& taps, int bit, int previous_bit)
+{
+    const double symbol = bit ? 1.0 : -1.0;
+    const double previous_symbol = previous_bit ? 1.0 : -1.0;
+    return taps.main * symbol - taps.post * previous_symbol;
+}
+
+// EDGE NOISE
+std::vector<double> edge_shifts(const EdgeNoise& noise, int boundaries)
+{
+    std::mt19937 generator(noise.seed);
+    std::normal_distribution<double> jitter(0.0, 1.0);
+    std::vector<double> shifts(static_cast<std::size_t>(boundaries));
+    for (int k = 0; k < boundaries; ++k) {
+        const double time = k * unit_interval;
+        const double ripple = 0.5 * noise.ripple_shift_pp() * std::sin(2.0 * pi * noise.ripple_frequency * time);
+        shifts[static_cast<std::size_t>(k)] = noise.jitter_rms * jitter(generator) + ripple;
+    }
+    return shifts;
+}
+
+// FAR-END WAVEFORM
+std::vector<double> far_end_waveform(const std::vector<double>& step, const Taps& taps, const std::vector<int>& bits,
+                                     const std::vector<double>& shifts)
+{
+    if (shifts.size() < bits.size())
+        throw std::invalid_argument("fewer edge shifts than bits");
+    if (step.size() < 2)
+        throw std::invalid_argument("step response too short");
+
+    // Past the last sample that differs from the settled level by a millionth, a step is
+    // added as a constant.
+    const long samples = static_cast<long>(bits.size()) * samples_per_ui;
+    const double settled = step.back();  // ohm
+    long span = static_cast<long>(step.size()) - 1;
+    while (span > 1 && std::fabs(step[static_cast<std::size_t>(span - 1)] - settled) <= 1e-6 * std::fabs(settled))
+        --span;
+    std::vector<double> wave(static_cast<std::size_t>(samples), 0.0);
+    std::vector<double> settled_changes(static_cast<std::size_t>(samples) + 1, 0.0);
+
+    double current = drive_current(taps, 0, 0);  // A
+    const double start_level = settled * current;
+
+    for (std::size_t k = 0; k < bits.size(); ++k) {
+        const int previous = k ? bits[k - 1] : 0;
+        const double next = drive_current(taps, bits[k], previous);
+        const double change = next - current;
+        current = next;
+        if (change == 0.0)
+            continue;
+
+        // ramp start, and the first sample at or after it
+        const double start = static_cast<double>(k) * unit_interval + shifts[k];
+        const long first = std::max(0L, static_cast<long>(std::ceil(start / time_step)));
+        const long last = std::min(samples, first + span);
+        for (long n = first; n < last; ++n) {
+            const double position = (n * time_step - start) / time_step;
+            const long index = static_cast<long>(position);
+            const double fraction = position - index;
+            const double value = index + 1 <= span
+                                     ? step[static_cast<std::size_t>(index)] * (1.0 - fraction)
+                                           + step[static_cast<std::size_t>(index + 1)] * fraction
+                                     : settled;
+            wave[static_cast<std::size_t>(n)] += change * value;
+        }
+        if (last < samples)
+            settled_changes[static_cast<std::size_t>(last)] += change * settled;
+    }
+
+    double level = start_level;
+    for (long n = 0; n < samples; ++n) {
+        level += settled_changes[static_cast<std::size_t>(n)];
+        wave[static_cast<std::size_t>(n)] += level;
+    }
+    return wave;
+}
+
+// STATISTICAL EYE
+std::vector<double> symbol_pulse(const std::vector<double>& step, const Taps& taps)
+{
+    const long size = static_cast<long>(step.size());
+    auto at = [&](long n) { return n >= 0 && n < size ? step[static_cast<std::size_t>(n)] : 0.0; };
+    auto bit_pulse = [&](long n) { return at(n) - at(n - samples_per_ui); };  // ohm
+
+    std::vector<double> pulse(step.size());
+    for (long n = 0; n < size; ++n)
+        pulse[static_cast<std::size_t>(n)] = taps.main * bit_pulse(n) - taps.post * bit_pulse(n - samples_per_ui);
+    return pulse;
+}
+
+std::vector<double> jitter_weights(const StatisticalSetup& setup)
+{
+    const double grid = setup.phase_step;
+
+    std::vector<double> gaussian{1.0};
+    if (setup.jitter_rms > 0.0) {
+        const long reach = static_cast<long>(std::ceil(8.0 * setup.jitter_rms / grid));
+        gaussian.assign(static_cast<std::size_t>(2 * reach + 1), 0.0);
+        for (long m = -reach; m <= reach; ++m) {
+            const double x = m * grid / setup.jitter_rms;
+            gaussian[static_cast<std::size_t>(m + reach)] = std::exp(-0.5 * x * x);
+        }
+    }
+
+    // The ripple's sine spends its time near its peaks, so it is sampled at uniform phase.
+    std::vector<double> ripple{1.0};
+    if (setup.ripple_shift_pp > 0.0) {
+        const double amplitude = 0.5 * setup.ripple_shift_pp;
+        const long reach = static_cast<long>(std::ceil(amplitude / grid)) + 1;
+        ripple.assign(static_cast<std::size_t>(2 * reach + 1), 0.0);
+        const int phases = 4096;
+        for (int p = 0; p < phases; ++p) {
+            const double position = amplitude * std::sin(2.0 * pi * (p + 0.5) / phases) / grid + reach;
+            const long index = static_cast<long>(std::floor(position));
+            const double fraction = position - index;
+            ripple[static_cast<std::size_t>(index)] += 1.0 - fraction;
+            ripple[static_cast<std::size_t>(index + 1)] += fraction;
+        }
+    }
+
+    std::vector<double> weights(gaussian.size() + ripple.size() - 1, 0.0);
+    for (std::size_t i = 0; i < gaussian.size(); ++i)
+        for (std::size_t j = 0; j < ripple.size(); ++j)
+            weights[i + j] += gaussian[i] * ripple[j];
+    double total = 0.0;
+    for (double weight : weights)
+        total += weight;
+    for (double& weight : weights)
+        weight /= total;
+    return weights;
+}
+
+namespace {
+
+class PulseReader {
+public:
+    explicit PulseReader(const std::vector<double>& pulse) : pulse_(pulse) {}
+
+    double at(double time) const
+    {
+        const double position = time / time_step;
+        if (position < 0.0 || position >= static_cast<double>(pulse_.size() - 1))
+            return 0.0;
+        const std::size_t index = static_cast<std::size_t>(position);
+        const double fraction = position - static_cast<double>(index);
+        return pulse_[index] * (1.0 - fraction) + pulse_[index + 1] * fraction;
+    }
+
+    double peak_time() const
+    {
+        const auto peak = std::max_element(pulse_.begin(), pulse_.end());
+        return static_cast<double>(peak - pulse_.begin()) * time_step;
+    }
+
+private:
+    const std::vector<double>& pulse_;
+};
+
+// Probability that a sample of +1 falls to 0 V or below. The ISI of random neighbours is
+// binned over its whole range, each cursor split between two bins to keep its mean.
+double error_probability(const PulseReader& pulse, double phase, const StatisticalSetup& setup)
+{
+    constexpr int bins = 2048;
+    const double main = pulse.at(phase);
+
+    std::vector<double> cursors;
+    double range = 0.0;
+    for (int j = -setup.cursors_before; j <= setup.cursors_after; ++j) {
+        if (j == 0)
+            continue;
+        const double cursor = std::fabs(pulse.at(phase + j * unit_interval));
+        if (cursor > 0.0) {
+            cursors.push_back(cursor);
+            range += cursor;
+        }
+    }
+    if (range <= 1e-9 * std::fabs(main))
+        return main > 0.0 ? 0.0 : 1.0;
+
+    // value of bin i is -range + i * width, every cursor starting at its low side
+    const double width = 2.0 * range / bins;
+    std::vector<double> density(static_cast<std::size_t>(bins + cursors.size() + 2), 0.0);
+    std::vector<double> next(density.size(), 0.0);
+    density[0] = 1.0;
+    std::size_t top = 0;
+    for (double cursor : cursors) {
+        const double shift = 2.0 * cursor / width;
+        const std::size_t whole = static_cast<std::size_t>(shift);
+        const double fraction = shift - static_cast<double>(whole);
+        std::fill(next.begin(), next.begin() + static_cast<long>(std::min(next.size(), top + whole + 2)), 0.0);
+        for (std::size_t i = 0; i <= top; ++i) {
+            const double half = 0.5 * density[i];
+            next[i] += half;
+            next[i + whole] += half * (1.0 - fraction);
+            next[i + whole + 1] += half * fraction;
+        }
+        top = std::min(density.size() - 1, top + whole + 1);
+        std::swap(density, next);
+    }
+
+    const double threshold = (range - main) / width;  // bins at or below -main
+    if (threshold < 0.0)
+        return 0.0;
+    const std::size_t last = std::min(top, static_cast<std::size_t>(std::floor(threshold)));
+    double probability = 0.0;
+    for (std::size_t i = 0; i <= last; ++i)
+        probability += density[i];
+    return std::min(1.0, probability);
+}
+
+}
+
+StatisticalEye statistical_eye(const std::vector<double>& pulse, const StatisticalSetup& setup)
+{
+    const PulseReader reader(pulse);
+    const std::vector<double> weights = jitter_weights(setup);
+    const long reach = static_cast<long>(weights.size() / 2);
+    const long phases = static_cast<long>(std::llround(2.0 * unit_interval / setup.phase_step));
+    const double first_phase = reader.peak_time() - unit_interval;
+
+    // error probability without jitter, over two UI and the jitter's reach
+    std::vector<double> errors(static_cast<std::size_t>(phases + 2 * reach));
+    for (long i = 0; i < static_cast<long>(errors.size()); ++i)
+        errors[static_cast<std::size_t>(i)] = error_probability(reader, first_phase + (i - reach) * setup.phase_step, setup);
+
+    // longest run of phases under the target rate with jitter
+    long best = 0;
+    long best_end = 0;
+    long run = 0;
+    for (long i = 0; i < phases; ++i) {
+        double rate = 0.0;
+        for (long m = 0; m < static_cast<long>(weights.size()); ++m)
+            rate += weights[static_cast<std::size_t>(m)] * errors[static_cast<std::size_t>(i + m)];
+        run = rate < setup.error_rate ? run + 1 : 0;
+        if (run > best) {
+            best = run;
+            best_end = i;
+        }
+    }
+
+    StatisticalEye eye;
+    eye.width = std::min(1.0, best * setup.phase_step / unit_interval);
+    eye.centre = first_phase + (best_end - 0.5 * (best - 1)) * setup.phase_step;
+    return eye;
+}
+
+}

@@ -1,0 +1,103 @@
+#pragma once
+
+#include "../channel/rlgc.hpp"
+
+#include <cmath>
+#include <complex>
+#include <vector>
+
+namespace model {
+
+using channel::complex;
+
+// TIME GRID
+// Responses come from one inverse FFT of 262144 points at 0.5 ps, a 131 ns period and a
+// 7.63 MHz frequency step. The skin effect's tail is long, so a 32 ns period, which must end
+// at the DC value, read the step 0.6% high at 10 ns.
+constexpr double time_step = 0.5e-12;        // s
+constexpr int response_points = 1 << 18;
+constexpr double response_period = response_points * time_step;  // s
+constexpr double unit_interval = 62.5e-12;   // s
+constexpr int samples_per_ui = 125;
+
+// NETWORK FROM PAD CURRENT TO FAR END
+// One side of the pair. The pad leg returns to vdd and the far-end load to 0.7 V, both AC
+// ground, so the pair's differential voltage is this transimpedance times the differential
+// current (current sunk from padn less current sunk from padp).
+struct Network {
+    double termination = 50.0;          // ohm, calibrated pad leg
+    double near_capacitance = 150e-15;  // F, pad and ESD
+    double far_capacitance = 150e-15;   // F, bench receiver pad
+    double far_load = 50.0;             // ohm
+    channel::Line line;
+};
+
+complex far_load_impedance(const Network& network, double frequency);
+complex line_input_impedance(const Network& network, double frequency);
+complex transimpedance(const Network& network, double frequency);  // ohm
+
+// RESPONSES
+// Response to a unit current step whose linear ramp lasts ramp seconds (the 10 to 90% edge
+// over 0.8), sampled every time_step from the start of the ramp over response_points.
+std::vector<double> impulse_response(const Network& network, double ramp);  // ohm/s
+std::vector<double> step_response(const Network& network, double ramp);     // ohm
+double ramp_from_edge(double edge_10_90);                                   // s
+
+void inverse_fft(std::vector<complex>& values);  // unnormalised, size a power of two
+void forward_fft(std::vector<complex>& values);
+
+// DRIVER
+// Bit 1 steers the main tail to padn, so padp is high. The post tail takes the previous
+// bit inverted: with the previous bit at 1 it sinks from padp.
+struct Taps {
+    double main = 0.0;  // A
+    double post = 0.0;  // A
+};
+
+Taps ideal_taps(int code, double total);  // A, current split of the 64 units
+double drive_current(const Taps& taps, int bit, int previous_bit);  // A, differential
+
+// EDGE NOISE
+// Every bit boundary moves by a Gaussian random jitter and by the supply ripple times the
+// pad edge's sensitivity to vdd. The ripple is a sine at the supply network's impedance peak.
+struct EdgeNoise {
+    double jitter_rms = 0.5e-12;       // s, at the pad
+    double ripple_pp = 0.020;          // V
+    double ripple_frequency = 670e6;   // Hz
+    double delay_per_volt = 0.0;       // s/V, pad crossing against vdd
+    unsigned seed = 1;                 // std::mt19937
+
+    double ripple_shift_pp() const { return std::fabs(ripple_pp * delay_per_volt); }  // s
+};
+
+std::vector<double> edge_shifts(const EdgeNoise& noise, int boundaries);  // s
+
+// FAR-END WAVEFORM
+// Superposes one ramped step response for each change of the drive current. The run starts
+// settled at the current of a bit 0 after a bit 0.
+std::vector<double> far_end_waveform(const std::vector<double>& step, const Taps& taps, const std::vector<int>& bits,
+                                     const std::vector<double>& shifts);  // V, every time_step
+
+// STATISTICAL EYE
+// The pulse is the far-end response to one bit of +1 against -1 symbols at the chosen code,
+// sampled every time_step. Pad jitter is applied as a shift of the sampling phase, which
+// passes it to the far end unfiltered.
+struct StatisticalSetup {
+    double error_rate = 1e-12;
+    double jitter_rms = 0.0;       // s
+    double ripple_shift_pp = 0.0;  // s
+    double phase_step = 0.1e-12;   // s
+    int cursors_after = 160;       // UI of the pulse's tail that carry ISI
+    int cursors_before = 8;        // UI
+};
+
+struct StatisticalEye {
+    double width = 0.0;  // UI
+    double centre = 0.0; // s, from the pulse's start
+};
+
+std::vector<double> symbol_pulse(const std::vector<double>& step, const Taps& taps);  // V
+StatisticalEye statistical_eye(const std::vector<double>& pulse, const StatisticalSetup& setup);
+std::vector<double> jitter_weights(const StatisticalSetup& setup);  // on the phase grid, centred
+
+}

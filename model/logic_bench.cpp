@@ -1,0 +1,332 @@
+#include "comparator.hpp"
+#include "harness.hpp"
+#include "parameters.hpp"
+
+#include <verilated.h>
+
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <functional>
+#include <memory>
+#include <sstream>
+#include <string>
+#include <vector>
+
+double sc_time_stamp() { return 0; }
+
+namespace {
+
+using namespace model;
+
+constexpr int reset_cycles = 4;
+constexpr long bring_up_cycles = 20000;  // enable to data, far above the sequencer's time-outs
+constexpr int reset_code = 71;
+constexpr int prbs_words = 8;
+
+const char* const corners[] = {"tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"};
+
+struct Outcome {
+    std::vector<std::string> misses;
+    std::string summary;
+
+    void expect(bool condition, const std::string& what)
+    {
+        if (!condition)
+            misses.push_back(what);
+    }
+};
+
+// Code whose replica node lies nearest the reference.
+int nearest_code(const ReplicaTable& table)
+{
+    int best = 0;
+    for (int c = 1; c < term_codes; ++c)
+        if (std::fabs(table.replica[static_cast<std::size_t>(c)] - table.reference)
+            < std::fabs(table.replica[static_cast<std::size_t>(best)] - table.reference))
+            best = c;
+    return best;
+}
+
+Comparator comparator_for(const ReplicaTable& table, double offset, Comparator::Fault fault = Comparator::Fault::none)
+{
+    Comparator comparator;
+    comparator.replica = table.replica;
+    comparator.reference = table.reference;
+    comparator.offset = offset;
+    comparator.fault = fault;
+    return comparator;
+}
+
+// BRING-UP
+struct BringUp {
+    bool reached_data = false;
+    Status status;
+    int code = 0;
+    int register_code = 0;
+    bool driver_enable = false;
+    int steps = 0;
+};
+
+BringUp bring_up(Logic& logic, int ctrl)
+{
+    BringUp result;
+    logic.write(Register::ctrl, ctrl);
+    result.reached_data = logic.run_until(State::state_data, bring_up_cycles);
+    result.status = logic.status();
+    result.code = logic.term_code();
+    result.register_code = logic.read(Register::term) & 0x7f;
+    result.driver_enable = logic.driver_enabled();
+    result.steps = static_cast<int>(logic.steps().size());
+    return result;
+}
+
+std::string describe(const BringUp& run)
+{
+    std::ostringstream text;
+    text << "term_code " << run.code << ", cal_done " << run.status.cal_done << ", cal_fail " << run.status.cal_fail
+         << ", timeout " << run.status.timeout << ", state " << run.status.state;
+    return text.str();
+}
+
+void expect_data(Outcome& outcome, const BringUp& run)
+{
+    outcome.expect(run.reached_data, "sequencer not in data (state " + std::to_string(run.status.state) + ")");
+    outcome.expect(run.driver_enable, "driver_enable low in data");
+    outcome.expect(run.register_code == run.code, "TERM reads " + std::to_string(run.register_code)
+                                                      + " against term_code " + std::to_string(run.code));
+}
+
+void expect_calibrated(Outcome& outcome, const BringUp& run, int nearest, int tolerance)
+{
+    expect_data(outcome, run);
+    outcome.expect(run.status.cal_done, "cal_done low");
+    outcome.expect(!run.status.cal_fail, "cal_fail high");
+    if (tolerance >= 0)
+        outcome.expect(std::abs(run.code - nearest) <= tolerance,
+                       "code " + std::to_string(run.code) + " more than " + std::to_string(tolerance)
+                           + " from the nearest code " + std::to_string(nearest));
+}
+
+void expect_failed(Outcome& outcome, const BringUp& run)
+{
+    expect_data(outcome, run);
+    outcome.expect(run.status.cal_fail, "cal_fail low");
+    outcome.expect(!run.status.cal_done, "cal_done high");
+    outcome.expect(run.code == reset_code, "code " + std::to_string(run.code) + " is not the reset code 71");
+}
+
+// CASES
+struct Bench {
+    std::string folder;
+    int passed = 0;
+    int failed = 0;
+
+    ReplicaTable table(const std::string& corner) const
+    {
+        return read_replica_table(folder + "/replica_" + corner + ".txt");
+    }
+
+    void run(const std::string& name, const std::function<void(Outcome&)>& body)
+    {
+        Outcome outcome;
+        try {
+            body(outcome);
+        } catch (const std::exception& error) {
+            outcome.misses.push_back(std::string("could not run: ") + error.what());
+        }
+        const bool pass = outcome.misses.empty();
+        std::printf("%s %s: %s\n", pass ? "PASS" : "FAIL", name.c_str(), outcome.summary.c_str());
+        for (const std::string& miss : outcome.misses)
+            std::printf("    %s\n", miss.c_str());
+        std::fflush(stdout);
+        (pass ? passed : failed) += 1;
+    }
+
+    // Reset, enable with PRBS data, and run to data around the given comparator.
+    BringUp calibrate(const Comparator& comparator)
+    {
+        Logic logic;
+        logic.set_comparator(&comparator);
+        logic.reset(reset_cycles);
+        const BringUp result = bring_up(logic, CtrlBit::ctrl_enable | CtrlBit::ctrl_prbs_select);
+        logic.final();
+        return result;
+    }
+
+    void good(const std::string& name, const std::string& corner, double offset, int tolerance)
+    {
+        run(name, [&](Outcome& outcome) {
+            const ReplicaTable replica = table(corner);
+            const int nearest = nearest_code(replica);
+            const BringUp result = calibrate(comparator_for(replica, offset));
+            outcome.summary = describe(result) + ", nearest " + std::to_string(nearest);
+            expect_calibrated(outcome, result, nearest, tolerance);
+        });
+    }
+
+    void failing(const std::string& name, const Comparator& comparator)
+    {
+        run(name, [&](Outcome& outcome) {
+            const BringUp result = calibrate(comparator);
+            outcome.summary = describe(result);
+            expect_failed(outcome, result);
+        });
+    }
+};
+
+bool prbs_recurrence_holds(const std::vector<int>& bits)
+{
+    for (std::size_t k = 7; k < bits.size(); ++k)
+        if (bits[k] != (bits[k - 7] ^ bits[k - 6]))
+            return false;
+    for (int bit : bits)
+        if (bit)
+            return true;
+    return false;
+}
+
+}
+
+int main(int argc, char** argv)
+{
+    const std::unique_ptr<VerilatedContext> context{new VerilatedContext};
+    context->threads(1);
+    context->commandArgs(argc, argv);
+
+    Bench bench{std::string(MITE_ROOT) + "/tests/cases/logic"};
+    for (int k = 1; k < argc; ++k) {
+        const std::string word = argv[k];
+        if (word.rfind("+verilator", 0) == 0)
+            continue;
+        if (word[0] == '-') {
+            std::fprintf(stderr, "usage: logic_bench [REPLICA_TABLE_FOLDER]\n");
+            return 2;
+        }
+        bench.folder = word;
+    }
+    std::printf("replica tables from %s\n", bench.folder.c_str());
+
+    // CALIBRATION AT EACH CORNER
+    for (const char* corner : corners)
+        bench.good(std::string("calibration at ") + corner, corner, 0.0, 1);
+
+    // OFFSET AT THE FAST CORNERS
+    for (const char* corner : {"ff_cold", "ff_hot"}) {
+        bench.good(std::string("offset +15 mV at ") + corner, corner, 15e-3, 1);
+        bench.good(std::string("offset -15 mV at ") + corner, corner, -15e-3, 1);
+    }
+
+    // LARGE OFFSET AT THE SLOW CORNER
+    // Calibration must still close. The code is printed, not held, because the swapped mean
+    // cancels the offset only where the replica curve is straight.
+    bench.good("offset +20 mV at ss_hot", "ss_hot", 20e-3, -1);
+    bench.good("offset -20 mV at ss_hot", "ss_hot", -20e-3, -1);
+
+    // CALIBRATION THAT CANNOT SUCCEED
+    bench.run("reference resistor open, node at vdd", [&](Outcome& outcome) {
+        ReplicaTable replica = bench.table("tt");
+        replica.replica.assign(term_codes, replica.vdd);
+        const BringUp result = bench.calibrate(comparator_for(replica, 0.0));
+        outcome.summary = describe(result);
+        expect_failed(outcome, result);
+    });
+    bench.run("reference resistor shorted, node at 0 V", [&](Outcome& outcome) {
+        ReplicaTable replica = bench.table("tt");
+        replica.replica.assign(term_codes, 0.0);
+        const BringUp result = bench.calibrate(comparator_for(replica, 0.0));
+        outcome.summary = describe(result);
+        expect_failed(outcome, result);
+    });
+    bench.run("comparator stuck low", [&](Outcome& outcome) {
+        const BringUp result = bench.calibrate(comparator_for(bench.table("tt"), 0.0, Comparator::Fault::stuck_low));
+        outcome.summary = describe(result);
+        expect_failed(outcome, result);
+    });
+    bench.run("comparator stuck high", [&](Outcome& outcome) {
+        const BringUp result = bench.calibrate(comparator_for(bench.table("tt"), 0.0, Comparator::Fault::stuck_high));
+        outcome.summary = describe(result);
+        expect_failed(outcome, result);
+    });
+
+    // REGISTERS AND DATA
+    bench.run("TERM override skips calibration", [&](Outcome& outcome) {
+        const Comparator comparator = comparator_for(bench.table("tt"), 0.0);
+        Logic logic;
+        logic.set_comparator(&comparator);
+        logic.reset(reset_cycles);
+        logic.write(Register::term, 0x80 | 33);
+        const BringUp result = bring_up(logic, CtrlBit::ctrl_enable);
+        logic.final();
+        outcome.summary = describe(result) + ", search steps " + std::to_string(result.steps);
+        expect_data(outcome, result);
+        outcome.expect(result.code == 33, "code " + std::to_string(result.code) + ", written 33");
+        outcome.expect(result.steps == 0, "calibration ran");
+        outcome.expect(!result.status.cal_fail, "cal_fail high");
+    });
+
+    bench.run("start_cal recalibrates from data", [&](Outcome& outcome) {
+        Comparator comparator = comparator_for(bench.table("tt"), 0.0);
+        Logic logic;
+        logic.set_comparator(&comparator);
+        logic.reset(reset_cycles);
+        const BringUp first = bring_up(logic, CtrlBit::ctrl_enable | CtrlBit::ctrl_prbs_select);
+        const ReplicaTable slow = bench.table("ss_hot");
+        comparator = comparator_for(slow, 0.0);
+        logic.write(Register::ctrl, CtrlBit::ctrl_enable | CtrlBit::ctrl_prbs_select | CtrlBit::ctrl_start_cal);
+        logic.cycle();
+        const bool left_data = logic.status().state != State::state_data;
+        const BringUp second = bring_up(logic, CtrlBit::ctrl_enable | CtrlBit::ctrl_prbs_select);
+        logic.final();
+        outcome.summary = "first code " + std::to_string(first.code) + ", after start_cal " + describe(second)
+                          + ", nearest " + std::to_string(nearest_code(slow));
+        outcome.expect(left_data, "start_cal did not leave data");
+        expect_calibrated(outcome, second, nearest_code(slow), 1);
+    });
+
+    bench.run("DEEMPH thermometer code and clamp at 20", [&](Outcome& outcome) {
+        Logic logic;
+        logic.reset(reset_cycles);
+        std::ostringstream text;
+        for (int written : {0, 7, 20, 25, 31}) {
+            logic.write(Register::deemph, written);
+            logic.cycle();
+            const int want = written > 20 ? 20 : written;
+            const int read = logic.read(Register::deemph) & 0x1f;
+            text << written << "->" << logic.deemph_code() << " ";
+            outcome.expect(logic.deemph_code() == want, "written " + std::to_string(written) + ", code "
+                                                            + std::to_string(logic.deemph_code()));
+            outcome.expect(read == want, "written " + std::to_string(written) + ", DEEMPH reads " + std::to_string(read));
+        }
+        logic.final();
+        outcome.summary = text.str();
+    });
+
+    bench.run("PRBS7 words and host words", [&](Outcome& outcome) {
+        const Comparator comparator = comparator_for(bench.table("tt"), 0.0);
+        Logic logic;
+        logic.set_comparator(&comparator);
+        logic.reset(reset_cycles);
+        const BringUp result = bring_up(logic, CtrlBit::ctrl_enable | CtrlBit::ctrl_prbs_select);
+        expect_data(outcome, result);
+        const std::vector<int> bits = logic.data_bits(32 * prbs_words);
+        outcome.expect(prbs_recurrence_holds(bits), "words do not follow x^7 + x^6 + 1");
+        const uint32_t word = 0xa5c31e0fu;
+        logic.set_words(word);
+        logic.write(Register::ctrl, CtrlBit::ctrl_enable);
+        logic.cycle();
+        const std::vector<int> host = logic.data_bits(32);
+        logic.final();
+        int wrong = 0;
+        for (int i = 0; i < 32; ++i)
+            wrong += host[static_cast<std::size_t>(i)] != static_cast<int>(word >> i & 1u);
+        outcome.expect(wrong == 0, "host word 0xa5c31e0f came out with " + std::to_string(wrong) + " bits wrong");
+        outcome.summary = std::to_string(bits.size()) + " PRBS bits checked";
+    });
+
+    const int cases = bench.passed + bench.failed;
+    std::printf("failures = %d\n", bench.failed);
+    std::printf("cases = %d\n", cases);
+    std::printf("%d passed, %d failed\n", bench.passed, bench.failed);
+    return bench.failed ? 1 : 0;
+}

@@ -1,0 +1,123 @@
+#include "parameters.hpp"
+
+#include "../meas/waveform.hpp"
+
+#include <cctype>
+#include <fstream>
+#include <functional>
+#include <map>
+#include <string>
+#include <vector>
+
+namespace model {
+
+namespace {
+
+std::string trimmed(const std::string& text)
+{
+    const auto first = text.find_first_not_of(" \t\r");
+    if (first == std::string::npos)
+        return "";
+    const auto last = text.find_last_not_of(" \t\r");
+    return text.substr(first, last - first + 1);
+}
+
+bool valid_name(const std::string& name)
+{
+    if (name.empty())
+        return false;
+    for (char c : name)
+        if (!(std::isalnum(static_cast<unsigned char>(c)) || c == '_'))
+            return false;
+    return true;
+}
+
+struct Key {
+    std::string name;
+    std::function<void(Parameters&, double)> store;
+};
+
+std::vector<Key> keys()
+{
+    std::vector<Key> list = {
+        {"vdd_v", [](Parameters& p, double x) { p.vdd = x; }},
+        {"rscale", [](Parameters& p, double x) { p.rscale = x; }},
+        {"cscale", [](Parameters& p, double x) { p.cscale = x; }},
+        {"pad_current_edge_ps", [](Parameters& p, double x) { p.pad_current_edge = x * 1e-12; }},
+        {"pad_delay_ps_per_v", [](Parameters& p, double x) { p.pad_delay_per_volt = x * 1e-12; }},
+        {"replica_ref_v", [](Parameters& p, double x) { p.replica_reference = x; }},
+        {"comparator_offset_mv", [](Parameters& p, double x) { p.comparator_offset = x * 1e-3; }},
+    };
+    for (int n = 0; n < deemph_codes; ++n) {
+        const auto index = static_cast<std::size_t>(n);
+        list.push_back({"i_main_ma_n" + std::to_string(n), [index](Parameters& p, double x) { p.main_current[index] = x * 1e-3; }});
+        list.push_back({"i_post_ma_n" + std::to_string(n), [index](Parameters& p, double x) { p.post_current[index] = x * 1e-3; }});
+    }
+    for (int c = 0; c < term_codes; ++c) {
+        const auto index = static_cast<std::size_t>(c);
+        list.push_back({"term_mid_ohm_c" + std::to_string(c), [index](Parameters& p, double x) { p.termination[index] = x; }});
+        list.push_back({"replica_v_c" + std::to_string(c), [index](Parameters& p, double x) { p.replica[index] = x; }});
+    }
+    return list;
+}
+
+}
+
+Parameters read_parameters(const std::string& path)
+{
+    std::ifstream file(path);
+    if (!file)
+        throw ParameterError(path + ": cannot open the parameter file");
+
+    std::map<std::string, std::pair<double, int>> values;  // value and line
+    std::string line;
+    for (int number = 1; std::getline(file, line); ++number) {
+        const std::string where = path + ":" + std::to_string(number) + ": ";
+        const std::string text = trimmed(line.substr(0, line.find('#')));
+        if (text.empty())
+            continue;
+
+        const auto equals = text.find('=');
+        if (equals == std::string::npos)
+            throw ParameterError(where + "expected 'name = number', got '" + text + "'");
+        const std::string name = trimmed(text.substr(0, equals));
+        const std::string value = trimmed(text.substr(equals + 1));
+        if (!valid_name(name))
+            throw ParameterError(where + "bad key '" + name + "'");
+        double parsed = 0.0;
+        if (!meas::parse_number(value, parsed))
+            throw ParameterError(where + "key '" + name + "' has no number: '" + value + "'");
+        const auto earlier = values.find(name);
+        if (earlier != values.end())
+            throw ParameterError(where + "key '" + name + "' repeated, first given on line "
+                                 + std::to_string(earlier->second.second));
+        values[name] = {parsed, number};
+    }
+
+    Parameters parameters;
+    const std::vector<Key> expected = keys();
+    for (const Key& key : expected) {
+        const auto found = values.find(key.name);
+        if (found == values.end())
+            throw ParameterError(path + ": missing key '" + key.name + "'");
+        key.store(parameters, found->second.first);
+        values.erase(found);
+    }
+    if (!values.empty()) {
+        const auto& [name, entry] = *values.begin();
+        throw ParameterError(path + ":" + std::to_string(entry.second) + ": unknown key '" + name + "'");
+    }
+
+    if (!(parameters.vdd > 0.0))
+        throw ParameterError(path + ": key 'vdd_v' must be positive");
+    if (!(parameters.cscale > 0.0) || !(parameters.rscale > 0.0))
+        throw ParameterError(path + ": keys 'rscale' and 'cscale' must be positive");
+    if (parameters.pad_current_edge < 0.0)
+        throw ParameterError(path + ": key 'pad_current_edge_ps' must not be negative");
+    for (int c = 0; c < term_codes; ++c)
+        if (!(parameters.termination[static_cast<std::size_t>(c)] > 0.0))
+            throw ParameterError(path + ": key 'term_mid_ohm_c" + std::to_string(c) + "' must be positive");
+    return parameters;
+}
+
+}

@@ -1,0 +1,33 @@
+#pragma once
+
+#include <array>
+#include <stdexcept>
+#include <string>
+
+namespace model {
+
+constexpr int deemph_codes = 21;
+constexpr int term_codes = 128;
+
+struct ParameterError : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
+// Figures of one corner's block benches, read from lines of `name = number`.
+struct Parameters {
+    double vdd = 0.0;                                // V
+    double rscale = 1.0;
+    double cscale = 1.0;
+    std::array<double, deemph_codes> main_current{};  // A, main tail at each de-emphasis code
+    std::array<double, deemph_codes> post_current{};  // A, post tail
+    double pad_current_edge = 0.0;                   // s, 10 to 90%
+    double pad_delay_per_volt = 0.0;                 // s/V
+    std::array<double, term_codes> termination{};    // ohm, pad leg at mid-swing
+    std::array<double, term_codes> replica{};        // V, replica node
+    double replica_reference = 0.0;                  // V, 3/4 vdd from the divider
+    double comparator_offset = 0.0;                  // V, input-referred, latch
+};
+
+Parameters read_parameters(const std::string& path);
+
+}

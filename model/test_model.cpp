@@ -1,0 +1,328 @@
+#include "link.hpp"
+#include "parameters.hpp"
+
+#include <sys/wait.h>
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <functional>
+#include <sstream>
+#include <string>
+#include <vector>
+
+using namespace model;
+using channel::pi;
+
+namespace {
+
+// HARNESS
+struct Case {
+    std::vector<std::string> misses;
+
+    void expect(bool condition, const std::string& what)
+    {
+        if (!condition)
+            misses.push_back(what);
+    }
+
+    void near(const std::string& what, double got, double want, double tolerance)
+    {
+        if (!(std::fabs(got - want) <= tolerance)) {
+            std::ostringstream message;
+            message << what << " = " << got << ", want " << want << " +- " << tolerance;
+            misses.push_back(message.str());
+        }
+    }
+
+    void fails(const std::string& what, const std::function<void()>& step, const std::vector<std::string>& mentions)
+    {
+        try {
+            step();
+            misses.push_back(what + " gave a result instead of an error");
+        } catch (const ParameterError& error) {
+            for (const std::string& mention : mentions)
+                if (std::string(error.what()).find(mention) == std::string::npos)
+                    misses.push_back(what + " error '" + error.what() + "' does not mention '" + mention + "'");
+        }
+    }
+};
+
+struct Tally {
+    int passed = 0;
+    int failed = 0;
+
+    void run(const std::string& name, const std::function<void(Case&)>& body)
+    {
+        Case result;
+        try {
+            body(result);
+        } catch (const std::exception& error) {
+            result.misses.push_back(std::string("threw ") + error.what());
+        }
+        if (result.misses.empty()) {
+            std::printf("PASS %s\n", name.c_str());
+            ++passed;
+        } else {
+            std::printf("FAIL %s\n", name.c_str());
+            for (const std::string& miss : result.misses)
+                std::printf("    %s\n", miss.c_str());
+            ++failed;
+        }
+        std::fflush(stdout);
+    }
+};
+
+double sample(const std::vector<double>& wave, double time)
+{
+    return wave.at(static_cast<std::size_t>(std::llround(time / time_step)));
+}
+
+Network lossless_matched()
+{
+    Network network;
+    network.near_capacitance = 0.0;
+    network.far_capacitance = 0.0;
+    network.line.rdc = 0.0;
+    network.line.rs = 0.0;
+    network.line.tan_delta = 0.0;
+    return network;
+}
+
+// Ideal NRZ pulse of one UI with linear edges of the given length, then a tail of `post`
+// for the given count of UI, sampled every time_step from 0.
+std::vector<double> ideal_pulse(double edge, double post, int tail = 1)
+{
+    auto level = [&](double t) {
+        auto ramp = [&](double from) { return std::clamp((t - from) / edge, 0.0, 1.0); };
+        return ramp(0.0) - (1.0 - post) * ramp(unit_interval) - post * ramp((tail + 1) * unit_interval);
+    };
+    std::vector<double> pulse(static_cast<std::size_t>((tail + 4) * samples_per_ui));
+    for (std::size_t n = 0; n < pulse.size(); ++n)
+        pulse[n] = level(static_cast<double>(n) * time_step);
+    return pulse;
+}
+
+// Gaussian tail: Q(x) = erfc(x / sqrt 2) / 2, solved by bisection.
+double inverse_tail(double probability)
+{
+    double low = 0.0;
+    double high = 20.0;
+    for (int k = 0; k < 200; ++k) {
+        const double middle = 0.5 * (low + high);
+        (0.5 * std::erfc(middle / std::sqrt(2.0)) > probability ? low : high) = middle;
+    }
+    return 0.5 * (low + high);
+}
+
+struct Command {
+    int status = -1;
+    std::string output;
+};
+
+Command run(const std::string& command)
+{
+    Command result;
+    FILE* pipe = popen((command + " 2>&1").c_str(), "r");
+    if (!pipe)
+        return result;
+    char buffer[4096];
+    while (std::fgets(buffer, sizeof buffer, pipe))
+        result.output += buffer;
+    const int raw = pclose(pipe);
+    result.status = WIFEXITED(raw) ? WEXITSTATUS(raw) : -1;
+    return result;
+}
+
+}
+
+int main(int argc, char** argv)
+{
+    if (argc != 3) {
+        std::fprintf(stderr, "usage: test_model MITE_MODEL CASES_DIR\n");
+        return 2;
+    }
+    const std::string program = argv[1];
+    const std::string cases = argv[2];
+    Tally tally;
+
+    // LINE AND NETWORK
+    tally.run("matched lossless line: half the source step after 190 ps", [](Case& c) {
+        const std::vector<double> step = step_response(lossless_matched(), 0.0);
+        const double half = 25.0;  // ohm, 50 ohm source into 50 ohm load
+        c.near("step at 185 ps (ohm)", sample(step, 185e-12), 0.0, 0.01 * half);
+        c.near("step at 195 ps (ohm)", sample(step, 195e-12), half, 0.01 * half);
+        c.near("step at 2 ns (ohm)", sample(step, 2e-9), half, 0.01 * half);
+        c.near("step at 30 ns (ohm)", sample(step, 30e-9), half, 0.01 * half);
+    });
+
+    tally.run("transimpedance at DC: pad leg against line and far load", [](Case& c) {
+        Network network;
+        const double line = network.line.rdc * network.line.length;  // ohm
+        const double through = line + network.far_load;
+        const double want = network.termination * through / (network.termination + through) * network.far_load / through;
+        c.near("Z(0) (ohm)", std::abs(transimpedance(network, 0.0)), want, 1e-9);
+        c.near("settled step (ohm)", step_response(network, 25e-12).back(), want, 0.002 * want);
+    });
+
+    tally.run("pulse against the inverse FFT of 25 S21 at a 50 ohm pad leg", [](Case& c) {
+        Network network;
+        const double ramp = 25e-12;
+        const double start = 2 * unit_interval;
+
+        // reference: 25 S21 of pad, line and far pad between 50 ohm ports, times the pulse spectrum
+        std::vector<complex> spectrum(response_points);
+        for (int k = 0; k <= response_points / 2; ++k) {
+            const double f = k / response_period;
+            const double omega = 2.0 * pi * f;
+            const channel::Abcd path = channel::shunt_element({0.0, omega * network.near_capacitance})
+                                       * channel::line_abcd(network.line, f)
+                                       * channel::shunt_element({0.0, omega * network.far_capacitance});
+            complex current = unit_interval;
+            if (k > 0) {
+                const double x = pi * f * ramp;
+                const complex box = std::polar(std::sin(x) / x, -x);
+                current = box * (std::polar(1.0, -omega * start) - std::polar(1.0, -omega * (start + unit_interval)))
+                          / complex{0.0, omega};
+            }
+            spectrum[static_cast<std::size_t>(k)] = 25.0 * channel::s21(path) * current;
+        }
+        spectrum[response_points / 2] = spectrum[response_points / 2].real();
+        for (int k = response_points / 2 + 1; k < response_points; ++k)
+            spectrum[static_cast<std::size_t>(k)] = std::conj(spectrum[static_cast<std::size_t>(response_points - k)]);
+        inverse_fft(spectrum);
+
+        // model: one 1 A bit among zeros, by superposed steps
+        const std::vector<double> step = step_response(network, ramp);
+        std::vector<int> bits(64, 0);
+        bits[2] = 1;
+        const std::vector<double> wave = far_end_waveform(step, {1.0, 0.0}, bits, std::vector<double>(bits.size(), 0.0));
+        double peak = 0.0;
+        double worst = 0.0;
+        for (std::size_t n = 0; n < wave.size(); ++n) {
+            const double reference = spectrum[n].real() / response_period;
+            const double modelled = 0.5 * (wave[n] + step.back());
+            peak = std::max(peak, std::fabs(reference));
+            worst = std::max(worst, std::fabs(modelled - reference));
+        }
+        c.expect(peak > 0.1, "pulse peak too small to compare");
+        c.near("largest difference over peak", worst / peak, 0.0, 0.002);
+    });
+
+    // TAPS
+    tally.run("taps at code 0: ideal split, main only", [](Case& c) {
+        const Taps taps = ideal_taps(0, 8e-3);
+        c.near("main (mA)", taps.main * 1e3, 8.0, 1e-12);
+        c.near("post (mA)", taps.post * 1e3, 0.0, 1e-12);
+        c.near("1 after 0 (mA)", drive_current(taps, 1, 0) * 1e3, 8.0, 1e-12);
+        c.near("0 after 1 (mA)", drive_current(taps, 0, 1) * 1e3, -8.0, 1e-12);
+    });
+
+    tally.run("taps at code 20: 44 and 20 of 64 units, post inverted", [](Case& c) {
+        const Taps taps = ideal_taps(20, 8e-3);
+        c.near("main (mA)", taps.main * 1e3, 5.5, 1e-12);
+        c.near("post (mA)", taps.post * 1e3, 2.5, 1e-12);
+        c.near("1 after 0 (mA)", drive_current(taps, 1, 0) * 1e3, 8.0, 1e-12);
+        c.near("1 after 1 (mA)", drive_current(taps, 1, 1) * 1e3, 3.0, 1e-12);
+        c.near("0 after 1 (mA)", drive_current(taps, 0, 1) * 1e3, -8.0, 1e-12);
+        c.near("0 after 0 (mA)", drive_current(taps, 0, 0) * 1e3, -3.0, 1e-12);
+
+        // far end through the matched lossless line: 25 ohm times the current, one UI apart
+        const std::vector<double> step = step_response(lossless_matched(), 0.0);
+        const std::vector<int> bits = {0, 0, 0, 0, 1, 1, 1, 0, 0, 0, 0, 0};
+        const std::vector<double> wave = far_end_waveform(step, taps, bits, std::vector<double>(bits.size(), 0.0));
+        const double arrival = 190e-12 + 0.5 * unit_interval;
+        c.near("settled 0 (mV)", sample(wave, arrival + 3 * unit_interval) * 1e3, -75.0, 0.5);
+        c.near("first 1 (mV)", sample(wave, arrival + 4 * unit_interval) * 1e3, 200.0, 0.5);
+        c.near("second 1 (mV)", sample(wave, arrival + 5 * unit_interval) * 1e3, 75.0, 0.5);
+        c.near("first 0 (mV)", sample(wave, arrival + 7 * unit_interval) * 1e3, -200.0, 0.5);
+    });
+
+    tally.run("taps from the tt parameter file at codes 0 and 20", [&](Case& c) {
+        const Parameters parameters = read_parameters(cases + "/params_tt.txt");
+        c.near("main at code 0 (mA)", parameters.main_current[0] * 1e3, 8.0, 1e-9);
+        c.near("post at code 0 (mA)", parameters.post_current[0] * 1e3, 0.0, 1e-9);
+        c.near("main at code 20 (mA)", parameters.main_current[20] * 1e3, 5.5, 1e-9);
+        c.near("post at code 20 (mA)", parameters.post_current[20] * 1e3, 2.5, 1e-9);
+        c.near("edge (ps)", parameters.pad_current_edge * 1e12, 20.0, 1e-9);
+        c.near("offset (mV)", parameters.comparator_offset * 1e3, 0.0, 1e-12);
+    });
+
+    // STATISTICAL EYE
+    // With linear edges of R and a post-cursor of a, the worst neighbours close the eye
+    // outside [R (1 + a) / 2, UI + R / 2], a width of UI - a R / 2.
+    tally.run("statistical eye of a noise-free pulse with a post-cursor", [](Case& c) {
+        const double edge = 20e-12;
+        StatisticalSetup setup;
+        const StatisticalEye eye = statistical_eye(ideal_pulse(edge, 0.5), setup);
+        c.near("width (ps)", eye.width * unit_interval * 1e12, 62.5 - 0.5 * 20.0 / 2.0, 0.3);
+        const StatisticalEye doubled = statistical_eye(ideal_pulse(edge, 1.0 / 1.5), setup);
+        c.near("width with a = 2/3 (ps)", doubled.width * unit_interval * 1e12, 62.5 - 20.0 / 3.0, 0.3);
+    });
+
+    tally.run("statistical eye of the same pulse as a pre-cursor", [](Case& c) {
+        std::vector<double> pulse = ideal_pulse(20e-12, 0.5);
+        std::reverse(pulse.begin(), pulse.end());
+        const StatisticalEye eye = statistical_eye(pulse, StatisticalSetup{});
+        c.near("width (ps)", eye.width * unit_interval * 1e12, 57.5, 0.3);
+    });
+
+    // Fifty equal post-cursors of 1/47 of the main close the eye only with 49 or more of them
+    // against it (4.5e-14), which the 1e-12 eye ignores. At 1/43, 47 or more (1.9e-11) close it.
+    tally.run("statistical eye counts only ISI above 1e-12", [](Case& c) {
+        const StatisticalEye open = statistical_eye(ideal_pulse(20e-12, 1.0 / 47.0, 50), StatisticalSetup{});
+        const StatisticalEye closed = statistical_eye(ideal_pulse(20e-12, 1.0 / 43.0, 50), StatisticalSetup{});
+        c.expect(open.width > 0.6, "width " + std::to_string(open.width) + " UI with cursors of 1/47, want above 0.6");
+        c.near("width with cursors of 1/43 (UI)", closed.width, 0.0, 1e-9);
+    });
+
+    tally.run("statistical eye with 0.5 ps rms jitter alone", [](Case& c) {
+        StatisticalSetup setup;
+        setup.jitter_rms = 0.5e-12;
+        const StatisticalEye eye = statistical_eye(ideal_pulse(20e-12, 0.0), setup);
+        // half the symbols change at a crossing, so each side needs Q(d / sigma) below 2e-12
+        const double reach = inverse_tail(2.0 * setup.error_rate) * setup.jitter_rms;
+        c.near("width (ps)", eye.width * unit_interval * 1e12, (unit_interval - 2.0 * reach) * 1e12, 0.3);
+    });
+
+    tally.run("statistical eye with 2 ps peak-to-peak ripple alone", [](Case& c) {
+        StatisticalSetup setup;
+        setup.ripple_shift_pp = 2e-12;
+        const StatisticalEye eye = statistical_eye(ideal_pulse(20e-12, 0.0), setup);
+        c.near("width (ps)", eye.width * unit_interval * 1e12, 62.5 - 2.0, 0.3);
+    });
+
+    // PARAMETER FILES
+    tally.run("parameter file missing", [&](Case& c) {
+        const std::string path = cases + "/no_such_file.txt";
+        c.fails("read", [&] { read_parameters(path); }, {path, "cannot open"});
+        const Command command = run(program + " " + path);
+        c.expect(command.status == 2, "exit status " + std::to_string(command.status) + ", want 2");
+        c.expect(command.output.find(path) != std::string::npos, "message does not name the file");
+        c.expect(command.output.find("term_code =") == std::string::npos, "printed a figure");
+    });
+
+    tally.run("parameter file with a garbled line", [&](Case& c) {
+        const std::string path = cases + "/params_garbled.txt";
+        c.fails("read", [&] { read_parameters(path); }, {path + ":5:", "i_main_ma_n1"});
+        const Command command = run(program + " " + path);
+        c.expect(command.status == 2, "exit status " + std::to_string(command.status) + ", want 2");
+        c.expect(command.output.find(path + ":5:") != std::string::npos, "message does not name the file and line");
+        c.expect(command.output.find("term_code =") == std::string::npos, "printed a figure");
+    });
+
+    tally.run("parameter file with a repeated key", [&](Case& c) {
+        const std::string path = cases + "/params_repeated.txt";
+        c.fails("read", [&] { read_parameters(path); }, {path + ":3:", "vdd_v", "line 1"});
+    });
+
+    tally.run("parameter file with a missing key", [&](Case& c) {
+        const std::string path = cases + "/params_missing_key.txt";
+        c.fails("read", [&] { read_parameters(path); }, {path, "missing key 'cscale'"});
+        const Command command = run(program + " " + path);
+        c.expect(command.status == 2, "exit status " + std::to_string(command.status) + ", want 2");
+    });
+
+    std::printf("%d passed, %d failed\n", tally.passed, tally.failed);
+    return tally.failed ? 1 : 0;
+}

@@ -1,0 +1,104 @@
+"""Bias start-up from a supply ramp, held against the sequencer's bias wait."""
+import argparse
+import math
+import pathlib
+import re
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import deck  # noqa: E402
+
+DECK = deck.ROOT / "benches" / "bias_startup.sp"
+SEQUENCER = deck.ROOT / "rtl" / "sequencer.sv"
+NETS = ["nbias_mux", "nbias_pre", "nbias_drv", "pbias_mux", "pbias_pre"]
+CLK500_NS = 2.0
+
+# A net must hold its band over the last half of the run at least, so that a slow drift
+# still under way at the end is never read as settled.
+HOLD_FRACTION = 0.5
+
+
+def figure(text, name):
+    match = re.search(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text)
+    if not match:
+        raise SystemExit(f"startup: figure {name} missing from the run")
+    try:
+        value = float(match.group(1))
+    except ValueError:
+        raise SystemExit(f"startup: figure {name} is not a number ({match.group(1)})") from None
+    if not math.isfinite(value):
+        raise SystemExit(f"startup: figure {name} is not a number ({match.group(1)})")
+    return value
+
+
+def settling(text):
+    """Each bias net's settling time in ns and the worst, from the deck's printout."""
+    result = {f"settle_ns_{net}": figure(text, f"settle_ns_{net}") for net in NETS}
+    run_ns = figure(text, "run_ns")
+    tstop_ns = figure(text, "tstop_ns")
+    if not tstop_ns > 0 or run_ns < tstop_ns * (1 - 1e-6):
+        raise SystemExit(f"startup: the transient stopped at {run_ns} ns of {tstop_ns} ns")
+    worst_net = max(NETS, key=lambda net: result[f"settle_ns_{net}"])
+    worst = result[f"settle_ns_{worst_net}"]
+
+    if worst <= 0:
+        raise SystemExit(f"startup: a settling time of {worst} ns cannot come from a ramp from zero")
+    if worst > HOLD_FRACTION * run_ns:
+        error = figure(text, f"end_error_mv_{worst_net}")
+        target = figure(text, f"target_mv_{worst_net}")
+        raise SystemExit(f"startup: {worst_net} not settled, last outside its band at {worst:.1f} ns of a "
+                         f"{run_ns:.0f} ns run, {error:.3f} mV from its operating point of {target:.1f} mV")
+    printed = figure(text, "settle_ns_worst")
+    if abs(printed - worst) > 1e-6 * worst:
+        raise SystemExit(f"startup: the deck's worst settling ({printed} ns) is not its largest ({worst} ns)")
+
+    result["settle_ns_worst"] = worst
+    return result
+
+
+def bias_wait_cycles(path=SEQUENCER):
+    """BiasWaitCycles from its localparam declaration in the sequencer."""
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise SystemExit(f"startup: {path} is missing, so the bias wait cannot be read")
+    text = path.read_text()
+    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.S)
+    text = re.sub(r"//[^\n]*", "", text)
+
+    declarations = re.findall(r"\blocalparam\s+int\s+BiasWaitCycles\s*=\s*([^;]*);", text)
+    if len(declarations) != 1:
+        raise SystemExit(f"startup: {path} holds {len(declarations)} declarations of "
+                         "'localparam int BiasWaitCycles = N;', one expected")
+    value = declarations[0].strip()
+    if not re.fullmatch(r"[0-9]+(_[0-9]+)*", value):
+        raise SystemExit(f"startup: BiasWaitCycles in {path} is '{value}', a plain decimal count expected")
+    cycles = int(value.replace("_", ""))
+    if cycles <= 0:
+        raise SystemExit(f"startup: BiasWaitCycles in {path} is {cycles}")
+    return cycles
+
+
+def startup(work_folder, corner, sequencer=SEQUENCER):
+    """Run the start-up deck at corner; settling times, the bias wait and their ratio."""
+    wait_ns = bias_wait_cycles(sequencer) * CLK500_NS
+    folder = pathlib.Path(work_folder)
+    deck.prepare(folder, corner)
+    result = settling(deck.run(DECK, folder))
+    result["bias_wait_ns"] = wait_ns
+    result["bias_wait_ratio"] = wait_ns / result["settle_ns_worst"]
+    return result
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("corner")
+    parser.add_argument("--dir", help="run folder (default build/startup/CORNER)")
+    parser.add_argument("--sequencer", default=str(SEQUENCER))
+    args = parser.parse_args()
+    folder = pathlib.Path(args.dir) if args.dir else deck.ROOT / "build" / "startup" / args.corner
+    for name, value in startup(folder, args.corner, args.sequencer).items():
+        print(f"{name} = {value:.4g}")
+
+
+if __name__ == "__main__":
+    main()

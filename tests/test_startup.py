@@ -1,0 +1,126 @@
+"""Tests of the start-up figures and the bias wait parser."""
+import pathlib
+import sys
+import tempfile
+import unittest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "scripts"))
+import startup  # noqa: E402
+
+NETS = startup.NETS
+
+
+def printout(settle, run_ns=1000.0, worst=None):
+    lines = []
+    for net, value in zip(NETS, settle):
+        lines += [f"target_mv_{net} = 300", f"end_error_mv_{net} = 1e-6", f"settle_ns_{net} = {value}"]
+    lines.append("tstop_ns = 1000")
+    lines.append(f"run_ns = {run_ns}")
+    lines.append(f"settle_ns_worst = {max(settle) if worst is None else worst}")
+    return "\n".join(lines) + "\n"
+
+
+def sequencer(body):
+    handle = tempfile.NamedTemporaryFile("w", suffix=".sv", delete=False)
+    handle.write(body)
+    handle.close()
+    return handle.name
+
+
+# SETTLING
+class Settling(unittest.TestCase):
+    def test_known_values(self):
+        result = startup.settling(printout([10.0, 12.0, 11.0, 200.0, 70.0]))
+        self.assertEqual(result["settle_ns_pbias_mux"], 200.0)
+        self.assertEqual(result["settle_ns_nbias_pre"], 12.0)
+        self.assertEqual(result["settle_ns_worst"], 200.0)
+
+    def test_worst_in_both_orders(self):
+        first = startup.settling(printout([300.0, 12.0, 11.0, 200.0, 70.0]))
+        last = startup.settling(printout([10.0, 12.0, 11.0, 200.0, 300.0]))
+        self.assertEqual(first["settle_ns_worst"], 300.0)
+        self.assertEqual(last["settle_ns_worst"], 300.0)
+
+    def test_missing_figure_fails(self):
+        text = printout([10.0, 12.0, 11.0, 200.0, 70.0]).replace("settle_ns_pbias_pre = 70.0\n", "")
+        with self.assertRaises(SystemExit):
+            startup.settling(text)
+
+    def test_garbled_figure_fails(self):
+        for bad in ("nan", "inf", "70.0.1", "x"):
+            text = printout([10.0, 12.0, 11.0, 200.0, 70.0]).replace("settle_ns_pbias_pre = 70.0", f"settle_ns_pbias_pre = {bad}")
+            with self.assertRaises(SystemExit):
+                startup.settling(text)
+
+    def test_unsettled_fails(self):
+        with self.assertRaises(SystemExit):
+            startup.settling(printout([10.0, 12.0, 11.0, 999.9, 70.0]))
+        with self.assertRaises(SystemExit):
+            startup.settling(printout([10.0, 12.0, 11.0, 501.0, 70.0]))
+
+    def test_short_run_fails(self):
+        with self.assertRaises(SystemExit):
+            startup.settling(printout([10.0, 12.0, 11.0, 200.0, 70.0], run_ns=600.0))
+
+    def test_zero_settling_fails(self):
+        with self.assertRaises(SystemExit):
+            startup.settling(printout([0.0, 0.0, 0.0, 0.0, 0.0]))
+
+    def test_disagreeing_worst_fails(self):
+        with self.assertRaises(SystemExit):
+            startup.settling(printout([10.0, 12.0, 11.0, 200.0, 70.0], worst=70.0))
+
+    def test_empty_log_fails(self):
+        with self.assertRaises(SystemExit):
+            startup.settling("")
+
+
+# BIAS WAIT
+class BiasWait(unittest.TestCase):
+    def test_known_value(self):
+        path = sequencer("module s;\n  localparam int BiasWaitCycles = 256;  // note\nendmodule\n")
+        self.assertEqual(startup.bias_wait_cycles(path), 256)
+
+    def test_underscores(self):
+        path = sequencer("localparam int BiasWaitCycles = 1_024;\n")
+        self.assertEqual(startup.bias_wait_cycles(path), 1024)
+
+    def test_missing_file_fails(self):
+        with self.assertRaises(SystemExit):
+            startup.bias_wait_cycles("/nonexistent/sequencer.sv")
+
+    def test_missing_declaration_fails(self):
+        for body in ("module s;\nendmodule\n",
+                     "// localparam int BiasWaitCycles = 256;\n",
+                     "/* localparam int BiasWaitCycles = 256; */\n",
+                     "localparam BiasWaitCycles = 256;\n",
+                     "localparam int BiasWaitCycle = 256;\n"):
+            with self.assertRaises(SystemExit, msg=body):
+                startup.bias_wait_cycles(sequencer(body))
+
+    def test_garbled_fails(self):
+        for value in ("2*128", "8'd256", "'h100", "", "-4", "0", "256.0", "Cycles"):
+            with self.assertRaises(SystemExit, msg=value):
+                startup.bias_wait_cycles(sequencer(f"localparam int BiasWaitCycles = {value};\n"))
+
+    def test_duplicate_fails(self):
+        body = "localparam int BiasWaitCycles = 256;\nlocalparam int BiasWaitCycles = 128;\n"
+        with self.assertRaises(SystemExit):
+            startup.bias_wait_cycles(sequencer(body))
+
+    def test_ratio(self):
+        path = sequencer("localparam int BiasWaitCycles = 100;\n")
+        text = printout([10.0, 12.0, 11.0, 50.0, 20.0])
+        original_prepare, original_run = startup.deck.prepare, startup.deck.run
+        startup.deck.prepare = lambda folder, corner: None
+        startup.deck.run = lambda deck_path, folder: text
+        try:
+            result = startup.startup("/tmp/unused", "tt", path)
+        finally:
+            startup.deck.prepare, startup.deck.run = original_prepare, original_run
+        self.assertEqual(result["bias_wait_ns"], 200.0)
+        self.assertEqual(result["bias_wait_ratio"], 4.0)
+
+
+if __name__ == "__main__":
+    unittest.main()

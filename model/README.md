@@ -1,0 +1,63 @@
+# Link model
+
+The link model runs the Verilated logic (`rtl/mite_logic.sv`) on clk500 and drives an analog model of one lane with the codes that the logic finds. The driver is a differential current, stepped each bit with the pad current edge of the block bench, into the transimpedance from the pad current to the far-end differential voltage. That transimpedance holds the pad leg at the calibrated code (term_mid_ohm), 150 fF times cscale at each pad, the 30 mm line of `channel/rlgc.hpp` and the far end of 150 fF and 50 ohm per side. The line and the far end are not scaled by rscale or cscale.
+
+```
+make -C model                 # build/model/mite_model, logic_bench, test_model
+make -C model test            # known-answer tests
+make -C model logic           # the logic bench on tests/cases/logic
+build/model/mite_model PARAMS [--trace FILE] [--bits N] [--deemph n] [--calibrate-only]
+```
+
+## Analog side
+
+The impulse and step responses come from one inverse FFT of 262144 points at 0.5 ps, a 131 ns period and a 7.63 MHz frequency step. The current's linear ramp lasts the 10 to 90% edge over 0.8. Each bit sets the differential current i(k) = Imain b(k) - Ipost b(k-1), with b = +1 or -1 and the tail currents measured at code n, and every change of current adds one ramped step response at its edge time.
+
+We use the following noise and jitter, and every model figure carries them:
+
+- Random jitter of 0.5 ps rms on every bit boundary at the pad, from std::mt19937 with seed 1.
+- Supply ripple of 20 mVpp as a sine at 670 MHz, the peak of the supply impedance, which moves every edge by the ripple times pad_delay_ps_per_v.
+
+The far-end waveform is sampled every 0.5 ps and measured with `meas::measure_eye`, as the transistor lane is. A run sends 64 bits to settle the line, the counted bits (1270 unless `--bits` is given) and 16 more.
+
+The statistical eye takes the pulse of one +1 symbol against -1 at the chosen code, with ISI from 8 UI before to 160 UI after the main cursor. For every phase on a 0.1 ps grid the ISI distribution is built from random neighbours, and the error probability is the chance that a 1 falls to 0 V or below. The jitter above is then applied as a shift of the sampling phase, so the pad jitter reaches the far end unfiltered, which is pessimistic. The width is the longest run of phases below 1e-12.
+
+Note that the line model's constant loss tangent is not causal, so about 0.4% of the step arrives ahead of the line delay. The skin effect's tail also leaves the step 0.1% below its final value at the end of the period.
+
+## Logic and training
+
+The model resets the logic, writes CTRL with enable and prbs_select, and runs to the data state. On each rising clk500 edge comp_out is the comparator's decision at the code in use. With the inputs in order it compares the replica node with the reference, swapped it compares the reference with the node, and the offset is added after the swap because it belongs to the latch. Each trial code of the two searches is printed as a calibration step.
+
+The de-emphasis is then swept through DEEMPH from 0 to 20, and the code that the logic drives is read back from its thermometer output. Every code runs the same count of PRBS7 bits from the logic with the same jitter seed, and the code with the largest model eye height is chosen, the lower code on a tie. The chosen code is written and run once more for the printed figures.
+
+| figure | meaning |
+|---|---|
+| term_code, cal_done, cal_fail, cal_timeout | calibration result read from the logic |
+| deemph_code | chosen or given de-emphasis code |
+| model_bits | bits simulated at the chosen code |
+| model_eye_bits, model_errors | bits counted at the slicer, and its errors |
+| model_eye_height_mv, model_eye_width_ui | far-end eye with the noise and jitter above |
+| stat_eye_width_ui | statistical eye width at 1e-12, an estimate with the same noise and jitter |
+
+`--trace FILE` writes the search steps and the sweep, which `model/plot_trace.py TRACE PNG` draws. `--calibrate-only` stops after calibration, so tables with zero tail currents can be used.
+
+## Parameter file
+
+Lines are `name = number`, with `#` comments and blank lines. A missing file, a missing, repeated or unknown key and a line that does not parse stop the model with exit status 2 and a message that names the file, the line and the key.
+
+| key | unit |
+|---|---|
+| vdd_v, rscale, cscale | V, ratio, ratio |
+| i_main_ma_n0 to i_main_ma_n20, i_post_ma_n0 to i_post_ma_n20 | mA |
+| pad_current_edge_ps, pad_delay_ps_per_v | ps, ps/V |
+| term_mid_ohm_c0 to term_mid_ohm_c127 | ohm |
+| replica_v_c0 to replica_v_c127, replica_ref_v | V |
+| comparator_offset_mv | mV |
+
+`tests/cases/model/params_tt.txt` holds typed-in development figures at tt, not a bench run.
+
+## Tests
+
+`test_model` checks a step through a matched lossless line (25 ohm from pad current to far end after 190 ps), the transimpedance at DC, the pulse against an inverse FFT of 25 S21 of the pad, line and far pad between 50 ohm ports, the taps at codes 0 and 20 with their far-end levels, the statistical eye of ideal pulses with a post-cursor or a pre-cursor, with jitter alone and with ripple alone, and missing and garbled parameter files.
+
+`logic_bench` runs the Verilated logic with the model's comparator on the replica tables of `tests/cases/logic/replica_CORNER.txt`. It calibrates at every corner, with offsets of plus and minus 15 mV at both fast corners and 20 mV at ss_hot, and it runs calibrations that cannot succeed (reference open and shorted, comparator stuck low and high), each of which must end with cal_fail, TERM at 71 and the sequencer in data. It also checks TERM override, a restart by start_cal, the DEEMPH clamp and the PRBS7 words. It prints one line for each case, `failures`, `cases` and `N passed, M failed`, and exits non-zero on a failure.
