@@ -31,7 +31,7 @@ Xprepost muxpn muxpp postp postn nbias_pre pbias_pre vdd prepostvss predriver
 * DRIVER
 Vdrvtail drvvss 0 0
 Xdrv mainp mainn postp postn padp padn lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo
-+ nbias_drv vdd drvvss driver
++ vdd nbias_drv vdd drvvss driver
 Rtermp vdd padp 25
 Rtermn vdd padn 25
 Cpadp padp 0 150f

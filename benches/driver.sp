@@ -3,6 +3,7 @@ MITE driver bench, predrivers and driver into the reference load
 .include cells.spice
 
 .param n=0
+.param dvdd=0
 * Termination code of the corner, the one nearest 50 ohm; 71 is the typical code.
 .param tcode=71
 .param bit0={tcode-2*floor(tcode/2)}
@@ -19,7 +20,8 @@ MITE driver bench, predrivers and driver into the reference load
 .param rsrc=400
 
 * SUPPLY AND BIAS
-Vsupply vdd 0 {vdd}
+* dvdd moves the supply alone, for the edge's sensitivity to vdd
+Vsupply vdd 0 {vdd+dvdd}
 Iref vdd iref 100u
 Xbias iref nbias_mux nbias_pre nbias_drv pbias_mux pbias_pre vdd 0 bias
 
@@ -85,12 +87,16 @@ Vcode18 codesrc18 0 {n > 18 ? vdd : 0}
 Rcode18 codesrc18 code18 1k
 Vcode19 codesrc19 0 {n > 19 ? vdd : 0}
 Rcode19 codesrc19 code19 1k
+Vensrc ensrc 0 {vdd}
+Ren ensrc en 1k
 Vtail drvss 0 0
-Xdrv mainp mainn postp postn padp padn code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
-+ code10 code11 code12 code13 code14 code15 code16 code17 code18 code19 nbias_drv vdd drvss driver
+Vsensep padp drvpadp 0
+Vsensen padn drvpadn 0
+Xdrv mainp mainn postp postn drvpadp drvpadn code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
++ code10 code11 code12 code13 code14 code15 code16 code17 code18 code19 en nbias_drv vdd drvss driver
 
 * PADS AND REFERENCE LOAD
-* Termination at code tcode, pad capacitance, and a matched lossless line into 50 ohm to vdd.
+* Termination at code tcode, pad capacitance, and a matched lossless line into 50 ohm to 0.7 V.
 Vterm0 tcsrc0 0 {bit0*vdd}
 Rterm0 tcsrc0 tc0 1k
 Vterm1 tcsrc1 0 {bit1*vdd}
@@ -111,8 +117,9 @@ Xpadp padp 0 pad
 Xpadn padn 0 pad
 Tlinep padp 0 farp 0 z0=50 td=100p
 Tlinen padn 0 farn 0 z0=50 td=100p
-Rloadp farp vdd 50
-Rloadn farn vdd 50
+Vfar far 0 0.7
+Rloadp farp far 50
+Rloadn farn far 50
 
 .option method=gear
 .tran 0.5p 3.2n 0 0.5p
@@ -143,10 +150,27 @@ let v90 = zero8 + 0.9*(one1 - zero8)
 meas tran tr10 when vdiff=$&v10 rise=3
 meas tran tr90 when vdiff=$&v90 rise=3
 let pad_edge_ps = (tr90 - tr10)*1e12
+
+* DRIVER CURRENT INTO PADN
+* Nmainp sinks padn during the ones, so its current edge is the rising edge at the ones.
+let ipad = i(vsensen)
+let ion_at = tcross + 7.5*62.5e-12
+let ioff_at = tcross - 0.5*62.5e-12
+meas tran ipad_on find ipad at=$&ion_at
+meas tran ipad_off find ipad at=$&ioff_at
+let i10 = ipad_off + 0.1*(ipad_on - ipad_off)
+let i90 = ipad_off + 0.9*(ipad_on - ipad_off)
+let edge_from = tcross - 62.5e-12
+meas tran ir10 when ipad=$&i10 rise=1 from=$&edge_from
+meas tran ir90 when ipad=$&i90 rise=1 from=$&edge_from
+let pad_current_edge_ps = (ir90 - ir10)*1e12
+let pad_current_ma = ipad_on*1000
 echo "launch_swing_vppd = $&launch"
 echo "deemph_db = $&deemph"
 echo "drv_tail_ma = $&drv_tail_ma"
 echo "pad_edge_ps = $&pad_edge_ps"
+echo "pad_current_edge_ps = $&pad_current_edge_ps"
+echo "pad_current_ma = $&pad_current_ma"
 set wr_singlescale
 set wr_vecnames
 set wavefile = pad_n{$&ncode}.txt

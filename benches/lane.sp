@@ -5,6 +5,37 @@ MITE lane, PRBS7 from the word inputs through the pads and channel to the far-en
 .include $ROOT/channel/channel.sp
 .include stimulus.inc
 
+* TIMING
+* tstop and the starting bias point come from stimulus.inc.
+.param ui=62.5p
+.param phase_start=100p
+.param reset_release=1.4n
+.tran 0.5p {tstop} 0 1p uic
+
+* PHASES
+* 2 GHz through 100 ohm with 20 ps edges, phase k one UI after phase k-1
+vphase0 phase0_source 0 pulse(0 {vdd} {phase_start - 10p} 20p 20p 230p 500p)
+vphase1 phase1_source 0 pulse(0 {vdd} {phase_start + ui - 10p} 20p 20p 230p 500p)
+vphase2 phase2_source 0 pulse(0 {vdd} {phase_start + 2*ui - 10p} 20p 20p 230p 500p)
+vphase3 phase3_source 0 pulse(0 {vdd} {phase_start + 3*ui - 10p} 20p 20p 230p 500p)
+vphase4 phase4_source 0 pulse(0 {vdd} {phase_start + 4*ui - 10p} 20p 20p 230p 500p)
+vphase5 phase5_source 0 pulse(0 {vdd} {phase_start + 5*ui - 10p} 20p 20p 230p 500p)
+vphase6 phase6_source 0 pulse(0 {vdd} {phase_start + 6*ui - 10p} 20p 20p 230p 500p)
+vphase7 phase7_source 0 pulse(0 {vdd} {phase_start + 7*ui - 10p} 20p 20p 230p 500p)
+rphase0 phase0_source phase0 100
+rphase1 phase1_source phase1 100
+rphase2 phase2_source phase2 100
+rphase3 phase3_source phase3 100
+rphase4 phase4_source phase4 100
+rphase5 phase5_source phase5 100
+rphase6 phase6_source phase6 100
+rphase7 phase7_source phase7 100
+
+* RESET
+* released between phase 0 rising edges, away from the serializer's clock
+vrst rst_source 0 pwl(0 0 {reset_release - 15p} 0 {reset_release + 15p} {vdd})
+rrst rst_source rst_n 200
+
 * SUPPLY THROUGH BUMP AND PLANE
 vsup vsup 0 {vdd}
 Lbump vsup vsup_bump 0.1n
@@ -22,7 +53,18 @@ xtx w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
 + code10 code11 code12 code13 code14 code15 code16 code17 code18 code19
 + tcode0 tcode1 tcode2 tcode3 tcode4 tcode5 tcode6
++ drv_en cal_en comp_swap comp_out rref
 + padp padn clk500 vdd_die 0 mite_tx
+
+* CONTROL LINES
+* The driver is on and calibration is off, as the sequencer leaves them in data.
+vdrv_en drv_en_source 0 {vdd}
+rdrv_en drv_en_source drv_en 1k
+vcal_en cal_en_source 0 0
+rcal_en cal_en_source cal_en 1k
+vcomp_swap comp_swap_source 0 0
+rcomp_swap comp_swap_source comp_swap 1k
+Rreference rref 0 600
 
 * CHANNEL AND FAR END
 xchannel padp padn farp farn channel

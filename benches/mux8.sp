@@ -70,7 +70,7 @@ Xmux d0 d1 d2 d3 d4 d5 d6 d7 db0 db1 db2 db3 db4 db5 db6 db7 ph0 ph1 ph2 ph3 ph4
 + muxp muxn nbias_mux pbias_mux vdd muxvss mux8
 Vmuxvss muxvss 0 0
 Xpre muxp muxn mainp mainn nbias_pre pbias_pre vdd 0 predriver
-Xdrv mainp mainn vdd vdd padp padn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 nbias_drv vdd 0 driver
+Xdrv mainp mainn vdd vdd padp padn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd nbias_drv vdd 0 driver
 Rtermp vdd padp 25
 Rtermn vdd padn 25
 Cpadp padp 0 150f

@@ -83,7 +83,7 @@ Xmuxp q0 q1 q2 q3 q4 q5 q6 q7 qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 ph1 ph2 ph3 ph4 ph
 * PREDRIVERS, DRIVER AND LOAD
 Xprem muxm_p muxm_n mainp mainn nbias_pre pbias_pre vdd 0 predriver
 Xprep muxp_n muxp_p postp postn nbias_pre pbias_pre vdd 0 predriver
-Xdrv mainp mainn postp postn padp padn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 nbias_drv vdd 0 driver
+Xdrv mainp mainn postp postn padp padn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd nbias_drv vdd 0 driver
 Rtermp vdd padp 25
 Rtermn vdd padn 25
 Cpadp padp 0 150f

@@ -24,7 +24,7 @@ Cinn inn 0 10f
 * PREDRIVER AND ITS LOAD
 Vpretail prevss 0 0
 Xpre inp inn outp outn nbias_pre pbias_pre vdd prevss predriver
-Xdrv outp outn vdd vdd padp padn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 nbias_drv vdd 0 driver
+Xdrv outp outn vdd vdd padp padn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd nbias_drv vdd 0 driver
 Rtermp vdd padp 25
 Rtermn vdd padn 25
 Cpadp padp 0 150f

@@ -40,7 +40,7 @@ Itestlp 0 loutp dc 0 ac -0.5
 Itestln 0 loutn dc 0 ac 0.5
 
 * DRIVER AND REFERENCE LOAD
-Xdrv outp outn vdd vdd padp padn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 nbias_drv vdd 0 driver
+Xdrv outp outn vdd vdd padp padn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd nbias_drv vdd 0 driver
 Rtermp vdd padp 50
 Rtermn vdd padn 50
 Cpadp padp 0 150f

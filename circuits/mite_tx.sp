@@ -1,4 +1,4 @@
-.subckt mite_tx w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15 w16 w17 w18 w19 w20 w21 w22 w23 w24 w25 w26 w27 w28 w29 w30 w31 rst_n phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7 iref code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 code13 code14 code15 code16 code17 code18 code19 tcode0 tcode1 tcode2 tcode3 tcode4 tcode5 tcode6 padp padn clk500 vdd vss
+.subckt mite_tx w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15 w16 w17 w18 w19 w20 w21 w22 w23 w24 w25 w26 w27 w28 w29 w30 w31 rst_n phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7 iref code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 code13 code14 code15 code16 code17 code18 code19 tcode0 tcode1 tcode2 tcode3 tcode4 tcode5 tcode6 drv_en cal_en comp_swap comp_out rref padp padn clk500 vdd vss
 + cwire=0.15f cwire_mux=0.15f cwire_pre=0.15f
 
 * PHASE BUFFERS
@@ -38,13 +38,18 @@ xprem muxm_p muxm_n mainp mainn nbias_pre pbias_pre vdd vss predriver cwire={cwi
 xprep muxp_n muxp_p postp postn nbias_pre pbias_pre vdd vss predriver cwire={cwire_pre}
 
 * DRIVER
-xdrv mainp mainn postp postn padp padn code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 code13 code14 code15 code16 code17 code18 code19 nbias_drv vdd vss driver cwire={cwire}
+xdrv mainp mainn postp postn padp padn code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 code13 code14 code15 code16 code17 code18 code19 drv_en nbias_drv vdd vss driver cwire={cwire}
 
 * TERMINATION AND PADS
 xtermp padp tcode0 tcode1 tcode2 tcode3 tcode4 tcode5 tcode6 vdd termination cwire={cwire}
 xtermn padn tcode0 tcode1 tcode2 tcode3 tcode4 tcode5 tcode6 vdd termination cwire={cwire}
 xpadp padp vss pad cwire={cwire}
 xpadn padn vss pad cwire={cwire}
+
+* CALIBRATION
+* The replica node leaves the die for the 600 ohm reference; the comparator samples on clk500.
+xreplica rref tcode0 tcode1 tcode2 tcode3 tcode4 tcode5 tcode6 cal_en vdd vss term_replica cwire={cwire}
+xcomparator rref cal_reference comp_swap clk500 cal_en comp_out vdd vss cal_comparator cwire={cwire}
 
 * BIAS AND SUPPLY
 xbias iref nbias_mux nbias_pre nbias_drv pbias_mux pbias_pre vdd vss bias cwire={cwire}

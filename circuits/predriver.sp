@@ -1,11 +1,22 @@
 .subckt predriver inp inn outp outn nbias pbias vdd vss cwire=0.15f
 
 * INPUT PAIR
-Ninp outn inp tail vss nmos_lvt l=20n nfin=120 $ 1.5 mA at about 0.45 V gate drive, tail left 0.2 V
-Ninn outp inn tail vss nmos_lvt l=20n nfin=120 $ matched to Ninp
+Ninp outn inp tail vss nmos_lvt l=20n nfin=300 $ 5 uA a fin, so the tail node stays 30 mV above the tail's Vdsat at ss_hot
+Ninn outp inn tail vss nmos_lvt l=20n nfin=300 $ matched to Ninp
 
 * TAIL
 Ntail tail nbias vss vss nmos_lvt l=20n nfin=120 $ 1.5 mA at 12.5 uA a fin, the density of the bias diode
+
+* HIGH-LEVEL OFFSET
+* A crossed pair puts a small current into the off side, so the high level sits below the rail
+* and the driver's on-side main device stays out of triode at the low pad level. Its tail gate is
+* a fixed fraction of vdd, so the offset is about 0.1 V at ff_hot and 15 mV at ss_cold.
+Noffp outp inp offtail vss nmos_lvt l=20n nfin=80 $ switches with the input pair at lower current
+Noffn outn inn offtail vss nmos_lvt l=20n nfin=80 $ matched to Noffp
+Nofftail offtail offbias vss vss nmos_lvt l=20n nfin=120 $ 40 mV offset at ss_hot, where the driver units need the room
+Rofftop vdd offbias {22k*rscale} $ gate at 0.45 vdd, a ratio so that rscale cancels
+Roffbottom offbias vss {18k*rscale}
+Coffbias offbias vss {100f*cscale} $ holds the gate against the offset tail's Cgd
 
 * ACTIVE-INDUCTOR LOADS
 Nloadp outp gatep vdd vdd pmos_lvt l=20n nfin=120 $ 0.25 V drop at 1.5 mA in triode, gate 0.11 V at ss_hot to 0.29 V at ff
@@ -24,6 +35,8 @@ Ccrossn gaten outp {5f*cscale} $ matched to Ccrossp
 Cw_outp outp vss {cwire*cscale}
 Cw_outn outn vss {cwire*cscale}
 Cw_tail tail vss {cwire*cscale}
+Cw_offtail offtail vss {cwire*cscale}
+Cw_offbias offbias vss {cwire*cscale}
 Cw_gatep gatep vss {cwire*cscale}
 Cw_gaten gaten vss {cwire*cscale}
 .ends predriver

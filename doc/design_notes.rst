@@ -9,7 +9,7 @@ Lane
 ----
 
 - **Behavioural lane first.** The lane was closed first with stand-ins for every analog
-  block (``benches/behavioural/``) around the synthesised serializer, then the blocks were
+  block (``circuits/behavioural/``) around the synthesised serializer, then the blocks were
   swapped for transistors. Runs at tt, ``scripts/mite_bench lane --n 8``:
 
   .. list-table::
@@ -155,3 +155,120 @@ Clocking
 - **Block benches with retimers lost their operating point at ss_cold**, because the slave
   latches are bistable with every clock low. The block benches set a ``.nodeset`` on each
   retimer's latch node. The lane starts from the bias point instead (see Lane).
+
+Driver and predriver
+--------------------
+
+- **Tail units left saturation at the slow corners.** At 12.5 uA a fin the units' Vdsat is
+  about 0.21 V at ss_hot, and the stack of termination drop, main device, steering switch and
+  unit did not fit in 0.665 V with 30 mV to spare (main node 0.2025 V at n = 0 in the first
+  lane). Feeding the units straight from nbias with a 1600-fin main pair left only about
+  30 mV at ss_hot, and the main device then failed the pad impedance. The units now run at
+  6.25 uA a fin (Vdsat about 0.16 V), from a local diode that a PMOS mirror copies nbias_drv
+  into, and the steering switches are 2.5 times wider. The smallest margin is 35.6 mV, a
+  steered unit at code 0 at ss_hot (``benches/driver_dc.sp``), and the total current now moves
+  about 2% with the code against 6% before.
+- **Low pad impedance with the driver on at ff_hot.** A main-gate high level fixed below the rail
+  either starves the units at ss_hot or is too small at ff_hot. A bleed current into both
+  predriver outputs was tried first and crushed the predriver low level to 0.28 V at tt,
+  because the PMOS load is near saturation there. The predriver now has a crossed offset pair
+  that puts current into the off side only. Its tail gate sits at 0.45 vdd from a divider, so
+  its current grows at the fast and hot corners, which lowers the main gate's high level by
+  107 mV at ff_hot and 14 mV at ss_cold.
+- **First attempt at the local bias spread the current too far.** With an unstacked 24-fin PMOS
+  copy the driver current ran from 7.12 mA at ss_cold to 9.21 mA at ff_hot, and the excess
+  pulled the pad low, 43.8 ohm on the on side (12.3%) with the main device 56 mV inside
+  triode. A stacked PMOS copy narrows the spread to 7.41 to 8.80 mA, and with the offset pair
+  the pad reads 46.55 ohm at ff_hot (6.9%). About 1.2 mS of saturation conductance remains on
+  a main device 60 mV above Vdsat.
+- **The wider predriver is slower.** The 300-fin input pair and the offset pair make the predriver
+  10 to 90% edge 26.9 ps at ff_hot and 21.7 ps at ss_hot (20.8 and 19.4 ps before), and the mux
+  edge into the new predriver 25.7 ps at ss_hot and 26.5 ps at ff_hot, both over the 25 ps
+  budget of the plan. At ff_hot the predriver draws 2.52 mA against about 1.5 mA. The far-end
+  eye is held instead. Not fixed.
+- **Launch-swing margin at ss_hot.** In the first lane the launch swing at ss_hot was 0.335 Vppd,
+  12% above the 0.30 Vppd row, because the main pair did not switch fully on the 0.25 V
+  predriver swing and the off side still carried current (0.28 dB of de-emphasis read at
+  code 0). With the wider main pair and the local bias it is 0.367 Vppd at ss_hot. An
+  operating point of ``benches/driver_dc.sp`` at n = 0, run once outside the benches, puts
+  80 uA on the off-side main device at ss_hot against 7.40 mA on the on side (1.1%), and
+  33 uA against 8.00 mA at tt.
+- **Predriver peaking is small.** In the first lane ``benches/predriver_ac.sp`` gave 0.06 dB of
+  peaking at tt and none at ff_hot, with a bandwidth of 31.6 GHz against 29.3 GHz with Rs
+  shorted, so the active inductor mostly holds the bandwidth rather than peaking it.
+
+Bias start-up
+-------------
+
+- **pbias_mux settles by slew, not by a pole.** ``benches/bias_startup.sp`` ramps the supply through
+  the package in 2 ns with no initial condition. The mux loop's dominant capacitor holds
+  pbias_mux at the rail during the ramp, and the one-fin output stage then pulls it down at
+  about 6 uA, 2.46 mV/ns at ss_cold. It takes 199.8 ns to settle within 1% at ss_cold and
+  42.7 ns at ff_hot. The sequencer's bias wait of 256 cycles (512 ns) covers ss_cold 2.56
+  times. The loop is not changed here.
+- **A comparison in a control block wrote a file.** ``>`` inside ``.control`` is taken as output
+  redirection, so the first start-up deck gave pbias_mux 10 ns at tt. ``gt`` is used instead.
+- **Supply overshoot at start-up.** The 2 ns ramp peaks the die supply at 755 mV at tt and 800 mV
+  at ff. It is recorded here and not checked against any limit.
+
+Logic
+-----
+
+- **The rounded mean of two searches sat low.** Each search ends on the last code below its
+  crossing, so both read about half a code low. At ff_hot with a 15 mV offset the searches
+  end 26 codes apart on a replica curve that steepens with the code, and the mean rounded up
+  from ``(first + second + 1) >> 1`` landed on 96 against a nearest code of 98, two codes
+  off. The mean is now taken half a code up, ``(first + second + 2) >> 1``, and the logic bench
+  gives 97 against 98.
+- **Icarus flags concatenations as unknown.** ``$isunknown`` of a concatenation of known signals
+  returned 1 in Icarus 13, which failed every case of the first Icarus logic bench. The bench
+  now tests each port on its own. Icarus with ``-Wall`` also warns on constant bit-selects in
+  ``always_comb``, so the RTL reads fields through whole assignments and size casts.
+
+Link model
+----------
+
+- **A short FFT period read the step high.** The skin effect's tail is long, and with a 32 ns
+  period the step read 0.6% high at 10 ns. The grid is now 262144 points at 0.5 ps, a period
+  of 131 ns.
+- **The step came half a sample late** when it was summed from the impulse by rectangles, and
+  the pulse against S21 check missed by 0.65%. Trapezoids bring it to 0.045%.
+- **Each Verilated logic needs its own context.** Verilator refuses a new model on a context whose
+  time has advanced, so every case of the logic bench has a fresh context.
+- **The analytic line is not quite causal.** The constant loss tangent of the line model puts
+  about 0.4% of the step ahead of the line delay. The SPICE ladder's R-C branches are causal,
+  so the model and the ladder differ slightly there. Left as is.
+
+Calibration
+-----------
+
+- **Hysteresis in the comparator's output latch.** The NAND latch loaded the decision nodes
+  with a capacitance that depended on its state and gave several mV of hysteresis at tt. The
+  decision nodes now drive gates in front of a NOR latch, and enable clears the latch.
+- **Kickback on the comparator inputs.** The strobe edge kicked the input gates by about
+  125 mV, and the source impedances on the two sides differ by a factor of 50. Local hold
+  capacitors of 200 fF on both sides, after the swap switches, make the kick equal.
+- **The comparator bench stalled at its clock edges.** A pulse clock through 1 kohm stopped the
+  integration for any step above 2 ps. The bench clock is now a sine through 1 kohm, squared
+  by two kit inverters, and Gear integration with a 20 ps maximum step runs about 2.5 times
+  faster. Where it still stalls, the bench script runs again at a fixed 2 ps step.
+- **The comparator's operating point failed at ss_cold and on two ff_cold seeds.** The output
+  latch is bistable. The bench holds it in its starting state with ``.ic`` and adds
+  ``rshunt``. Seeds 3 and 4 at ff_cold still failed in the first runs, and seed 3 passed once
+  the final bench was in place; the calibration bench runs every seed.
+- **The replica bench found the latch midpoint.** With enable high the operating point of
+  ``benches/term_replica.sp`` landed on the comparator latch's midpoint at ss_cold and
+  drew about 38 uA of false current. The bench sweeps the code in one DC run through
+  B-source code lines with nodesets on the latch, which also cut it from 3 minutes to 10 s,
+  and reads the off current with enable low, where the solution is unique.
+- **The offset sigma is near the 5 mV target.** Over the 16 seeds it is 3.1 to 4.3 mV. A linear
+  fit over the first seeds gives the cross-coupled NMOS pair 70% of the input pair's weight,
+  so more latch instances would lower it further. Not changed.
+- **Little room at ss_hot.** The replica copies the termination's trim range of 0.60 to 1.50, and
+  at ss_hot the calibrated code sits 23.2 mV from code 0, under the plan's 25 mV. No search
+  saturated in 16 seeds. About 0.05 more conductance at the top of the trim would restore
+  it. Not changed, and listed as replica_room in ``signoff/pending``.
+- **The replica's enable switch.** A 4800-fin series PMOS of 1.5 ohm switches the replica off.
+  Its leakage is 30 to 55 uA at the hot corners, and the base resistor is 1.25% under four
+  times the leg's to return its drop at the calibration point.
+

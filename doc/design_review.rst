@@ -2,7 +2,9 @@ Design review findings
 ======================
 
 The architecture was reviewed before design work (R1 to R11), and a second reading of the
-architecture and the specification added two cases (S1, S2). This table holds every finding,
+architecture and the specification added two cases (S1, S2). The first lane was then read as
+netlists and waveforms (L1 to L7), and the plan for the logic, the model, the corners and the
+views was read again (P1 to P5). This table holds every finding,
 our fix, and the run or test that covers it. Where the covering part is not built yet the row says so, and
 the item stands in ``signoff/pending``.
 
@@ -22,15 +24,19 @@ the item stands in ``signoff/pending``.
      - serious
      - 7-bit trim over 0.60 to 1.50 of nominal conductance, at least 25 mV of
        room at every corner, comparator offset under 5 mV sigma, mean code rounded.
-     - Trim range: ``benches/termination.sp`` prints the code nearest 50 ohm and
-       its room to either end at each corner. Comparator, replica and the
-       16-seed calibration runs are pending (not built).
+     - The calibration bench at every corner: ``benches/term_replica.sp`` prints the
+       room to either end, ``benches/cal_comparator.sp`` runs 16 seeds, the logic
+       on the model calibrates with each seed's offset, and term_error_pct holds
+       the worst. The logic bench calibrates the ff tables with 15 mV of offset
+       either way within one code.
    * - R2
      - A comparator stuck at one level gave a mid-range mean code with no flag.
      - serious
      - cal_fail when a search ends at 0 or 127 or the searches differ by more than
        the disagreement limit; the typical code is the reset code.
-     - Pending: the logic and its bench are not built.
+     - The logic bench (model and Icarus): comparator stuck low and high,
+       reference open and shorted, each ending with cal_fail, TERM at 71 and the
+       sequencer in data, with no unknown output.
    * - R3
      - A diode-type predriver load rested a threshold below the rail and left the
        driver too little gate drive at ss_cold.
@@ -38,7 +44,8 @@ the item stands in ``signoff/pending``.
      - Load gate returned through Rs to pbias_pre from a replica loop; the off side
        rests at the rail.
      - ``benches/driver.sp`` at ss_cold, n = 0 (0.380 Vppd, driver source node 0.191 V,
-       7.70 mA) and ``benches/predriver_ac.sp``; the blocks bench at every corner.
+       7.70 mA in the first lane) and ``benches/predriver_ac.sp``; the launch bench at
+       every corner.
    * - R4
      - Triode mux loads with a mirrored tail did not track corners; at ss_hot the
        low level pushed the tail out of saturation.
@@ -65,8 +72,9 @@ the item stands in ``signoff/pending``.
        about 4% of the termination row.
      - minor
      - 600 ohm reference and a 3/4 vdd comparison; switches at most 15% of a leg.
-     - Pad leg across the swing: ``benches/termination.sp``. The replica is
-       pending (not built).
+     - The calibration bench reads the termination at the found code at the pad's
+       high and low data levels (``benches/term_levels.sp``) against the replica
+       calibrated at its drop of vdd/4.
    * - R8
      - The lossy line does not present a flat 25 ohm, so swing and de-emphasis read
        through the channel are wrong.
@@ -84,13 +92,15 @@ the item stands in ``signoff/pending``.
      - The calibration path's current was missing from the energy budget.
      - minor
      - Replica and divider switched off after calibration.
-     - The lane prints energy with its supply branches. The calibration path is
-       pending (not built).
+     - The lane prints energy with its supply branches, with the replica,
+       divider and comparator off. ``benches/term_replica.sp`` prints their current
+       on (0.85 to 1.01 mA) and off.
    * - R11
      - A floored mean of floored searches lost up to one code at ff.
      - minor
      - As R1, mean rounded.
-     - Pending with R1.
+     - As R1. Each search ends half a code low, so the mean is taken half a code
+       up before rounding; the logic bench holds the ff offset cases to one code.
    * - S1
      - A PMOS load whose gate returns through Rs alone has an impedance that falls
        with frequency: above 1/(Rs Cgg) Cgd pulls the gate along with the drain
@@ -108,5 +118,83 @@ the item stands in ``signoff/pending``.
      - serious
      - The disagreement limit is 80 codes (five sigma at ss is about 68 codes; a
        stuck comparator still gives 127).
-     - Pending: the logic is not built; its bench must hold a 20 mV offset case
-       at ss.
+     - The logic bench calibrates the ss_hot table with 20 mV of offset either way
+       (cal_done, 3 codes from the nearest code), and the Icarus bench fails a
+       search spread of 86 codes.
+   * - L1
+     - Driver tail units left saturation at the slow corners: main node 0.2025 V
+       at ss_hot against a Vdsat of 0.227 V, so steered units carried 17% less.
+     - serious
+     - Units at 6.25 uA a fin from a local diode, steering switches 2.5 times
+       wider, main pair 900 fins.
+     - The project's row tail_headroom: ``benches/driver_dc.sp`` in the launch bench
+       prints the smallest Vds above Vdsat of every tail unit at every code and
+       data state.
+   * - L2
+     - With the driver on, the low pad read 46.3 ohm at ff_hot, because the
+       on-side main device was 6 mV above Vdsat.
+     - serious
+     - A crossed offset pair in the predriver lowers the main gate's high level at
+       the fast and hot corners, which keeps the main device above Vdsat.
+     - The project's row pad_impedance (``benches/pad_impedance.sp``, both states, the
+       lowest level of a 7-bit run at code 0) in the launch bench.
+   * - L3
+     - The bias loops took about 200 ns to settle from a supply ramp at ss_cold,
+       which the lane's initial conditions hid.
+     - serious
+     - The sequencer waits 256 cycles (512 ns) before calibration.
+     - The project's row bias_wait: ``benches/bias_startup.sp`` in the calibration
+       bench reads the wait from the RTL and holds it at twice the worst settling
+       time.
+   * - L4
+     - ``make test`` rebuilt the channel netlist before comparing it, so a stale or
+       edited netlist passed.
+     - serious
+     - The build never writes ``channel/channel.sp``; ``make -C channel netlist`` does.
+     - ``make -C channel test``: a netlist with Rdc doubled fails two checks.
+   * - L5
+     - CPU figures were ngspice's elapsed analysis time.
+     - minor
+     - CPU time is taken from each ngspice process's own usage.
+     - ``scripts/deck.py`` (wait4 on the child); the benches print bench_cpu_s and
+       lane_cpu_s from it.
+   * - L6
+     - The predriver replica loop sits at its output floor at ss_hot.
+     - minor
+     - Not fixed yet.
+     - Pending (bias_loops in ``signoff/pending``), with the work on the corners.
+   * - L7
+     - Predriver peaking and launch-swing margin were nominal.
+     - note
+     - Recorded in the design notes.
+     - The launch bench prints the launch swing and pre_zload_ratio_10g.
+   * - P1
+     - Calibrating out the driver's conductance cannot close the termination.
+     - serious
+     - Headroom on the on-side main device (L2), and the driver-on pad held by
+       its own row.
+     - pad_impedance in the launch bench; termination in the calibration bench.
+   * - P2
+     - The reference load returned to vdd, not to 0.7 V.
+     - serious
+     - Every reference load returns to a 0.7 V source.
+     - ``benches/driver.sp``, ``benches/driver_dc.sp`` and ``benches/pad_impedance.sp``.
+   * - P3
+     - Seeding the de-emphasis rows would change their meaning or cost 16 times
+       the bench.
+     - serious
+     - The locked rows stay on nominal pad transients; seeds go on short benches
+       of their own.
+     - Pending (mismatch in ``signoff/pending``). Only the comparator runs its seeds.
+   * - P4
+     - Faults on the blocks bench would overrun CI.
+     - serious
+     - The block rows name two short benches, launch and calibration, and the
+       faults aim at calibration and logic.
+     - ``signoff/mite.toml``: fault_circuit_model on termination, fault_logic on
+       logic_bench.
+   * - P5
+     - Nothing held the sequencer's bias wait.
+     - moderate
+     - The start-up bench reads the wait from the RTL.
+     - The project's row bias_wait.

@@ -10,6 +10,10 @@ if not logs:
     raise SystemExit(f"bench_times: no command logs under {spec}")
 for log in logs:
     bench, corner = log.parent.parent.name, log.parent.name
-    match = re.search(r"(?m)^bench_seconds = ([0-9.]+)", log.read_text())
-    seconds = match.group(1) if match else "none (the run did not finish)"
-    print(f"bench {bench} {corner}: {seconds} s")
+    text = log.read_text()
+    seconds = re.search(r"(?m)^bench_seconds = ([0-9.]+)", text)
+    cpu = re.search(r"(?m)^bench_cpu_s = ([0-9.]+)", text)
+    if not seconds or not cpu:
+        print(f"bench {bench} {corner}: no time (the run did not finish)")
+        continue
+    print(f"bench {bench} {corner}: {seconds.group(1)} s elapsed, {cpu.group(1)} CPU s in ngspice")

@@ -27,22 +27,26 @@ def write_header(path, corner):
     path.write_text("\n".join(lines) + "\n")
 
 
-BLOCKS = ["phase_buffer", "retimer", "mux8", "predriver", "driver", "termination", "pad", "decap", "bias"]
+CONFIG = ROOT / "signoff" / "mite.toml"
+
+
+def blocks():
+    """The leaf blocks, as the sign-off configuration lists them."""
+    with open(CONFIG, "rb") as handle:
+        return tomllib.load(handle)["library"]["cells"]
 
 
 def write_netlist(path, behavioural=()):
-    """Every block of circuits/, or its stand-in from benches/behavioural/ where asked."""
+    """Every block of circuits/, or its stand-in from circuits/behavioural/ where asked."""
     parts = ["* cells of circuits/"]
-    for block in BLOCKS:
+    for block in blocks():
         if block in behavioural:
-            cell = ROOT / "benches" / "behavioural" / f"{block}.sp"
+            cell = ROOT / "circuits" / "behavioural" / f"{block}.sp"
         else:
             cell = ROOT / "circuits" / f"{block}.sp"
-        if cell.exists():
-            parts.append(cell.read_text())
-    for cell in sorted((ROOT / "circuits").glob("*.sp")):
-        if cell.stem not in BLOCKS and cell.name != "mite_tx.sp":
-            parts.append(cell.read_text())
+        if not cell.exists():
+            raise SystemExit(f"deck: {cell} is missing")
+        parts.append(cell.read_text())
     if SERIALIZER.exists():
         parts.append(SERIALIZER.read_text())
     path.write_text("\n".join(parts))
@@ -80,8 +84,10 @@ def set_param(text, name, value):
     return f"{first}\n.param {name}={value}\n{rest}"
 
 
-def run(deck, folder, params=None, log_name=None):
-    """Copy the deck into folder with .param overrides and run ngspice there; return the log text."""
+def run(deck, folder, params=None, log_name=None, progress=None):
+    """Copy the deck into folder with .param overrides and run ngspice there; return the log text.
+
+    progress = (tstop, label) prints the simulated time at each tenth of tstop."""
     deck = pathlib.Path(deck)
     text = deck.read_text()
     text = text.replace("$ROOT", str(ROOT))
@@ -90,11 +96,48 @@ def run(deck, folder, params=None, log_name=None):
     target = folder / deck.name
     target.write_text(text)
     log = folder / (log_name or deck.stem + ".log")
-    result = subprocess.run(["ngspice", "-b", target.name], cwd=folder,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    log.write_text(result.stdout)
-    fatal = re.search(r"(?im)^(error|.*fatal|.*simulation interrupted|.*aborted|.*timestep too small)", result.stdout)
-    if result.returncode != 0 or fatal:
-        sys.stderr.write(result.stdout[-3000:])
+    if progress:
+        init = folder / ".spiceinit"
+        init.write_text(init.read_text().replace("set norefvalue\n", ""))
+    text, status, cpu = ngspice(target.name, folder, log, progress)
+    CPU_SECONDS[str(target)] = cpu
+    fatal = re.search(r"(?im)^(error|.*fatal|.*simulation interrupted|.*aborted|.*timestep too small)", text)
+    if status != 0 or fatal:
+        sys.stderr.write(text[-3000:])
         raise SystemExit(f"run_deck: {deck.name} failed at {folder} (see {log})")
-    return result.stdout
+    return text
+
+
+# CPU seconds (user and system) of each ngspice run by deck path, from the child's own rusage.
+# ngspice's "Total analysis time" is elapsed time and grows with the other runs on the machine.
+CPU_SECONDS = {}
+
+
+def ngspice(deck_name, folder, log, progress=None):
+    """Run ngspice in folder, copying its output to log; return the text, exit status and CPU seconds."""
+    child = subprocess.Popen(["ngspice", "-b", deck_name], cwd=folder, stdout=subprocess.PIPE,
+                             stderr=subprocess.STDOUT)
+    chunks = []
+    shown = 0
+    with open(log, "wb") as output:
+        for chunk in iter(lambda: child.stdout.read1(4096), b""):
+            output.write(chunk)
+            chunks.append(chunk)
+            if progress:
+                shown = show_progress(chunk, progress, shown)
+    _, status, usage = os.wait4(child.pid, 0)
+    child.returncode = os.waitstatus_to_exitcode(status)
+    text = b"".join(chunks).decode(errors="replace")
+    text = re.sub(r"\s*Reference value\s*:\s*\S+", "", text)
+    return text, child.returncode, usage.ru_utime + usage.ru_stime
+
+
+def show_progress(chunk, progress, shown):
+    tstop, label = progress
+    for match in re.finditer(rb"Reference value\s*:\s*([-+0-9.eE]+)", chunk):
+        tenth = int(10 * float(match.group(1)) / tstop)
+        if tenth > shown:
+            print(f"{label}: {float(match.group(1)) * 1e9:.2f} of {tstop * 1e9:.2f} ns simulated",
+                  flush=True)
+            shown = tenth
+    return shown

@@ -10,8 +10,11 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 LANE_FIGURES = [("lane_errors", "errors"), ("lane_bits", "bits compared"), ("eye_height_mv", "eye height (mV)"),
                 ("eye_width_ui", "eye width (UI)"), ("energy_pj_per_bit", "energy (pJ/bit)"),
-                ("supply_ripple_mvpp", "die supply ripple at this code (mVpp)"), ("deemph_code", "de-emphasis code"),
-                ("termination_code", "termination code"), ("lane_cpu_s_per_bit", "CPU s a simulated bit")]
+                ("lane_ripple_mvpp", "die supply ripple at this code (mVpp)"), ("deemph_code", "de-emphasis code (model sweep)"),
+                ("termination_code", "termination code (logic on the model)"),
+                ("model_eye_height_mv", "model eye height (mV)"), ("model_eye_width_ui", "model eye width (UI)"),
+                ("stat_eye_width_ui", "model eye width at 1e-12, estimate (UI)"),
+                ("lane_cpu_s_per_bit", "CPU s a simulated bit")]
 
 
 def number(value):
@@ -46,6 +49,9 @@ def main():
         if found:
             pick = min if "min" in row else max
             where, value, netlist = pick(found, key=lambda item: item[1])
+            ties = [item[0] for item in found if item[1] == value]
+            if len(ties) > 1:
+                where = "every corner" if len(ties) == len(found) else ", ".join(ties)
             source = "transistors" if netlist == "schematic" else netlist
             lines.append(f"| {row['name']} | {row['about']} | {number(value)} {row['unit']} | {limit} | {where} | {source} |")
         else:

@@ -6,9 +6,11 @@ package stripline. The lane is clocked at eighth rate by eight phases of 2 GHz: 
 current-mode multiplexer carries the data, an identical multiplexer one UI later carries the
 inverted post-cursor, and two predrivers with active-inductor loads feed an open-drain driver
 whose main and post tails split 8 mA in 64 units. A calibrated 50 ohm termination to the rail
-sits at each pad. The circuits are hand-written SPICE on the ASAP7 LVT FinFET models at 0.7 V,
-the serializer is SystemVerilog synthesised to the kit's cells, and the lane is simulated whole
-in ngspice.
+sits at each pad, trimmed by a quarter-conductance replica and a clocked comparator. The logic
+on clk500 brings the lane up, calibrates the termination and generates PRBS7, and a C++ link
+model around the Verilated logic trains the lane and chooses its de-emphasis. The circuits are
+hand-written SPICE on the ASAP7 LVT FinFET models at 0.7 V, the serializer is SystemVerilog
+synthesised to the kit's cells, and the lane is simulated whole in ngspice.
 
 This is a pre-layout design. Every figure below comes from schematic simulation or from the
 project's own models, as each row says.
@@ -16,16 +18,18 @@ project's own models, as each row says.
 ## Block diagram
 
 ```
-words[31:0] 500 MHz --> serializer 32:8 (kit cells, clk2g) --> d[7:0], two nibbles a 2 GHz cycle
+words[31:0] 500 MHz --> logic (words or PRBS7) --> serializer 32:8 (kit cells, clk2g) --> d[7:0], two nibbles a 2 GHz cycle
 phase[7:0] 2 GHz --> phase_buffer x8 --> ph[7:0] --+--> retimer x8 (bit k on ph k+4) --> q, qb
                      phase_buffer (clk2g)          |            |                        |
                                                    +--> mux8 main (ph k, ph k+5)   mux8 post (ph k+1, ph k+6)
                                                             |                        | outputs crossed
                                                        predriver main          predriver post
-                                                            +------> driver <--------+
+                                                            +------> driver <--------+  (enable from the sequencer)
                                                      64 tail units, n of them steered to post
 termination x2 (to vdd, 7-bit code) --> padp, padn (150 fF each) --> 30 mm channel --> 50 ohm to 0.7 V, slicer
+term_replica (quarter conductance) --> rref pin, 600 ohm to ground --> cal_comparator (against 3/4 vdd, swap) --> termcal
 iref 100 uA --> bias --> tail gates, replica loops for the PMOS loads        decap 100 pF with 1.5 ohm
+logic on clk500: registers, sequencer (reset, bias wait, calibration, driver on, data), termcal, PRBS7
 ```
 
 ## Results
@@ -77,45 +81,101 @@ The lane at each corner, from the same run. Each lane run simulates 213 bits, of
 
 ## Set-up
 
-The machine needs ngspice (45, with OSDI), Yosys, Icarus Verilog, g++, make and Python 3.11 or
-newer, the ASAP7 kit under `$PDK_ROOT`, and the sign-off command `signoff`. The plots alone
-need numpy and matplotlib. Two commands do the rest:
+The machine needs ngspice (45, with OSDI), Yosys, Icarus Verilog, Verilator (5.x), g++, make
+and Python 3.11 or newer, the ASAP7 kit under `$PDK_ROOT`, the kit's stock OpenROAD flow
+under `$FLOW_HOME` (the serializer's synthesis reads the Liberty files of
+`$FLOW_HOME/platforms/asap7/lib/NLDM`, which the kit itself does not ship), and the sign-off
+command `signoff`. The plots alone need numpy and matplotlib. Two commands do the rest:
 
 ```
-make lane      # builds everything, runs the lane at tt and prints its figures
+make lane      # builds everything, trains the lane on the model and runs it on transistors at tt
 make test      # builds everything and runs the project's tests
 ```
 
 `make lane CORNER=ss_cold` runs another corner of the locked five (tt, ss_cold, ss_hot,
-ff_cold, ff_hot). A lane run takes about 20 CPU minutes.
+ff_cold, ff_hot), and `make launch`, `make calibration` and `make logic` run the other
+benches. The lane bench first runs the block benches that the model needs, then the logic on
+the model, then the transistor lane, which prints its progress in simulated nanoseconds and
+names its run folder. Every figure it prints is schematic transistor simulation at the named
+corner, except those whose names begin with `model_` or `stat_`, which come from the link
+model. At tt the whole lane bench took 1565 CPU seconds, 1181 of them in the transistor lane
+(213 simulated bits, 5.5 CPU seconds a bit).
 
 ## Sign-off
 
 `signoff run signoff/mite.toml` runs the project's benches at every corner and holds each
 figure to the locked limits of the specification. The configuration includes the locked
-limits, lists the leaf blocks as cells and runs two command benches through
+limits, lists the leaf blocks as cells and runs four command benches through
 `scripts/mite_bench`:
 
 | bench | what it runs at each corner | figures |
 |---|---|---|
-| blocks | termination sweep, the predrivers and driver into the reference load at every de-emphasis code, and the predriver's load impedance | launch_swing_vppd, deemph_max_db, deemph_step_max_db, deemph_reversals, pre_zload_ratio_10g |
-| lane | termination sweep and a de-emphasis search, then the whole transistor lane with PRBS7 through the channel | lane_bits, lane_errors, eye_height_mv, eye_width_ui, energy_pj_per_bit |
+| launch | termination sweep, driver operating points at every code, the predrivers and driver into the reference load at every de-emphasis code, the pad impedance with the driver on, and the predriver's load impedance | launch_swing_vppd, deemph_max_db, deemph_step_max_db, deemph_reversals, tail_margin_mv, pad_impedance_error_pct, pre_zload_ratio_10g |
+| calibration | the replica against its code, the termination at the pad's high and low levels, the comparator over 16 mismatch seeds, the logic on the model calibrating with each seed's offset, and the bias block's start-up | term_error_pct, bias_wait_ratio |
+| lane | the block benches that the model needs, the logic on the model for both codes, then the whole transistor lane with PRBS7 through the channel | lane_bits, lane_errors, eye_height_mv, eye_width_ui, energy_pj_per_bit, model_height_error_pct, model_width_error_pct, stat_eye_width_ui |
+| logic | once: the logic bench around the model, the Icarus logic bench and the Icarus reset test | failures, cases, reset_unknown_bits |
+
+The project adds four rows of its own: predriver_load_rises (the predriver load impedance
+rises to 10 GHz), pad_impedance (the pad with the driver on within 8% of 50 ohm), tail_headroom
+(every tail unit at least 30 mV above Vdsat) and bias_wait (the sequencer's bias wait at least
+twice the bias block's worst settling time). Two faults are planted in copies of the project:
+fault_logic (the swapped search reads the comparator without inverting it, caught by the logic
+bench) and fault_circuit_model (the replica's base leg copied without its factor of four,
+caught by the termination row through the model's calibration).
 
 Only a run whose last line is SIGNOFF PASS is signed off. While rows are open the run ends
 SIGNOFF OPEN, and `signoff/pending` lists every open row and every part not yet built, each
 with its reason. `.ci/run` runs the tests and the whole sign-off on every landing.
 
+## Logic
+
+`rtl/mite_logic.sv` holds the register block, the sequencer, termcal and the PRBS7 generator on
+clk500, beside the serializer on clk2g. The register port is synchronous (addr[3:0],
+wdata[7:0], we, rdata[7:0]).
+
+| address | register | fields |
+|---|---|---|
+| 0 | CTRL | [0] enable, [1] prbs_select, [2] start_cal (clears itself) |
+| 1 | DEEMPH | [4:0] n, a write above 20 stores 20 |
+| 2 | TERM | [6:0] code (reset 71, the typical code), [7] override |
+| 3 | STATUS | [2:0] state (0 reset, 1 bias wait, 2 calibration, 3 driver on, 4 data), [3] cal_done, [4] cal_fail, [5] timeout |
+
+With CTRL.enable set the sequencer waits 256 cycles (512 ns) for the bias loops, calibrates
+(58 cycles, time-out 128), turns the driver on for 16 cycles and enters data. termcal runs two
+7-bit searches, the second with the comparator inputs swapped, and loads the mean of the two
+taken half a code up and rounded. A search that ends at 0 or 127, two searches more than 80
+codes apart, or a time-out sets cal_fail and loads the reset code.
+
+## Link model
+
+`model/` is C++17 around the Verilated logic. It reads a parameter file that the lane bench
+writes from its own block benches at the same corner: the main and post tail currents at every
+code, the pad current edge and its shift with vdd, the termination against its code, the
+replica against its code and the comparator offset. The logic calibrates the termination on
+the replica table, and the model then sweeps the de-emphasis code through the register port,
+drives the pad current bit by bit through the transimpedance from pad current to far-end
+voltage (termination, both pads, the analytic line of `channel/rlgc.hpp` and the far-end
+load), and reads the eye with the measurement library. It states its noise and jitter: 20 mVpp
+of supply ripple times the measured sensitivity of the pad edge to vdd, and 0.5 ps rms of random
+jitter from a fixed seed. Its statistical eye width at 1e-12 is an estimate under those
+assumptions, not a measured error rate.
+
+![training trace](doc/training_trace.png)
+
 ## Layout
 
 | path | contents |
 |---|---|
-| `circuits/` | one subcircuit a block, and the lane top `mite_tx.sp` |
-| `benches/` | ngspice decks for each block and the lane; `behavioural/` holds the stand-ins the lane was first closed with |
-| `rtl/`, `synth/` | the serializer and its synthesis to a kit-cell SPICE netlist |
+| `circuits/` | one subcircuit a block, and the lane top `mite_tx.sp`; `behavioural/` holds the stand-ins the lane was first closed with |
+| `benches/` | ngspice decks for each block and the lane |
+| `rtl/` | the logic and the serializer, with their Icarus benches |
+| `synth/` | the serializer's synthesis to a kit-cell SPICE netlist |
+| `model/` | the link model, its tests and the logic bench around it |
 | `channel/` | the package line: analytic model, ladder generator, generated ladder and its test |
 | `meas/` | measurement library and `mite_measure` (eye, errors, energy, ripple, pattern figures) |
-| `scripts/` | `mite_bench` (sign-off benches) and `run_deck` (one deck at one corner) |
+| `scripts/` | `mite_bench` (sign-off benches), `run_deck` (one deck at one corner), `cal_tables.py` (replica tables for the logic bench), `mismatch.py` |
 | `signoff/` | configuration, the copied lock and the pending list |
+| `tests/` | test inputs (`cases/`), planted faults (`faults/`) and the start-up script's tests |
 | `doc/` | design review table, design notes and plots |
 
 ## Channel
