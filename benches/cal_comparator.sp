@@ -12,6 +12,7 @@ MITE calibration comparator offset by a slow input ramp, swap low and high
 .param center1_mv=0
 .param lead=6n
 .param fixed_step=0
+.param from_zero=0
 .param rsource=150
 .param nominal={0.75*vdd}
 .param ramp_time={2*span_mv/step_mv*period}
@@ -21,6 +22,7 @@ MITE calibration comparator offset by a slow input ramp, swap low and high
 .csparam lead={lead}
 .csparam tstop={tstop}
 .csparam fixed_step={fixed_step}
+.csparam from_zero={from_zero}
 
 * SUPPLY AND CONTROLS
 Vdd vdd 0 {vdd}
@@ -55,16 +57,24 @@ Cload1 out1 0 1f
 
 * OPERATING POINT
 * Each output latch is held in the state its ramp begins in while the operating point is found, because the bistable latch stops it at ss_cold.
+* The dividers start at their level, so a run from zero needs no settling time. The offset is read against the divider node itself.
 .ic v(xstraight.held)=0 v(xstraight.held_b)={vdd} v(xswapped.held)={vdd} v(xswapped.held_b)=0
+.ic v(inn0)={nominal} v(inn1)={nominal}
 .option rshunt=1e12
 
 .control
 * Gear with a tight truncation limit lets the step grow to 20 ps between clock edges. It can still stall at an edge, and fixed_step=1 then runs a 2 ps step.
-if fixed_step = 1
-  tran 2p $&tstop 0 2p
-else
-  option method=gear chgtol=1e-16 trtol=1
-  tran 2p $&tstop 0 20p
+* Where the operating point fails (some seeds at ff_cold), from_zero=1 starts from the initial conditions instead.
+if from_zero = 1
+  tran 2p $&tstop 0 2p uic
+end
+if from_zero = 0
+  if fixed_step = 1
+    tran 2p $&tstop 0 2p
+  else
+    option method=gear chgtol=1e-16 trtol=1
+    tran 2p $&tstop 0 20p
+  end
 end
 
 * START STATE

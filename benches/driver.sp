@@ -165,12 +165,14 @@ meas tran ir10 when ipad=$&i10 rise=1 from=$&edge_from
 meas tran ir90 when ipad=$&i90 rise=1 from=$&edge_from
 let pad_current_edge_ps = (ir90 - ir10)*1e12
 let pad_current_ma = ipad_on*1000
+let pad_current_off_ma = ipad_off*1000
 echo "launch_swing_vppd = $&launch"
 echo "deemph_db = $&deemph"
 echo "drv_tail_ma = $&drv_tail_ma"
 echo "pad_edge_ps = $&pad_edge_ps"
 echo "pad_current_edge_ps = $&pad_current_edge_ps"
 echo "pad_current_ma = $&pad_current_ma"
+echo "pad_current_off_ma = $&pad_current_off_ma"
 set wr_singlescale
 set wr_vecnames
 set wavefile = pad_n{$&ncode}.txt

@@ -235,6 +235,15 @@ Link model
   the pulse against S21 check missed by 0.65%. Trapezoids bring it to 0.045%.
 - **Each Verilated logic needs its own context.** Verilator refuses a new model on a context whose
   time has advanced, so every case of the logic bench has a fresh context.
+- **The model read the eye 23% high at ff_hot.** The first lane bench drove the model with the
+  full tail currents, 8.80 mA at n = 0 at ff_hot. In the code-0 driver transient the off-side
+  main device still carries 0.64 mA there, because the predriver's swing, with its high level
+  lowered by the offset pair, does not turn it fully off. The model gave 172.1 mV against
+  140.1 mV on transistors at code 13 (22.8%), and 6.2% at tt and 8.1% at ss_hot. The lane bench
+  now scales the tail currents by the share that switches between the pads, (on - off) / (on +
+  off) from the code-0 transient: 0.992 at tt, 0.979 at ss_hot and 0.855 at ff_hot. Rerunning
+  the model on each of those lane runs' parameter files with the currents scaled gave 162.0,
+  148.8 and 147.1 mV, 5.3%, 5.9% and 5.0% from the transistors.
 - **The analytic line is not quite causal.** The constant loss tangent of the line model puts
   about 0.4% of the step ahead of the line delay. The SPICE ladder's R-C branches are causal,
   so the model and the ladder differ slightly there. Left as is.
@@ -254,8 +263,11 @@ Calibration
   faster. Where it still stalls, the bench script runs again at a fixed 2 ps step.
 - **The comparator's operating point failed at ss_cold and on two ff_cold seeds.** The output
   latch is bistable. The bench holds it in its starting state with ``.ic`` and adds
-  ``rshunt``. Seeds 3 and 4 at ff_cold still failed in the first runs, and seed 3 passed once
-  the final bench was in place; the calibration bench runs every seed.
+  ``rshunt``. Seeds 3 to 5 at ff_cold still failed with a singular matrix at an internal node
+  of the latch. The divider nodes now start at their level through ``.ic`` as well, which lets
+  those seeds converge (the offset is read against the divider node itself, so the start does
+  not bias it), and a run whose operating point still fails is repeated from the initial
+  conditions (``from_zero``).
 - **The replica bench found the latch midpoint.** With enable high the operating point of
   ``benches/term_replica.sp`` landed on the comparator latch's midpoint at ss_cold and
   drew about 38 uA of false current. The bench sweeps the code in one DC run through

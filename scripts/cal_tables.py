@@ -81,8 +81,9 @@ def predicted_offset_mv(cells_text):
 def comparator(corner, seed, systematic_mv=0.0, span_mv=3.0, folder=None):
     """Offset with swap low and high at one seed (0 is nominal), aimed at the predicted offset.
 
-    The ramp is widened and run again when its flip falls outside it, and run again
-    at a fixed 2 ps step when the integration stalls."""
+    The ramp is widened and run again when its flip falls outside it, run again at a
+    fixed 2 ps step when the integration stalls, and from the initial conditions when
+    the operating point fails."""
     folder = folder or BUILD / f"comparator_{corner}" / f"seed{seed}"
     deck.prepare(folder, corner)
     cells = folder / "cells.spice"
@@ -93,15 +94,18 @@ def comparator(corner, seed, systematic_mv=0.0, span_mv=3.0, folder=None):
         prediction = 0.0
     centers = {"center0_mv": prediction + systematic_mv, "center1_mv": -prediction + systematic_mv}
     bench = deck.ROOT / "benches" / "cal_comparator.sp"
-    span, fixed_step = span_mv, 0
+    span, fixed_step, from_zero = span_mv, 0, 0
     for _ in range(4):
-        params = dict(centers, span_mv=span, fixed_step=fixed_step)
+        params = dict(centers, span_mv=span, fixed_step=fixed_step, from_zero=from_zero)
         try:
             return figures(deck.run(bench, folder, params))
         except SystemExit as failure:
-            sys.stderr.write(f"cal_tables: {corner} seed {seed} span {span} mV step {fixed_step}: {failure}\n")
+            sys.stderr.write(f"cal_tables: {corner} seed {seed} span {span} mV step {fixed_step} "
+                             f"from zero {from_zero}: {failure}\n")
         log = (folder / "cal_comparator.log").read_text()
-        if "timestep too small" in log.lower():
+        if "transient op failed" in log.lower() and not from_zero:
+            from_zero = 1
+        elif "timestep too small" in log.lower():
             fixed_step = 1
         elif "before its ramp began" in log or "out of interval" in log:
             span *= 3

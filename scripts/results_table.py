@@ -14,12 +14,23 @@ LANE_FIGURES = [("lane_errors", "errors"), ("lane_bits", "bits compared"), ("eye
                 ("termination_code", "termination code (logic on the model)"),
                 ("model_eye_height_mv", "model eye height (mV)"), ("model_eye_width_ui", "model eye width (UI)"),
                 ("stat_eye_width_ui", "model eye width at 1e-12, estimate (UI)"),
+                ("model_bits", "bits run by the model at the chosen code"),
                 ("lane_cpu_s_per_bit", "CPU s a simulated bit")]
 
 
 def number(value):
     value = float(value)
     return f"{value:.3g}" if abs(value) < 1000 else f"{value:.0f}"
+
+
+def source_of(figure, netlist):
+    if figure.startswith("lane.model_"):
+        return "model against transistors"
+    if figure.startswith("lane.stat_"):
+        return "model, estimate"
+    if figure.startswith("logic."):
+        return "logic on the model, Icarus"
+    return "transistors" if netlist == "schematic" else netlist
 
 
 def main():
@@ -38,8 +49,9 @@ def main():
         for record in csv.DictReader(handle):
             values.setdefault(record["row"], []).append((record["where"], float(record["value"]), record["netlist"]))
 
-    lines = [f"Figures from {args.run}, schematic transistor simulation in ngspice. The worst corner",
-             "is shown; a row with no value is not built yet and stands in `signoff/pending`.", "",
+    lines = [f"Figures from {args.run}, schematic transistor simulation in ngspice and the link model, as",
+             "the last column says. The worst corner is shown; a row with no value is not built yet and",
+             "stands in `signoff/pending`.", "",
              "| row | figure | worst | limit | corner | from |", "|---|---|---|---|---|---|"]
     for row in rows:
         limit = f"at least {row['min']}" if "min" in row else f"at most {row['max']}"
@@ -52,13 +64,15 @@ def main():
             ties = [item[0] for item in found if item[1] == value]
             if len(ties) > 1:
                 where = "every corner" if len(ties) == len(found) else ", ".join(ties)
-            source = "transistors" if netlist == "schematic" else netlist
+            source = source_of(row["figure"], netlist)
             lines.append(f"| {row['name']} | {row['about']} | {number(value)} {row['unit']} | {limit} | {where} | {source} |")
         else:
             lines.append(f"| {row['name']} | {row['about']} | not built | {limit} | | |")
 
     lines += ["", "The lane at each corner, from the same run. Each lane run simulates 213 bits, of which",
-              "127 are compared after a 5.2 ns lead-in, so it shows the eye but proves no low error rate.", "",
+              "127 are compared after a 5.2 ns lead-in, so it shows the eye but proves no low error rate.",
+              "The model's eye carries its stated 0.5 ps rms random jitter and 20 mVpp supply ripple, and",
+              "its width at 1e-12 is an estimate under those assumptions.", "",
               "| figure | " + " | ".join(CORNERS) + " |", "|---" * (len(CORNERS) + 1) + "|"]
     logs = {c: (spec / "lane" / c / "command.log").read_text() for c in CORNERS}
     for name, label in LANE_FIGURES:

@@ -48,7 +48,7 @@ Lines are `name = number`, with `#` comments and blank lines. A missing file, a 
 | key | unit |
 |---|---|
 | vdd_v, rscale, cscale | V, ratio, ratio |
-| i_main_ma_n0 to i_main_ma_n20, i_post_ma_n0 to i_post_ma_n20 | mA |
+| i_main_ma_n0 to i_main_ma_n20, i_post_ma_n0 to i_post_ma_n20 (the switched current: the lane bench writes the tail currents times the share that switches between the pads in its code-0 driver transient) | mA |
 | pad_current_edge_ps, pad_delay_ps_per_v | ps, ps/V |
 | term_mid_ohm_c0 to term_mid_ohm_c127 | ohm |
 | replica_v_c0 to replica_v_c127, replica_ref_v | V |
