@@ -273,6 +273,13 @@ Calibration
   drew about 38 uA of false current. The bench sweeps the code in one DC run through
   B-source code lines with nodesets on the latch, which also cut it from 3 minutes to 10 s,
   and reads the off current with enable low, where the solution is unique.
+- **A repeated comparator run voided the calibration bench in CI.** At ff_cold and ff_hot one
+  seed's flip fell outside its 3 mV ramp, and the bench script ran it again over 9 mV, which
+  gave the offset. The script had also copied the first run's log tail, with its ngspice
+  measurement errors, into the bench's output, and signoff voids a run whose output carries an
+  ngspice error, so the termination and bias_wait rows had no value at those corners (CI run
+  of commit 16e63e7). A run that is repeated now keeps its log in its own folder,
+  and the bench prints one line saying that it ran again.
 - **The offset sigma is near the 5 mV target.** Over the 16 seeds it is 3.1 to 4.3 mV. A linear
   fit over the first seeds gives the cross-coupled NMOS pair 70% of the input pair's weight,
   so more latch instances would lower it further. Not changed.

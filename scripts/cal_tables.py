@@ -97,11 +97,12 @@ def comparator(corner, seed, systematic_mv=0.0, span_mv=3.0, folder=None):
     span, fixed_step, from_zero = span_mv, 0, 0
     for _ in range(4):
         params = dict(centers, span_mv=span, fixed_step=fixed_step, from_zero=from_zero)
+        # A run that is repeated keeps its log in its folder and out of the bench's output,
+        # where its ngspice messages would read as a failure of the bench.
         try:
-            return figures(deck.run(bench, folder, params))
-        except SystemExit as failure:
-            sys.stderr.write(f"cal_tables: {corner} seed {seed} span {span} mV step {fixed_step} "
-                             f"from zero {from_zero}: {failure}\n")
+            return figures(deck.run(bench, folder, params, quiet=True))
+        except SystemExit:
+            pass
         log = (folder / "cal_comparator.log").read_text()
         if "transient op failed" in log.lower() and not from_zero:
             from_zero = 1
@@ -111,6 +112,9 @@ def comparator(corner, seed, systematic_mv=0.0, span_mv=3.0, folder=None):
             span *= 3
         else:
             break
+        print(f"{corner} seed {seed}: comparator bench run again, span {span} mV, "
+              f"fixed step {fixed_step}, from zero {from_zero}", flush=True)
+    sys.stderr.write(log[-3000:])
     raise SystemExit(f"cal_tables: no comparator offset at {corner} seed {seed}")
 
 

@@ -84,10 +84,11 @@ def set_param(text, name, value):
     return f"{first}\n.param {name}={value}\n{rest}"
 
 
-def run(deck, folder, params=None, log_name=None, progress=None):
+def run(deck, folder, params=None, log_name=None, progress=None, quiet=False):
     """Copy the deck into folder with .param overrides and run ngspice there; return the log text.
 
-    progress = (tstop, label) prints the simulated time at each tenth of tstop."""
+    progress = (tstop, label) prints the simulated time at each tenth of tstop. quiet keeps a
+    failed run's log out of the output, for a caller that runs it again."""
     deck = pathlib.Path(deck)
     text = deck.read_text()
     text = text.replace("$ROOT", str(ROOT))
@@ -103,7 +104,8 @@ def run(deck, folder, params=None, log_name=None, progress=None):
     CPU_SECONDS[str(target)] = cpu
     fatal = re.search(r"(?im)^(error|.*fatal|.*simulation interrupted|.*aborted|.*timestep too small)", text)
     if status != 0 or fatal:
-        sys.stderr.write(text[-3000:])
+        if not quiet:
+            sys.stderr.write(text[-3000:])
         raise SystemExit(f"run_deck: {deck.name} failed at {folder} (see {log})")
     return text
 

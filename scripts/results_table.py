@@ -44,14 +44,15 @@ def main():
     for name in ["mite.limits.toml", "mite.toml"]:
         with open(ROOT / "signoff" / name, "rb") as handle:
             rows += tomllib.load(handle).get("spec", [])
+    pending = [line.split()[0] for line in (ROOT / "signoff" / "pending").read_text().splitlines() if line.strip()]
     values = {}
     with open(spec / "values.csv") as handle:
         for record in csv.DictReader(handle):
             values.setdefault(record["row"], []).append((record["where"], float(record["value"]), record["netlist"]))
 
     lines = [f"Figures from {args.run}, schematic transistor simulation in ngspice and the link model, as",
-             "the last column says. The worst corner is shown; a row with no value is not built yet and",
-             "stands in `signoff/pending`.", "",
+             "the last column says. The worst corner is shown. A row marked not built stands in",
+             "`signoff/pending`.", "",
              "| row | figure | worst | limit | corner | from |", "|---|---|---|---|---|---|"]
     for row in rows:
         limit = f"at least {row['min']}" if "min" in row else f"at most {row['max']}"
@@ -66,8 +67,10 @@ def main():
                 where = "every corner" if len(ties) == len(found) else ", ".join(ties)
             source = source_of(row["figure"], netlist)
             lines.append(f"| {row['name']} | {row['about']} | {number(value)} {row['unit']} | {limit} | {where} | {source} |")
-        else:
+        elif f"mite:spec:{row['name']}" in pending:
             lines.append(f"| {row['name']} | {row['about']} | not built | {limit} | | |")
+        else:
+            lines.append(f"| {row['name']} | {row['about']} | no value in this run | {limit} | | |")
 
     lines += ["", "The lane at each corner, from the same run. Each lane run simulates 213 bits, of which",
               "127 are compared after a 5.2 ns lead-in, so it shows the eye but proves no low error rate.",

@@ -35,49 +35,69 @@ logic on clk500: registers, sequencer (reset, bias wait, calibration, driver on,
 ## Results
 
 <!-- results:begin -->
-Figures from the CI run (`.ci/run`, which runs `signoff run signoff/mite.toml`) on a fresh clone of commit 5024afa on 2026-12-20, schematic transistor simulation in ngspice. The worst corner
-is shown; a row with no value is not built yet and stands in `signoff/pending`.
+Figures from the CI run (`.ci/run`, which runs `signoff run signoff/mite.toml`) on a fresh clone of commit 16e63e7 on 2026-12-21, schematic transistor simulation in ngspice and the link model, as
+the last column says. The worst corner is shown. A row marked not built stands in
+`signoff/pending`.
 
 | row | figure | worst | limit | corner | from |
 |---|---|---|---|---|---|
 | prbs_typical | PRBS7 through pads and channel, errors at the far-end slicer, transistors | 0 errors | at most 0 | tt | transistors |
-| prbs_corners | PRBS7 through pads and channel, errors at the far-end slicer, transistors | 0 errors | at most 0 | tt | transistors |
-| prbs_bits | bits compared at the far-end slicer in one lane run, transistors | 127 bits | at least 127 | tt | transistors |
-| eye_height | far-end differential eye height at the chosen de-emphasis, transistors | 130 mV | at least 60 | ss_hot | transistors |
-| eye_width | far-end differential eye width at the chosen de-emphasis, transistors | 0.824 UI | at least 0.55 | ss_hot | transistors |
-| energy | energy per bit of the lane with its phase buffers, transistors | 0.597 pJ/bit | at most 2.4 | tt | transistors |
+| prbs_corners | PRBS7 through pads and channel, errors at the far-end slicer, transistors | 0 errors | at most 0 | every corner | transistors |
+| prbs_bits | bits compared at the far-end slicer in one lane run, transistors | 127 bits | at least 127 | every corner | transistors |
+| eye_height | far-end differential eye height at the chosen de-emphasis, transistors | 141 mV | at least 60 | ss_hot | transistors |
+| eye_width | far-end differential eye width at the chosen de-emphasis, transistors | 0.856 UI | at least 0.55 | ss_hot | transistors |
+| energy | energy per bit of the lane with its phase buffers, transistors | 0.648 pJ/bit | at most 2.4 | tt | transistors |
 | ripple | die supply ripple while sending PRBS7 at 6 dB de-emphasis, transistors | not built | at most 20 | | |
-| launch_swing | launch swing at the pad into the bench load at 0 dB de-emphasis, transistors | 0.335 Vppd | at least 0.3 | ss_hot | transistors |
-| deemphasis_range | largest de-emphasis at the pad, transistors | 6.82 dB | at least 6 | ss_hot | transistors |
-| deemphasis_step | largest step between adjacent de-emphasis codes at the pad, transistors | 0.64 dB | at most 1.0 | ff_cold | transistors |
-| deemphasis_monotonic | de-emphasis steps that do not increase, transistors | 0 steps | at most 0 | tt | transistors |
-| termination | worst termination error from 50 ohm after calibration, transistors | not built | at most 8 | | |
-| model_eye_height | model against transistors on far-end eye height | not built | at most 20 | | |
-| model_eye_width | model against transistors on far-end eye width | not built | at most 20 | | |
-| statistical_eye_width | estimated far-end eye width at 1e-12 from the model, with its stated random jitter and supply noise | not built | at least 0.35 (stretch) | | |
-| logic_bench | self-checking logic bench around the model | not built | at most 0 | | |
-| logic_cases | cases run by the logic bench, one of them a calibration that cannot succeed | not built | at least 2 | | |
-| logic_reset | output bits unknown after reset in Icarus | not built | at most 0 | | |
+| launch_swing | launch swing at the pad into the bench load at 0 dB de-emphasis, transistors | 0.367 Vppd | at least 0.3 | ss_hot | transistors |
+| deemphasis_range | largest de-emphasis at the pad, transistors | 7.67 dB | at least 6 | ff_hot | transistors |
+| deemphasis_step | largest step between adjacent de-emphasis codes at the pad, transistors | 0.65 dB | at most 1.0 | ff_cold | transistors |
+| deemphasis_monotonic | de-emphasis steps that do not increase, transistors | 0 steps | at most 0 | every corner | transistors |
+| termination | worst termination error from 50 ohm after calibration, at the pad's high and low data levels and over the comparator seeds, transistors | no value in this run | at most 8 | | |
+| model_eye_height | model against transistors on far-end eye height | 8.68 % | at most 20 | ff_cold | model against transistors |
+| model_eye_width | model against transistors on far-end eye width | 12.1 % | at most 20 | ff_cold | model against transistors |
+| statistical_eye_width | estimated far-end eye width at 1e-12 from the model, with its stated random jitter and supply noise | 0.792 UI | at least 0.35 (stretch) | ss_cold, ff_cold | model, estimate |
+| logic_bench | self-checking logic bench around the model | 0 failures | at most 0 | tt | logic on the model, Icarus |
+| logic_cases | cases run by the logic bench, one of them a calibration that cannot succeed | 38 cases | at least 2 | tt | logic on the model, Icarus |
+| logic_reset | output bits unknown after reset in Icarus | 0 bits | at most 0 | tt | logic on the model, Icarus |
 | flow_setup | worst setup slack of the routed logic at the slow and fast corners with 5% derate | not built | at least 0 | | |
 | flow_hold | worst hold slack of the routed logic at the slow and fast corners with 5% derate | not built | at least 0 | | |
 | flow_routing | violations left after detailed routing of the logic | not built | at most 0 | | |
-| predriver_load_rises | predriver load impedance at 10 GHz over DC, transistors | 1.01 ratio | at least 1.0 | ff_hot | transistors |
+| predriver_load_rises | predriver load impedance at 10 GHz over DC, transistors | 1.08 ratio | at least 1.0 | ss_cold | transistors |
+| pad_impedance | pad impedance with the driver on, both states, at the lowest level of a 7-bit run at code 0, from 50 ohm, transistors | 6.9 % | at most 8 | ff_hot | transistors |
+| tail_headroom | smallest Vds above Vdsat of every driver and predriver tail unit, every code and data state, transistors | 35.6 mV | at least 30 | ss_hot | transistors |
+| bias_wait | sequencer bias wait over the bias block's worst settling time from a supply ramp, transistors | no value in this run | at least 2 | | |
 
 The lane at each corner, from the same run. Each lane run simulates 213 bits, of which
 127 are compared after a 5.2 ns lead-in, so it shows the eye but proves no low error rate.
+The model's eye carries its stated 0.5 ps rms random jitter and 20 mVpp supply ripple, and
+its width at 1e-12 is an estimate under those assumptions.
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | errors | 0 | 0 | 0 | 0 | 0 |
 | bits compared | 127 | 127 | 127 | 127 | 127 |
-| eye height (mV) | 150 | 154 | 130 | 154 | 139 |
-| eye width (UI) | 0.832 | 0.856 | 0.824 | 0.816 | 0.792 |
-| energy (pJ/bit) | 0.597 | 0.562 | 0.576 | 0.632 | 0.656 |
-| die supply ripple at this code (mVpp) | 3.67 | 3.83 | 3.39 | 4.21 | 4.41 |
-| de-emphasis code | 11 | 11 | 10 | 11 | 11 |
-| termination code | 71 | 43 | 40 | 99 | 99 |
-| CPU s a simulated bit | 6 | 6 | 5.65 | 6.2 | 5.94 |
+| eye height (mV) | 154 | 146 | 141 | 159 | 140 |
+| eye width (UI) | 0.84 | 0.864 | 0.856 | 0.792 | 0.808 |
+| energy (pJ/bit) | 0.648 | 0.565 | 0.609 | 0.717 | 0.786 |
+| die supply ripple at this code (mVpp) | 3.86 | 4.25 | 3.63 | 4.37 | 4.4 |
+| de-emphasis code (model sweep) | 12 | 11 | 12 | 11 | 13 |
+| termination code (logic on the model) | 71 | 42 | 39 | 100 | 99 |
+| model eye height (mV) | 162 | 152 | 149 | 173 | 147 |
+| model eye width (UI) | 0.896 | 0.888 | 0.896 | 0.888 | 0.888 |
+| model eye width at 1e-12, estimate (UI) | 0.806 | 0.792 | 0.803 | 0.792 | 0.803 |
+| bits run by the model at the chosen code | 1350 | 1350 | 1350 | 1350 | 1350 |
+| CPU s a simulated bit | 5.55 | 5.48 | 5.22 | 5.71 | 5.57 |
 <!-- results:end -->
+
+In that run the calibration bench printed its figures at every corner, but signoff voided its
+runs at ff_cold and ff_hot, because the bench's output carried the ngspice messages of a
+comparator run that the script had repeated over a wider ramp. The termination and bias_wait
+rows therefore have no value there, and the run ended SIGNOFF FAIL (exit 1) on those two
+items. The figures that the bench printed were term_error_pct 0.430, 0.515, 1.569, 0.839 and
+0.483% and bias_wait_ratio 5.74, 2.56, 2.70, 11.65 and 12.0 at tt, ss_cold, ss_hot, ff_cold
+and ff_hot (transistors, with the logic calibrating on the model over 16 comparator seeds).
+The script now keeps a repeated run's log out of the output. The whole sign-off was not run
+again after that change, see the design notes.
 
 ## Set-up
 
@@ -195,7 +215,8 @@ peak, 1.6 ps in peak time and 0.2% in area. No compliance with any standard is c
 
 ## Eye
 
-The far-end eye at ss_hot, the worst corner of the sign-off run of commit 5ce24fd, drawn by
-`scripts/plot_eye.py` from that run's waveform (schematic, 127 bits at code 10):
+The far-end eye at ss_hot, the slow corner with the smaller eye in the CI run of commit
+16e63e7, drawn by `scripts/plot_eye.py` from that run's waveform (schematic, 127 compared bits
+at the model's de-emphasis code 12 and the logic's termination code 39):
 
 ![far-end eye at ss_hot](doc/eye_ss_hot.png)
