@@ -93,7 +93,9 @@ In that run the calibration bench printed its figures at every corner, but signo
 runs at ff_cold and ff_hot, because the bench's output carried the ngspice messages of a
 comparator run that the script had repeated over a wider ramp. The termination and bias_wait
 rows therefore have no value there, and the run ended SIGNOFF FAIL (exit 1) on those two
-items. The figures that the bench printed were term_error_pct 0.430, 0.515, 1.569, 0.839 and
+items and on fault_circuit_model, whose row had no clean value to turn into a failure (with the
+fault the termination went to the reset code and 20.1% and 19.7% at ff_cold and ff_hot). The
+logic fault was caught. The figures that the bench printed were term_error_pct 0.430, 0.515, 1.569, 0.839 and
 0.483% and bias_wait_ratio 5.74, 2.56, 2.70, 11.65 and 12.0 at tt, ss_cold, ss_hot, ff_cold
 and ff_hot (transistors, with the logic calibrating on the model over 16 comparator seeds).
 The script now keeps a repeated run's log out of the output. The whole sign-off was not run
