@@ -14,7 +14,6 @@ CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 CODES = 128
 BUILD = deck.ROOT / "build" / "calibration"
 TABLES = deck.ROOT / "tests" / "cases" / "logic"
-TARGET_OHM = 50.0
 
 
 def figures(text):
@@ -163,88 +162,13 @@ def term_levels(corner, folder=None, log=None):
             for level in ("high", "mid", "low")}
 
 
-# CALIBRATION
-
-def search(levels, reference, offset_mv):
-    """Seven-bit search as the termcal logic runs it: keep a bit while the node is above the reference."""
-    code = 0
-    for bit in range(6, -1, -1):
-        trial = code | (1 << bit)
-        if 1000 * (levels[trial] - reference) > offset_mv:
-            code = trial
-    return code
-
-
-def calibrate(levels, reference, offset_mv, offset_swapped_mv):
-    """Both searches and the rounded mean. With swap high the logic inverts out, so the node counts
-    as above the reference while the input difference is below the swapped trip point."""
-    straight = search(levels, reference, offset_mv)
-    swapped = search(levels, reference, offset_swapped_mv)
-    return straight, swapped, (straight + swapped + 1) // 2
-
-
-def read_table(corner, folder=TABLES):
-    """Levels and divider level from a written replica table."""
-    lines = (folder / f"replica_{corner}.txt").read_text().splitlines()
-    values = dict(line.split(" = ") for line in lines[1:3])
-    levels = [float(line.split()[1]) for line in lines[3:]]
-    if len(levels) != CODES:
-        raise SystemExit(f"cal_tables: replica_{corner}.txt holds {len(levels)} codes")
-    return levels, float(values["ref_v"])
-
-
-def read_offsets(paths):
-    """Seed offsets printed by earlier `offsets` runs, nominal and every seed that ran."""
-    found = {}
-    for path in paths:
-        found.update(figures(pathlib.Path(path).read_text()))
-    where = ", ".join(str(path) for path in paths)
-    table = {0: (need(found, "comparator_offset_nominal_mv", where),
-                 need(found, "comparator_offset_swapped_nominal_mv", where))}
-    for seed in mismatch.SEEDS:
-        if f"comparator_offset_mv_s{seed}" in found:
-            table[seed] = (found[f"comparator_offset_mv_s{seed}"], need(found, f"comparator_offset_swapped_mv_s{seed}", where))
-    return table
-
-
-def calibration(corner, offset_table, levels, reference, term):
-    """Run the termcal searches on the replica table for every seed and print the termination error."""
-    worst = 0.0
-    failures = 0
-    codes = []
-    spread = 0
-    for seed, (offset, offset_swapped) in sorted(offset_table.items()):
-        straight, swapped, code = calibrate(levels, reference, offset, offset_swapped)
-        if straight in (0, CODES - 1) or swapped in (0, CODES - 1) or abs(straight - swapped) > 80:
-            failures += 1
-        error = max(abs(term[level][code] - TARGET_OHM) / TARGET_OHM * 100 for level in ("high", "low"))
-        if seed == 0:
-            print(f"cal_code_nominal = {code}")
-            print(f"term_error_nominal_pct = {error:.3f}")
-        else:
-            worst = max(worst, error)
-            codes.append(code)
-            spread = max(spread, abs(straight - swapped))
-    best = min(range(CODES), key=lambda c: abs(term["mid"][c] - TARGET_OHM))
-    print(f"term_best_code = {best}")
-    print(f"cal_code_min = {min(codes)}")
-    print(f"cal_code_max = {max(codes)}")
-    print(f"cal_search_spread_max_codes = {spread}")
-    print(f"cal_fail_count = {failures}")
-    print(f"term_error_pct = {worst:.3f}")
-    return worst
-
-
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("task", choices=["tables", "offsets", "levels", "calibration"])
+    parser.add_argument("task", choices=["tables", "offsets", "levels"])
     parser.add_argument("corners", nargs="*", default=CORNERS)
     parser.add_argument("--systematic-mv", type=float, default=0.0,
                         help="expected nominal offset, where each ramp is centred")
-    parser.add_argument("--levels-log", help="printed term_levels figures that calibration reads instead of a run")
     parser.add_argument("--seeds", help="comma-separated seeds for offsets, 0 being nominal (default 0 to 16)")
-    parser.add_argument("--offsets-log", action="append",
-                        help="printed offsets that calibration reads instead of running the seeds, {corner} expanded")
     args = parser.parse_args()
     for corner in args.corners:
         if args.task == "tables":
@@ -261,14 +185,6 @@ def main():
             for level, values in table.items():
                 print(f"term_{level}_ohm_c0_{corner} = {values[0]:.3f}")
                 print(f"term_{level}_ohm_c127_{corner} = {values[-1]:.3f}")
-        else:
-            print(f"# {corner}")
-            levels, reference = read_table(corner)
-            logs = [path.format(corner=corner) for path in args.offsets_log or [str(BUILD / "offsets_{corner}.txt")]]
-            offset_table = read_offsets([path for path in logs if pathlib.Path(path).exists()])
-            statistics_of(offset_table)
-            log = args.levels_log.format(corner=corner) if args.levels_log else None
-            calibration(corner, offset_table, levels, reference, term_levels(corner, log=log))
 
 
 if __name__ == "__main__":
