@@ -1,6 +1,6 @@
 CORNER ?= tt
 
-.PHONY: all meas channel netlist model test launch calibration lane logic signoff clean
+.PHONY: all meas channel netlist model test launch calibration lane ripple logic step-check wire-loads crossed signoff clean
 
 all: meas channel netlist model
 
@@ -26,8 +26,19 @@ test: all
 	python3 -m unittest discover -s tests -p 'test_*.py'
 
 # BENCHES
-launch calibration lane: all
+launch calibration lane ripple: all
 	scripts/mite_bench $@ --corner $(CORNER)
+
+# RECORDED SWEEPS
+# longer than CI; each writes its results under doc/
+step-check: all
+	scripts/step_check.py
+
+wire-loads: all
+	scripts/wire_loads.py
+
+crossed: all
+	scripts/crossed.py
 
 logic: all
 	scripts/mite_bench logic

@@ -2,7 +2,7 @@ MITE bias bench, mirrored currents and replica loops with the real loads
 .include header.spice
 .include cells.spice
 
-.param kick=5u
+.param kick=1u
 
 * SUPPLY AND REFERENCE
 Vsupply vdd 0 {vdd}
@@ -38,7 +38,8 @@ Cpadp padp 0 150f
 Cpadn padn 0 150f
 
 * LOOP STEP
-* A current step into each pbias node; the settling shows the loop's phase margin.
+* A current step into each pbias node; the settling shows the loop's phase margin. The step
+* stays below the 2 uA that each loop's output stage carries, so the loop is read in its linear range.
 Ikickpre 0 pbias_pre pulse(0 {kick} 20n 0.1n 0.1n 1 2)
 Ikickmux 0 pbias_mux pulse(0 {kick} 20n 0.1n 0.1n 1 2)
 
@@ -55,10 +56,12 @@ let pbias_pre_v = v(pbias_pre)
 let nbias_mux_v = v(nbias_mux)
 let nbias_pre_v = v(nbias_pre)
 let nbias_drv_v = v(nbias_drv)
-let mux_target_v = v(xbias.tgtmux)
-let pre_target_v = v(xbias.tgtpre)
-let mux_replica_low_v = v(xbias.repmux)
-let pre_replica_low_v = v(xbias.reppre)
+let mux_target_v = v(xbias.targetmux)
+let pre_target_v = v(xbias.targetpre)
+let mux_replica_low_v = v(xbias.replicamux)
+let pre_replica_low_v = v(xbias.replicapre)
+let mux_error_mv = (mux_replica_low_v - mux_target_v)*1000
+let pre_error_mv = (pre_replica_low_v - pre_target_v)*1000
 let mux_low_v = v(muxmn)
 let mux_high_v = v(muxmp)
 let pre_low_v = v(mainn)
@@ -79,11 +82,13 @@ echo "pbias_mux_v = $&pbias_mux_v"
 echo "pbias_pre_v = $&pbias_pre_v"
 echo "mux_target_v = $&mux_target_v"
 echo "mux_replica_low_v = $&mux_replica_low_v"
+echo "mux_error_mv = $&mux_error_mv"
 echo "mux_low_v = $&mux_low_v"
 echo "mux_high_v = $&mux_high_v"
 echo "mux_tail_vds = $&mux_tail_vds"
 echo "pre_target_v = $&pre_target_v"
 echo "pre_replica_low_v = $&pre_replica_low_v"
+echo "pre_error_mv = $&pre_error_mv"
 echo "pre_low_v = $&pre_low_v"
 echo "pre_post_low_v = $&pre_post_low_v"
 echo "pre_high_v = $&pre_high_v"

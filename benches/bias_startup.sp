@@ -3,8 +3,8 @@ MITE bias start-up from a supply ramp, with the lane's tail and load gates on ev
 .include cells.spice
 
 .param tramp=2n
-.param tstop=1u
-.param tmax=100p
+.param tstop=500n
+.param tmax=200p
 .param band=0.01
 .csparam band={band}
 .csparam tstop={tstop}

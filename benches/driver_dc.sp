@@ -123,12 +123,12 @@ while state < 2
       let margin[k] = v(xdrv.unit{$index}) - @n.xdrv.xunit{$index}.ntail[vdssat]
       let k = k+1
     end
-    let margin[64] = v(xpremain.tail) - @n.xpremain.ntail[vdssat]
-    let margin[65] = v(xprepost.tail) - @n.xprepost.ntail[vdssat]
+    let margin[64] = v(xpremain.tail) - @n.xpremain.ntail0[vdssat]
+    let margin[65] = v(xprepost.tail) - @n.xprepost.ntail0[vdssat]
     let margin[66] = v(xpremain.offtail) - @n.xpremain.nofftail[vdssat]
     let margin[67] = v(xprepost.offtail) - @n.xprepost.nofftail[vdssat]
-    let main_a = @n.xdrv.nmainp[ids] + @n.xdrv.nmainn[ids]
-    let post_a = @n.xdrv.npostp[ids] + @n.xdrv.npostn[ids]
+    let main_a = @n.xdrv.nmainp0[ids] + @n.xdrv.nmainp1[ids] + @n.xdrv.nmainp2[ids] + @n.xdrv.nmainp3[ids] + @n.xdrv.nmainp4[ids] + @n.xdrv.nmainp5[ids] + @n.xdrv.nmainp6[ids] + @n.xdrv.nmainp7[ids] + @n.xdrv.nmainp8[ids] + @n.xdrv.nmainp9[ids] + @n.xdrv.nmainn0[ids] + @n.xdrv.nmainn1[ids] + @n.xdrv.nmainn2[ids] + @n.xdrv.nmainn3[ids] + @n.xdrv.nmainn4[ids] + @n.xdrv.nmainn5[ids] + @n.xdrv.nmainn6[ids] + @n.xdrv.nmainn7[ids] + @n.xdrv.nmainn8[ids] + @n.xdrv.nmainn9[ids]
+    let post_a = @n.xdrv.npostp0[ids] + @n.xdrv.npostp1[ids] + @n.xdrv.npostp2[ids] + @n.xdrv.npostp3[ids] + @n.xdrv.npostp4[ids] + @n.xdrv.npostp5[ids] + @n.xdrv.npostp6[ids] + @n.xdrv.npostp7[ids] + @n.xdrv.npostp8[ids] + @n.xdrv.npostp9[ids] + @n.xdrv.npostn0[ids] + @n.xdrv.npostn1[ids] + @n.xdrv.npostn2[ids] + @n.xdrv.npostn3[ids] + @n.xdrv.npostn4[ids] + @n.xdrv.npostn5[ids] + @n.xdrv.npostn6[ids] + @n.xdrv.npostn7[ids] + @n.xdrv.npostn8[ids] + @n.xdrv.npostn9[ids]
     let smallest = vecmin(margin)
     set low = "$&smallest"
     set where = 0
@@ -161,7 +161,7 @@ end
 * DRIVER DISABLED
 alter vensrc dc = 0
 op
-let off_ua = 1e6*abs(@n.xdrv.nmainp[ids] + @n.xdrv.nmainn[ids] + @n.xdrv.npostp[ids] + @n.xdrv.npostn[ids])
+let off_ua = 1e6*abs(@n.xdrv.nmainp0[ids] + @n.xdrv.nmainp1[ids] + @n.xdrv.nmainp2[ids] + @n.xdrv.nmainp3[ids] + @n.xdrv.nmainp4[ids] + @n.xdrv.nmainp5[ids] + @n.xdrv.nmainp6[ids] + @n.xdrv.nmainp7[ids] + @n.xdrv.nmainp8[ids] + @n.xdrv.nmainp9[ids] + @n.xdrv.nmainn0[ids] + @n.xdrv.nmainn1[ids] + @n.xdrv.nmainn2[ids] + @n.xdrv.nmainn3[ids] + @n.xdrv.nmainn4[ids] + @n.xdrv.nmainn5[ids] + @n.xdrv.nmainn6[ids] + @n.xdrv.nmainn7[ids] + @n.xdrv.nmainn8[ids] + @n.xdrv.nmainn9[ids] + @n.xdrv.npostp0[ids] + @n.xdrv.npostp1[ids] + @n.xdrv.npostp2[ids] + @n.xdrv.npostp3[ids] + @n.xdrv.npostp4[ids] + @n.xdrv.npostp5[ids] + @n.xdrv.npostp6[ids] + @n.xdrv.npostp7[ids] + @n.xdrv.npostp8[ids] + @n.xdrv.npostp9[ids] + @n.xdrv.npostn0[ids] + @n.xdrv.npostn1[ids] + @n.xdrv.npostn2[ids] + @n.xdrv.npostn3[ids] + @n.xdrv.npostn4[ids] + @n.xdrv.npostn5[ids] + @n.xdrv.npostn6[ids] + @n.xdrv.npostn7[ids] + @n.xdrv.npostn8[ids] + @n.xdrv.npostn9[ids])
 let off_padp_v = v(padp)
 let off_padn_v = v(padn)
 set off_ua = "$&off_ua"

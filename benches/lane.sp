@@ -6,11 +6,16 @@ MITE lane, PRBS7 from the word inputs through the pads and channel to the far-en
 .include stimulus.inc
 
 * TIMING
-* tstop and the starting bias point come from stimulus.inc.
+* tstop and the bias nets' node set come from stimulus.inc. The maximum step is chosen by
+* the step check of the lane at every corner.
 .param ui=62.5p
 .param phase_start=100p
-.param reset_release=1.4n
-.tran 0.5p {tstop} 0 1p uic
+.param reset_release=0.9n
+.param max_step=2p
+* At 2 ps the run stopped with "timestep too small" at a clock edge at ff_cold with the
+* default abstol of 1 pA, and ran through with 0.1 pA.
+.options abstol=1e-13
+.tran 0.5p {tstop} 0 {max_step}
 
 * PHASES
 * 2 GHz through 100 ohm with 20 ps edges, phase k one UI after phase k-1
@@ -32,8 +37,9 @@ rphase6 phase6_source phase6 100
 rphase7 phase7_source phase7 100
 
 * RESET
-* released between phase 0 rising edges, away from the serializer's clock
-vrst rst_source 0 pwl(0 0 {reset_release - 15p} 0 {reset_release + 15p} {vdd})
+* released between phase 0 rising edges, away from the serializer's clock, with 80 ps edges
+* because a 30 ps edge stopped the 2 ps step with "timestep too small" at its corner
+vrst rst_source 0 pwl(0 0 {reset_release - 40p} 0 {reset_release + 40p} {vdd})
 rrst rst_source rst_n 200
 
 * SUPPLY THROUGH BUMP AND PLANE
@@ -47,6 +53,8 @@ vref_supply vref_supply 0 {vdd}
 iref vref_supply iref_die 100u
 
 * LANE
+* The wire-load report doubles the loads on the mux outputs and predriver nodes.
+.param wire_mux=0.15f wire_pre=0.15f
 xtx w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15
 + w16 w17 w18 w19 w20 w21 w22 w23 w24 w25 w26 w27 w28 w29 w30 w31
 + rst_n phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7 iref_die
@@ -54,7 +62,7 @@ xtx w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15
 + code10 code11 code12 code13 code14 code15 code16 code17 code18 code19
 + tcode0 tcode1 tcode2 tcode3 tcode4 tcode5 tcode6
 + drv_en cal_en comp_swap comp_out rref
-+ padp padn clk500 vdd_die 0 mite_tx
++ padp padn clk500 vdd_die 0 mite_tx cwire_mux={wire_mux} cwire_pre={wire_pre}
 
 * CONTROL LINES
 * The driver is on and calibration is off, as the sequencer leaves them in data.
@@ -75,6 +83,9 @@ Rfarn farn far_supply 50
 vfar far_supply 0 0.7
 
 .control
+* Newton, gmin and source stepping all fail at ss_cold, so the operating point comes from
+* ngspice's transient op alone, with reset held and the phases at rest, at every corner.
+optran 0 0 0 50p 20n 0
 save v(farp) v(farn) v(padp) v(padn) v(vdd_die) i(vsup) i(vfar) i(vref_supply)
 run
 set wr_singlescale

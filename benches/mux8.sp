@@ -119,7 +119,7 @@ let mux_edge_ps = max(mux_fall_ps, mux_rise_ps)
 
 * TAIL
 meas tran mux_tail_vds min v(xmux.tail) from=2n to=3n
-let mux_tail_vdsat = @n.xmux.ntail[vdssat]
+let mux_tail_vdsat = @n.xmux.ntail0[vdssat]
 let mux_tail_margin_v = mux_tail_vds - mux_tail_vdsat
 meas tran mux_tail avg i(vmuxvss) from=2n to=3n
 let tmid = tfall + 4.5*62.5e-12

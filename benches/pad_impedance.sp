@@ -107,7 +107,7 @@ alter @rforcen[resistance] = 1m
 alter vforcep dc = $high
 alter vforcen dc = $low
 op
-let main_margin = padn - xdrv.main - @n.xdrv.nmainp[vdssat]
+let main_margin = padn - xdrv.main - @n.xdrv.nmainp0[vdssat]
 let main_margin_mv = 1000*main_margin
 set marginv = "$&main_margin_mv"
 

@@ -14,23 +14,202 @@ Cw_codeb codeb vss {cwire*cscale}
 .subckt driver mainp mainn postp postn padp padn code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 code13 code14 code15 code16 code17 code18 code19 en nbias vdd vss cwire=0.15f
 
 * MAIN PAIR
-Nmainp padn mainp main vss nmos_lvt l=20n nfin=900 $ 8.9 uA a fin holds the main node near 0.22 V at ss_hot with the gate 40 mV below the rail
-Nmainn padp mainn main vss nmos_lvt l=20n nfin=900 $ matched to Nmainp
+* Ten instances a side: the pair steers only part of its current on the predriver's swing at
+* ff_hot, so one device's threshold offset moved the pad current by a third.
+Nmainp0 padn mainp main vss nmos_lvt l=20n nfin=90 $ 900 fins at 8.9 uA a fin hold the main node near 0.22 V at ss_hot with the gate 40 mV below the rail
+Nmainp1 padn mainp main vss nmos_lvt l=20n nfin=90
+Nmainp2 padn mainp main vss nmos_lvt l=20n nfin=90
+Nmainp3 padn mainp main vss nmos_lvt l=20n nfin=90
+Nmainp4 padn mainp main vss nmos_lvt l=20n nfin=90
+Nmainp5 padn mainp main vss nmos_lvt l=20n nfin=90
+Nmainp6 padn mainp main vss nmos_lvt l=20n nfin=90
+Nmainp7 padn mainp main vss nmos_lvt l=20n nfin=90
+Nmainp8 padn mainp main vss nmos_lvt l=20n nfin=90
+Nmainp9 padn mainp main vss nmos_lvt l=20n nfin=90
+Nmainn0 padp mainn main vss nmos_lvt l=20n nfin=90 $ matched to Nmainp
+Nmainn1 padp mainn main vss nmos_lvt l=20n nfin=90
+Nmainn2 padp mainn main vss nmos_lvt l=20n nfin=90
+Nmainn3 padp mainn main vss nmos_lvt l=20n nfin=90
+Nmainn4 padp mainn main vss nmos_lvt l=20n nfin=90
+Nmainn5 padp mainn main vss nmos_lvt l=20n nfin=90
+Nmainn6 padp mainn main vss nmos_lvt l=20n nfin=90
+Nmainn7 padp mainn main vss nmos_lvt l=20n nfin=90
+Nmainn8 padp mainn main vss nmos_lvt l=20n nfin=90
+Nmainn9 padp mainn main vss nmos_lvt l=20n nfin=90
 
 * POST PAIR
-Npostp padn postp post vss nmos_lvt l=20n nfin=281 $ 2.5 mA at code 20, the density of the main pair
-Npostn padp postn post vss nmos_lvt l=20n nfin=281 $ matched to Npostp
+Npostp0 padn postp post vss nmos_lvt l=20n nfin=29 $ 281 fins, 2.5 mA at code 20, the density of the main pair
+Npostp1 padn postp post vss nmos_lvt l=20n nfin=28
+Npostp2 padn postp post vss nmos_lvt l=20n nfin=28
+Npostp3 padn postp post vss nmos_lvt l=20n nfin=28
+Npostp4 padn postp post vss nmos_lvt l=20n nfin=28
+Npostp5 padn postp post vss nmos_lvt l=20n nfin=28
+Npostp6 padn postp post vss nmos_lvt l=20n nfin=28
+Npostp7 padn postp post vss nmos_lvt l=20n nfin=28
+Npostp8 padn postp post vss nmos_lvt l=20n nfin=28
+Npostp9 padn postp post vss nmos_lvt l=20n nfin=28
+Npostn0 padp postn post vss nmos_lvt l=20n nfin=29 $ matched to Npostp
+Npostn1 padp postn post vss nmos_lvt l=20n nfin=28
+Npostn2 padp postn post vss nmos_lvt l=20n nfin=28
+Npostn3 padp postn post vss nmos_lvt l=20n nfin=28
+Npostn4 padp postn post vss nmos_lvt l=20n nfin=28
+Npostn5 padp postn post vss nmos_lvt l=20n nfin=28
+Npostn6 padp postn post vss nmos_lvt l=20n nfin=28
+Npostn7 padp postn post vss nmos_lvt l=20n nfin=28
+Npostn8 padp postn post vss nmos_lvt l=20n nfin=28
+Npostn9 padp postn post vss nmos_lvt l=20n nfin=28
 
 * LOCAL BIAS
 * The units run at half the density of the bias diode for a lower Vdsat, so nbias is copied
-* through a PMOS mirror into a local diode. The cascode gate is the enable.
-Ncascode pgate en refdrain vss nmos_lvt l=20n nfin=4 $ copy of the bias block's cascode, 12.5 uA a fin
-Nref refdrain nbias vss vss nmos_lvt l=20n nfin=4 $ 50 uA, half of the bias diode
-Npdiodeupper pdiodemid pgate vdd vdd pmos_lvt l=20n nfin=48 $ stacked pair, so the copy's current moves less with its drain voltage
-Npdiodelower pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=48 $ 1 uA a fin keeps pgate high enough for the cascode at ss_cold
-Npsourceupper psourcemid pgate vdd vdd pmos_lvt l=20n nfin=50 $ 4% above Npdiodeupper, which trims the total to 8.0 mA at tt
-Npsourcelower bias pgate psourcemid vdd pmos_lvt l=20n nfin=50 $ as Npsourceupper
-Ndiode bias bias vss vss nmos_lvt l=20n nfin=8 $ 50 uA at the unit density of 6.25 uA a fin
+* through a PMOS mirror into a local diode. The cascode gate is the enable. Every device of
+* the chain moves all 64 units at once, so each is four times the fins of one copy, written as
+* parallel instances: single devices gave a 35% spread of the driver current over the seeds.
+Ncascode0 pgate en refdrain vss nmos_lvt l=20n nfin=1 $ copy of the bias block's cascode, 12.5 uA a fin
+Ncascode1 pgate en refdrain vss nmos_lvt l=20n nfin=1
+Ncascode2 pgate en refdrain vss nmos_lvt l=20n nfin=1
+Ncascode3 pgate en refdrain vss nmos_lvt l=20n nfin=1
+Ncascode4 pgate en refdrain vss nmos_lvt l=20n nfin=1
+Ncascode5 pgate en refdrain vss nmos_lvt l=20n nfin=1
+Ncascode6 pgate en refdrain vss nmos_lvt l=20n nfin=1
+Ncascode7 pgate en refdrain vss nmos_lvt l=20n nfin=1
+Ncascode8 pgate en refdrain vss nmos_lvt l=20n nfin=1
+Ncascode9 pgate en refdrain vss nmos_lvt l=20n nfin=1
+Ncascode10 pgate en refdrain vss nmos_lvt l=20n nfin=1
+Ncascode11 pgate en refdrain vss nmos_lvt l=20n nfin=1
+Ncascode12 pgate en refdrain vss nmos_lvt l=20n nfin=1
+Ncascode13 pgate en refdrain vss nmos_lvt l=20n nfin=1
+Ncascode14 pgate en refdrain vss nmos_lvt l=20n nfin=1
+Ncascode15 pgate en refdrain vss nmos_lvt l=20n nfin=1
+Nref0 refdrain nbias vss vss nmos_lvt l=20n nfin=1 $ 200 uA over the sixteen, twice the bias diode
+Nref1 refdrain nbias vss vss nmos_lvt l=20n nfin=1
+Nref2 refdrain nbias vss vss nmos_lvt l=20n nfin=1
+Nref3 refdrain nbias vss vss nmos_lvt l=20n nfin=1
+Nref4 refdrain nbias vss vss nmos_lvt l=20n nfin=1
+Nref5 refdrain nbias vss vss nmos_lvt l=20n nfin=1
+Nref6 refdrain nbias vss vss nmos_lvt l=20n nfin=1
+Nref7 refdrain nbias vss vss nmos_lvt l=20n nfin=1
+Nref8 refdrain nbias vss vss nmos_lvt l=20n nfin=1
+Nref9 refdrain nbias vss vss nmos_lvt l=20n nfin=1
+Nref10 refdrain nbias vss vss nmos_lvt l=20n nfin=1
+Nref11 refdrain nbias vss vss nmos_lvt l=20n nfin=1
+Nref12 refdrain nbias vss vss nmos_lvt l=20n nfin=1
+Nref13 refdrain nbias vss vss nmos_lvt l=20n nfin=1
+Nref14 refdrain nbias vss vss nmos_lvt l=20n nfin=1
+Nref15 refdrain nbias vss vss nmos_lvt l=20n nfin=1
+Npdiodeupper0 pdiodemid pgate vdd vdd pmos_lvt l=20n nfin=8 $ stacked pair, so the copy's current moves less with its drain voltage
+Npdiodeupper1 pdiodemid pgate vdd vdd pmos_lvt l=20n nfin=8
+Npdiodeupper2 pdiodemid pgate vdd vdd pmos_lvt l=20n nfin=8
+Npdiodeupper3 pdiodemid pgate vdd vdd pmos_lvt l=20n nfin=8
+Npdiodeupper4 pdiodemid pgate vdd vdd pmos_lvt l=20n nfin=8
+Npdiodeupper5 pdiodemid pgate vdd vdd pmos_lvt l=20n nfin=8
+Npdiodeupper6 pdiodemid pgate vdd vdd pmos_lvt l=20n nfin=8
+Npdiodeupper7 pdiodemid pgate vdd vdd pmos_lvt l=20n nfin=8
+Npdiodeupper8 pdiodemid pgate vdd vdd pmos_lvt l=20n nfin=8
+Npdiodeupper9 pdiodemid pgate vdd vdd pmos_lvt l=20n nfin=8
+Npdiodeupper10 pdiodemid pgate vdd vdd pmos_lvt l=20n nfin=8
+Npdiodeupper11 pdiodemid pgate vdd vdd pmos_lvt l=20n nfin=8
+Npdiodeupper12 pdiodemid pgate vdd vdd pmos_lvt l=20n nfin=8
+Npdiodeupper13 pdiodemid pgate vdd vdd pmos_lvt l=20n nfin=8
+Npdiodeupper14 pdiodemid pgate vdd vdd pmos_lvt l=20n nfin=8
+Npdiodeupper15 pdiodemid pgate vdd vdd pmos_lvt l=20n nfin=8
+Npdiodeupper16 pdiodemid pgate vdd vdd pmos_lvt l=20n nfin=8
+Npdiodeupper17 pdiodemid pgate vdd vdd pmos_lvt l=20n nfin=8
+Npdiodeupper18 pdiodemid pgate vdd vdd pmos_lvt l=20n nfin=8
+Npdiodeupper19 pdiodemid pgate vdd vdd pmos_lvt l=20n nfin=8
+Npdiodeupper20 pdiodemid pgate vdd vdd pmos_lvt l=20n nfin=8
+Npdiodeupper21 pdiodemid pgate vdd vdd pmos_lvt l=20n nfin=8
+Npdiodeupper22 pdiodemid pgate vdd vdd pmos_lvt l=20n nfin=8
+Npdiodeupper23 pdiodemid pgate vdd vdd pmos_lvt l=20n nfin=8
+Npdiodelower0 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8 $ 1 uA a fin keeps pgate high enough for the cascode at ss_cold
+Npdiodelower1 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8
+Npdiodelower2 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8
+Npdiodelower3 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8
+Npdiodelower4 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8
+Npdiodelower5 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8
+Npdiodelower6 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8
+Npdiodelower7 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8
+Npdiodelower8 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8
+Npdiodelower9 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8
+Npdiodelower10 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8
+Npdiodelower11 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8
+Npdiodelower12 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8
+Npdiodelower13 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8
+Npdiodelower14 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8
+Npdiodelower15 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8
+Npdiodelower16 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8
+Npdiodelower17 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8
+Npdiodelower18 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8
+Npdiodelower19 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8
+Npdiodelower20 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8
+Npdiodelower21 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8
+Npdiodelower22 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8
+Npdiodelower23 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8
+Npsourceupper0 psourcemid pgate vdd vdd pmos_lvt l=20n nfin=8 $ 4% above Npdiodeupper, which trims the total to 8.0 mA at tt
+Npsourceupper1 psourcemid pgate vdd vdd pmos_lvt l=20n nfin=8
+Npsourceupper2 psourcemid pgate vdd vdd pmos_lvt l=20n nfin=8
+Npsourceupper3 psourcemid pgate vdd vdd pmos_lvt l=20n nfin=8
+Npsourceupper4 psourcemid pgate vdd vdd pmos_lvt l=20n nfin=8
+Npsourceupper5 psourcemid pgate vdd vdd pmos_lvt l=20n nfin=8
+Npsourceupper6 psourcemid pgate vdd vdd pmos_lvt l=20n nfin=8
+Npsourceupper7 psourcemid pgate vdd vdd pmos_lvt l=20n nfin=8
+Npsourceupper8 psourcemid pgate vdd vdd pmos_lvt l=20n nfin=8
+Npsourceupper9 psourcemid pgate vdd vdd pmos_lvt l=20n nfin=8
+Npsourceupper10 psourcemid pgate vdd vdd pmos_lvt l=20n nfin=8
+Npsourceupper11 psourcemid pgate vdd vdd pmos_lvt l=20n nfin=8
+Npsourceupper12 psourcemid pgate vdd vdd pmos_lvt l=20n nfin=8
+Npsourceupper13 psourcemid pgate vdd vdd pmos_lvt l=20n nfin=8
+Npsourceupper14 psourcemid pgate vdd vdd pmos_lvt l=20n nfin=8
+Npsourceupper15 psourcemid pgate vdd vdd pmos_lvt l=20n nfin=8
+Npsourceupper16 psourcemid pgate vdd vdd pmos_lvt l=20n nfin=8
+Npsourceupper17 psourcemid pgate vdd vdd pmos_lvt l=20n nfin=8
+Npsourceupper18 psourcemid pgate vdd vdd pmos_lvt l=20n nfin=8
+Npsourceupper19 psourcemid pgate vdd vdd pmos_lvt l=20n nfin=8
+Npsourceupper20 psourcemid pgate vdd vdd pmos_lvt l=20n nfin=8
+Npsourceupper21 psourcemid pgate vdd vdd pmos_lvt l=20n nfin=8
+Npsourceupper22 psourcemid pgate vdd vdd pmos_lvt l=20n nfin=8
+Npsourceupper23 psourcemid pgate vdd vdd pmos_lvt l=20n nfin=8
+Npsourceupper24 psourcemid pgate vdd vdd pmos_lvt l=20n nfin=8
+Npsourcelower0 bias pgate psourcemid vdd pmos_lvt l=20n nfin=8 $ as Npsourceupper
+Npsourcelower1 bias pgate psourcemid vdd pmos_lvt l=20n nfin=8
+Npsourcelower2 bias pgate psourcemid vdd pmos_lvt l=20n nfin=8
+Npsourcelower3 bias pgate psourcemid vdd pmos_lvt l=20n nfin=8
+Npsourcelower4 bias pgate psourcemid vdd pmos_lvt l=20n nfin=8
+Npsourcelower5 bias pgate psourcemid vdd pmos_lvt l=20n nfin=8
+Npsourcelower6 bias pgate psourcemid vdd pmos_lvt l=20n nfin=8
+Npsourcelower7 bias pgate psourcemid vdd pmos_lvt l=20n nfin=8
+Npsourcelower8 bias pgate psourcemid vdd pmos_lvt l=20n nfin=8
+Npsourcelower9 bias pgate psourcemid vdd pmos_lvt l=20n nfin=8
+Npsourcelower10 bias pgate psourcemid vdd pmos_lvt l=20n nfin=8
+Npsourcelower11 bias pgate psourcemid vdd pmos_lvt l=20n nfin=8
+Npsourcelower12 bias pgate psourcemid vdd pmos_lvt l=20n nfin=8
+Npsourcelower13 bias pgate psourcemid vdd pmos_lvt l=20n nfin=8
+Npsourcelower14 bias pgate psourcemid vdd pmos_lvt l=20n nfin=8
+Npsourcelower15 bias pgate psourcemid vdd pmos_lvt l=20n nfin=8
+Npsourcelower16 bias pgate psourcemid vdd pmos_lvt l=20n nfin=8
+Npsourcelower17 bias pgate psourcemid vdd pmos_lvt l=20n nfin=8
+Npsourcelower18 bias pgate psourcemid vdd pmos_lvt l=20n nfin=8
+Npsourcelower19 bias pgate psourcemid vdd pmos_lvt l=20n nfin=8
+Npsourcelower20 bias pgate psourcemid vdd pmos_lvt l=20n nfin=8
+Npsourcelower21 bias pgate psourcemid vdd pmos_lvt l=20n nfin=8
+Npsourcelower22 bias pgate psourcemid vdd pmos_lvt l=20n nfin=8
+Npsourcelower23 bias pgate psourcemid vdd pmos_lvt l=20n nfin=8
+Npsourcelower24 bias pgate psourcemid vdd pmos_lvt l=20n nfin=8
+Ndiode0 bias bias vss vss nmos_lvt l=20n nfin=2 $ 200 uA over the sixteen at the unit density of 6.25 uA a fin
+Ndiode1 bias bias vss vss nmos_lvt l=20n nfin=2
+Ndiode2 bias bias vss vss nmos_lvt l=20n nfin=2
+Ndiode3 bias bias vss vss nmos_lvt l=20n nfin=2
+Ndiode4 bias bias vss vss nmos_lvt l=20n nfin=2
+Ndiode5 bias bias vss vss nmos_lvt l=20n nfin=2
+Ndiode6 bias bias vss vss nmos_lvt l=20n nfin=2
+Ndiode7 bias bias vss vss nmos_lvt l=20n nfin=2
+Ndiode8 bias bias vss vss nmos_lvt l=20n nfin=2
+Ndiode9 bias bias vss vss nmos_lvt l=20n nfin=2
+Ndiode10 bias bias vss vss nmos_lvt l=20n nfin=2
+Ndiode11 bias bias vss vss nmos_lvt l=20n nfin=2
+Ndiode12 bias bias vss vss nmos_lvt l=20n nfin=2
+Ndiode13 bias bias vss vss nmos_lvt l=20n nfin=2
+Ndiode14 bias bias vss vss nmos_lvt l=20n nfin=2
+Ndiode15 bias bias vss vss nmos_lvt l=20n nfin=2
 Cbias bias vss {200f*cscale} $ holds the unit gates against the main node's Cgd kicks
 
 * ENABLE

@@ -1,7 +1,15 @@
 .subckt mux8 d0 d1 d2 d3 d4 d5 d6 d7 db0 db1 db2 db3 db4 db5 db6 db7 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 outp outn nbias pbias vdd vss cwire=0.15f
 
 * TAIL
-Ntail tail nbias vss vss nmos_lvt l=20n nfin=256 $ 0.75 mA at 2.9 uA a fin, vdsat 0.13 V at ss_hot
+* Eight instances, so one device's threshold offset moves the tail current an eighth as much.
+Ntail0 tail nbias vss vss nmos_lvt l=20n nfin=32 $ 0.75 mA in all at 2.9 uA a fin, vdsat 0.13 V at ss_hot
+Ntail1 tail nbias vss vss nmos_lvt l=20n nfin=32
+Ntail2 tail nbias vss vss nmos_lvt l=20n nfin=32
+Ntail3 tail nbias vss vss nmos_lvt l=20n nfin=32
+Ntail4 tail nbias vss vss nmos_lvt l=20n nfin=32
+Ntail5 tail nbias vss vss nmos_lvt l=20n nfin=32
+Ntail6 tail nbias vss vss nmos_lvt l=20n nfin=32
+Ntail7 tail nbias vss vss nmos_lvt l=20n nfin=32
 
 * BRANCHES
 * Branch k conducts while ph k is high and ph k+5 is high, the UI window [k, k+1).
@@ -39,8 +47,15 @@ Nupper7 top7 ph7 mid7 vss nmos_lvt l=20n nfin=160
 Nlower7 mid7 ph4 tail vss nmos_lvt l=20n nfin=160
 
 * LOADS
-Nloadp outp pbias vdd vdd pmos_lvt l=20n nfin=64 $ 0.3 V drop at 0.75 mA in triode, gate set by the replica
-Nloadn outn pbias vdd vdd pmos_lvt l=20n nfin=64 $ matched to Nloadp
+* Four instances a side, to average their threshold offsets.
+Nloadp0 outp pbias vdd vdd pmos_lvt l=20n nfin=16 $ 0.3 V drop at 0.75 mA in triode over the four, gate set by the replica
+Nloadp1 outp pbias vdd vdd pmos_lvt l=20n nfin=16
+Nloadp2 outp pbias vdd vdd pmos_lvt l=20n nfin=16
+Nloadp3 outp pbias vdd vdd pmos_lvt l=20n nfin=16
+Nloadn0 outn pbias vdd vdd pmos_lvt l=20n nfin=16 $ matched to Nloadp
+Nloadn1 outn pbias vdd vdd pmos_lvt l=20n nfin=16
+Nloadn2 outn pbias vdd vdd pmos_lvt l=20n nfin=16
+Nloadn3 outn pbias vdd vdd pmos_lvt l=20n nfin=16
 
 * WIRE LOAD
 Cw_outp outp vss {cwire*cscale}

@@ -1,11 +1,21 @@
 .subckt predriver inp inn outp outn nbias pbias vdd vss cwire=0.15f
 
 * INPUT PAIR
-Ninp outn inp tail vss nmos_lvt l=20n nfin=300 $ 5 uA a fin, so the tail node stays 30 mV above the tail's Vdsat at ss_hot
-Ninn outp inn tail vss nmos_lvt l=20n nfin=300 $ matched to Ninp
+* Every matched device is four instances, to average their threshold offsets.
+Ninp0 outn inp tail vss nmos_lvt l=20n nfin=75 $ 5 uA a fin over the four, so the tail node stays 30 mV above the tail's Vdsat at ss_hot
+Ninp1 outn inp tail vss nmos_lvt l=20n nfin=75
+Ninp2 outn inp tail vss nmos_lvt l=20n nfin=75
+Ninp3 outn inp tail vss nmos_lvt l=20n nfin=75
+Ninn0 outp inn tail vss nmos_lvt l=20n nfin=75 $ matched to Ninp
+Ninn1 outp inn tail vss nmos_lvt l=20n nfin=75
+Ninn2 outp inn tail vss nmos_lvt l=20n nfin=75
+Ninn3 outp inn tail vss nmos_lvt l=20n nfin=75
 
 * TAIL
-Ntail tail nbias vss vss nmos_lvt l=20n nfin=120 $ 1.5 mA at 12.5 uA a fin, the density of the bias diode
+Ntail0 tail nbias vss vss nmos_lvt l=20n nfin=30 $ 1.5 mA over the four at 12.5 uA a fin, the density of the bias diode
+Ntail1 tail nbias vss vss nmos_lvt l=20n nfin=30
+Ntail2 tail nbias vss vss nmos_lvt l=20n nfin=30
+Ntail3 tail nbias vss vss nmos_lvt l=20n nfin=30
 
 * HIGH-LEVEL OFFSET
 * A crossed pair puts a small current into the off side, so the high level sits below the rail
@@ -19,8 +29,14 @@ Roffbottom offbias vss {18k*rscale}
 Coffbias offbias vss {100f*cscale} $ holds the gate against the offset tail's Cgd
 
 * ACTIVE-INDUCTOR LOADS
-Nloadp outp gatep vdd vdd pmos_lvt l=20n nfin=120 $ 0.25 V drop at 1.5 mA in triode, gate 0.11 V at ss_hot to 0.29 V at ff
-Nloadn outn gaten vdd vdd pmos_lvt l=20n nfin=120 $ matched to Nloadp
+Nloadp0 outp gatep vdd vdd pmos_lvt l=20n nfin=30 $ 0.25 V drop at 1.5 mA in triode over the four, gate 0.11 V at ss_hot to 0.29 V at ff
+Nloadp1 outp gatep vdd vdd pmos_lvt l=20n nfin=30
+Nloadp2 outp gatep vdd vdd pmos_lvt l=20n nfin=30
+Nloadp3 outp gatep vdd vdd pmos_lvt l=20n nfin=30
+Nloadn0 outn gaten vdd vdd pmos_lvt l=20n nfin=30 $ matched to Nloadp
+Nloadn1 outn gaten vdd vdd pmos_lvt l=20n nfin=30
+Nloadn2 outn gaten vdd vdd pmos_lvt l=20n nfin=30
+Nloadn3 outn gaten vdd vdd pmos_lvt l=20n nfin=30
 Rgatep gatep pbias {2k*rscale} $ Rs with Cgg and the cross capacitor: zero near 6 GHz, gate recovers in 25 ps
 Rgaten gaten pbias {2k*rscale} $ matched to Rgatep
 

@@ -65,6 +65,31 @@ Lane
   bench's limit is set from these runs (75 minutes, against about 22 minutes of wall time per
   corner with ten runs side by side on eight cores), and the aim stays unmet.
 
+- **A solved operating point for the lane.** Newton, gmin stepping and source stepping still
+  fail at ss_cold with the lane's 6,929 equations (the singular nodes are inside kit flops and
+  the predriver's offset divider). ngspice's transient operating point (``optran``) with the
+  sources at their values at time zero, reset held and the phases at rest converges at every
+  corner. A 20 ns relaxation at a 50 ps step costs about 28 CPU seconds at ss_cold and agrees
+  with the source-stepped point at tt to 1.2 mV on the pads. The bias nets' operating point
+  is now a node set. Reset is released at 0.9 ns after two clock edges, the first word is
+  loaded at 2.6 ns and reaches the far end at about 3.4 ns at tt, and counting starts at
+  3.9 ns, so the run carries 192 bits where it carried 213.
+- **A 30 ps reset edge stopped the 2 ps step.** At 2 ps the run stopped with "timestep too
+  small" at the end of the reset ramp (node w0, at tt), at 0.9 ns and at 1.4 ns alike, while
+  1 ps ran through. An 80 ps reset edge passes at 2 ps; at 3 ps the same point still stops,
+  so 3 ps is not used. Reset is a slow control, so the longer edge changes nothing downstream.
+- **The 2 ps step stopped at a clock edge at ff_cold.** The step check's lane stopped with
+  "timestep too small" at 3.66 ns (node w0 again), where the word inputs do not change. A
+  1 kohm word source with 1 fF did not help, nor did Gear or ``xmu=0.3``; 1.5 ps and
+  ``abstol=1e-13`` at 2 ps both ran through, at about the same CPU time as the default
+  abstol. The lane deck now sets ``abstol=1e-13``. With it a 3 ps step crawled at about 50 fs
+  steps in its first 50 ps at ff_cold and was stopped.
+- **Time step from an accuracy check.** At tt on the same stimulus, the 2 ps lane gave
+  152.1 mV and 0.84 UI against 153.5 mV and 0.84 UI at 1 ps, for 3.64 against 5.92 CPU
+  seconds a bit (213 bits, lead-in 5.2 ns, runs ``build/lanefast/lane_tt_2p`` and
+  ``lane_tt_1p`` with nine other runs on the machine). The check at every corner is
+  ``make step-check`` and its record is in ``doc/lane_step.rst``.
+
 Serializer
 ----------
 
@@ -291,3 +316,106 @@ Calibration
   Its leakage is 30 to 55 uA at the hot corners, and the base resistor is 1.25% under four
   times the leg's to return its drop at the calibration point.
 
+- **The comparator ramp took most of CI's calibration time.** The 16 seeds were 94 to 96% of
+  the bench, 34 to 63 CPU s each on a 54 ns ramp of 0.25 mV a cycle. The ramp is replaced by
+  a search inside one transient: six decisions at a 2 ns clock, with the input stepped after
+  each decision by 1.2 mV times 0.6 to the power of the step. The bench fell from 14 to 18 CPU
+  minutes a corner to 3.2 to 4.1, with term_error_pct unchanged at ss_hot, ff_cold and tt.
+  The offsets read 0.15 to 0.17 mV lower on average, and against a ramp of 0.05 mV a cycle
+  (ss_hot, seeds 1 to 4) the search is within 0.085 mV while the old ramp read up to 0.27 mV
+  high, since it took the first edge past the threshold.
+- **A search at fixed input levels chased a moving threshold.** The divider node drifts by
+  0.5 mV at ss_hot and 0.9 mV at ff_cold in the first 10 to 30 ns as the kickback charges it.
+  The bench's input sources now track the divider node while the clock is low and hold it
+  while it is high, and each decision is read against its own average.
+- **Braces in a B-source are pasted without parentheses.** ``v(a)/{0.45*vdd}`` evaluated as
+  ``v(a)/0.45*vdd``. Every brace in a B-source of the comparator bench is now in parentheses.
+- **The nominal comparator stalled at ss_hot at a 50 ps step.** ``abstol=1e-13`` removed the
+  stall with identical offsets on seeds 1 to 12. A 100 ps step stalled at ff_cold and tt.
+- **The bias start-up run was twice as long as it needed.** It now runs 500 ns at a 200 ps
+  step and runs again at 1 us only when a net has not settled; at ss_hot the settling time is
+  156.43 ns against 156.55 ns from the 1 us run.
+
+Mismatch
+--------
+
+Each seeded bench draws a threshold offset of 10 mV sigma (``delvtrand``) for every device
+instance over the fixed seeds 1 to 16, so a device written as parallel instances averages its
+draws. The seeded benches are ``mismatch_driver`` (``scripts/seeds_driver.py``),
+``mismatch_timing`` (``scripts/seeds_timing.py``) and ``mismatch_bias``
+(``scripts/seeds_bias.py``).
+
+- **Single instances of the driver's local bias moved all 64 units at once.** At tt the
+  seeded launch swing fell to 0.256 Vppd (seed 11), 0.272 at ss_hot and 0.172 at ff_hot.
+  Seeding one group at a time at tt put it on the local mirror chain (seed 14 +39% current,
+  seed 11 -35%), with the predrivers adding 8% and the units and steering pairs under 3%.
+  Splitting the chain without more fins left a sigma of 8.6%. The chain now has four times
+  the fins as parallel instances (about 300 uA more), which gave a sigma of 3.7% of the
+  switched current at tt in a netlist trial.
+- **The main pair steers only part of its current at ff_hot.** With single 900-fin devices a
+  seed moved the de-emphasis at code 20 to 5.85 dB and a step to 1.63 dB at ff_hot, because
+  the predriver's 0.25 V swing leaves the pair partly on (review finding L7). The main and
+  post pairs are now ten instances a side.
+- **The mux tail and loads and the predriver pair, tail and loads were single devices.** The
+  worst seed lost 15.1 ps of eye width at the predriver output at tt and 22.5 ps at ff_cold,
+  and a -18.8 mV draw on the 256-fin mux tail halved the mux swing. The mux tail is now eight
+  instances, its loads four a side, and every matched device of the predriver four
+  instances. At tt the worst loss fell to 8.2 ps and the worst mux swing rose from 0.135 V to
+  0.226 V (``mismatch_timing`` at tt, working tree of this change).
+- **The timing bench lost its operating point on some seeds.** At ss_cold seed 5 found none
+  even with gmin and source stepping. ``rshunt=1e12`` fixed it, and seeded runs now start
+  from node sets taken from the nominal run's initial solution.
+- **Mux and predriver edges over the plan's 25 ps.** Read between mid-bit levels in the real
+  chain, the predriver and mux edges are 25 to 28 ps with no mismatch and up to 46 ps on the
+  worst seed at ff_cold. The far-end eye holds; listed as edge_budget.
+
+Junctions
+---------
+
+- **The kit's cards have no junction section, and BSIM-CMG then uses its defaults.** With
+  no ``asej``, ``adej``, ``psej`` or ``pdej`` on an instance the junction is left out, and the
+  schematics had no junction capacitance. With a layout estimate of 0.918e-15 m2 and 54 nm
+  of perimeter a fin, the drain capacitance a fin rises from 11 aF to 36 aF at vdd/2, and a
+  fan-out-of-four inverter slows by 6 to 9% (``benches/junctions.sp`` at tt, ss_hot, ff_hot
+  and ss_cold). In a trial on a copied netlist the mux edge went from 23.4 ps to 33.3 ps at tt
+  and the predriver edge from 20.9 ps to 24.4 ps. ``nrs`` and ``nrd`` change nothing because
+  the cards set RGEOMOD=0. The circuits do not carry junction geometry yet, since the mux and
+  predriver must be resized with it, and the item stays in ``signoff/pending``.
+
+Crossed corners
+---------------
+
+``scripts/crossed.py`` (``make crossed``) runs each block's shortest bench at five crossed
+corners and records them in ``doc/crossed_corners.rst``. Two cases miss there and not at the
+nearest locked corner, both at ss, 125 C, 0.665 V with the passives 20% low: the termination
+switch's share of a leg's resistance is 16.8% against the 15% design rule, and the predriver
+edge is 25.1 ps against the 25 ps budget. Both are listed in ``signoff/pending``.
+
+Bias loops
+----------
+
+- **The replica loops had a gain of about 5 and a floor at ss_hot.** The error amplifiers were
+  single devices without a tail. At ss_hot the one-fin pull-down, gated from the target, sat
+  in triode with pbias_pre at 0.108 V, the predriver replica was 12 mV off its target, and
+  over the seeds the replica errors reached 44 mV. Each loop now has an NMOS pair with a tail
+  in weak inversion, a degenerated PMOS mirror load, a 200 kohm resistor between mirror and
+  gain node, a 2 uA output stage, 2 pF of dominant capacitance to vdd and a start-up
+  pull-down from a skewed inverter on the replica node. At ss_hot the nominal predriver
+  error fell from -12.3 to -2.9 mV (``benches/bias.sp``).
+- **Single devices of the references moved the loop outputs.** Without parallel instances a
+  seed moved pbias_mux by 0.04 to 0.22 V at ss_hot. The first version split every device and
+  had 260 instances, which made every bench holding the bias block 2 to 3 times slower
+  (predriver bench at ss_hot 88 to 237 CPU s). A sensitivity run, each group moved by 10 mV
+  in turn, put the replica error on the input pair (10 mV a side) and the ss_hot room on the
+  pull-down, so the instances went there and the switches and start-up devices became single
+  again: 99 instances, predriver bench 145 CPU s. The worst replica error rose from 9.8 to
+  16.1 mV (mux loop, ss_cold), and the room at ss_hot is 23.4 mV (predriver) and 20.7 mV
+  (mux) against the 20 mV row. Over seeds 1 to 40 of a candidate at ss_hot the room fell to
+  16.0 mV on one seed, so the margin is thin.
+- **The room sweep crashed past the replica's tail current.** Forcing more current than the
+  replica tail carries lifts the replica node off the supply and the sweep stops converging
+  (ff_cold, seed 5). The rail-side sweeps stop at about 70% of each tail current, and a loop
+  that holds over the whole sweep reports that excursion as a lower bound of its room.
+- **The 5 uA kick saturates the 2 uA output stage.** The bench kicks with 1 uA. Overshoot is
+  0% and 0.08% at tt and 0.4% and 16.4% at ff_cold on steps of 0.33 and 0.25 mV. The bias
+  wait holds: 6.66 times the worst settling at ss_cold and 3.34 at ss_hot.

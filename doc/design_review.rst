@@ -161,8 +161,11 @@ the item stands in ``signoff/pending``.
    * - L6
      - The predriver replica loop sits at its output floor at ss_hot.
      - minor
-     - Not fixed yet.
-     - Pending (bias_loops in ``signoff/pending``), with the work on the corners.
+     - Each loop has a tailed weak-inversion pair, a mirror load, a gain resistor, a
+       2 uA output stage and a start-up pull-down, in 99 device instances.
+     - ``mismatch_bias`` bench with the rows bias_pre_room and bias_mux_room (20 mV);
+       the replica errors (up to 16.1 mV over the seeds) are printed and listed as
+       bias_error in ``signoff/pending``.
    * - L7
      - Predriver peaking and launch-swing margin were nominal.
      - note
@@ -185,14 +188,16 @@ the item stands in ``signoff/pending``.
      - serious
      - The locked rows stay on nominal pad transients; seeds go on short benches
        of their own.
-     - Pending (mismatch in ``signoff/pending``). Only the comparator runs its seeds.
+     - ``mismatch_driver``, ``mismatch_timing`` and ``mismatch_bias`` benches with their
+       project rows; what they leave out is mismatch_coverage in ``signoff/pending``.
    * - P4
      - Faults on the blocks bench would overrun CI.
      - serious
      - The block rows name two short benches, launch and calibration, and the
        faults aim at calibration and logic.
      - ``signoff/mite.toml``: fault_circuit_model on termination, fault_logic on
-       logic_bench.
+       logic_bench, fault_circuit on the seeded de-emphasis step of
+       ``mismatch_driver``.
    * - P5
      - Nothing held the sequencer's bias wait.
      - moderate

@@ -64,9 +64,17 @@ def write_table(corner, levels, found, folder=TABLES):
 # Offset per mV of mean delvtrand difference (plus half less minus half) of each pair, fitted on the first seeds at tt and ss_cold
 SENSITIVITY = {"input": -0.88, "latchn": -0.62, "latchp": 0.27}
 
+# Decisions of one search. Its steps shrink by 0.6 a cycle, so the sixth is below 0.1 mV at a
+# 3 mV span, and a widened search takes two more for each tripling of its span.
+SEARCH_STEPS = 6
+
+# Clock cycles before the search of a run from zero, while the divider recovers the hold
+# capacitors' charge
+LEAD_FROM_ZERO = 5
+
 
 def predicted_offset_mv(cells_text):
-    """Offset expected from the delvtrand of the pair instances, where the ramp is aimed."""
+    """Offset expected from the delvtrand of the pair instances, where the search is aimed."""
     offset = 0.0
     for pair, weight in SENSITIVITY.items():
         halves = [[float(v) for v in re.findall(rf"(?im)^N{pair}{half}\d+ .*delvtrand=(\S+)", cells_text)]
@@ -78,11 +86,11 @@ def predicted_offset_mv(cells_text):
 
 
 def comparator(corner, seed, systematic_mv=0.0, span_mv=3.0, folder=None):
-    """Offset with swap low and high at one seed (0 is nominal), aimed at the predicted offset.
+    """Offset with swap low and high at one seed (0 is nominal), by a search aimed at the predicted offset.
 
-    The ramp is widened and run again when its flip falls outside it, run again at a
-    fixed 2 ps step when the integration stalls, and from the initial conditions when
-    the operating point fails."""
+    The search is widened and run again when a threshold falls outside its reach, run again at
+    a fixed 2 ps step when the integration stalls, and from the initial conditions when the
+    operating point fails."""
     folder = folder or BUILD / f"comparator_{corner}" / f"seed{seed}"
     deck.prepare(folder, corner)
     cells = folder / "cells.spice"
@@ -93,22 +101,31 @@ def comparator(corner, seed, systematic_mv=0.0, span_mv=3.0, folder=None):
         prediction = 0.0
     centers = {"center0_mv": prediction + systematic_mv, "center1_mv": -prediction + systematic_mv}
     bench = deck.ROOT / "benches" / "cal_comparator.sp"
-    span, fixed_step, from_zero = span_mv, 0, 0
+    span, steps, fixed_step, from_zero = span_mv, SEARCH_STEPS, 0, 0
     for _ in range(4):
-        params = dict(centers, span_mv=span, fixed_step=fixed_step, from_zero=from_zero)
+        params = dict(centers, span_mv=span, steps=steps, fixed_step=fixed_step, from_zero=from_zero,
+                      lead_cycles=LEAD_FROM_ZERO if from_zero else 0)
         # A run that is repeated keeps its log in its folder and out of the bench's output,
         # where its ngspice messages would read as a failure of the bench.
         try:
-            return figures(deck.run(bench, folder, params, quiet=True))
+            text = deck.run(bench, folder, params, quiet=True)
         except SystemExit:
-            pass
+            text = None
         log = (folder / "cal_comparator.log").read_text()
+        if text is not None:
+            # A failed measurement keeps the value of the one before, so it voids the run.
+            if re.search(r"(?im)^\s*meas\b.*\bfailed", text):
+                break
+            found = figures(text)
+            for name in ("offset_mv", "offset_swapped_mv", "clk_to_out_ps", "clk_to_out_swapped_ps"):
+                need(found, name, "cal_comparator")
+            return found
         if "transient op failed" in log.lower() and not from_zero:
             from_zero = 1
         elif "timestep too small" in log.lower():
             fixed_step = 1
-        elif "before its ramp began" in log or "out of interval" in log:
-            span *= 3
+        elif "outside the search range" in log:
+            span, steps = 3 * span, steps + 2
         else:
             break
         print(f"{corner} seed {seed}: comparator bench run again, span {span} mV, "
@@ -167,7 +184,7 @@ def main():
     parser.add_argument("task", choices=["tables", "offsets", "levels"])
     parser.add_argument("corners", nargs="*", default=CORNERS)
     parser.add_argument("--systematic-mv", type=float, default=0.0,
-                        help="expected nominal offset, where each ramp is centred")
+                        help="expected nominal offset, where each search is centred")
     parser.add_argument("--seeds", help="comma-separated seeds for offsets, 0 being nominal (default 0 to 16)")
     args = parser.parse_args()
     for corner in args.corners:

@@ -11,6 +11,7 @@ LIMITS = ROOT / "signoff" / "mite.limits.toml"
 KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7"
 MODEL_FILE = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
 SERIALIZER = ROOT / "build" / "serializer" / "serializer.sp"
+CROSSED = ROOT / "tests" / "cases" / "crossed_corners.toml"
 
 
 def corners():
@@ -18,8 +19,17 @@ def corners():
         return {c["name"]: c for c in tomllib.load(handle)["corner"]}
 
 
-def write_header(path, corner):
-    c = corners()[corner]
+def crossed_corners():
+    """Corners outside the lock, in the lock's layout, with the locked corner each is compared with."""
+    with open(CROSSED, "rb") as handle:
+        table = tomllib.load(handle)["corner"]
+    return {c["name"]: {"name": c["name"], "process": c["process"], "vdd": c["vdd"], "temp": c["temp"],
+                        "params": {"rscale": c["rscale"], "cscale": c["cscale"]},
+                        "nearest": c["nearest"]} for c in table}
+
+
+def write_header(path, corner, table=None):
+    c = (table or corners())[corner]
     model = KIT / "models" / "ngspice" / MODEL_FILE[c["process"]]
     lines = [f"* {corner}", f".include {model}", ".option seed=1", f".temp {c['temp']}",
              f".param vdd={c['vdd']}"]

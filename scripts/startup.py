@@ -17,6 +17,14 @@ CLK500_NS = 2.0
 # still under way at the end is never read as settled.
 HOLD_FRACTION = 0.5
 
+# Run lengths in ns, tried in order. The worst corner settles in about 200 ns, so the short run
+# holds it for 300 ns, and a net still outside its band there gets the long run.
+RUNS_NS = (500, 1000)
+
+
+class Unsettled(SystemExit):
+    """A net that has not held its band over the last part of the run."""
+
 
 def figure(text, name):
     match = re.search(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text)
@@ -46,7 +54,7 @@ def settling(text):
     if worst > HOLD_FRACTION * run_ns:
         error = figure(text, f"end_error_mv_{worst_net}")
         target = figure(text, f"target_mv_{worst_net}")
-        raise SystemExit(f"startup: {worst_net} not settled, last outside its band at {worst:.1f} ns of a "
+        raise Unsettled(f"startup: {worst_net} not settled, last outside its band at {worst:.1f} ns of a "
                          f"{run_ns:.0f} ns run, {error:.3f} mV from its operating point of {target:.1f} mV")
     printed = figure(text, "settle_ns_worst")
     if abs(printed - worst) > 1e-6 * worst:
@@ -78,12 +86,19 @@ def bias_wait_cycles(path=SEQUENCER):
     return cycles
 
 
-def startup(work_folder, corner, sequencer=SEQUENCER):
+def startup(work_folder, corner, sequencer=SEQUENCER, runs_ns=RUNS_NS):
     """Run the start-up deck at corner; settling times, the bias wait and their ratio."""
     wait_ns = bias_wait_cycles(sequencer) * CLK500_NS
     folder = pathlib.Path(work_folder)
     deck.prepare(folder, corner)
-    result = settling(deck.run(DECK, folder))
+    for number, run_ns in enumerate(runs_ns):
+        try:
+            result = settling(deck.run(DECK, folder, {"tstop": f"{run_ns}n"}))
+            break
+        except Unsettled as unsettled:
+            if number == len(runs_ns) - 1:
+                raise
+            print(f"bias start-up run again over {runs_ns[number + 1]} ns: {unsettled}", flush=True)
     result["bias_wait_ns"] = wait_ns
     result["bias_wait_ratio"] = wait_ns / result["settle_ns_worst"]
     return result

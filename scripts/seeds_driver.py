@@ -1,0 +1,242 @@
+"""Driver de-emphasis, launch swing and pad termination legs over the mismatch seeds."""
+import math
+import pathlib
+import re
+import subprocess
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import deck  # noqa: E402
+import mismatch  # noqa: E402
+
+ROOT = deck.ROOT
+MEASURE = ROOT / "build" / "meas" / "mite_measure"
+SEED_BENCH = ROOT / "benches" / "seed_driver.sp"
+REPLICA_BENCH = ROOT / "benches" / "term_replica.sp"
+UI = 62.5e-12
+CODES = 21
+PAD_CODES = (0, 16, 17, 18, 19, 20)    # codes with a nominal pad transient
+TARGET_OHM = 50.0
+
+# Instances that get a subcircuit of their own, so that each carries its own threshold draw
+UNIQUE = {"driver": ("driver_unit", "driver_steer")}
+COPIES = {"predriver": ("predriver_main", "predriver_post"), "termination": ("termination_p", "termination_n")}
+
+# A predriver's offset moves the main pair's gate levels and so the share of the tail current
+# that switches between the pads (16% of it and 0.8 dB at code 20 on one seed at tt), so both
+# predrivers are seeded with the driver. The legs in the driver's own load stay nominal.
+SEEDED = ["driver", "predriver_main", "predriver_post", "termination_p", "termination_n", "term_replica"]
+
+
+def figure(text, name):
+    match = re.search(rf"(?m)^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+|nan|inf)\s*$", text)
+    if not match:
+        raise SystemExit(f"seeds_driver: figure {name} missing from the run")
+    value = float(match.group(1))
+    if not math.isfinite(value):
+        raise SystemExit(f"seeds_driver: figure {name} is not a number ({match.group(1)})")
+    return value
+
+
+def measure(*args):
+    if not MEASURE.exists():
+        raise SystemExit(f"seeds_driver: {MEASURE} is not built (make all)")
+    result = subprocess.run([str(MEASURE), *map(str, args)], stdout=subprocess.PIPE,
+                            stderr=subprocess.STDOUT, text=True)
+    if result.returncode != 0:
+        raise SystemExit(f"seeds_driver: mite_measure {args[0]} failed: {result.stdout.strip()[-2000:]}")
+    return result.stdout
+
+
+# NETLIST COPIES
+def subcircuits(text):
+    """Each subcircuit's lines by lower-case name, continuation lines joined."""
+    text = re.sub(r"\n\+", " ", text)
+    bodies, current = {}, None
+    for line in text.splitlines():
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".subckt" and len(words) > 1:
+            current = words[1].lower()
+            bodies[current] = [line]
+        elif current:
+            bodies[current].append(line)
+            if keyword.startswith(".ends"):
+                current = None
+    return text, bodies
+
+
+def renamed(lines, name):
+    words = lines[0].split()
+    return "\n".join([" ".join([words[0], name, *words[2:]]), *lines[1:]])
+
+
+def unique_instances(text, parent, children):
+    """Give every instance of the children inside parent a copy of its own, named child_instance."""
+    text, bodies = subcircuits(text)
+    for name in (parent, *children):
+        if name not in bodies:
+            raise SystemExit(f"seeds_driver: no subcircuit {name} in the netlist")
+    made, body = [], []
+    for line in bodies[parent]:
+        words = line.split()
+        if words and words[0].lower().startswith("x"):
+            cell = max(i for i, w in enumerate(words) if "=" not in w)
+            if words[cell].lower() in children:
+                copy = f"{words[cell].lower()}_{words[0].lower()}"
+                made.append(renamed(bodies[words[cell].lower()], copy))
+                words[cell] = copy
+                line = " ".join(words)
+        body.append(line)
+    if not made:
+        raise SystemExit(f"seeds_driver: no instance of {', '.join(children)} in {parent}")
+    text = text.replace("\n".join(bodies[parent]), "\n".join(body))
+    return text + "\n" + "\n\n".join(made) + "\n", [m.split()[1] for m in made]
+
+
+def seed_cells(text, seed):
+    """The cells with the bench's copies, and delvtrand on every seeded device when seed is not 0."""
+    seeded = list(SEEDED)
+    for parent, children in UNIQUE.items():
+        text, made = unique_instances(text, parent, children)
+        seeded += made
+    _, bodies = subcircuits(text)
+    for name, copies in COPIES.items():
+        if name not in bodies:
+            raise SystemExit(f"seeds_driver: no subcircuit {name} in the netlist")
+        text += "\n" + "\n\n".join(renamed(bodies[name], copy) for copy in copies) + "\n"
+    return mismatch.apply(text, seed, seeded) if seed else text
+
+
+# DC FIGURES
+def dc_run(work, corner, seed, tcode):
+    """Replica code, pad legs at that code and driver currents, on one set of seeded cells.
+
+    The replica and comparator run on their own, because with the driver in the same
+    circuit a seeded operating point fell back to source stepping at every sweep point."""
+    folder = work / f"seed_driver_s{seed}"
+    deck.prepare(folder, corner)
+    cells = folder / "cells.spice"
+    cells.write_text(seed_cells(cells.read_text(), seed))
+    replica_code = int(figure(deck.run(REPLICA_BENCH, folder), "replica_code"))
+    out = deck.run(SEED_BENCH, folder, {"tcode": tcode, "calcode": replica_code})
+    figure(out, "seed_driver_done")
+    states = ("one_run", "zero_run", "one_first", "zero_first")
+    currents = {state: [figure(out, f"i_{state}_ma_n{n}") for n in range(CODES)] for state in states}
+    legs = {f"{leg}_{level}": figure(out, f"leg_{leg}_{level}_ohm") for leg in "pn" for level in ("high", "low")}
+    return {"db": dc_deemphasis(currents), "switched_ma": switched_current(currents, 0),
+            "replica_code": replica_code, "legs": legs}
+
+
+def dc_deemphasis(currents):
+    """20 log10 of the first bit's switched current over a long run's, at every code."""
+    db = []
+    for n in range(CODES):
+        first = currents["one_first"][n] - currents["zero_first"][n]
+        run = currents["one_run"][n] - currents["zero_run"][n]
+        if first <= 0 or run <= 0:
+            raise SystemExit(f"seeds_driver: code {n} does not switch ({first:.4g} mA first bit, {run:.4g} mA run)")
+        db.append(20 * math.log10(first / run))
+    return db
+
+
+def switched_current(currents, n):
+    return (currents["one_run"][n] - currents["zero_run"][n]) / 2
+
+
+def pad_offsets(pad_db, dc_db):
+    """Nominal pad less DC de-emphasis at every code.
+
+    Codes without a pad transient take the difference interpolated linearly between the
+    nearest measured codes on either side."""
+    measured = sorted(pad_db)
+    offsets = []
+    for n in range(CODES):
+        if n in pad_db:
+            offsets.append(pad_db[n] - dc_db[n])
+            continue
+        below = max(c for c in measured if c < n)
+        above = min(c for c in measured if c > n)
+        low, high = pad_db[below] - dc_db[below], pad_db[above] - dc_db[above]
+        offsets.append(low + (high - low) * (n - below) / (above - below))
+    return offsets
+
+
+def seeded_deemphasis(seed_dc_db, offsets):
+    return [db + offset for db, offset in zip(seed_dc_db, offsets)]
+
+
+def termination_error(legs):
+    """Worst error from 50 ohm in %, over both pad legs at the high and low data levels."""
+    return max(abs(ohm - TARGET_OHM) / TARGET_OHM * 100 for ohm in legs.values())
+
+
+def worst(values, pick):
+    """The worst value by pick (min or max) and the first seed that gives it."""
+    value = pick(values.values())
+    return value, next(seed for seed, v in values.items() if v == value)
+
+
+# NOMINAL PAD TRANSIENTS
+def termination_code(work, corner):
+    folder = work / "termination"
+    deck.prepare(folder, corner)
+    return int(figure(deck.run(ROOT / "benches" / "termination.sp", folder), "term_code"))
+
+
+def pad_run(work, corner, tcode, n):
+    folder = work / f"driver_n{n}"
+    deck.prepare(folder, corner)
+    log = deck.run(ROOT / "benches" / "driver.sp", folder, {"n": n, "tcode": tcode, "dvdd": 0})
+    out = measure("pattern", folder / f"pad_n{n}.txt", "--pos", "v(padp)", "--neg", "v(padn)",
+                  "--ui", UI, "--first", figure(log, "tcross"))
+    return figure(out, "launch_swing_vppd"), figure(out, "deemph_db")
+
+
+def summary(db):
+    out = measure("deemph-summary", *[f"{value:.6f}" for value in db])
+    return figure(out, "deemph_step_max_db"), int(figure(out, "deemph_reversals"))
+
+
+# BENCH
+def bench(work, corner):
+    work = pathlib.Path(work)
+    tcode = termination_code(work, corner)
+    print(f"termination_code = {tcode}")
+
+    pad_db = {}
+    for n in PAD_CODES:
+        swing, pad_db[n] = pad_run(work, corner, tcode, n)
+        if n == 0:
+            pad_swing = swing
+        print(f"pad_deemph_db_n{n} = {pad_db[n]:.4f}", flush=True)
+    print(f"pad_launch_swing_vppd = {pad_swing:.4f}")
+
+    nominal = dc_run(work, corner, 0, tcode)
+    offsets = pad_offsets(pad_db, nominal["db"])
+    print(f"dc_deemph_db_n20 = {nominal['db'][20]:.4f}")
+    print(f"dc_switched_ma = {nominal['switched_ma']:.4f}")
+    print(f"replica_code = {nominal['replica_code']}")
+    print(f"term_error_nominal_pct = {termination_error(nominal['legs']):.3f}", flush=True)
+
+    results = {key: {} for key in ("deemph", "step", "reversals", "swing", "term")}
+    for seed in mismatch.SEEDS:
+        run = dc_run(work, corner, seed, tcode)
+        db = seeded_deemphasis(run["db"], offsets)
+        step, reversals = summary(db)
+        results["deemph"][seed] = db[20]
+        results["step"][seed] = step
+        results["reversals"][seed] = reversals
+        results["swing"][seed] = pad_swing * run["switched_ma"] / nominal["switched_ma"]
+        results["term"][seed] = termination_error(run["legs"])
+        print(f"seed {seed}: de-emphasis {db[20]:.3f} dB at code 20, largest step {step:.3f} dB, "
+              f"{reversals} reversals, launch swing {results['swing'][seed]:.4f} Vppd, "
+              f"replica code {run['replica_code']}, termination error {results['term'][seed]:.3f} %", flush=True)
+
+    rows = (("seed_deemph_max_db", "deemph", min, 4), ("seed_deemph_step_db", "step", max, 4),
+            ("seed_deemph_reversals", "reversals", max, 0), ("seed_launch_swing_vppd", "swing", min, 4),
+            ("seed_term_error_pct", "term", max, 3))
+    for name, key, pick, digits in rows:
+        value, seed = worst(results[key], pick)
+        print(f"{name}_worst_seed = {seed}")
+        print(f"{name} = {value:.{digits}f}")

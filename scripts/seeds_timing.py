@@ -1,0 +1,391 @@
+"""Timing of the phase buffers, main multiplexer, predriver and retimer over the mismatch seeds."""
+import math
+import os
+import pathlib
+import re
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import deck  # noqa: E402
+import mismatch  # noqa: E402
+
+UI_PS = 62.5
+PHASES = 8
+PERIOD_PS = PHASES * UI_PS
+PATH_DECK = deck.ROOT / "benches" / "seed_timing_path.sp"
+RETIMER_DECK = deck.ROOT / "benches" / "seed_timing_retimer.sp"
+
+# PATH BENCH PATTERN
+# Bits sent by benches/seed_timing_path.sp from t = 0, bit n on branch n mod 8, after a long run of zeros.
+BITS = "00" + "11111111" + "01010101" + "10101010" + "11"
+RUN_BOUNDARIES = (2, 10)    # the run of eight ones
+PHASE_FROM_PS = 500.0       # phase edges are read in the period from here
+
+# The serializer keeps every data change at least this far from the retimer's clock edge.
+RETIMER_WINDOW_PS = 100.0
+BRACKET_PS = 6.0            # seeded searches start this far either side of the nominal offset
+NARROW_STEPS = 6            # two runs at the bounds and four halvings, 0.75 ps
+
+
+# NETLIST
+def subcircuit(text, name):
+    """The .subckt NAME ... .ends block of a netlist."""
+    match = re.search(rf"(?ims)^\.subckt\s+{re.escape(name)}\b.*?^\.ends\b[^\n]*", text)
+    if not match:
+        raise SystemExit(f"seeds_timing: no subcircuit {name} in the netlist")
+    return match.group(0)
+
+
+def seeded_cells(text, copies, seed):
+    """Renamed copies of blocks ({copy: block}), each with its own draw of delvtrand unless seed is 0."""
+    parts = []
+    for copy, block in copies.items():
+        body = subcircuit(text, block)
+        body = re.sub(rf"(?i)^(\.subckt\s+){re.escape(block)}\b", rf"\g<1>{copy}", body)
+        body = re.sub(rf"(?im)^(\.ends)\b.*$", rf"\g<1> {copy}", body)
+        parts.append(body)
+    joined = "\n\n".join(parts) + "\n"
+    return mismatch.apply(joined, seed, list(copies)) if seed else joined
+
+
+PATH_COPIES = {**{f"phase_buffer_seed{k}": "phase_buffer" for k in range(PHASES)},
+               "mux8_seed": "mux8", "predriver_seed": "predriver"}
+RETIMER_COPIES = {"retimer_seed": "retimer"}
+
+
+# WAVEFORMS
+def read_waves(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise SystemExit(f"seeds_timing: {path} is missing")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise SystemExit(f"seeds_timing: {path} holds no waveform")
+    names = lines[0]
+    columns = {name: [] for name in names}
+    for number, words in enumerate(lines[1:], start=2):
+        if len(words) != len(names):
+            raise SystemExit(f"seeds_timing: {path} line {number} has {len(words)} values for {len(names)} names")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            values = [math.nan]
+        if not all(math.isfinite(value) for value in values):
+            raise SystemExit(f"seeds_timing: {path} line {number} is not numeric")
+        for name, value in zip(names, values):
+            columns[name].append(value)
+    return columns
+
+
+def crossings(times, values, level):
+    """Times at which values cross level, interpolated, with +1 for rising and -1 for falling."""
+    found = []
+    for k in range(1, len(times)):
+        before, after = values[k - 1] - level, values[k] - level
+        if (before < 0) != (after < 0):
+            t = times[k - 1] + (times[k] - times[k - 1]) * before / (before - after)
+            found.append((t, 1 if after >= 0 else -1))
+    return found
+
+
+def value_at(times, values, t):
+    for k in range(1, len(times)):
+        if times[k] >= t:
+            share = (t - times[k - 1]) / (times[k] - times[k - 1])
+            return values[k - 1] + share * (values[k] - values[k - 1])
+    raise SystemExit(f"seeds_timing: {t * 1e12:.1f} ps lies after the run")
+
+
+# EDGES
+def pattern_bits():
+    return [int(bit) for bit in BITS]
+
+
+def expected_edges(bits):
+    """(boundary, direction) of every data edge, boundary n opening bit n."""
+    return [(n, 1 if bits[n] else -1) for n in range(1, len(bits)) if bits[n] != bits[n - 1]]
+
+
+def match_edges(found, expected, label):
+    """Times of the expected edges, in order; any extra, missing or swapped edge fails."""
+    if len(found) != len(expected):
+        raise SystemExit(f"seeds_timing: {label} has {len(found)} data edges where the pattern has {len(expected)}")
+    times = {}
+    for (t, direction), (n, wanted) in zip(found, expected):
+        if direction != wanted:
+            raise SystemExit(f"seeds_timing: {label} edge into bit {n} goes the wrong way")
+        times[n] = t
+    return times
+
+
+def ui_figures(times, bits):
+    """UI widths and edge spread (ps) from edge times in seconds by boundary."""
+    boundaries = sorted(times)
+    singles = {0: [], 1: []}
+    for first, second in zip(boundaries, boundaries[1:]):
+        if second - first == 1:
+            singles[bits[first]].append((times[second] - times[first]) * 1e12)
+    if not singles[0] or not singles[1]:
+        raise SystemExit("seeds_timing: the pattern holds no single one or no single zero")
+    errors = [times[n] * 1e12 - n * UI_PS for n in boundaries]
+    spread = max(errors) - min(errors)
+    start, stop = RUN_BOUNDARIES
+    return {"ui_shortest_ps": min(singles[0] + singles[1]),
+            "eye_width_ps": UI_PS - spread,
+            "edge_spread_ps": spread,
+            "dcd_ps": sum(singles[1]) / len(singles[1]) - sum(singles[0]) / len(singles[0]),
+            "run_error_ps": (times[stop] - times[start]) * 1e12 - (stop - start) * UI_PS}
+
+
+def edge_10_90(times, values, around):
+    """10 to 90% time (ps) of the edge at around, between the levels at the middle of the bits on either side."""
+    half = UI_PS / 2 * 1e-12
+    before = value_at(times, values, around - half)
+    after = value_at(times, values, around + half)
+    window = [(t, v) for t, v in zip(times, values) if abs(t - around) < half]
+    ts = [t for t, _ in window]
+    vs = [v for _, v in window]
+    direction = 1 if after > before else -1
+    marks = []
+    for share in (0.1, 0.9):
+        level = before + share * (after - before)
+        hits = [t for t, d in crossings(ts, vs, level) if d == direction]
+        if not hits:
+            raise SystemExit(f"seeds_timing: the edge near {around * 1e12:.1f} ps never reaches {share:.0%}")
+        marks.append(min(hits, key=lambda t: abs(t - around)))
+    return (marks[1] - marks[0]) * 1e12
+
+
+def output_figures(times, values, bits, label):
+    """Timing, swing and run edges of one differential output."""
+    at = match_edges(crossings(times, values, 0.0), expected_edges(bits), label)
+    found = ui_figures(at, bits)
+    start, stop = RUN_BOUNDARIES
+    half = UI_PS / 2 * 1e-12
+    low = value_at(times, values, at[start] - half)
+    high = value_at(times, values, at[stop] - half)
+    found["swing_v"] = (high - low) / 2
+    found["edge_ps"] = max(edge_10_90(times, values, at[start]), edge_10_90(times, values, at[stop]))
+    return found
+
+
+# PHASES
+def phase_figures(times, phases, vdd):
+    """Spacing of adjacent rising edges, overlap at each handover and duty cycle at the phase lines."""
+    rises, falls = [], []
+    for values in phases:
+        edges = [edge for edge in crossings(times, values, vdd / 2) if edge[0] > PHASE_FROM_PS * 1e-12]
+        rises.append([t * 1e12 for t, d in edges if d > 0])
+        falls.append([t * 1e12 for t, d in edges if d < 0])
+        if len(rises[-1]) < 2 or not falls[-1]:
+            raise SystemExit("seeds_timing: a phase line did not toggle in the read period")
+    first = [r[0] for r in rises]
+    order = first + [rises[0][1]]
+    spacing = [order[k + 1] - order[k] - UI_PS for k in range(PHASES)]
+    overlap = []
+    duty = []
+    for k in range(PHASES):
+        leaving = falls[(k + 4) % PHASES]
+        fall = min(leaving, key=lambda t: abs(t - first[k]))
+        if abs(fall - first[k]) > UI_PS:
+            raise SystemExit(f"seeds_timing: no handover into branch {k} in the read period")
+        overlap.append(fall - first[k])
+        own = [t for t in falls[k] if t > first[k]]
+        if not own:
+            raise SystemExit(f"seeds_timing: phase {k} does not fall after {first[k]:.1f} ps")
+        duty.append(100 * (own[0] - first[k]) / PERIOD_PS)
+    return {"phase_spacing_error_ps": max(abs(s) for s in spacing),
+            "phase_overlap_min_ps": min(overlap),
+            "phase_duty_min_pct": min(duty),
+            "phase_duty_max_pct": max(duty)}
+
+
+def path_figures(waves, vdd):
+    times = waves["time"]
+    bits = pattern_bits()
+    found = {}
+    for prefix, name in (("pre", "pre"), ("mux", "mux")):
+        if name not in waves:
+            raise SystemExit(f"seeds_timing: no {name} waveform")
+        for key, value in output_figures(times, waves[name], bits, name).items():
+            found[f"{prefix}_{key}"] = value
+    phases = []
+    for k in range(PHASES):
+        name = f"v(ph{k})"
+        if name not in waves:
+            raise SystemExit(f"seeds_timing: no {name} waveform")
+        phases.append(waves[name])
+    found.update(phase_figures(times, phases, vdd))
+    return found
+
+
+# RETIMER
+def figure(text, name):
+    match = re.search(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text)
+    if not match:
+        raise SystemExit(f"seeds_timing: figure {name} missing from the run")
+    try:
+        value = float(match.group(1))
+    except ValueError:
+        value = math.nan
+    if not math.isfinite(value):
+        raise SystemExit(f"seeds_timing: figure {name} is not a number ({match.group(1)})")
+    return value
+
+
+def retimer_figures(text):
+    return {"rt_setup_margin_ps": RETIMER_WINDOW_PS - figure(text, "rt_setup_ps"),
+            "rt_hold_margin_ps": RETIMER_WINDOW_PS - figure(text, "rt_hold_ps"),
+            "setup_planned_ps": figure(text, "rt_setup_planned_ps"),
+            "hold_planned_ps": figure(text, "rt_hold_planned_ps")}
+
+
+# WORST SEED
+# figure and the direction that is worse
+REPORTED = (
+    ("pre_eye_width_lost_ps", max),
+    ("pre_ui_shortest_ps", min),
+    ("pre_eye_width_ps", min),
+    ("pre_edge_spread_ps", max),
+    ("pre_dcd_ps", "abs"),
+    ("pre_run_error_ps", "abs"),
+    ("pre_edge_ps", max),
+    ("pre_swing_v", min),
+    ("mux_dcd_ps", "abs"),
+    ("mux_run_error_ps", "abs"),
+    ("mux_edge_ps", max),
+    ("mux_swing_v", min),
+    ("phase_spacing_error_ps", max),
+    ("phase_overlap_min_ps", min),
+    ("phase_duty_min_pct", min),
+    ("phase_duty_max_pct", max),
+    ("rt_setup_margin_ps", min),
+    ("rt_hold_margin_ps", min),
+)
+
+
+def worst(by_seed, name, direction):
+    """(value, seed) of the worst seed; ties go to the lower seed."""
+    if not by_seed:
+        raise SystemExit(f"seeds_timing: no seed gave {name}")
+    if direction == "abs":
+        key = lambda seed: abs(by_seed[seed][name])
+        pick = max
+    else:
+        key = lambda seed: by_seed[seed][name]
+        pick = direction
+    chosen = pick(sorted(by_seed), key=key)
+    return by_seed[chosen][name], chosen
+
+
+def with_unit(name, word):
+    """pre_edge_ps with word nominal gives pre_edge_nominal_ps."""
+    stem, unit = name.rsplit("_", 1)
+    return f"{stem}_{word}_{unit}"
+
+
+def operating_point(log):
+    """Node voltages of the initial transient solution that ngspice prints, branch currents left out."""
+    if "Initial Transient Solution" not in log:
+        raise SystemExit("seeds_timing: the run printed no initial transient solution")
+    nodes = {}
+    for line in log[log.index("Initial Transient Solution"):].splitlines()[1:]:
+        words = line.split()
+        if not words or set(words[0]) <= set("-") or words[0] == "Node":
+            if nodes:
+                break
+            continue
+        if len(words) != 2:
+            break
+        if "#" not in words[0]:
+            try:
+                nodes[words[0]] = float(words[1])
+            except ValueError:
+                raise SystemExit(f"seeds_timing: garbled operating point line: {line}")
+    if not nodes:
+        raise SystemExit("seeds_timing: the initial transient solution holds no node")
+    return nodes
+
+
+# BENCH
+def run_path(work, corner, seed, vdd, start=None):
+    """Figures and CPU seconds of one path run, and its operating point; start gives node sets."""
+    folder = work / f"path_s{seed}"
+    deck.prepare(folder, corner)
+    cells = (folder / "cells.spice").read_text()
+    text = seeded_cells(cells, PATH_COPIES, seed)
+    if start:
+        # Seeded runs start from the nominal operating point, because one seed at ss_cold
+        # found none from scratch, even with gmin and source stepping.
+        text += "".join(f".nodeset v({node})={value:.6g}\n" for node, value in start.items())
+    (folder / "seeded.spice").write_text(text)
+    waves = folder / "waves.txt"
+    if waves.exists():
+        waves.unlink()
+    log = deck.run(PATH_DECK, folder)
+    if "waves_written = 1" not in log:
+        raise SystemExit(f"seeds_timing: the path bench at seed {seed} wrote no waveform (see {folder})")
+    return path_figures(read_waves(waves), vdd), deck.CPU_SECONDS[str(folder / PATH_DECK.name)], operating_point(log)
+
+
+def run_retimer(work, corner, seed, nominal=None):
+    """Setup and hold margins; a seeded search starts within BRACKET_PS of the nominal result."""
+    folder = work / f"retimer_s{seed}"
+    deck.prepare(folder, corner)
+    cells = (folder / "cells.spice").read_text()
+    (folder / "seeded.spice").write_text(seeded_cells(cells, RETIMER_COPIES, seed))
+    target = str(folder / RETIMER_DECK.name)
+    cpu = 0.0
+    if nominal:
+        setup, hold = nominal["setup_planned_ps"], nominal["hold_planned_ps"]
+        narrow = {"setup_pass": f"{setup + BRACKET_PS:.3f}p", "setup_fail": f"{setup - BRACKET_PS:.3f}p",
+                  "hold_pass": f"{hold + BRACKET_PS:.3f}p", "hold_fail": f"{hold - BRACKET_PS:.3f}p",
+                  "steps": NARROW_STEPS}
+        try:
+            log = deck.run(RETIMER_DECK, folder, narrow, quiet=True)
+            return retimer_figures(log), deck.CPU_SECONDS[target]
+        except SystemExit:
+            cpu = deck.CPU_SECONDS[target]
+            print(f"seed {seed}: retimer outside {BRACKET_PS:g} ps of nominal, searched again over the full range",
+                  flush=True)
+            folder = work / f"retimer_s{seed}_full"
+            deck.prepare(folder, corner)
+            (folder / "seeded.spice").write_text(seeded_cells(cells, RETIMER_COPIES, seed))
+            target = str(folder / RETIMER_DECK.name)
+    log = deck.run(RETIMER_DECK, folder)
+    return retimer_figures(log), cpu + deck.CPU_SECONDS[target]
+
+
+def bench(work, corner, seeds=mismatch.SEEDS):
+    vdd = float(os.environ.get("SIGNOFF_VDD", deck.corners()[corner]["vdd"]))
+    work = pathlib.Path(work)
+    print(f"mismatch of {mismatch.SIGMA_V * 1e3:g} mV sigma on every device of the phase buffers, main mux, "
+          f"main predriver and retimer, seeds {min(seeds)} to {max(seeds)}, seed 0 nominal", flush=True)
+    results = {}
+    start = None
+    for seed in (0, *seeds):
+        found, path_cpu, point = run_path(work, corner, seed, vdd, start)
+        start = start or point
+        timing, retimer_cpu = run_retimer(work, corner, seed, results.get(0))
+        found.update(timing)
+        results[seed] = found
+        print(f"seed {seed}: shortest UI {found['pre_ui_shortest_ps']:.2f} ps, eye width "
+              f"{found['pre_eye_width_ps']:.2f} ps, DCD {found['pre_dcd_ps']:.2f} ps, phase spacing error "
+              f"{found['phase_spacing_error_ps']:.2f} ps, overlap {found['phase_overlap_min_ps']:.2f} ps, "
+              f"setup margin {found['rt_setup_margin_ps']:.1f} ps, hold margin {found['rt_hold_margin_ps']:.1f} ps "
+              f"({path_cpu:.1f} + {retimer_cpu:.1f} CPU s)", flush=True)
+
+    # EYE AT THE PREDRIVER OUTPUT
+    # The width is taken against the nominal run, because the nominal edge spread is already in the
+    # nominal far-end eye.
+    nominal = results.pop(0)
+    for found in results.values():
+        found["pre_eye_width_lost_ps"] = nominal["pre_eye_width_ps"] - found["pre_eye_width_ps"]
+
+    for name, direction in REPORTED:
+        if name in nominal:
+            print(f"{with_unit(name, 'nominal')} = {nominal[name]:.4g}")
+        value, seed = worst(results, name, direction)
+        print(f"{name} = {value:.4g}")
+        print(f"{name}_worst_seed = {seed}")

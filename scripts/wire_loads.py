@@ -1,0 +1,134 @@
+#!/usr/bin/env python3
+"""Lane and ripple benches with the mux output and predriver wire loads doubled, against nominal;
+writes doc/wire_loads.rst and doc/wire_loads.png."""
+import argparse
+import concurrent.futures
+import datetime
+import pathlib
+import re
+import subprocess
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import deck  # noqa: E402
+
+ROOT = deck.ROOT
+BENCH = ROOT / "scripts" / "mite_bench"
+NOMINAL = "0.15f"
+DOUBLED = "0.30f"
+FIGURES = {"lane": ["eye_height_mv", "eye_width_ui", "lane_errors"],
+           "ripple": ["supply_ripple_mvpp", "ripple_code"]}
+
+
+def figure(text, name):
+    match = re.search(rf"(?m)^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)\s*$", text)
+    if not match:
+        raise SystemExit(f"wire_loads: figure {name} missing")
+    return float(match.group(1))
+
+
+def run(job, work):
+    bench, corner, load = job
+    folder = work / f"{bench}_{corner}_{load}"
+    result = subprocess.run([str(BENCH), bench, "--corner", corner, "--dir", str(folder), "--wire-load", load],
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    (work / f"{bench}_{corner}_{load}.out").write_text(result.stdout)
+    if result.returncode != 0:
+        print(f"wire loads: {bench} at {corner} with {load}F FAILED", flush=True)
+        return job, None
+    print(f"wire loads: {bench} at {corner} with {load}F done", flush=True)
+    return job, {name: figure(result.stdout, name) for name in FIGURES[bench]}
+
+
+def plot(results, corners, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, axes = plt.subplots(1, 2, figsize=(8, 3.2))
+    x = range(len(corners))
+    for axis, (bench, name, label) in zip(axes, [("lane", "eye_height_mv", "far-end eye height (mV)"),
+                                                  ("ripple", "supply_ripple_mvpp", "die supply ripple (mVpp)")]):
+        for load, marker in ((NOMINAL, "o"), (DOUBLED, "s")):
+            values = [results.get((bench, c, load), {}).get(name, float("nan")) for c in corners]
+            axis.plot(x, values, marker, label=f"{load}F wire load")
+        axis.set_xticks(list(x))
+        axis.set_xticklabels(corners, rotation=30)
+        axis.set_ylabel(label)
+        axis.grid(alpha=0.3)
+    axes[0].legend(fontsize=8)
+    fig.suptitle("Wire loads on mux outputs and predriver nodes, schematic transistors", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(path, dpi=80)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corners", default=",".join(deck.corners()))
+    parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--work", default=str(ROOT / "build" / "wire_loads"))
+    parser.add_argument("--nominal-lane", help="folder of scripts/step_check.py runs whose CORNER/bench.out "
+                        "is the lane bench at the nominal wire load, used instead of running it again")
+    args = parser.parse_args()
+    work = pathlib.Path(args.work)
+    work.mkdir(parents=True, exist_ok=True)
+    corners = args.corners.split(",")
+    jobs = [(bench, corner, load) for corner in corners for bench in FIGURES for load in (NOMINAL, DOUBLED)]
+    results = {}
+    if args.nominal_lane:
+        for corner in corners:
+            text = (pathlib.Path(args.nominal_lane) / corner / "bench.out").read_text()
+            results[("lane", corner, NOMINAL)] = {name: figure(text, name) for name in FIGURES["lane"]}
+        jobs = [job for job in jobs if job[0] != "lane" or job[2] != NOMINAL]
+    with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
+        results.update(r for r in pool.map(lambda j: run(j, work), jobs) if r[1] is not None)
+    expected = len(corners) * 4
+
+    rows = []
+    for corner in corners:
+        cells = [corner]
+        for bench, name, digits in (("lane", "eye_height_mv", 1), ("lane", "eye_width_ui", 3),
+                                    ("ripple", "supply_ripple_mvpp", 2)):
+            nominal = results.get((bench, corner, NOMINAL), {}).get(name)
+            doubled = results.get((bench, corner, DOUBLED), {}).get(name)
+            if nominal is None or doubled is None:
+                cells += ["run failed"] * 3
+                continue
+            cells += [f"{nominal:.{digits}f}", f"{doubled:.{digits}f}", f"{doubled - nominal:+.{digits}f}"]
+        errors = [results.get(("lane", corner, load), {}).get("lane_errors") for load in (NOMINAL, DOUBLED)]
+        cells.append(" / ".join("failed" if e is None else str(int(e)) for e in errors))
+        rows.append("   " + ", ".join(cells))
+        print(f"wire loads at {corner}, transistors: " + ", ".join(cells[1:]))
+
+    today = datetime.date.today().isoformat()
+    text = [
+        "Wire loads",
+        "==========",
+        "",
+        "The mux outputs and the predriver nodes carry 0.15 fF of estimated wire load on each net.",
+        f"Here both are doubled to {DOUBLED}F in the whole transistor lane, once sending PRBS7 at the",
+        "code that the logic chose on the model (the lane bench) and once at the lowest code reaching",
+        "6 dB at the pad (the ripple bench). The codes come from the nominal block benches, so only",
+        "the lane deck changes. The report gates nothing.",
+        "",
+        f"Made by ``scripts/wire_loads.py`` (``make wire-loads``), run on {today}, from schematic",
+        "transistors, 127 counted bits a run."
+        + (" The nominal lane runs are the lane step check's runs at the deck's step." if args.nominal_lane else ""),
+        "",
+        ".. csv-table::",
+        "   :header: corner, eye height (mV), doubled, change, eye width (UI), doubled, change, "
+        "ripple (mVpp), doubled, change, lane errors nominal / doubled",
+        "",
+        *rows,
+        "",
+        ".. image:: wire_loads.png",
+        "",
+    ]
+    (ROOT / "doc" / "wire_loads.rst").write_text("\n".join(text))
+    plot(results, corners, ROOT / "doc" / "wire_loads.png")
+    print("wire_loads: wrote doc/wire_loads.rst and doc/wire_loads.png")
+    if len(results) < expected:
+        raise SystemExit(f"wire_loads: {expected - len(results)} of {expected} runs failed")
+
+
+if __name__ == "__main__":
+    main()

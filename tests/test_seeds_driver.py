@@ -1,0 +1,108 @@
+"""Tests of the seeded driver bench's arithmetic and netlist copies."""
+import math
+import pathlib
+import re
+import sys
+import unittest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "scripts"))
+import seeds_driver  # noqa: E402
+
+CODES = seeds_driver.CODES
+
+
+def ideal_currents(total_ma=8.0):
+    """Differential pad currents of an ideal 64-unit driver, 32 / (32 - n) of de-emphasis."""
+    currents = {"one_run": [], "zero_run": [], "one_first": [], "zero_first": []}
+    for n in range(CODES):
+        main, post = total_ma * (64 - n) / 64, total_ma * n / 64
+        currents["one_run"].append(main - post)
+        currents["zero_run"].append(post - main)
+        currents["one_first"].append(main + post)
+        currents["zero_first"].append(-main - post)
+    return currents
+
+
+NETLIST = """.subckt unit drain bias vss
+Ntail drain bias vss vss nmos_lvt l=20n nfin=20
+.ends unit
+
+.subckt top a b bias vss
+Nbig a b vss vss nmos_lvt l=20n nfin=100
+Xone a bias vss unit
+Xtwo b bias vss
++ unit
+.ends top
+"""
+
+
+# DE-EMPHASIS
+class Deemphasis(unittest.TestCase):
+    def test_ideal_driver(self):
+        db = seeds_driver.dc_deemphasis(ideal_currents())
+        for n in (0, 8, 16, 20):
+            self.assertAlmostEqual(db[n], 20 * math.log10(32 / (32 - n)), places=9)
+        self.assertAlmostEqual(db[16], 6.0206, places=3)
+
+    def test_swapped_states_fail(self):
+        currents = ideal_currents()
+        currents["one_run"], currents["zero_run"] = currents["zero_run"], currents["one_run"]
+        with self.assertRaises(SystemExit):
+            seeds_driver.dc_deemphasis(currents)
+
+    def test_switched_current(self):
+        self.assertAlmostEqual(seeds_driver.switched_current(ideal_currents(), 0), 8.0)
+        self.assertAlmostEqual(seeds_driver.switched_current(ideal_currents(6.0), 0), 6.0)
+
+    def test_offsets_at_measured_codes_and_between(self):
+        dc = [0.1 * n for n in range(CODES)]
+        pad = {0: 0.05, 16: 1.6 - 0.11, 17: 1.7, 18: 1.8, 19: 1.9, 20: 2.0 - 0.3}
+        offsets = seeds_driver.pad_offsets(pad, dc)
+        self.assertAlmostEqual(offsets[0], 0.05)
+        self.assertAlmostEqual(offsets[16], -0.11)
+        self.assertAlmostEqual(offsets[20], -0.3)
+        self.assertAlmostEqual(offsets[8], 0.05 + (-0.11 - 0.05) * 8 / 16)
+        self.assertAlmostEqual(offsets[17], 0.0)
+
+    def test_seeded_figure_adds_the_offset(self):
+        self.assertEqual(seeds_driver.seeded_deemphasis([1.0, 2.0], [0.5, -0.25]), [1.5, 1.75])
+
+
+# TERMINATION AND WORST SEED
+class Worst(unittest.TestCase):
+    def test_termination_error_picks_the_worst_leg(self):
+        legs = {"p_high": 50.5, "p_low": 47.0, "n_high": 51.0, "n_low": 50.0}
+        self.assertAlmostEqual(seeds_driver.termination_error(legs), 6.0)
+        legs["p_high"] = 55.0
+        self.assertAlmostEqual(seeds_driver.termination_error(legs), 10.0)
+
+    def test_worst_in_both_orders(self):
+        self.assertEqual(seeds_driver.worst({1: 7.2, 2: 6.8, 3: 7.0}, min), (6.8, 2))
+        self.assertEqual(seeds_driver.worst({1: 6.8, 2: 7.2, 3: 7.0}, min), (6.8, 1))
+        self.assertEqual(seeds_driver.worst({1: 0.5, 2: 0.9}, max), (0.9, 2))
+        self.assertEqual(seeds_driver.worst({1: 0.9, 2: 0.5}, max), (0.9, 1))
+
+
+# NETLIST COPIES
+class Copies(unittest.TestCase):
+    def test_each_instance_gets_its_own_copy(self):
+        text, made = seeds_driver.unique_instances(NETLIST, "top", ("unit",))
+        self.assertEqual(made, ["unit_xone", "unit_xtwo"])
+        self.assertIn("Xone a bias vss unit_xone", text)
+        self.assertIn("Xtwo b bias vss unit_xtwo", text)
+        self.assertEqual(len(re.findall(r"(?im)^\.subckt unit_x", text)), 2)
+
+    def test_missing_subcircuit_fails(self):
+        with self.assertRaises(SystemExit):
+            seeds_driver.unique_instances(NETLIST, "top", ("absent",))
+
+    def test_missing_figure_fails(self):
+        with self.assertRaises(SystemExit):
+            seeds_driver.figure("replica_code = 70\n", "replica_ref_v")
+        with self.assertRaises(SystemExit):
+            seeds_driver.figure("replica_code = nan\n", "replica_code")
+        self.assertEqual(seeds_driver.figure("replica_code = 70\n", "replica_code"), 70.0)
+
+
+if __name__ == "__main__":
+    unittest.main()

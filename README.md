@@ -127,7 +127,7 @@ model. At tt the whole lane bench took 1565 CPU seconds, 1181 of them in the tra
 
 `signoff run signoff/mite.toml` runs the project's benches at every corner and holds each
 figure to the locked limits of the specification. The configuration includes the locked
-limits, lists the leaf blocks as cells and runs four command benches through
+limits, lists the leaf blocks as cells and runs eight command benches through
 `scripts/mite_bench`:
 
 | bench | what it runs at each corner | figures |
@@ -135,19 +135,39 @@ limits, lists the leaf blocks as cells and runs four command benches through
 | launch | termination sweep, driver operating points at every code, the predrivers and driver into the reference load at every de-emphasis code, the pad impedance with the driver on, and the predriver's load impedance | launch_swing_vppd, deemph_max_db, deemph_step_max_db, deemph_reversals, tail_margin_mv, pad_impedance_error_pct, pre_zload_ratio_10g |
 | calibration | the replica against its code, the termination at the pad's high and low levels, the comparator over 16 mismatch seeds, the logic on the model calibrating with each seed's offset, and the bias block's start-up | term_error_pct, bias_wait_ratio |
 | lane | the block benches that the model needs, the logic on the model for both codes, then the whole transistor lane with PRBS7 through the channel | lane_bits, lane_errors, eye_height_mv, eye_width_ui, energy_pj_per_bit, model_height_error_pct, model_width_error_pct, stat_eye_width_ui |
+| ripple | pad transients up to the lowest code whose de-emphasis reaches 6 dB, the logic on the model for the termination code, then the whole transistor lane at that code with a 5.2 ns lead-in | supply_ripple_mvpp |
+| mismatch_driver | nominal pad transients at codes 0 and 16 to 20, then the driver's DC currents and the termination legs against their replica over 16 seeds | seed_deemph_max_db, seed_deemph_step_db, seed_deemph_reversals, seed_launch_swing_vppd, seed_term_error_pct |
+| mismatch_timing | the phase buffers, main mux and main predriver over a few UI, and the retimer's window, nominal and over 16 seeds | pre_eye_width_lost_ps, rt_setup_margin_ps, rt_hold_margin_ps, phase_spacing_error_nominal_ps |
+| mismatch_bias | the bias block's replica loops, nominal and over 16 seeds | bias_pre_room_mv, bias_mux_room_mv, bias_pre_error_mv, bias_mux_error_mv |
 | logic | once: the logic bench around the model, the Icarus logic bench and the Icarus reset test | failures, cases, reset_unknown_bits |
 
-The project adds four rows of its own: predriver_load_rises (the predriver load impedance
-rises to 10 GHz), pad_impedance (the pad with the driver on within 8% of 50 ohm), tail_headroom
-(every tail unit at least 30 mV above Vdsat) and bias_wait (the sequencer's bias wait at least
-twice the bias block's worst settling time). Two faults are planted in copies of the project:
+Mismatch is a threshold offset of 10 mV sigma drawn for every device instance over the fixed
+seeds 1 to 16, so a device written as parallel instances averages its draws. The seeded
+figures are the worst seed's, and each bench prints which seed that was.
+
+The project adds rows of its own: predriver_load_rises (the predriver load impedance rises to
+10 GHz), pad_impedance (the pad with the driver on within 8% of 50 ohm), tail_headroom (every
+tail unit at least 30 mV above Vdsat), bias_wait (the sequencer's bias wait at least twice the
+bias block's worst settling time), the seeded rows of the driver (de-emphasis range, step and
+monotonicity, launch swing and termination, to the specification's limits), of the timing
+path (eye width lost at the predriver output against the room that the eye row leaves at the
+slow corners, and the retimer's setup and hold) and of the bias loops (at least 20 mV of room
+at each loop's output), and phase_spacing. Three faults are planted in copies of the project:
 fault_logic (the swapped search reads the comparator without inverting it, caught by the logic
-bench) and fault_circuit_model (the replica's base leg copied without its factor of four,
-caught by the termination row through the model's calibration).
+bench), fault_circuit_model (the replica's base leg copied without its factor of four, caught
+by the termination row through the model's calibration) and fault_circuit (the predriver
+loop's balance resistor written 20k instead of 200k, caught by the room row of the bias
+loops, which falls to 6.9 mV at ss_hot with it).
 
 Only a run whose last line is SIGNOFF PASS is signed off. While rows are open the run ends
 SIGNOFF OPEN, and `signoff/pending` lists every open row and every part not yet built, each
 with its reason. `.ci/run` runs the tests and the whole sign-off on every landing.
+
+Three longer sweeps are make targets whose results are recorded under `doc/`, failures too:
+`make step-check` (the lane's maximum time step against a 1 ps run at every corner,
+`doc/lane_step.rst`), `make crossed` (each block's shortest bench at the crossed corners,
+`doc/crossed_corners.rst`) and `make wire-loads` (the lane and ripple with the mux output and
+predriver wire loads doubled, `doc/wire_loads.rst`).
 
 ## Logic
 
