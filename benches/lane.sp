@@ -12,9 +12,6 @@ MITE lane, PRBS7 from the word inputs through the pads and channel to the far-en
 .param phase_start=100p
 .param reset_release=0.9n
 .param max_step=2p
-* At 2 ps the run stopped with "timestep too small" at a clock edge at ff_cold with the
-* default abstol of 1 pA, and ran through with 0.1 pA.
-.options abstol=1e-13
 .tran 0.5p {tstop} 0 {max_step}
 
 * PHASES

@@ -81,9 +81,11 @@ Lane
 - **The 2 ps step stopped at a clock edge at ff_cold.** The step check's lane stopped with
   "timestep too small" at 3.66 ns (node w0 again), where the word inputs do not change. A
   1 kohm word source with 1 fF did not help, nor did Gear or ``xmu=0.3``; 1.5 ps and
-  ``abstol=1e-13`` at 2 ps both ran through, at about the same CPU time as the default
-  abstol. The lane deck now sets ``abstol=1e-13``. With it a 3 ps step crawled at about 50 fs
-  steps in its first 50 ps at ff_cold and was stopped.
+  ``abstol=1e-13`` at 2 ps both ran through. With the final netlist (matched devices split
+  into instances, the new bias block) ``abstol=1e-13`` crawled at femtosecond steps in the
+  first 80 ps at ff_cold and tt, while the default abstol at 2 ps ran through 4.2 ns at both.
+  The deck keeps the default, and the bench repeats a stopped lane run at 1 ps, counting both
+  runs in its CPU time.
 - **Time step from an accuracy check.** At tt on the same stimulus, the 2 ps lane gave
   152.1 mV and 0.84 UI against 153.5 mV and 0.84 UI at 1 ps, for 3.64 against 5.92 CPU
   seconds a bit (213 bits, lead-in 5.2 ns, runs ``build/lanefast/lane_tt_2p`` and
