@@ -1,6 +1,6 @@
 CORNER ?= tt
 
-.PHONY: all meas channel netlist model test launch calibration lane ripple logic step-check wire-loads crossed signoff clean
+.PHONY: all meas channel netlist model test launch calibration lane ripple logic step-check wire-loads crossed mismatch-driver signoff clean
 
 all: meas channel netlist model
 
@@ -39,6 +39,12 @@ wire-loads: all
 
 crossed: all
 	scripts/crossed.py
+
+# about 45 minutes a corner, too long for CI; results in doc/mismatch_driver.rst
+mismatch-driver: all
+	status=0; for corner in tt ss_cold ss_hot ff_cold ff_hot; do \
+	  scripts/mite_bench mismatch_driver --corner $$corner || status=1; \
+	done; exit $$status
 
 logic: all
 	scripts/mite_bench logic

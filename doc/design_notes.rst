@@ -85,7 +85,10 @@ Lane
   into instances, the new bias block) ``abstol=1e-13`` crawled at femtosecond steps in the
   first 80 ps at ff_cold and tt, while the default abstol at 2 ps ran through 4.2 ns at both.
   The deck keeps the default, and the bench repeats a stopped lane run at 1 ps, counting both
-  runs in its CPU time.
+  runs in its CPU time. In the sign-off run of commit c50c24f the ff_cold lane at 2 ps stopped
+  at 5.6575 ns, two clk500 periods after the earlier stop and again with node w0 named, and was
+  repeated at 1 ps. The stops fall on clk500's rising edges at ff_cold only; their cause inside
+  the kit flops is not found.
 - **Time step from an accuracy check.** At tt on the same stimulus, the 2 ps lane gave
   152.1 mV and 0.84 UI against 153.5 mV and 0.84 UI at 1 ps, for 3.64 against 5.92 CPU
   seconds a bit (213 bits, lead-in 5.2 ns, runs ``build/lanefast/lane_tt_2p`` and
@@ -367,6 +370,12 @@ draws. The seeded benches are ``mismatch_driver`` (``scripts/seeds_driver.py``),
 - **The timing bench lost its operating point on some seeds.** At ss_cold seed 5 found none
   even with gmin and source stepping. ``rshunt=1e12`` fixed it, and seeded runs now start
   from node sets taken from the nominal run's initial solution.
+- **The seeded driver bench is too slow for sign-off.** Some seeds' DC sweeps over 21 codes
+  and 4 data states converge slowly (the bench sets ``itl1`` and ``itl2`` to 500, since one
+  ss_hot seed stopped at its iteration limit), and the bench took 26 to 48 minutes a corner.
+  It ran past its 40-minute limit in the sign-off run of commit c50c24f, so it became the
+  recorded sweep ``make mismatch-driver`` (``doc/mismatch_driver.rst``) and its rows wait in
+  ``signoff/pending`` for a faster sweep.
 - **Mux and predriver edges over the plan's 25 ps.** Read between mid-bit levels in the real
   chain, the predriver and mux edges are 25 to 28 ps with no mismatch and up to 46 ps on the
   worst seed at ff_cold. The far-end eye holds; listed as edge_budget.

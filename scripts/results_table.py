@@ -8,14 +8,18 @@ import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
-LANE_FIGURES = [("lane_errors", "errors"), ("lane_bits", "bits compared"), ("eye_height_mv", "eye height (mV)"),
-                ("eye_width_ui", "eye width (UI)"), ("energy_pj_per_bit", "energy (pJ/bit)"),
-                ("lane_ripple_mvpp", "die supply ripple at this code (mVpp)"), ("deemph_code", "de-emphasis code (model sweep)"),
-                ("termination_code", "termination code (logic on the model)"),
-                ("model_eye_height_mv", "model eye height (mV)"), ("model_eye_width_ui", "model eye width (UI)"),
-                ("stat_eye_width_ui", "model eye width at 1e-12, estimate (UI)"),
-                ("model_bits", "bits run by the model at the chosen code"),
-                ("lane_cpu_s_per_bit", "CPU s a simulated bit")]
+LANE_FIGURES = [("lane", "lane_errors", "errors"), ("lane", "lane_bits", "bits compared"),
+                ("lane", "lane_simulated_bits", "bits simulated"), ("lane", "lane_lead_in_ns", "lead-in (ns)"),
+                ("lane", "eye_height_mv", "eye height (mV)"), ("lane", "eye_width_ui", "eye width (UI)"),
+                ("lane", "energy_pj_per_bit", "energy (pJ/bit)"), ("lane", "deemph_code", "de-emphasis code (model sweep)"),
+                ("lane", "termination_code", "termination code (logic on the model)"),
+                ("lane", "model_eye_height_mv", "model eye height (mV)"), ("lane", "model_eye_width_ui", "model eye width (UI)"),
+                ("lane", "stat_eye_width_ui", "model eye width at 1e-12, estimate (UI)"),
+                ("lane", "model_bits", "bits run by the model at the chosen code"),
+                ("lane", "lane_cpu_s_per_bit", "CPU s a simulated bit"),
+                ("ripple", "ripple_code", "ripple bench: lowest code reaching 6 dB at the pad"),
+                ("ripple", "supply_ripple_mvpp", "ripple bench: die supply ripple (mVpp)"),
+                ("ripple", "ripple_run_errors", "ripple bench: errors in its 127 bits")]
 
 
 def number(value):
@@ -72,18 +76,18 @@ def main():
         else:
             lines.append(f"| {row['name']} | {row['about']} | no value in this run | {limit} | | |")
 
-    lines += ["", "The lane at each corner, from the same run. Each lane run simulates 213 bits, of which",
-              "127 are compared after a 5.2 ns lead-in, so it shows the eye but proves no low error rate.",
+    lines += ["", "The lane at each corner, from the same run. Each lane run compares 127 bits after its",
+              "lead-in, so it shows the eye but proves no low error rate.",
               "The model's eye carries its stated 0.5 ps rms random jitter and 20 mVpp supply ripple, and",
               "its width at 1e-12 is an estimate under those assumptions.", "",
               "| figure | " + " | ".join(CORNERS) + " |", "|---" * (len(CORNERS) + 1) + "|"]
-    logs = {c: (spec / "lane" / c / "command.log").read_text() for c in CORNERS}
-    for name, label in LANE_FIGURES:
+    logs = {(b, c): (spec / b / c / "command.log").read_text() for b in ("lane", "ripple") for c in CORNERS}
+    for bench, name, label in LANE_FIGURES:
         cells = []
         for corner in CORNERS:
-            match = re.search(rf"(?m)^{name} = ([-+0-9.eE]+)", logs[corner])
+            match = re.search(rf"(?m)^{name} = ([-+0-9.eE]+)", logs[(bench, corner)])
             if not match:
-                raise SystemExit(f"results_table: {name} missing from the lane log at {corner}")
+                raise SystemExit(f"results_table: {name} missing from the {bench} log at {corner}")
             cells.append(number(match.group(1)))
         lines.append(f"| {label} | " + " | ".join(cells) + " |")
 

@@ -65,6 +65,10 @@ def check(corner, work, report_only=False):
 def read(corner, folder):
     """Figures of a finished check from its folder."""
     text = (folder / "bench.out").read_text()
+    stopped = (folder / "bench" / "lane" / "lane_stopped.log")
+    if stopped.exists():
+        match = re.search(r"Timestep too small; time = ([-+0-9.eE]+)", stopped.read_text())
+        return {"corner": corner, "stopped": float(match.group(1)) * 1e9 if match else float("nan")}
     fine = folder / "fine"
     log = (fine / "lane.log").read_text() if (fine / "lane.log").exists() else ""
     if "lane_sim_done = 1" not in log or "aborted" in log:
@@ -100,6 +104,7 @@ def main():
     parser.add_argument("--work", default=str(ROOT / "build" / "step_check"))
     parser.add_argument("--doc", default=str(ROOT / "doc" / "lane_step.rst"))
     parser.add_argument("--report-only", action="store_true", help="read finished checks from --work")
+    parser.add_argument("--note", default="", help="a paragraph for the record, such as the netlist each run used")
     args = parser.parse_args()
     work = pathlib.Path(args.work)
     corners = args.corners.split(",")
@@ -113,6 +118,11 @@ def main():
              f"at {REFERENCE_STEP} (UI), CPU s a bit at {step}, at {REFERENCE_STEP}, within limits",
              ""]
     for row in rows:
+        if "stopped" in row:
+            failed.append(row["corner"])
+            print(f"step check at {row['corner']}: the {step} run stopped at {row['stopped']:.4f} ns")
+            lines.append(f"   {row['corner']}, stopped at {row['stopped']:.4f} ns, , , , , , no")
+            continue
         dh = abs(row["height"] - row["height_ref"])
         dw = abs(row["width"] - row["width_ref"])
         good = dh <= HEIGHT_LIMIT_MV and dw <= WIDTH_LIMIT_UI
@@ -141,10 +151,16 @@ def main():
         "",
         *lines,
         "",
-        ("Every corner is within the limits." if not failed else
-         f"Outside the limits at {', '.join(failed)}."),
+        ("Every corner run is within the limits." if not failed else
+         f"Outside the limits or stopped at {', '.join(failed)}. The lane bench repeats a run that "
+         f"stops at {step} at {REFERENCE_STEP}."),
         "",
     ]
+    missing = [c for c in deck.corners() if c not in corners]
+    if missing:
+        text += [f"Not in this record: {', '.join(missing)}.", ""]
+    if args.note:
+        text += [args.note, ""]
     pathlib.Path(args.doc).write_text("\n".join(text))
     print(f"step_check: wrote {args.doc}")
     if failed:

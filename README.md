@@ -89,18 +89,6 @@ its width at 1e-12 is an estimate under those assumptions.
 | CPU s a simulated bit | 5.55 | 5.48 | 5.22 | 5.71 | 5.57 |
 <!-- results:end -->
 
-In that run the calibration bench printed its figures at every corner, but signoff voided its
-runs at ff_cold and ff_hot, because the bench's output carried the ngspice messages of a
-comparator run that the script had repeated over a wider ramp. The termination and bias_wait
-rows therefore have no value there, and the run ended SIGNOFF FAIL (exit 1) on those two
-items and on fault_circuit_model, whose row had no clean value to turn into a failure (with the
-fault the termination went to the reset code and 20.1% and 19.7% at ff_cold and ff_hot). The
-logic fault was caught. The figures that the bench printed were term_error_pct 0.430, 0.515, 1.569, 0.839 and
-0.483% and bias_wait_ratio 5.74, 2.56, 2.70, 11.65 and 12.0 at tt, ss_cold, ss_hot, ff_cold
-and ff_hot (transistors, with the logic calibrating on the model over 16 comparator seeds).
-The script now keeps a repeated run's log out of the output. The whole sign-off was not run
-again after that change, see the design notes.
-
 ## Set-up
 
 The machine needs ngspice (45, with OSDI), Yosys, Icarus Verilog, Verilator (5.x), g++, make
@@ -120,14 +108,17 @@ benches. The lane bench first runs the block benches that the model needs, then 
 the model, then the transistor lane, which prints its progress in simulated nanoseconds and
 names its run folder. Every figure it prints is schematic transistor simulation at the named
 corner, except those whose names begin with `model_` or `stat_`, which come from the link
-model. At tt the whole lane bench took 1565 CPU seconds, 1181 of them in the transistor lane
-(213 simulated bits, 5.5 CPU seconds a bit).
+model. In the sign-off run of commit c50c24f the lane bench at tt took 1151 CPU seconds, 843 of
+them in the transistor lane (192 simulated bits at a 2 ps maximum step, 4.4 CPU seconds a bit,
+with about ten runs on the machine). `make ripple` runs the ripple bench, and the seeded
+benches run as `scripts/mite_bench mismatch_timing --corner tt` (likewise mismatch_bias and
+mismatch_driver).
 
 ## Sign-off
 
 `signoff run signoff/mite.toml` runs the project's benches at every corner and holds each
 figure to the locked limits of the specification. The configuration includes the locked
-limits, lists the leaf blocks as cells and runs eight command benches through
+limits, lists the leaf blocks as cells and runs seven command benches through
 `scripts/mite_bench`:
 
 | bench | what it runs at each corner | figures |
@@ -136,7 +127,6 @@ limits, lists the leaf blocks as cells and runs eight command benches through
 | calibration | the replica against its code, the termination at the pad's high and low levels, the comparator over 16 mismatch seeds, the logic on the model calibrating with each seed's offset, and the bias block's start-up | term_error_pct, bias_wait_ratio |
 | lane | the block benches that the model needs, the logic on the model for both codes, then the whole transistor lane with PRBS7 through the channel | lane_bits, lane_errors, eye_height_mv, eye_width_ui, energy_pj_per_bit, model_height_error_pct, model_width_error_pct, stat_eye_width_ui |
 | ripple | pad transients up to the lowest code whose de-emphasis reaches 6 dB, the logic on the model for the termination code, then the whole transistor lane at that code with a 5.2 ns lead-in | supply_ripple_mvpp |
-| mismatch_driver | nominal pad transients at codes 0 and 16 to 20, then the driver's DC currents and the termination legs against their replica over 16 seeds | seed_deemph_max_db, seed_deemph_step_db, seed_deemph_reversals, seed_launch_swing_vppd, seed_term_error_pct |
 | mismatch_timing | the phase buffers, main mux and main predriver over a few UI, and the retimer's window, nominal and over 16 seeds | pre_eye_width_lost_ps, rt_setup_margin_ps, rt_hold_margin_ps, phase_spacing_error_nominal_ps |
 | mismatch_bias | the bias block's replica loops, nominal and over 16 seeds | bias_pre_room_mv, bias_mux_room_mv, bias_pre_error_mv, bias_mux_error_mv |
 | logic | once: the logic bench around the model, the Icarus logic bench and the Icarus reset test | failures, cases, reset_unknown_bits |
@@ -148,9 +138,7 @@ figures are the worst seed's, and each bench prints which seed that was.
 The project adds rows of its own: predriver_load_rises (the predriver load impedance rises to
 10 GHz), pad_impedance (the pad with the driver on within 8% of 50 ohm), tail_headroom (every
 tail unit at least 30 mV above Vdsat), bias_wait (the sequencer's bias wait at least twice the
-bias block's worst settling time), the seeded rows of the driver (de-emphasis range, step and
-monotonicity, launch swing and termination, to the specification's limits), of the timing
-path (eye width lost at the predriver output against the room that the eye row leaves at the
+bias block's worst settling time), the seeded rows of the timing path (eye width lost at the predriver output against the room that the eye row leaves at the
 slow corners, and the retimer's setup and hold) and of the bias loops (at least 20 mV of room
 at each loop's output), and phase_spacing. Three faults are planted in copies of the project:
 fault_logic (the swapped search reads the comparator without inverting it, caught by the logic
@@ -163,11 +151,13 @@ Only a run whose last line is SIGNOFF PASS is signed off. While rows are open th
 SIGNOFF OPEN, and `signoff/pending` lists every open row and every part not yet built, each
 with its reason. `.ci/run` runs the tests and the whole sign-off on every landing.
 
-Three longer sweeps are make targets whose results are recorded under `doc/`, failures too:
+Four longer sweeps are make targets whose results are recorded under `doc/`, failures too:
+`make mismatch-driver` (the driver's de-emphasis, launch swing and termination over 16 seeds,
+about 45 minutes a corner, `doc/mismatch_driver.rst`),
 `make step-check` (the lane's maximum time step against a 1 ps run at every corner,
 `doc/lane_step.rst`), `make crossed` (each block's shortest bench at the crossed corners,
 `doc/crossed_corners.rst`) and `make wire-loads` (the lane and ripple with the mux output and
-predriver wire loads doubled, `doc/wire_loads.rst`).
+predriver wire loads doubled, for `doc/wire_loads.rst`, not run yet).
 
 ## Logic
 
