@@ -30,4 +30,6 @@ Runs on the netlist of commit c50c24f, schematic transistors, 2026-12-21, each m
 Every figure run is within its limit. The launch swing at ff_hot is 1% above the limit on
 seed 4. The bench was not run to the end at ss_cold and ff_cold. In the sign-off run of
 c50c24f the seeded replica's run at ss_cold failed on seed 5 (its off-current operating point
-came out as nan), so the replica deck also needs a more robust start under mismatch.
+came out as nan), so the replica deck also needs a more robust start under mismatch. In
+that run tt and ff_hot finished (1616 s and 2267 s) with the same figures as the table, and
+ss_hot and ff_cold ran past the 40-minute limit.
