@@ -105,8 +105,9 @@ bench ran past its 40-minute limit. Its five rows therefore had no value there a
 on them alone (the flow rows are open). The bench has since been moved out of the sign-off
 configuration into `make mismatch-driver` (see `doc/mismatch_driver.rst` and
 `signoff/pending`); the whole sign-off was not run again after that change. In the same run
-fault_circuit moved bias_pre_room to 6.9 mV at ss_hot and 18.4 mV at ss_cold and ff_cold, and
-fault_logic was caught by the logic bench.
+fault_circuit moved bias_pre_room to 6.9 mV at ss_hot and 18.4 mV at ss_cold and ff_cold,
+fault_circuit_model moved the termination to 21.8% at ss_hot, and fault_logic gave 19 failures
+of the logic bench, so all three faults were caught. The run took about 117 minutes.
 
 ## Set-up
 
