@@ -375,7 +375,8 @@ draws. The seeded benches are ``mismatch_driver`` (``scripts/seeds_driver.py``),
   ss_hot seed stopped at its iteration limit), and the bench took 26 to 48 minutes a corner.
   It ran past its 40-minute limit in the sign-off run of commit c50c24f, so it became the
   recorded sweep ``make mismatch-driver`` (``doc/mismatch_driver.rst``) and its rows wait in
-  ``signoff/pending`` for a faster sweep.
+  ``signoff/pending`` for a faster sweep. In the same run the seeded replica's deck found no
+  operating point on seed 5 at ss_cold (its off current came out as nan); not fixed yet.
 - **Mux and predriver edges over the plan's 25 ps.** Read between mid-bit levels in the real
   chain, the predriver and mux edges are 25 to 28 ps with no mismatch and up to 46 ps on the
   worst seed at ff_cold. The far-end eye holds; listed as edge_budget.
