@@ -4,10 +4,11 @@ MITE junction geometry on the ASAP7 BSIM-CMG devices
 * SETTINGS
 * The cards leave the junction section empty, so CJS (5e-4 F/m^2), CJSWS (5e-10 F/m) and
 * JSS take the model's defaults and only the instance geometry decides the junction.
-* Layout estimate per fin: 27 nm fin pitch by 34 nm of diffusion between 54 nm pitch gates,
-* and 54 nm of perimeter away from the gate edge.
-.param area_fin=0.918e-15
-.param perimeter_fin=54n
+* Layout estimate per source or drain, as on the circuits' device lines: half of the 27 nm by
+* 34 nm diffusion between two 54 nm pitch gates for each fin, and the diffusion's two 34 nm ends
+* for each finger of four fins, shared by the two gates beside it (8.5 nm a fin).
+.param area_fin=0.459e-15
+.param perimeter_fin=8.5n
 .param large=10
 .param squares=10
 .param ui=62.5p

@@ -1,6 +1,8 @@
 MITE seeded driver currents and pad termination legs at one mismatch seed
 .include header.spice
 .include cells.spice
+* Node set from the nominal run's starting point, written by the script (empty on the nominal run).
+.include start.spice
 
 * The script gives each predriver, pad leg, driver unit and steering group its own subcircuit copy,
 * so that every instance carries its own threshold draw.
@@ -24,7 +26,14 @@ MITE seeded driver currents and pad termination legs at one mismatch seed
 .param vcml={0.3*vdd/0.7}
 .param vreference=0.7
 .param ilow=8m
+.param sub=10
+.param turn=10
+* start=1 only solves and writes the operating point at the start of the sweep.
+.param start=0
 .csparam ilow={ilow}
+.csparam sub={sub}
+.csparam turn={turn}
+.csparam start={start}
 
 * SUPPLY AND BIAS
 Vsupply vdd 0 {vdd}
@@ -32,11 +41,15 @@ Iref vdd iref 100u
 Xbias iref nbias_mux nbias_pre nbias_drv pbias_mux pbias_pre vdd 0 bias
 
 * STATIC MUX LEVELS
-* One swept source gives the data state, 2 x main bit + post bit, so a single DC sweep steps
-* through every state and code from the last solution.
-Vstate state 0 0
-Bmainbit mainbit 0 v=floor((v(state)+0.5)/2)
-Bpostbit postbit 0 v=floor(v(state)+0.5)-2*floor((v(state)+0.5)/2)
+* One swept source walks every code at each data state in one DC sweep: zero run, post to one,
+* zero first, main to one, one run, post to zero, one first. Each code and each data change
+* takes several steps, because a whole step sent Newton into gmin stepping at most points.
+Vpath path 0 0
+Bncode ncode 0 v=pwl(v(path), 0, 0, {20*sub}, 20, {20*sub+turn}, 20, {40*sub+turn}, 0, {40*sub+2*turn}, 0,
++ {60*sub+2*turn}, 20, {60*sub+3*turn}, 20, {80*sub+3*turn}, 0)
+Bmainbit mainbit 0 v=pwl(v(path), 0, 0, {40*sub+turn}, 0, {40*sub+2*turn}, 1, {80*sub+3*turn}, 1)
+Bpostbit postbit 0 v=pwl(v(path), 0, 0, {20*sub}, 0, {20*sub+turn}, 1, {60*sub+2*turn}, 1,
++ {60*sub+3*turn}, 0, {80*sub+3*turn}, 0)
 Bmp muxmp 0 v={vdd}-{vcml}*(1-v(mainbit))
 Bmn muxmn 0 v={vdd}-{vcml}*v(mainbit)
 Bpp muxpp 0 v={vdd}-{vcml}*(1-v(postbit))
@@ -48,28 +61,29 @@ Xpremain muxmp muxmn mainp mainn nbias_pre pbias_pre vdd 0 predriver_main
 Xprepost muxpn muxpp postp postn nbias_pre pbias_pre vdd 0 predriver_post
 
 * DRIVER
-* Code n steers units 44 to 43+n to post.
-Vn ncode 0 0
-Bcode0 code0 0 v={vdd}*(v(ncode) > 0.5 ? 1 : 0)
-Bcode1 code1 0 v={vdd}*(v(ncode) > 1.5 ? 1 : 0)
-Bcode2 code2 0 v={vdd}*(v(ncode) > 2.5 ? 1 : 0)
-Bcode3 code3 0 v={vdd}*(v(ncode) > 3.5 ? 1 : 0)
-Bcode4 code4 0 v={vdd}*(v(ncode) > 4.5 ? 1 : 0)
-Bcode5 code5 0 v={vdd}*(v(ncode) > 5.5 ? 1 : 0)
-Bcode6 code6 0 v={vdd}*(v(ncode) > 6.5 ? 1 : 0)
-Bcode7 code7 0 v={vdd}*(v(ncode) > 7.5 ? 1 : 0)
-Bcode8 code8 0 v={vdd}*(v(ncode) > 8.5 ? 1 : 0)
-Bcode9 code9 0 v={vdd}*(v(ncode) > 9.5 ? 1 : 0)
-Bcode10 code10 0 v={vdd}*(v(ncode) > 10.5 ? 1 : 0)
-Bcode11 code11 0 v={vdd}*(v(ncode) > 11.5 ? 1 : 0)
-Bcode12 code12 0 v={vdd}*(v(ncode) > 12.5 ? 1 : 0)
-Bcode13 code13 0 v={vdd}*(v(ncode) > 13.5 ? 1 : 0)
-Bcode14 code14 0 v={vdd}*(v(ncode) > 14.5 ? 1 : 0)
-Bcode15 code15 0 v={vdd}*(v(ncode) > 15.5 ? 1 : 0)
-Bcode16 code16 0 v={vdd}*(v(ncode) > 16.5 ? 1 : 0)
-Bcode17 code17 0 v={vdd}*(v(ncode) > 17.5 ? 1 : 0)
-Bcode18 code18 0 v={vdd}*(v(ncode) > 18.5 ? 1 : 0)
-Bcode19 code19 0 v={vdd}*(v(ncode) > 19.5 ? 1 : 0)
+* Code n steers units 44 to 43+n to post. A code line turns on between code k and k+1 along
+* a cubic, so that most of the steps fall where the steer's inverter switches.
+.func rise(x) {min(1, max(0, 0.5+4*(x-0.5)*(x-0.5)*(x-0.5)))}
+Bcode0 code0 0 v={vdd}*rise(v(ncode)-0)
+Bcode1 code1 0 v={vdd}*rise(v(ncode)-1)
+Bcode2 code2 0 v={vdd}*rise(v(ncode)-2)
+Bcode3 code3 0 v={vdd}*rise(v(ncode)-3)
+Bcode4 code4 0 v={vdd}*rise(v(ncode)-4)
+Bcode5 code5 0 v={vdd}*rise(v(ncode)-5)
+Bcode6 code6 0 v={vdd}*rise(v(ncode)-6)
+Bcode7 code7 0 v={vdd}*rise(v(ncode)-7)
+Bcode8 code8 0 v={vdd}*rise(v(ncode)-8)
+Bcode9 code9 0 v={vdd}*rise(v(ncode)-9)
+Bcode10 code10 0 v={vdd}*rise(v(ncode)-10)
+Bcode11 code11 0 v={vdd}*rise(v(ncode)-11)
+Bcode12 code12 0 v={vdd}*rise(v(ncode)-12)
+Bcode13 code13 0 v={vdd}*rise(v(ncode)-13)
+Bcode14 code14 0 v={vdd}*rise(v(ncode)-14)
+Bcode15 code15 0 v={vdd}*rise(v(ncode)-15)
+Bcode16 code16 0 v={vdd}*rise(v(ncode)-16)
+Bcode17 code17 0 v={vdd}*rise(v(ncode)-17)
+Bcode18 code18 0 v={vdd}*rise(v(ncode)-18)
+Bcode19 code19 0 v={vdd}*rise(v(ncode)-19)
 Vensrc ensrc 0 {vdd}
 Ren ensrc en 1k
 Vsensep padp drvpadp 0
@@ -115,6 +129,14 @@ Isinkn legn 0 dc 0 ac 1
 .option itl1=500 itl2=500
 
 .control
+if start = 1
+  op
+  set filetype=ascii
+  write start.raw
+  echo "seed_driver_start = 1"
+  quit
+end
+
 * PAD LEGS AT THE DATA LEVELS
 let index = 0
 while index < 2
@@ -140,19 +162,20 @@ alter isinkn dc = 0
 * DRIVER AT EVERY CODE AND DATA STATE
 * Main and post at the same bit are a long run, main at the new bit and post at the old one
 * the first bit after a change. The figure is the current that the driver sinks from padn
-* less that from padp, at point 4n + state of the sweep.
-dc vstate 0 3 1 vn 0 20 1
+* less that from padp, read where the sweep sits on a whole code.
+let last = 80*sub+3*turn
+dc vpath 0 $&last 1
 let idiff = 1000*(i(vsensen)-i(vsensep))
 let n = 0
 while n < 21
-  let value = idiff[4*n]
+  let value = idiff[n*sub]
   echo "i_zero_run_ma_n$&n = $&value"
-  let value = idiff[4*n+1]
+  let value = idiff[(40-n)*sub+turn]
   echo "i_zero_first_ma_n$&n = $&value"
-  let value = idiff[4*n+2]
-  echo "i_one_first_ma_n$&n = $&value"
-  let value = idiff[4*n+3]
+  let value = idiff[(40+n)*sub+2*turn]
   echo "i_one_run_ma_n$&n = $&value"
+  let value = idiff[(80-n)*sub+3*turn]
+  echo "i_one_first_ma_n$&n = $&value"
   let n = n+1
 end
 echo "seed_driver_done = 1"

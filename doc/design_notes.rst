@@ -376,7 +376,16 @@ draws. The seeded benches are ``mismatch_driver`` (``scripts/seeds_driver.py``),
   It ran past its 40-minute limit in the sign-off run of commit c50c24f, so it became the
   recorded sweep ``make mismatch-driver`` (``doc/mismatch_driver.rst``) and its rows wait in
   ``signoff/pending`` for a faster sweep. In the same run the seeded replica's deck found no
-  operating point on seed 5 at ss_cold (its off current came out as nan); not fixed yet.
+  operating point on seed 5 at ss_cold (its off current came out as nan).
+- **The nested sweep restarted from scratch at every code.** With the data state as the inner
+  sweep and whole code steps, Newton failed at most points and fell back to gmin stepping,
+  at about 3000 iterations a point. The second version walks every code at one data state in
+  one sweep, 10 steps a code along a cubic code line, starts each seed from the nominal
+  operating point as a node set, runs pad transients at codes 0, 16 and 20 only, and repeats
+  a failed replica run with ``.option rshunt=1e12`` (which fixed the seed 5 nan at ss_cold on
+  the netlist of 14b48f0 and gave the same code). It takes 878 CPU s at tt instead of 1454 with
+  the same figures within 0.003 dB. At ss_cold it is still slow, because the steps are too
+  coarse where the steer's inverters switch there, so the rows stay out of sign-off.
 - **Mux and predriver edges over the plan's 25 ps.** Read between mid-bit levels in the real
   chain, the predriver and mux edges are 25 to 28 ps with no mismatch and up to 46 ps on the
   worst seed at ff_cold. The far-end eye holds; listed as edge_budget.
@@ -384,15 +393,36 @@ draws. The seeded benches are ``mismatch_driver`` (``scripts/seeds_driver.py``),
 Junctions
 ---------
 
-- **The kit's cards have no junction section, and BSIM-CMG then uses its defaults.** With
-  no ``asej``, ``adej``, ``psej`` or ``pdej`` on an instance the junction is left out, and the
-  schematics had no junction capacitance. With a layout estimate of 0.918e-15 m2 and 54 nm
-  of perimeter a fin, the drain capacitance a fin rises from 11 aF to 36 aF at vdd/2, and a
-  fan-out-of-four inverter slows by 6 to 9% (``benches/junctions.sp`` at tt, ss_hot, ff_hot
-  and ss_cold). In a trial on a copied netlist the mux edge went from 23.4 ps to 33.3 ps at tt
-  and the predriver edge from 20.9 ps to 24.4 ps. ``nrs`` and ``nrd`` change nothing because
-  the cards set RGEOMOD=0. The circuits do not carry junction geometry yet, since the mux and
-  predriver must be resized with it, and the item stays in ``signoff/pending``.
+- **The kit's cards have no junction section, so the junctions were left out.** BSIM-CMG
+  takes its default CJS (5e-4 F/m2) and CJSWS (5e-10 F/m) only where an instance gives
+  ``asej``, ``adej``, ``psej`` and ``pdej``. The gate-edge sidewall is a separate term whose
+  default is zero, so ``psej`` is the perimeter at the isolation edge only. ``nrs`` and ``nrd``
+  change nothing because the cards set RGEOMOD=0.
+- **Every device now carries a layout estimate, per source and per drain.** A device is taken
+  as fingers of four fins, the height of the kit cells' devices, with each diffusion shared by
+  the two gates beside it. The area is 0.459e-15 m2 a fin, half of the 27 nm by 34 nm
+  diffusion between two gates, and the perimeter is 34 nm a finger, half of the diffusion's
+  two 34 nm ends. The hand-written circuits and the benches' load devices give it on each
+  device line, and ``synth/write_spice.py`` adds it to the kit cells of the serializer.
+  ``benches/junctions.sp`` at tt gives 4.0 aF a fin at vdd/2, which raises a drain from 11.3 to
+  15.3 aF a fin and slows a fan-out-of-four inverter by 1.2%.
+- **The mux and predriver edges slow by 0.5 to 1.2 ps.** On ``benches/mux8.sp`` the mux edge
+  goes from 23.4 to 24.6 ps at tt and from 25.65 to 26.1 ps at ss_hot. On
+  ``benches/predriver.sp`` the predriver edge goes from 20.9 to 21.5 ps at tt and from 21.7 to
+  22.2 ps at ss_hot. Both stay in ``signoff/pending`` (edge_budget).
+- **A first estimate made the fins' sidewalls the perimeter.** It put 27 nm of sidewall on
+  every fin, as if each fin's diffusion were an island, which is 12.4 aF a fin. The mux
+  outputs carry the drains of 1024 data-device fins, so the mux edge went to 28.75 ps and its
+  swing from 0.290 to 0.281 V at ss_hot, the far-end eye at ss_hot fell from 132.9 mV and
+  0.808 UI to 115.7 mV and 0.752 UI, and the model's height error rose to 26.9% against 20%,
+  because the model takes its edge from a driver bench with a fixed mux-like source and does
+  not see the mux's pattern-dependent settling. Runs on copies of that lane showed the whole
+  loss in the mux and predriver (no junctions there gave 132.2 mV and 0.808 UI, none in the
+  driver, termination and pad 117.1 mV and 0.760 UI). Larger mux tails and loads (1.25 and
+  1.5 times) and a gate resistor with cross capacitors on the mux loads gained at most 4 ps
+  and lost swing. The diffusion of a finger is one region across its fins, whose sidewall is
+  its two ends, so the estimate was changed to the one above. The estimate before that took
+  the whole 0.918e-15 m2 diffusion and 54 nm a fin, which counted the gate edges.
 
 Crossed corners
 ---------------

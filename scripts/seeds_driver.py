@@ -15,7 +15,7 @@ SEED_BENCH = ROOT / "benches" / "seed_driver.sp"
 REPLICA_BENCH = ROOT / "benches" / "term_replica.sp"
 UI = 62.5e-12
 CODES = 21
-PAD_CODES = (0, 16, 17, 18, 19, 20)    # codes with a nominal pad transient
+PAD_CODES = (0, 16, 20)    # codes with a nominal pad transient
 TARGET_OHM = 50.0
 
 # Instances that get a subcircuit of their own, so that each carries its own threshold draw
@@ -109,23 +109,85 @@ def seed_cells(text, seed):
 
 
 # DC FIGURES
-def dc_run(work, corner, seed, tcode):
+def dc_run(work, corner, seed, tcode, start):
     """Replica code, pad legs at that code and driver currents, on one set of seeded cells.
 
     The replica and comparator run on their own, because with the driver in the same
-    circuit a seeded operating point fell back to source stepping at every sweep point."""
+    circuit a seeded operating point fell back to source stepping at every sweep point.
+    start is the node set for the driver deck, or None to solve the nominal start first."""
     folder = work / f"seed_driver_s{seed}"
     deck.prepare(folder, corner)
     cells = folder / "cells.spice"
     cells.write_text(seed_cells(cells.read_text(), seed))
-    replica_code = int(figure(deck.run(REPLICA_BENCH, folder), "replica_code"))
-    out = deck.run(SEED_BENCH, folder, {"tcode": tcode, "calcode": replica_code})
+    code = replica_code(folder, seed)
+    if start is None:
+        start = nominal_start(work, corner, tcode, code)
+    (folder / "start.spice").write_text(start)
+    out = deck.run(SEED_BENCH, folder, {"tcode": tcode, "calcode": code})
     figure(out, "seed_driver_done")
     states = ("one_run", "zero_run", "one_first", "zero_first")
     currents = {state: [figure(out, f"i_{state}_ma_n{n}") for n in range(CODES)] for state in states}
     legs = {f"{leg}_{level}": figure(out, f"leg_{leg}_{level}_ohm") for leg in "pn" for level in ("high", "low")}
     return {"db": dc_deemphasis(currents), "switched_ma": switched_current(currents, 0),
-            "replica_code": replica_code, "legs": legs}
+            "replica_code": code, "legs": legs, "start": start}
+
+
+def nominal_start(work, corner, tcode, code):
+    """Node set from the nominal cells' operating point at the start of the driver sweep."""
+    folder = work / "seed_driver_start"
+    deck.prepare(folder, corner)
+    cells = folder / "cells.spice"
+    cells.write_text(seed_cells(cells.read_text(), 0))
+    (folder / "start.spice").write_text("* no node set\n")
+    figure(deck.run(SEED_BENCH, folder, {"tcode": tcode, "calcode": code, "start": 1}), "seed_driver_start")
+    return node_set(folder / "start.raw", SEED_BENCH.read_text())
+
+
+# The shunt is 1 pA a node at vdd against replica levels of about 1 mV a code.
+REPLICA_RETRY = ".option rshunt=1e12"
+
+
+def replica_code(folder, seed):
+    """Nearest code of the seeded replica, run again with a shunt on every node if it fails.
+
+    The deck's node set holds enable_b low for the sweep, and at ss_cold on seed 5 its off
+    current operating point then came out as nan."""
+    try:
+        out = deck.run(REPLICA_BENCH, folder, quiet=True)
+    except SystemExit:
+        retry = folder / f"{REPLICA_BENCH.stem}_rshunt.sp"
+        title, rest = REPLICA_BENCH.read_text().split("\n", 1)
+        retry.write_text(f"{title}\n{REPLICA_RETRY}\n{rest}")
+        print(f"seed {seed}: replica run failed (see {folder / (REPLICA_BENCH.stem + '.log')}), "
+              f"running it again with {REPLICA_RETRY}", flush=True)
+        out = deck.run(retry, folder)
+    return int(figure(out, "replica_code"))
+
+
+def node_set(raw, bench):
+    """.nodeset lines for every circuit node of an ASCII operating point, less the source nodes."""
+    driven = {line.split()[1].lower() for line in bench.splitlines()
+              if line[:1].lower() in ("v", "b") and len(line.split()) > 2}
+    lines = raw.read_text().splitlines()
+    try:
+        first = lines.index("Variables:") + 1
+        values_at = lines.index("Values:")
+    except ValueError:
+        raise SystemExit(f"seeds_driver: {raw} is not an ASCII operating point")
+    names = [line.split()[1] for line in lines[first:values_at]]
+    values = [float(line.split()[-1]) for line in lines[values_at + 1:] if line.strip()]
+    if len(values) != len(names):
+        raise SystemExit(f"seeds_driver: {raw} has {len(values)} values for {len(names)} vectors")
+    settings = []
+    for name, value in zip(names, values):
+        node = name[2:-1] if name.startswith("v(") and name.endswith(")") else None
+        if node and "#" not in node and node.lower() not in driven:
+            if not math.isfinite(value):
+                raise SystemExit(f"seeds_driver: node {node} is not a number in {raw}")
+            settings.append(f"v({node})={value:.9g}")
+    if not settings:
+        raise SystemExit(f"seeds_driver: no nodes in {raw}")
+    return "".join(f".nodeset {' '.join(settings[k:k + 8])}\n" for k in range(0, len(settings), 8))
 
 
 def dc_deemphasis(currents):
@@ -212,7 +274,7 @@ def bench(work, corner):
         print(f"pad_deemph_db_n{n} = {pad_db[n]:.4f}", flush=True)
     print(f"pad_launch_swing_vppd = {pad_swing:.4f}")
 
-    nominal = dc_run(work, corner, 0, tcode)
+    nominal = dc_run(work, corner, 0, tcode, None)
     offsets = pad_offsets(pad_db, nominal["db"])
     print(f"dc_deemph_db_n20 = {nominal['db'][20]:.4f}")
     print(f"dc_switched_ma = {nominal['switched_ma']:.4f}")
@@ -221,7 +283,7 @@ def bench(work, corner):
 
     results = {key: {} for key in ("deemph", "step", "reversals", "swing", "term")}
     for seed in mismatch.SEEDS:
-        run = dc_run(work, corner, seed, tcode)
+        run = dc_run(work, corner, seed, tcode, nominal["start"])
         db = seeded_deemphasis(run["db"], offsets)
         step, reversals = summary(db)
         results["deemph"][seed] = db[20]

@@ -62,6 +62,26 @@ def check(corner, work, report_only=False):
     return read(corner, folder)
 
 
+def from_signoff(corner, spec, work):
+    """The 1 ps run on the stimulus of a sign-off run's lane bench, against that run's figures."""
+    source = spec / "lane" / corner
+    if not (source / "lane" / "stimulus.inc").exists():
+        raise SystemExit(f"step_check: no lane stimulus in {source / 'lane'}")
+    folder = work / corner
+    fine = folder / "fine"
+    shutil.rmtree(folder, ignore_errors=True)
+    (folder / "bench" / "lane").mkdir(parents=True)
+    shutil.copy(source / "command.log", folder / "bench.out")
+    if (source / "lane" / "lane_stopped.log").exists():
+        shutil.copy(source / "lane" / "lane_stopped.log", folder / "bench" / "lane")
+        return read(corner, folder)
+    shutil.copytree(source / "lane", fine, ignore=shutil.ignore_patterns("*.dat", "*.log", "lane.sp"))
+    print(f"step check at {corner}: {REFERENCE_STEP} run started on the sign-off run's stimulus", flush=True)
+    deck.run(ROOT / "benches" / "lane.sp", fine, {"max_step": REFERENCE_STEP})
+    (fine / "cpu.txt").write_text(f"cpu_s = {deck.CPU_SECONDS[str(fine / 'lane.sp')]:.1f}\n")
+    return read(corner, folder)
+
+
 def read(corner, folder):
     """Figures of a finished check from its folder."""
     text = (folder / "bench.out").read_text()
@@ -105,11 +125,18 @@ def main():
     parser.add_argument("--doc", default=str(ROOT / "doc" / "lane_step.rst"))
     parser.add_argument("--report-only", action="store_true", help="read finished checks from --work")
     parser.add_argument("--note", default="", help="a paragraph for the record, such as the netlist each run used")
+    parser.add_argument("--reference-from", help="spec folder of a sign-off run: run only the 1 ps lanes, on that "
+                        "run's lane stimulus, against its figures")
     args = parser.parse_args()
     work = pathlib.Path(args.work)
     corners = args.corners.split(",")
+    if args.reference_from:
+        spec = pathlib.Path(args.reference_from)
+        job = lambda c: check(c, work, True) if args.report_only else from_signoff(c, spec, work)
+    else:
+        job = lambda c: check(c, work, args.report_only)
     with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
-        rows = list(pool.map(lambda c: check(c, work, args.report_only), corners))
+        rows = list(pool.map(job, corners))
 
     step = deck_step()
     failed = []

@@ -68,7 +68,16 @@ def main():
     parser.add_argument("--work", default=str(ROOT / "build" / "wire_loads"))
     parser.add_argument("--nominal-lane", help="folder of scripts/step_check.py runs whose CORNER/bench.out "
                         "is the lane bench at the nominal wire load, used instead of running it again")
+    parser.add_argument("--nominal-signoff", help="spec folder of a sign-off run, whose lane and ripple logs "
+                        "give the nominal figures instead of running them again")
+    parser.add_argument("--run-name", help="the sign-off run named in the report with --nominal-signoff")
+    parser.add_argument("--doubled-only", action="store_true",
+                        help="run only the doubled loads, for a report written later with --nominal-signoff")
+    parser.add_argument("--report-only", action="store_true",
+                        help="write the report from the runs already in the work folder")
     args = parser.parse_args()
+    if args.nominal_signoff and not args.run_name:
+        parser.error("--nominal-signoff needs --run-name")
     work = pathlib.Path(args.work)
     work.mkdir(parents=True, exist_ok=True)
     corners = args.corners.split(",")
@@ -79,8 +88,32 @@ def main():
             text = (pathlib.Path(args.nominal_lane) / corner / "bench.out").read_text()
             results[("lane", corner, NOMINAL)] = {name: figure(text, name) for name in FIGURES["lane"]}
         jobs = [job for job in jobs if job[0] != "lane" or job[2] != NOMINAL]
-    with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
-        results.update(r for r in pool.map(lambda j: run(j, work), jobs) if r[1] is not None)
+    if args.nominal_signoff:
+        for corner in corners:
+            for bench in FIGURES:
+                text = (pathlib.Path(args.nominal_signoff) / bench / corner / "command.log").read_text()
+                results[(bench, corner, NOMINAL)] = {name: figure(text, name) for name in FIGURES[bench]}
+        jobs = [job for job in jobs if job[2] != NOMINAL]
+    if args.doubled_only:
+        jobs = [job for job in jobs if job[2] == DOUBLED]
+    if args.report_only:
+        for job in jobs:
+            bench, corner, load = job
+            out = work / f"{bench}_{corner}_{load}.out"
+            if out.exists():
+                try:
+                    results[job] = {name: figure(out.read_text(), name) for name in FIGURES[bench]}
+                except SystemExit:
+                    print(f"wire loads: {bench} at {corner} with {load}F has no figures in {out}")
+    else:
+        with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
+            results.update(r for r in pool.map(lambda j: run(j, work), jobs) if r[1] is not None)
+    if args.doubled_only:
+        failed = len(jobs) - sum(1 for job in jobs if job in results)
+        if failed:
+            raise SystemExit(f"wire_loads: {failed} of {len(jobs)} doubled runs failed")
+        print("wire_loads: doubled runs done; write the report with --report-only")
+        return
     expected = len(corners) * 4
 
     rows = []
@@ -112,7 +145,8 @@ def main():
         "",
         f"Made by ``scripts/wire_loads.py`` (``make wire-loads``), run on {today}, from schematic",
         "transistors, 127 counted bits a run."
-        + (" The nominal lane runs are the lane step check's runs at the deck's step." if args.nominal_lane else ""),
+        + (" The nominal lane runs are the lane step check's runs at the deck's step." if args.nominal_lane else "")
+        + (f" The nominal runs are the lane and ripple benches of {args.run_name}." if args.nominal_signoff else ""),
         "",
         ".. csv-table::",
         "   :header: corner, eye height (mV), doubled, change, eye width (UI), doubled, change, "

@@ -3,6 +3,7 @@ import math
 import pathlib
 import re
 import sys
+import tempfile
 import unittest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "scripts"))
@@ -102,6 +103,53 @@ class Copies(unittest.TestCase):
         with self.assertRaises(SystemExit):
             seeds_driver.figure("replica_code = nan\n", "replica_code")
         self.assertEqual(seeds_driver.figure("replica_code = 70\n", "replica_code"), 70.0)
+
+
+# NODE SET
+RAW = """Title: test
+Plotname: Operating Point
+No. Variables: 5
+No. Points: 1
+Variables:
+	0	v(vdd)	voltage
+	1	v(xdrv.main)	voltage
+	2	v(n.xdrv.nmainp0#di)	voltage
+	3	vsupply#branch	current
+	4	v(padp)	voltage
+Values:
+ 0	0.7
+	0.25
+	0.2
+	-0.008
+	0.5
+"""
+
+BENCH = """title
+Vsupply vdd 0 0.7
+Bmp muxmp 0 v=0.4
+Xdrv a b c driver
+"""
+
+
+class NodeSet(unittest.TestCase):
+    def raw(self, text):
+        folder = tempfile.TemporaryDirectory()
+        self.addCleanup(folder.cleanup)
+        path = pathlib.Path(folder.name) / "start.raw"
+        path.write_text(text)
+        return path
+
+    def test_circuit_nodes_only(self):
+        lines = seeds_driver.node_set(self.raw(RAW), BENCH)
+        self.assertEqual(lines, ".nodeset v(xdrv.main)=0.25 v(padp)=0.5\n")
+
+    def test_short_or_broken_file_fails(self):
+        with self.assertRaises(SystemExit):
+            seeds_driver.node_set(self.raw(RAW.replace("\t0.5\n", "")), BENCH)
+        with self.assertRaises(SystemExit):
+            seeds_driver.node_set(self.raw(RAW.replace("0.25", "nan")), BENCH)
+        with self.assertRaises(SystemExit):
+            seeds_driver.node_set(self.raw("Title: test\n"), BENCH)
 
 
 if __name__ == "__main__":

@@ -173,7 +173,7 @@ with its reason. `.ci/run` runs the tests and the whole sign-off on every landin
 
 Four longer sweeps are make targets whose results are recorded under `doc/`, failures too:
 `make mismatch-driver` (the driver's de-emphasis, launch swing and termination over 16 seeds,
-about 45 minutes a corner, `doc/mismatch_driver.rst`),
+878 CPU seconds at tt and not yet finished at ss_cold, `doc/mismatch_driver.rst`),
 `make step-check` (the lane's maximum time step against a 1 ps run at every corner,
 `doc/lane_step.rst`), `make crossed` (each block's shortest bench at the crossed corners,
 `doc/crossed_corners.rst`) and `make wire-loads` (the lane and ripple with the mux output and
