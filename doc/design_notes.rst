@@ -393,36 +393,46 @@ draws. The seeded benches are ``mismatch_driver`` (``scripts/seeds_driver.py``),
 Junctions
 ---------
 
-- **The kit's cards have no junction section, so the junctions were left out.** BSIM-CMG
+- **The kit's cards have no junction section, so the junctions are left out.** BSIM-CMG
   takes its default CJS (5e-4 F/m2) and CJSWS (5e-10 F/m) only where an instance gives
   ``asej``, ``adej``, ``psej`` and ``pdej``. The gate-edge sidewall is a separate term whose
   default is zero, so ``psej`` is the perimeter at the isolation edge only. ``nrs`` and ``nrd``
-  change nothing because the cards set RGEOMOD=0.
-- **Every device now carries a layout estimate, per source and per drain.** A device is taken
-  as fingers of four fins, the height of the kit cells' devices, with each diffusion shared by
-  the two gates beside it. The area is 0.459e-15 m2 a fin, half of the 27 nm by 34 nm
-  diffusion between two gates, and the perimeter is 34 nm a finger, half of the diffusion's
-  two 34 nm ends. The hand-written circuits and the benches' load devices give it on each
-  device line, and ``synth/write_spice.py`` adds it to the kit cells of the serializer.
-  ``benches/junctions.sp`` at tt gives 4.0 aF a fin at vdd/2, which raises a drain from 11.3 to
-  15.3 aF a fin and slows a fan-out-of-four inverter by 1.2%.
-- **The mux and predriver edges slow by 0.5 to 1.2 ps.** On ``benches/mux8.sp`` the mux edge
-  goes from 23.4 to 24.6 ps at tt and from 25.65 to 26.1 ps at ss_hot. On
-  ``benches/predriver.sp`` the predriver edge goes from 20.9 to 21.5 ps at tt and from 21.7 to
-  22.2 ps at ss_hot. Both stay in ``signoff/pending`` (edge_budget).
+  change nothing because the cards set RGEOMOD=0. The circuits do not carry junction geometry
+  yet, for the reason in the last item.
+- **Layout estimate.** A device is taken as fingers of four fins, the height of the kit cells'
+  devices, with each diffusion shared by the two gates beside it. Per source and per drain
+  the area is 0.459e-15 m2 a fin, half of the 27 nm by 34 nm diffusion between two gates, and
+  the perimeter is 34 nm a finger, half of the diffusion's two 34 nm ends.
+  ``benches/junctions.sp`` at tt gives 4.0 aF a fin at vdd/2 with it, which raises a drain from
+  11.3 to 15.3 aF a fin and slows a fan-out-of-four inverter by 1.2%.
+- **With that estimate on every device the block edges and the lane held.** On
+  ``benches/mux8.sp`` the mux edge went from 23.4 to 24.6 ps at tt and from 25.65 to 26.1 ps at
+  ss_hot, and on ``benches/predriver.sp`` the predriver edge from 20.9 to 21.5 ps and from 21.7
+  to 22.2 ps. The lane at ss_hot gave 128.1 mV and 0.800 UI with 0 errors in 127 bits (against
+  132.9 mV and 0.808 UI without junctions), with the model's errors at 15.0% and 12.0%.
 - **A first estimate made the fins' sidewalls the perimeter.** It put 27 nm of sidewall on
   every fin, as if each fin's diffusion were an island, which is 12.4 aF a fin. The mux
-  outputs carry the drains of 1024 data-device fins, so the mux edge went to 28.75 ps and its
-  swing from 0.290 to 0.281 V at ss_hot, the far-end eye at ss_hot fell from 132.9 mV and
-  0.808 UI to 115.7 mV and 0.752 UI, and the model's height error rose to 26.9% against 20%,
-  because the model takes its edge from a driver bench with a fixed mux-like source and does
-  not see the mux's pattern-dependent settling. Runs on copies of that lane showed the whole
-  loss in the mux and predriver (no junctions there gave 132.2 mV and 0.808 UI, none in the
-  driver, termination and pad 117.1 mV and 0.760 UI). Larger mux tails and loads (1.25 and
-  1.5 times) and a gate resistor with cross capacitors on the mux loads gained at most 4 ps
-  and lost swing. The diffusion of a finger is one region across its fins, whose sidewall is
-  its two ends, so the estimate was changed to the one above. The estimate before that took
-  the whole 0.918e-15 m2 diffusion and 54 nm a fin, which counted the gate edges.
+  outputs carry the drains of 1024 data-device fins, so the mux edge went to 28.75 ps and the
+  lane at ss_hot fell to 115.7 mV and 0.752 UI, with the model's height error at 26.9%
+  against 20%. Runs on copies of that lane put the whole loss in the mux and predriver. Larger
+  mux tails and loads (1.25 and 1.5 times) and a gate resistor with cross capacitors on the
+  mux loads gained at most 4 ps and lost swing. The diffusion of a finger is one region
+  across its fins, whose sidewall is its two ends, so the estimate above replaced it. An
+  estimate before that took the whole 0.918e-15 m2 diffusion and 54 nm a fin, which counted
+  the gate edges.
+- **With junctions on the driver its bench stops at ff_cold.** The pad transients of
+  ``benches/driver.sp`` at ff_cold end with "timestep too small" at the driver's tail source
+  (vtail#branch), after the step has been cut to 6e-25 s, in the quiet part of the run (2.2
+  to 3.1 ns). The stop moves with the termination code, the code, the step and the solver
+  options, and shows no pattern. At code 0 a 0.4 ps step, a node shunt, ``vntol=1e-5`` or
+  leaving the junctions off the code inverters, the steering switches or the tail units each
+  let one case finish and not another (code 3 still stopped with ``vntol=1e-5`` and with the
+  code inverters bare), and only the driver with no junctions at all ran at both cases tried.
+  gmin, itl4, trtol, chgtol and maxord changed nothing. The launch, lane and ripple benches
+  therefore failed at ff_cold in the sign-off run of 46ccef2, which was stopped there, and the
+  geometry was taken out of the circuits again. The cause was not found, and the other
+  benches (calibration, the seeded timing and bias benches) were not run with junctions, so
+  the item stays in ``signoff/pending``.
 
 Crossed corners
 ---------------
