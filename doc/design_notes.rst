@@ -471,3 +471,15 @@ Bias loops
 - **The 5 uA kick saturates the 2 uA output stage.** The bench kicks with 1 uA. Overshoot is
   0% and 0.08% at tt and 0.4% and 16.4% at ff_cold on steps of 0.33 and 0.25 mV. The bias
   wait holds: 6.66 times the worst settling at ss_cold and 3.34 at ss_hot.
+
+Sign-off run time
+-----------------
+
+- **The launch bench ran past its 40-minute limit.** In the sign-off run of 42ca0bd the
+  launch bench took 37 and 40 minutes at ss_hot and ff_hot (2142 and 2292 CPU s) and did not
+  finish in 40 minutes at tt, ss_cold and ff_cold, with eight to ten runs sharing the eight
+  cores once the lane and ripple benches of all five corners had started. In the run of
+  c50c24f it had finished at every corner. Its cost is the 21 pad transients of
+  ``benches/driver.sp``, about 90 CPU s each, of which the first 2 ns only settle the bias
+  and the predrivers. Not fixed yet: the transients can start from a transient operating
+  point as the lane does, or the limit be set from these measurements.

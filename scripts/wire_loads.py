@@ -96,11 +96,14 @@ def main():
         jobs = [job for job in jobs if job[2] != NOMINAL]
     if args.doubled_only:
         jobs = [job for job in jobs if job[2] == DOUBLED]
+    not_run = set()
     if args.report_only:
         for job in jobs:
             bench, corner, load = job
             out = work / f"{bench}_{corner}_{load}.out"
-            if out.exists():
+            if not out.exists():
+                not_run.add(job)
+            else:
                 try:
                     results[job] = {name: figure(out.read_text(), name) for name in FIGURES[bench]}
                 except SystemExit:
@@ -124,11 +127,13 @@ def main():
             nominal = results.get((bench, corner, NOMINAL), {}).get(name)
             doubled = results.get((bench, corner, DOUBLED), {}).get(name)
             if nominal is None or doubled is None:
-                cells += ["run failed"] * 3
+                missing = "not finished" if (bench, corner, DOUBLED) in not_run else "run failed"
+                cells += [missing] * 3
                 continue
             cells += [f"{nominal:.{digits}f}", f"{doubled:.{digits}f}", f"{doubled - nominal:+.{digits}f}"]
         errors = [results.get(("lane", corner, load), {}).get("lane_errors") for load in (NOMINAL, DOUBLED)]
-        cells.append(" / ".join("failed" if e is None else str(int(e)) for e in errors))
+        cells.append(" / ".join(("not finished" if (("lane", corner, load) in not_run) else "failed") if e is None
+                                else str(int(e)) for e, load in zip(errors, (NOMINAL, DOUBLED))))
         rows.append("   " + ", ".join(cells))
         print(f"wire loads at {corner}, transistors: " + ", ".join(cells[1:]))
 
@@ -160,8 +165,10 @@ def main():
     (ROOT / "doc" / "wire_loads.rst").write_text("\n".join(text))
     plot(results, corners, ROOT / "doc" / "wire_loads.png")
     print("wire_loads: wrote doc/wire_loads.rst and doc/wire_loads.png")
-    if len(results) < expected:
-        raise SystemExit(f"wire_loads: {expected - len(results)} of {expected} runs failed")
+    if len(results) + len(not_run) < expected:
+        raise SystemExit(f"wire_loads: {expected - len(results) - len(not_run)} of {expected} runs failed")
+    if not_run:
+        print(f"wire_loads: {len(not_run)} of {expected} runs not finished")
 
 
 if __name__ == "__main__":

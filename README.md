@@ -35,7 +35,7 @@ logic on clk500: registers, sequencer (reset, bias wait, calibration, driver on,
 ## Results
 
 <!-- results:begin -->
-Figures from the sign-off run of commit c50c24f (`.ci/run` on a fresh clone, 2026-12-21), schematic transistor simulation in ngspice and the link model, as
+Figures from the sign-off run of commit 42ca0bd (`.ci/run` on a fresh clone, 2026-12-21), which ended SIGNOFF FAIL because the launch bench ran past its 40-minute limit at tt, ss_cold and ff_cold, schematic transistor simulation in ngspice and the link model, as
 the last column says. The worst corner is shown. A row marked not built stands in
 `signoff/pending`.
 
@@ -48,10 +48,10 @@ the last column says. The worst corner is shown. A row marked not built stands i
 | eye_width | far-end differential eye width at the chosen de-emphasis, transistors | 0.808 UI | at least 0.55 | ss_hot | transistors |
 | energy | energy per bit of the lane with its phase buffers, transistors | 0.658 pJ/bit | at most 2.4 | tt | transistors |
 | ripple | die supply ripple while sending PRBS7 at 6 dB de-emphasis, transistors | 4.43 mVpp | at most 20 | ff_hot | transistors |
-| launch_swing | launch swing at the pad into the bench load at 0 dB de-emphasis, transistors | 0.364 Vppd | at least 0.3 | ss_hot | transistors |
-| deemphasis_range | largest de-emphasis at the pad, transistors | 7.74 dB | at least 6 | ff_hot | transistors |
-| deemphasis_step | largest step between adjacent de-emphasis codes at the pad, transistors | 0.65 dB | at most 1.0 | ff_cold | transistors |
-| deemphasis_monotonic | de-emphasis steps that do not increase, transistors | 0 steps | at most 0 | every corner | transistors |
+| launch_swing | launch swing at the pad into the bench load at 0 dB de-emphasis, transistors | no value in this run | at least 0.3 | | |
+| deemphasis_range | largest de-emphasis at the pad, transistors | no value in this run | at least 6 | | |
+| deemphasis_step | largest step between adjacent de-emphasis codes at the pad, transistors | no value in this run | at most 1.0 | | |
+| deemphasis_monotonic | de-emphasis steps that do not increase, transistors | no value in this run | at most 0 | | |
 | termination | worst termination error from 50 ohm after calibration, at the pad's high and low data levels and over the comparator seeds, transistors | 1.57 % | at most 8 | ss_hot | transistors |
 | model_eye_height | model against transistors on far-end eye height | 13 % | at most 20 | ff_cold | model against transistors |
 | model_eye_width | model against transistors on far-end eye width | 13.4 % | at most 20 | ff_hot | model against transistors |
@@ -62,9 +62,9 @@ the last column says. The worst corner is shown. A row marked not built stands i
 | flow_setup | worst setup slack of the routed logic at the slow and fast corners with 5% derate | not built | at least 0 | | |
 | flow_hold | worst hold slack of the routed logic at the slow and fast corners with 5% derate | not built | at least 0 | | |
 | flow_routing | violations left after detailed routing of the logic | not built | at most 0 | | |
-| predriver_load_rises | predriver load impedance at 10 GHz over DC, transistors | 1.08 ratio | at least 1.0 | ss_hot | transistors |
-| pad_impedance | pad impedance with the driver on, both states, at the lowest level of a 7-bit run at code 0, from 50 ohm, transistors | 6.52 % | at most 8 | ff_hot | transistors |
-| tail_headroom | smallest Vds above Vdsat of every driver and predriver tail unit, every code and data state, transistors | 36.7 mV | at least 30 | ss_hot | transistors |
+| predriver_load_rises | predriver load impedance at 10 GHz over DC, transistors | no value in this run | at least 1.0 | | |
+| pad_impedance | pad impedance with the driver on, both states, at the lowest level of a 7-bit run at code 0, from 50 ohm, transistors | no value in this run | at most 8 | | |
+| tail_headroom | smallest Vds above Vdsat of every driver and predriver tail unit, every code and data state, transistors | no value in this run | at least 30 | | |
 | bias_wait | sequencer bias wait over the bias block's worst settling time from a supply ramp, transistors | 3.34 ratio | at least 2 | ss_hot | transistors |
 | mismatch_eye_width | eye width at the predriver output lost to mismatch on the phase buffers, main mux and main predriver, worst seed against nominal; the far-end eye row's 0.55 UI against the nominal 0.856 UI at ss_hot leaves 19.1 ps, transistors | 7.28 ps | at most 19.1 | ss_cold | transistors |
 | mismatch_retimer_setup | retimer setup margin against the serializer's data, worst seed, transistors | 75.9 ps | at least 0 | ss_hot | transistors |
@@ -93,21 +93,22 @@ its width at 1e-12 is an estimate under those assumptions.
 | model eye width (UI) | 0.896 | 0.888 | 0.888 | 0.888 | 0.88 |
 | model eye width at 1e-12, estimate (UI) | 0.806 | 0.79 | 0.803 | 0.792 | 0.803 |
 | bits run by the model at the chosen code | 1350 | 1350 | 1350 | 1350 | 1350 |
-| CPU s a simulated bit | 4.39 | 4.32 | 4.25 | 9.4 | 4.29 |
+| CPU s a simulated bit | 5.43 | 5.34 | 5.16 | 11.4 | 5.33 |
 | ripple bench: lowest code reaching 6 dB at the pad | 17 | 17 | 17 | 16 | 17 |
 | ripple bench: die supply ripple (mVpp) | 3.87 | 4.25 | 3.57 | 4.32 | 4.43 |
 | ripple bench: errors in its 127 bits | 0 | 0 | 0 | 0 | 0 |
 <!-- results:end -->
 
-That run also held the seeded driver bench, whose runs at ss_cold, ss_hot and ff_cold
-gave no value: at ss_cold a seeded replica run failed on seed 5, and at ss_hot and ff_cold the
-bench ran past its 40-minute limit. Its five rows therefore had no value there and the run ended SIGNOFF FAIL
-on them alone (the flow rows are open). The bench has since been moved out of the sign-off
-configuration into `make mismatch-driver` (see `doc/mismatch_driver.rst` and
-`signoff/pending`); the whole sign-off was not run again after that change. In the same run
-fault_circuit moved bias_pre_room to 6.9 mV at ss_hot and 18.4 mV at ss_cold and ff_cold,
-fault_circuit_model moved the termination to 21.8% at ss_hot, and fault_logic gave 19 failures
-of the logic bench, so all three faults were caught. The run took about 117 minutes.
+In that run the launch bench finished at ss_hot (0.364 Vppd, 7.92 dB, largest step 0.55 dB,
+no reversal, pad impedance 3.4%) and ff_hot (0.385 Vppd, 7.74 dB, 0.52 dB, no reversal,
+6.5%) after 37 and 40 minutes beside eight to ten other runs on eight cores, and ran past its
+40-minute limit at tt, ss_cold and ff_cold, so the seven rows that it gates had no value
+there and the run ended SIGNOFF FAIL on them (the flow rows are open). In the sign-off run of
+commit c50c24f the same bench met every one of those rows at every corner. The spec stage took
+79 minutes. The faults stage caught all three faults: fault_logic with 19 failures of the
+logic bench, fault_circuit with bias_pre_room at 6.9 mV at ss_hot, and fault_circuit_model
+with the termination at 21.8% at ss_hot. The seeded driver bench is not in the configuration
+(see `signoff/pending`).
 
 ## Set-up
 
