@@ -178,7 +178,7 @@ Four longer sweeps are make targets whose results are recorded under `doc/`, fai
 `make step-check` (the lane's maximum time step against a 1 ps run at every corner,
 `doc/lane_step.rst`), `make crossed` (each block's shortest bench at the crossed corners,
 `doc/crossed_corners.rst`) and `make wire-loads` (the lane and ripple with the mux output and
-predriver wire loads doubled, for `doc/wire_loads.rst`, not run yet).
+predriver wire loads doubled, `doc/wire_loads.rst`, so far at tt and ss_cold).
 
 ## Logic
 
