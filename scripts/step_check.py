@@ -52,10 +52,7 @@ def check(corner, work, report_only=False):
     while not (lane_in / "lane.sp").exists() and bench.poll() is None:
         time.sleep(5)
     if (lane_in / "lane.sp").exists():
-        shutil.copytree(lane_in, fine, ignore=shutil.ignore_patterns("*.dat", "*.log", "lane.sp"))
-        print(f"step check at {corner}: {REFERENCE_STEP} run started", flush=True)
-        deck.run(ROOT / "benches" / "lane.sp", fine, {"max_step": REFERENCE_STEP})
-        (fine / "cpu.txt").write_text(f"cpu_s = {deck.CPU_SECONDS[str(fine / 'lane.sp')]:.1f}\n")
+        fine_run(lane_in, fine, corner)
     if bench.wait() != 0:
         raise SystemExit(f"step_check: lane bench failed at {corner} (see {folder / 'bench.out'})")
 
@@ -75,11 +72,16 @@ def from_signoff(corner, spec, work):
     if (source / "lane" / "lane_stopped.log").exists():
         shutil.copy(source / "lane" / "lane_stopped.log", folder / "bench" / "lane")
         return read(corner, folder)
-    shutil.copytree(source / "lane", fine, ignore=shutil.ignore_patterns("*.dat", "*.log", "lane.sp"))
-    print(f"step check at {corner}: {REFERENCE_STEP} run started on the sign-off run's stimulus", flush=True)
+    fine_run(source / "lane", fine, corner)
+    return read(corner, folder)
+
+
+def fine_run(lane_in, fine, corner):
+    """The lane deck at 1 ps on the stimulus, header and cells of the lane folder lane_in."""
+    shutil.copytree(lane_in, fine, ignore=shutil.ignore_patterns("*.dat", "*.log", "lane.sp"))
+    print(f"step check at {corner}: {REFERENCE_STEP} run started", flush=True)
     deck.run(ROOT / "benches" / "lane.sp", fine, {"max_step": REFERENCE_STEP})
     (fine / "cpu.txt").write_text(f"cpu_s = {deck.CPU_SECONDS[str(fine / 'lane.sp')]:.1f}\n")
-    return read(corner, folder)
 
 
 def read(corner, folder):

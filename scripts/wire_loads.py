@@ -168,7 +168,7 @@ def main():
     if len(results) + len(not_run) < expected:
         raise SystemExit(f"wire_loads: {expected - len(results) - len(not_run)} of {expected} runs failed")
     if not_run:
-        print(f"wire_loads: {len(not_run)} of {expected} runs not finished")
+        raise SystemExit(f"wire_loads: {len(not_run)} of {expected} runs not finished")
 
 
 if __name__ == "__main__":
