@@ -121,15 +121,17 @@ Vfar far 0 0.7
 Rloadp farp far 50
 Rloadn farn far 50
 
+* The operating point is the settled state of long zeros, with the bias loops at rest, so the
+* first period is measured: one pattern period of 1 ns after the first main crossing near 90 ps.
 .option method=gear
-.tran 0.5p 3.2n 0 0.5p
+.tran 0.5p 1.2n 0 0.5p
 
 .control
 run
 let vdiff = v(padp) - v(padn)
 let itail = i(vtail)
-* settled period starts at 3 ns; main ones run from 3.0625 ns
-meas tran tcross when vdiff=0 rise=3
+* main ones run from 62.5 ps, and vdiff crosses zero about 25 ps later
+meas tran tcross when vdiff=0 rise=1
 let t1 = tcross + 0.5*62.5e-12
 let t8 = tcross + 7.5*62.5e-12
 let z1 = tcross + 8.5*62.5e-12
@@ -140,15 +142,15 @@ meas tran zero1 find vdiff at=$&z1
 meas tran zero8 find vdiff at=$&z8
 meas tran pre_high_v find v(mainp) at=$&t8
 meas tran pre_low_v find v(mainp) at=$&z8
-meas tran drv_source_v min v(xdrv.main) from=2n to=3.2n
-meas tran drv_tail avg itail from=2n to=3n
+meas tran drv_source_v min v(xdrv.main) from=0 to=1.2n
+meas tran drv_tail avg itail from=62.5p to=1.0625n
 let launch = one8 - zero8
 let deemph = 20*log10((one1 - zero1)/(one8 - zero8))
 let drv_tail_ma = drv_tail*1000
 let v10 = zero8 + 0.1*(one1 - zero8)
 let v90 = zero8 + 0.9*(one1 - zero8)
-meas tran tr10 when vdiff=$&v10 rise=3
-meas tran tr90 when vdiff=$&v90 rise=3
+meas tran tr10 when vdiff=$&v10 rise=1
+meas tran tr90 when vdiff=$&v90 rise=1
 let pad_edge_ps = (tr90 - tr10)*1e12
 
 * DRIVER CURRENT INTO PADN
