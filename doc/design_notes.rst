@@ -478,8 +478,17 @@ Sign-off run time
 - **The launch bench ran past its 40-minute limit.** In the sign-off run of 42ca0bd the
   launch bench took 37 and 40 minutes at ss_hot and ff_hot (2142 and 2292 CPU s) and did not
   finish in 40 minutes at tt, ss_cold and ff_cold, with eight to ten runs sharing the eight
-  cores once the lane and ripple benches of all five corners had started. In the run of
-  c50c24f it had finished at every corner. Its cost is the 21 pad transients of
-  ``benches/driver.sp``, about 90 CPU s each, of which the first 2 ns only settle the bias
-  and the predrivers. Not fixed yet: the transients can start from a transient operating
-  point as the lane does, or the limit be set from these measurements.
+  cores once the lane and ripple benches of all five corners had started. The next sign-off
+  run, of 7395a9a, failed the same way at ff_cold alone. In the run of c50c24f it had finished
+  at every corner. Its cost was the 21 pad transients of ``benches/driver.sp``, about 60 to
+  90 CPU s each, of which the first 2 ns only settled the bias and the predrivers.
+- **The pad transient now measures the first pattern period.** The deck's operating point is
+  the settled state of long zeros, with the bias loops at rest, so the 1 ns period after the
+  first main crossing (near 90 ps) is measured and the run stops at 1.2 ns instead of 3.2 ns,
+  at the same 0.5 ps step. Against the third period of the 3.2 ns run, at codes 0 and 20 at
+  every corner (termination code 71), the de-emphasis moved by at most 0.004 dB (ss_hot,
+  code 0), the launch swing by at most 0.02 mV and the pad current edge by at most 0.04 ps.
+  A run takes 20 to 26 CPU s instead of 55 to 100, and the launch bench at ff_cold took
+  677 CPU s (``signoff sim ... launch --corner ff_cold``, with seven other runs on the
+  machine). The lane and ripple benches use the same deck for the pad edge and the ripple
+  code search.

@@ -112,6 +112,7 @@ def run(deck, folder, params=None, log_name=None, progress=None, quiet=False):
         init.write_text(init.read_text().replace("set norefvalue\n", ""))
     text, status, cpu = ngspice(target.name, folder, log, progress)
     CPU_SECONDS[str(target)] = cpu
+    CPU_RUNS.append(cpu)
     fatal = re.search(r"(?im)^(error|.*fatal|.*simulation interrupted|.*aborted|.*timestep too small)", text)
     if status != 0 or fatal:
         if not quiet:
@@ -123,6 +124,7 @@ def run(deck, folder, params=None, log_name=None, progress=None, quiet=False):
 # CPU seconds (user and system) of each ngspice run by deck path, from the child's own rusage.
 # ngspice's "Total analysis time" is elapsed time and grows with the other runs on the machine.
 CPU_SECONDS = {}
+CPU_RUNS = []               # every run, including a deck run again in the same folder
 
 
 def ngspice(deck_name, folder, log, progress=None):
