@@ -40,7 +40,7 @@ wire-loads: all
 crossed: all
 	scripts/crossed.py
 
-# about 900 CPU s at tt and longer at ss_cold, too long for CI; results in doc/mismatch_driver.rst
+# the sign-off bench mismatch_driver at every corner, 225 to 501 CPU s a corner; results in doc/mismatch_driver.rst
 mismatch-driver: all
 	status=0; for corner in tt ss_cold ss_hot ff_cold ff_hot; do \
 	  scripts/mite_bench mismatch_driver --corner $$corner || status=1; \

@@ -26,13 +26,14 @@ MITE seeded driver currents and pad termination legs at one mismatch seed
 .param vcml={0.3*vdd/0.7}
 .param vreference=0.7
 .param ilow=8m
-.param sub=10
+.param sub=40
 .param turn=10
+.param block={3*turn+sub}
 * start=1 only solves and writes the operating point at the start of the sweep.
 .param start=0
 .csparam ilow={ilow}
-.csparam sub={sub}
 .csparam turn={turn}
+.csparam block={block}
 .csparam start={start}
 
 * SUPPLY AND BIAS
@@ -41,15 +42,22 @@ Iref vdd iref 100u
 Xbias iref nbias_mux nbias_pre nbias_drv pbias_mux pbias_pre vdd 0 bias
 
 * STATIC MUX LEVELS
-* One swept source walks every code at each data state in one DC sweep: zero run, post to one,
-* zero first, main to one, one run, post to zero, one first. Each code and each data change
-* takes several steps, because a whole step sent Newton into gmin stepping at most points.
+* One swept source walks every data state at each code in one DC sweep. Code n takes a block
+* of the sweep: three data changes of turn steps each, which visit the four states in Gray
+* order, then the step to code n+1. Even codes go from zero run to one first, one run and zero
+* first, odd codes the other way round, so that each block starts where the last one stopped.
+* The block index and step are computed inside each stimulus, so that every node the stimuli
+* read is a continuous function of the swept source. Read from nodes of their own, they lagged
+* by one Newton iteration, and at a block boundary a stale data bit then flipped the
+* predrivers inside the iteration and the sweep failed.
+.func clamp(x) {min(1, max(0, x))}
+.func codeblock(p) {floor((p+0.25)/block)}
+.func blockstep(p) {p-block*codeblock(p)}
+.func oddblock(p) {codeblock(p)-2*floor(codeblock(p)/2)}
 Vpath path 0 0
-Bncode ncode 0 v=pwl(v(path), 0, 0, {20*sub}, 20, {20*sub+turn}, 20, {40*sub+turn}, 0, {40*sub+2*turn}, 0,
-+ {60*sub+2*turn}, 20, {60*sub+3*turn}, 20, {80*sub+3*turn}, 0)
-Bmainbit mainbit 0 v=pwl(v(path), 0, 0, {40*sub+turn}, 0, {40*sub+2*turn}, 1, {80*sub+3*turn}, 1)
-Bpostbit postbit 0 v=pwl(v(path), 0, 0, {20*sub}, 0, {20*sub+turn}, 1, {60*sub+2*turn}, 1,
-+ {60*sub+3*turn}, 0, {80*sub+3*turn}, 0)
+Bncode ncode 0 v=codeblock(v(path))+clamp((blockstep(v(path))-3*turn)/sub)
+Bmainbit mainbit 0 v=clamp(blockstep(v(path))/turn)-clamp((blockstep(v(path))-2*turn)/turn)
+Bpostbit postbit 0 v=oddblock(v(path))+(1-2*oddblock(v(path)))*clamp((blockstep(v(path))-turn)/turn)
 Bmp muxmp 0 v={vdd}-{vcml}*(1-v(mainbit))
 Bmn muxmn 0 v={vdd}-{vcml}*v(mainbit)
 Bpp muxpp 0 v={vdd}-{vcml}*(1-v(postbit))
@@ -61,29 +69,30 @@ Xpremain muxmp muxmn mainp mainn nbias_pre pbias_pre vdd 0 predriver_main
 Xprepost muxpn muxpp postp postn nbias_pre pbias_pre vdd 0 predriver_post
 
 * DRIVER
-* Code n steers units 44 to 43+n to post. A code line turns on between code k and k+1 along
-* a cubic, so that most of the steps fall where the steer's inverter switches.
-.func rise(x) {min(1, max(0, 0.5+4*(x-0.5)*(x-0.5)*(x-0.5)))}
-Bcode0 code0 0 v={vdd}*rise(v(ncode)-0)
-Bcode1 code1 0 v={vdd}*rise(v(ncode)-1)
-Bcode2 code2 0 v={vdd}*rise(v(ncode)-2)
-Bcode3 code3 0 v={vdd}*rise(v(ncode)-3)
-Bcode4 code4 0 v={vdd}*rise(v(ncode)-4)
-Bcode5 code5 0 v={vdd}*rise(v(ncode)-5)
-Bcode6 code6 0 v={vdd}*rise(v(ncode)-6)
-Bcode7 code7 0 v={vdd}*rise(v(ncode)-7)
-Bcode8 code8 0 v={vdd}*rise(v(ncode)-8)
-Bcode9 code9 0 v={vdd}*rise(v(ncode)-9)
-Bcode10 code10 0 v={vdd}*rise(v(ncode)-10)
-Bcode11 code11 0 v={vdd}*rise(v(ncode)-11)
-Bcode12 code12 0 v={vdd}*rise(v(ncode)-12)
-Bcode13 code13 0 v={vdd}*rise(v(ncode)-13)
-Bcode14 code14 0 v={vdd}*rise(v(ncode)-14)
-Bcode15 code15 0 v={vdd}*rise(v(ncode)-15)
-Bcode16 code16 0 v={vdd}*rise(v(ncode)-16)
-Bcode17 code17 0 v={vdd}*rise(v(ncode)-17)
-Bcode18 code18 0 v={vdd}*rise(v(ncode)-18)
-Bcode19 code19 0 v={vdd}*rise(v(ncode)-19)
+* Code n steers units 44 to 43+n to post. A code line rises from 0 to vdd in sub even steps
+* between code k and k+1. Steps of 5% of vdd, or a first step of 30%, still sent the sweep into
+* gmin stepping at ss_cold, where the steer's inverter switches within about 10 mV and the unit
+* node drops by 0.2 V while both of its switches are off.
+Bcode0 code0 0 v={vdd}*clamp(v(ncode)-0)
+Bcode1 code1 0 v={vdd}*clamp(v(ncode)-1)
+Bcode2 code2 0 v={vdd}*clamp(v(ncode)-2)
+Bcode3 code3 0 v={vdd}*clamp(v(ncode)-3)
+Bcode4 code4 0 v={vdd}*clamp(v(ncode)-4)
+Bcode5 code5 0 v={vdd}*clamp(v(ncode)-5)
+Bcode6 code6 0 v={vdd}*clamp(v(ncode)-6)
+Bcode7 code7 0 v={vdd}*clamp(v(ncode)-7)
+Bcode8 code8 0 v={vdd}*clamp(v(ncode)-8)
+Bcode9 code9 0 v={vdd}*clamp(v(ncode)-9)
+Bcode10 code10 0 v={vdd}*clamp(v(ncode)-10)
+Bcode11 code11 0 v={vdd}*clamp(v(ncode)-11)
+Bcode12 code12 0 v={vdd}*clamp(v(ncode)-12)
+Bcode13 code13 0 v={vdd}*clamp(v(ncode)-13)
+Bcode14 code14 0 v={vdd}*clamp(v(ncode)-14)
+Bcode15 code15 0 v={vdd}*clamp(v(ncode)-15)
+Bcode16 code16 0 v={vdd}*clamp(v(ncode)-16)
+Bcode17 code17 0 v={vdd}*clamp(v(ncode)-17)
+Bcode18 code18 0 v={vdd}*clamp(v(ncode)-18)
+Bcode19 code19 0 v={vdd}*clamp(v(ncode)-19)
 Vensrc ensrc 0 {vdd}
 Ren ensrc en 1k
 Vsensep padp drvpadp 0
@@ -162,20 +171,22 @@ alter isinkn dc = 0
 * DRIVER AT EVERY CODE AND DATA STATE
 * Main and post at the same bit are a long run, main at the new bit and post at the old one
 * the first bit after a change. The figure is the current that the driver sinks from padn
-* less that from padp, read where the sweep sits on a whole code.
-let last = 80*sub+3*turn
+* less that from padp, read where the sweep sits on a whole code and data state.
+let last = 20*block+3*turn
 dc vpath 0 $&last 1
 let idiff = 1000*(i(vsensen)-i(vsensep))
 let n = 0
 while n < 21
-  let value = idiff[n*sub]
+  let base = n*block
+  let odd = n-2*floor(n/2)
+  let value = idiff[base+3*turn*odd]
   echo "i_zero_run_ma_n$&n = $&value"
-  let value = idiff[(40-n)*sub+turn]
-  echo "i_zero_first_ma_n$&n = $&value"
-  let value = idiff[(40+n)*sub+2*turn]
-  echo "i_one_run_ma_n$&n = $&value"
-  let value = idiff[(80-n)*sub+3*turn]
+  let value = idiff[base+turn+turn*odd]
   echo "i_one_first_ma_n$&n = $&value"
+  let value = idiff[base+2*turn-turn*odd]
+  echo "i_one_run_ma_n$&n = $&value"
+  let value = idiff[base+3*turn-3*turn*odd]
+  echo "i_zero_first_ma_n$&n = $&value"
   let n = n+1
 end
 echo "seed_driver_done = 1"

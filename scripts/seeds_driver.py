@@ -143,25 +143,33 @@ def nominal_start(work, corner, tcode, code):
     return node_set(folder / "start.raw", SEED_BENCH.read_text())
 
 
-# The shunt is 1 pA a node at vdd against replica levels of about 1 mV a code.
-REPLICA_RETRY = ".option rshunt=1e12"
+# Retries of a failed replica run, in order. KLU solves the same equations with another
+# pivoting, and the shunt is 1 pA a node at vdd against replica levels of about 1 mV a code.
+REPLICA_RETRIES = (".option klu", ".option rshunt=1e12")
 
 
 def replica_code(folder, seed):
-    """Nearest code of the seeded replica, run again with a shunt on every node if it fails.
+    """Nearest code of the seeded replica, run again with each retry option while it fails.
 
-    The deck's node set holds enable_b low for the sweep, and at ss_cold on seed 5 its off
-    current operating point then came out as nan."""
+    The deck's node set holds enable_b low for the sweep. At ss_cold on seed 5 its off-current
+    operating point once came out as nan, and on seed 14 the first point of the code sweep
+    failed under Sparse but not under KLU."""
     try:
-        out = deck.run(REPLICA_BENCH, folder, quiet=True)
+        return int(figure(deck.run(REPLICA_BENCH, folder, quiet=True), "replica_code"))
     except SystemExit:
-        retry = folder / f"{REPLICA_BENCH.stem}_rshunt.sp"
-        title, rest = REPLICA_BENCH.read_text().split("\n", 1)
-        retry.write_text(f"{title}\n{REPLICA_RETRY}\n{rest}")
-        print(f"seed {seed}: replica run failed (see {folder / (REPLICA_BENCH.stem + '.log')}), "
-              f"running it again with {REPLICA_RETRY}", flush=True)
-        out = deck.run(retry, folder)
-    return int(figure(out, "replica_code"))
+        failed = folder / (REPLICA_BENCH.stem + ".log")
+    title, rest = REPLICA_BENCH.read_text().split("\n", 1)
+    for number, option in enumerate(REPLICA_RETRIES, 1):
+        print(f"seed {seed}: replica run failed (see {failed}), running it again with {option}", flush=True)
+        retry = folder / f"{REPLICA_BENCH.stem}_retry{number}.sp"
+        retry.write_text(f"{title}\n{option}\n{rest}")
+        last = number == len(REPLICA_RETRIES)
+        try:
+            return int(figure(deck.run(retry, folder, quiet=not last), "replica_code"))
+        except SystemExit:
+            if last:
+                raise
+            failed = folder / (retry.stem + ".log")
 
 
 def node_set(raw, bench):

@@ -5,6 +5,7 @@ import re
 import sys
 import tempfile
 import unittest
+from unittest import mock
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "scripts"))
 import seeds_driver  # noqa: E402
@@ -150,6 +151,81 @@ class NodeSet(unittest.TestCase):
             seeds_driver.node_set(self.raw(RAW.replace("0.25", "nan")), BENCH)
         with self.assertRaises(SystemExit):
             seeds_driver.node_set(self.raw("Title: test\n"), BENCH)
+
+
+# REPLICA RETRIES
+class Replica(unittest.TestCase):
+    def run_with(self, outcomes):
+        """replica_code with deck.run answering from outcomes; returns the code and the decks run."""
+        folder = tempfile.TemporaryDirectory()
+        self.addCleanup(folder.cleanup)
+        decks = []
+
+        def run(path, where, quiet=False):
+            decks.append(pathlib.Path(path))
+            outcome = outcomes[len(decks) - 1]
+            if outcome is None:
+                raise SystemExit("failed")
+            return outcome
+
+        with mock.patch.object(seeds_driver.deck, "run", run), mock.patch("builtins.print"):
+            code = seeds_driver.replica_code(pathlib.Path(folder.name), 14)
+        return code, [deck.read_text() if deck.parent == pathlib.Path(folder.name) else None for deck in decks]
+
+    def test_first_run_passes(self):
+        code, decks = self.run_with(["replica_code = 42\n"])
+        self.assertEqual((code, len(decks)), (42, 1))
+
+    def test_retries_in_order(self):
+        code, decks = self.run_with([None, None, "replica_code = 41\n"])
+        self.assertEqual(code, 41)
+        self.assertEqual([deck.splitlines()[1] for deck in decks[1:]], list(seeds_driver.REPLICA_RETRIES))
+
+    def test_every_retry_failing_fails(self):
+        with self.assertRaises(SystemExit):
+            self.run_with([None] * (1 + len(seeds_driver.REPLICA_RETRIES)))
+        with self.assertRaises(SystemExit):
+            self.run_with([None, "replica_code = nan\n", "replica_code = nan\n"])
+
+
+# SWEEP OF THE SEED DECK
+class Sweep(unittest.TestCase):
+    """The deck's stimulus functions, evaluated in Python at the points its control section reads."""
+
+    def setUp(self):
+        text = seeds_driver.SEED_BENCH.read_text()
+        params = dict(re.findall(r"(?m)^\.param (sub|turn)=(\d+)$", text))
+        self.sub, self.turn = int(params["sub"]), int(params["turn"])
+        self.block = 3 * self.turn + self.sub
+        functions = dict(re.findall(r"(?m)^\.func (\w+)\(\w\) \{(.*)\}$", text))
+        sources = dict(re.findall(r"(?m)^B(ncode|mainbit|postbit) \w+ 0 v=(.*)$", text))
+        names = {"min": min, "max": max, "floor": math.floor, "block": self.block, "sub": self.sub,
+                 "turn": self.turn}
+        for name in ("clamp", "codeblock", "blockstep", "oddblock"):
+            argument = "x" if name == "clamp" else "p"
+            names[name] = eval(f"lambda {argument}: {functions[name]}", names)
+        self.stimulus = {name: eval(f"lambda path: {expression.replace('v(path)', 'path')}", names)
+                         for name, expression in sources.items()}
+
+    def state(self, point):
+        return tuple(round(self.stimulus[name](point), 9) for name in ("ncode", "mainbit", "postbit"))
+
+    def test_read_points_hold_the_named_states(self):
+        turn = self.turn
+        for n in range(CODES):
+            base, odd = n * self.block, n % 2
+            self.assertEqual(self.state(base + 3 * turn * odd), (n, 0, 0))
+            self.assertEqual(self.state(base + turn + turn * odd), (n, 1, 0))
+            self.assertEqual(self.state(base + 2 * turn - turn * odd), (n, 1, 1))
+            self.assertEqual(self.state(base + 3 * turn - 3 * turn * odd), (n, 0, 1))
+
+    def test_every_step_is_small(self):
+        last = 20 * self.block + 3 * self.turn
+        for point in range(last):
+            before, after = self.state(point), self.state(point + 1)
+            self.assertLessEqual(abs(after[0] - before[0]), 1 / self.sub + 1e-9)
+            self.assertLessEqual(max(abs(after[1] - before[1]), abs(after[2] - before[2])), 1 / self.turn + 1e-9)
+        self.assertEqual(self.state(last), (20, 0, 1))
 
 
 if __name__ == "__main__":
