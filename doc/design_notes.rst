@@ -89,6 +89,14 @@ Lane
   at 5.6575 ns, two clk500 periods after the earlier stop and again with node w0 named, and was
   repeated at 1 ps. The stops fall on clk500's rising edges at ff_cold only; their cause inside
   the kit flops is not found.
+- **The ff_cold stop tried again on the netlist of d9e7f48.** On the stimulus of a lane bench
+  at ff_cold, the 2 ps run stopped at 5.6575 ns with node w0 named, and so did runs with 1 fF on
+  every word input, with ``vntol=1e-5`` and with ``rshunt=1e12``. Gear stopped at 157.5 ps.
+  Word changes moved 2 UI earlier, away from clk2g's edges, moved the stop to 1.6675 ns. The
+  word inputs' sources and resistors are the deck's first elements, so w0 is the first node
+  that ngspice tests for convergence and it is named whenever Newton fails across the circuit;
+  it does not locate the cause. The 1 ps repeat of that bench gave 153.2 mV and 0.784 UI with
+  0 errors in 127 bits, at 7.63 CPU s a simulated bit for both runs together.
 - **Time step from an accuracy check.** At tt on the same stimulus, the 2 ps lane gave
   152.1 mV and 0.84 UI against 153.5 mV and 0.84 UI at 1 ps, for 3.64 against 5.92 CPU
   seconds a bit (213 bits, lead-in 5.2 ns, runs ``build/lanefast/lane_tt_2p`` and
@@ -386,6 +394,18 @@ draws. The seeded benches are ``mismatch_driver`` (``scripts/seeds_driver.py``),
   the netlist of 14b48f0 and gave the same code). It takes 878 CPU s at tt instead of 1454 with
   the same figures within 0.003 dB. At ss_cold it is still slow, because the steps are too
   coarse where the steer's inverters switch there, so the rows stay out of sign-off.
+- **Uneven and coarse steps sent the sweep into gmin stepping at ss_cold.** The steer's
+  inverter switches within about 10 mV of its code line, and while both of its switches are
+  off the unit node drops by about 0.2 V. Steps of 5% of vdd fell back 10 times on one seed,
+  a large step followed by small ones failed at the second step, and stimuli read from helper
+  nodes lagged the swept source by one Newton iteration, so a stale data bit flipped the
+  predrivers at block boundaries. The third version steps each code line in 40 even steps,
+  walks the data states in Gray order at each code and computes every stimulus from the swept
+  source. At ss_cold seed 2 took 18 CPU s instead of 303 with the same currents within 1.7e-5.
+  A failed replica run is now retried with KLU before the shunt. The bench took 225 to 501 CPU s
+  a corner at all five corners and its rows are back in the sign-off configuration
+  (``doc/mismatch_driver.rst``). The replica deck still needs those retries at the cold
+  corners on six seeds, which is listed in ``signoff/pending``.
 - **Mux and predriver edges over the plan's 25 ps.** Read between mid-bit levels in the real
   chain, the predriver and mux edges are 25 to 28 ps with no mismatch and up to 46 ps on the
   worst seed at ff_cold. The far-end eye holds; listed as edge_budget.
