@@ -453,6 +453,18 @@ Junctions
   geometry was taken out of the circuits again. The cause was not found, and the other
   benches (calibration, the seeded timing and bias benches) were not run with junctions, so
   the item stays in ``signoff/pending``.
+- **The short pad transient ends before the stop.** With the geometry of 46ccef2 applied to
+  the netlist of d9e7f48 (1.2 ns pad transients), the launch bench ran at all five corners
+  with figures within 0.06 dB, 0.5 mV and 0.03% of those without junctions (ff_cold
+  8.368 dB, 0.4205 Vppd, largest step 0.650 dB, against 8.371, 0.4205 and 0.650), and the
+  lane bench at ff_cold gave 150.2 mV and 0.768 UI with 0 errors in 127 bits, the model's
+  errors at 15.2% and 15.6%. The 3.2 ns deck with junctions still stops at ff_cold (code 0
+  at 3.042 ns on vtail#branch, code 3 at 3.101 ns on vsupply#branch), so the cause is not
+  cured, and a pad transient run past about 2 ns may stop again. With junctions the lane's
+  2 ps run at ff_cold stopped at the reset release (0.9115 ns), and ``vntol=1e-5`` let it run
+  through at 3.69 CPU s a bit with the eye 1.5 mV below the 1 ps run, on that one stimulus.
+  The calibration bench, the seeded benches and the lane and ripple at the other corners were
+  not run with junctions, so the geometry is still out of the circuits.
 
 Crossed corners
 ---------------

@@ -139,7 +139,7 @@ mismatch_driver).
 
 `signoff run signoff/mite.toml` runs the project's benches at every corner and holds each
 figure to the locked limits of the specification. The configuration includes the locked
-limits, lists the leaf blocks as cells and runs seven command benches through
+limits, lists the leaf blocks as cells and runs eight command benches through
 `scripts/mite_bench`:
 
 | bench | what it runs at each corner | figures |
@@ -149,6 +149,7 @@ limits, lists the leaf blocks as cells and runs seven command benches through
 | lane | the block benches that the model needs, the logic on the model for both codes, then the whole transistor lane with PRBS7 through the channel | lane_bits, lane_errors, eye_height_mv, eye_width_ui, energy_pj_per_bit, model_height_error_pct, model_width_error_pct, stat_eye_width_ui |
 | ripple | pad transients up to the lowest code whose de-emphasis reaches 6 dB, the logic on the model for the termination code, then the whole transistor lane at that code with a 5.2 ns lead-in | supply_ripple_mvpp |
 | mismatch_timing | the phase buffers, main mux and main predriver over a few UI, and the retimer's window, nominal and over 16 seeds | pre_eye_width_lost_ps, rt_setup_margin_ps, rt_hold_margin_ps, phase_spacing_error_nominal_ps |
+| mismatch_driver | the driver's currents at every code and data state in one DC sweep, the termination legs and the replica, nominal and over 16 seeds, with nominal pad transients at codes 0, 16 and 20 | seed_deemph_max_db, seed_deemph_step_db, seed_deemph_reversals, seed_launch_swing_vppd, seed_term_error_pct |
 | mismatch_bias | the bias block's replica loops, nominal and over 16 seeds | bias_pre_room_mv, bias_mux_room_mv, bias_pre_error_mv, bias_mux_error_mv |
 | logic | once: the logic bench around the model, the Icarus logic bench and the Icarus reset test | failures, cases, reset_unknown_bits |
 
@@ -161,7 +162,9 @@ The project adds rows of its own: predriver_load_rises (the predriver load imped
 tail unit at least 30 mV above Vdsat), bias_wait (the sequencer's bias wait at least twice the
 bias block's worst settling time), the seeded rows of the timing path (eye width lost at the predriver output against the room that the eye row leaves at the
 slow corners, and the retimer's setup and hold) and of the bias loops (at least 20 mV of room
-at each loop's output), and phase_spacing. Three faults are planted in copies of the project:
+at each loop's output), the seeded rows of the driver (de-emphasis range, step and
+monotonicity, launch swing and termination to the specification's limits on the worst seed),
+and phase_spacing. Three faults are planted in copies of the project:
 fault_logic (the swapped search reads the comparator without inverting it, caught by the logic
 bench), fault_circuit_model (the replica's base leg copied without its factor of four, caught
 by the termination row through the model's calibration) and fault_circuit (the predriver
@@ -172,13 +175,13 @@ Only a run whose last line is SIGNOFF PASS is signed off. While rows are open th
 SIGNOFF OPEN, and `signoff/pending` lists every open row and every part not yet built, each
 with its reason. `.ci/run` runs the tests and the whole sign-off on every landing.
 
-Four longer sweeps are make targets whose results are recorded under `doc/`, failures too:
-`make mismatch-driver` (the driver's de-emphasis, launch swing and termination over 16 seeds,
-878 CPU seconds at tt and not yet finished at ss_cold, `doc/mismatch_driver.rst`),
+Three longer sweeps are make targets whose results are recorded under `doc/`, failures too:
 `make step-check` (the lane's maximum time step against a 1 ps run at every corner,
 `doc/lane_step.rst`), `make crossed` (each block's shortest bench at the crossed corners,
 `doc/crossed_corners.rst`) and `make wire-loads` (the lane and ripple with the mux output and
-predriver wire loads doubled, `doc/wire_loads.rst`, so far at tt and ss_cold).
+predriver wire loads doubled, `doc/wire_loads.rst`). `make mismatch-driver` runs the seeded
+driver bench at every corner outside sign-off, and `doc/mismatch_driver.rst` holds its method
+and a record of its figures.
 
 ## Logic
 
