@@ -12,13 +12,12 @@ eye height is within 2 mV and its width within 0.01 UI of the
 .. csv-table::
    :header: corner, height at 2p (mV), at 1p (mV), width at 2p (UI), at 1p (UI), CPU s a bit at 2p, at 1p, within limits
 
-   ss_hot, 132.93, 134.47, 0.8080, 0.8000, 3.64, not recorded, yes
-   ss_cold, 138.91, 140.26, 0.8320, 0.8240, 3.87, not recorded, yes
-   ff_hot, 135.03, 136.58, 0.7760, 0.7680, 3.83, not recorded, yes
+   tt, 146.25, 147.65, 0.8080, 0.8000, 2.15, 3.52, yes
+   ss_cold, 138.93, 140.29, 0.8320, 0.8240, 2.19, 3.58, yes
+   ss_hot, 132.97, 134.50, 0.8080, 0.8000, 2.12, 3.50, yes
    ff_cold, stopped at 5.6575 ns, , , , , , no
+   ff_hot, 135.09, 136.64, 0.7760, 0.7680, 2.21, 3.56, yes
 
 Outside the limits or stopped at ff_cold. The lane bench repeats a run that stops at 2p at 1p.
 
-Not in this record: tt.
-
-The runs at ss_hot, ss_cold and ff_hot used the netlist before the bias block was rebuilt and the matched devices of the mux, predriver and driver were split into parallel instances; the run at ff_cold used the final netlist, as did the sign-off lane at ff_cold, which stopped at the same time point and was repeated at 1 ps. With the earlier netlist the ff_cold run stopped at 3.6575 ns. At tt, runs of the earlier netlist on one stimulus (lead-in 5.2 ns, 213 bits) gave 152.1 mV and 0.84 UI at 2 ps against 153.5 mV and 0.84 UI at 1 ps, for 3.64 against 5.92 CPU s a bit.
+Every run used the netlist of commit 828dd81 (the circuits and lane deck of d9e7f48). The runs at tt, ss_cold, ss_hot and ff_hot were made by this script, two corners at a time beside two other lane runs. The ff_cold record is the lane bench's own run at ff_cold on the netlist of d9e7f48, whose 2p run stopped at 5.6575 ns and whose 1p repeat gave 153.22 mV and 0.784 UI with 0 errors in 127 bits, at 7.63 CPU s a simulated bit for both runs together.
