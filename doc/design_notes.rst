@@ -524,3 +524,9 @@ Sign-off run time
   677 CPU s (``signoff sim ... launch --corner ff_cold``, with seven other runs on the
   machine). The lane and ripple benches use the same deck for the pad edge and the ripple
   code search.
+- **The sign-off run of e0eec3c finished inside every limit.** With the short pad transient and
+  the seeded driver bench back in the configuration, the spec stage took 29 minutes and the
+  benches 12,079 CPU s in all, launch 1823 of them (331 to 393 CPU s a corner). The lane took
+  2.2 CPU s a simulated bit there against 5.2 in the run of 42ca0bd, with about eight runs on
+  the machine instead of eight to ten, so a bench's CPU time depends on the load beside it and
+  a limit needs room for that.

@@ -35,7 +35,7 @@ logic on clk500: registers, sequencer (reset, bias wait, calibration, driver on,
 ## Results
 
 <!-- results:begin -->
-Figures from the sign-off run of commit 42ca0bd (`.ci/run` on a fresh clone, 2026-12-21), which ended SIGNOFF FAIL because the launch bench ran past its 40-minute limit at tt, ss_cold and ff_cold, schematic transistor simulation in ngspice and the link model, as
+Figures from the sign-off run of commit e0eec3c (`.ci/run` on a fresh clone, 2026-12-21), which ended SIGNOFF OPEN with only the three flow rows open, schematic transistor simulation in ngspice and the link model, as
 the last column says. The worst corner is shown. A row marked not built stands in
 `signoff/pending`.
 
@@ -48,10 +48,10 @@ the last column says. The worst corner is shown. A row marked not built stands i
 | eye_width | far-end differential eye width at the chosen de-emphasis, transistors | 0.808 UI | at least 0.55 | ss_hot | transistors |
 | energy | energy per bit of the lane with its phase buffers, transistors | 0.658 pJ/bit | at most 2.4 | tt | transistors |
 | ripple | die supply ripple while sending PRBS7 at 6 dB de-emphasis, transistors | 4.43 mVpp | at most 20 | ff_hot | transistors |
-| launch_swing | launch swing at the pad into the bench load at 0 dB de-emphasis, transistors | no value in this run | at least 0.3 | | |
-| deemphasis_range | largest de-emphasis at the pad, transistors | no value in this run | at least 6 | | |
-| deemphasis_step | largest step between adjacent de-emphasis codes at the pad, transistors | no value in this run | at most 1.0 | | |
-| deemphasis_monotonic | de-emphasis steps that do not increase, transistors | no value in this run | at most 0 | | |
+| launch_swing | launch swing at the pad into the bench load at 0 dB de-emphasis, transistors | 0.364 Vppd | at least 0.3 | ss_hot | transistors |
+| deemphasis_range | largest de-emphasis at the pad, transistors | 7.74 dB | at least 6 | ff_hot | transistors |
+| deemphasis_step | largest step between adjacent de-emphasis codes at the pad, transistors | 0.65 dB | at most 1.0 | ff_cold | transistors |
+| deemphasis_monotonic | de-emphasis steps that do not increase, transistors | 0 steps | at most 0 | every corner | transistors |
 | termination | worst termination error from 50 ohm after calibration, at the pad's high and low data levels and over the comparator seeds, transistors | 1.57 % | at most 8 | ss_hot | transistors |
 | model_eye_height | model against transistors on far-end eye height | 13 % | at most 20 | ff_cold | model against transistors |
 | model_eye_width | model against transistors on far-end eye width | 13.4 % | at most 20 | ff_hot | model against transistors |
@@ -62,14 +62,19 @@ the last column says. The worst corner is shown. A row marked not built stands i
 | flow_setup | worst setup slack of the routed logic at the slow and fast corners with 5% derate | not built | at least 0 | | |
 | flow_hold | worst hold slack of the routed logic at the slow and fast corners with 5% derate | not built | at least 0 | | |
 | flow_routing | violations left after detailed routing of the logic | not built | at most 0 | | |
-| predriver_load_rises | predriver load impedance at 10 GHz over DC, transistors | no value in this run | at least 1.0 | | |
-| pad_impedance | pad impedance with the driver on, both states, at the lowest level of a 7-bit run at code 0, from 50 ohm, transistors | no value in this run | at most 8 | | |
-| tail_headroom | smallest Vds above Vdsat of every driver and predriver tail unit, every code and data state, transistors | no value in this run | at least 30 | | |
+| predriver_load_rises | predriver load impedance at 10 GHz over DC, transistors | 1.08 ratio | at least 1.0 | ss_hot | transistors |
+| pad_impedance | pad impedance with the driver on, both states, at the lowest level of a 7-bit run at code 0, from 50 ohm, transistors | 6.52 % | at most 8 | ff_hot | transistors |
+| tail_headroom | smallest Vds above Vdsat of every driver and predriver tail unit, every code and data state, transistors | 36.7 mV | at least 30 | ss_hot | transistors |
 | bias_wait | sequencer bias wait over the bias block's worst settling time from a supply ramp, transistors | 3.34 ratio | at least 2 | ss_hot | transistors |
 | mismatch_eye_width | eye width at the predriver output lost to mismatch on the phase buffers, main mux and main predriver, worst seed against nominal; the far-end eye row's 0.55 UI against the nominal 0.856 UI at ss_hot leaves 19.1 ps, transistors | 7.28 ps | at most 19.1 | ss_cold | transistors |
 | mismatch_retimer_setup | retimer setup margin against the serializer's data, worst seed, transistors | 75.9 ps | at least 0 | ss_hot | transistors |
 | mismatch_retimer_hold | retimer hold margin against the serializer's data, worst seed, transistors | 110 ps | at least 0 | ff_hot | transistors |
 | phase_spacing | largest departure of adjacent phase edges at the mux from 62.5 ps with no mismatch, transistors | 0.0823 ps | at most 2 | ss_hot | transistors |
+| seed_deemphasis_range | de-emphasis at code 20, nominal pad transient plus each seed's change in the DC unit currents, worst seed, transistors | 6.14 dB | at least 6 | ff_hot | transistors |
+| seed_deemphasis_step | largest de-emphasis step over codes 0 to 20, nominal pad transients plus each seed's DC change, worst seed, transistors | 0.85 dB | at most 1 | ff_cold | transistors |
+| seed_deemphasis_monotonic | de-emphasis reversals over codes 0 to 20, worst seed, transistors | 0 steps | at most 0 | every corner | transistors |
+| seed_launch_swing | launch swing at code 0, the nominal pad swing times each seed's switched DC current over nominal, worst seed, transistors | 0.303 Vppd | at least 0.3 | ff_hot | transistors |
+| seed_termination | pad legs at the seeded replica's nearest code, high and low data levels, from 50 ohm, worst seed, transistors | 1.64 % | at most 8 | ss_hot | transistors |
 | bias_pre_room | room of the predriver replica loop's output before its error grows by 2 mV, worst of nominal and seeds, transistors | 23.4 mV | at least 20 | ss_hot | transistors |
 | bias_mux_room | room of the mux replica loop's output before its error grows by 2 mV, worst of nominal and seeds, transistors | 20.7 mV | at least 20 | ss_hot | transistors |
 
@@ -93,22 +98,20 @@ its width at 1e-12 is an estimate under those assumptions.
 | model eye width (UI) | 0.896 | 0.888 | 0.888 | 0.888 | 0.88 |
 | model eye width at 1e-12, estimate (UI) | 0.806 | 0.79 | 0.803 | 0.792 | 0.803 |
 | bits run by the model at the chosen code | 1350 | 1350 | 1350 | 1350 | 1350 |
-| CPU s a simulated bit | 5.43 | 5.34 | 5.16 | 11.4 | 5.33 |
+| CPU s a simulated bit | 2.25 | 2.24 | 2.17 | 4.84 | 2.32 |
 | ripple bench: lowest code reaching 6 dB at the pad | 17 | 17 | 17 | 16 | 17 |
 | ripple bench: die supply ripple (mVpp) | 3.87 | 4.25 | 3.57 | 4.32 | 4.43 |
 | ripple bench: errors in its 127 bits | 0 | 0 | 0 | 0 | 0 |
 <!-- results:end -->
 
-In that run the launch bench finished at ss_hot (0.364 Vppd, 7.92 dB, largest step 0.55 dB,
-no reversal, pad impedance 3.4%) and ff_hot (0.385 Vppd, 7.74 dB, 0.52 dB, no reversal,
-6.5%) after 37 and 40 minutes beside eight to ten other runs on eight cores, and ran past its
-40-minute limit at tt, ss_cold and ff_cold, so the seven rows that it gates had no value
-there and the run ended SIGNOFF FAIL on them (the flow rows are open). In the sign-off run of
-commit c50c24f the same bench met every one of those rows at every corner. The spec stage took
-79 minutes. The faults stage caught all three faults: fault_logic with 19 failures of the
-logic bench, fault_circuit with bias_pre_room at 6.9 mV at ss_hot, and fault_circuit_model
-with the termination at 21.8% at ss_hot. The seeded driver bench is not in the configuration
-(see `signoff/pending`).
+In that run the spec stage took 29 minutes and the whole sign-off 36 minutes on eight cores,
+with every bench inside its limit. The benches used 12,079 CPU seconds of ngspice in all (ripple
+3513, lane 3184, launch 1823, mismatch_driver 1446, mismatch_timing 1239, calibration 772,
+mismatch_bias 103). The lane at ff_cold is repeated at 1 ps because its 2 ps run stops, which is
+why it costs twice as much a bit there. The faults stage caught all three faults in 455 s:
+fault_logic with 19 failures of the logic bench, fault_circuit with bias_pre_room at 6.9 mV at
+ss_hot, and fault_circuit_model with the termination at 21.8% at ss_hot. The run ended SIGNOFF
+OPEN, with the three flow rows open because the flow is not built yet.
 
 ## Set-up
 
@@ -129,9 +132,9 @@ benches. The lane bench first runs the block benches that the model needs, then 
 the model, then the transistor lane, which prints its progress in simulated nanoseconds and
 names its run folder. Every figure it prints is schematic transistor simulation at the named
 corner, except those whose names begin with `model_` or `stat_`, which come from the link
-model. In the sign-off run of commit c50c24f the lane bench at tt took 1151 CPU seconds, 843 of
-them in the transistor lane (192 simulated bits at a 2 ps maximum step, 4.4 CPU seconds a bit,
-with about ten runs on the machine). `make ripple` runs the ripple bench, and the seeded
+model. In the sign-off run of commit e0eec3c the lane bench at tt took 549 CPU seconds, 431 of
+them in the transistor lane (192 simulated bits at a 2 ps maximum step, 2.25 CPU seconds a bit,
+with about eight runs on the machine). `make ripple` runs the ripple bench, and the seeded
 benches run as `scripts/mite_bench mismatch_timing --corner tt` (likewise mismatch_bias and
 mismatch_driver).
 
