@@ -42,10 +42,10 @@ Vswap swap_high 0 {vdd}
 * A pulse source stalls the integration at its corners, and a source that rests at exactly 0 V on a gate can stop the operating point at ss_cold.
 Vclock clock_source 0 sin({vdd/2} {0.45*vdd} {1/period} 0 0 -90)
 Rclock clock_source clock_sine 1k
-Nclocksquarep clock_square clock_sine vdd vdd pmos_lvt l=20n nfin=4
-Nclocksquaren clock_square clock_sine 0 0 nmos_lvt l=20n nfin=4
-Nclockdrivep clk clock_square vdd vdd pmos_lvt l=20n nfin=8
-Nclockdriven clk clock_square 0 0 nmos_lvt l=20n nfin=8
+Nclocksquarep clock_square clock_sine vdd vdd pmos_lvt l=20n nfin=4 asej=1.836f adej=1.836f psej=34n pdej=34n
+Nclocksquaren clock_square clock_sine 0 0 nmos_lvt l=20n nfin=4 asej=1.836f adej=1.836f psej=34n pdej=34n
+Nclockdrivep clk clock_square vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Nclockdriven clk clock_square 0 0 nmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
 Cclock clk 0 2f
 
 * SEARCH

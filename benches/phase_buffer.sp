@@ -65,10 +65,10 @@ Xclock in clk2g vclock 0 phase_buffer
 Vclock_load clk2g clock_load 0
 * The clock inputs of 40 kit flops (2 + 2 fins each, driving a second inverter of 2 + 2 fins) merged,
 * the serializer's load without its clock buffers.
-Nflop_clock_n flop_clkn clock_load 0 0 nmos_lvt l=20n nfin=80
-Nflop_clock_p flop_clkn clock_load vdd vdd pmos_lvt l=20n nfin=80
-Nflop_clkb_n flop_clkb flop_clkn 0 0 nmos_lvt l=20n nfin=80
-Nflop_clkb_p flop_clkb flop_clkn vdd vdd pmos_lvt l=20n nfin=80
+Nflop_clock_n flop_clkn clock_load 0 0 nmos_lvt l=20n nfin=80 asej=36.72f adej=36.72f psej=680n pdej=680n
+Nflop_clock_p flop_clkn clock_load vdd vdd pmos_lvt l=20n nfin=80 asej=36.72f adej=36.72f psej=680n pdej=680n
+Nflop_clkb_n flop_clkb flop_clkn 0 0 nmos_lvt l=20n nfin=80 asej=36.72f adej=36.72f psej=680n pdej=680n
+Nflop_clkb_p flop_clkb flop_clkn vdd vdd pmos_lvt l=20n nfin=80 asej=36.72f adej=36.72f psej=680n pdej=680n
 
 .tran 0.5p 3.2n
 

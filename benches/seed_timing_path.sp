@@ -42,22 +42,22 @@ Xpb7 phase7 ph7 vdd 0 phase_buffer_seed7
 
 * RETIMER CLOCK PINS
 * each phase also clocks one retimer, whose clock input is a 2-fin inverter
-Nclkn0 clkn0 ph0 0 0 nmos_lvt l=20n nfin=2
-Nclkp0 clkn0 ph0 vdd vdd pmos_lvt l=20n nfin=2
-Nclkn1 clkn1 ph1 0 0 nmos_lvt l=20n nfin=2
-Nclkp1 clkn1 ph1 vdd vdd pmos_lvt l=20n nfin=2
-Nclkn2 clkn2 ph2 0 0 nmos_lvt l=20n nfin=2
-Nclkp2 clkn2 ph2 vdd vdd pmos_lvt l=20n nfin=2
-Nclkn3 clkn3 ph3 0 0 nmos_lvt l=20n nfin=2
-Nclkp3 clkn3 ph3 vdd vdd pmos_lvt l=20n nfin=2
-Nclkn4 clkn4 ph4 0 0 nmos_lvt l=20n nfin=2
-Nclkp4 clkn4 ph4 vdd vdd pmos_lvt l=20n nfin=2
-Nclkn5 clkn5 ph5 0 0 nmos_lvt l=20n nfin=2
-Nclkp5 clkn5 ph5 vdd vdd pmos_lvt l=20n nfin=2
-Nclkn6 clkn6 ph6 0 0 nmos_lvt l=20n nfin=2
-Nclkp6 clkn6 ph6 vdd vdd pmos_lvt l=20n nfin=2
-Nclkn7 clkn7 ph7 0 0 nmos_lvt l=20n nfin=2
-Nclkp7 clkn7 ph7 vdd vdd pmos_lvt l=20n nfin=2
+Nclkn0 clkn0 ph0 0 0 nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
+Nclkp0 clkn0 ph0 vdd vdd pmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
+Nclkn1 clkn1 ph1 0 0 nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
+Nclkp1 clkn1 ph1 vdd vdd pmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
+Nclkn2 clkn2 ph2 0 0 nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
+Nclkp2 clkn2 ph2 vdd vdd pmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
+Nclkn3 clkn3 ph3 0 0 nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
+Nclkp3 clkn3 ph3 vdd vdd pmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
+Nclkn4 clkn4 ph4 0 0 nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
+Nclkp4 clkn4 ph4 vdd vdd pmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
+Nclkn5 clkn5 ph5 0 0 nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
+Nclkp5 clkn5 ph5 vdd vdd pmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
+Nclkn6 clkn6 ph6 0 0 nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
+Nclkp6 clkn6 ph6 vdd vdd pmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
+Nclkn7 clkn7 ph7 0 0 nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
+Nclkp7 clkn7 ph7 vdd vdd pmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
 
 * DATA
 * Retimed CMOS data, bit n changing 4 UI before its window plus 20 ps clock to output. After the
@@ -107,9 +107,9 @@ Xmuxp vdd 0 vdd 0 vdd 0 vdd 0 0 vdd 0 vdd 0 vdd 0 vdd ph1 ph2 ph3 ph4 ph5 ph6 ph
 Xprem muxm_p muxm_n mainp mainn nbias_pre pbias_pre vdd 0 predriver_seed
 * The driver's main pair as in circuits/driver.sp, at code 0, on one tail at the bias diode's density
 * in place of its 64 units, which keeps the bench short.
-Nmainp padn mainp main 0 nmos_lvt l=20n nfin=900
-Nmainn padp mainn main 0 nmos_lvt l=20n nfin=900
-Nmaintail main nbias_drv 0 0 nmos_lvt l=20n nfin=640
+Nmainp padn mainp main 0 nmos_lvt l=20n nfin=900 asej=413.1f adej=413.1f psej=7.65u pdej=7.65u
+Nmainn padp mainn main 0 nmos_lvt l=20n nfin=900 asej=413.1f adej=413.1f psej=7.65u pdej=7.65u
+Nmaintail main nbias_drv 0 0 nmos_lvt l=20n nfin=640 asej=293.8f adej=293.8f psej=5.44u pdej=5.44u
 Rtermp vdd padp 25
 Rtermn vdd padn 25
 Cpadp padp 0 150f

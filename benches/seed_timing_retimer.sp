@@ -29,10 +29,10 @@ Vphase source 0 pulse(0 {vdd} {tsource} {tphase} {tphase} {period/2-tphase} {per
 Rsource source phase {rsource}
 Xbuffer phase clk vdd 0 phase_buffer
 * the phase line also carries two upper and two lower mux switch gates
-Nswitch1 channel clk channel 0 nmos_lvt l=20n nfin=160
-Nswitch2 channel clk channel 0 nmos_lvt l=20n nfin=160
-Nswitch3 channel clk channel 0 nmos_lvt l=20n nfin=160
-Nswitch4 channel clk channel 0 nmos_lvt l=20n nfin=160
+Nswitch1 channel clk channel 0 nmos_lvt l=20n nfin=160 asej=73.44f adej=73.44f psej=1.36u pdej=1.36u
+Nswitch2 channel clk channel 0 nmos_lvt l=20n nfin=160 asej=73.44f adej=73.44f psej=1.36u pdej=1.36u
+Nswitch3 channel clk channel 0 nmos_lvt l=20n nfin=160 asej=73.44f adej=73.44f psej=1.36u pdej=1.36u
+Nswitch4 channel clk channel 0 nmos_lvt l=20n nfin=160 asej=73.44f adej=73.44f psej=1.36u pdej=1.36u
 
 * DATA
 * serializer flop output behind its output resistance, its edge moved by alter below
@@ -46,10 +46,10 @@ Xretimer d clk q qb vdd 0 retimer_seed
 
 * LOAD
 * q and qb each drive one 128-fin data device in both multiplexers
-Nqmain vdd q channel 0 nmos_lvt l=20n nfin=128
-Nqpost vdd q channel 0 nmos_lvt l=20n nfin=128
-Nqbmain vdd qb channel 0 nmos_lvt l=20n nfin=128
-Nqbpost vdd qb channel 0 nmos_lvt l=20n nfin=128
+Nqmain vdd q channel 0 nmos_lvt l=20n nfin=128 asej=58.75f adej=58.75f psej=1.088u pdej=1.088u
+Nqpost vdd q channel 0 nmos_lvt l=20n nfin=128 asej=58.75f adej=58.75f psej=1.088u pdej=1.088u
+Nqbmain vdd qb channel 0 nmos_lvt l=20n nfin=128 asej=58.75f adej=58.75f psej=1.088u pdej=1.088u
+Nqbpost vdd qb channel 0 nmos_lvt l=20n nfin=128 asej=58.75f adej=58.75f psej=1.088u pdej=1.088u
 
 .tran 0.5p 170p 0 1p
 

@@ -4,11 +4,11 @@
 * The diode sits under a copy of a driver switch at its current density, so its drain rests
 * near the driver source node and the predriver tail node. The 64 driver tail units and the
 * predriver tails, all at 12.5 uA a fin, then mirror it without a drain-voltage error.
-Ncasdrv iref vdd refdrv vss nmos_lvt l=20n nfin=8 $ 12.5 uA a fin like the main pair at 8 mA, one instance since it only sets a drain voltage
-Nrefdrv0 refdrv iref vss vss nmos_lvt l=20n nfin=2 $ 100 uA at the tail density, four instances so one offset moves the driver current by half as much
-Nrefdrv1 refdrv iref vss vss nmos_lvt l=20n nfin=2
-Nrefdrv2 refdrv iref vss vss nmos_lvt l=20n nfin=2
-Nrefdrv3 refdrv iref vss vss nmos_lvt l=20n nfin=2
+Ncasdrv iref vdd refdrv vss nmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n $ 12.5 uA a fin like the main pair at 8 mA, one instance since it only sets a drain voltage
+Nrefdrv0 refdrv iref vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n $ 100 uA at the tail density, four instances so one offset moves the driver current by half as much
+Nrefdrv1 refdrv iref vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
+Nrefdrv2 refdrv iref vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
+Nrefdrv3 refdrv iref vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
 Rfiltdrv iref nbias_drv {2k*rscale} $ 1 ns filter with the decoupling below
 Cdecdrv nbias_drv vss {500f*cscale} $ holds nbias_drv against the tail drains' Cgd
 Rfiltpre iref nbias_pre {2k*rscale} $ separate line, so predriver kicks stay off the driver tails
@@ -16,40 +16,40 @@ Cdecpre nbias_pre vss {500f*cscale} $ holds nbias_pre against the tail drains' C
 
 * MIRROR TO PMOS
 * Two instances a stage in the chain to the mux tail, which moves the mux loop's operating point.
-Nmirror0 pmirror iref vss vss nmos_lvt l=20n nfin=2 $ 50 uA
-Nmirror1 pmirror iref vss vss nmos_lvt l=20n nfin=2
-Npdiode0 pmirror pmirror vdd vdd pmos_lvt l=20n nfin=8 $ 50 uA at low density, so the copy saturates with 0.15 V
-Npdiode1 pmirror pmirror vdd vdd pmos_lvt l=20n nfin=8
-Nsrcmux0 nbias_mux pmirror vdd vdd pmos_lvt l=20n nfin=7 $ 47 uA in 13 fins, one sixteenth of the mux tail, less 10% for its larger drain-source voltage
-Nsrcmux1 nbias_mux pmirror vdd vdd pmos_lvt l=20n nfin=6
+Nmirror0 pmirror iref vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n $ 50 uA
+Nmirror1 pmirror iref vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
+Npdiode0 pmirror pmirror vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n $ 50 uA at low density, so the copy saturates with 0.15 V
+Npdiode1 pmirror pmirror vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Nsrcmux0 nbias_mux pmirror vdd vdd pmos_lvt l=20n nfin=7 asej=3.213f adej=3.213f psej=68n pdej=68n $ 47 uA in 13 fins, one sixteenth of the mux tail, less 10% for its larger drain-source voltage
+Nsrcmux1 nbias_mux pmirror vdd vdd pmos_lvt l=20n nfin=6 asej=2.754f adej=2.754f psej=68n pdej=68n
 
 * AMPLIFIER BIAS
 * One diode for the tails and pull-downs of both error amplifiers, so their currents track.
-Nampsource0 amp_bias pmirror vdd vdd pmos_lvt l=20n nfin=1 $ 6 uA
-Nampsource1 amp_bias pmirror vdd vdd pmos_lvt l=20n nfin=1
-Nampdiode0 amp_bias amp_bias vss vss nmos_lvt l=20n nfin=12 $ 0.25 uA a fin, deep in weak inversion so the pull-downs saturate low
-Nampdiode1 amp_bias amp_bias vss vss nmos_lvt l=20n nfin=12
+Nampsource0 amp_bias pmirror vdd vdd pmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n $ 6 uA
+Nampsource1 amp_bias pmirror vdd vdd pmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
+Nampdiode0 amp_bias amp_bias vss vss nmos_lvt l=20n nfin=12 asej=5.508f adej=5.508f psej=102n pdej=102n $ 0.25 uA a fin, deep in weak inversion so the pull-downs saturate low
+Nampdiode1 amp_bias amp_bias vss vss nmos_lvt l=20n nfin=12 asej=5.508f adej=5.508f psej=102n pdej=102n
 
 * MUX TAIL DIODE
 * One sixteenth of a conducting mux branch, so the diode drain rests at the mux tail node.
 * The switches are fully on and their offsets barely move the drain, so each is one instance.
-Ndatamux nbias_mux vdd upmux vss nmos_lvt l=20n nfin=8 $ one sixteenth of the data device
-Nuppermux upmux vdd midmux vss nmos_lvt l=20n nfin=10 $ one sixteenth of the upper switch
-Nlowermux midmux vdd refmux vss nmos_lvt l=20n nfin=10 $ one sixteenth of the lower switch
-Nrefmux0 refmux nbias_mux vss vss nmos_lvt l=20n nfin=6 $ one sixteenth of the mux tail in 16 fins
-Nrefmux1 refmux nbias_mux vss vss nmos_lvt l=20n nfin=5
-Nrefmux2 refmux nbias_mux vss vss nmos_lvt l=20n nfin=5
+Ndatamux nbias_mux vdd upmux vss nmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n $ one sixteenth of the data device
+Nuppermux upmux vdd midmux vss nmos_lvt l=20n nfin=10 asej=4.59f adej=4.59f psej=102n pdej=102n $ one sixteenth of the upper switch
+Nlowermux midmux vdd refmux vss nmos_lvt l=20n nfin=10 asej=4.59f adej=4.59f psej=102n pdej=102n $ one sixteenth of the lower switch
+Nrefmux0 refmux nbias_mux vss vss nmos_lvt l=20n nfin=6 asej=2.754f adej=2.754f psej=68n pdej=68n $ one sixteenth of the mux tail in 16 fins
+Nrefmux1 refmux nbias_mux vss vss nmos_lvt l=20n nfin=5 asej=2.295f adej=2.295f psej=68n pdej=68n
+Nrefmux2 refmux nbias_mux vss vss nmos_lvt l=20n nfin=5 asej=2.295f adej=2.295f psej=68n pdej=68n
 Cdecmux nbias_mux vss {500f*cscale} $ holds nbias_mux against the tail drain's Cgd
 
 * PREDRIVER REPLICA HALF-CELL
 * The tail and load set where pbias_pre rests, so they get three instances each.
-Nreptailpre0 reptailpre nbias_pre vss vss nmos_lvt l=20n nfin=3 $ one fifteenth of the predriver in 8 fins, 100 uA
-Nreptailpre1 reptailpre nbias_pre vss vss nmos_lvt l=20n nfin=3
-Nreptailpre2 reptailpre nbias_pre vss vss nmos_lvt l=20n nfin=2
-Nrepinpre replicapre vdd reptailpre vss nmos_lvt l=20n nfin=8 $ one fifteenth of the input device, gate at the high level
-Nrepldpre0 replicapre pbias_pre vdd vdd pmos_lvt l=20n nfin=3 $ one fifteenth of the load in 8 fins
-Nrepldpre1 replicapre pbias_pre vdd vdd pmos_lvt l=20n nfin=3
-Nrepldpre2 replicapre pbias_pre vdd vdd pmos_lvt l=20n nfin=2
+Nreptailpre0 reptailpre nbias_pre vss vss nmos_lvt l=20n nfin=3 asej=1.377f adej=1.377f psej=34n pdej=34n $ one fifteenth of the predriver in 8 fins, 100 uA
+Nreptailpre1 reptailpre nbias_pre vss vss nmos_lvt l=20n nfin=3 asej=1.377f adej=1.377f psej=34n pdej=34n
+Nreptailpre2 reptailpre nbias_pre vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
+Nrepinpre replicapre vdd reptailpre vss nmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n $ one fifteenth of the input device, gate at the high level
+Nrepldpre0 replicapre pbias_pre vdd vdd pmos_lvt l=20n nfin=3 asej=1.377f adej=1.377f psej=34n pdej=34n $ one fifteenth of the load in 8 fins
+Nrepldpre1 replicapre pbias_pre vdd vdd pmos_lvt l=20n nfin=3 asej=1.377f adej=1.377f psej=34n pdej=34n
+Nrepldpre2 replicapre pbias_pre vdd vdd pmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
 
 * PREDRIVER TARGET
 * vdd less 0.25 V at 0.7 V, a ratio so that rscale cancels
@@ -60,35 +60,35 @@ Rbotpre targetpre vss {90k*rscale}
 * A two-stage amplifier with a tail, so the first stage holds its gain wherever the output
 * must sit. Its offset is the replica error, and the input pair's threshold mismatch is most
 * of it, so the pair takes most of the instances.
-Ntailpre0 tailpre amp_bias vss vss nmos_lvt l=20n nfin=32 $ about 9 uA a side, both inputs in weak inversion
-Ntailpre1 tailpre amp_bias vss vss nmos_lvt l=20n nfin=32
+Ntailpre0 tailpre amp_bias vss vss nmos_lvt l=20n nfin=32 asej=14.69f adej=14.69f psej=272n pdej=272n $ about 9 uA a side, both inputs in weak inversion
+Ntailpre1 tailpre amp_bias vss vss nmos_lvt l=20n nfin=32 asej=14.69f adej=14.69f psej=272n pdej=272n
 * input pair, 9 instances a side in 32 fins for about 4.7 mV of the offset sigma
-Ntargetpre0 mirrorpre targetpre tailpre vss nmos_lvt l=20n nfin=4 $ 0.3 uA a fin, so the tail keeps 55 mV above its Vdsat at ss_cold
-Ntargetpre1 mirrorpre targetpre tailpre vss nmos_lvt l=20n nfin=4
-Ntargetpre2 mirrorpre targetpre tailpre vss nmos_lvt l=20n nfin=4
-Ntargetpre3 mirrorpre targetpre tailpre vss nmos_lvt l=20n nfin=4
-Ntargetpre4 mirrorpre targetpre tailpre vss nmos_lvt l=20n nfin=4
-Ntargetpre5 mirrorpre targetpre tailpre vss nmos_lvt l=20n nfin=3
-Ntargetpre6 mirrorpre targetpre tailpre vss nmos_lvt l=20n nfin=3
-Ntargetpre7 mirrorpre targetpre tailpre vss nmos_lvt l=20n nfin=3
-Ntargetpre8 mirrorpre targetpre tailpre vss nmos_lvt l=20n nfin=3
-Nsensepre0 gainpre replicapre tailpre vss nmos_lvt l=20n nfin=4
-Nsensepre1 gainpre replicapre tailpre vss nmos_lvt l=20n nfin=4
-Nsensepre2 gainpre replicapre tailpre vss nmos_lvt l=20n nfin=4
-Nsensepre3 gainpre replicapre tailpre vss nmos_lvt l=20n nfin=4
-Nsensepre4 gainpre replicapre tailpre vss nmos_lvt l=20n nfin=4
-Nsensepre5 gainpre replicapre tailpre vss nmos_lvt l=20n nfin=3
-Nsensepre6 gainpre replicapre tailpre vss nmos_lvt l=20n nfin=3
-Nsensepre7 gainpre replicapre tailpre vss nmos_lvt l=20n nfin=3
-Nsensepre8 gainpre replicapre tailpre vss nmos_lvt l=20n nfin=3
+Ntargetpre0 mirrorpre targetpre tailpre vss nmos_lvt l=20n nfin=4 asej=1.836f adej=1.836f psej=34n pdej=34n $ 0.3 uA a fin, so the tail keeps 55 mV above its Vdsat at ss_cold
+Ntargetpre1 mirrorpre targetpre tailpre vss nmos_lvt l=20n nfin=4 asej=1.836f adej=1.836f psej=34n pdej=34n
+Ntargetpre2 mirrorpre targetpre tailpre vss nmos_lvt l=20n nfin=4 asej=1.836f adej=1.836f psej=34n pdej=34n
+Ntargetpre3 mirrorpre targetpre tailpre vss nmos_lvt l=20n nfin=4 asej=1.836f adej=1.836f psej=34n pdej=34n
+Ntargetpre4 mirrorpre targetpre tailpre vss nmos_lvt l=20n nfin=4 asej=1.836f adej=1.836f psej=34n pdej=34n
+Ntargetpre5 mirrorpre targetpre tailpre vss nmos_lvt l=20n nfin=3 asej=1.377f adej=1.377f psej=34n pdej=34n
+Ntargetpre6 mirrorpre targetpre tailpre vss nmos_lvt l=20n nfin=3 asej=1.377f adej=1.377f psej=34n pdej=34n
+Ntargetpre7 mirrorpre targetpre tailpre vss nmos_lvt l=20n nfin=3 asej=1.377f adej=1.377f psej=34n pdej=34n
+Ntargetpre8 mirrorpre targetpre tailpre vss nmos_lvt l=20n nfin=3 asej=1.377f adej=1.377f psej=34n pdej=34n
+Nsensepre0 gainpre replicapre tailpre vss nmos_lvt l=20n nfin=4 asej=1.836f adej=1.836f psej=34n pdej=34n
+Nsensepre1 gainpre replicapre tailpre vss nmos_lvt l=20n nfin=4 asej=1.836f adej=1.836f psej=34n pdej=34n
+Nsensepre2 gainpre replicapre tailpre vss nmos_lvt l=20n nfin=4 asej=1.836f adej=1.836f psej=34n pdej=34n
+Nsensepre3 gainpre replicapre tailpre vss nmos_lvt l=20n nfin=4 asej=1.836f adej=1.836f psej=34n pdej=34n
+Nsensepre4 gainpre replicapre tailpre vss nmos_lvt l=20n nfin=4 asej=1.836f adej=1.836f psej=34n pdej=34n
+Nsensepre5 gainpre replicapre tailpre vss nmos_lvt l=20n nfin=3 asej=1.377f adej=1.377f psej=34n pdej=34n
+Nsensepre6 gainpre replicapre tailpre vss nmos_lvt l=20n nfin=3 asej=1.377f adej=1.377f psej=34n pdej=34n
+Nsensepre7 gainpre replicapre tailpre vss nmos_lvt l=20n nfin=3 asej=1.377f adej=1.377f psej=34n pdej=34n
+Nsensepre8 gainpre replicapre tailpre vss nmos_lvt l=20n nfin=3 asej=1.377f adej=1.377f psej=34n pdej=34n
 * mirror load in 16 fins a side, degenerated to cut its share of the offset
 Rdiodepre vdd diodesourcepre {8k*rscale} $ about 70 mV of degeneration at 9 uA
 Rmirrorpre vdd mirrorsourcepre {8k*rscale} $ matched to Rdiodepre
-Ndiodepre0 mirrorpre mirrorpre diodesourcepre vdd pmos_lvt l=20n nfin=8 $ low density, so the input drains sit 0.14 V above the tail node at ss_cold
-Ndiodepre1 mirrorpre mirrorpre diodesourcepre vdd pmos_lvt l=20n nfin=8
-Nmirrorpre0 gainpre mirrorpre mirrorsourcepre vdd pmos_lvt l=20n nfin=6 $ three instances, since it moves the offset more than the diode
-Nmirrorpre1 gainpre mirrorpre mirrorsourcepre vdd pmos_lvt l=20n nfin=5
-Nmirrorpre2 gainpre mirrorpre mirrorsourcepre vdd pmos_lvt l=20n nfin=5
+Ndiodepre0 mirrorpre mirrorpre diodesourcepre vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n $ low density, so the input drains sit 0.14 V above the tail node at ss_cold
+Ndiodepre1 mirrorpre mirrorpre diodesourcepre vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Nmirrorpre0 gainpre mirrorpre mirrorsourcepre vdd pmos_lvt l=20n nfin=6 asej=2.754f adej=2.754f psej=68n pdej=68n $ three instances, since it moves the offset more than the diode
+Nmirrorpre1 gainpre mirrorpre mirrorsourcepre vdd pmos_lvt l=20n nfin=5 asej=2.295f adej=2.295f psej=68n pdej=68n
+Nmirrorpre2 gainpre mirrorpre mirrorsourcepre vdd pmos_lvt l=20n nfin=5 asej=2.295f adej=2.295f psej=68n pdej=68n
 Rbalancepre gainpre mirrorpre {200k*rscale} $ first-stage gain for 60 degrees of phase margin at ff_cold, no current at balance
 
 * PREDRIVER OUTPUT STAGE
@@ -97,30 +97,30 @@ Rbalancepre gainpre mirrorpre {200k*rscale} $ first-stage gain for 60 degrees of
 * The pull-down's offset moves both the replica error and the loop's floor at ss_hot, so it
 * keeps four instances.
 Routpre vdd outsourcepre {32k*rscale} $ four times Rdiodepre for a quarter of its current
-Npulluppre pbias_pre gainpre outsourcepre vdd pmos_lvt l=20n nfin=4 $ 2 uA, a quarter of one mirror load
-Npulldownpre0 pbias_pre amp_bias vss vss nmos_lvt l=20n nfin=2 $ 2 uA in weak inversion, saturated down to about 0.1 V at ss_hot
-Npulldownpre1 pbias_pre amp_bias vss vss nmos_lvt l=20n nfin=2
-Npulldownpre2 pbias_pre amp_bias vss vss nmos_lvt l=20n nfin=2
-Npulldownpre3 pbias_pre amp_bias vss vss nmos_lvt l=20n nfin=2
+Npulluppre pbias_pre gainpre outsourcepre vdd pmos_lvt l=20n nfin=4 asej=1.836f adej=1.836f psej=34n pdej=34n $ 2 uA, a quarter of one mirror load
+Npulldownpre0 pbias_pre amp_bias vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n $ 2 uA in weak inversion, saturated down to about 0.1 V at ss_hot
+Npulldownpre1 pbias_pre amp_bias vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
+Npulldownpre2 pbias_pre amp_bias vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
+Npulldownpre3 pbias_pre amp_bias vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
 Cdompre pbias_pre vdd {2p*cscale} $ dominant pole, and the load gates follow vdd
 
 * PREDRIVER START-UP
 * Cdompre lifts pbias_pre with the supply ramp, and the 2 uA pull-down alone would take
 * several hundred ns to bring it back. Nstartpre pulls it down while the replica sits below
 * about 0.3 V, which it never does once the loop has settled.
-Nstartuppre startgatepre replicapre vdd vdd pmos_lvt l=20n nfin=1 $ skewed inverter, trip near 0.3 V
-Nstartdownpre startgatepre replicapre vss vss nmos_lvt l=20n nfin=4 $ holds the start gate at ground in operation
-Nstartpre pbias_pre startgatepre vss vss nmos_lvt l=20n nfin=1
+Nstartuppre startgatepre replicapre vdd vdd pmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n $ skewed inverter, trip near 0.3 V
+Nstartdownpre startgatepre replicapre vss vss nmos_lvt l=20n nfin=4 asej=1.836f adej=1.836f psej=34n pdej=34n $ holds the start gate at ground in operation
+Nstartpre pbias_pre startgatepre vss vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
 
 * MUX REPLICA HALF-CELL
-Nreptailmux0 reptailmux nbias_mux vss vss nmos_lvt l=20n nfin=6 $ one sixteenth of the mux in 16 fins, 47 uA
-Nreptailmux1 reptailmux nbias_mux vss vss nmos_lvt l=20n nfin=5
-Nreptailmux2 reptailmux nbias_mux vss vss nmos_lvt l=20n nfin=5
-Nreplomux repmidmux vdd reptailmux vss nmos_lvt l=20n nfin=10 $ one sixteenth of the lower switch
-Nrepupmux reptopmux vdd repmidmux vss nmos_lvt l=20n nfin=10 $ one sixteenth of the upper switch
-Nrepdatmux replicamux vdd reptopmux vss nmos_lvt l=20n nfin=8 $ one sixteenth of the data device
-Nrepldmux0 replicamux pbias_mux vdd vdd pmos_lvt l=20n nfin=2 $ one sixteenth of the load
-Nrepldmux1 replicamux pbias_mux vdd vdd pmos_lvt l=20n nfin=2
+Nreptailmux0 reptailmux nbias_mux vss vss nmos_lvt l=20n nfin=6 asej=2.754f adej=2.754f psej=68n pdej=68n $ one sixteenth of the mux in 16 fins, 47 uA
+Nreptailmux1 reptailmux nbias_mux vss vss nmos_lvt l=20n nfin=5 asej=2.295f adej=2.295f psej=68n pdej=68n
+Nreptailmux2 reptailmux nbias_mux vss vss nmos_lvt l=20n nfin=5 asej=2.295f adej=2.295f psej=68n pdej=68n
+Nreplomux repmidmux vdd reptailmux vss nmos_lvt l=20n nfin=10 asej=4.59f adej=4.59f psej=102n pdej=102n $ one sixteenth of the lower switch
+Nrepupmux reptopmux vdd repmidmux vss nmos_lvt l=20n nfin=10 asej=4.59f adej=4.59f psej=102n pdej=102n $ one sixteenth of the upper switch
+Nrepdatmux replicamux vdd reptopmux vss nmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n $ one sixteenth of the data device
+Nrepldmux0 replicamux pbias_mux vdd vdd pmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n $ one sixteenth of the load
+Nrepldmux1 replicamux pbias_mux vdd vdd pmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
 
 * MUX TARGET
 * vdd less 0.3 V at 0.7 V, a ratio so that rscale cancels
@@ -130,50 +130,50 @@ Rbotmux targetmux vss {80k*rscale}
 * MUX ERROR AMPLIFIER
 * The same amplifier as the predriver loop's, with one instance less a side in the pair
 * because the mux loop keeps more room at ss_hot.
-Ntailmux0 tailmux amp_bias vss vss nmos_lvt l=20n nfin=32 $ about 9 uA a side, both inputs in weak inversion
-Ntailmux1 tailmux amp_bias vss vss nmos_lvt l=20n nfin=32
+Ntailmux0 tailmux amp_bias vss vss nmos_lvt l=20n nfin=32 asej=14.69f adej=14.69f psej=272n pdej=272n $ about 9 uA a side, both inputs in weak inversion
+Ntailmux1 tailmux amp_bias vss vss nmos_lvt l=20n nfin=32 asej=14.69f adej=14.69f psej=272n pdej=272n
 * input pair, 8 instances a side in 32 fins for 5 mV of the offset sigma
-Ntargetmux0 mirrormux targetmux tailmux vss nmos_lvt l=20n nfin=4 $ 0.3 uA a fin, so the tail keeps 55 mV above its Vdsat at ss_cold
-Ntargetmux1 mirrormux targetmux tailmux vss nmos_lvt l=20n nfin=4
-Ntargetmux2 mirrormux targetmux tailmux vss nmos_lvt l=20n nfin=4
-Ntargetmux3 mirrormux targetmux tailmux vss nmos_lvt l=20n nfin=4
-Ntargetmux4 mirrormux targetmux tailmux vss nmos_lvt l=20n nfin=4
-Ntargetmux5 mirrormux targetmux tailmux vss nmos_lvt l=20n nfin=4
-Ntargetmux6 mirrormux targetmux tailmux vss nmos_lvt l=20n nfin=4
-Ntargetmux7 mirrormux targetmux tailmux vss nmos_lvt l=20n nfin=4
-Nsensemux0 gainmux replicamux tailmux vss nmos_lvt l=20n nfin=4
-Nsensemux1 gainmux replicamux tailmux vss nmos_lvt l=20n nfin=4
-Nsensemux2 gainmux replicamux tailmux vss nmos_lvt l=20n nfin=4
-Nsensemux3 gainmux replicamux tailmux vss nmos_lvt l=20n nfin=4
-Nsensemux4 gainmux replicamux tailmux vss nmos_lvt l=20n nfin=4
-Nsensemux5 gainmux replicamux tailmux vss nmos_lvt l=20n nfin=4
-Nsensemux6 gainmux replicamux tailmux vss nmos_lvt l=20n nfin=4
-Nsensemux7 gainmux replicamux tailmux vss nmos_lvt l=20n nfin=4
+Ntargetmux0 mirrormux targetmux tailmux vss nmos_lvt l=20n nfin=4 asej=1.836f adej=1.836f psej=34n pdej=34n $ 0.3 uA a fin, so the tail keeps 55 mV above its Vdsat at ss_cold
+Ntargetmux1 mirrormux targetmux tailmux vss nmos_lvt l=20n nfin=4 asej=1.836f adej=1.836f psej=34n pdej=34n
+Ntargetmux2 mirrormux targetmux tailmux vss nmos_lvt l=20n nfin=4 asej=1.836f adej=1.836f psej=34n pdej=34n
+Ntargetmux3 mirrormux targetmux tailmux vss nmos_lvt l=20n nfin=4 asej=1.836f adej=1.836f psej=34n pdej=34n
+Ntargetmux4 mirrormux targetmux tailmux vss nmos_lvt l=20n nfin=4 asej=1.836f adej=1.836f psej=34n pdej=34n
+Ntargetmux5 mirrormux targetmux tailmux vss nmos_lvt l=20n nfin=4 asej=1.836f adej=1.836f psej=34n pdej=34n
+Ntargetmux6 mirrormux targetmux tailmux vss nmos_lvt l=20n nfin=4 asej=1.836f adej=1.836f psej=34n pdej=34n
+Ntargetmux7 mirrormux targetmux tailmux vss nmos_lvt l=20n nfin=4 asej=1.836f adej=1.836f psej=34n pdej=34n
+Nsensemux0 gainmux replicamux tailmux vss nmos_lvt l=20n nfin=4 asej=1.836f adej=1.836f psej=34n pdej=34n
+Nsensemux1 gainmux replicamux tailmux vss nmos_lvt l=20n nfin=4 asej=1.836f adej=1.836f psej=34n pdej=34n
+Nsensemux2 gainmux replicamux tailmux vss nmos_lvt l=20n nfin=4 asej=1.836f adej=1.836f psej=34n pdej=34n
+Nsensemux3 gainmux replicamux tailmux vss nmos_lvt l=20n nfin=4 asej=1.836f adej=1.836f psej=34n pdej=34n
+Nsensemux4 gainmux replicamux tailmux vss nmos_lvt l=20n nfin=4 asej=1.836f adej=1.836f psej=34n pdej=34n
+Nsensemux5 gainmux replicamux tailmux vss nmos_lvt l=20n nfin=4 asej=1.836f adej=1.836f psej=34n pdej=34n
+Nsensemux6 gainmux replicamux tailmux vss nmos_lvt l=20n nfin=4 asej=1.836f adej=1.836f psej=34n pdej=34n
+Nsensemux7 gainmux replicamux tailmux vss nmos_lvt l=20n nfin=4 asej=1.836f adej=1.836f psej=34n pdej=34n
 * mirror load in 16 fins a side, degenerated to cut its share of the offset
 Rdiodemux vdd diodesourcemux {8k*rscale} $ about 70 mV of degeneration at 9 uA
 Rmirrormux vdd mirrorsourcemux {8k*rscale} $ matched to Rdiodemux
-Ndiodemux0 mirrormux mirrormux diodesourcemux vdd pmos_lvt l=20n nfin=8 $ low density, so the input drains sit 0.14 V above the tail node at ss_cold
-Ndiodemux1 mirrormux mirrormux diodesourcemux vdd pmos_lvt l=20n nfin=8
-Nmirrormux0 gainmux mirrormux mirrorsourcemux vdd pmos_lvt l=20n nfin=8
-Nmirrormux1 gainmux mirrormux mirrorsourcemux vdd pmos_lvt l=20n nfin=8
+Ndiodemux0 mirrormux mirrormux diodesourcemux vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n $ low density, so the input drains sit 0.14 V above the tail node at ss_cold
+Ndiodemux1 mirrormux mirrormux diodesourcemux vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Nmirrormux0 gainmux mirrormux mirrorsourcemux vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Nmirrormux1 gainmux mirrormux mirrorsourcemux vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
 Rbalancemux gainmux mirrormux {200k*rscale} $ first-stage gain for 60 degrees of phase margin at ff_cold, no current at balance
 
 * MUX OUTPUT STAGE
 Routmux vdd outsourcemux {32k*rscale} $ four times Rdiodemux for a quarter of its current
-Npullupmux pbias_mux gainmux outsourcemux vdd pmos_lvt l=20n nfin=4 $ 2 uA, a quarter of one mirror load
-Npulldownmux0 pbias_mux amp_bias vss vss nmos_lvt l=20n nfin=2 $ 2 uA in weak inversion, four instances for the loop's rail side at ss_hot
-Npulldownmux1 pbias_mux amp_bias vss vss nmos_lvt l=20n nfin=2
-Npulldownmux2 pbias_mux amp_bias vss vss nmos_lvt l=20n nfin=2
-Npulldownmux3 pbias_mux amp_bias vss vss nmos_lvt l=20n nfin=2
+Npullupmux pbias_mux gainmux outsourcemux vdd pmos_lvt l=20n nfin=4 asej=1.836f adej=1.836f psej=34n pdej=34n $ 2 uA, a quarter of one mirror load
+Npulldownmux0 pbias_mux amp_bias vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n $ 2 uA in weak inversion, four instances for the loop's rail side at ss_hot
+Npulldownmux1 pbias_mux amp_bias vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
+Npulldownmux2 pbias_mux amp_bias vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
+Npulldownmux3 pbias_mux amp_bias vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
 Cdommux pbias_mux vdd {2p*cscale} $ dominant pole, and the load gates follow vdd
 
 * MUX START-UP
 * Cdommux lifts pbias_mux with the supply ramp, and the 2 uA pull-down alone would take
 * several hundred ns to bring it back. Nstartmux pulls it down while the replica sits below
 * about 0.3 V, which it never does once the loop has settled.
-Nstartupmux startgatemux replicamux vdd vdd pmos_lvt l=20n nfin=1 $ skewed inverter, trip near 0.3 V
-Nstartdownmux startgatemux replicamux vss vss nmos_lvt l=20n nfin=4 $ holds the start gate at ground in operation
-Nstartmux pbias_mux startgatemux vss vss nmos_lvt l=20n nfin=1
+Nstartupmux startgatemux replicamux vdd vdd pmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n $ skewed inverter, trip near 0.3 V
+Nstartdownmux startgatemux replicamux vss vss nmos_lvt l=20n nfin=4 asej=1.836f adej=1.836f psej=34n pdej=34n $ holds the start gate at ground in operation
+Nstartmux pbias_mux startgatemux vss vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
 
 * WIRE LOAD
 Cw_refdrv refdrv vss {cwire*cscale}

@@ -1,12 +1,12 @@
 .subckt driver_unit drain bias vss
-Ntail drain bias vss vss nmos_lvt l=20n nfin=20 $ 125 uA at 6.25 uA a fin, Vdsat 0.16 V at ss_hot
+Ntail drain bias vss vss nmos_lvt l=20n nfin=20 asej=9.18f adej=9.18f psej=170n pdej=170n $ 125 uA at 6.25 uA a fin, Vdsat 0.16 V at ss_hot
 .ends driver_unit
 
 .subckt driver_steer main post unit code vdd vss cwire=0.15f
-Npost post code unit vss nmos_lvt l=20n nfin=40 $ about 35 mV drop at 125 uA at ss_hot, which leaves the unit 35 mV above Vdsat
-Nmain main codeb unit vss nmos_lvt l=20n nfin=40 $ matched to Npost
-Ninvp codeb code vdd vdd pmos_lvt l=20n nfin=1 $ static code, minimum size
-Ninvn codeb code vss vss nmos_lvt l=20n nfin=1 $ static code, minimum size
+Npost post code unit vss nmos_lvt l=20n nfin=40 asej=18.36f adej=18.36f psej=340n pdej=340n $ about 35 mV drop at 125 uA at ss_hot, which leaves the unit 35 mV above Vdsat
+Nmain main codeb unit vss nmos_lvt l=20n nfin=40 asej=18.36f adej=18.36f psej=340n pdej=340n $ matched to Npost
+Ninvp codeb code vdd vdd pmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n $ static code, minimum size
+Ninvn codeb code vss vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n $ static code, minimum size
 Cw_unit unit vss {cwire*cscale}
 Cw_codeb codeb vss {cwire*cscale}
 .ends driver_steer
@@ -16,207 +16,207 @@ Cw_codeb codeb vss {cwire*cscale}
 * MAIN PAIR
 * Ten instances a side: the pair steers only part of its current on the predriver's swing at
 * ff_hot, so one device's threshold offset moved the pad current by a third.
-Nmainp0 padn mainp main vss nmos_lvt l=20n nfin=90 $ 900 fins at 8.9 uA a fin hold the main node near 0.22 V at ss_hot with the gate 40 mV below the rail
-Nmainp1 padn mainp main vss nmos_lvt l=20n nfin=90
-Nmainp2 padn mainp main vss nmos_lvt l=20n nfin=90
-Nmainp3 padn mainp main vss nmos_lvt l=20n nfin=90
-Nmainp4 padn mainp main vss nmos_lvt l=20n nfin=90
-Nmainp5 padn mainp main vss nmos_lvt l=20n nfin=90
-Nmainp6 padn mainp main vss nmos_lvt l=20n nfin=90
-Nmainp7 padn mainp main vss nmos_lvt l=20n nfin=90
-Nmainp8 padn mainp main vss nmos_lvt l=20n nfin=90
-Nmainp9 padn mainp main vss nmos_lvt l=20n nfin=90
-Nmainn0 padp mainn main vss nmos_lvt l=20n nfin=90 $ matched to Nmainp
-Nmainn1 padp mainn main vss nmos_lvt l=20n nfin=90
-Nmainn2 padp mainn main vss nmos_lvt l=20n nfin=90
-Nmainn3 padp mainn main vss nmos_lvt l=20n nfin=90
-Nmainn4 padp mainn main vss nmos_lvt l=20n nfin=90
-Nmainn5 padp mainn main vss nmos_lvt l=20n nfin=90
-Nmainn6 padp mainn main vss nmos_lvt l=20n nfin=90
-Nmainn7 padp mainn main vss nmos_lvt l=20n nfin=90
-Nmainn8 padp mainn main vss nmos_lvt l=20n nfin=90
-Nmainn9 padp mainn main vss nmos_lvt l=20n nfin=90
+Nmainp0 padn mainp main vss nmos_lvt l=20n nfin=90 asej=41.31f adej=41.31f psej=782n pdej=782n $ 900 fins at 8.9 uA a fin hold the main node near 0.22 V at ss_hot with the gate 40 mV below the rail
+Nmainp1 padn mainp main vss nmos_lvt l=20n nfin=90 asej=41.31f adej=41.31f psej=782n pdej=782n
+Nmainp2 padn mainp main vss nmos_lvt l=20n nfin=90 asej=41.31f adej=41.31f psej=782n pdej=782n
+Nmainp3 padn mainp main vss nmos_lvt l=20n nfin=90 asej=41.31f adej=41.31f psej=782n pdej=782n
+Nmainp4 padn mainp main vss nmos_lvt l=20n nfin=90 asej=41.31f adej=41.31f psej=782n pdej=782n
+Nmainp5 padn mainp main vss nmos_lvt l=20n nfin=90 asej=41.31f adej=41.31f psej=782n pdej=782n
+Nmainp6 padn mainp main vss nmos_lvt l=20n nfin=90 asej=41.31f adej=41.31f psej=782n pdej=782n
+Nmainp7 padn mainp main vss nmos_lvt l=20n nfin=90 asej=41.31f adej=41.31f psej=782n pdej=782n
+Nmainp8 padn mainp main vss nmos_lvt l=20n nfin=90 asej=41.31f adej=41.31f psej=782n pdej=782n
+Nmainp9 padn mainp main vss nmos_lvt l=20n nfin=90 asej=41.31f adej=41.31f psej=782n pdej=782n
+Nmainn0 padp mainn main vss nmos_lvt l=20n nfin=90 asej=41.31f adej=41.31f psej=782n pdej=782n $ matched to Nmainp
+Nmainn1 padp mainn main vss nmos_lvt l=20n nfin=90 asej=41.31f adej=41.31f psej=782n pdej=782n
+Nmainn2 padp mainn main vss nmos_lvt l=20n nfin=90 asej=41.31f adej=41.31f psej=782n pdej=782n
+Nmainn3 padp mainn main vss nmos_lvt l=20n nfin=90 asej=41.31f adej=41.31f psej=782n pdej=782n
+Nmainn4 padp mainn main vss nmos_lvt l=20n nfin=90 asej=41.31f adej=41.31f psej=782n pdej=782n
+Nmainn5 padp mainn main vss nmos_lvt l=20n nfin=90 asej=41.31f adej=41.31f psej=782n pdej=782n
+Nmainn6 padp mainn main vss nmos_lvt l=20n nfin=90 asej=41.31f adej=41.31f psej=782n pdej=782n
+Nmainn7 padp mainn main vss nmos_lvt l=20n nfin=90 asej=41.31f adej=41.31f psej=782n pdej=782n
+Nmainn8 padp mainn main vss nmos_lvt l=20n nfin=90 asej=41.31f adej=41.31f psej=782n pdej=782n
+Nmainn9 padp mainn main vss nmos_lvt l=20n nfin=90 asej=41.31f adej=41.31f psej=782n pdej=782n
 
 * POST PAIR
-Npostp0 padn postp post vss nmos_lvt l=20n nfin=29 $ 281 fins, 2.5 mA at code 20, the density of the main pair
-Npostp1 padn postp post vss nmos_lvt l=20n nfin=28
-Npostp2 padn postp post vss nmos_lvt l=20n nfin=28
-Npostp3 padn postp post vss nmos_lvt l=20n nfin=28
-Npostp4 padn postp post vss nmos_lvt l=20n nfin=28
-Npostp5 padn postp post vss nmos_lvt l=20n nfin=28
-Npostp6 padn postp post vss nmos_lvt l=20n nfin=28
-Npostp7 padn postp post vss nmos_lvt l=20n nfin=28
-Npostp8 padn postp post vss nmos_lvt l=20n nfin=28
-Npostp9 padn postp post vss nmos_lvt l=20n nfin=28
-Npostn0 padp postn post vss nmos_lvt l=20n nfin=29 $ matched to Npostp
-Npostn1 padp postn post vss nmos_lvt l=20n nfin=28
-Npostn2 padp postn post vss nmos_lvt l=20n nfin=28
-Npostn3 padp postn post vss nmos_lvt l=20n nfin=28
-Npostn4 padp postn post vss nmos_lvt l=20n nfin=28
-Npostn5 padp postn post vss nmos_lvt l=20n nfin=28
-Npostn6 padp postn post vss nmos_lvt l=20n nfin=28
-Npostn7 padp postn post vss nmos_lvt l=20n nfin=28
-Npostn8 padp postn post vss nmos_lvt l=20n nfin=28
-Npostn9 padp postn post vss nmos_lvt l=20n nfin=28
+Npostp0 padn postp post vss nmos_lvt l=20n nfin=29 asej=13.31f adej=13.31f psej=272n pdej=272n $ 281 fins, 2.5 mA at code 20, the density of the main pair
+Npostp1 padn postp post vss nmos_lvt l=20n nfin=28 asej=12.85f adej=12.85f psej=238n pdej=238n
+Npostp2 padn postp post vss nmos_lvt l=20n nfin=28 asej=12.85f adej=12.85f psej=238n pdej=238n
+Npostp3 padn postp post vss nmos_lvt l=20n nfin=28 asej=12.85f adej=12.85f psej=238n pdej=238n
+Npostp4 padn postp post vss nmos_lvt l=20n nfin=28 asej=12.85f adej=12.85f psej=238n pdej=238n
+Npostp5 padn postp post vss nmos_lvt l=20n nfin=28 asej=12.85f adej=12.85f psej=238n pdej=238n
+Npostp6 padn postp post vss nmos_lvt l=20n nfin=28 asej=12.85f adej=12.85f psej=238n pdej=238n
+Npostp7 padn postp post vss nmos_lvt l=20n nfin=28 asej=12.85f adej=12.85f psej=238n pdej=238n
+Npostp8 padn postp post vss nmos_lvt l=20n nfin=28 asej=12.85f adej=12.85f psej=238n pdej=238n
+Npostp9 padn postp post vss nmos_lvt l=20n nfin=28 asej=12.85f adej=12.85f psej=238n pdej=238n
+Npostn0 padp postn post vss nmos_lvt l=20n nfin=29 asej=13.31f adej=13.31f psej=272n pdej=272n $ matched to Npostp
+Npostn1 padp postn post vss nmos_lvt l=20n nfin=28 asej=12.85f adej=12.85f psej=238n pdej=238n
+Npostn2 padp postn post vss nmos_lvt l=20n nfin=28 asej=12.85f adej=12.85f psej=238n pdej=238n
+Npostn3 padp postn post vss nmos_lvt l=20n nfin=28 asej=12.85f adej=12.85f psej=238n pdej=238n
+Npostn4 padp postn post vss nmos_lvt l=20n nfin=28 asej=12.85f adej=12.85f psej=238n pdej=238n
+Npostn5 padp postn post vss nmos_lvt l=20n nfin=28 asej=12.85f adej=12.85f psej=238n pdej=238n
+Npostn6 padp postn post vss nmos_lvt l=20n nfin=28 asej=12.85f adej=12.85f psej=238n pdej=238n
+Npostn7 padp postn post vss nmos_lvt l=20n nfin=28 asej=12.85f adej=12.85f psej=238n pdej=238n
+Npostn8 padp postn post vss nmos_lvt l=20n nfin=28 asej=12.85f adej=12.85f psej=238n pdej=238n
+Npostn9 padp postn post vss nmos_lvt l=20n nfin=28 asej=12.85f adej=12.85f psej=238n pdej=238n
 
 * LOCAL BIAS
 * The units run at half the density of the bias diode for a lower Vdsat, so nbias is copied
 * through a PMOS mirror into a local diode. The cascode gate is the enable. Every device of
 * the chain moves all 64 units at once, so each is four times the fins of one copy, written as
 * parallel instances: single devices gave a 35% spread of the driver current over the seeds.
-Ncascode0 pgate en refdrain vss nmos_lvt l=20n nfin=1 $ copy of the bias block's cascode, 12.5 uA a fin
-Ncascode1 pgate en refdrain vss nmos_lvt l=20n nfin=1
-Ncascode2 pgate en refdrain vss nmos_lvt l=20n nfin=1
-Ncascode3 pgate en refdrain vss nmos_lvt l=20n nfin=1
-Ncascode4 pgate en refdrain vss nmos_lvt l=20n nfin=1
-Ncascode5 pgate en refdrain vss nmos_lvt l=20n nfin=1
-Ncascode6 pgate en refdrain vss nmos_lvt l=20n nfin=1
-Ncascode7 pgate en refdrain vss nmos_lvt l=20n nfin=1
-Ncascode8 pgate en refdrain vss nmos_lvt l=20n nfin=1
-Ncascode9 pgate en refdrain vss nmos_lvt l=20n nfin=1
-Ncascode10 pgate en refdrain vss nmos_lvt l=20n nfin=1
-Ncascode11 pgate en refdrain vss nmos_lvt l=20n nfin=1
-Ncascode12 pgate en refdrain vss nmos_lvt l=20n nfin=1
-Ncascode13 pgate en refdrain vss nmos_lvt l=20n nfin=1
-Ncascode14 pgate en refdrain vss nmos_lvt l=20n nfin=1
-Ncascode15 pgate en refdrain vss nmos_lvt l=20n nfin=1
-Nref0 refdrain nbias vss vss nmos_lvt l=20n nfin=1 $ 200 uA over the sixteen, twice the bias diode
-Nref1 refdrain nbias vss vss nmos_lvt l=20n nfin=1
-Nref2 refdrain nbias vss vss nmos_lvt l=20n nfin=1
-Nref3 refdrain nbias vss vss nmos_lvt l=20n nfin=1
-Nref4 refdrain nbias vss vss nmos_lvt l=20n nfin=1
-Nref5 refdrain nbias vss vss nmos_lvt l=20n nfin=1
-Nref6 refdrain nbias vss vss nmos_lvt l=20n nfin=1
-Nref7 refdrain nbias vss vss nmos_lvt l=20n nfin=1
-Nref8 refdrain nbias vss vss nmos_lvt l=20n nfin=1
-Nref9 refdrain nbias vss vss nmos_lvt l=20n nfin=1
-Nref10 refdrain nbias vss vss nmos_lvt l=20n nfin=1
-Nref11 refdrain nbias vss vss nmos_lvt l=20n nfin=1
-Nref12 refdrain nbias vss vss nmos_lvt l=20n nfin=1
-Nref13 refdrain nbias vss vss nmos_lvt l=20n nfin=1
-Nref14 refdrain nbias vss vss nmos_lvt l=20n nfin=1
-Nref15 refdrain nbias vss vss nmos_lvt l=20n nfin=1
-Npdiodeupper0 pdiodemid pgate vdd vdd pmos_lvt l=20n nfin=8 $ stacked pair, so the copy's current moves less with its drain voltage
-Npdiodeupper1 pdiodemid pgate vdd vdd pmos_lvt l=20n nfin=8
-Npdiodeupper2 pdiodemid pgate vdd vdd pmos_lvt l=20n nfin=8
-Npdiodeupper3 pdiodemid pgate vdd vdd pmos_lvt l=20n nfin=8
-Npdiodeupper4 pdiodemid pgate vdd vdd pmos_lvt l=20n nfin=8
-Npdiodeupper5 pdiodemid pgate vdd vdd pmos_lvt l=20n nfin=8
-Npdiodeupper6 pdiodemid pgate vdd vdd pmos_lvt l=20n nfin=8
-Npdiodeupper7 pdiodemid pgate vdd vdd pmos_lvt l=20n nfin=8
-Npdiodeupper8 pdiodemid pgate vdd vdd pmos_lvt l=20n nfin=8
-Npdiodeupper9 pdiodemid pgate vdd vdd pmos_lvt l=20n nfin=8
-Npdiodeupper10 pdiodemid pgate vdd vdd pmos_lvt l=20n nfin=8
-Npdiodeupper11 pdiodemid pgate vdd vdd pmos_lvt l=20n nfin=8
-Npdiodeupper12 pdiodemid pgate vdd vdd pmos_lvt l=20n nfin=8
-Npdiodeupper13 pdiodemid pgate vdd vdd pmos_lvt l=20n nfin=8
-Npdiodeupper14 pdiodemid pgate vdd vdd pmos_lvt l=20n nfin=8
-Npdiodeupper15 pdiodemid pgate vdd vdd pmos_lvt l=20n nfin=8
-Npdiodeupper16 pdiodemid pgate vdd vdd pmos_lvt l=20n nfin=8
-Npdiodeupper17 pdiodemid pgate vdd vdd pmos_lvt l=20n nfin=8
-Npdiodeupper18 pdiodemid pgate vdd vdd pmos_lvt l=20n nfin=8
-Npdiodeupper19 pdiodemid pgate vdd vdd pmos_lvt l=20n nfin=8
-Npdiodeupper20 pdiodemid pgate vdd vdd pmos_lvt l=20n nfin=8
-Npdiodeupper21 pdiodemid pgate vdd vdd pmos_lvt l=20n nfin=8
-Npdiodeupper22 pdiodemid pgate vdd vdd pmos_lvt l=20n nfin=8
-Npdiodeupper23 pdiodemid pgate vdd vdd pmos_lvt l=20n nfin=8
-Npdiodelower0 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8 $ 1 uA a fin keeps pgate high enough for the cascode at ss_cold
-Npdiodelower1 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8
-Npdiodelower2 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8
-Npdiodelower3 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8
-Npdiodelower4 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8
-Npdiodelower5 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8
-Npdiodelower6 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8
-Npdiodelower7 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8
-Npdiodelower8 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8
-Npdiodelower9 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8
-Npdiodelower10 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8
-Npdiodelower11 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8
-Npdiodelower12 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8
-Npdiodelower13 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8
-Npdiodelower14 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8
-Npdiodelower15 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8
-Npdiodelower16 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8
-Npdiodelower17 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8
-Npdiodelower18 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8
-Npdiodelower19 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8
-Npdiodelower20 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8
-Npdiodelower21 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8
-Npdiodelower22 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8
-Npdiodelower23 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8
-Npsourceupper0 psourcemid pgate vdd vdd pmos_lvt l=20n nfin=8 $ 4% above Npdiodeupper, which trims the total to 8.0 mA at tt
-Npsourceupper1 psourcemid pgate vdd vdd pmos_lvt l=20n nfin=8
-Npsourceupper2 psourcemid pgate vdd vdd pmos_lvt l=20n nfin=8
-Npsourceupper3 psourcemid pgate vdd vdd pmos_lvt l=20n nfin=8
-Npsourceupper4 psourcemid pgate vdd vdd pmos_lvt l=20n nfin=8
-Npsourceupper5 psourcemid pgate vdd vdd pmos_lvt l=20n nfin=8
-Npsourceupper6 psourcemid pgate vdd vdd pmos_lvt l=20n nfin=8
-Npsourceupper7 psourcemid pgate vdd vdd pmos_lvt l=20n nfin=8
-Npsourceupper8 psourcemid pgate vdd vdd pmos_lvt l=20n nfin=8
-Npsourceupper9 psourcemid pgate vdd vdd pmos_lvt l=20n nfin=8
-Npsourceupper10 psourcemid pgate vdd vdd pmos_lvt l=20n nfin=8
-Npsourceupper11 psourcemid pgate vdd vdd pmos_lvt l=20n nfin=8
-Npsourceupper12 psourcemid pgate vdd vdd pmos_lvt l=20n nfin=8
-Npsourceupper13 psourcemid pgate vdd vdd pmos_lvt l=20n nfin=8
-Npsourceupper14 psourcemid pgate vdd vdd pmos_lvt l=20n nfin=8
-Npsourceupper15 psourcemid pgate vdd vdd pmos_lvt l=20n nfin=8
-Npsourceupper16 psourcemid pgate vdd vdd pmos_lvt l=20n nfin=8
-Npsourceupper17 psourcemid pgate vdd vdd pmos_lvt l=20n nfin=8
-Npsourceupper18 psourcemid pgate vdd vdd pmos_lvt l=20n nfin=8
-Npsourceupper19 psourcemid pgate vdd vdd pmos_lvt l=20n nfin=8
-Npsourceupper20 psourcemid pgate vdd vdd pmos_lvt l=20n nfin=8
-Npsourceupper21 psourcemid pgate vdd vdd pmos_lvt l=20n nfin=8
-Npsourceupper22 psourcemid pgate vdd vdd pmos_lvt l=20n nfin=8
-Npsourceupper23 psourcemid pgate vdd vdd pmos_lvt l=20n nfin=8
-Npsourceupper24 psourcemid pgate vdd vdd pmos_lvt l=20n nfin=8
-Npsourcelower0 bias pgate psourcemid vdd pmos_lvt l=20n nfin=8 $ as Npsourceupper
-Npsourcelower1 bias pgate psourcemid vdd pmos_lvt l=20n nfin=8
-Npsourcelower2 bias pgate psourcemid vdd pmos_lvt l=20n nfin=8
-Npsourcelower3 bias pgate psourcemid vdd pmos_lvt l=20n nfin=8
-Npsourcelower4 bias pgate psourcemid vdd pmos_lvt l=20n nfin=8
-Npsourcelower5 bias pgate psourcemid vdd pmos_lvt l=20n nfin=8
-Npsourcelower6 bias pgate psourcemid vdd pmos_lvt l=20n nfin=8
-Npsourcelower7 bias pgate psourcemid vdd pmos_lvt l=20n nfin=8
-Npsourcelower8 bias pgate psourcemid vdd pmos_lvt l=20n nfin=8
-Npsourcelower9 bias pgate psourcemid vdd pmos_lvt l=20n nfin=8
-Npsourcelower10 bias pgate psourcemid vdd pmos_lvt l=20n nfin=8
-Npsourcelower11 bias pgate psourcemid vdd pmos_lvt l=20n nfin=8
-Npsourcelower12 bias pgate psourcemid vdd pmos_lvt l=20n nfin=8
-Npsourcelower13 bias pgate psourcemid vdd pmos_lvt l=20n nfin=8
-Npsourcelower14 bias pgate psourcemid vdd pmos_lvt l=20n nfin=8
-Npsourcelower15 bias pgate psourcemid vdd pmos_lvt l=20n nfin=8
-Npsourcelower16 bias pgate psourcemid vdd pmos_lvt l=20n nfin=8
-Npsourcelower17 bias pgate psourcemid vdd pmos_lvt l=20n nfin=8
-Npsourcelower18 bias pgate psourcemid vdd pmos_lvt l=20n nfin=8
-Npsourcelower19 bias pgate psourcemid vdd pmos_lvt l=20n nfin=8
-Npsourcelower20 bias pgate psourcemid vdd pmos_lvt l=20n nfin=8
-Npsourcelower21 bias pgate psourcemid vdd pmos_lvt l=20n nfin=8
-Npsourcelower22 bias pgate psourcemid vdd pmos_lvt l=20n nfin=8
-Npsourcelower23 bias pgate psourcemid vdd pmos_lvt l=20n nfin=8
-Npsourcelower24 bias pgate psourcemid vdd pmos_lvt l=20n nfin=8
-Ndiode0 bias bias vss vss nmos_lvt l=20n nfin=2 $ 200 uA over the sixteen at the unit density of 6.25 uA a fin
-Ndiode1 bias bias vss vss nmos_lvt l=20n nfin=2
-Ndiode2 bias bias vss vss nmos_lvt l=20n nfin=2
-Ndiode3 bias bias vss vss nmos_lvt l=20n nfin=2
-Ndiode4 bias bias vss vss nmos_lvt l=20n nfin=2
-Ndiode5 bias bias vss vss nmos_lvt l=20n nfin=2
-Ndiode6 bias bias vss vss nmos_lvt l=20n nfin=2
-Ndiode7 bias bias vss vss nmos_lvt l=20n nfin=2
-Ndiode8 bias bias vss vss nmos_lvt l=20n nfin=2
-Ndiode9 bias bias vss vss nmos_lvt l=20n nfin=2
-Ndiode10 bias bias vss vss nmos_lvt l=20n nfin=2
-Ndiode11 bias bias vss vss nmos_lvt l=20n nfin=2
-Ndiode12 bias bias vss vss nmos_lvt l=20n nfin=2
-Ndiode13 bias bias vss vss nmos_lvt l=20n nfin=2
-Ndiode14 bias bias vss vss nmos_lvt l=20n nfin=2
-Ndiode15 bias bias vss vss nmos_lvt l=20n nfin=2
+Ncascode0 pgate en refdrain vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n $ copy of the bias block's cascode, 12.5 uA a fin
+Ncascode1 pgate en refdrain vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
+Ncascode2 pgate en refdrain vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
+Ncascode3 pgate en refdrain vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
+Ncascode4 pgate en refdrain vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
+Ncascode5 pgate en refdrain vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
+Ncascode6 pgate en refdrain vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
+Ncascode7 pgate en refdrain vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
+Ncascode8 pgate en refdrain vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
+Ncascode9 pgate en refdrain vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
+Ncascode10 pgate en refdrain vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
+Ncascode11 pgate en refdrain vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
+Ncascode12 pgate en refdrain vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
+Ncascode13 pgate en refdrain vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
+Ncascode14 pgate en refdrain vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
+Ncascode15 pgate en refdrain vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
+Nref0 refdrain nbias vss vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n $ 200 uA over the sixteen, twice the bias diode
+Nref1 refdrain nbias vss vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
+Nref2 refdrain nbias vss vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
+Nref3 refdrain nbias vss vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
+Nref4 refdrain nbias vss vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
+Nref5 refdrain nbias vss vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
+Nref6 refdrain nbias vss vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
+Nref7 refdrain nbias vss vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
+Nref8 refdrain nbias vss vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
+Nref9 refdrain nbias vss vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
+Nref10 refdrain nbias vss vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
+Nref11 refdrain nbias vss vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
+Nref12 refdrain nbias vss vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
+Nref13 refdrain nbias vss vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
+Nref14 refdrain nbias vss vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
+Nref15 refdrain nbias vss vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
+Npdiodeupper0 pdiodemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n $ stacked pair, so the copy's current moves less with its drain voltage
+Npdiodeupper1 pdiodemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npdiodeupper2 pdiodemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npdiodeupper3 pdiodemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npdiodeupper4 pdiodemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npdiodeupper5 pdiodemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npdiodeupper6 pdiodemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npdiodeupper7 pdiodemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npdiodeupper8 pdiodemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npdiodeupper9 pdiodemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npdiodeupper10 pdiodemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npdiodeupper11 pdiodemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npdiodeupper12 pdiodemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npdiodeupper13 pdiodemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npdiodeupper14 pdiodemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npdiodeupper15 pdiodemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npdiodeupper16 pdiodemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npdiodeupper17 pdiodemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npdiodeupper18 pdiodemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npdiodeupper19 pdiodemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npdiodeupper20 pdiodemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npdiodeupper21 pdiodemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npdiodeupper22 pdiodemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npdiodeupper23 pdiodemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npdiodelower0 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n $ 1 uA a fin keeps pgate high enough for the cascode at ss_cold
+Npdiodelower1 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npdiodelower2 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npdiodelower3 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npdiodelower4 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npdiodelower5 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npdiodelower6 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npdiodelower7 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npdiodelower8 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npdiodelower9 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npdiodelower10 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npdiodelower11 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npdiodelower12 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npdiodelower13 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npdiodelower14 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npdiodelower15 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npdiodelower16 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npdiodelower17 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npdiodelower18 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npdiodelower19 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npdiodelower20 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npdiodelower21 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npdiodelower22 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npdiodelower23 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npsourceupper0 psourcemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n $ 4% above Npdiodeupper, which trims the total to 8.0 mA at tt
+Npsourceupper1 psourcemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npsourceupper2 psourcemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npsourceupper3 psourcemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npsourceupper4 psourcemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npsourceupper5 psourcemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npsourceupper6 psourcemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npsourceupper7 psourcemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npsourceupper8 psourcemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npsourceupper9 psourcemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npsourceupper10 psourcemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npsourceupper11 psourcemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npsourceupper12 psourcemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npsourceupper13 psourcemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npsourceupper14 psourcemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npsourceupper15 psourcemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npsourceupper16 psourcemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npsourceupper17 psourcemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npsourceupper18 psourcemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npsourceupper19 psourcemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npsourceupper20 psourcemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npsourceupper21 psourcemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npsourceupper22 psourcemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npsourceupper23 psourcemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npsourceupper24 psourcemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npsourcelower0 bias pgate psourcemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n $ as Npsourceupper
+Npsourcelower1 bias pgate psourcemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npsourcelower2 bias pgate psourcemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npsourcelower3 bias pgate psourcemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npsourcelower4 bias pgate psourcemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npsourcelower5 bias pgate psourcemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npsourcelower6 bias pgate psourcemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npsourcelower7 bias pgate psourcemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npsourcelower8 bias pgate psourcemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npsourcelower9 bias pgate psourcemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npsourcelower10 bias pgate psourcemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npsourcelower11 bias pgate psourcemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npsourcelower12 bias pgate psourcemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npsourcelower13 bias pgate psourcemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npsourcelower14 bias pgate psourcemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npsourcelower15 bias pgate psourcemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npsourcelower16 bias pgate psourcemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npsourcelower17 bias pgate psourcemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npsourcelower18 bias pgate psourcemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npsourcelower19 bias pgate psourcemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npsourcelower20 bias pgate psourcemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npsourcelower21 bias pgate psourcemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npsourcelower22 bias pgate psourcemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npsourcelower23 bias pgate psourcemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npsourcelower24 bias pgate psourcemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Ndiode0 bias bias vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n $ 200 uA over the sixteen at the unit density of 6.25 uA a fin
+Ndiode1 bias bias vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
+Ndiode2 bias bias vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
+Ndiode3 bias bias vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
+Ndiode4 bias bias vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
+Ndiode5 bias bias vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
+Ndiode6 bias bias vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
+Ndiode7 bias bias vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
+Ndiode8 bias bias vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
+Ndiode9 bias bias vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
+Ndiode10 bias bias vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
+Ndiode11 bias bias vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
+Ndiode12 bias bias vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
+Ndiode13 bias bias vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
+Ndiode14 bias bias vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
+Ndiode15 bias bias vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
 Cbias bias vss {200f*cscale} $ holds the unit gates against the main node's Cgd kicks
 
 * ENABLE
-Npoff pgate en vdd vdd pmos_lvt l=20n nfin=2 $ shuts the PMOS copy when disabled
-Nbiasoff bias enb vss vss nmos_lvt l=20n nfin=2 $ pulls the unit gates to vss when disabled
-Nenbp enb en vdd vdd pmos_lvt l=20n nfin=1 $ minimum size
-Nenbn enb en vss vss nmos_lvt l=20n nfin=1 $ minimum size
+Npoff pgate en vdd vdd pmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n $ shuts the PMOS copy when disabled
+Nbiasoff bias enb vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n $ pulls the unit gates to vss when disabled
+Nenbp enb en vdd vdd pmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n $ minimum size
+Nenbn enb en vss vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n $ minimum size
 
 * FIXED MAIN UNITS
 Xunit0 main bias vss driver_unit

@@ -2,60 +2,60 @@
 
 * TAIL
 * Eight instances, so one device's threshold offset moves the tail current an eighth as much.
-Ntail0 tail nbias vss vss nmos_lvt l=20n nfin=32 $ 0.75 mA in all at 2.9 uA a fin, vdsat 0.13 V at ss_hot
-Ntail1 tail nbias vss vss nmos_lvt l=20n nfin=32
-Ntail2 tail nbias vss vss nmos_lvt l=20n nfin=32
-Ntail3 tail nbias vss vss nmos_lvt l=20n nfin=32
-Ntail4 tail nbias vss vss nmos_lvt l=20n nfin=32
-Ntail5 tail nbias vss vss nmos_lvt l=20n nfin=32
-Ntail6 tail nbias vss vss nmos_lvt l=20n nfin=32
-Ntail7 tail nbias vss vss nmos_lvt l=20n nfin=32
+Ntail0 tail nbias vss vss nmos_lvt l=20n nfin=32 asej=14.69f adej=14.69f psej=272n pdej=272n $ 0.75 mA in all at 2.9 uA a fin, vdsat 0.13 V at ss_hot
+Ntail1 tail nbias vss vss nmos_lvt l=20n nfin=32 asej=14.69f adej=14.69f psej=272n pdej=272n
+Ntail2 tail nbias vss vss nmos_lvt l=20n nfin=32 asej=14.69f adej=14.69f psej=272n pdej=272n
+Ntail3 tail nbias vss vss nmos_lvt l=20n nfin=32 asej=14.69f adej=14.69f psej=272n pdej=272n
+Ntail4 tail nbias vss vss nmos_lvt l=20n nfin=32 asej=14.69f adej=14.69f psej=272n pdej=272n
+Ntail5 tail nbias vss vss nmos_lvt l=20n nfin=32 asej=14.69f adej=14.69f psej=272n pdej=272n
+Ntail6 tail nbias vss vss nmos_lvt l=20n nfin=32 asej=14.69f adej=14.69f psej=272n pdej=272n
+Ntail7 tail nbias vss vss nmos_lvt l=20n nfin=32 asej=14.69f adej=14.69f psej=272n pdej=272n
 
 * BRANCHES
 * Branch k conducts while ph k is high and ph k+5 is high, the UI window [k, k+1).
-Nd0 outn d0 top0 vss nmos_lvt l=20n nfin=128 $ source near 0.22 V at ss_hot, leaving the tail 0.15 V; larger slows the output
-Ndb0 outp db0 top0 vss nmos_lvt l=20n nfin=128 $ matched to Nd0
-Nupper0 top0 ph0 mid0 vss nmos_lvt l=20n nfin=160 $ 35 mV drop at 0.75 mA with the gate at the rail
-Nlower0 mid0 ph5 tail vss nmos_lvt l=20n nfin=160 $ as the upper switch
-Nd1 outn d1 top1 vss nmos_lvt l=20n nfin=128
-Ndb1 outp db1 top1 vss nmos_lvt l=20n nfin=128
-Nupper1 top1 ph1 mid1 vss nmos_lvt l=20n nfin=160
-Nlower1 mid1 ph6 tail vss nmos_lvt l=20n nfin=160
-Nd2 outn d2 top2 vss nmos_lvt l=20n nfin=128
-Ndb2 outp db2 top2 vss nmos_lvt l=20n nfin=128
-Nupper2 top2 ph2 mid2 vss nmos_lvt l=20n nfin=160
-Nlower2 mid2 ph7 tail vss nmos_lvt l=20n nfin=160
-Nd3 outn d3 top3 vss nmos_lvt l=20n nfin=128
-Ndb3 outp db3 top3 vss nmos_lvt l=20n nfin=128
-Nupper3 top3 ph3 mid3 vss nmos_lvt l=20n nfin=160
-Nlower3 mid3 ph0 tail vss nmos_lvt l=20n nfin=160
-Nd4 outn d4 top4 vss nmos_lvt l=20n nfin=128
-Ndb4 outp db4 top4 vss nmos_lvt l=20n nfin=128
-Nupper4 top4 ph4 mid4 vss nmos_lvt l=20n nfin=160
-Nlower4 mid4 ph1 tail vss nmos_lvt l=20n nfin=160
-Nd5 outn d5 top5 vss nmos_lvt l=20n nfin=128
-Ndb5 outp db5 top5 vss nmos_lvt l=20n nfin=128
-Nupper5 top5 ph5 mid5 vss nmos_lvt l=20n nfin=160
-Nlower5 mid5 ph2 tail vss nmos_lvt l=20n nfin=160
-Nd6 outn d6 top6 vss nmos_lvt l=20n nfin=128
-Ndb6 outp db6 top6 vss nmos_lvt l=20n nfin=128
-Nupper6 top6 ph6 mid6 vss nmos_lvt l=20n nfin=160
-Nlower6 mid6 ph3 tail vss nmos_lvt l=20n nfin=160
-Nd7 outn d7 top7 vss nmos_lvt l=20n nfin=128
-Ndb7 outp db7 top7 vss nmos_lvt l=20n nfin=128
-Nupper7 top7 ph7 mid7 vss nmos_lvt l=20n nfin=160
-Nlower7 mid7 ph4 tail vss nmos_lvt l=20n nfin=160
+Nd0 outn d0 top0 vss nmos_lvt l=20n nfin=128 asej=58.75f adej=58.75f psej=1.088u pdej=1.088u $ source near 0.22 V at ss_hot, leaving the tail 0.15 V; larger slows the output
+Ndb0 outp db0 top0 vss nmos_lvt l=20n nfin=128 asej=58.75f adej=58.75f psej=1.088u pdej=1.088u $ matched to Nd0
+Nupper0 top0 ph0 mid0 vss nmos_lvt l=20n nfin=160 asej=73.44f adej=73.44f psej=1.36u pdej=1.36u $ 35 mV drop at 0.75 mA with the gate at the rail
+Nlower0 mid0 ph5 tail vss nmos_lvt l=20n nfin=160 asej=73.44f adej=73.44f psej=1.36u pdej=1.36u $ as the upper switch
+Nd1 outn d1 top1 vss nmos_lvt l=20n nfin=128 asej=58.75f adej=58.75f psej=1.088u pdej=1.088u
+Ndb1 outp db1 top1 vss nmos_lvt l=20n nfin=128 asej=58.75f adej=58.75f psej=1.088u pdej=1.088u
+Nupper1 top1 ph1 mid1 vss nmos_lvt l=20n nfin=160 asej=73.44f adej=73.44f psej=1.36u pdej=1.36u
+Nlower1 mid1 ph6 tail vss nmos_lvt l=20n nfin=160 asej=73.44f adej=73.44f psej=1.36u pdej=1.36u
+Nd2 outn d2 top2 vss nmos_lvt l=20n nfin=128 asej=58.75f adej=58.75f psej=1.088u pdej=1.088u
+Ndb2 outp db2 top2 vss nmos_lvt l=20n nfin=128 asej=58.75f adej=58.75f psej=1.088u pdej=1.088u
+Nupper2 top2 ph2 mid2 vss nmos_lvt l=20n nfin=160 asej=73.44f adej=73.44f psej=1.36u pdej=1.36u
+Nlower2 mid2 ph7 tail vss nmos_lvt l=20n nfin=160 asej=73.44f adej=73.44f psej=1.36u pdej=1.36u
+Nd3 outn d3 top3 vss nmos_lvt l=20n nfin=128 asej=58.75f adej=58.75f psej=1.088u pdej=1.088u
+Ndb3 outp db3 top3 vss nmos_lvt l=20n nfin=128 asej=58.75f adej=58.75f psej=1.088u pdej=1.088u
+Nupper3 top3 ph3 mid3 vss nmos_lvt l=20n nfin=160 asej=73.44f adej=73.44f psej=1.36u pdej=1.36u
+Nlower3 mid3 ph0 tail vss nmos_lvt l=20n nfin=160 asej=73.44f adej=73.44f psej=1.36u pdej=1.36u
+Nd4 outn d4 top4 vss nmos_lvt l=20n nfin=128 asej=58.75f adej=58.75f psej=1.088u pdej=1.088u
+Ndb4 outp db4 top4 vss nmos_lvt l=20n nfin=128 asej=58.75f adej=58.75f psej=1.088u pdej=1.088u
+Nupper4 top4 ph4 mid4 vss nmos_lvt l=20n nfin=160 asej=73.44f adej=73.44f psej=1.36u pdej=1.36u
+Nlower4 mid4 ph1 tail vss nmos_lvt l=20n nfin=160 asej=73.44f adej=73.44f psej=1.36u pdej=1.36u
+Nd5 outn d5 top5 vss nmos_lvt l=20n nfin=128 asej=58.75f adej=58.75f psej=1.088u pdej=1.088u
+Ndb5 outp db5 top5 vss nmos_lvt l=20n nfin=128 asej=58.75f adej=58.75f psej=1.088u pdej=1.088u
+Nupper5 top5 ph5 mid5 vss nmos_lvt l=20n nfin=160 asej=73.44f adej=73.44f psej=1.36u pdej=1.36u
+Nlower5 mid5 ph2 tail vss nmos_lvt l=20n nfin=160 asej=73.44f adej=73.44f psej=1.36u pdej=1.36u
+Nd6 outn d6 top6 vss nmos_lvt l=20n nfin=128 asej=58.75f adej=58.75f psej=1.088u pdej=1.088u
+Ndb6 outp db6 top6 vss nmos_lvt l=20n nfin=128 asej=58.75f adej=58.75f psej=1.088u pdej=1.088u
+Nupper6 top6 ph6 mid6 vss nmos_lvt l=20n nfin=160 asej=73.44f adej=73.44f psej=1.36u pdej=1.36u
+Nlower6 mid6 ph3 tail vss nmos_lvt l=20n nfin=160 asej=73.44f adej=73.44f psej=1.36u pdej=1.36u
+Nd7 outn d7 top7 vss nmos_lvt l=20n nfin=128 asej=58.75f adej=58.75f psej=1.088u pdej=1.088u
+Ndb7 outp db7 top7 vss nmos_lvt l=20n nfin=128 asej=58.75f adej=58.75f psej=1.088u pdej=1.088u
+Nupper7 top7 ph7 mid7 vss nmos_lvt l=20n nfin=160 asej=73.44f adej=73.44f psej=1.36u pdej=1.36u
+Nlower7 mid7 ph4 tail vss nmos_lvt l=20n nfin=160 asej=73.44f adej=73.44f psej=1.36u pdej=1.36u
 
 * LOADS
 * Four instances a side, to average their threshold offsets.
-Nloadp0 outp pbias vdd vdd pmos_lvt l=20n nfin=16 $ 0.3 V drop at 0.75 mA in triode over the four, gate set by the replica
-Nloadp1 outp pbias vdd vdd pmos_lvt l=20n nfin=16
-Nloadp2 outp pbias vdd vdd pmos_lvt l=20n nfin=16
-Nloadp3 outp pbias vdd vdd pmos_lvt l=20n nfin=16
-Nloadn0 outn pbias vdd vdd pmos_lvt l=20n nfin=16 $ matched to Nloadp
-Nloadn1 outn pbias vdd vdd pmos_lvt l=20n nfin=16
-Nloadn2 outn pbias vdd vdd pmos_lvt l=20n nfin=16
-Nloadn3 outn pbias vdd vdd pmos_lvt l=20n nfin=16
+Nloadp0 outp pbias vdd vdd pmos_lvt l=20n nfin=16 asej=7.344f adej=7.344f psej=136n pdej=136n $ 0.3 V drop at 0.75 mA in triode over the four, gate set by the replica
+Nloadp1 outp pbias vdd vdd pmos_lvt l=20n nfin=16 asej=7.344f adej=7.344f psej=136n pdej=136n
+Nloadp2 outp pbias vdd vdd pmos_lvt l=20n nfin=16 asej=7.344f adej=7.344f psej=136n pdej=136n
+Nloadp3 outp pbias vdd vdd pmos_lvt l=20n nfin=16 asej=7.344f adej=7.344f psej=136n pdej=136n
+Nloadn0 outn pbias vdd vdd pmos_lvt l=20n nfin=16 asej=7.344f adej=7.344f psej=136n pdej=136n $ matched to Nloadp
+Nloadn1 outn pbias vdd vdd pmos_lvt l=20n nfin=16 asej=7.344f adej=7.344f psej=136n pdej=136n
+Nloadn2 outn pbias vdd vdd pmos_lvt l=20n nfin=16 asej=7.344f adej=7.344f psej=136n pdej=136n
+Nloadn3 outn pbias vdd vdd pmos_lvt l=20n nfin=16 asej=7.344f adej=7.344f psej=136n pdej=136n
 
 * WIRE LOAD
 Cw_outp outp vss {cwire*cscale}

@@ -2,41 +2,41 @@
 
 * INPUT PAIR
 * Every matched device is four instances, to average their threshold offsets.
-Ninp0 outn inp tail vss nmos_lvt l=20n nfin=75 $ 5 uA a fin over the four, so the tail node stays 30 mV above the tail's Vdsat at ss_hot
-Ninp1 outn inp tail vss nmos_lvt l=20n nfin=75
-Ninp2 outn inp tail vss nmos_lvt l=20n nfin=75
-Ninp3 outn inp tail vss nmos_lvt l=20n nfin=75
-Ninn0 outp inn tail vss nmos_lvt l=20n nfin=75 $ matched to Ninp
-Ninn1 outp inn tail vss nmos_lvt l=20n nfin=75
-Ninn2 outp inn tail vss nmos_lvt l=20n nfin=75
-Ninn3 outp inn tail vss nmos_lvt l=20n nfin=75
+Ninp0 outn inp tail vss nmos_lvt l=20n nfin=75 asej=34.43f adej=34.43f psej=646n pdej=646n $ 5 uA a fin over the four, so the tail node stays 30 mV above the tail's Vdsat at ss_hot
+Ninp1 outn inp tail vss nmos_lvt l=20n nfin=75 asej=34.43f adej=34.43f psej=646n pdej=646n
+Ninp2 outn inp tail vss nmos_lvt l=20n nfin=75 asej=34.43f adej=34.43f psej=646n pdej=646n
+Ninp3 outn inp tail vss nmos_lvt l=20n nfin=75 asej=34.43f adej=34.43f psej=646n pdej=646n
+Ninn0 outp inn tail vss nmos_lvt l=20n nfin=75 asej=34.43f adej=34.43f psej=646n pdej=646n $ matched to Ninp
+Ninn1 outp inn tail vss nmos_lvt l=20n nfin=75 asej=34.43f adej=34.43f psej=646n pdej=646n
+Ninn2 outp inn tail vss nmos_lvt l=20n nfin=75 asej=34.43f adej=34.43f psej=646n pdej=646n
+Ninn3 outp inn tail vss nmos_lvt l=20n nfin=75 asej=34.43f adej=34.43f psej=646n pdej=646n
 
 * TAIL
-Ntail0 tail nbias vss vss nmos_lvt l=20n nfin=30 $ 1.5 mA over the four at 12.5 uA a fin, the density of the bias diode
-Ntail1 tail nbias vss vss nmos_lvt l=20n nfin=30
-Ntail2 tail nbias vss vss nmos_lvt l=20n nfin=30
-Ntail3 tail nbias vss vss nmos_lvt l=20n nfin=30
+Ntail0 tail nbias vss vss nmos_lvt l=20n nfin=30 asej=13.77f adej=13.77f psej=272n pdej=272n $ 1.5 mA over the four at 12.5 uA a fin, the density of the bias diode
+Ntail1 tail nbias vss vss nmos_lvt l=20n nfin=30 asej=13.77f adej=13.77f psej=272n pdej=272n
+Ntail2 tail nbias vss vss nmos_lvt l=20n nfin=30 asej=13.77f adej=13.77f psej=272n pdej=272n
+Ntail3 tail nbias vss vss nmos_lvt l=20n nfin=30 asej=13.77f adej=13.77f psej=272n pdej=272n
 
 * HIGH-LEVEL OFFSET
 * A crossed pair puts a small current into the off side, so the high level sits below the rail
 * and the driver's on-side main device stays out of triode at the low pad level. Its tail gate is
 * a fixed fraction of vdd, so the offset is about 0.1 V at ff_hot and 15 mV at ss_cold.
-Noffp outp inp offtail vss nmos_lvt l=20n nfin=80 $ switches with the input pair at lower current
-Noffn outn inn offtail vss nmos_lvt l=20n nfin=80 $ matched to Noffp
-Nofftail offtail offbias vss vss nmos_lvt l=20n nfin=120 $ 40 mV offset at ss_hot, where the driver units need the room
+Noffp outp inp offtail vss nmos_lvt l=20n nfin=80 asej=36.72f adej=36.72f psej=680n pdej=680n $ switches with the input pair at lower current
+Noffn outn inn offtail vss nmos_lvt l=20n nfin=80 asej=36.72f adej=36.72f psej=680n pdej=680n $ matched to Noffp
+Nofftail offtail offbias vss vss nmos_lvt l=20n nfin=120 asej=55.08f adej=55.08f psej=1.02u pdej=1.02u $ 40 mV offset at ss_hot, where the driver units need the room
 Rofftop vdd offbias {22k*rscale} $ gate at 0.45 vdd, a ratio so that rscale cancels
 Roffbottom offbias vss {18k*rscale}
 Coffbias offbias vss {100f*cscale} $ holds the gate against the offset tail's Cgd
 
 * ACTIVE-INDUCTOR LOADS
-Nloadp0 outp gatep vdd vdd pmos_lvt l=20n nfin=30 $ 0.25 V drop at 1.5 mA in triode over the four, gate 0.11 V at ss_hot to 0.29 V at ff
-Nloadp1 outp gatep vdd vdd pmos_lvt l=20n nfin=30
-Nloadp2 outp gatep vdd vdd pmos_lvt l=20n nfin=30
-Nloadp3 outp gatep vdd vdd pmos_lvt l=20n nfin=30
-Nloadn0 outn gaten vdd vdd pmos_lvt l=20n nfin=30 $ matched to Nloadp
-Nloadn1 outn gaten vdd vdd pmos_lvt l=20n nfin=30
-Nloadn2 outn gaten vdd vdd pmos_lvt l=20n nfin=30
-Nloadn3 outn gaten vdd vdd pmos_lvt l=20n nfin=30
+Nloadp0 outp gatep vdd vdd pmos_lvt l=20n nfin=30 asej=13.77f adej=13.77f psej=272n pdej=272n $ 0.25 V drop at 1.5 mA in triode over the four, gate 0.11 V at ss_hot to 0.29 V at ff
+Nloadp1 outp gatep vdd vdd pmos_lvt l=20n nfin=30 asej=13.77f adej=13.77f psej=272n pdej=272n
+Nloadp2 outp gatep vdd vdd pmos_lvt l=20n nfin=30 asej=13.77f adej=13.77f psej=272n pdej=272n
+Nloadp3 outp gatep vdd vdd pmos_lvt l=20n nfin=30 asej=13.77f adej=13.77f psej=272n pdej=272n
+Nloadn0 outn gaten vdd vdd pmos_lvt l=20n nfin=30 asej=13.77f adej=13.77f psej=272n pdej=272n $ matched to Nloadp
+Nloadn1 outn gaten vdd vdd pmos_lvt l=20n nfin=30 asej=13.77f adej=13.77f psej=272n pdej=272n
+Nloadn2 outn gaten vdd vdd pmos_lvt l=20n nfin=30 asej=13.77f adej=13.77f psej=272n pdej=272n
+Nloadn3 outn gaten vdd vdd pmos_lvt l=20n nfin=30 asej=13.77f adej=13.77f psej=272n pdej=272n
 Rgatep gatep pbias {2k*rscale} $ Rs with Cgg and the cross capacitor: zero near 6 GHz, gate recovers in 25 ps
 Rgaten gaten pbias {2k*rscale} $ matched to Rgatep
 

@@ -45,10 +45,25 @@ def kit_notice(path):
     return lines
 
 
+# Junction estimate, per source or drain: half of the 27 nm by 34 nm diffusion between two gates
+# for each fin, and the diffusion's two 34 nm ends for each finger of up to four fins (shared by
+# the two gates beside it). The kit's netlist has no geometry and its cards have no junction
+# section, so without these the junctions are left out.
+JUNCTION_AREA_FIN = 0.459e-15
+JUNCTION_END_FINGER = 34e-9
+FINS_A_FINGER = 4
+
+
 def device_line(line):
     # The OSDI model takes nfin alone, and device names must start with N.
     words = [w for w in line.split() if not w.lower().startswith("w=")]
     words[0] = "N" + words[0]
+    fins = [int(w.split("=")[1]) for w in words if w.lower().startswith("nfin=")]
+    if len(fins) != 1:
+        raise SystemExit(f"write_spice: no single nfin on device line: {line}")
+    area = fins[0] * JUNCTION_AREA_FIN
+    perimeter = -(-fins[0] // FINS_A_FINGER) * JUNCTION_END_FINGER
+    words += [f"asej={area:.4g}", f"adej={area:.4g}", f"psej={perimeter:.4g}", f"pdej={perimeter:.4g}"]
     return " ".join(words)
 
 
