@@ -413,12 +413,13 @@ draws. The seeded benches are ``mismatch_driver`` (``scripts/seeds_driver.py``),
 Junctions
 ---------
 
-- **The kit's cards have no junction section, so the junctions are left out.** BSIM-CMG
+- **The kit's cards have no junction section, so the geometry must be given.** BSIM-CMG
   takes its default CJS (5e-4 F/m2) and CJSWS (5e-10 F/m) only where an instance gives
   ``asej``, ``adej``, ``psej`` and ``pdej``. The gate-edge sidewall is a separate term whose
   default is zero, so ``psej`` is the perimeter at the isolation edge only. ``nrs`` and ``nrd``
-  change nothing because the cards set RGEOMOD=0. The circuits do not carry junction geometry
-  yet, for the reason in the last item.
+  change nothing because the cards set RGEOMOD=0. Every device of the circuits, the benches'
+  own devices and the serializer's kit cells (through ``synth/write_spice.py``) carry the
+  layout estimate below.
 - **Layout estimate.** A device is taken as fingers of four fins, the height of the kit cells'
   devices, with each diffusion shared by the two gates beside it. Per source and per drain
   the area is 0.459e-15 m2 a fin, half of the 27 nm by 34 nm diffusion between two gates, and
@@ -464,7 +465,14 @@ Junctions
   2 ps run at ff_cold stopped at the reset release (0.9115 ns), and ``vntol=1e-5`` let it run
   through at 3.69 CPU s a bit with the eye 1.5 mV below the 1 ps run, on that one stimulus.
   The calibration bench, the seeded benches and the lane and ripple at the other corners were
-  not run with junctions, so the geometry is still out of the circuits.
+  not run with junctions in that trial.
+- **With the geometry back, every bench held at every corner.** In the sign-off run of
+  6ad3372 the lane lost 1.4 to 6.3 mV of eye height and up to 0.024 UI of width against the run
+  of e0eec3c without junctions (ss_hot 128.1 mV and 0.800 UI, ff_hot 128.8 mV and 0.760 UI),
+  with 0 errors in 127 bits at every corner. The model's errors rose to at most 16.3% (height,
+  ff_hot) and 15.8% (width, ff_hot) against 20%. The launch figures moved by under 0.06 dB, and
+  every other row stayed met. The 3.2 ns pad transient, which no bench runs now, still stops
+  at ff_cold with junctions.
 
 Crossed corners
 ---------------

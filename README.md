@@ -10,7 +10,8 @@ sits at each pad, trimmed by a quarter-conductance replica and a clocked compara
 on clk500 brings the lane up, calibrates the termination and generates PRBS7, and a C++ link
 model around the Verilated logic trains the lane and chooses its de-emphasis. The circuits are
 hand-written SPICE on the ASAP7 LVT FinFET models at 0.7 V, the serializer is SystemVerilog
-synthesised to the kit's cells, and the lane is simulated whole in ngspice.
+synthesised to the kit's cells, and the lane is simulated whole in ngspice. Every device
+carries a layout estimate of its junction geometry, since the kit's cards have none.
 
 This is a pre-layout design. Every figure below comes from schematic simulation or from the
 project's own models, as each row says.
