@@ -467,12 +467,16 @@ Junctions
   The calibration bench, the seeded benches and the lane and ripple at the other corners were
   not run with junctions in that trial.
 - **With the geometry back, every bench held at every corner.** In the sign-off run of
-  6ad3372 the lane lost 1.4 to 6.3 mV of eye height and up to 0.024 UI of width against the run
+  6ad3372 the lane lost 1.4 to 6.3 mV of eye height and up to 0.016 UI of width against the run
   of e0eec3c without junctions (ss_hot 128.1 mV and 0.800 UI, ff_hot 128.8 mV and 0.760 UI),
   with 0 errors in 127 bits at every corner. The model's errors rose to at most 16.3% (height,
-  ff_hot) and 15.8% (width, ff_hot) against 20%. The launch figures moved by under 0.06 dB, and
-  every other row stayed met. The 3.2 ns pad transient, which no bench runs now, still stops
+  ff_hot) and 15.8% (width, ff_hot) against 20%. The ripple went to 3.52 to 4.58 mVpp, the
+  launch figures moved by under 0.06 dB, and every other row stayed met. The 3.2 ns pad transient, which no bench runs now, still stops
   at ff_cold with junctions.
+- **The bias fault's patch stopped applying.** In the sign-off run of 6ad3372 the faults stage
+  failed because the patch of fault_circuit carried the old device lines around its resistor
+  as context, and the junction geometry had changed them. The patch was written again against
+  the new ``circuits/bias.sp`` with the same one-line slip.
 
 Crossed corners
 ---------------

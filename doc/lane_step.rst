@@ -12,12 +12,12 @@ eye height is within 2 mV and its width within 0.01 UI of the
 .. csv-table::
    :header: corner, height at 2p (mV), at 1p (mV), width at 2p (UI), at 1p (UI), CPU s a bit at 2p, at 1p, within limits
 
-   tt, 146.25, 147.65, 0.8080, 0.8000, 2.15, 3.52, yes
-   ss_cold, 138.93, 140.29, 0.8320, 0.8240, 2.19, 3.58, yes
-   ss_hot, 132.97, 134.50, 0.8080, 0.8000, 2.12, 3.50, yes
-   ff_cold, stopped at 5.6575 ns, , , , , , no
-   ff_hot, 135.09, 136.64, 0.7760, 0.7680, 2.21, 3.56, yes
+   tt, 142.34, 143.93, 0.8000, 0.7920, 2.37, 3.71, yes
+   ss_cold, 137.52, 138.63, 0.8240, 0.8240, 2.43, 3.60, yes
+   ss_hot, 128.13, 129.66, 0.8000, 0.7920, 2.25, 3.59, yes
+   ff_cold, stopped at 0.9115 ns, , , , , , no
+   ff_hot, 128.80, 130.41, 0.7600, 0.7600, 2.35, 3.70, yes
 
 Outside the limits or stopped at ff_cold. The lane bench repeats a run that stops at 2p at 1p.
 
-Every run used the netlist of commit 828dd81 (the circuits and lane deck of d9e7f48). The runs at tt, ss_cold, ss_hot and ff_hot were made by this script, two corners at a time beside two other lane runs. The ff_cold record is the lane bench's own run at ff_cold on the netlist of d9e7f48, whose 2p run stopped at 5.6575 ns and whose 1p repeat gave 153.22 mV and 0.784 UI with 0 errors in 127 bits, at 7.63 CPU s a simulated bit for both runs together.
+Every run used the netlist of commit 6ad3372, with junction geometry on every device. The 2p figures are the lane benches of the sign-off run of 6ad3372, and the 1p runs were made on their stimulus with scripts/step_check.py --reference-from, three at a time beside the sign-off run of 28dcedd. The ff_cold lane of that run stopped at 2p at the reset release and was repeated at 1p by the bench, giving 150.15 mV and 0.768 UI with 0 errors in 127 bits. On the netlist of 828dd81, without junctions, the 2p step was within the limits at the other four corners too, and the ff_cold run stopped at 5.6575 ns.

@@ -8,15 +8,15 @@ code that the logic chose on the model (the lane bench) and once at the lowest c
 the lane deck changes. The report gates nothing.
 
 Made by ``scripts/wire_loads.py`` (``make wire-loads``), run on 2026-12-21, from schematic
-transistors, 127 counted bits a run. The nominal runs are the lane and ripple benches of the sign-off run of commit e0eec3c (the doubled runs were made on the tree of d9e7f48, whose circuits and lane and ripple decks are the same).
+transistors, 127 counted bits a run. The nominal runs are the lane and ripple benches of the sign-off run of commit 28dcedd (the doubled runs were made on the tree of 6ad3372, whose circuits and lane and ripple decks are the same, both with junction geometry).
 
 .. csv-table::
    :header: corner, eye height (mV), doubled, change, eye width (UI), doubled, change, ripple (mVpp), doubled, change, lane errors nominal / doubled
 
-   tt, 146.2, 146.1, -0.2, 0.808, 0.808, +0.000, 3.87, 3.87, +0.00, 0 / 0
-   ss_cold, 138.9, 138.8, -0.1, 0.832, 0.824, -0.008, 4.25, 4.26, +0.01, 0 / 0
-   ss_hot, 133.0, 132.5, -0.4, 0.808, 0.800, -0.008, 3.57, 3.53, -0.04, 0 / 0
-   ff_cold, 153.2, 153.0, -0.2, 0.784, 0.776, -0.008, 4.32, 4.28, -0.04, 0 / 0
-   ff_hot, 135.1, 134.7, -0.4, 0.776, 0.776, +0.000, 4.43, 4.41, -0.02, 0 / 0
+   tt, 142.3, 142.1, -0.2, 0.800, 0.792, -0.008, 4.37, 4.38, +0.01, 0 / 0
+   ss_cold, 137.5, 137.4, -0.1, 0.824, 0.824, +0.000, 4.25, 4.26, +0.01, 0 / 0
+   ss_hot, 128.1, 127.7, -0.5, 0.800, 0.792, -0.008, 3.52, 3.51, -0.01, 0 / 0
+   ff_cold, 150.2, 150.0, -0.2, 0.768, 0.768, +0.000, 4.39, 4.47, +0.08, 0 / 0
+   ff_hot, 128.8, 128.4, -0.4, 0.760, 0.768, +0.008, 4.58, 4.59, +0.01, 0 / 0
 
 .. image:: wire_loads.png

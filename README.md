@@ -36,7 +36,7 @@ logic on clk500: registers, sequencer (reset, bias wait, calibration, driver on,
 ## Results
 
 <!-- results:begin -->
-Figures from the sign-off run of commit e0eec3c (`.ci/run` on a fresh clone, 2026-12-21), which ended SIGNOFF OPEN with only the three flow rows open, schematic transistor simulation in ngspice and the link model, as
+Figures from the sign-off run of commit 28dcedd (`.ci/run` on a fresh clone, 2026-12-21), which ended SIGNOFF OPEN with only the three flow rows open, schematic transistor simulation in ngspice and the link model, as
 the last column says. The worst corner is shown. A row marked not built stands in
 `signoff/pending`.
 
@@ -45,18 +45,18 @@ the last column says. The worst corner is shown. A row marked not built stands i
 | prbs_typical | PRBS7 through pads and channel, errors at the far-end slicer, transistors | 0 errors | at most 0 | tt | transistors |
 | prbs_corners | PRBS7 through pads and channel, errors at the far-end slicer, transistors | 0 errors | at most 0 | every corner | transistors |
 | prbs_bits | bits compared at the far-end slicer in one lane run, transistors | 127 bits | at least 127 | every corner | transistors |
-| eye_height | far-end differential eye height at the chosen de-emphasis, transistors | 133 mV | at least 60 | ss_hot | transistors |
-| eye_width | far-end differential eye width at the chosen de-emphasis, transistors | 0.808 UI | at least 0.55 | ss_hot | transistors |
-| energy | energy per bit of the lane with its phase buffers, transistors | 0.658 pJ/bit | at most 2.4 | tt | transistors |
-| ripple | die supply ripple while sending PRBS7 at 6 dB de-emphasis, transistors | 4.43 mVpp | at most 20 | ff_hot | transistors |
+| eye_height | far-end differential eye height at the chosen de-emphasis, transistors | 128 mV | at least 60 | ss_hot | transistors |
+| eye_width | far-end differential eye width at the chosen de-emphasis, transistors | 0.8 UI | at least 0.55 | ss_hot | transistors |
+| energy | energy per bit of the lane with its phase buffers, transistors | 0.659 pJ/bit | at most 2.4 | tt | transistors |
+| ripple | die supply ripple while sending PRBS7 at 6 dB de-emphasis, transistors | 4.58 mVpp | at most 20 | ff_hot | transistors |
 | launch_swing | launch swing at the pad into the bench load at 0 dB de-emphasis, transistors | 0.364 Vppd | at least 0.3 | ss_hot | transistors |
-| deemphasis_range | largest de-emphasis at the pad, transistors | 7.74 dB | at least 6 | ff_hot | transistors |
+| deemphasis_range | largest de-emphasis at the pad, transistors | 7.68 dB | at least 6 | ff_hot | transistors |
 | deemphasis_step | largest step between adjacent de-emphasis codes at the pad, transistors | 0.65 dB | at most 1.0 | ff_cold | transistors |
 | deemphasis_monotonic | de-emphasis steps that do not increase, transistors | 0 steps | at most 0 | every corner | transistors |
-| termination | worst termination error from 50 ohm after calibration, at the pad's high and low data levels and over the comparator seeds, transistors | 1.57 % | at most 8 | ss_hot | transistors |
-| model_eye_height | model against transistors on far-end eye height | 13 % | at most 20 | ff_cold | model against transistors |
-| model_eye_width | model against transistors on far-end eye width | 13.4 % | at most 20 | ff_hot | model against transistors |
-| statistical_eye_width | estimated far-end eye width at 1e-12 from the model, with its stated random jitter and supply noise | 0.79 UI | at least 0.35 (stretch) | ss_cold | model, estimate |
+| termination | worst termination error from 50 ohm after calibration, at the pad's high and low data levels and over the comparator seeds, transistors | 1.02 % | at most 8 | ss_hot | transistors |
+| model_eye_height | model against transistors on far-end eye height | 16.3 % | at most 20 | ff_hot | model against transistors |
+| model_eye_width | model against transistors on far-end eye width | 15.8 % | at most 20 | ff_hot | model against transistors |
+| statistical_eye_width | estimated far-end eye width at 1e-12 from the model, with its stated random jitter and supply noise | 0.79 UI | at least 0.35 (stretch) | ss_cold, ff_cold | model, estimate |
 | logic_bench | self-checking logic bench around the model | 0 failures | at most 0 | tt | logic on the model, Icarus |
 | logic_cases | cases run by the logic bench, one of them a calibration that cannot succeed | 38 cases | at least 2 | tt | logic on the model, Icarus |
 | logic_reset | output bits unknown after reset in Icarus | 0 bits | at most 0 | tt | logic on the model, Icarus |
@@ -67,11 +67,11 @@ the last column says. The worst corner is shown. A row marked not built stands i
 | pad_impedance | pad impedance with the driver on, both states, at the lowest level of a 7-bit run at code 0, from 50 ohm, transistors | 6.52 % | at most 8 | ff_hot | transistors |
 | tail_headroom | smallest Vds above Vdsat of every driver and predriver tail unit, every code and data state, transistors | 36.7 mV | at least 30 | ss_hot | transistors |
 | bias_wait | sequencer bias wait over the bias block's worst settling time from a supply ramp, transistors | 3.34 ratio | at least 2 | ss_hot | transistors |
-| mismatch_eye_width | eye width at the predriver output lost to mismatch on the phase buffers, main mux and main predriver, worst seed against nominal; the far-end eye row's 0.55 UI against the nominal 0.856 UI at ss_hot leaves 19.1 ps, transistors | 7.28 ps | at most 19.1 | ss_cold | transistors |
-| mismatch_retimer_setup | retimer setup margin against the serializer's data, worst seed, transistors | 75.9 ps | at least 0 | ss_hot | transistors |
-| mismatch_retimer_hold | retimer hold margin against the serializer's data, worst seed, transistors | 110 ps | at least 0 | ff_hot | transistors |
-| phase_spacing | largest departure of adjacent phase edges at the mux from 62.5 ps with no mismatch, transistors | 0.0823 ps | at most 2 | ss_hot | transistors |
-| seed_deemphasis_range | de-emphasis at code 20, nominal pad transient plus each seed's change in the DC unit currents, worst seed, transistors | 6.14 dB | at least 6 | ff_hot | transistors |
+| mismatch_eye_width | eye width at the predriver output lost to mismatch on the phase buffers, main mux and main predriver, worst seed against nominal; the far-end eye row's 0.55 UI against the nominal 0.856 UI at ss_hot leaves 19.1 ps, transistors | 8.85 ps | at most 19.1 | ss_cold | transistors |
+| mismatch_retimer_setup | retimer setup margin against the serializer's data, worst seed, transistors | 72.8 ps | at least 0 | ss_hot | transistors |
+| mismatch_retimer_hold | retimer hold margin against the serializer's data, worst seed, transistors | 111 ps | at least 0 | ff_hot | transistors |
+| phase_spacing | largest departure of adjacent phase edges at the mux from 62.5 ps with no mismatch, transistors | 0.0551 ps | at most 2 | ss_hot | transistors |
+| seed_deemphasis_range | de-emphasis at code 20, nominal pad transient plus each seed's change in the DC unit currents, worst seed, transistors | 6.08 dB | at least 6 | ff_hot | transistors |
 | seed_deemphasis_step | largest de-emphasis step over codes 0 to 20, nominal pad transients plus each seed's DC change, worst seed, transistors | 0.85 dB | at most 1 | ff_cold | transistors |
 | seed_deemphasis_monotonic | de-emphasis reversals over codes 0 to 20, worst seed, transistors | 0 steps | at most 0 | every corner | transistors |
 | seed_launch_swing | launch swing at code 0, the nominal pad swing times each seed's switched DC current over nominal, worst seed, transistors | 0.303 Vppd | at least 0.3 | ff_hot | transistors |
@@ -90,26 +90,26 @@ its width at 1e-12 is an estimate under those assumptions.
 | bits compared | 127 | 127 | 127 | 127 | 127 |
 | bits simulated | 192 | 192 | 192 | 192 | 192 |
 | lead-in (ns) | 3.9 | 3.9 | 3.9 | 3.9 | 3.9 |
-| eye height (mV) | 146 | 139 | 133 | 153 | 135 |
-| eye width (UI) | 0.808 | 0.832 | 0.808 | 0.784 | 0.776 |
-| energy (pJ/bit) | 0.658 | 0.576 | 0.621 | 0.724 | 0.794 |
+| eye height (mV) | 142 | 138 | 128 | 150 | 129 |
+| eye width (UI) | 0.8 | 0.824 | 0.8 | 0.768 | 0.76 |
+| energy (pJ/bit) | 0.659 | 0.578 | 0.622 | 0.726 | 0.795 |
 | de-emphasis code (model sweep) | 12 | 11 | 12 | 11 | 13 |
 | termination code (logic on the model) | 70 | 42 | 39 | 100 | 99 |
-| model eye height (mV) | 161 | 152 | 148 | 173 | 150 |
-| model eye width (UI) | 0.896 | 0.888 | 0.888 | 0.888 | 0.88 |
-| model eye width at 1e-12, estimate (UI) | 0.806 | 0.79 | 0.803 | 0.792 | 0.803 |
+| model eye height (mV) | 161 | 152 | 147 | 173 | 150 |
+| model eye width (UI) | 0.896 | 0.888 | 0.896 | 0.888 | 0.88 |
+| model eye width at 1e-12, estimate (UI) | 0.805 | 0.79 | 0.803 | 0.79 | 0.802 |
 | bits run by the model at the chosen code | 1350 | 1350 | 1350 | 1350 | 1350 |
-| CPU s a simulated bit | 2.25 | 2.24 | 2.17 | 4.84 | 2.32 |
+| CPU s a simulated bit | 2.28 | 2.24 | 2.25 | 4.19 | 2.28 |
 | ripple bench: lowest code reaching 6 dB at the pad | 17 | 17 | 17 | 16 | 17 |
-| ripple bench: die supply ripple (mVpp) | 3.87 | 4.25 | 3.57 | 4.32 | 4.43 |
+| ripple bench: die supply ripple (mVpp) | 4.37 | 4.25 | 3.52 | 4.39 | 4.58 |
 | ripple bench: errors in its 127 bits | 0 | 0 | 0 | 0 | 0 |
 <!-- results:end -->
 
-In that run the spec stage took 29 minutes and the whole sign-off 36 minutes on eight cores,
-with every bench inside its limit. The benches used 12,079 CPU seconds of ngspice in all (ripple
-3513, lane 3184, launch 1823, mismatch_driver 1446, mismatch_timing 1239, calibration 772,
-mismatch_bias 103). The lane at ff_cold is repeated at 1 ps because its 2 ps run stops, which is
-why it costs twice as much a bit there. The faults stage caught all three faults in 455 s:
+In that run the spec stage took 29 minutes and the whole sign-off 35 minutes on eight cores,
+with every bench inside its limit. The benches used 11,749 CPU seconds of ngspice in all (ripple
+3458, lane 3068, launch 1986, mismatch_timing 1254, mismatch_driver 1236, calibration 642,
+mismatch_bias 105). The lane at ff_cold is repeated at 1 ps because its 2 ps run stops, which is
+why it costs about twice as much a bit there. The faults stage caught all three faults in 389 s:
 fault_logic with 19 failures of the logic bench, fault_circuit with bias_pre_room at 6.9 mV at
 ss_hot, and fault_circuit_model with the termination at 21.8% at ss_hot. The run ended SIGNOFF
 OPEN, with the three flow rows open because the flow is not built yet.
@@ -133,8 +133,8 @@ benches. The lane bench first runs the block benches that the model needs, then 
 the model, then the transistor lane, which prints its progress in simulated nanoseconds and
 names its run folder. Every figure it prints is schematic transistor simulation at the named
 corner, except those whose names begin with `model_` or `stat_`, which come from the link
-model. In the sign-off run of commit e0eec3c the lane bench at tt took 549 CPU seconds, 431 of
-them in the transistor lane (192 simulated bits at a 2 ps maximum step, 2.25 CPU seconds a bit,
+model. In the sign-off run of commit 28dcedd the lane bench at tt took 537 CPU seconds, 438 of
+them in the transistor lane (192 simulated bits at a 2 ps maximum step, 2.28 CPU seconds a bit,
 with about eight runs on the machine). `make ripple` runs the ripple bench, and the seeded
 benches run as `scripts/mite_bench mismatch_timing --corner tt` (likewise mismatch_bias and
 mismatch_driver).
