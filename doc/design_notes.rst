@@ -95,8 +95,10 @@ Lane
   Word changes moved 2 UI earlier, away from clk2g's edges, moved the stop to 1.6675 ns. The
   word inputs' sources and resistors are the deck's first elements, so w0 is the first node
   that ngspice tests for convergence and it is named whenever Newton fails across the circuit;
-  it does not locate the cause. The 1 ps repeat of that bench gave 153.2 mV and 0.784 UI with
-  0 errors in 127 bits, at 7.63 CPU s a simulated bit for both runs together.
+  it does not locate the cause. The word-input capacitance and Gear repeat trials of the item
+  above on the newer netlist, with the same outcome. The 1 ps repeat of that bench gave
+  153.2 mV and 0.784 UI with 0 errors in 127 bits, at 7.63 CPU s a simulated bit for both runs
+  together.
 - **Time step from an accuracy check.** At tt on the same stimulus, the 2 ps lane gave
   152.1 mV and 0.84 UI against 153.5 mV and 0.84 UI at 1 ps, for 3.64 against 5.92 CPU
   seconds a bit (213 bits, lead-in 5.2 ns, runs ``build/lanefast/lane_tt_2p`` and
@@ -471,8 +473,8 @@ Junctions
   of e0eec3c without junctions (ss_hot 128.1 mV and 0.800 UI, ff_hot 128.8 mV and 0.760 UI),
   with 0 errors in 127 bits at every corner. The model's errors rose to at most 16.3% (height,
   ff_hot) and 15.8% (width, ff_hot) against 20%. The ripple went to 3.52 to 4.58 mVpp, the
-  launch figures moved by under 0.06 dB, and every other row stayed met. The 3.2 ns pad transient, which no bench runs now, still stops
-  at ff_cold with junctions.
+  launch figures moved by under 0.06 dB, and every other row stayed met. The 3.2 ns pad
+  transient, which no bench runs now, still stops at ff_cold with junctions.
 - **The bias fault's patch stopped applying.** In the sign-off run of 6ad3372 the faults stage
   failed because the patch of fault_circuit carried the old device lines around its resistor
   as context, and the junction geometry had changed them. The patch was written again against
