@@ -46,7 +46,11 @@ Cdecmux nbias_mux vss {500f*cscale} $ holds nbias_mux against the tail drain's C
 Nreptailpre0 reptailpre nbias_pre vss vss nmos_lvt l=20n nfin=3 asej=1.377f adej=1.377f psej=34n pdej=34n $ one fifteenth of the predriver in 8 fins, 100 uA
 Nreptailpre1 reptailpre nbias_pre vss vss nmos_lvt l=20n nfin=3 asej=1.377f adej=1.377f psej=34n pdej=34n
 Nreptailpre2 reptailpre nbias_pre vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
-Nrepinpre replicapre vdd reptailpre vss nmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n $ one fifteenth of the input device, gate at the high level
+Nrepinpre0 replicapre vdd reptailpre vss nmos_lvt l=20n nfin=4 asej=1.836f adej=1.836f psej=34n pdej=34n $ one fifteenth of the 300-fin input device in 20 fins, gate at the high level
+Nrepinpre1 replicapre vdd reptailpre vss nmos_lvt l=20n nfin=4 asej=1.836f adej=1.836f psej=34n pdej=34n
+Nrepinpre2 replicapre vdd reptailpre vss nmos_lvt l=20n nfin=4 asej=1.836f adej=1.836f psej=34n pdej=34n
+Nrepinpre3 replicapre vdd reptailpre vss nmos_lvt l=20n nfin=4 asej=1.836f adej=1.836f psej=34n pdej=34n
+Nrepinpre4 replicapre vdd reptailpre vss nmos_lvt l=20n nfin=4 asej=1.836f adej=1.836f psej=34n pdej=34n
 Nrepldpre0 replicapre pbias_pre vdd vdd pmos_lvt l=20n nfin=3 asej=1.377f adej=1.377f psej=34n pdej=34n $ one fifteenth of the load in 8 fins
 Nrepldpre1 replicapre pbias_pre vdd vdd pmos_lvt l=20n nfin=3 asej=1.377f adej=1.377f psej=34n pdej=34n
 Nrepldpre2 replicapre pbias_pre vdd vdd pmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
