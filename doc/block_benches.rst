@@ -3,10 +3,11 @@ Block benches
 
 These are schematic figures (ngspice, ASAP7 BSIM-CMG, 0.15 fF of wire load a net) from the
 block decks in ``benches/``, each run with ``scripts/run_deck benches/NAME.sp CORNER`` while the
-blocks were sized. The circuits and decks have not changed since commit 5ce24fd. The blocks bench
-of the CI run of 5024afa reran the driver, termination and predriver-load decks at every corner
-and gave the same launch swing, de-emphasis, termination codes and load ratios as below; the
-other decks were not rerun after the last circuit change and are not part of sign-off.
+blocks were sized, on the netlists of commit 5ce24fd. The circuits have changed in several
+commits since then (the bias loops, the split matched devices, the junction geometry, the
+predriver replica and the driver's bias chain), so the tables below are a record of that netlist,
+not of the present one. The present netlist's figures come from the sign-off benches and are in
+the README's results, each with the run that made it.
 
 Driver and predrivers
 ---------------------

@@ -196,8 +196,8 @@ the item stands in ``signoff/pending``.
      - The block rows name two short benches, launch and calibration, and the
        faults aim at calibration and logic.
      - ``signoff/mite.toml``: fault_circuit_model on termination, fault_logic on
-       logic_bench, fault_circuit on the seeded de-emphasis step of
-       ``mismatch_driver``.
+       logic_bench, fault_circuit on bias_pre_room of ``mismatch_bias`` (the
+       predriver loop's balance resistor written 20k instead of 200k).
    * - P5
      - Nothing held the sequencer's bias wait.
      - moderate
