@@ -248,6 +248,30 @@ int main(int argc, char** argv)
         c.near("offset (mV)", parameters.comparator_offset * 1e3, 0.0, 1e-12);
     });
 
+    // SYMBOL PULSE
+    // One +1 symbol against -1 at code 20 through the matched lossless line: the main tap for
+    // one UI, then the post tap with the opposite sign for the next.
+    tally.run("symbol pulse at code 20: main tap, then post tap inverted", [](Case& c) {
+        const std::vector<double> step = step_response(lossless_matched(), 0.0);
+        const std::vector<double> pulse = symbol_pulse(step, ideal_taps(20, 8e-3));
+        const double arrival = 190e-12;
+        c.near("before the pulse (mV)", sample(pulse, arrival - 10e-12) * 1e3, 0.0, 0.5);
+        c.near("main cursor (mV)", sample(pulse, arrival + 0.5 * unit_interval) * 1e3, 137.5, 0.5);
+        c.near("post cursor (mV)", sample(pulse, arrival + 1.5 * unit_interval) * 1e3, -62.5, 0.5);
+        c.near("after the pulse (mV)", sample(pulse, arrival + 2.5 * unit_interval) * 1e3, 0.0, 0.5);
+    });
+
+    tally.run("symbol pulse with unequal taps in both orders", [](Case& c) {
+        const std::vector<double> step = step_response(lossless_matched(), 0.0);
+        const double arrival = 190e-12;
+        const std::vector<double> heavy = symbol_pulse(step, {6e-3, 1e-3});
+        const std::vector<double> light = symbol_pulse(step, {1e-3, 6e-3});
+        c.near("main of 6 mA (mV)", sample(heavy, arrival + 0.5 * unit_interval) * 1e3, 150.0, 0.5);
+        c.near("post of 1 mA (mV)", sample(heavy, arrival + 1.5 * unit_interval) * 1e3, -25.0, 0.5);
+        c.near("main of 1 mA (mV)", sample(light, arrival + 0.5 * unit_interval) * 1e3, 25.0, 0.5);
+        c.near("post of 6 mA (mV)", sample(light, arrival + 1.5 * unit_interval) * 1e3, -150.0, 0.5);
+    });
+
     // STATISTICAL EYE
     // With linear edges of R and a post-cursor of a, the worst neighbours close the eye
     // outside [R (1 + a) / 2, UI + R / 2], a width of UI - a R / 2.

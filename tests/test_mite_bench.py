@@ -1,0 +1,161 @@
+"""Tests of the bench script's own arithmetic: termination error, switched share, figures."""
+import importlib.machinery
+import importlib.util
+import pathlib
+import tempfile
+import unittest
+from unittest import mock
+
+SCRIPT = pathlib.Path(__file__).resolve().parent.parent / "scripts" / "mite_bench"
+
+
+def load_script():
+    # The script has no .py suffix, so it needs a loader of its own.
+    loader = importlib.machinery.SourceFileLoader("mite_bench", str(SCRIPT))
+    spec = importlib.util.spec_from_loader("mite_bench", loader)
+    module = importlib.util.module_from_spec(spec)
+    loader.exec_module(module)
+    return module
+
+
+mite_bench = load_script()
+
+
+def levels(high, low, mid=50.0, codes=4, code=2):
+    """Level tables at 50 ohm except the given values at one code."""
+    table = {name: [50.0] * codes for name in ("high", "low", "mid")}
+    table["high"][code], table["low"][code], table["mid"][code] = high, low, mid
+    return table
+
+
+# TERMINATION ERROR
+class TerminationError(unittest.TestCase):
+    def test_low_side_below_target(self):
+        self.assertAlmostEqual(mite_bench.termination_error(2, levels(52.0, 45.0)), 10.0, places=9)
+
+    def test_worst_level_in_both_orders(self):
+        self.assertAlmostEqual(mite_bench.termination_error(2, levels(45.0, 52.0)), 10.0, places=9)
+        self.assertAlmostEqual(mite_bench.termination_error(2, levels(55.0, 49.0)), 10.0, places=9)
+        self.assertAlmostEqual(mite_bench.termination_error(2, levels(49.0, 55.0)), 10.0, places=9)
+
+    def test_both_levels_low(self):
+        self.assertAlmostEqual(mite_bench.termination_error(2, levels(48.0, 46.0)), 8.0, places=9)
+
+    def test_reads_the_given_code_only(self):
+        table = levels(52.0, 45.0)
+        self.assertAlmostEqual(mite_bench.termination_error(1, table), 0.0, places=9)
+        table["low"][1] = 56.0
+        self.assertAlmostEqual(mite_bench.termination_error(1, table), 12.0, places=9)
+
+    def test_mid_level_is_not_judged(self):
+        self.assertAlmostEqual(mite_bench.termination_error(2, levels(51.0, 50.0, mid=40.0)), 2.0, places=9)
+
+    def test_missing_level_or_code_fails(self):
+        table = levels(52.0, 45.0)
+        del table["low"]
+        with self.assertRaises(KeyError):
+            mite_bench.termination_error(2, table)
+        with self.assertRaises(IndexError):
+            mite_bench.termination_error(4, levels(52.0, 45.0))
+
+
+# SWITCHED SHARE
+class SwitchedShare(unittest.TestCase):
+    def test_known_shares(self):
+        self.assertAlmostEqual(mite_bench.switched_share(7.58, 0.42), 0.895, places=9)
+        self.assertAlmostEqual(mite_bench.switched_share(6.0, 2.0), 0.5, places=9)
+        self.assertAlmostEqual(mite_bench.switched_share(8.0, 0.0), 1.0, places=9)
+
+    def test_swapped_or_broken_currents_fail(self):
+        for on, off in ((0.42, 7.58), (4.0, 4.0), (0.0, 0.0), (8.0, -0.5)):
+            with self.assertRaises(SystemExit):
+                mite_bench.switched_share(on, off)
+
+    def test_currents_scaled_by_the_share(self):
+        scaled = mite_bench.switched_currents([8.0, 5.5, 0.0], 0.75)
+        self.assertEqual(len(scaled), 3)
+        for got, want in zip(scaled, [6.0, 4.125, 0.0]):
+            self.assertAlmostEqual(got, want, places=12)
+
+    def runs(self, on, off):
+        """pad_edge with driver_run answering for the nominal and the raised supply."""
+        calls = []
+
+        def driver_run(work, corner, tcode, n, dvdd=0.0):
+            calls.append((n, dvdd))
+            tcross = 90e-12 if dvdd == 0 else 89.5e-12
+            return {"edge_ps": 17.1 if dvdd == 0 else 16.0, "tcross": tcross, "on_ma": on, "off_ma": off,
+                    "swing": 0.4, "db": 0.0}
+
+        with mock.patch.object(mite_bench, "driver_run", driver_run):
+            edge = mite_bench.pad_edge(pathlib.Path("unused"), "tt", 71)
+        return edge, calls
+
+    def test_pad_edge_from_the_code_0_transients(self):
+        edge, calls = self.runs(7.58, 0.42)
+        self.assertEqual(sorted(calls), [(0, 0.0), (0, mite_bench.DVDD)])
+        self.assertAlmostEqual(edge["switched"], 0.895, places=9)
+        self.assertAlmostEqual(edge["edge_ps"], 17.1, places=9)
+        self.assertAlmostEqual(edge["delay_ps_per_v"], -0.5 / mite_bench.DVDD, places=6)
+
+    def test_pad_edge_with_unequal_currents_in_both_orders(self):
+        edge, _ = self.runs(6.0, 2.0)
+        self.assertAlmostEqual(edge["switched"], 0.5, places=9)
+        with self.assertRaises(SystemExit):
+            self.runs(2.0, 6.0)
+
+    def test_model_parameters_carry_the_switched_currents(self):
+        codes = mite_bench.CODES
+        main = [8.0 * (64 - n) / 64 for n in range(codes)]
+        post = [8.0 * n / 64 for n in range(codes)]
+        flat = [50.0] * mite_bench.TERM_CODES
+        written = {}
+
+        def driver_run(work, corner, tcode, n, dvdd=0.0):
+            return {"edge_ps": 17.1, "tcross": 90e-12, "on_ma": 6.0, "off_ma": 2.0, "swing": 0.4, "db": 0.0}
+
+        def run_model(params, *args):
+            written["text"] = pathlib.Path(params).read_text()
+            return "term_code = 70\ndeemph_code = 12\n"
+
+        stubs = {"termination_code": lambda work, corner: 71,
+                 "driver_dc": lambda work, corner, tcode: ("", main, post),
+                 "driver_run": driver_run,
+                 "replica_table": lambda work, corner: ("", [0.5] * mite_bench.TERM_CODES, 0.525),
+                 "termination_levels": lambda work, corner: {"high": flat, "low": flat, "mid": flat},
+                 "comparator_offset": lambda work, corner, seed: (0.0, 0.0),
+                 "run_model": run_model}
+        with tempfile.TemporaryDirectory() as folder, mock.patch("builtins.print"), \
+                mock.patch.multiple(mite_bench, **stubs):
+            _, tcode, n = mite_bench.lane_codes(pathlib.Path(folder), "tt")
+        self.assertEqual((tcode, n), (70, 12))
+        values = dict(line.split(" = ") for line in written["text"].splitlines() if " = " in line)
+        self.assertAlmostEqual(float(values["i_main_ma_n0"]), 4.0, places=5)
+        self.assertAlmostEqual(float(values["i_post_ma_n0"]), 0.0, places=9)
+        self.assertAlmostEqual(float(values["i_main_ma_n20"]), 2.75, places=5)
+        self.assertAlmostEqual(float(values["i_post_ma_n20"]), 1.25, places=5)
+
+
+# FIGURES
+class Figures(unittest.TestCase):
+    def test_known_figure(self):
+        self.assertEqual(mite_bench.figure("x = 1\npad_current_ma = 7.58\n", "pad_current_ma"), 7.58)
+
+    def test_missing_or_garbled_figure_fails(self):
+        with self.assertRaises(SystemExit):
+            mite_bench.figure("pad_current_ma = 7.58\n", "pad_current_off_ma")
+        for bad in ("nan", "inf", "-inf"):
+            with self.assertRaises(SystemExit):
+                mite_bench.figure(f"pad_current_ma = {bad}\n", "pad_current_ma")
+        with self.assertRaises((SystemExit, ValueError)):
+            mite_bench.figure("pad_current_ma = 7.5.8\n", "pad_current_ma")
+
+    def test_table_in_order(self):
+        text = "term_high_ohm_c0 = 60\nterm_high_ohm_c1 = 55\nterm_high_ohm_c2 = 50\n"
+        self.assertEqual(mite_bench.table(text, "term_high_ohm_c", 3), [60.0, 55.0, 50.0])
+        with self.assertRaises(SystemExit):
+            mite_bench.table(text, "term_high_ohm_c", 4)
+
+
+if __name__ == "__main__":
+    unittest.main()
