@@ -13,9 +13,12 @@ ROOT = deck.ROOT
 MEASURE = ROOT / "build" / "meas" / "mite_measure"
 SEED_BENCH = ROOT / "benches" / "seed_driver.sp"
 REPLICA_BENCH = ROOT / "benches" / "term_replica.sp"
+PAD_BENCH = ROOT / "benches" / "driver.sp"
 UI = 62.5e-12
 CODES = 21
 PAD_CODES = (0, 16, 20)    # codes with a nominal pad transient
+SEEDED_PAD_CODES = (0, 20)  # codes with a pad transient on each of the worst seeds
+PAD_SEEDS = 3
 TARGET_OHM = 50.0
 
 # Instances that get a subcircuit of their own, so that each carries its own threshold draw
@@ -268,6 +271,77 @@ def summary(db):
     return figure(out, "deemph_step_max_db"), int(figure(out, "deemph_reversals"))
 
 
+# SEEDED PAD TRANSIENTS
+# The DC method carries the nominal pad edge, which does not hold for a seed whose predriver
+# swing collapses, so the worst seeds of the DC screen also get pad transients on their own cells.
+def pad_seeds(swing, deemph, count=PAD_SEEDS):
+    """The lowest seeds by launch swing and by de-emphasis at code 20, taken from the two lists in
+    turn until count different seeds are chosen."""
+    if set(swing) != set(deemph) or len(swing) < count:
+        raise SystemExit(f"seeds_driver: {len(swing)} seeds for {count} seeded pad transients")
+    rankings = [sorted(values, key=lambda seed: (values[seed], seed)) for values in (swing, deemph)]
+    chosen = []
+    for pair in zip(*rankings):
+        for seed in pair:
+            if seed not in chosen and len(chosen) < count:
+                chosen.append(seed)
+    return chosen
+
+
+def seeded_pad_run(work, corner, tcode, seed, n):
+    """Launch swing and de-emphasis of a pad transient on the seeded cells of the seed's DC run.
+
+    Both predrivers take their seeded copies. The driver's own termination load stays nominal,
+    as in the DC run."""
+    cells = work / f"seed_driver_s{seed}" / "cells.spice"
+    if not cells.exists():
+        raise SystemExit(f"seeds_driver: no seeded cells for seed {seed} ({cells})")
+    folder = work / f"seed_pad_s{seed}_n{n}"
+    deck.prepare(folder, corner)
+    (folder / "cells.spice").write_text(cells.read_text())
+    text = PAD_BENCH.read_text()
+    for instance, copy in (("Xpremain", "predriver_main"), ("Xprepost", "predriver_post")):
+        text, count = re.subn(rf"(?im)^({instance}\s.*\s)predriver[ \t]*$", rf"\g<1>{copy}", text)
+        if count != 1:
+            raise SystemExit(f"seeds_driver: no {instance} line on the predriver in {PAD_BENCH}")
+    seeded = folder / "driver_seeded.sp"
+    seeded.write_text(text)
+    log = deck.run(seeded, folder, {"n": n, "tcode": tcode, "dvdd": 0})
+    out = measure("pattern", folder / f"pad_n{n}.txt", "--pos", "v(padp)", "--neg", "v(padn)",
+                  "--ui", UI, "--first", figure(log, "tcross"))
+    return {"swing": figure(out, "launch_swing_vppd"), "db": figure(out, "deemph_db"),
+            "cpu_s": deck.CPU_SECONDS[str(seeded)]}
+
+
+def pad_corrected(db, pad_db):
+    """The seed's de-emphasis at every code moved onto its own pad transients at codes 0 and 20,
+    with the change interpolated linearly between them."""
+    first, last = SEEDED_PAD_CODES
+    low, high = pad_db[first] - db[first], pad_db[last] - db[last]
+    return [value + low + (high - low) * (n - first) / (last - first) for n, value in enumerate(db)]
+
+
+def seeded_pad_check(work, corner, tcode, results, curves):
+    """Pad transients on the worst seeds; each seeded row takes the worse of the two methods."""
+    seeds = pad_seeds(results["swing"], results["deemph"])
+    print(f"seeded pad transients at codes 0 and 20 on seeds {', '.join(map(str, seeds))}, "
+          f"the lowest by launch swing and by de-emphasis at code 20 in turn", flush=True)
+    cpu = 0.0
+    for seed in seeds:
+        runs = {n: seeded_pad_run(work, corner, tcode, seed, n) for n in SEEDED_PAD_CODES}
+        cpu += sum(run["cpu_s"] for run in runs.values())
+        db = pad_corrected(curves[seed], {n: run["db"] for n, run in runs.items()})
+        step, reversals = summary(db)
+        pad = {"swing": runs[0]["swing"], "deemph": runs[20]["db"], "step": step, "reversals": reversals}
+        print(f"seed {seed}, pad transient against DC method: launch swing {pad['swing']:.4f} against "
+              f"{results['swing'][seed]:.4f} Vppd, de-emphasis at code 20 {pad['deemph']:.3f} against "
+              f"{results['deemph'][seed]:.3f} dB, largest step {step:.3f} against {results['step'][seed]:.3f} dB, "
+              f"{reversals} against {results['reversals'][seed]} reversals", flush=True)
+        for key, pick in (("swing", min), ("deemph", min), ("step", max), ("reversals", max)):
+            results[key][seed] = pick(results[key][seed], pad[key])
+    print(f"seed_pad_cpu_s = {cpu:.1f}")
+
+
 # BENCH
 def bench(work, corner):
     work = pathlib.Path(work)
@@ -290,9 +364,10 @@ def bench(work, corner):
     print(f"term_error_nominal_pct = {termination_error(nominal['legs']):.3f}", flush=True)
 
     results = {key: {} for key in ("deemph", "step", "reversals", "swing", "term")}
+    curves = {}
     for seed in mismatch.SEEDS:
         run = dc_run(work, corner, seed, tcode, nominal["start"])
-        db = seeded_deemphasis(run["db"], offsets)
+        db = curves[seed] = seeded_deemphasis(run["db"], offsets)
         step, reversals = summary(db)
         results["deemph"][seed] = db[20]
         results["step"][seed] = step
@@ -302,6 +377,8 @@ def bench(work, corner):
         print(f"seed {seed}: de-emphasis {db[20]:.3f} dB at code 20, largest step {step:.3f} dB, "
               f"{reversals} reversals, launch swing {results['swing'][seed]:.4f} Vppd, "
               f"replica code {run['replica_code']}, termination error {results['term'][seed]:.3f} %", flush=True)
+
+    seeded_pad_check(work, corner, tcode, results, curves)
 
     rows = (("seed_deemph_max_db", "deemph", min, 4), ("seed_deemph_step_db", "step", max, 4),
             ("seed_deemph_reversals", "reversals", max, 0), ("seed_launch_swing_vppd", "swing", min, 4),
