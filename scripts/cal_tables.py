@@ -85,14 +85,15 @@ def predicted_offset_mv(cells_text):
     return offset
 
 
-def comparator(corner, seed, systematic_mv=0.0, span_mv=3.0, folder=None):
+def comparator(corner, seed, systematic_mv=0.0, span_mv=3.0, folder=None, prepare=deck.prepare, bench=None):
     """Offset with swap low and high at one seed (0 is nominal), by a search aimed at the predicted offset.
 
     The search is widened and run again when a threshold falls outside its reach, run again at
     a fixed 2 ps step when the integration stalls, and from the initial conditions when the
-    operating point fails."""
+    operating point fails. prepare(folder, corner) writes the header and cells, and bench
+    replaces the committed deck."""
     folder = folder or BUILD / f"comparator_{corner}" / f"seed{seed}"
-    deck.prepare(folder, corner)
+    prepare(folder, corner)
     cells = folder / "cells.spice"
     if seed:
         cells.write_text(mismatch.apply(cells.read_text(), seed, ["cal_comparator"]))
@@ -100,7 +101,7 @@ def comparator(corner, seed, systematic_mv=0.0, span_mv=3.0, folder=None):
     else:
         prediction = 0.0
     centers = {"center0_mv": prediction + systematic_mv, "center1_mv": -prediction + systematic_mv}
-    bench = deck.ROOT / "benches" / "cal_comparator.sp"
+    bench = bench or deck.ROOT / "benches" / "cal_comparator.sp"
     span, steps, fixed_step, from_zero = span_mv, SEARCH_STEPS, 0, 0
     for _ in range(4):
         params = dict(centers, span_mv=span, steps=steps, fixed_step=fixed_step, from_zero=from_zero,
@@ -111,7 +112,7 @@ def comparator(corner, seed, systematic_mv=0.0, span_mv=3.0, folder=None):
             text = deck.run(bench, folder, params, quiet=True)
         except SystemExit:
             text = None
-        log = (folder / "cal_comparator.log").read_text()
+        log = (folder / f"{pathlib.Path(bench).stem}.log").read_text()
         if text is not None:
             # A failed measurement keeps the value of the one before, so it voids the run.
             if re.search(r"(?im)^\s*meas\b.*\bfailed", text):

@@ -176,12 +176,41 @@ def committed_deck(bench, revision):
     return folder / f"{bench}.sp"
 
 
+def prepare_crossed(folder, corner):
+    """Header and cells of a crossed corner; signoff never runs these, so its files are not taken."""
+    folder.mkdir(parents=True, exist_ok=True)
+    deck.spiceinit(folder)
+    deck.write_header(folder / "header.spice", corner, deck.crossed_corners())
+    deck.write_netlist(folder / "cells.spice")
+
+
+def comparator_run(corner, folder, bench):
+    """The nominal comparator at one corner with the calibration bench's retries, its figures printed."""
+    import cal_tables
+    if corner not in deck.crossed_corners() and corner not in deck.corners():
+        raise SystemExit(f"crossed: no corner {corner}")
+    prepare = prepare_crossed if corner in deck.crossed_corners() else deck.prepare
+    found = cal_tables.comparator(corner, 0, folder=folder, prepare=prepare, bench=bench)
+    for name, value in found.items():
+        print(f"{name} = {value:.10g}")
+
+
+def run_command(bench, corner, crossed, path, folder):
+    if bench == "cal_comparator":
+        # The comparator's operating point fails at some corners, so it runs with the retries
+        # of the calibration bench instead of once.
+        return [sys.executable, str(ROOT / COMMAND), "--comparator-at", corner, "--dir", str(folder),
+                "--comparator-deck", str(path)]
+    command = [sys.executable, str(RUN_DECK), str(path)]
+    command += ["--crossed", corner] if crossed else [corner]
+    return command + ["--dir", str(folder)]
+
+
 def run_one(bench, corner, crossed, decks):
     folder = BUILD / bench / corner
     folder.mkdir(parents=True, exist_ok=True)
-    command = [sys.executable, str(RUN_DECK), str(decks.get(bench, ROOT / "benches" / f"{bench}.sp"))]
-    command += ["--crossed", corner] if crossed else [corner]
-    command += ["--dir", str(folder)]
+    path = decks.get(bench, ROOT / "benches" / f"{bench}.sp")
+    command = run_command(bench, corner, crossed, path, folder)
     environment = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
     child = subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                              env=environment)
@@ -193,7 +222,7 @@ def run_one(bench, corner, crossed, decks):
         match = FIGURE.match(line)
         if match:
             figures[match.group(1)] = float(match.group(2))
-    deck_path = pathlib.Path(command[2])
+    deck_path = pathlib.Path(path)
     commit = deck_path.parent.name if deck_path.parent.parent == BUILD / "decks" else None
     result = {"bench": bench, "corner": corner, "crossed": crossed, "exit": code, "commit": commit,
               "cpu_s": usage.ru_utime + usage.ru_stime, "figures": figures,
@@ -358,7 +387,17 @@ def main():
     parser.add_argument("--corner", action="append", help="run only at this corner (repeatable)")
     parser.add_argument("--deck", action="append", default=[],
                         help="BENCH=REVISION runs that bench's deck as committed at a git revision")
+    parser.add_argument("--comparator-at", metavar="CORNER",
+                        help="run the comparator alone at one corner into --dir, as the sweep does")
+    parser.add_argument("--comparator-deck", help="the comparator deck for --comparator-at")
+    parser.add_argument("--dir", help="run folder for --comparator-at")
     args = parser.parse_args()
+    if args.comparator_at:
+        if not args.dir:
+            parser.error("--comparator-at needs --dir")
+        comparator_run(args.comparator_at, pathlib.Path(args.dir),
+                       pathlib.Path(args.comparator_deck) if args.comparator_deck else None)
+        return
     decks = {}
     for item in args.deck:
         bench, revision = item.split("=", 1)
