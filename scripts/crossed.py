@@ -226,6 +226,7 @@ def run_one(bench, corner, crossed, decks):
     commit = deck_path.parent.name if deck_path.parent.parent == BUILD / "decks" else None
     result = {"bench": bench, "corner": corner, "crossed": crossed, "exit": code, "commit": commit,
               "cpu_s": usage.ru_utime + usage.ru_stime, "figures": figures,
+              "retries": [line for line in output.splitlines() if "run again" in line],
               "tail": output[-1500:] if code else ""}
     (folder / "crossed_result.json").write_text(json.dumps(result, indent=1))
     print(f"{bench} {corner}: exit {code}, {result['cpu_s']:.1f} CPU s", flush=True)
