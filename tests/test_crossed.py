@@ -1,4 +1,5 @@
 """Tests of the crossed-corner sweep's comparator runs."""
+import os
 import pathlib
 import sys
 import tempfile
@@ -36,7 +37,8 @@ class Comparator(unittest.TestCase):
             return outcome
 
         printed = []
-        with mock.patch.object(cal_tables.deck, "run", run), \
+        plain = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+        with mock.patch.dict(os.environ, plain, clear=True), mock.patch.object(cal_tables.deck, "run", run), \
                 mock.patch("builtins.print", lambda *args, **kwargs: printed.append(" ".join(map(str, args)))):
             crossed.comparator_run(corner, work, None)
         return params_seen, printed, work
