@@ -2,11 +2,15 @@
 
 * REFERENCE DIVIDER
 * inn is the divider's own node, brought out so that the testbench can read it and the replica node can be compared against it.
-Rtop vdd inn {10k*rscale}
-Rbottom inn divider_foot {30k*rscale}
-Ndivider divider_foot enable vss vss nmos_lvt l=20n nfin=160 asej=73.44f adej=73.44f psej=1.36u pdej=1.36u $ 33 ohm at tt, 0.03% of the ratio
+Rtop vdd inn {2.5k*rscale} $ 1.9 kohm at the node, so it settles to 0.2 mV within 25 ns of enable at ss_hot, for 66 uA while calibrating
+Rbottom inn divider_foot {7.5k*rscale}
+Ndivider0 divider_foot enable vss vss nmos_lvt l=20n nfin=160 asej=73.44f adej=73.44f psej=1.36u pdej=1.36u $ 8 ohm over the four at tt, 0.03% of the ratio
+Ndivider1 divider_foot enable vss vss nmos_lvt l=20n nfin=160 asej=73.44f adej=73.44f psej=1.36u pdej=1.36u
+Ndivider2 divider_foot enable vss vss nmos_lvt l=20n nfin=160 asej=73.44f adej=73.44f psej=1.36u pdej=1.36u
+Ndivider3 divider_foot enable vss vss nmos_lvt l=20n nfin=160 asej=73.44f adej=73.44f psej=1.36u pdej=1.36u
 Cw_divider_foot divider_foot vss {cwire*cscale}
-* Holds the node against the input pair's kickback. The time constant of 7.5 ns at tt and 10.8 ns at ss needs about 100 ns after enable to settle within 0.1 mV.
+* Holds the node against the input pair's kickback. The node rests at vdd while the divider is off,
+* and termcal waits for it on every entry.
 Cfilter inn vss {1p*cscale}
 
 * CLOCK GATE
