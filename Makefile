@@ -1,6 +1,6 @@
 CORNER ?= tt
 
-.PHONY: all meas channel netlist model test launch calibration lane ripple logic step-check wire-loads crossed mismatch-driver signoff clean
+.PHONY: all meas channel netlist model test launch calibration lane ripple cal-loop logic step-check wire-loads crossed mismatch-driver signoff clean
 
 all: meas channel netlist model
 
@@ -28,6 +28,9 @@ test: all
 # BENCHES
 launch calibration lane ripple: all
 	scripts/mite_bench $@ --corner $(CORNER)
+
+cal-loop: all
+	scripts/mite_bench cal_loop --corner $(CORNER)
 
 # RECORDED SWEEPS
 # longer than CI; each writes its results under doc/
