@@ -39,18 +39,18 @@ Nclockdriven clk500 clock_square 0 0 nmos_lvt l=20n nfin=8 asej=3.672f adej=3.67
 Cclock clk500 0 2f
 
 * RESET AND CAL_ENABLE
-* Both change 0.1 ns after a rising clk500 edge, as the sequencer's flops would. cal_enable rises
-* after three cycles low with the divider resting at vdd.
+* cal_enable rises 80 ps after the fifth rising clk500 edge, as from a flop of the sequencer, two
+* cycles after the reset release, with the divider resting at vdd from the operating point.
 Vreset reset_source 0 pwl(0 0 {reset_release} 0 {reset_release+edge} {vdd})
 Rreset reset_source rst_n {rlogic}
 Venable enable_source 0 pwl(0 0 {enable_time} 0 {enable_time+edge} {vdd})
 Renable enable_source cal_en {rlogic}
 
 * LOGIC
-* The bridges and d_cosim delay by 1 ns unless told, which moved every decision a cycle late and
-* the code onto the comparator's next sampling edge. The inputs are taken 1 ps after their
-* crossing, so comp_out is sampled before it changes, and the outputs follow the clock by a
-* flop's delay. A single threshold at half the supply keeps the inputs from reading x, which
+* The bridges and d_cosim delay by 1 ns by default, which puts every decision a cycle late and the
+* code change on the comparator's next sampling edge. The inputs are therefore taken 1 ps after
+* their crossing, so that comp_out is sampled before it changes, and the outputs follow the clock
+* by about a flop's delay. One threshold at half the supply keeps an input from reading x, which
 * Verilog would count as a second rising clock edge.
 .model logic_in adc_bridge in_low={half} in_high={half} rise_delay=1p fall_delay=1p
 .model logic_out dac_bridge out_low=0 out_high={vdd} t_rise={edge} t_fall={edge}
@@ -82,8 +82,10 @@ Xcomparator rref cal_reference swap clk500 cal_en comp_out vdd 0 cal_comparator
 Cflop comp_out 0 1f
 
 .control
-* The run stops once finished is high. Gear with a tight truncation limit lets the step grow to
-* tmax between clock edges, while the divider settles and the replica holds its trial code.
+* The run stops once finished is high. Gear with tight charge and truncation limits, as in the
+* comparator's own bench, because trap, a chgtol of 1e-15 or a 100 ps tmax stopped with 'timestep too
+* small' at a clk500 edge at tt. The time goes into the comparator's edges, not the quiet parts. A
+* 10 ps tmax moved the reference and replica node by under 2 uV over the first 30 ns (tt, 8d174d5).
 stop when v(finished) > $&finished_level
 option method=gear chgtol=1e-16 trtol=1 abstol=1e-13
 tran 2p $&tstop 0 $&tmax
@@ -110,7 +112,7 @@ foreach bit 0 1 2 3 4 5 6
   end
   let weight = 2*weight
 end
-let fail_flag = v(fail)[last] > half
+let fail_flag = v(fail)[last] gt half
 meas tran finish_time when v(finished)=$&half rise=1
 meas tran first_decision when v(code5)=$&half rise=1
 meas tran reference_first find v(cal_reference) at=$&first_decision
