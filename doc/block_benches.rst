@@ -253,3 +253,66 @@ turns its trim leg off, so the resistance rises with the code.
 649.75 MHz with a Q of 122 (known answer 649.7 MHz). With the decap's 1.5 ohm the impedance
 peak is 4.65 ohm at 668 MHz with a Q of 1.6 at tt, and 6.72 ohm at 732 MHz with a Q of 2.2 at
 ff, a decay time of about 1 ns.
+
+Calibration loop
+----------------
+
+``benches/cal_loop.sp`` closes the termination calibration on transistors. termcal runs in
+Icarus inside ngspice through d_cosim and drives the replica's code and the comparator's swap
+through bridges with 30 ps edges and 200 ohm. The replica node carries its pad and the 600 ohm
+reference, and clk500 is a sine squared by two inverters. cal_enable is low in the operating
+point, so the divider starts at vdd and its settling is in the loop. The run stops when finished
+rises and fails if termcal has not finished within the sequencer's calibration time-out.
+``scripts/mite_bench cal_loop`` then runs the model's calibration on the same corner's replica
+table and nominal comparator offset, and reads the leg at the found code at the pad's high and
+low data levels. In the transistor runs below, termcal takes its first decision 10 ns after
+cal_enable with no settling wait. The first search then ends low on the unsettled reference, so
+every corner misses the code row, and tt and the fast corners miss the termination row. The tt
+run is of f3c620e and the others of 8d174d5, whose deck differs only in comments and in how the
+fail flag is read.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - found code
+     - 51
+     - 29
+     - 27
+     - 81
+     - 81
+   * - model code
+     - 70
+     - 42
+     - 39
+     - 100
+     - 99
+   * - leg at the found code, high / low level (ohm)
+     - 43.90 / 43.95
+     - 46.19 / 46.25
+     - 46.38 / 46.59
+     - 43.02 / 43.04
+     - 43.18 / 43.38
+   * - termination error (%)
+     - 12.20
+     - 7.62
+     - 7.25
+     - 13.96
+     - 13.64
+   * - reference above its settled level at the first decision (mV)
+     - 58.1
+     - 77.1
+     - 74.4
+     - 33.0
+     - 31.7
+   * - loop deck CPU (s)
+     - 108.5
+     - 109.8
+     - 99.7
+     - 114.2
+     - 108.1
