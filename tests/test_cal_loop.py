@@ -97,6 +97,38 @@ class Compare(unittest.TestCase):
             cal_loop.compare(60, 60, short)
 
 
+# LOG CHECK
+HALT = ("1 : condition met: stop  when v(finished) > 0.63\n"
+        "doAnalyses: Too many iterations without convergence\n\ntran simulation interrupted\n")
+
+
+class CheckLog(unittest.TestCase):
+    def test_stop_halt_passes(self):
+        cal_loop.check_log("Initial Transient Solution\n" + HALT + printout(), 0)
+
+    def test_aborted_run_fails(self):
+        aborted = ("doAnalyses: TRAN:  Timestep too small; time = 5.2e-10, timestep = 6.25e-23: cause unrecorded.\n"
+                   "tran simulation(s) aborted\n")
+        for text in (aborted + printout(), HALT + aborted + printout()):
+            with self.assertRaises(SystemExit):
+                cal_loop.check_log(text, 0)
+
+    def test_convergence_failure_without_the_stop_fails(self):
+        text = HALT.replace("1 : condition met: stop  when v(finished) > 0.63\n", "")
+        with self.assertRaises(SystemExit):
+            cal_loop.check_log(text + printout(), 0)
+
+    def test_second_halt_or_exit_status_fails(self):
+        with self.assertRaises(SystemExit):
+            cal_loop.check_log(HALT + HALT + printout(), 0)
+        with self.assertRaises(SystemExit):
+            cal_loop.check_log(HALT + printout(), 1)
+
+    def test_error_line_fails(self):
+        with self.assertRaises(SystemExit):
+            cal_loop.check_log("error: termcal did not finish within 2.6E-07 s\n", 0)
+
+
 # TIME-OUT FROM THE RTL
 class CalibrationTimeout(unittest.TestCase):
     def sequencer(self, folder, body):
