@@ -35,6 +35,20 @@ let bias_current_ua = -i(vsupply)*1e6
 echo "pre_error_mv = $&pre_error_mv"
 echo "mux_error_mv = $&mux_error_mv"
 echo "bias_current_ua = $&bias_current_ua"
+
+* REPLICA TAIL MARGIN
+* Vds - Vdsat of the predriver replica tail, the smallest of its instances
+let margin0 = (v(xbias.reptailpre) - @n.xbias.nreptailpre0[vdssat])*1000
+let margin1 = (v(xbias.reptailpre) - @n.xbias.nreptailpre1[vdssat])*1000
+let margin2 = (v(xbias.reptailpre) - @n.xbias.nreptailpre2[vdssat])*1000
+let pre_tail_margin_mv = margin0
+if margin1 < pre_tail_margin_mv
+  let pre_tail_margin_mv = margin1
+end
+if margin2 < pre_tail_margin_mv
+  let pre_tail_margin_mv = margin2
+end
+echo "pre_tail_margin_mv = $&pre_tail_margin_mv"
 let pre_op_v = v(pbias_pre)
 let mux_op_v = v(pbias_mux)
 setplot const

@@ -1,17 +1,17 @@
 .subckt bias iref nbias_mux nbias_pre nbias_drv pbias_mux pbias_pre vdd vss cwire=0.15f
 
 * DRIVER AND PREDRIVER REFERENCE
-* The diode sits under a copy of a driver switch at its current density, so its drain rests
-* near the driver source node and the predriver tail node. The 64 driver tail units and the
-* predriver tails, all at 12.5 uA a fin, then mirror it without a drain-voltage error.
-Ncasdrv iref vdd refdrv vss nmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n $ 12.5 uA a fin like the main pair at 8 mA, one instance since it only sets a drain voltage
+* The diode runs at 12.5 uA a fin under a cascode whose gate is at vdd. nbias_pre sets the
+* predriver tails and the predriver replica tail at that density. nbias_drv goes only to the
+* driver's own local bias chain, which sets the current and density of its tail units.
+Ncasdrv iref vdd refdrv vss nmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n $ 12.5 uA a fin, one instance since it only sets the diode's drain voltage
 Nrefdrv0 refdrv iref vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n $ 100 uA at the tail density, four instances so one offset moves the driver current by half as much
 Nrefdrv1 refdrv iref vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
 Nrefdrv2 refdrv iref vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
 Nrefdrv3 refdrv iref vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
 Rfiltdrv iref nbias_drv {2k*rscale} $ 1 ns filter with the decoupling below
-Cdecdrv nbias_drv vss {500f*cscale} $ holds nbias_drv against the tail drains' Cgd
-Rfiltpre iref nbias_pre {2k*rscale} $ separate line, so predriver kicks stay off the driver tails
+Cdecdrv nbias_drv vss {500f*cscale} $ holds nbias_drv against Cgd kicks from the driver
+Rfiltpre iref nbias_pre {2k*rscale} $ separate line, so predriver kicks stay off the driver's bias
 Cdecpre nbias_pre vss {500f*cscale} $ holds nbias_pre against the tail drains' Cgd
 
 * MIRROR TO PMOS

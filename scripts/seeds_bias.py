@@ -11,6 +11,7 @@ import mismatch  # noqa: E402
 DECK = deck.ROOT / "benches" / "bias_op.sp"
 LOOPS = ["pre", "mux"]
 FIGURES = ["error_mv", "loop_gain_vv", "room_floor_mv", "room_rail_mv"]
+TAIL_MARGIN = "pre_tail_margin_mv"  # Vds - Vdsat of the predriver replica tail
 
 
 def figure(text, name):
@@ -27,8 +28,9 @@ def figure(text, name):
 
 
 def loop_figures(text):
-    """Each loop's replica error, loop gain and room to floor and rail, from one run's printout."""
-    result = {}
+    """Each loop's replica error, loop gain and room to floor and rail, and the predriver replica
+    tail's margin above Vdsat, from one run's printout."""
+    result = {TAIL_MARGIN: figure(text, TAIL_MARGIN)}
     for loop in LOOPS:
         for name in FIGURES:
             result[f"{loop}_{name}"] = figure(text, f"{loop}_{name}")
@@ -41,10 +43,13 @@ def worst(runs, reference_gain):
     """Worst figures over runs, a list of (seed, figures) with seed 0 nominal.
 
     Error is the largest |replica - target|. Room is the smaller of the two sides, and its
-    worst is the smallest. Gain ratio is the loop gain over reference_gain, the tt nominal."""
+    worst is the smallest. Gain ratio is the loop gain over reference_gain, the tt nominal.
+    The replica tail's margin is the smallest."""
     if not runs:
         raise SystemExit("seeds_bias: no runs")
     result = {}
+    margin = [(figures[TAIL_MARGIN], seed) for seed, figures in runs]
+    result["bias_pre_tail_margin_mv"], result["bias_pre_tail_margin_worst_seed"] = min(margin)
     for loop in LOOPS:
         if not reference_gain.get(loop, 0) > 0:
             raise SystemExit(f"seeds_bias: no tt reference gain for the {loop} loop")
@@ -96,6 +101,7 @@ def bench(work, corner):
         print(f"bias_{loop}_nominal_error_mv = {nominal_figures[f'{loop}_error_mv']:.3f}")
         print(f"bias_{loop}_nominal_loop_gain_vv = {nominal_figures[f'{loop}_loop_gain_vv']:.1f}")
         print(f"bias_{loop}_tt_loop_gain_vv = {reference_gain[loop]:.1f}")
+    print(f"bias_pre_nominal_tail_margin_mv = {nominal_figures[TAIL_MARGIN]:.1f}")
     for name, value in worst(runs, reference_gain).items():
         print(f"{name} = {value}" if name.endswith("_seed") else f"{name} = {value:.3f}")
     print(f"bias_seeds = {len(runs) - 1}")

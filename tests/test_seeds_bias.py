@@ -7,8 +7,8 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "scripts
 import seeds_bias  # noqa: E402
 
 
-def printout(pre=(1.0, 100.0, 50.0, 80.0), mux=(-2.0, 120.0, 90.0, 60.0)):
-    lines = []
+def printout(pre=(1.0, 100.0, 50.0, 80.0), mux=(-2.0, 120.0, 90.0, 60.0), tail_margin=45.0):
+    lines = [f"pre_tail_margin_mv = {tail_margin}"]
     for loop, values in (("pre", pre), ("mux", mux)):
         for name, value in zip(seeds_bias.FIGURES, values):
             lines.append(f"{loop}_{name} = {value}")
@@ -28,6 +28,11 @@ class LoopFigures(unittest.TestCase):
 
     def test_missing_figure_fails(self):
         text = printout().replace("mux_room_floor_mv = 90.0\n", "")
+        with self.assertRaises(SystemExit):
+            seeds_bias.loop_figures(text)
+
+    def test_missing_tail_margin_fails(self):
+        text = printout().replace("pre_tail_margin_mv = 45.0\n", "")
         with self.assertRaises(SystemExit):
             seeds_bias.loop_figures(text)
 
@@ -70,6 +75,14 @@ class Worst(unittest.TestCase):
             result = seeds_bias.worst(self.runs(order), REFERENCE)
             self.assertEqual(result["bias_mux_gain_ratio"], 0.25)
             self.assertEqual(result["bias_mux_gain_worst_seed"], 0)
+
+    def test_tail_margin_is_smallest_in_both_orders(self):
+        wide = printout(tail_margin=62.0)
+        narrow = printout(tail_margin=-8.0)
+        for order in ([(0, wide), (7, narrow)], [(7, narrow), (0, wide)]):
+            result = seeds_bias.worst(self.runs(order), REFERENCE)
+            self.assertEqual(result["bias_pre_tail_margin_mv"], -8.0)
+            self.assertEqual(result["bias_pre_tail_margin_worst_seed"], 7)
 
     def test_no_runs_or_reference_fails(self):
         with self.assertRaises(SystemExit):
