@@ -38,15 +38,12 @@ echo "bias_current_ua = $&bias_current_ua"
 
 * REPLICA TAIL MARGIN
 * Vds - Vdsat of the predriver replica tail, the smallest of its instances
-let margin0 = (v(xbias.reptailpre) - @n.xbias.nreptailpre0[vdssat])*1000
-let margin1 = (v(xbias.reptailpre) - @n.xbias.nreptailpre1[vdssat])*1000
-let margin2 = (v(xbias.reptailpre) - @n.xbias.nreptailpre2[vdssat])*1000
-let pre_tail_margin_mv = margin0
-if margin1 < pre_tail_margin_mv
-  let pre_tail_margin_mv = margin1
-end
-if margin2 < pre_tail_margin_mv
-  let pre_tail_margin_mv = margin2
+let pre_tail_margin_mv = 1e9
+foreach index 0 1 2 3 4 5 6 7
+  let margin = (v(xbias.reptailpre) - @n.xbias.nreptailpre{$index}[vdssat])*1000
+  if margin < pre_tail_margin_mv
+    let pre_tail_margin_mv = margin
+  end
 end
 echo "pre_tail_margin_mv = $&pre_tail_margin_mv"
 let pre_op_v = v(pbias_pre)

@@ -4,11 +4,18 @@
 * The diode runs at 12.5 uA a fin under a cascode whose gate is at vdd. nbias_pre sets the
 * predriver tails and the predriver replica tail at that density. nbias_drv goes only to the
 * driver's own local bias chain, which sets the current and density of its tail units.
-Ncasdrv iref vdd refdrv vss nmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n $ 12.5 uA a fin, one instance since it only sets the diode's drain voltage
-Nrefdrv0 refdrv iref vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n $ 100 uA at the tail density, four instances so one offset moves the driver current by half as much
-Nrefdrv1 refdrv iref vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
-Nrefdrv2 refdrv iref vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
-Nrefdrv3 refdrv iref vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
+Ncasdrv0 iref vdd refdrv vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n $ 12.5 uA a fin, four instances since the diode works below its Vdsat at ss_hot and its gate follows this drain level
+Ncasdrv1 iref vdd refdrv vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
+Ncasdrv2 iref vdd refdrv vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
+Ncasdrv3 iref vdd refdrv vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
+Nrefdrv0 refdrv iref vss vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n $ 100 uA at the tail density, eight instances since every tail current follows this diode
+Nrefdrv1 refdrv iref vss vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
+Nrefdrv2 refdrv iref vss vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
+Nrefdrv3 refdrv iref vss vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
+Nrefdrv4 refdrv iref vss vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
+Nrefdrv5 refdrv iref vss vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
+Nrefdrv6 refdrv iref vss vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
+Nrefdrv7 refdrv iref vss vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
 Rfiltdrv iref nbias_drv {2k*rscale} $ 1 ns filter with the decoupling below
 Cdecdrv nbias_drv vss {500f*cscale} $ holds nbias_drv against Cgd kicks from the driver
 Rfiltpre iref nbias_pre {2k*rscale} $ separate line, so predriver kicks stay off the driver's bias
@@ -24,11 +31,15 @@ Nsrcmux0 nbias_mux pmirror vdd vdd pmos_lvt l=20n nfin=7 asej=3.213f adej=3.213f
 Nsrcmux1 nbias_mux pmirror vdd vdd pmos_lvt l=20n nfin=6 asej=2.754f adej=2.754f psej=68n pdej=68n
 
 * AMPLIFIER BIAS
-* One diode for the tails and pull-downs of both error amplifiers, so their currents track.
-Nampsource0 amp_bias pmirror vdd vdd pmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n $ 6 uA
+* One diode for the tails of both error amplifiers, so their currents track.
+Nampsource0 amp_bias pmirror vdd vdd pmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n $ 12 uA, four instances since every amplifier current follows it
 Nampsource1 amp_bias pmirror vdd vdd pmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
-Nampdiode0 amp_bias amp_bias vss vss nmos_lvt l=20n nfin=12 asej=5.508f adej=5.508f psej=102n pdej=102n $ 0.25 uA a fin, deep in weak inversion so the pull-downs saturate low
+Nampsource2 amp_bias pmirror vdd vdd pmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
+Nampsource3 amp_bias pmirror vdd vdd pmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
+Nampdiode0 amp_bias amp_bias vss vss nmos_lvt l=20n nfin=12 asej=5.508f adej=5.508f psej=102n pdej=102n $ 0.25 uA a fin, the tails' density
 Nampdiode1 amp_bias amp_bias vss vss nmos_lvt l=20n nfin=12 asej=5.508f adej=5.508f psej=102n pdej=102n
+Nampdiode2 amp_bias amp_bias vss vss nmos_lvt l=20n nfin=12 asej=5.508f adej=5.508f psej=102n pdej=102n
+Nampdiode3 amp_bias amp_bias vss vss nmos_lvt l=20n nfin=12 asej=5.508f adej=5.508f psej=102n pdej=102n
 
 * MUX TAIL DIODE
 * One sixteenth of a conducting mux branch, so the diode drain rests at the mux tail node.
@@ -42,18 +53,29 @@ Nrefmux2 refmux nbias_mux vss vss nmos_lvt l=20n nfin=5 asej=2.295f adej=2.295f 
 Cdecmux nbias_mux vss {500f*cscale} $ holds nbias_mux against the tail drain's Cgd
 
 * PREDRIVER REPLICA HALF-CELL
-* The tail and load set where pbias_pre rests, so they get three instances each.
-Nreptailpre0 reptailpre nbias_pre vss vss nmos_lvt l=20n nfin=3 asej=1.377f adej=1.377f psej=34n pdej=34n $ one fifteenth of the predriver in 8 fins, 100 uA
-Nreptailpre1 reptailpre nbias_pre vss vss nmos_lvt l=20n nfin=3 asej=1.377f adej=1.377f psej=34n pdej=34n
-Nreptailpre2 reptailpre nbias_pre vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
+* The tail and load set where pbias_pre rests, which is close to ground at ss_hot, so each is
+* eight single-fin instances.
+Nreptailpre0 reptailpre nbias_pre vss vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n $ one fifteenth of the predriver tail in 8 fins, 100 uA
+Nreptailpre1 reptailpre nbias_pre vss vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
+Nreptailpre2 reptailpre nbias_pre vss vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
+Nreptailpre3 reptailpre nbias_pre vss vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
+Nreptailpre4 reptailpre nbias_pre vss vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
+Nreptailpre5 reptailpre nbias_pre vss vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
+Nreptailpre6 reptailpre nbias_pre vss vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
+Nreptailpre7 reptailpre nbias_pre vss vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
 Nrepinpre0 replicapre vdd reptailpre vss nmos_lvt l=20n nfin=4 asej=1.836f adej=1.836f psej=34n pdej=34n $ one fifteenth of the 300-fin input device in 20 fins, gate at the high level
 Nrepinpre1 replicapre vdd reptailpre vss nmos_lvt l=20n nfin=4 asej=1.836f adej=1.836f psej=34n pdej=34n
 Nrepinpre2 replicapre vdd reptailpre vss nmos_lvt l=20n nfin=4 asej=1.836f adej=1.836f psej=34n pdej=34n
 Nrepinpre3 replicapre vdd reptailpre vss nmos_lvt l=20n nfin=4 asej=1.836f adej=1.836f psej=34n pdej=34n
 Nrepinpre4 replicapre vdd reptailpre vss nmos_lvt l=20n nfin=4 asej=1.836f adej=1.836f psej=34n pdej=34n
-Nrepldpre0 replicapre pbias_pre vdd vdd pmos_lvt l=20n nfin=3 asej=1.377f adej=1.377f psej=34n pdej=34n $ one fifteenth of the load in 8 fins
-Nrepldpre1 replicapre pbias_pre vdd vdd pmos_lvt l=20n nfin=3 asej=1.377f adej=1.377f psej=34n pdej=34n
-Nrepldpre2 replicapre pbias_pre vdd vdd pmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
+Nrepldpre0 replicapre pbias_pre vdd vdd pmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n $ one fifteenth of the load in 8 fins
+Nrepldpre1 replicapre pbias_pre vdd vdd pmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
+Nrepldpre2 replicapre pbias_pre vdd vdd pmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
+Nrepldpre3 replicapre pbias_pre vdd vdd pmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
+Nrepldpre4 replicapre pbias_pre vdd vdd pmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
+Nrepldpre5 replicapre pbias_pre vdd vdd pmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
+Nrepldpre6 replicapre pbias_pre vdd vdd pmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
+Nrepldpre7 replicapre pbias_pre vdd vdd pmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
 
 * PREDRIVER TARGET
 * vdd less 0.25 V at 0.7 V, a ratio so that rscale cancels
@@ -64,8 +86,10 @@ Rbotpre targetpre vss {90k*rscale}
 * A two-stage amplifier with a tail, so the first stage holds its gain wherever the output
 * must sit. Its offset is the replica error, and the input pair's threshold mismatch is most
 * of it, so the pair takes most of the instances.
-Ntailpre0 tailpre amp_bias vss vss nmos_lvt l=20n nfin=32 asej=14.69f adej=14.69f psej=272n pdej=272n $ about 9 uA a side, both inputs in weak inversion
-Ntailpre1 tailpre amp_bias vss vss nmos_lvt l=20n nfin=32 asej=14.69f adej=14.69f psej=272n pdej=272n
+Ntailpre0 tailpre amp_bias vss vss nmos_lvt l=20n nfin=16 asej=7.344f adej=7.344f psej=136n pdej=136n $ about 9 uA a side, both inputs in weak inversion
+Ntailpre1 tailpre amp_bias vss vss nmos_lvt l=20n nfin=16 asej=7.344f adej=7.344f psej=136n pdej=136n
+Ntailpre2 tailpre amp_bias vss vss nmos_lvt l=20n nfin=16 asej=7.344f adej=7.344f psej=136n pdej=136n
+Ntailpre3 tailpre amp_bias vss vss nmos_lvt l=20n nfin=16 asej=7.344f adej=7.344f psej=136n pdej=136n
 * input pair, 9 instances a side in 32 fins for about 4.7 mV of the offset sigma
 Ntargetpre0 mirrorpre targetpre tailpre vss nmos_lvt l=20n nfin=4 asej=1.836f adej=1.836f psej=34n pdej=34n $ 0.3 uA a fin, so the tail keeps 55 mV above its Vdsat at ss_cold
 Ntargetpre1 mirrorpre targetpre tailpre vss nmos_lvt l=20n nfin=4 asej=1.836f adej=1.836f psej=34n pdej=34n
@@ -96,16 +120,41 @@ Nmirrorpre2 gainpre mirrorpre mirrorsourcepre vdd pmos_lvt l=20n nfin=5 asej=2.2
 Rbalancepre gainpre mirrorpre {200k*rscale} $ first-stage gain for 60 degrees of phase margin at ff_cold, no current at balance
 
 * PREDRIVER OUTPUT STAGE
-* The pull-up is a quarter of one mirror load and the pull-down a quarter of half the tail, so
-* the two balance with the first stage at rest and the output may sit anywhere above the floor.
-* The pull-down's offset moves both the replica error and the loop's floor at ss_hot, so it
-* keeps four instances.
+* At ss_hot pbias_pre rests at 52 mV (mismatch_bias nominal, transistors), where a pull-down on
+* a fixed gate would be in triode and the loop would lose its gain. The pull-down gate is driven
+* from flippre instead, where a copy of the mirror output meets a copy of the mirror diode, so
+* the pull-down keeps its current almost down to ground. Cflippre keeps that path
+* slow, so the pull-up still sets the crossover.
 Routpre vdd outsourcepre {32k*rscale} $ four times Rdiodepre for a quarter of its current
 Npulluppre pbias_pre gainpre outsourcepre vdd pmos_lvt l=20n nfin=4 asej=1.836f adej=1.836f psej=34n pdej=34n $ 2 uA, a quarter of one mirror load
-Npulldownpre0 pbias_pre amp_bias vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n $ 2 uA in weak inversion, saturated down to about 0.1 V at ss_hot
-Npulldownpre1 pbias_pre amp_bias vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
-Npulldownpre2 pbias_pre amp_bias vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
-Npulldownpre3 pbias_pre amp_bias vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
+Rcopypre vdd copysourcepre {8k*rscale} $ matched to Rmirrorpre
+Ncopypre0 flippre gainpre copysourcepre vdd pmos_lvt l=20n nfin=4 asej=1.836f adej=1.836f psej=34n pdej=34n $ matched to Nmirrorpre, four instances since the pair's offset moves gainpre
+Ncopypre1 flippre gainpre copysourcepre vdd pmos_lvt l=20n nfin=4 asej=1.836f adej=1.836f psej=34n pdej=34n
+Ncopypre2 flippre gainpre copysourcepre vdd pmos_lvt l=20n nfin=4 asej=1.836f adej=1.836f psej=34n pdej=34n
+Ncopypre3 flippre gainpre copysourcepre vdd pmos_lvt l=20n nfin=4 asej=1.836f adej=1.836f psej=34n pdej=34n
+Rcopyrefpre vdd copyrefsourcepre {8k*rscale} $ matched to Rmirrorpre
+Ncopyrefpre0 copydiodepre mirrorpre copyrefsourcepre vdd pmos_lvt l=20n nfin=4 asej=1.836f adej=1.836f psej=34n pdej=34n $ matched to Ncopypre
+Ncopyrefpre1 copydiodepre mirrorpre copyrefsourcepre vdd pmos_lvt l=20n nfin=4 asej=1.836f adej=1.836f psej=34n pdej=34n
+Ncopyrefpre2 copydiodepre mirrorpre copyrefsourcepre vdd pmos_lvt l=20n nfin=4 asej=1.836f adej=1.836f psej=34n pdej=34n
+Ncopyrefpre3 copydiodepre mirrorpre copyrefsourcepre vdd pmos_lvt l=20n nfin=4 asej=1.836f adej=1.836f psej=34n pdej=34n
+Rcopydiodepre copydiodesourcepre vss {8k*rscale} $ degenerated like the PMOS copies
+Rsinkpre sinksourcepre vss {8k*rscale} $ matched to Rcopydiodepre
+Ncopydiodepre0 copydiodepre copydiodepre copydiodesourcepre vss nmos_lvt l=20n nfin=4 asej=1.836f adej=1.836f psej=34n pdej=34n $ takes the mirror side's current, so flippre balances at gainpre = mirrorpre on every seed
+Ncopydiodepre1 copydiodepre copydiodepre copydiodesourcepre vss nmos_lvt l=20n nfin=4 asej=1.836f adej=1.836f psej=34n pdej=34n
+Ncopydiodepre2 copydiodepre copydiodepre copydiodesourcepre vss nmos_lvt l=20n nfin=4 asej=1.836f adej=1.836f psej=34n pdej=34n
+Ncopydiodepre3 copydiodepre copydiodepre copydiodesourcepre vss nmos_lvt l=20n nfin=4 asej=1.836f adej=1.836f psej=34n pdej=34n
+Nsinkpre0 flippre copydiodepre sinksourcepre vss nmos_lvt l=20n nfin=4 asej=1.836f adej=1.836f psej=34n pdej=34n $ takes the mirror side's current, as Ncopydiodepre
+Nsinkpre1 flippre copydiodepre sinksourcepre vss nmos_lvt l=20n nfin=4 asej=1.836f adej=1.836f psej=34n pdej=34n
+Nsinkpre2 flippre copydiodepre sinksourcepre vss nmos_lvt l=20n nfin=4 asej=1.836f adej=1.836f psej=34n pdej=34n
+Nsinkpre3 flippre copydiodepre sinksourcepre vss nmos_lvt l=20n nfin=4 asej=1.836f adej=1.836f psej=34n pdej=34n
+Cflippre flippre vss {2p*cscale} $ slow pole of the pull-down path
+Nflippre pulldowngatepre flippre vdd vdd pmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n $ 2 uA in two fins, so flippre sits low enough for the copy to stay saturated
+Npulldowndiodepre0 pulldowngatepre pulldowngatepre vss vss nmos_lvt l=20n nfin=4 asej=1.836f adej=1.836f psej=34n pdej=34n $ matched to the pull-down
+Npulldowndiodepre1 pulldowngatepre pulldowngatepre vss vss nmos_lvt l=20n nfin=4 asej=1.836f adej=1.836f psej=34n pdej=34n
+Npulldownpre0 pbias_pre pulldowngatepre vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n $ 2 uA at rest, four instances
+Npulldownpre1 pbias_pre pulldowngatepre vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
+Npulldownpre2 pbias_pre pulldowngatepre vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
+Npulldownpre3 pbias_pre pulldowngatepre vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
 Cdompre pbias_pre vdd {2p*cscale} $ dominant pole, and the load gates follow vdd
 
 * PREDRIVER START-UP
@@ -134,8 +183,10 @@ Rbotmux targetmux vss {80k*rscale}
 * MUX ERROR AMPLIFIER
 * The same amplifier as the predriver loop's, with one instance less a side in the pair
 * because the mux loop keeps more room at ss_hot.
-Ntailmux0 tailmux amp_bias vss vss nmos_lvt l=20n nfin=32 asej=14.69f adej=14.69f psej=272n pdej=272n $ about 9 uA a side, both inputs in weak inversion
-Ntailmux1 tailmux amp_bias vss vss nmos_lvt l=20n nfin=32 asej=14.69f adej=14.69f psej=272n pdej=272n
+Ntailmux0 tailmux amp_bias vss vss nmos_lvt l=20n nfin=16 asej=7.344f adej=7.344f psej=136n pdej=136n $ about 9 uA a side, both inputs in weak inversion
+Ntailmux1 tailmux amp_bias vss vss nmos_lvt l=20n nfin=16 asej=7.344f adej=7.344f psej=136n pdej=136n
+Ntailmux2 tailmux amp_bias vss vss nmos_lvt l=20n nfin=16 asej=7.344f adej=7.344f psej=136n pdej=136n
+Ntailmux3 tailmux amp_bias vss vss nmos_lvt l=20n nfin=16 asej=7.344f adej=7.344f psej=136n pdej=136n
 * input pair, 8 instances a side in 32 fins for 5 mV of the offset sigma
 Ntargetmux0 mirrormux targetmux tailmux vss nmos_lvt l=20n nfin=4 asej=1.836f adej=1.836f psej=34n pdej=34n $ 0.3 uA a fin, so the tail keeps 55 mV above its Vdsat at ss_cold
 Ntargetmux1 mirrormux targetmux tailmux vss nmos_lvt l=20n nfin=4 asej=1.836f adej=1.836f psej=34n pdej=34n
@@ -163,12 +214,38 @@ Nmirrormux1 gainmux mirrormux mirrorsourcemux vdd pmos_lvt l=20n nfin=8 asej=3.6
 Rbalancemux gainmux mirrormux {200k*rscale} $ first-stage gain for 60 degrees of phase margin at ff_cold, no current at balance
 
 * MUX OUTPUT STAGE
+* The same stage as the predriver loop's, because pbias_mux also comes within 50 mV of ground
+* at ss_hot on some seeds (mismatch_bias, transistors).
 Routmux vdd outsourcemux {32k*rscale} $ four times Rdiodemux for a quarter of its current
 Npullupmux pbias_mux gainmux outsourcemux vdd pmos_lvt l=20n nfin=4 asej=1.836f adej=1.836f psej=34n pdej=34n $ 2 uA, a quarter of one mirror load
-Npulldownmux0 pbias_mux amp_bias vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n $ 2 uA in weak inversion, four instances for the loop's rail side at ss_hot
-Npulldownmux1 pbias_mux amp_bias vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
-Npulldownmux2 pbias_mux amp_bias vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
-Npulldownmux3 pbias_mux amp_bias vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
+Rcopymux vdd copysourcemux {8k*rscale} $ matched to Rmirrormux
+Ncopymux0 flipmux gainmux copysourcemux vdd pmos_lvt l=20n nfin=4 asej=1.836f adej=1.836f psej=34n pdej=34n $ matched to Nmirrormux
+Ncopymux1 flipmux gainmux copysourcemux vdd pmos_lvt l=20n nfin=4 asej=1.836f adej=1.836f psej=34n pdej=34n
+Ncopymux2 flipmux gainmux copysourcemux vdd pmos_lvt l=20n nfin=4 asej=1.836f adej=1.836f psej=34n pdej=34n
+Ncopymux3 flipmux gainmux copysourcemux vdd pmos_lvt l=20n nfin=4 asej=1.836f adej=1.836f psej=34n pdej=34n
+Rcopyrefmux vdd copyrefsourcemux {8k*rscale} $ matched to Rmirrormux
+Ncopyrefmux0 copydiodemux mirrormux copyrefsourcemux vdd pmos_lvt l=20n nfin=4 asej=1.836f adej=1.836f psej=34n pdej=34n $ matched to Ncopymux
+Ncopyrefmux1 copydiodemux mirrormux copyrefsourcemux vdd pmos_lvt l=20n nfin=4 asej=1.836f adej=1.836f psej=34n pdej=34n
+Ncopyrefmux2 copydiodemux mirrormux copyrefsourcemux vdd pmos_lvt l=20n nfin=4 asej=1.836f adej=1.836f psej=34n pdej=34n
+Ncopyrefmux3 copydiodemux mirrormux copyrefsourcemux vdd pmos_lvt l=20n nfin=4 asej=1.836f adej=1.836f psej=34n pdej=34n
+Rcopydiodemux copydiodesourcemux vss {8k*rscale} $ degenerated like the PMOS copies
+Rsinkmux sinksourcemux vss {8k*rscale} $ matched to Rcopydiodemux
+Ncopydiodemux0 copydiodemux copydiodemux copydiodesourcemux vss nmos_lvt l=20n nfin=4 asej=1.836f adej=1.836f psej=34n pdej=34n $ takes the mirror side's current, as Ncopydiodepre
+Ncopydiodemux1 copydiodemux copydiodemux copydiodesourcemux vss nmos_lvt l=20n nfin=4 asej=1.836f adej=1.836f psej=34n pdej=34n
+Ncopydiodemux2 copydiodemux copydiodemux copydiodesourcemux vss nmos_lvt l=20n nfin=4 asej=1.836f adej=1.836f psej=34n pdej=34n
+Ncopydiodemux3 copydiodemux copydiodemux copydiodesourcemux vss nmos_lvt l=20n nfin=4 asej=1.836f adej=1.836f psej=34n pdej=34n
+Nsinkmux0 flipmux copydiodemux sinksourcemux vss nmos_lvt l=20n nfin=4 asej=1.836f adej=1.836f psej=34n pdej=34n $ matched to Ncopydiodemux
+Nsinkmux1 flipmux copydiodemux sinksourcemux vss nmos_lvt l=20n nfin=4 asej=1.836f adej=1.836f psej=34n pdej=34n
+Nsinkmux2 flipmux copydiodemux sinksourcemux vss nmos_lvt l=20n nfin=4 asej=1.836f adej=1.836f psej=34n pdej=34n
+Nsinkmux3 flipmux copydiodemux sinksourcemux vss nmos_lvt l=20n nfin=4 asej=1.836f adej=1.836f psej=34n pdej=34n
+Cflipmux flipmux vss {2p*cscale} $ matched to Cflippre
+Nflipmux pulldowngatemux flipmux vdd vdd pmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n $ matched to Nflippre
+Npulldowndiodemux0 pulldowngatemux pulldowngatemux vss vss nmos_lvt l=20n nfin=4 asej=1.836f adej=1.836f psej=34n pdej=34n $ matched to the pull-down
+Npulldowndiodemux1 pulldowngatemux pulldowngatemux vss vss nmos_lvt l=20n nfin=4 asej=1.836f adej=1.836f psej=34n pdej=34n
+Npulldownmux0 pbias_mux pulldowngatemux vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n $ 2 uA at rest, four instances
+Npulldownmux1 pbias_mux pulldowngatemux vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
+Npulldownmux2 pbias_mux pulldowngatemux vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
+Npulldownmux3 pbias_mux pulldowngatemux vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
 Cdommux pbias_mux vdd {2p*cscale} $ dominant pole, and the load gates follow vdd
 
 * MUX START-UP
@@ -196,6 +273,13 @@ Cw_gainpre gainpre vss {cwire*cscale}
 Cw_diodesourcepre diodesourcepre vss {cwire*cscale}
 Cw_mirrorsourcepre mirrorsourcepre vss {cwire*cscale}
 Cw_outsourcepre outsourcepre vss {cwire*cscale}
+Cw_copysourcepre copysourcepre vss {cwire*cscale}
+Cw_flippre flippre vss {cwire*cscale}
+Cw_copyrefsourcepre copyrefsourcepre vss {cwire*cscale}
+Cw_copydiodepre copydiodepre vss {cwire*cscale}
+Cw_copydiodesourcepre copydiodesourcepre vss {cwire*cscale}
+Cw_sinksourcepre sinksourcepre vss {cwire*cscale}
+Cw_pulldowngatepre pulldowngatepre vss {cwire*cscale}
 Cw_startgatepre startgatepre vss {cwire*cscale}
 Cw_reptailmux reptailmux vss {cwire*cscale}
 Cw_repmidmux repmidmux vss {cwire*cscale}
@@ -209,6 +293,13 @@ Cw_gainmux gainmux vss {cwire*cscale}
 Cw_diodesourcemux diodesourcemux vss {cwire*cscale}
 Cw_mirrorsourcemux mirrorsourcemux vss {cwire*cscale}
 Cw_outsourcemux outsourcemux vss {cwire*cscale}
+Cw_copysourcemux copysourcemux vss {cwire*cscale}
+Cw_flipmux flipmux vss {cwire*cscale}
+Cw_copyrefsourcemux copyrefsourcemux vss {cwire*cscale}
+Cw_copydiodemux copydiodemux vss {cwire*cscale}
+Cw_copydiodesourcemux copydiodesourcemux vss {cwire*cscale}
+Cw_sinksourcemux sinksourcemux vss {cwire*cscale}
+Cw_pulldowngatemux pulldowngatemux vss {cwire*cscale}
 Cw_startgatemux startgatemux vss {cwire*cscale}
 Cw_nbias_drv nbias_drv vss {cwire*cscale}
 Cw_nbias_pre nbias_pre vss {cwire*cscale}
