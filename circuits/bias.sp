@@ -147,7 +147,7 @@ Nsinkpre0 flippre copydiodepre sinksourcepre vss nmos_lvt l=20n nfin=4 asej=1.83
 Nsinkpre1 flippre copydiodepre sinksourcepre vss nmos_lvt l=20n nfin=4 asej=1.836f adej=1.836f psej=34n pdej=34n
 Nsinkpre2 flippre copydiodepre sinksourcepre vss nmos_lvt l=20n nfin=4 asej=1.836f adej=1.836f psej=34n pdej=34n
 Nsinkpre3 flippre copydiodepre sinksourcepre vss nmos_lvt l=20n nfin=4 asej=1.836f adej=1.836f psej=34n pdej=34n
-Cflippre flippre vss {2p*cscale} $ slow pole of the pull-down path
+Cflippre flippre vss {1.5p*cscale} $ slow pole of the pull-down path
 Nflippre pulldowngatepre flippre vdd vdd pmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n $ 2 uA in two fins, so flippre sits low enough for the copy to stay saturated
 Npulldowndiodepre0 pulldowngatepre pulldowngatepre vss vss nmos_lvt l=20n nfin=4 asej=1.836f adej=1.836f psej=34n pdej=34n $ matched to the pull-down
 Npulldowndiodepre1 pulldowngatepre pulldowngatepre vss vss nmos_lvt l=20n nfin=4 asej=1.836f adej=1.836f psej=34n pdej=34n
@@ -238,7 +238,7 @@ Nsinkmux0 flipmux copydiodemux sinksourcemux vss nmos_lvt l=20n nfin=4 asej=1.83
 Nsinkmux1 flipmux copydiodemux sinksourcemux vss nmos_lvt l=20n nfin=4 asej=1.836f adej=1.836f psej=34n pdej=34n
 Nsinkmux2 flipmux copydiodemux sinksourcemux vss nmos_lvt l=20n nfin=4 asej=1.836f adej=1.836f psej=34n pdej=34n
 Nsinkmux3 flipmux copydiodemux sinksourcemux vss nmos_lvt l=20n nfin=4 asej=1.836f adej=1.836f psej=34n pdej=34n
-Cflipmux flipmux vss {2p*cscale} $ matched to Cflippre
+Cflipmux flipmux vss {1.5p*cscale} $ matched to Cflippre
 Nflipmux pulldowngatemux flipmux vdd vdd pmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n $ matched to Nflippre
 Npulldowndiodemux0 pulldowngatemux pulldowngatemux vss vss nmos_lvt l=20n nfin=4 asej=1.836f adej=1.836f psej=34n pdej=34n $ matched to the pull-down
 Npulldowndiodemux1 pulldowngatemux pulldowngatemux vss vss nmos_lvt l=20n nfin=4 asej=1.836f adej=1.836f psej=34n pdej=34n
