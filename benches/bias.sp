@@ -38,8 +38,10 @@ Cpadp padp 0 150f
 Cpadn padn 0 150f
 
 * LOOP STEP
-* A current step into each pbias node; the settling shows the loop's phase margin. The step
-* stays below the 2 uA that each loop's output stage carries, so the loop is read in its linear range.
+* A current step into each pbias node. The pull-up answers it first, and the slow pull-down path
+* then draws the node back toward its operating point, so the bench reads the peak of the step
+* and the time to 90% of it. The step stays below the 2 uA that each loop's output stage
+* carries, so the loop is read in its linear range.
 Ikickpre 0 pbias_pre pulse(0 {kick} 20n 0.1n 0.1n 1 2)
 Ikickmux 0 pbias_mux pulse(0 {kick} 20n 0.1n 0.1n 1 2)
 
@@ -96,25 +98,19 @@ echo "drv_source_v = $&drv_source_v"
 * LOOP STEP RESPONSE
 tran 10p 60n
 meas tran prestart find v(pbias_pre) at=19n
-meas tran prefinal find v(pbias_pre) at=59n
-meas tran premax max v(pbias_pre) from=20n to=59n
+meas tran prepeak max v(pbias_pre) from=20n to=59n
 meas tran muxstart find v(pbias_mux) at=19n
-meas tran muxfinal find v(pbias_mux) at=59n
-meas tran muxmax max v(pbias_mux) from=20n to=59n
-let pre_step_mv = (prefinal - prestart)*1000
-let pre_overshoot_pct = 100*(premax - prefinal)/(prefinal - prestart)
-let mux_step_mv = (muxfinal - muxstart)*1000
-let mux_overshoot_pct = 100*(muxmax - muxfinal)/(muxfinal - muxstart)
-let pre90 = prestart + 0.9*(prefinal - prestart)
-let mux90 = muxstart + 0.9*(muxfinal - muxstart)
+meas tran muxpeak max v(pbias_mux) from=20n to=59n
+let pre_step_mv = (prepeak - prestart)*1000
+let mux_step_mv = (muxpeak - muxstart)*1000
+let pre90 = prestart + 0.9*(prepeak - prestart)
+let mux90 = muxstart + 0.9*(muxpeak - muxstart)
 meas tran pre90t when v(pbias_pre)=$&pre90 cross=1
 meas tran mux90t when v(pbias_mux)=$&mux90 cross=1
 let pre_loop_settle_ns = (pre90t - 20e-9)*1e9
 let mux_loop_settle_ns = (mux90t - 20e-9)*1e9
 echo "pre_loop_step_mv = $&pre_step_mv"
-echo "pre_loop_overshoot_pct = $&pre_overshoot_pct"
 echo "mux_loop_step_mv = $&mux_step_mv"
-echo "mux_loop_overshoot_pct = $&mux_overshoot_pct"
 echo "pre_loop_settle_ns = $&pre_loop_settle_ns"
 echo "mux_loop_settle_ns = $&mux_loop_settle_ns"
 .endc

@@ -123,8 +123,8 @@ Rbalancepre gainpre mirrorpre {200k*rscale} $ first-stage gain for 60 degrees of
 * At ss_hot pbias_pre rests at 52 mV (mismatch_bias nominal, transistors), where a pull-down on
 * a fixed gate would be in triode and the loop would lose its gain. The pull-down gate is driven
 * from flippre instead, where a copy of the mirror output meets a copy of the mirror diode, so
-* the pull-down keeps its current almost down to ground. Cflippre keeps that path
-* slow, so the pull-up still sets the crossover.
+* the pull-down keeps its current almost down to ground. Cflippre keeps that path slow, so the
+* pull-up still sets the crossover.
 Routpre vdd outsourcepre {32k*rscale} $ four times Rdiodepre for a quarter of its current
 Npulluppre pbias_pre gainpre outsourcepre vdd pmos_lvt l=20n nfin=4 asej=1.836f adej=1.836f psej=34n pdej=34n $ 2 uA, a quarter of one mirror load
 Rcopypre vdd copysourcepre {8k*rscale} $ matched to Rmirrorpre
