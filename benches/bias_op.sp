@@ -35,6 +35,17 @@ let bias_current_ua = -i(vsupply)*1e6
 echo "pre_error_mv = $&pre_error_mv"
 echo "mux_error_mv = $&mux_error_mv"
 echo "bias_current_ua = $&bias_current_ua"
+
+* REPLICA TAIL MARGIN
+* Vds - Vdsat of the predriver replica tail, the smallest of its instances
+let pre_tail_margin_mv = 1e9
+foreach index 0 1 2 3 4 5 6 7
+  let margin = (v(xbias.reptailpre) - @n.xbias.nreptailpre{$index}[vdssat])*1000
+  if margin < pre_tail_margin_mv
+    let pre_tail_margin_mv = margin
+  end
+end
+echo "pre_tail_margin_mv = $&pre_tail_margin_mv"
 let pre_op_v = v(pbias_pre)
 let mux_op_v = v(pbias_mux)
 setplot const
