@@ -14,7 +14,15 @@ double Comparator::node(int code) const
     return replica.at(static_cast<std::size_t>(code));
 }
 
-bool Comparator::decide(int code, bool swap, bool enabled) const
+double Comparator::reference_at(long decision) const
+{
+    const long index = decision < 0 ? 0 : decision;
+    if (index >= static_cast<long>(reference_excess.size()))
+        return reference;
+    return reference + reference_excess[static_cast<std::size_t>(index)];
+}
+
+bool Comparator::decide(int code, bool swap, bool enabled, long decision) const
 {
     if (fault == Fault::stuck_low)
         return false;
@@ -22,8 +30,9 @@ bool Comparator::decide(int code, bool swap, bool enabled) const
         return true;
     if (!enabled)
         return false;
-    const double positive = swap ? reference : node(code);
-    const double negative = swap ? node(code) : reference;
+    const double level = reference_at(decision);
+    const double positive = swap ? level : node(code);
+    const double negative = swap ? node(code) : level;
     return positive - negative + offset > 0.0;
 }
 

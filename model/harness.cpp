@@ -27,13 +27,17 @@ void Logic::half_cycle(int level)
 }
 
 // comp_out is set from the outputs of the last edge and sampled on the next rising edge.
+// On the die the logic samples at each edge the decision that the comparator took one edge
+// earlier, so the edge j after cal_enable rose reads the reference of decision j - 2.
 void Logic::cycle()
 {
+    const bool enabled = top_->cal_enable;
     if (comparator_)
-        top_->comp_out = comparator_->decide(top_->term_code, top_->comp_swap, top_->cal_enable);
+        top_->comp_out = comparator_->decide(top_->term_code, top_->comp_swap, enabled, decision_index());
     half_cycle(1);
     half_cycle(0);
     ++cycles_;
+    enabled_edges_ = enabled ? enabled_edges_ + 1 : 0;
     note_step();
 }
 
@@ -55,7 +59,8 @@ void Logic::note_step()
     step.code = code;
     if (comparator_) {
         step.node = comparator_->node(code);
-        step.decision = comparator_->decide(code, swap, true);
+        step.reference = comparator_->reference_at(decision_index());
+        step.decision = comparator_->decide(code, swap, true, decision_index());
     }
     steps_.push_back(step);
 }

@@ -28,7 +28,8 @@ struct CalibrationStep {
     long cycle = 0;
     int swap = 0;
     int code = 0;
-    double node = 0.0;  // V
+    double node = 0.0;       // V
+    double reference = 0.0;  // V
     int decision = 0;
 };
 
@@ -60,12 +61,14 @@ public:
 private:
     void half_cycle(int level);
     void note_step();
+    long decision_index() const { return enabled_edges_ - 1; }
 
     std::unique_ptr<VerilatedContext> own_context_;
     VerilatedContext* context_;
     std::unique_ptr<Vmite_logic> top_;
     const Comparator* comparator_ = nullptr;
     long cycles_ = 0;
+    long enabled_edges_ = 0;  // rising edges since cal_enable rose
     std::vector<CalibrationStep> steps_;
     int last_code_ = -1;
     int last_swap_ = -1;

@@ -2,12 +2,16 @@
 #include "harness.hpp"
 #include "parameters.hpp"
 
+#include "../meas/waveform.hpp"
+
 #include <verilated.h>
 
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
+#include <fstream>
 #include <functional>
+#include <map>
 #include <memory>
 #include <sstream>
 #include <string>
@@ -23,6 +27,8 @@ constexpr int reset_cycles = 4;
 constexpr long bring_up_cycles = 20000;  // enable to data, far above the sequencer's time-outs
 constexpr int reset_code = 71;
 constexpr int prbs_words = 8;
+constexpr int settling_decisions = 200;  // 400 ns of the reference's excess, far past any wait
+constexpr double clk500_period = 2e-9;   // s
 
 const char* const corners[] = {"tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"};
 
@@ -56,6 +62,49 @@ Comparator comparator_for(const ReplicaTable& table, double offset, Comparator::
     comparator.offset = offset;
     comparator.fault = fault;
     return comparator;
+}
+
+// REFERENCE SETTLING
+// Lines of `corner first_excess_mv tau_ns`: the divider above its settled level at the first
+// decision after enable, and the time constant of its fall.
+struct Settling {
+    double first_excess = 0.0;  // V
+    double tau = 0.0;           // s
+};
+
+std::map<std::string, Settling> read_settling(const std::string& path)
+{
+    std::ifstream file(path);
+    if (!file)
+        throw ParameterError(path + ": cannot open the reference settling table");
+    std::map<std::string, Settling> table;
+    std::string line;
+    for (int number = 1; std::getline(file, line); ++number) {
+        std::istringstream words(line.substr(0, line.find('#')));
+        std::vector<std::string> tokens;
+        for (std::string token; words >> token;)
+            tokens.push_back(token);
+        if (tokens.empty())
+            continue;
+        Settling settling;
+        if (tokens.size() != 3 || !meas::parse_number(tokens[1], settling.first_excess)
+            || !meas::parse_number(tokens[2], settling.tau) || !(settling.tau > 0.0) || !(settling.first_excess > 0.0))
+            throw ParameterError(path + ":" + std::to_string(number) + ": expected 'corner first_excess_mv tau_ns'");
+        if (table.count(tokens[0]))
+            throw ParameterError(path + ":" + std::to_string(number) + ": corner " + tokens[0] + " repeated");
+        settling.first_excess *= 1e-3;
+        settling.tau *= 1e-9;
+        table[tokens[0]] = settling;
+    }
+    return table;
+}
+
+std::vector<double> excess_from(const Settling& settling)
+{
+    std::vector<double> excess(settling_decisions);
+    for (int k = 0; k < settling_decisions; ++k)
+        excess[static_cast<std::size_t>(k)] = settling.first_excess * std::exp(-k * clk500_period / settling.tau);
+    return excess;
 }
 
 // BRING-UP
@@ -97,15 +146,16 @@ void expect_data(Outcome& outcome, const BringUp& run)
                                                       + " against term_code " + std::to_string(run.code));
 }
 
-void expect_calibrated(Outcome& outcome, const BringUp& run, int nearest, int tolerance)
+void expect_calibrated(Outcome& outcome, const BringUp& run, int nearest, int tolerance,
+                       const std::string& against = "the nearest code")
 {
     expect_data(outcome, run);
     outcome.expect(run.status.cal_done, "cal_done low");
     outcome.expect(!run.status.cal_fail, "cal_fail high");
     if (tolerance >= 0)
         outcome.expect(std::abs(run.code - nearest) <= tolerance,
-                       "code " + std::to_string(run.code) + " more than " + std::to_string(tolerance)
-                           + " from the nearest code " + std::to_string(nearest));
+                       "code " + std::to_string(run.code) + " more than " + std::to_string(tolerance) + " from "
+                           + against + " " + std::to_string(nearest));
 }
 
 void expect_failed(Outcome& outcome, const BringUp& run)
@@ -165,6 +215,17 @@ struct Bench {
         });
     }
 
+    Comparator settling_comparator(const std::string& corner, double offset = 0.0) const
+    {
+        const auto table = read_settling(folder + "/reference_settling.txt");
+        const auto found = table.find(corner);
+        if (found == table.end())
+            throw ParameterError(folder + "/reference_settling.txt: no line for " + corner);
+        Comparator comparator = comparator_for(this->table(corner), offset);
+        comparator.reference_excess = excess_from(found->second);
+        return comparator;
+    }
+
     void failing(const std::string& name, const Comparator& comparator)
     {
         run(name, [&](Outcome& outcome) {
@@ -222,6 +283,68 @@ int main(int argc, char** argv)
     // cancels the offset only where the replica curve is straight.
     bench.good("offset +20 mV at ss_hot", "ss_hot", 20e-3, -1);
     bench.good("offset -20 mV at ss_hot", "ss_hot", -20e-3, -1);
+
+    // REFERENCE SETTLING
+    // The divider falls from vdd after enable with each corner's measured settling, and the
+    // code must land within one code of a calibration on a settled reference.
+    for (const char* corner : corners) {
+        bench.run(std::string("calibration on the settling reference at ") + corner, [&](Outcome& outcome) {
+            const BringUp settled = bench.calibrate(comparator_for(bench.table(corner), 0.0));
+            const BringUp result = bench.calibrate(bench.settling_comparator(corner));
+            outcome.summary = describe(result) + ", on a settled reference " + std::to_string(settled.code);
+            expect_calibrated(outcome, result, settled.code, 1, "the settled calibration");
+        });
+    }
+
+    // A recalibration comes from data with no bias wait, so it sees the divider from rest too.
+    for (const char* corner : corners) {
+        bench.run(std::string("recalibration from data on the settling reference at ") + corner, [&](Outcome& outcome) {
+            const std::string other = std::string(corner) == "tt" ? "ss_hot" : "tt";
+            const BringUp settled = bench.calibrate(comparator_for(bench.table(corner), 0.0));
+            Comparator comparator = bench.settling_comparator(other);
+            Logic logic;
+            logic.set_comparator(&comparator);
+            logic.reset(reset_cycles);
+            const BringUp first = bring_up(logic, CtrlBit::ctrl_enable | CtrlBit::ctrl_prbs_select);
+            comparator = bench.settling_comparator(corner);
+            logic.write(Register::ctrl, CtrlBit::ctrl_enable | CtrlBit::ctrl_prbs_select | CtrlBit::ctrl_start_cal);
+            logic.cycle();
+            const bool left_data = logic.status().state != State::state_data;
+            const BringUp second = bring_up(logic, CtrlBit::ctrl_enable | CtrlBit::ctrl_prbs_select);
+            logic.final();
+            outcome.summary = "first code " + std::to_string(first.code) + " at " + other + ", after start_cal "
+                              + describe(second) + ", on a settled reference " + std::to_string(settled.code);
+            outcome.expect(left_data, "start_cal did not leave data");
+            expect_calibrated(outcome, second, settled.code, 1, "the settled calibration");
+        });
+    }
+
+    // KEEPING A GOOD CODE
+    // A failed recalibration sets cal_fail and leaves TERM at the code of the last good one.
+    for (const char* corner : {"ss_hot", "ff_hot"}) {
+        bench.run(std::string("failed recalibration keeps the good code at ") + corner, [&](Outcome& outcome) {
+            Comparator comparator = bench.settling_comparator(corner);
+            Logic logic;
+            logic.set_comparator(&comparator);
+            logic.reset(reset_cycles);
+            const BringUp first = bring_up(logic, CtrlBit::ctrl_enable | CtrlBit::ctrl_prbs_select);
+            comparator.fault = Comparator::Fault::stuck_high;
+            logic.write(Register::ctrl, CtrlBit::ctrl_enable | CtrlBit::ctrl_prbs_select | CtrlBit::ctrl_start_cal);
+            logic.cycle();
+            const bool left_data = logic.status().state != State::state_data;
+            const BringUp second = bring_up(logic, CtrlBit::ctrl_enable | CtrlBit::ctrl_prbs_select);
+            logic.final();
+            outcome.summary = "good code " + std::to_string(first.code) + ", after a failed start_cal " + describe(second);
+            outcome.expect(first.status.cal_done && !first.status.cal_fail, "the first calibration did not pass");
+            outcome.expect(left_data, "start_cal did not leave data");
+            expect_data(outcome, second);
+            outcome.expect(second.status.cal_fail, "cal_fail low");
+            outcome.expect(!second.status.cal_done, "cal_done high");
+            outcome.expect(!second.status.timeout, "timeout high");
+            outcome.expect(second.code == first.code, "code " + std::to_string(second.code) + ", the good code was "
+                                                          + std::to_string(first.code));
+        });
+    }
 
     // CALIBRATION THAT CANNOT SUCCEED
     bench.run("reference resistor open, node at vdd", [&](Outcome& outcome) {

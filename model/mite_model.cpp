@@ -192,6 +192,7 @@ int simulate(int argc, char** argv)
     Comparator comparator;
     comparator.replica.assign(parameters.replica.begin(), parameters.replica.end());
     comparator.reference = parameters.replica_reference;
+    comparator.reference_excess.assign(parameters.reference_excess.begin(), parameters.reference_excess.end());
     comparator.offset = parameters.comparator_offset;
 
     std::ostringstream trace;
@@ -211,10 +212,10 @@ int simulate(int argc, char** argv)
     // CALIBRATION
     int step_number = 0;
     for (const CalibrationStep& step : logic.steps()) {
-        std::printf("calibration step %d: search %d, code %d, replica %.4f V, comp_out %d\n", step_number++,
-                    step.swap, step.code, step.node, step.decision);
+        std::printf("calibration step %d: search %d, code %d, replica %.4f V, reference %.4f V, comp_out %d\n",
+                    step_number++, step.swap, step.code, step.node, step.reference, step.decision);
         trace << "cal " << step.cycle << ' ' << step.swap << ' ' << step.code << ' ' << step.node << ' '
-              << comparator.reference << ' ' << step.decision << '\n';
+              << step.reference << ' ' << step.decision << '\n';
     }
     const Status status = logic.status();
     const int term_code = logic.term_code();

@@ -58,6 +58,10 @@ std::vector<Key> keys()
         list.push_back({"term_mid_ohm_c" + std::to_string(c), [index](Parameters& p, double x) { p.termination[index] = x; }});
         list.push_back({"replica_v_c" + std::to_string(c), [index](Parameters& p, double x) { p.replica[index] = x; }});
     }
+    for (int k = 0; k < reference_samples; ++k) {
+        const auto index = static_cast<std::size_t>(k);
+        list.push_back({"reference_excess_mv_k" + std::to_string(k), [index](Parameters& p, double x) { p.reference_excess[index] = x * 1e-3; }});
+    }
     return list;
 }
 

@@ -8,6 +8,7 @@ namespace model {
 
 constexpr int deemph_codes = 21;
 constexpr int term_codes = 128;
+constexpr int reference_samples = 75;  // clk500 cycles of the divider's settling, 150 ns
 
 struct ParameterError : std::runtime_error {
     using std::runtime_error::runtime_error;
@@ -26,6 +27,7 @@ struct Parameters {
     std::array<double, term_codes> replica{};        // V, replica node
     double replica_reference = 0.0;                  // V, 3/4 vdd from the divider
     double comparator_offset = 0.0;                  // V, input-referred, latch
+    std::array<double, reference_samples> reference_excess{};  // V, divider above its settled level, one a decision
 };
 
 Parameters read_parameters(const std::string& path);

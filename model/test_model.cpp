@@ -1,3 +1,4 @@
+#include "comparator.hpp"
 #include "link.hpp"
 #include "parameters.hpp"
 
@@ -246,6 +247,30 @@ int main(int argc, char** argv)
         c.near("post at code 20 (mA)", parameters.post_current[20] * 1e3, 2.5, 1e-9);
         c.near("edge (ps)", parameters.pad_current_edge * 1e12, 20.0, 1e-9);
         c.near("offset (mV)", parameters.comparator_offset * 1e3, 0.0, 1e-12);
+    });
+
+    // SETTLING REFERENCE
+    tally.run("settling reference from the tt parameter file", [&](Case& c) {
+        const Parameters parameters = read_parameters(cases + "/params_tt.txt");
+        c.near("excess at decision 0 (mV)", parameters.reference_excess[0] * 1e3, 150.0, 1e-9);
+        c.near("excess at decision 9 (mV)", parameters.reference_excess[9] * 1e3, 20.3, 1e-9);
+        c.near("excess at the last decision (mV)", parameters.reference_excess[reference_samples - 1] * 1e3, 1.082e-5, 1e-12);
+    });
+
+    // A node 1 mV above the settled reference reads low while the reference is still above it.
+    tally.run("comparator against a settling reference", [](Case& c) {
+        Comparator comparator;
+        comparator.replica.assign(term_codes, 0.526);
+        comparator.reference = 0.525;
+        comparator.reference_excess = {0.050, 0.010, 0.002, 0.0005};
+        c.near("reference before the first decision (V)", comparator.reference_at(-1), 0.575, 1e-12);
+        c.near("reference at decision 1 (V)", comparator.reference_at(1), 0.535, 1e-12);
+        c.near("reference after the last entry (V)", comparator.reference_at(4), 0.525, 1e-12);
+        c.expect(!comparator.decide(10, false, true, 0), "node reads above a reference 50 mV high");
+        c.expect(comparator.decide(10, true, true, 0), "swapped decision does not invert");
+        c.expect(!comparator.decide(10, false, true, 2), "node reads above a reference 2 mV high");
+        c.expect(comparator.decide(10, false, true, 3), "node reads below a reference 0.5 mV high");
+        c.expect(comparator.decide(10, false, true, 1000), "node reads below the settled reference");
     });
 
     // STATISTICAL EYE

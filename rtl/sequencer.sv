@@ -11,15 +11,22 @@ module sequencer (
   output logic       driver_enable,
   output logic       cal_enable,
   output logic       term_load,      // store the calibrated code
-  output logic       term_restore,   // store the reset code
+  output logic       term_restore,   // store the reset code, only while no calibration has passed
   output logic       cal_done,
   output logic       cal_fail,
   output logic       timeout
 );
 
   localparam int BiasWaitCycles = 256;  // 512 ns, the bias loops settle in about 200 ns at ss_cold
-  localparam int CalTimeoutCycles = 128;  // over twice the 58 cycles of a calibration
   localparam int DriverSettleCycles = 16;  // 32 ns for the driver tails and the pads
+
+  // CALIBRATION TIME-OUT
+  // The first two are copies of termcal's ReferenceWaitCycles and its two 7-bit searches of
+  // SettleCycles a step, and the testbench checks them against termcal. The time-out is twice
+  // a whole calibration, so only a hung calibration trips it.
+  localparam int CalWaitCycles    = 100;
+  localparam int CalSearchCycles  = 2 * 7 * 4;
+  localparam int CalTimeoutCycles = 2 * (CalWaitCycles + CalSearchCycles);  // 312
 
   localparam int Longest    = BiasWaitCycles > CalTimeoutCycles ? BiasWaitCycles : CalTimeoutCycles;
   localparam int CountWidth = $clog2(Longest > DriverSettleCycles ? Longest : DriverSettleCycles);
@@ -39,6 +46,7 @@ module sequencer (
   logic                  cal_done_q, cal_done_d;
   logic                  cal_fail_q, cal_fail_d;
   logic                  timeout_q, timeout_d;
+  logic                  calibrated_q, calibrated_d;  // a calibration has passed since reset
 
   // NEXT STATE
   // One counter serves every state's time-out because it restarts on each state change.
@@ -48,6 +56,7 @@ module sequencer (
     cal_done_d   = cal_done_q;
     cal_fail_d   = cal_fail_q;
     timeout_d    = timeout_q;
+    calibrated_d = calibrated_q;
     term_load    = 1'b0;
     term_restore = 1'b0;
 
@@ -67,18 +76,22 @@ module sequencer (
         end
       end
 
+      // A failure keeps the last good code in TERM. The reset code is loaded only when no
+      // calibration has passed since reset, because a failed recalibration must not move a
+      // calibrated termination by 20%.
       Calibration: begin
         if (cal_finished) begin
           state_d      = DriverOn;
           cal_done_d   = !cal_failed;
           cal_fail_d   = cal_failed;
           term_load    = !cal_failed;
-          term_restore = cal_failed;
+          term_restore = cal_failed && !calibrated_q;
+          calibrated_d = calibrated_q || !cal_failed;
         end else if (count_q == CountWidth'(CalTimeoutCycles - 1)) begin
           state_d      = DriverOn;
           cal_fail_d   = 1'b1;
           timeout_d    = 1'b1;
-          term_restore = 1'b1;
+          term_restore = !calibrated_q;
         end
       end
 
@@ -117,6 +130,7 @@ module sequencer (
       cal_done_q      <= 1'b0;
       cal_fail_q      <= 1'b0;
       timeout_q       <= 1'b0;
+      calibrated_q    <= 1'b0;
     end else begin
       state_q         <= state_d;
       count_q         <= count_d;
@@ -125,6 +139,7 @@ module sequencer (
       cal_done_q      <= cal_done_d;
       cal_fail_q      <= cal_fail_d;
       timeout_q       <= timeout_d;
+      calibrated_q    <= calibrated_d;
     end
   end
 

@@ -22,6 +22,11 @@ module tb_logic;
   localparam real ReferenceMv  = 525.0;  // 3/4 vdd from the divider
   localparam int  NodeSettle   = 12;     // bench steps, 3 ns from a code or swap change
 
+  // Divider settling at ss_hot, from the calibration bench's divider transient on the circuits
+  // of 7bdc422 (schematic transistors)
+  localparam real SlowTauNs         = 13.06;
+  localparam real SlowFirstExcessMv = 137.8;  // above the settled reference at the first decision
+
   logic        clk500 = 1'b0;
   logic        rst_n = 1'b0;
   logic [3:0]  addr = AddrStatus;
@@ -70,20 +75,26 @@ module tb_logic;
     cases++;
     in_case = 1'b0;
     if (case_failures != 0) failures++;
-    $display("case %-34s %s", case_name, case_failures == 0 ? "pass" : "FAIL");
+    $display("case %-50s %s", case_name, case_failures == 0 ? "pass" : "FAIL");
   endtask
 
   // REPLICA AND COMPARATOR
   // The replica node falls linearly with the code and equals the reference at ideal_code.
   // The comparator decides on each rising edge and its output is unknown while it is off
   // or while its inputs are still settling, so any early or stray use shows as an X.
+  // With reference_tau_ns set, the reference stands reference_first_mv above its settled
+  // level at the first decision after cal_enable rises and falls from there, as the divider
+  // does on the die.
   typedef enum int {Linear, StuckLow, StuckHigh, ReferenceOpen, ReferenceShort} fault_t;
 
   fault_t fault = Linear;
   real    slope_mv = 1.0;     // node change per code
   real    ideal_code = 71.0;
   real    offset_mv = 0.0;    // latch offset, added after the swap
+  real    reference_tau_ns = 0.0;
+  real    reference_first_mv = 0.0;
   time    input_change = 0;
+  time    enable_rise = 0;
 
   function automatic real node_mv(input int code);
     case (fault)
@@ -94,16 +105,25 @@ module tb_logic;
   endfunction
 
   always @(term_code or comp_swap or cal_enable) input_change = $time;
+  always @(posedge cal_enable) enable_rise = $time;
+
+  // Bench steps are a quarter of a nanosecond, and the first decision comes one cycle after enable.
+  function automatic real reference_mv();
+    real elapsed_ns;
+    if (reference_tau_ns <= 0.0) return ReferenceMv;
+    elapsed_ns = real'($time - enable_rise - Cycle) / 4.0;
+    return ReferenceMv + reference_first_mv * $exp(-elapsed_ns / reference_tau_ns);
+  endfunction
 
   always @(posedge clk500) begin
     real inp, inn;
     logic decision;
     if (comp_swap) begin
-      inp = ReferenceMv;
+      inp = reference_mv();
       inn = node_mv(int'(term_code));
     end else begin
       inp = node_mv(int'(term_code));
-      inn = ReferenceMv;
+      inn = reference_mv();
     end
     if (!cal_enable || $isunknown(term_code) || $isunknown(comp_swap) || $time - input_change < NodeSettle) decision = 1'bx;
     else if (fault == StuckLow)  decision = 1'b0;
@@ -117,6 +137,10 @@ module tb_logic;
   // time spent in each state recorded.
   int bias_wait_cycles = dut.u_sequencer.BiasWaitCycles;
   int cal_timeout_cycles = dut.u_sequencer.CalTimeoutCycles;
+  int cal_wait_cycles = dut.u_sequencer.CalWaitCycles;
+  int cal_search_cycles = dut.u_sequencer.CalSearchCycles;
+  int reference_wait_cycles = dut.u_termcal.ReferenceWaitCycles;
+  int settle_cycles = dut.u_termcal.SettleCycles;
   int driver_settle_cycles = dut.u_sequencer.DriverSettleCycles;
 
   // Each port is tested alone because Icarus can report an unknown bit in a concatenation
@@ -229,10 +253,16 @@ module tb_logic;
   endtask
 
   task automatic set_comparator(input fault_t kind, input real slope, input real ideal, input real offset);
-    fault      = kind;
-    slope_mv   = slope;
-    ideal_code = ideal;
-    offset_mv  = offset;
+    fault            = kind;
+    slope_mv         = slope;
+    ideal_code       = ideal;
+    offset_mv        = offset;
+    reference_tau_ns = 0.0;
+  endtask
+
+  task automatic set_reference(input real tau_ns, input real first_mv);
+    reference_tau_ns   = tau_ns;
+    reference_first_mv = first_mv;
   endtask
 
   // END OF A BRING-UP
@@ -252,7 +282,11 @@ module tb_logic;
           $sformatf("bias wait lasted %0d cycles, expected %0d", last_bias_wait, bias_wait_cycles));
     check(driver_settle_cycles == last_driver_on,
           $sformatf("driver on lasted %0d cycles, expected %0d", last_driver_on, driver_settle_cycles));
-    if (fail) check(term_code == 7'(ResetCode), $sformatf("term_code %0d after a failure, expected %0d", term_code, ResetCode));
+  endtask
+
+  // A failure with no good calibration since reset loads the reset code.
+  task automatic check_reset_code();
+    check(term_code == 7'(ResetCode), $sformatf("term_code %0d after a failure, expected %0d", term_code, ResetCode));
   endtask
 
   task automatic calibration_case(input string name, input fault_t kind, input real slope, input real ideal,
@@ -267,6 +301,7 @@ module tb_logic;
     wait_for_data(BringUpLimit);
     bring_up = waited_cycles;
     check_data(good, !good, 1'b0);
+    if (!good) check_reset_code();
     check(calibration_visits == 1, $sformatf("%0d visits to calibration", calibration_visits));
     error = real'(term_code) - ideal;
     if (good) check(error <= 1.0 && error >= -1.0,
@@ -305,6 +340,10 @@ module tb_logic;
     // Words 0 and 11 of the reference are those of the lane's bench script.
     begin_case("bench constants");
     check(bias_wait_cycles > 0 && cal_timeout_cycles > 0 && driver_settle_cycles > 0, "sequencer counts not read");
+    check(cal_wait_cycles == reference_wait_cycles,
+          $sformatf("sequencer takes a reference wait of %0d cycles, termcal waits %0d", cal_wait_cycles, reference_wait_cycles));
+    check(cal_search_cycles == 2 * 7 * settle_cycles,
+          $sformatf("sequencer takes %0d search cycles, termcal needs %0d", cal_search_cycles, 2 * 7 * settle_cycles));
     check(prbs_word(0) == 32'h4f14_3040 && prbs_word(11) == 32'h1fd5_33ba, "bench PRBS7 reference disagrees with the lane's");
     end_case();
 
@@ -330,6 +369,7 @@ module tb_logic;
     wait_for_data(BringUpLimit);
     release dut.u_termcal.settle_q;
     check_data(1'b0, 1'b1, 1'b1);
+    check_reset_code();
     check(last_calibration == cal_timeout_cycles,
           $sformatf("calibration lasted %0d cycles, expected the time-out of %0d", last_calibration, cal_timeout_cycles));
     end_case();
@@ -364,13 +404,42 @@ module tb_logic;
     check(term_code == 7'd52 || term_code == 7'd53, $sformatf("recalibrated code %0d, ideal 52.6", term_code));
     end_case();
 
-    // FAILED RECALIBRATION
-    begin_case("failed recalibration restores 71");
+    // FAILED RECALIBRATION AND TIME-OUT KEEP THE GOOD CODE
+    begin_case("failed recalibration keeps the good code");
+    expected = int'(term_code);
     set_comparator(StuckHigh, 1.0, 52.6, 0.0);
     start_calibration();
     wait_for_data(BringUpLimit);
     check(calibration_visits == 3, $sformatf("%0d visits to calibration, expected 3", calibration_visits));
     check_data(1'b0, 1'b1, 1'b0);
+    check(int'(term_code) == expected, $sformatf("term_code %0d after a failed recalibration, expected %0d", term_code, expected));
+    end_case();
+
+    begin_case("recalibration time-out keeps the good code");
+    set_comparator(Linear, 1.0, 30.2, 0.0);
+    force dut.u_termcal.settle_q = '0;
+    start_calibration();
+    wait_for_data(BringUpLimit);
+    release dut.u_termcal.settle_q;
+    check_data(1'b0, 1'b1, 1'b1);
+    check(int'(term_code) == expected, $sformatf("term_code %0d after a time-out, expected %0d", term_code, expected));
+    end_case();
+
+    // REFERENCE SETTLING
+    begin_case("calibration on the settling reference at ss_hot");
+    set_comparator(Linear, 0.70, 39.2, 0.0);
+    set_reference(SlowTauNs, SlowFirstExcessMv);
+    apply_reset();
+    write_register(AddrCtrl, 8'h01);
+    wait_for_data(BringUpLimit);
+    check_data(1'b1, 1'b0, 1'b0);
+    check(term_code == 7'd39 || term_code == 7'd40, $sformatf("code %0d, ideal 39.2", term_code));
+    set_comparator(Linear, 0.70, 45.6, 0.0);
+    set_reference(SlowTauNs, SlowFirstExcessMv);
+    start_calibration();
+    wait_for_data(BringUpLimit);
+    check_data(1'b1, 1'b0, 1'b0);
+    check(term_code == 7'd45 || term_code == 7'd46, $sformatf("recalibrated code %0d, ideal 45.6", term_code));
     end_case();
 
     // ENABLE CLEARED

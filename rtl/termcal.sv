@@ -18,10 +18,16 @@ module termcal (
   localparam logic [6:0] FirstTrial   = 7'b100_0000;
   localparam logic [7:0] SpreadMax    = 8'd80;  // five sigma of offset at ss is about 68 codes
 
+  // The reference divider rests at vdd while it is off and is switched on with enable, so every
+  // entry waits for it before the first decision, a recalibration from data included.
+  localparam int ReferenceWaitCycles = 100;  // 200 ns, held by the cal_wait row
+  localparam int WaitWidth           = $clog2(ReferenceWaitCycles);
+
   typedef enum logic [1:0] {
-    Idle   = 2'd0,
-    Search = 2'd1,
-    Done   = 2'd2
+    Idle      = 2'd0,
+    Reference = 2'd1,
+    Search    = 2'd2,
+    Done      = 2'd3
   } phase_t;
 
   phase_t                 phase_q, phase_d;
@@ -30,6 +36,7 @@ module termcal (
   logic [6:0]             code_q, code_d;
   logic [6:0]             first_q, first_d;  // end of the search with swap low
   logic [SettleWidth-1:0] settle_q, settle_d;
+  logic [WaitWidth-1:0]   wait_q, wait_d;
   logic                   fail_q, fail_d;
   logic [6:0]             result_q, result_d;
 
@@ -53,8 +60,8 @@ module termcal (
   assign at_rail = first_q == '0 || first_q == '1 || decided == '0 || decided == '1;
 
   // NEXT STATE
-  // The first trial is held while idle, so the replica sees it from the first cycle of
-  // calibration and the first step has one extra cycle to power up.
+  // The first trial is held while idle and through the reference wait, so the replica has
+  // settled on it by the first decision.
   always_comb begin : next_state
     phase_d  = phase_q;
     swap_d   = swap_q;
@@ -62,6 +69,7 @@ module termcal (
     code_d   = code_q;
     first_d  = first_q;
     settle_d = settle_q;
+    wait_d   = wait_q;
     fail_d   = fail_q;
     result_d = result_q;
 
@@ -71,7 +79,13 @@ module termcal (
         bit_d    = FirstTrial;
         code_d   = FirstTrial;
         settle_d = '0;
-        if (enable) phase_d = Search;
+        wait_d   = '0;
+        if (enable) phase_d = Reference;
+      end
+
+      Reference: begin
+        wait_d = wait_q + 1'b1;
+        if (wait_q == WaitWidth'(ReferenceWaitCycles - 1)) phase_d = Search;
       end
 
       Search: begin
@@ -111,6 +125,7 @@ module termcal (
       code_q   <= FirstTrial;
       first_q  <= '0;
       settle_q <= '0;
+      wait_q   <= '0;
       fail_q   <= 1'b0;
       result_q <= '0;
     end else begin
@@ -120,6 +135,7 @@ module termcal (
       code_q   <= code_d;
       first_q  <= first_d;
       settle_q <= settle_d;
+      wait_q   <= wait_d;
       fail_q   <= fail_d;
       result_q <= result_d;
     end
@@ -136,7 +152,8 @@ module termcal (
 `ifndef SYNTHESIS
   always @(posedge clk500) begin
     if (rst_n) assert ($onehot(bit_q)) else $error("trial bit not one-hot: %b", bit_q);
-    if (rst_n) assert (phase_q != 2'd3) else $error("termcal in an undefined phase");
+    if (rst_n && phase_q == Reference) assert (code_q == FirstTrial && !swap_q)
+      else $error("trial code %0d or swap %b moved during the reference wait", code_q, swap_q);
   end
 `endif
 

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Calibration tables: replica levels, comparator offsets over the mismatch seeds, termination levels."""
 import argparse
+import math
 import pathlib
 import re
 import statistics
@@ -165,6 +166,86 @@ def statistics_of(table):
     print(f"comparator_offset_sigma_mv = {statistics.stdev(straight):.3f}")
     print(f"comparator_offset_swapped_mean_mv = {statistics.mean(residual):.3f}")
     print(f"comparator_offset_swapped_max_mv = {max(residual, key=abs):.3f}")
+
+
+# REFERENCE DIVIDER
+
+TERMCAL = deck.ROOT / "rtl" / "termcal.sv"
+CLK500_NS = 2.0
+DIVIDER_SAMPLES = 75        # decisions in the divider run, as many as the model reads
+FINAL_SAMPLES = 5           # the last decisions, averaged for the settled level
+
+# The divider must hold its band over the last quarter of the run at least, so that a drift
+# still under way at the end is never read as settled.
+DIVIDER_HOLD_FRACTION = 0.75
+
+
+def quarter_code(levels, reference):
+    """Nearest code to the reference and a quarter of the replica's slope there, in V."""
+    nearest = min(range(len(levels)), key=lambda code: abs(levels[code] - reference))
+    low, high = max(nearest - 1, 0), min(nearest + 1, len(levels) - 1)
+    slope = abs(levels[low] - levels[high]) / (high - low)
+    if not slope > 0:
+        raise SystemExit(f"cal_tables: the replica table is flat at code {nearest}")
+    return nearest, slope / 4
+
+
+def reference_wait_cycles(path=TERMCAL):
+    import startup
+    return startup.localparam_count(path, "ReferenceWaitCycles")
+
+
+def divider_settling(text, quarter_v):
+    """Settling of the divider from enable, from benches/cal_divider.sp's printout.
+
+    Returns the settling time to within quarter_v of the settled level (interpolated between
+    decisions), each decision's excess over that level, and an exponential fit."""
+    found = figures(text)
+    count = int(need(found, "divider_samples", "cal_divider"))
+    if count != DIVIDER_SAMPLES:
+        raise SystemExit(f"cal_tables: the divider run gave {count} decisions, {DIVIDER_SAMPLES} expected")
+    run_ns, tstop_ns = need(found, "divider_run_ns", "cal_divider"), need(found, "divider_tstop_ns", "cal_divider")
+    if not tstop_ns > 0 or run_ns < tstop_ns * (1 - 1e-6):
+        raise SystemExit(f"cal_tables: the divider transient stopped at {run_ns} ns of {tstop_ns} ns")
+    enable = need(found, "divider_enable_ns", "cal_divider")
+    times = [need(found, f"divider_t_ns_k{k}", "cal_divider") - enable for k in range(count)]
+    levels = [need(found, f"divider_v_k{k}", "cal_divider") for k in range(count)]
+    if any(later <= earlier for earlier, later in zip(times, times[1:])) or times[0] <= 0:
+        raise SystemExit("cal_tables: the divider's decisions are not in order after enable")
+
+    final = sum(levels[-FINAL_SAMPLES:]) / FINAL_SAMPLES
+    drift = abs(levels[-FINAL_SAMPLES] - levels[-1])
+    if drift > quarter_v / 20:
+        raise SystemExit(f"cal_tables: the divider still moves {drift * 1e3:.4f} mV over its last "
+                         f"{FINAL_SAMPLES} decisions, so its settled level is unknown")
+    excess = [level - final for level in levels]
+    outside = [k for k, value in enumerate(excess) if abs(value) > quarter_v]
+    if not outside:
+        raise SystemExit("cal_tables: the divider was within a quarter code at its first decision, "
+                         "which a divider resting at vdd cannot be")
+    last = outside[-1]
+    if last >= count - FINAL_SAMPLES:
+        raise SystemExit(f"cal_tables: the divider is still {excess[last] * 1e3:.3f} mV off at "
+                         f"{times[last]:.1f} ns, near the end of its run")
+    above, below = abs(excess[last]), abs(excess[last + 1])
+    settle = times[last] + (times[last + 1] - times[last]) * (above - quarter_v) / (above - below)
+    if settle > DIVIDER_HOLD_FRACTION * times[-1]:
+        raise SystemExit(f"cal_tables: the divider settles at {settle:.1f} ns of a {times[-1]:.1f} ns run, "
+                         "too late to be sure of its settled level")
+
+    # Least squares of the log of the excess while it is well above the kickback.
+    points = [(time, math.log(value)) for time, value in zip(times, excess) if value > 10 * quarter_v]
+    if len(points) < 3:
+        raise SystemExit("cal_tables: too few decisions above the kickback for the divider's time constant")
+    mean_t = statistics.mean(p[0] for p in points)
+    mean_y = statistics.mean(p[1] for p in points)
+    slope = (sum((p[0] - mean_t) * (p[1] - mean_y) for p in points)
+             / sum((p[0] - mean_t) ** 2 for p in points))
+    if not slope < 0:
+        raise SystemExit("cal_tables: the divider's excess does not fall")
+    return {"settle_ns": settle, "excess_v": excess, "settled_v": final, "tau_ns": -1 / slope,
+            "first_excess_mv": excess[0] * 1e3, "first_decision_ns": times[0],
+            "rest_v": need(found, "divider_rest_v", "cal_divider")}
 
 
 # TERMINATION LEVELS

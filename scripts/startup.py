@@ -64,26 +64,31 @@ def settling(text):
     return result
 
 
-def bias_wait_cycles(path=SEQUENCER):
-    """BiasWaitCycles from its localparam declaration in the sequencer."""
+def localparam_count(path, name):
+    """A positive count from the one `localparam int NAME = N;` of an RTL file, comments taken out."""
     path = pathlib.Path(path)
     if not path.exists():
-        raise SystemExit(f"startup: {path} is missing, so the bias wait cannot be read")
+        raise SystemExit(f"startup: {path} is missing, so {name} cannot be read")
     text = path.read_text()
     text = re.sub(r"/\*.*?\*/", " ", text, flags=re.S)
     text = re.sub(r"//[^\n]*", "", text)
 
-    declarations = re.findall(r"\blocalparam\s+int\s+BiasWaitCycles\s*=\s*([^;]*);", text)
+    declarations = re.findall(rf"\blocalparam\s+int\s+{re.escape(name)}\s*=\s*([^;]*);", text)
     if len(declarations) != 1:
         raise SystemExit(f"startup: {path} holds {len(declarations)} declarations of "
-                         "'localparam int BiasWaitCycles = N;', one expected")
+                         f"'localparam int {name} = N;', one expected")
     value = declarations[0].strip()
     if not re.fullmatch(r"[0-9]+(_[0-9]+)*", value):
-        raise SystemExit(f"startup: BiasWaitCycles in {path} is '{value}', a plain decimal count expected")
+        raise SystemExit(f"startup: {name} in {path} is '{value}', a plain decimal count expected")
     cycles = int(value.replace("_", ""))
     if cycles <= 0:
-        raise SystemExit(f"startup: BiasWaitCycles in {path} is {cycles}")
+        raise SystemExit(f"startup: {name} in {path} is {cycles}")
     return cycles
+
+
+def bias_wait_cycles(path=SEQUENCER):
+    """BiasWaitCycles from its localparam declaration in the sequencer."""
+    return localparam_count(path, "BiasWaitCycles")
 
 
 def startup(work_folder, corner, sequencer=SEQUENCER, runs_ns=RUNS_NS):

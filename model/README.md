@@ -26,7 +26,9 @@ Note that the line model's constant loss tangent is not causal, so about 0.4% of
 
 ## Logic and training
 
-The model resets the logic, writes CTRL with enable and prbs_select, and runs to the data state. On each rising clk500 edge comp_out is the comparator's decision at the code in use. With the inputs in order it compares the replica node with the reference, swapped it compares the reference with the node, and the offset is added after the swap because it belongs to the latch. Each trial code of the two searches is printed as a calibration step.
+The model resets the logic, writes CTRL with enable and prbs_select, and runs to the data state. On each rising clk500 edge comp_out is the comparator's decision at the code in use. With the inputs in order it compares the replica node with the reference, swapped it compares the reference with the node, and the offset is added after the swap because it belongs to the latch. Each trial code of the two searches is printed as a calibration step with the reference it met.
+
+The reference is not taken as settled. The divider rests at vdd while it is off, and the calibration bench measures its node before each comparator decision after enable in a transistor transient with the replica and comparator on it. The model reads those levels as reference_excess_mv_k0 to k74, the node above its settled level at decision k, and adds them to replica_ref_v. Decision k is read by the logic on the edge k + 2 after cal_enable rose, because on the die the logic samples the decision of the edge before. After decision 74 (150 ns) the reference is taken as settled.
 
 The de-emphasis is then swept through DEEMPH from 0 to 20, and the code that the logic drives is read back from its thermometer output. Every code runs the same count of PRBS7 bits from the logic with the same jitter seed, and the code with the largest model eye height is chosen, the lower code on a tie. The chosen code is written and run once more for the printed figures.
 
@@ -53,6 +55,7 @@ Lines are `name = number`, with `#` comments and blank lines. A missing file, a 
 | term_mid_ohm_c0 to term_mid_ohm_c127 | ohm |
 | replica_v_c0 to replica_v_c127, replica_ref_v | V |
 | comparator_offset_mv | mV |
+| reference_excess_mv_k0 to reference_excess_mv_k74 | mV |
 
 `tests/cases/model/params_tt.txt` holds typed-in development figures at tt, not a bench run.
 
@@ -60,4 +63,6 @@ Lines are `name = number`, with `#` comments and blank lines. A missing file, a 
 
 `test_model` checks a step through a matched lossless line (25 ohm from pad current to far end after 190 ps), the transimpedance at DC, the pulse against an inverse FFT of 25 S21 of the pad, line and far pad between 50 ohm ports, the taps at codes 0 and 20 with their far-end levels, the statistical eye of ideal pulses with a post-cursor or a pre-cursor, with jitter alone and with ripple alone, and missing and garbled parameter files.
 
-`logic_bench` runs the Verilated logic with the model's comparator on the replica tables of `tests/cases/logic/replica_CORNER.txt`. It calibrates at every corner, with offsets of plus and minus 15 mV at both fast corners and 20 mV at ss_hot, and it runs calibrations that cannot succeed (reference open and shorted, comparator stuck low and high), each of which must end with cal_fail, TERM at 71 and the sequencer in data. It also checks TERM override, a restart by start_cal, the DEEMPH clamp and the PRBS7 words. It prints one line for each case, `failures`, `cases` and `N passed, M failed`, and exits non-zero on a failure.
+`logic_bench` runs the Verilated logic with the model's comparator on the replica tables of `tests/cases/logic/replica_CORNER.txt`. It calibrates at every corner, with offsets of plus and minus 15 mV at both fast corners and 20 mV at ss_hot, and it runs calibrations that cannot succeed (reference open and shorted, comparator stuck low and high), each of which must end with cal_fail, TERM at 71 and the sequencer in data. It also checks TERM override, a restart by start_cal, the DEEMPH clamp and the PRBS7 words.
+
+The settling cases take each corner's divider settling from `tests/cases/logic/reference_settling.txt` as an exponential, the excess at the first decision falling with the fitted time constant. At every corner a calibration and a recalibration from data on that reference must land within one code of a calibration on a settled reference. At ss_hot and ff_hot a good calibration followed by one with the comparator stuck high must leave TERM at the good code with cal_fail set. It prints one line for each case, `failures`, `cases` and `N passed, M failed`, and exits non-zero on a failure.
