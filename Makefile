@@ -1,6 +1,6 @@
 CORNER ?= tt
 
-.PHONY: all meas channel netlist model test launch calibration lane ripple logic step-check wire-loads crossed mismatch-driver signoff clean
+.PHONY: all meas channel netlist model test launch calibration lane logic step-check wire-loads crossed mismatch-driver signoff clean
 
 all: meas channel netlist model
 
@@ -26,7 +26,7 @@ test: all
 	python3 -m unittest discover -s tests -p 'test_*.py'
 
 # BENCHES
-launch calibration lane ripple: all
+launch calibration lane: all
 	scripts/mite_bench $@ --corner $(CORNER)
 
 # RECORDED SWEEPS
@@ -34,6 +34,8 @@ launch calibration lane ripple: all
 step-check: all
 	scripts/step_check.py
 
+# the lane bench at every corner with nominal and doubled wire loads, which gives both the eye and
+# the ripple window; results in doc/wire_loads.rst
 wire-loads: all
 	scripts/wire_loads.py
 

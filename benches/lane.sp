@@ -6,8 +6,8 @@ MITE lane, PRBS7 from the word inputs through the pads and channel to the far-en
 .include stimulus.inc
 
 * TIMING
-* tstop and the bias nets' node set come from stimulus.inc. The maximum step is chosen by
-* the step check of the lane at every corner.
+* tstop, the word and code lines and the bias nets' node set come from stimulus.inc. The
+* maximum step is chosen by the step check of the lane at every corner.
 .param ui=62.5p
 .param phase_start=100p
 .param reset_release=0.9n

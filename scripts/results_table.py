@@ -17,9 +17,11 @@ LANE_FIGURES = [("lane", "lane_errors", "errors"), ("lane", "lane_bits", "bits c
                 ("lane", "stat_eye_width_ui", "model eye width at 1e-12, estimate (UI)"),
                 ("lane", "model_bits", "bits run by the model at the chosen code"),
                 ("lane", "lane_cpu_s_per_bit", "CPU s a simulated bit"),
-                ("ripple", "ripple_code", "ripple bench: lowest code reaching 6 dB at the pad"),
-                ("ripple", "supply_ripple_mvpp", "ripple bench: die supply ripple (mVpp)"),
-                ("ripple", "ripple_run_errors", "ripple bench: errors in its 127 bits")]
+                ("lane", "ripple_code", "ripple window: lowest code reaching 6 dB at the pad"),
+                ("lane", "supply_ripple_mvpp", "ripple window: die supply ripple (mVpp)"),
+                ("lane", "ripple_run_errors", "ripple window: errors in its 127 bits"),
+                ("lane", "ripple_run_eye_height_mv", "ripple window: eye height (mV)"),
+                ("lane", "ripple_run_eye_width_ui", "ripple window: eye width (UI)")]
 
 
 def number(value):
@@ -77,11 +79,12 @@ def main():
             lines.append(f"| {row['name']} | {row['about']} | no value in this run | {limit} | | |")
 
     lines += ["", "The lane at each corner, from the same run. Each lane run compares 127 bits after its",
-              "lead-in, so it shows the eye but proves no low error rate.",
+              "lead-in at the chosen code, then steps the de-emphasis code and compares 127 more in its",
+              "ripple window, so it shows the eye but proves no low error rate.",
               "The model's eye carries its stated 0.5 ps rms random jitter and 20 mVpp supply ripple, and",
               "its width at 1e-12 is an estimate under those assumptions.", "",
               "| figure | " + " | ".join(CORNERS) + " |", "|---" * (len(CORNERS) + 1) + "|"]
-    logs = {(b, c): (spec / b / c / "command.log").read_text() for b in ("lane", "ripple") for c in CORNERS}
+    logs = {("lane", c): (spec / "lane" / c / "command.log").read_text() for c in CORNERS}
     for bench, name, label in LANE_FIGURES:
         cells = []
         for corner in CORNERS:

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Lane and ripple benches with the mux output and predriver wire loads doubled, against nominal;
-writes doc/wire_loads.rst and doc/wire_loads.png."""
+"""The lane bench with the mux output and predriver wire loads doubled, against nominal; writes
+doc/wire_loads.rst and doc/wire_loads.png."""
 import argparse
 import concurrent.futures
 import datetime
@@ -16,8 +16,8 @@ ROOT = deck.ROOT
 BENCH = ROOT / "scripts" / "mite_bench"
 NOMINAL = "0.15f"
 DOUBLED = "0.30f"
-FIGURES = {"lane": ["eye_height_mv", "eye_width_ui", "lane_errors"],
-           "ripple": ["supply_ripple_mvpp", "ripple_code"]}
+FIGURES = {"lane": ["eye_height_mv", "eye_width_ui", "lane_errors", "supply_ripple_mvpp", "ripple_code",
+                    "ripple_run_errors"]}
 
 
 def figure(text, name):
@@ -47,7 +47,7 @@ def plot(results, corners, path):
     fig, axes = plt.subplots(1, 2, figsize=(8, 3.2))
     x = range(len(corners))
     for axis, (bench, name, label) in zip(axes, [("lane", "eye_height_mv", "far-end eye height (mV)"),
-                                                  ("ripple", "supply_ripple_mvpp", "die supply ripple (mVpp)")]):
+                                                  ("lane", "supply_ripple_mvpp", "die supply ripple (mVpp)")]):
         for load, marker in ((NOMINAL, "o"), (DOUBLED, "s")):
             values = [results.get((bench, c, load), {}).get(name, float("nan")) for c in corners]
             axis.plot(x, values, marker, label=f"{load}F wire load")
@@ -68,8 +68,8 @@ def main():
     parser.add_argument("--work", default=str(ROOT / "build" / "wire_loads"))
     parser.add_argument("--nominal-lane", help="folder of scripts/step_check.py runs whose CORNER/bench.out "
                         "is the lane bench at the nominal wire load, used instead of running it again")
-    parser.add_argument("--nominal-signoff", help="spec folder of a sign-off run, whose lane and ripple logs "
-                        "give the nominal figures instead of running them again")
+    parser.add_argument("--nominal-signoff", help="spec folder of a sign-off run, whose lane logs give the "
+                        "nominal figures instead of running them again")
     parser.add_argument("--run-name", help="the sign-off run named in the report with --nominal-signoff")
     parser.add_argument("--doubled-only", action="store_true",
                         help="run only the doubled loads, for a report written later with --nominal-signoff")
@@ -117,13 +117,13 @@ def main():
             raise SystemExit(f"wire_loads: {failed} of {len(jobs)} doubled runs failed")
         print("wire_loads: doubled runs done; write the report with --report-only")
         return
-    expected = len(corners) * 4
+    expected = len(corners) * 2
 
     rows = []
     for corner in corners:
         cells = [corner]
         for bench, name, digits in (("lane", "eye_height_mv", 1), ("lane", "eye_width_ui", 3),
-                                    ("ripple", "supply_ripple_mvpp", 2)):
+                                    ("lane", "supply_ripple_mvpp", 2)):
             nominal = results.get((bench, corner, NOMINAL), {}).get(name)
             doubled = results.get((bench, corner, DOUBLED), {}).get(name)
             if nominal is None or doubled is None:
@@ -131,9 +131,10 @@ def main():
                 cells += [missing] * 3
                 continue
             cells += [f"{nominal:.{digits}f}", f"{doubled:.{digits}f}", f"{doubled - nominal:+.{digits}f}"]
-        errors = [results.get(("lane", corner, load), {}).get("lane_errors") for load in (NOMINAL, DOUBLED)]
-        cells.append(" / ".join(("not finished" if (("lane", corner, load) in not_run) else "failed") if e is None
-                                else str(int(e)) for e, load in zip(errors, (NOMINAL, DOUBLED))))
+        for name in ("lane_errors", "ripple_run_errors"):
+            errors = [results.get(("lane", corner, load), {}).get(name) for load in (NOMINAL, DOUBLED)]
+            cells.append(" / ".join(("not finished" if (("lane", corner, load) in not_run) else "failed")
+                                    if e is None else str(int(e)) for e, load in zip(errors, (NOMINAL, DOUBLED))))
         rows.append("   " + ", ".join(cells))
         print(f"wire loads at {corner}, transistors: " + ", ".join(cells[1:]))
 
@@ -143,19 +144,19 @@ def main():
         "==========",
         "",
         "The mux outputs and the predriver nodes carry 0.15 fF of estimated wire load on each net.",
-        f"Here both are doubled to {DOUBLED}F in the whole transistor lane, once sending PRBS7 at the",
-        "code that the logic chose on the model (the lane bench) and once at the lowest code reaching",
-        "6 dB at the pad (the ripple bench). The codes come from the nominal block benches, so only",
-        "the lane deck changes. The report gates nothing.",
+        f"Here both are doubled to {DOUBLED}F in the whole transistor lane. The lane bench sends PRBS7",
+        "at the code that the logic chose on the model, and then, in the same run, at the lowest code",
+        "reaching 6 dB at the pad (the ripple window). The codes come from the nominal block benches,",
+        "so only the lane deck changes. The report gates nothing.",
         "",
         f"Made by ``scripts/wire_loads.py`` (``make wire-loads``), run on {today}, from schematic",
-        "transistors, 127 counted bits a run."
+        "transistors, 127 counted bits in each window."
         + (" The nominal lane runs are the lane step check's runs at the deck's step." if args.nominal_lane else "")
-        + (f" The nominal runs are the lane and ripple benches of {args.run_name}." if args.nominal_signoff else ""),
+        + (f" The nominal runs are the lane benches of {args.run_name}." if args.nominal_signoff else ""),
         "",
         ".. csv-table::",
         "   :header: corner, eye height (mV), doubled, change, eye width (UI), doubled, change, "
-        "ripple (mVpp), doubled, change, lane errors nominal / doubled",
+        "ripple (mVpp), doubled, change, lane errors nominal / doubled, ripple window errors nominal / doubled",
         "",
         *rows,
         "",
