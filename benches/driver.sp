@@ -124,7 +124,7 @@ Rloadn farn far 50
 * The operating point is the settled state of long zeros, with the bias loops at rest, so the
 * first period is measured: one pattern period of 1 ns after the first main crossing near 90 ps.
 .option method=gear
-.tran 0.5p 1.2n 0 0.5p
+.tran 0.5p 1.2n 0 1p
 
 .control
 run
