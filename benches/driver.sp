@@ -127,7 +127,22 @@ Rloadn farn far 50
 .tran 0.5p 1.2n 0 0.5p
 
 .control
+* BSIM-CMG gives Vdsat only as an operating-point output of the device, so it is saved at
+* every time point for each tail and the margin is taken point by point.
+save all
+let k = 0
+while k < 64
+  set index = "$&k"
+  save @n.xdrv.xunit{$index}.ntail[vdssat]
+  let k = k + 1
+end
+foreach side main post
+  save @n.xpre{$side}.ntail0[vdssat] @n.xpre{$side}.ntail1[vdssat] @n.xpre{$side}.ntail2[vdssat]
+  save @n.xpre{$side}.ntail3[vdssat] @n.xpre{$side}.nofftail[vdssat]
+end
 run
+let sentinel = 1e30
+let failed = 0
 let vdiff = v(padp) - v(padn)
 let itail = i(vtail)
 * main ones run from 62.5 ps, and vdiff crosses zero about 25 ps later
@@ -175,6 +190,66 @@ echo "pad_edge_ps = $&pad_edge_ps"
 echo "pad_current_edge_ps = $&pad_current_edge_ps"
 echo "pad_current_ma = $&pad_current_ma"
 echo "pad_current_off_ma = $&pad_current_off_ma"
+
+* TAIL MARGINS
+* Units 0 to 43 sit on the main node and the steered units on their own drains.
+let driver_tail_min = sentinel
+let driver_tail_unit = -1
+let k = 0
+while k < 64
+  set index = "$&k"
+  let vdsat_k = @n.xdrv.xunit{$index}.ntail[vdssat]
+  if length(vdsat_k) ne length(time) or vecmin(vdsat_k) le 0
+    echo "error: no transient Vdsat for xdrv.xunit{$index}.ntail"
+    let failed = failed + 1
+  else
+    if k < 44
+      let margin_k = vecmin(v(xdrv.main) - vdsat_k)
+    else
+      let margin_k = vecmin(v(xdrv.unit{$index}) - vdsat_k)
+    end
+    if margin_k lt driver_tail_min
+      let driver_tail_min = margin_k
+      let driver_tail_unit = k
+    end
+  end
+  let k = k + 1
+end
+
+* predriver tails and their offset tails
+let predriver_tail_min = sentinel
+foreach side main post
+  let m = 0
+  foreach device ntail0 ntail1 ntail2 ntail3 nofftail
+    set node = tail
+    if m eq 4
+      set node = offtail
+    end
+    let vdsat_k = @n.xpre{$side}.{$device}[vdssat]
+    if length(vdsat_k) ne length(time) or vecmin(vdsat_k) le 0
+      echo "error: no transient Vdsat for xpre{$side}.{$device}"
+      let failed = failed + 1
+    else
+      let margin_k = vecmin(v(xpre{$side}.{$node}) - vdsat_k)
+      if margin_k lt predriver_tail_min
+        let predriver_tail_min = margin_k
+        set predriver_tail_at = "xpre{$side}.{$device}"
+      end
+    end
+    let m = m + 1
+  end
+end
+if failed eq 0 and driver_tail_min lt 1e29 and predriver_tail_min lt 1e29
+  let driver_tail_min_transient_mv = 1000*driver_tail_min
+  let predriver_tail_min_transient_mv = 1000*predriver_tail_min
+  echo "driver_tail_min_transient_mv = $&driver_tail_min_transient_mv"
+  echo "driver_tail_min_unit = $&driver_tail_unit"
+  echo "predriver_tail_min_transient_mv = $&predriver_tail_min_transient_mv"
+  echo "predriver_tail_min_at $predriver_tail_at"
+else
+  echo "error: $&failed tail margin readouts failed"
+end
+
 set wr_singlescale
 set wr_vecnames
 set wavefile = pad_n{$&ncode}.txt

@@ -79,7 +79,13 @@ Cpadn padn 0 150f
 .tran 0.5p 3.2n 0 0.5p
 
 .control
+* BSIM-CMG gives Vdsat only as an operating-point output of the device, so it is saved at
+* every time point for each tail instance and the margin is taken point by point.
+save all @n.xmux.ntail0[vdssat] @n.xmux.ntail1[vdssat] @n.xmux.ntail2[vdssat] @n.xmux.ntail3[vdssat]
+save @n.xmux.ntail4[vdssat] @n.xmux.ntail5[vdssat] @n.xmux.ntail6[vdssat] @n.xmux.ntail7[vdssat]
 run
+let sentinel = 1e30
+let failed = 0
 let vdiff = v(muxp) - v(muxn)
 * Frame 4 starts at 2 ns. Its step from one to zero at UI 36 opens a run of eight zeros,
 * and the step back at UI 44 opens a run of five ones.
@@ -118,12 +124,47 @@ let mux_rise_ps = (rise90 - rise10)*1e12
 let mux_edge_ps = max(mux_fall_ps, mux_rise_ps)
 
 * TAIL
-meas tran mux_tail_vds min v(xmux.tail) from=2n to=3n
-let mux_tail_vdsat = @n.xmux.ntail0[vdssat]
-let mux_tail_margin_v = mux_tail_vds - mux_tail_vdsat
+let tail_margin = v(xmux.tail) - @n.xmux.ntail0[vdssat]
+foreach k 0 1 2 3 4 5 6 7
+  let vdsat_k = @n.xmux.ntail{$k}[vdssat]
+  if length(vdsat_k) ne length(time)
+    echo "error: Vdsat of xmux.ntail$k was not saved in the transient"
+    let failed = failed + 1
+  else
+    if vecmin(vdsat_k) le 0 or vecmax(vdsat_k) ge v(vdd)[0]
+      echo "error: Vdsat of xmux.ntail$k out of range"
+      let failed = failed + 1
+    end
+    let margin_k = v(xmux.tail) - vdsat_k
+    let tail_margin = 0.5*(tail_margin + margin_k - abs(tail_margin - margin_k))
+  end
+end
+let tail_min = sentinel
+meas tran tail_min min tail_margin from=2n to=3n
+let vdsat_last = @n.xmux.ntail0[vdssat]
+let mux_tail_vdsat = vdsat_last[length(vdsat_last) - 1]
+
+* Mid-bit is half a UI after the incoming phase crosses vdd/2, in each of the 16 windows
+* from 2 ns.
+let half = v(vdd)[0]/2
+let midbit = sentinel
+foreach window 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let branch = $window - 8*floor($window/8)
+  set branch = "$&branch"
+  let from_time = 2e-9 + $window*62.5e-12 - 20e-12
+  let handover = sentinel
+  let margin_mid = sentinel
+  meas tran handover when v(ph$branch)=$&half rise=1 td=$&from_time
+  let at_mid = handover + 0.5*62.5e-12
+  meas tran margin_mid find tail_margin at=$&at_mid
+  if handover gt 1e29 or margin_mid gt 1e29
+    echo "error: mid-bit tail margin in window $window did not run"
+    let failed = failed + 1
+  else
+    let midbit = min(midbit, margin_mid)
+  end
+end
 meas tran mux_tail avg i(vmuxvss) from=2n to=3n
-let tmid = tfall + 4.5*62.5e-12
-meas tran mux_tail_vds_mid find v(xmux.tail) at=$&tmid
 let mux_tail_ma = mux_tail*1000
 
 * PAD RIPPLE
@@ -141,10 +182,17 @@ echo "mux_glitch_v = $&mux_glitch_v"
 echo "mux_fall_ps = $&mux_fall_ps"
 echo "mux_rise_ps = $&mux_rise_ps"
 echo "mux_edge_ps = $&mux_edge_ps"
-echo "mux_tail_vdsat = $&mux_tail_vdsat"
-echo "mux_tail_margin_v = $&mux_tail_margin_v"
-let mux_tail_margin_mid_v = mux_tail_vds_mid - mux_tail_vdsat
-echo "mux_tail_margin_mid_v = $&mux_tail_margin_mid_v"
 echo "mux_tail_ma = $&mux_tail_ma"
+if failed eq 0 and tail_min lt 1e29
+  let mux_tail_margin_v = tail_min
+  let mux_tail_min_transient_mv = 1000*tail_min
+  let mux_tail_margin_midbit_mv = 1000*midbit
+  echo "mux_tail_vdsat = $&mux_tail_vdsat"
+  echo "mux_tail_margin_v = $&mux_tail_margin_v"
+  echo "mux_tail_min_transient_mv = $&mux_tail_min_transient_mv"
+  echo "mux_tail_margin_midbit_mv = $&mux_tail_margin_midbit_mv"
+else
+  echo "error: $&failed tail measures failed"
+end
 .endc
 .end

@@ -13,38 +13,38 @@ Ntail7 tail nbias vss vss nmos_lvt l=20n nfin=32 asej=14.69f adej=14.69f psej=27
 
 * BRANCHES
 * Branch k conducts while ph k is high and ph k+5 is high, the UI window [k, k+1).
-Nd0 outn d0 top0 vss nmos_lvt l=20n nfin=128 asej=58.75f adej=58.75f psej=1.088u pdej=1.088u $ source near 0.22 V at ss_hot, leaving the tail 0.15 V; larger slows the output
+Nd0 outn d0 top0 vss nmos_lvt l=20n nfin=128 asej=58.75f adej=58.75f psej=1.088u pdej=1.088u $ source near 0.26 V at ss_hot (benches/mux8.sp, transistors); larger loads the outputs and slows the edge
 Ndb0 outp db0 top0 vss nmos_lvt l=20n nfin=128 asej=58.75f adej=58.75f psej=1.088u pdej=1.088u $ matched to Nd0
-Nupper0 top0 ph0 mid0 vss nmos_lvt l=20n nfin=160 asej=73.44f adej=73.44f psej=1.36u pdej=1.36u $ 35 mV drop at 0.75 mA with the gate at the rail
-Nlower0 mid0 ph5 tail vss nmos_lvt l=20n nfin=160 asej=73.44f adej=73.44f psej=1.36u pdej=1.36u $ as the upper switch
+Nupper0 top0 ph0 mid0 vss nmos_lvt l=20n nfin=208 asej=95.47f adej=95.47f psej=1.768u pdej=1.768u $ 45 mV drop at ss_hot with the gate at the rail (benches/mux8.sp, transistors), so the tail stays 30 mV above Vdsat at mid-bit
+Nlower0 mid0 ph5 tail vss nmos_lvt l=20n nfin=208 asej=95.47f adej=95.47f psej=1.768u pdej=1.768u $ as the upper switch
 Nd1 outn d1 top1 vss nmos_lvt l=20n nfin=128 asej=58.75f adej=58.75f psej=1.088u pdej=1.088u
 Ndb1 outp db1 top1 vss nmos_lvt l=20n nfin=128 asej=58.75f adej=58.75f psej=1.088u pdej=1.088u
-Nupper1 top1 ph1 mid1 vss nmos_lvt l=20n nfin=160 asej=73.44f adej=73.44f psej=1.36u pdej=1.36u
-Nlower1 mid1 ph6 tail vss nmos_lvt l=20n nfin=160 asej=73.44f adej=73.44f psej=1.36u pdej=1.36u
+Nupper1 top1 ph1 mid1 vss nmos_lvt l=20n nfin=208 asej=95.47f adej=95.47f psej=1.768u pdej=1.768u
+Nlower1 mid1 ph6 tail vss nmos_lvt l=20n nfin=208 asej=95.47f adej=95.47f psej=1.768u pdej=1.768u
 Nd2 outn d2 top2 vss nmos_lvt l=20n nfin=128 asej=58.75f adej=58.75f psej=1.088u pdej=1.088u
 Ndb2 outp db2 top2 vss nmos_lvt l=20n nfin=128 asej=58.75f adej=58.75f psej=1.088u pdej=1.088u
-Nupper2 top2 ph2 mid2 vss nmos_lvt l=20n nfin=160 asej=73.44f adej=73.44f psej=1.36u pdej=1.36u
-Nlower2 mid2 ph7 tail vss nmos_lvt l=20n nfin=160 asej=73.44f adej=73.44f psej=1.36u pdej=1.36u
+Nupper2 top2 ph2 mid2 vss nmos_lvt l=20n nfin=208 asej=95.47f adej=95.47f psej=1.768u pdej=1.768u
+Nlower2 mid2 ph7 tail vss nmos_lvt l=20n nfin=208 asej=95.47f adej=95.47f psej=1.768u pdej=1.768u
 Nd3 outn d3 top3 vss nmos_lvt l=20n nfin=128 asej=58.75f adej=58.75f psej=1.088u pdej=1.088u
 Ndb3 outp db3 top3 vss nmos_lvt l=20n nfin=128 asej=58.75f adej=58.75f psej=1.088u pdej=1.088u
-Nupper3 top3 ph3 mid3 vss nmos_lvt l=20n nfin=160 asej=73.44f adej=73.44f psej=1.36u pdej=1.36u
-Nlower3 mid3 ph0 tail vss nmos_lvt l=20n nfin=160 asej=73.44f adej=73.44f psej=1.36u pdej=1.36u
+Nupper3 top3 ph3 mid3 vss nmos_lvt l=20n nfin=208 asej=95.47f adej=95.47f psej=1.768u pdej=1.768u
+Nlower3 mid3 ph0 tail vss nmos_lvt l=20n nfin=208 asej=95.47f adej=95.47f psej=1.768u pdej=1.768u
 Nd4 outn d4 top4 vss nmos_lvt l=20n nfin=128 asej=58.75f adej=58.75f psej=1.088u pdej=1.088u
 Ndb4 outp db4 top4 vss nmos_lvt l=20n nfin=128 asej=58.75f adej=58.75f psej=1.088u pdej=1.088u
-Nupper4 top4 ph4 mid4 vss nmos_lvt l=20n nfin=160 asej=73.44f adej=73.44f psej=1.36u pdej=1.36u
-Nlower4 mid4 ph1 tail vss nmos_lvt l=20n nfin=160 asej=73.44f adej=73.44f psej=1.36u pdej=1.36u
+Nupper4 top4 ph4 mid4 vss nmos_lvt l=20n nfin=208 asej=95.47f adej=95.47f psej=1.768u pdej=1.768u
+Nlower4 mid4 ph1 tail vss nmos_lvt l=20n nfin=208 asej=95.47f adej=95.47f psej=1.768u pdej=1.768u
 Nd5 outn d5 top5 vss nmos_lvt l=20n nfin=128 asej=58.75f adej=58.75f psej=1.088u pdej=1.088u
 Ndb5 outp db5 top5 vss nmos_lvt l=20n nfin=128 asej=58.75f adej=58.75f psej=1.088u pdej=1.088u
-Nupper5 top5 ph5 mid5 vss nmos_lvt l=20n nfin=160 asej=73.44f adej=73.44f psej=1.36u pdej=1.36u
-Nlower5 mid5 ph2 tail vss nmos_lvt l=20n nfin=160 asej=73.44f adej=73.44f psej=1.36u pdej=1.36u
+Nupper5 top5 ph5 mid5 vss nmos_lvt l=20n nfin=208 asej=95.47f adej=95.47f psej=1.768u pdej=1.768u
+Nlower5 mid5 ph2 tail vss nmos_lvt l=20n nfin=208 asej=95.47f adej=95.47f psej=1.768u pdej=1.768u
 Nd6 outn d6 top6 vss nmos_lvt l=20n nfin=128 asej=58.75f adej=58.75f psej=1.088u pdej=1.088u
 Ndb6 outp db6 top6 vss nmos_lvt l=20n nfin=128 asej=58.75f adej=58.75f psej=1.088u pdej=1.088u
-Nupper6 top6 ph6 mid6 vss nmos_lvt l=20n nfin=160 asej=73.44f adej=73.44f psej=1.36u pdej=1.36u
-Nlower6 mid6 ph3 tail vss nmos_lvt l=20n nfin=160 asej=73.44f adej=73.44f psej=1.36u pdej=1.36u
+Nupper6 top6 ph6 mid6 vss nmos_lvt l=20n nfin=208 asej=95.47f adej=95.47f psej=1.768u pdej=1.768u
+Nlower6 mid6 ph3 tail vss nmos_lvt l=20n nfin=208 asej=95.47f adej=95.47f psej=1.768u pdej=1.768u
 Nd7 outn d7 top7 vss nmos_lvt l=20n nfin=128 asej=58.75f adej=58.75f psej=1.088u pdej=1.088u
 Ndb7 outp db7 top7 vss nmos_lvt l=20n nfin=128 asej=58.75f adej=58.75f psej=1.088u pdej=1.088u
-Nupper7 top7 ph7 mid7 vss nmos_lvt l=20n nfin=160 asej=73.44f adej=73.44f psej=1.36u pdej=1.36u
-Nlower7 mid7 ph4 tail vss nmos_lvt l=20n nfin=160 asej=73.44f adej=73.44f psej=1.36u pdej=1.36u
+Nupper7 top7 ph7 mid7 vss nmos_lvt l=20n nfin=208 asej=95.47f adej=95.47f psej=1.768u pdej=1.768u
+Nlower7 mid7 ph4 tail vss nmos_lvt l=20n nfin=208 asej=95.47f adej=95.47f psej=1.768u pdej=1.768u
 
 * LOADS
 * Four instances a side, to average their threshold offsets.
