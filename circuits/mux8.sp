@@ -13,9 +13,9 @@ Ntail7 tail nbias vss vss nmos_lvt l=20n nfin=32 asej=14.69f adej=14.69f psej=27
 
 * BRANCHES
 * Branch k conducts while ph k is high and ph k+5 is high, the UI window [k, k+1).
-Nd0 outn d0 top0 vss nmos_lvt l=20n nfin=128 asej=58.75f adej=58.75f psej=1.088u pdej=1.088u $ source near 0.26 V at ss_hot (benches/mux8.sp, transistors); larger loads the outputs and slows the edge
+Nd0 outn d0 top0 vss nmos_lvt l=20n nfin=128 asej=58.75f adej=58.75f psej=1.088u pdej=1.088u $ larger would lower its gate-source voltage but loads the outputs and slows the edge
 Ndb0 outp db0 top0 vss nmos_lvt l=20n nfin=128 asej=58.75f adej=58.75f psej=1.088u pdej=1.088u $ matched to Nd0
-Nupper0 top0 ph0 mid0 vss nmos_lvt l=20n nfin=208 asej=95.47f adej=95.47f psej=1.768u pdej=1.768u $ 45 mV drop at ss_hot with the gate at the rail (benches/mux8.sp, transistors), so the tail stays 30 mV above Vdsat at mid-bit
+Nupper0 top0 ph0 mid0 vss nmos_lvt l=20n nfin=208 asej=95.47f adej=95.47f psej=1.768u pdej=1.768u $ keeps the tail 41 mV above Vdsat at mid-bit at ss_hot (benches/mux8.sp, transistors), where 160 fins left 26 mV
 Nlower0 mid0 ph5 tail vss nmos_lvt l=20n nfin=208 asej=95.47f adej=95.47f psej=1.768u pdej=1.768u $ as the upper switch
 Nd1 outn d1 top1 vss nmos_lvt l=20n nfin=128 asej=58.75f adej=58.75f psej=1.088u pdej=1.088u
 Ndb1 outp db1 top1 vss nmos_lvt l=20n nfin=128 asej=58.75f adej=58.75f psej=1.088u pdej=1.088u
