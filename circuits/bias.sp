@@ -45,8 +45,8 @@ Nampdiode3 amp_bias amp_bias vss vss nmos_lvt l=20n nfin=12 asej=5.508f adej=5.5
 * One sixteenth of a conducting mux branch, so the diode drain rests at the mux tail node.
 * The switches are fully on and their offsets barely move the drain, so each is one instance.
 Ndatamux nbias_mux vdd upmux vss nmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n $ one sixteenth of the data device
-Nuppermux upmux vdd midmux vss nmos_lvt l=20n nfin=10 asej=4.59f adej=4.59f psej=102n pdej=102n $ one sixteenth of the upper switch
-Nlowermux midmux vdd refmux vss nmos_lvt l=20n nfin=10 asej=4.59f adej=4.59f psej=102n pdej=102n $ one sixteenth of the lower switch
+Nuppermux upmux vdd midmux vss nmos_lvt l=20n nfin=13 asej=5.967f adej=5.967f psej=136n pdej=136n $ one sixteenth of the 208-fin upper switch
+Nlowermux midmux vdd refmux vss nmos_lvt l=20n nfin=13 asej=5.967f adej=5.967f psej=136n pdej=136n $ one sixteenth of the 208-fin lower switch
 Nrefmux0 refmux nbias_mux vss vss nmos_lvt l=20n nfin=6 asej=2.754f adej=2.754f psej=68n pdej=68n $ one sixteenth of the mux tail in 16 fins
 Nrefmux1 refmux nbias_mux vss vss nmos_lvt l=20n nfin=5 asej=2.295f adej=2.295f psej=68n pdej=68n
 Nrefmux2 refmux nbias_mux vss vss nmos_lvt l=20n nfin=5 asej=2.295f adej=2.295f psej=68n pdej=68n
@@ -169,8 +169,8 @@ Nstartpre pbias_pre startgatepre vss vss nmos_lvt l=20n nfin=1 asej=0.459f adej=
 Nreptailmux0 reptailmux nbias_mux vss vss nmos_lvt l=20n nfin=6 asej=2.754f adej=2.754f psej=68n pdej=68n $ one sixteenth of the mux in 16 fins, 47 uA
 Nreptailmux1 reptailmux nbias_mux vss vss nmos_lvt l=20n nfin=5 asej=2.295f adej=2.295f psej=68n pdej=68n
 Nreptailmux2 reptailmux nbias_mux vss vss nmos_lvt l=20n nfin=5 asej=2.295f adej=2.295f psej=68n pdej=68n
-Nreplomux repmidmux vdd reptailmux vss nmos_lvt l=20n nfin=10 asej=4.59f adej=4.59f psej=102n pdej=102n $ one sixteenth of the lower switch
-Nrepupmux reptopmux vdd repmidmux vss nmos_lvt l=20n nfin=10 asej=4.59f adej=4.59f psej=102n pdej=102n $ one sixteenth of the upper switch
+Nreplomux repmidmux vdd reptailmux vss nmos_lvt l=20n nfin=13 asej=5.967f adej=5.967f psej=136n pdej=136n $ one sixteenth of the 208-fin lower switch
+Nrepupmux reptopmux vdd repmidmux vss nmos_lvt l=20n nfin=13 asej=5.967f adej=5.967f psej=136n pdej=136n $ one sixteenth of the 208-fin upper switch
 Nrepdatmux replicamux vdd reptopmux vss nmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n $ one sixteenth of the data device
 Nrepldmux0 replicamux pbias_mux vdd vdd pmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n $ one sixteenth of the load
 Nrepldmux1 replicamux pbias_mux vdd vdd pmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
