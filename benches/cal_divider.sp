@@ -9,7 +9,7 @@ MITE calibration reference divider settling from enable, with the replica and co
 .param tcode=64
 .param rreference=600
 .param enable_time=0.6n
-.param samples=75
+.param samples=40
 .param tstop={enable_time+samples*period+0.5n}
 .param tmax=50p
 .param fixed_step=0

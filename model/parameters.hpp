@@ -8,7 +8,7 @@ namespace model {
 
 constexpr int deemph_codes = 21;
 constexpr int term_codes = 128;
-constexpr int reference_samples = 75;  // clk500 cycles of the divider's settling, 150 ns
+constexpr int reference_samples = 40;  // clk500 cycles of the divider's settling, 80 ns
 
 struct ParameterError : std::runtime_error {
     using std::runtime_error::runtime_error;

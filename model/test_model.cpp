@@ -278,7 +278,7 @@ int main(int argc, char** argv)
         const Parameters parameters = read_parameters(cases + "/params_tt.txt");
         c.near("excess at decision 0 (mV)", parameters.reference_excess[0] * 1e3, 150.0, 1e-9);
         c.near("excess at decision 9 (mV)", parameters.reference_excess[9] * 1e3, 20.3, 1e-9);
-        c.near("excess at the last decision (mV)", parameters.reference_excess[reference_samples - 1] * 1e3, 1.082e-5, 1e-12);
+        c.near("excess at the last decision (mV)", parameters.reference_excess[reference_samples - 1] * 1e3, 0.02583, 1e-12);
     });
 
     // A node 1 mV above the settled reference reads low while the reference is still above it.

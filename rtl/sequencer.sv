@@ -24,9 +24,9 @@ module sequencer (
   // The first two are copies of termcal's ReferenceWaitCycles and its two 7-bit searches of
   // SettleCycles a step, and the testbench checks them against termcal. The time-out is twice
   // a whole calibration, so only a hung calibration trips it.
-  localparam int CalWaitCycles    = 100;
+  localparam int CalWaitCycles    = 32;
   localparam int CalSearchCycles  = 2 * 7 * 4;
-  localparam int CalTimeoutCycles = 2 * (CalWaitCycles + CalSearchCycles);  // 312
+  localparam int CalTimeoutCycles = 2 * (CalWaitCycles + CalSearchCycles);  // 176
 
   localparam int Longest    = BiasWaitCycles > CalTimeoutCycles ? BiasWaitCycles : CalTimeoutCycles;
   localparam int CountWidth = $clog2(Longest > DriverSettleCycles ? Longest : DriverSettleCycles);

@@ -20,7 +20,7 @@ module termcal (
 
   // The reference divider rests at vdd while it is off and is switched on with enable, so every
   // entry waits for it before the first decision, a recalibration from data included.
-  localparam int ReferenceWaitCycles = 100;  // 200 ns, held by the cal_wait row
+  localparam int ReferenceWaitCycles = 32;  // 64 ns, held by the cal_wait row
   localparam int WaitWidth           = $clog2(ReferenceWaitCycles);
 
   typedef enum logic [1:0] {

@@ -173,7 +173,7 @@ def statistics_of(table):
 
 TERMCAL = deck.ROOT / "rtl" / "termcal.sv"
 CLK500_NS = 2.0
-DIVIDER_SAMPLES = 75        # decisions in the divider run, as many as the model reads
+DIVIDER_SAMPLES = 40        # decisions in the divider run, as many as the model reads
 FINAL_SAMPLES = 5           # the last decisions, averaged for the settled level
 
 # The divider must hold its band over the last quarter of the run at least, so that a drift

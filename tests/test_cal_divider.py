@@ -14,7 +14,7 @@ ENABLE_NS = 0.6
 SETTLED_V = 0.5
 
 
-def printout(tau_ns=13.0, excess_v=0.16, count=cal_tables.DIVIDER_SAMPLES, run_ns=None, drop=None):
+def printout(tau_ns=4.0, excess_v=0.16, count=cal_tables.DIVIDER_SAMPLES, run_ns=None, drop=None):
     """The divider deck's lines for an exponential fall from enable, sampled before each edge."""
     times = [2.5 + 2.0 * k - 0.02 for k in range(count)]
     tstop = ENABLE_NS + 2.0 * count + 0.5
@@ -37,23 +37,23 @@ def settle_ns(tau_ns, excess_v, quarter_v):
 class Settling(unittest.TestCase):
     def test_known_values(self):
         result = cal_tables.divider_settling(printout(), 0.2e-3)
-        self.assertAlmostEqual(result["settle_ns"], settle_ns(13.0, 0.16, 0.2e-3), delta=0.3)
-        self.assertAlmostEqual(result["tau_ns"], 13.0, delta=0.05)
-        self.assertAlmostEqual(result["first_excess_mv"], 160 * math.exp(-1.88 / 13.0), delta=0.01)
+        self.assertAlmostEqual(result["settle_ns"], settle_ns(4.0, 0.16, 0.2e-3), delta=0.3)
+        self.assertAlmostEqual(result["tau_ns"], 4.0, delta=0.05)
+        self.assertAlmostEqual(result["first_excess_mv"], 160 * math.exp(-1.88 / 4.0), delta=0.01)
         self.assertEqual(len(result["excess_v"]), cal_tables.DIVIDER_SAMPLES)
         self.assertAlmostEqual(result["excess_v"][-1], 0.0, delta=1e-6)
 
     def test_twice_the_time_constant(self):
-        fast = cal_tables.divider_settling(printout(tau_ns=8.0, excess_v=0.02), 0.2e-3)
-        slow = cal_tables.divider_settling(printout(tau_ns=16.0, excess_v=0.02), 0.2e-3)
-        self.assertAlmostEqual(fast["settle_ns"], settle_ns(8.0, 0.02, 0.2e-3), delta=0.3)
-        self.assertAlmostEqual(slow["settle_ns"], settle_ns(16.0, 0.02, 0.2e-3), delta=0.4)
-        self.assertAlmostEqual(slow["tau_ns"], 16.0, delta=0.1)
+        fast = cal_tables.divider_settling(printout(tau_ns=2.5, excess_v=0.16), 0.2e-3)
+        slow = cal_tables.divider_settling(printout(tau_ns=5.0, excess_v=0.16), 0.2e-3)
+        self.assertAlmostEqual(fast["settle_ns"], settle_ns(2.5, 0.16, 0.2e-3), delta=0.3)
+        self.assertAlmostEqual(slow["settle_ns"], settle_ns(5.0, 0.16, 0.2e-3), delta=0.4)
+        self.assertAlmostEqual(slow["tau_ns"], 5.0, delta=0.1)
 
     def test_quarter_code_sets_the_band(self):
         wide = cal_tables.divider_settling(printout(), 0.4e-3)["settle_ns"]
         narrow = cal_tables.divider_settling(printout(), 0.1e-3)["settle_ns"]
-        self.assertAlmostEqual(narrow - wide, 13.0 * math.log(4), delta=0.4)
+        self.assertAlmostEqual(narrow - wide, 4.0 * math.log(4), delta=0.4)
 
     def test_missing_figure_fails(self):
         for name in ("divider_v_k10", "divider_t_ns_k0", "divider_enable_ns", "divider_samples", "divider_run_ns"):
@@ -72,7 +72,7 @@ class Settling(unittest.TestCase):
 
     def test_short_run_fails(self):
         with self.assertRaises(SystemExit):
-            cal_tables.divider_settling(printout(run_ns=80.0), 0.2e-3)
+            cal_tables.divider_settling(printout(run_ns=40.0), 0.2e-3)
 
     def test_wrong_count_fails(self):
         with self.assertRaises(SystemExit):
@@ -84,7 +84,7 @@ class Settling(unittest.TestCase):
 
     def test_drift_at_the_end_fails(self):
         with self.assertRaises(SystemExit):
-            cal_tables.divider_settling(printout(tau_ns=26.0, excess_v=0.02), 0.2e-3)
+            cal_tables.divider_settling(printout(tau_ns=13.0, excess_v=0.02), 0.2e-3)
 
     def test_settled_at_first_decision_fails(self):
         with self.assertRaises(SystemExit):

@@ -124,10 +124,12 @@ class SwitchedShare(unittest.TestCase):
                  "replica_table": lambda work, corner: ("", [0.5] * mite_bench.TERM_CODES, 0.525),
                  "termination_levels": lambda work, corner: {"high": flat, "low": flat, "mid": flat},
                  "comparator_offset": lambda work, corner, seed: (0.0, 0.0),
+                 "reference_settling": lambda work, corner, replica, reference: {
+                     "settle_ns": 20.0, "excess_v": [0.0] * 40},
                  "run_model": run_model}
         with tempfile.TemporaryDirectory() as folder, mock.patch("builtins.print"), \
                 mock.patch.multiple(mite_bench, **stubs):
-            _, tcode, n = mite_bench.lane_codes(pathlib.Path(folder), "tt")
+            _, _, tcode, n = mite_bench.lane_codes(pathlib.Path(folder), "tt")
         self.assertEqual((tcode, n), (70, 12))
         values = dict(line.split(" = ") for line in written["text"].splitlines() if " = " in line)
         self.assertAlmostEqual(float(values["i_main_ma_n0"]), 4.0, places=5)

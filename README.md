@@ -201,14 +201,14 @@ wdata[7:0], we, rdata[7:0]).
 | 3 | STATUS | [2:0] state (0 reset, 1 bias wait, 2 calibration, 3 driver on, 4 data), [3] cal_done, [4] cal_fail, [5] timeout |
 
 With CTRL.enable set the sequencer waits 256 cycles (512 ns) for the bias loops, calibrates
-(158 cycles), turns the driver on for 16 cycles and enters data. The reference divider rests at
+(90 cycles), turns the driver on for 16 cycles and enters data. The reference divider rests at
 vdd while it is off and is switched on with cal_enable, so termcal holds its first trial code
-for 100 cycles (200 ns) before its first decision. It does so on every entry, because a
+for 32 cycles (64 ns) before its first decision. It does so on every entry, because a
 recalibration by start_cal comes straight from data with no bias wait. The project row cal_wait
 holds this wait at twice the divider's settling to a quarter of a code or more. termcal then
 runs two 7-bit searches, the second with the comparator inputs swapped, and loads the mean of
 the two taken half a code up and rounded. The calibration time-out is twice the wait and both
-searches together (312 cycles), so only a hung calibration trips it.
+searches together (176 cycles), so only a hung calibration trips it.
 
 A search that ends at 0 or 127, two searches more than 80 codes apart, or a time-out sets
 cal_fail. TERM then keeps the code of the last calibration that passed since reset. The reset

@@ -28,7 +28,7 @@ Note that the line model's constant loss tangent is not causal, so about 0.4% of
 
 The model resets the logic, writes CTRL with enable and prbs_select, and runs to the data state. On each rising clk500 edge comp_out is the comparator's decision at the code in use. With the inputs in order it compares the replica node with the reference, swapped it compares the reference with the node, and the offset is added after the swap because it belongs to the latch. Each trial code of the two searches is printed as a calibration step with the reference it met.
 
-The reference is not taken as settled. The divider rests at vdd while it is off, and the calibration bench measures its node before each comparator decision after enable in a transistor transient with the replica and comparator on it. The model reads those levels as reference_excess_mv_k0 to k74, the node above its settled level at decision k, and adds them to replica_ref_v. Decision k is read by the logic on the edge k + 2 after cal_enable rose, because on the die the logic samples the decision of the edge before. After decision 74 (150 ns) the reference is taken as settled.
+The reference is not taken as settled. The divider rests at vdd while it is off, and the calibration bench measures its node before each comparator decision after enable in a transistor transient with the replica and comparator on it. The model reads those levels as reference_excess_mv_k0 to k39, the node above its settled level at decision k, and adds them to replica_ref_v. Decision k is read by the logic on the edge k + 2 after cal_enable rose, because on the die the logic samples the decision of the edge before. After decision 39 (80 ns) the reference is taken as settled.
 
 The de-emphasis is then swept through DEEMPH from 0 to 20, and the code that the logic drives is read back from its thermometer output. Every code runs the same count of PRBS7 bits from the logic with the same jitter seed, and the code with the largest model eye height is chosen, the lower code on a tie. The chosen code is written and run once more for the printed figures.
 
