@@ -150,9 +150,29 @@ Current-mode path
   the mux low level 21 mV off at ss_hot. Fix: every mux size a multiple of 16 and the
   replica at exactly 1/16.
 - **Mux tail in triode at ss_hot.** The data device is a source follower from vdd, so its
-  gate-source voltage and two switch drops left the tail drain at 54 to 64 mV. Fix: data
-  devices of 128 fins, switches of 160 and a tail of 256 fins at 2.9 uA a fin; the tail
-  drain is 0.155 V at ss_hot (``benches/bias.sp``).
+  gate-source voltage and two switch drops left the tail drain at 54 to 64 mV. Data devices of
+  128 fins, switches of 160 and a tail of 256 fins at 2.9 uA a fin raised the tail drain to
+  0.155 V at ss_hot, and an earlier version of these notes called that fixed. It was not. On
+  the netlist of 7bdc422, ``benches/mux8.sp`` at ss_hot put the tail 25.6 mV above Vdsat at the
+  worst mid-bit point and 22.2 mV below it at the phase handover, because the switches dropped
+  58 and 50 mV. The old bench read one mid-bit point with Vdsat taken at the end of the run and
+  gave 31.3 mV, so it flattered the figure. The switches are now 208 fins, and the bias block's
+  tail diode and replica switches follow at 13 fins. The bench now reads Vdsat at every time
+  point over 16 windows. On 1666af0 it gives 41.0 mV at mid-bit and -3.1 mV at the handover at
+  ss_hot (49.7 and 3.8 mV with the replica at 13 fins, a working copy), and at least 106.9 mV
+  at mid-bit at the other corners. The launch bench folds the mux tails' mid-bit margin into
+  tail_margin_mv, so tail_headroom now holds them at every corner. At each handover the tail
+  still leaves saturation for a few picoseconds. That minimum is printed
+  (mux_tail_min_transient_mv) and not gated.
+- **Vdsat in a transient needs care in the control language.** ``save @n.x...[vdssat]`` works
+  for the OSDI BSIM-CMG device, and its first point equals the operating point. Inside a
+  ``foreach``, ``$k[vdssat]`` is read as an indexed variable and silently returns 1, so the
+  name is written ``{$k}``, and a name built in an ``if`` condition is assigned with ``let``
+  first. A readout of the wrong length or at or below zero fails the deck.
+- **The predriver tails dip at the input crossings.** In the pad transient the predriver tail
+  falls to -1.0 mV above Vdsat at ss_hot and 8.1 mV at ss_cold for a few picoseconds at each
+  crossing (launch bench, 1666af0). It is printed (predriver_tail_min_transient_mv) and not
+  gated, because the tail_headroom rule is a DC and mid-bit rule.
 - **Mux loop overshoot at ff_cold.** 15% with 1 pF; the dominant capacitor is now 2 pF.
 - **Driver bench stopped with "timestep too small"** at n = 16 with the real termination.
   Fix: Gear integration and source resistance on the static code lines in the deck.
@@ -291,6 +311,41 @@ Link model
 Calibration
 -----------
 
+- **The calibration decided before its reference had settled.** The 1:3 divider rests at vdd
+  while it is off and fell with a time constant of 9.1 ns at tt and 13.1 ns at ss_hot, but
+  termcal took its first decision 8 ns after cal_enable. The logic on the divider's measured
+  settling landed 12 to 20 codes low with cal_done set (tt 51 against 71, ss_hot 27 against 39,
+  ff_hot 81 against 99), and the loop closed on transistors (cal_loop on the netlist of
+  8d174d5) landed on the same codes, 7.3 to 14.0% low. The model and the logic bench had taken
+  the reference as settled. termcal now waits on every entry, so a recalibration straight from
+  data waits too, and the row cal_wait holds the wait at twice the divider's settling to a
+  quarter of a code or more. The model's comparator reads the divider's measured excess
+  before each decision.
+- **A wait for the old divider cost the closed loop too much.** A 100-cycle wait for the
+  13 ns divider made a calibration 158 cycles, and the closed loop on transistors costs about
+  1.75 CPU s a cycle, since the comparator fires on every clk500 edge while it is enabled. The
+  divider is now 2.5 and 7.5 kohm (66 uA while calibrating) with its switch four times wider,
+  and settles to a quarter of a code within 22.8 ns at ss_hot and 15.4 ns at tt against
+  89 and 60 ns before. Its settled level moved by 0.02 mV at ss_hot. termcal now waits
+  32 cycles (64 ns), so a calibration takes 90 cycles and the time-out is 176.
+- **The divider deck stalled.** With a 100 ps maximum step the divider deck stopped with
+  "timestep too small" on node enable at tt and ss_hot. It runs at 50 ps with Gear, and a
+  stopped run is repeated at a fixed 2 ps step.
+- **The divider settles above the replica bench's reference.** With the comparator clocking,
+  the divider settles 0.36 to 0.92 mV above the replica_ref_v of the DC replica bench (0.5 to
+  0.8 of a code, ff_hot the largest, netlist of 142633d). The model adds the measured excess to
+  the DC value, so this offset is not in it. Not fixed.
+- **The closed loop's first bench read its own stop as a failure.** The bridges and d_cosim
+  delay by 1 ns by default, so every decision came a cycle late; the input delay is now 1 ps
+  and the output delay 40 ps. ``let fail_flag = v(fail)[last] > half`` was read as a redirect
+  and wrote a file named half, so the deck uses ``gt``. The ``stop when`` halt is reported as
+  an interrupted transient, and the bench removes exactly one such report before it judges the
+  log. Trap, looser tolerances or a 100 to 200 ps step stopped at a clk500 edge at tt; Gear
+  with chgtol 1e-16, trtol 1, abstol 1e-13 and a 50 ps step runs.
+- **A failed recalibration threw away a good code.** On cal_fail the sequencer loaded the reset
+  code, so after a good calibration at ss_hot or ff_hot one failed start_cal left the pads
+  about 20% off. The sequencer now keeps the last good code and still sets cal_fail. The reset
+  code is loaded only when no calibration has passed since reset.
 - **Hysteresis in the comparator's output latch.** The NAND latch loaded the decision nodes
   with a capacitance that depended on its state and gave several mV of hysteresis at tt. The
   decision nodes now drive gates in front of a NOR latch, and enable clears the latch.
@@ -412,6 +467,16 @@ draws. The seeded benches are ``mismatch_driver`` (``scripts/seeds_driver.py``),
   chain, the predriver and mux edges are 25 to 28 ps with no mismatch and up to 46 ps on the
   worst seed at ff_cold. The far-end eye holds; listed as edge_budget.
 
+- **The seeded de-emphasis carried the nominal pad edge.** Each seed's figure was the nominal
+  pad transient plus the seed's DC change, which read seed 4 at ff_hot 0.47 dB high (8.768
+  against 8.300 dB in its own pad transient, netlist of 7bdc422), because its predriver swing
+  collapses. The bench now runs pad transients at codes 0 and 20 on the three worst seeds of the
+  DC screen, with each seed's own draws, and each seeded row takes the worse of the two methods.
+- **The crossed-corner comparator runs had no retry.** ``scripts/crossed.py`` ran the comparator
+  deck once and failed at ss_cold, x_ss_cold_r08 and ff_cold. It now uses the calibration
+  bench's retries, and all three pass (two from the initial conditions, one at the fixed 2 ps
+  step).
+
 Junctions
 ---------
 
@@ -518,6 +583,28 @@ Bias loops
   0% and 0.08% at tt and 0.4% and 16.4% at ff_cold on steps of 0.33 and 0.25 mV. The bias
   wait holds: 6.66 times the worst settling at ss_cold and 3.34 at ss_hot.
 
+- **The predriver replica was sized for the old input pair.** Its input device was 8 fins,
+  a fifteenth of an input device that has been 300 fins a side since the driver repairs. At
+  ss_hot the replica tail sat 36 mV inside triode and the predriver swung 0.297 V against its
+  0.2375 V target. The input device is now 20 fins as five instances. With it the room of the
+  predriver loop fell to 9.4 mV at ss_cold and 10.2 mV at ss_hot over the seeds (mismatch_bias
+  on 60cbc6a), and the mux loop's to 18.7 mV at ss_hot.
+- **The loops' pull-downs sat in triode at ss_hot.** pbias_pre rested at 57 mV against a
+  pull-down Vdsat of 91 mV, the loop gain there was 9.6 and the first stage was pushed 58 mV
+  off balance. Each output stage's pull-down is now driven from a node where a copy of the
+  first stage's mirror output meets a copy of its mirror diode, so it balances with the first
+  stage on every seed. The amplifier bias, the reference and the replica tail and load became
+  more instances, because single devices there moved nbias_pre by 12 mV on one seed and the
+  first stage's drains by tens of mV on others. A first version referenced that node to half
+  the amplifier tail, whose two instances left the room at 1.8 mV on some seeds. The room is
+  now 29.0 mV (predriver) and 26.3 mV (mux) at ss_hot, the worst corner, and the worst replica
+  errors 13.3 and 12.6 mV (mismatch_bias on 655fa00).
+- **The driven pull-down slowed the start-up.** With 2 pF the slow pull-down path wound up
+  during the supply ramp and the bias settled in 235 ns at ss_hot (bias_wait ratio 2.18). Its
+  capacitors are 1.5 pF, which gives 197 ns and a ratio of 2.61 at ss_hot, now the worst
+  corner. The loop-break AC runs behind this (not a committed bench) gave 58 degrees of phase
+  margin at ss_hot for the predriver loop and 65 for the mux loop.
+
 Sign-off run time
 -----------------
 
@@ -544,3 +631,16 @@ Sign-off run time
   2.2 CPU s a simulated bit there against 5.2 in the run of 42ca0bd, with about eight runs on
   the machine instead of eight to ten, so a bench's CPU time depends on the load beside it and
   a limit needs room for that.
+- **The lane and its ripple window cost two transistor runs.** The ripple bench ran the whole
+  lane a second time at every corner with a 5.2 ns lead-in, 3,458 of the 11,749 CPU s of the
+  sign-off run of 28dcedd. The lane now makes one run of 339 bits: 127 counted bits at the
+  model's code, then a step of the code lines to the lowest code whose pad de-emphasis reaches
+  6 dB, 1 ns of settling and 127 more bits for the ripple. At tt on 89aad84 it took 1,578 CPU s
+  in the lane run (4.66 CPU s a bit with about six runs on the machine) and gave 4.30 mVpp at
+  code 17 with 0 errors in both windows.
+- **The pad transient's 0.5 ps step was more than it needed.** At 1 ps the launch bench's pad
+  transients moved by at most 0.0024 dB, 0.00 mV of swing and 0.074 ps of pad current edge
+  against 0.5 ps at codes 0, 16 and 20 at every corner (``scripts/driver_step.py``,
+  ``doc/driver_step.rst``), for 42% less CPU, so the deck now runs at 1 ps.
+- **The ripple code at ff_cold sits on the threshold.** Code 16 gives 5.9988 dB at 0.5 ps and
+  5.9996 dB at 1 ps, so the ripple window there runs at code 17 on the third decimal.
