@@ -4,7 +4,8 @@ Design review findings
 The architecture was reviewed before design work (R1 to R11), and a second reading of the
 architecture and the specification added two cases (S1, S2). The first lane was then read as
 netlists and waveforms (L1 to L7), and the plan for the logic, the model, the corners and the
-views was read again (P1 to P5). This table holds every finding,
+views was read again (P1 to P5). The trained lane at the corners was read again (T1 to T10),
+and the plan for its repair after it (E1 to E5). This table holds every finding,
 our fix, and the run or test that covers it. Where the covering part is not built yet the row says so, and
 the item stands in ``signoff/pending``.
 
@@ -203,3 +204,99 @@ the item stands in ``signoff/pending``.
      - moderate
      - The start-up bench reads the wait from the RTL.
      - The project's row bias_wait.
+   * - T1
+     - termcal decided 8 ns after cal_enable while the divider fell from vdd with a 9.1 ns
+       (tt) to 13.1 ns (ss_hot) time constant, so the code landed 12 to 20 codes low with
+       cal_done set.
+     - serious
+     - termcal waits on every entry; the divider is 2.5 and 7.5 kohm and settles within
+       23 ns; the model's comparator reads the measured settling.
+     - Row cal_wait (calibration bench, every corner); the cal_loop bench with rows
+       cal_loop_termination and cal_loop_code; logic bench cases on each corner's settling
+       and a recalibration from data.
+   * - T2
+     - A failed recalibration loaded the reset code over a good one, about 20% off.
+     - serious
+     - The sequencer keeps the last good code and sets cal_fail.
+     - Logic bench cases: a good calibration then a failed one, and a recalibration time-out,
+       in the model bench and in Icarus.
+   * - T3
+     - The predriver replica's input device was a fifteenth of the old pair, so the loop
+       regulated 11% too little current at ss_hot.
+     - serious
+     - Input device at 20 fins; the loops' pull-downs are driven, with more instances in the
+       reference, amplifier bias and replica.
+     - mismatch_bias (bias_pre_room, bias_mux_room, replica tail margin) and launch at every
+       corner.
+   * - T4
+     - The single-instance offset pair with an open-loop tail took up to 20% of the switched
+       current at ff_hot on one seed.
+     - serious
+     - Offset devices from parallel instances, set by a vdd ratio.
+     - Row data_state_difference and the seeded swing and de-emphasis rows, with pad
+       transients on the three worst seeds (mismatch_driver).
+   * - T5
+     - The driver current ran from 7.41 to 8.80 mA over the corners, because the copy stages
+       worked at unequal drain voltages.
+     - serious
+     - Each copy at the drain voltage of what it copies, no trim; steering switches resized.
+     - Row driver_current (launch bench, every corner) with tail_headroom.
+   * - T6
+     - The model's current edge is read from the drain current, faster than the pad.
+     - serious
+     - Not built yet: the model on the driver's own pad current step.
+     - model_eye_height at every corner; open in ``signoff/pending``.
+   * - T7
+     - The model carries none of the clock path's timing.
+     - serious
+     - Not built yet: duty cycle, phase spacing and data-dependent delay from block benches.
+     - model_eye_width and stat_eye_width_ui; open in ``signoff/pending``.
+   * - T8
+     - The mux tails left saturation at ss_hot, unseen by any row.
+     - moderate
+     - Mux switches at 208 fins and the bias replica with them.
+     - tail_headroom covers the mux tails at mid-bit; the launch bench prints every tail's
+       transient minimum.
+   * - T9
+     - Checks that could not fail: the post tap's sign, abs() in the termination error, a
+       switched share of 1, ``patch`` not installed, and a limit derived from an unrecorded
+       width.
+     - moderate
+     - Tests with known answers for each; ``.ci/run`` installs ``patch``; the limit of
+       mismatch_eye_width derived from the recorded 0.800 UI of the run of 28dcedd.
+     - ``model/test_model.cpp`` (symbol pulse), ``tests/test_mite_bench.py``, the row's
+       description.
+   * - T10
+     - Documents not true of the files.
+     - minor
+     - ``doc/block_benches.rst``, the bias comment on unit density, this table's line on
+       fault_circuit and the README corrected.
+     - Reading of each file.
+   * - E1
+     - A fixed-fraction offset tail cannot serve both ff_hot and ss_hot.
+     - serious
+     - The offset set by its vdd ratio, not a fraction of the predriver tail.
+     - pad_impedance and tail_headroom at every corner, the main device's margin printed.
+   * - E2
+     - A tracking driver current uses up the ss_hot tail room.
+     - serious
+     - Steering switches resized in the same netlist.
+     - tail_headroom with driver_current.
+   * - E3
+     - A settling wait in termcal overran the 128-cycle time-out.
+     - serious
+     - The time-out is derived from the wait and the searches (176 cycles).
+     - The Icarus logic bench checks the sequencer's copies against termcal; cal_loop runs
+       the whole calibration.
+   * - E4
+     - A divider turned on with the bias wait misses every recalibration.
+     - serious
+     - termcal waits on every entry.
+     - Logic bench case: recalibration from data on the measured settling.
+   * - E5
+     - The closed loop and its fault would overrun CI on two cores.
+     - serious
+     - cal_loop is a bench of its own, the lane and ripple share one run, the pad transients
+       run at 1 ps.
+     - ``.ci/run`` prints the sign-off run's ngspice CPU; the budget stands in
+       ``signoff/pending`` while it is exceeded.
