@@ -159,10 +159,11 @@ def bench(work, corner):
     _, replica, reference = script.replica_table(work, corner)
     levels = script.termination_levels(work, corner)
     offset, _ = script.comparator_offset(work, corner, 0)
+    settling = script.reference_settling(work, corner, replica, reference)
     params = work / "model_params.txt"
     script.write_model_parameters(params, corner, ([0.0] * script.CODES, [0.0] * script.CODES),
                                   {"edge_ps": 0.0, "delay_ps_per_v": 0.0},
-                                  {"replica": (replica, reference), "mid": levels["mid"]}, offset)
+                                  {"replica": (replica, reference), "mid": levels["mid"]}, offset, settling)
     model = script.run_model(params, "--calibrate-only")
     model_code = int(figure(model, "term_code"))
     model_fail = int(figure(model, "cal_fail"))
