@@ -116,7 +116,7 @@ OPEN, with the three flow rows open because the flow is not built yet.
 
 ## Set-up
 
-The machine needs ngspice (45, with OSDI), Yosys, Icarus Verilog, Verilator (5.x), g++, make
+The machine needs ngspice (45, with OSDI and the d_cosim library for Icarus, ivlng), Yosys, Icarus Verilog, Verilator (5.x), g++, make
 and Python 3.11 or newer, the ASAP7 kit under `$PDK_ROOT`, the kit's stock OpenROAD flow
 under `$FLOW_HOME` (the serializer's synthesis reads the Liberty files of
 `$FLOW_HOME/platforms/asap7/lib/NLDM`, which the kit itself does not ship), and the sign-off
@@ -128,16 +128,16 @@ make test      # builds everything and runs the project's tests
 ```
 
 `make lane CORNER=ss_cold` runs another corner of the locked five (tt, ss_cold, ss_hot,
-ff_cold, ff_hot), and `make launch`, `make calibration` and `make logic` run the other
-benches. The lane bench first runs the block benches that the model needs, then the logic on
-the model, then the transistor lane, which prints its progress in simulated nanoseconds and
-names its run folder. Every figure it prints is schematic transistor simulation at the named
-corner, except those whose names begin with `model_` or `stat_`, which come from the link
-model. In the sign-off run of commit 28dcedd the lane bench at tt took 537 CPU seconds, 438 of
-them in the transistor lane (192 simulated bits at a 2 ps maximum step, 2.28 CPU seconds a bit,
-with about eight runs on the machine). `make ripple` runs the ripple bench, and the seeded
-benches run as `scripts/mite_bench mismatch_timing --corner tt` (likewise mismatch_bias and
-mismatch_driver).
+ff_cold, ff_hot), and `make launch`, `make calibration`, `make cal-loop` and `make logic` run
+the other benches. The lane bench first runs the block benches that the model needs, then the
+logic on the model, then one transistor run of the whole lane, which prints its progress in
+simulated nanoseconds and names its run folder. That run sends 127 counted bits at the model's
+de-emphasis code, then steps the code lines to the lowest code whose pad de-emphasis reaches
+6 dB and, after 1 ns, sends 127 more bits for the supply ripple. Figures named `model_` or
+`stat_`, the de-emphasis code of the model's sweep and the termination code found by the logic
+on the model come from the link model; every other figure is schematic transistor simulation at
+the named corner. The seeded benches run as `scripts/mite_bench mismatch_timing --corner tt`
+(likewise mismatch_bias and mismatch_driver).
 
 ## Sign-off
 
@@ -148,12 +148,12 @@ limits, lists the leaf blocks as cells and runs eight command benches through
 
 | bench | what it runs at each corner | figures |
 |---|---|---|
-| launch | termination sweep, driver operating points at every code, the predrivers and driver into the reference load at every de-emphasis code, the pad impedance with the driver on, and the predriver's load impedance | launch_swing_vppd, deemph_max_db, deemph_step_max_db, deemph_reversals, tail_margin_mv, pad_impedance_error_pct, pre_zload_ratio_10g |
-| calibration | the replica against its code, the termination at the pad's high and low levels, the comparator over 16 mismatch seeds, the logic on the model calibrating with each seed's offset, and the bias block's start-up | term_error_pct, bias_wait_ratio |
-| lane | the block benches that the model needs, the logic on the model for both codes, then the whole transistor lane with PRBS7 through the channel | lane_bits, lane_errors, eye_height_mv, eye_width_ui, energy_pj_per_bit, model_height_error_pct, model_width_error_pct, stat_eye_width_ui |
-| ripple | pad transients up to the lowest code whose de-emphasis reaches 6 dB, the logic on the model for the termination code, then the whole transistor lane at that code with a 5.2 ns lead-in | supply_ripple_mvpp |
+| launch | termination sweep, the driver's operating points and current at every code, the predrivers and driver into the reference load at every de-emphasis code, the mux transient, the pad impedance with the driver on, and the predriver's load impedance | launch_swing_vppd, deemph_max_db, deemph_step_max_db, deemph_reversals, tail_margin_mv, driver_current_error_pct, pad_impedance_error_pct, pre_zload_ratio_10g, and every tail's transient minimum |
+| calibration | the replica against its code, the termination at the pad's high and low levels, the divider's settling from enable, the comparator over 16 mismatch seeds, the logic on the model calibrating with each seed's offset and the measured settling, and the bias block's start-up | term_error_pct, cal_wait_ratio, bias_wait_ratio |
+| cal_loop | termcal through d_cosim (Icarus) on the transistor replica, divider and comparator with the 600 ohm reference, from cal_enable low, nominal comparator, and the model's calibration at the same corner | cal_loop_term_error_pct, cal_loop_code_error |
+| lane | the block benches that the model needs, the logic on the model for both codes, then one transistor run of the whole lane with PRBS7 through the channel: 127 counted bits at the model's code, then 127 at the lowest code reaching 6 dB at the pad | lane_bits, lane_errors, eye_height_mv, eye_width_ui, energy_pj_per_bit, model_height_error_pct, model_width_error_pct, stat_eye_width_ui, supply_ripple_mvpp |
 | mismatch_timing | the phase buffers, main mux and main predriver over a few UI, and the retimer's window, nominal and over 16 seeds | pre_eye_width_lost_ps, rt_setup_margin_ps, rt_hold_margin_ps, phase_spacing_error_nominal_ps |
-| mismatch_driver | the driver's currents at every code and data state in one DC sweep, the termination legs and the replica, nominal and over 16 seeds, with nominal pad transients at codes 0, 16 and 20 | seed_deemph_max_db, seed_deemph_step_db, seed_deemph_reversals, seed_launch_swing_vppd, seed_term_error_pct |
+| mismatch_driver | the driver's currents at every code and data state in one DC sweep, the termination legs and the replica, nominal and over 16 seeds, with nominal pad transients at codes 0, 16 and 20 and the seeds' own pad transients at codes 0 and 20 on the three worst seeds | seed_deemph_max_db, seed_deemph_step_db, seed_deemph_reversals, seed_launch_swing_vppd, seed_term_error_pct, seed_data_state_difference_pct |
 | mismatch_bias | the bias block's replica loops, nominal and over 16 seeds | bias_pre_room_mv, bias_mux_room_mv, bias_pre_error_mv, bias_mux_error_mv |
 | logic | once: the logic bench around the model, the Icarus logic bench and the Icarus reset test | failures, cases, reset_unknown_bits |
 
@@ -163,29 +163,35 @@ figures are the worst seed's, and each bench prints which seed that was.
 
 The project adds rows of its own: predriver_load_rises (the predriver load impedance rises to
 10 GHz), pad_impedance (the pad with the driver on within 8% of 50 ohm), tail_headroom (every
-tail unit at least 30 mV above Vdsat), bias_wait (the sequencer's bias wait at least twice the
-bias block's worst settling time), the seeded rows of the timing path (eye width lost at the predriver output against the room that the eye row leaves at the
-slow corners, and the retimer's setup and hold) and of the bias loops (at least 20 mV of room
-at each loop's output), the seeded rows of the driver (de-emphasis range, step and
-monotonicity, launch swing and termination to the specification's limits on the worst seed),
-and phase_spacing. Three faults are planted in copies of the project:
-fault_logic (the swapped search reads the comparator without inverting it, caught by the logic
-bench), fault_circuit_model (the replica's base leg copied without its factor of four, caught
-by the termination row through the model's calibration) and fault_circuit (the predriver
-loop's balance resistor written 20k instead of 200k, caught by the room row of the bias
-loops, which falls to 6.9 mV at ss_hot with it).
+driver and predriver tail unit, and the mux tails at mid-bit, at least 30 mV above Vdsat),
+driver_current (the driver's total current at code 0 from the ideal 100 uA within 5% of 8 mA),
+bias_wait (the sequencer's bias wait at least twice the bias block's worst settling time),
+cal_wait (termcal's reference wait at least twice the divider's settling to a quarter of a
+code), cal_loop_termination and cal_loop_code (the loop closed on transistors within 8% of
+50 ohm and within 2 codes of the model's calibration), the seeded rows of the timing path (eye
+width lost at the predriver output against the room that the eye row leaves at the slow
+corners, and the retimer's setup and hold), of the bias loops (at least 20 mV of room at each
+loop's output) and of the driver (de-emphasis range, step and monotonicity, launch swing and
+termination to the specification's limits on the worst seed, and data_state_difference, the two
+data states' pad currents at code 0 within 5% of the switched current), and phase_spacing.
+Three faults are planted in copies of the project: fault_logic (the swapped search reads the
+comparator without inverting it, caught by the logic bench), fault_circuit_model (the
+replica's base leg copied without its factor of four, caught by the termination row through the
+model's calibration) and fault_circuit (the predriver loop's balance resistor written 20k
+instead of 200k, caught by the room row of the bias loops).
 
 Only a run whose last line is SIGNOFF PASS is signed off. While rows are open the run ends
 SIGNOFF OPEN, and `signoff/pending` lists every open row and every part not yet built, each
 with its reason. `.ci/run` runs the tests and the whole sign-off on every landing.
 
-Three longer sweeps are make targets whose results are recorded under `doc/`, failures too:
+Longer sweeps are make targets whose results are recorded under `doc/`, failures too:
 `make step-check` (the lane's maximum time step against a 1 ps run at every corner,
-`doc/lane_step.rst`), `make crossed` (each block's shortest bench at the crossed corners,
-`doc/crossed_corners.rst`) and `make wire-loads` (the lane and ripple with the mux output and
-predriver wire loads doubled, `doc/wire_loads.rst`). `make mismatch-driver` runs the seeded
-driver bench at every corner outside sign-off, and `doc/mismatch_driver.rst` holds its method
-and a record of its figures.
+`doc/lane_step.rst`), `scripts/driver_step.py` (the pad transient's 1 ps step against 0.5 ps,
+`doc/driver_step.rst`), `make crossed` (each block's shortest bench at the crossed corners,
+`doc/crossed_corners.rst`) and `make wire-loads` (the lane with the mux output and predriver
+wire loads doubled, `doc/wire_loads.rst`). `make mismatch-driver` runs the seeded driver bench
+at every corner outside sign-off, and `doc/mismatch_driver.rst` holds its method and a record
+of its figures.
 
 ## Logic
 
