@@ -392,6 +392,7 @@ def main():
                         help="run the comparator alone at one corner into --dir, as the sweep does")
     parser.add_argument("--comparator-deck", help="the comparator deck for --comparator-at")
     parser.add_argument("--dir", help="run folder for --comparator-at")
+    parser.add_argument("--jobs", type=int, default=RUNS_AT_ONCE, help="runs at once, one core each")
     args = parser.parse_args()
     if args.comparator_at:
         if not args.dir:
@@ -417,7 +418,7 @@ def main():
             if name not in names:
                 raise SystemExit(f"crossed: no corner {name} in the plan")
         jobs = [(bench, name, name in crossed) for bench in benches for name in names]
-        with concurrent.futures.ThreadPoolExecutor(max_workers=RUNS_AT_ONCE) as pool:
+        with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
             list(pool.map(lambda job: run_one(*job, decks), jobs))
 
     shown = BENCHES + [bench for bench in LONG_BENCHES
