@@ -8,7 +8,17 @@ pad transient plus the seed's change in the driver's DC currents, over the fixed
 with 10 mV sigma of threshold on every device instance of the driver, the predrivers, the
 termination legs and the replica. The bias block is nominal.
 
-The pad transients run at codes 0, 16 and 20. The other codes take the difference between pad
+The DC method carries the nominal pad edge, which does not hold for a seed whose predriver
+swing collapses: seed 4 at ff_hot read 8.768 dB by it against 8.300 dB in its own pad transient
+(netlist of 7bdc422). The bench therefore also runs pad transients at codes 0 and 20 on the
+three worst seeds of the DC screen, taken in turn from the seeds ranked by launch swing and by
+de-emphasis at code 20, each with its own device draws. The launch swing and the de-emphasis at
+code 20 take the worse of the two methods, and the step and reversals are read on the seed's
+curve moved onto its own pad values at codes 0 and 20 where that is worse. The bench also prints
+the data-state difference of the pad current at code 0 for every seed. The figures below are a
+record of the DC method alone on its netlist; the sign-off run holds the present ones.
+
+The nominal pad transients run at codes 0, 16 and 20. The other codes take the difference between pad
 and DC de-emphasis interpolated between their neighbours. At codes 17 to 19 the interpolated
 difference was within 0.0002 dB of the transient's at tt and ss_hot.
 
