@@ -79,6 +79,7 @@ let worst = 1
 let worstdevice = 0
 let worstcode = 0
 let worststate = 0
+let ioff = 0
 
 let state = 0
 while state < 2
@@ -125,8 +126,8 @@ while state < 2
     end
     let margin[64] = v(xpremain.tail) - @n.xpremain.ntail0[vdssat]
     let margin[65] = v(xprepost.tail) - @n.xprepost.ntail0[vdssat]
-    let margin[66] = v(xpremain.offtail) - @n.xpremain.nofftail[vdssat]
-    let margin[67] = v(xprepost.offtail) - @n.xprepost.nofftail[vdssat]
+    let margin[66] = v(xpremain.offtail) - @n.xpremain.nofftail0[vdssat]
+    let margin[67] = v(xprepost.offtail) - @n.xprepost.nofftail0[vdssat]
     let main_a = @n.xdrv.nmainp0[ids] + @n.xdrv.nmainp1[ids] + @n.xdrv.nmainp2[ids] + @n.xdrv.nmainp3[ids] + @n.xdrv.nmainp4[ids] + @n.xdrv.nmainp5[ids] + @n.xdrv.nmainp6[ids] + @n.xdrv.nmainp7[ids] + @n.xdrv.nmainp8[ids] + @n.xdrv.nmainp9[ids] + @n.xdrv.nmainn0[ids] + @n.xdrv.nmainn1[ids] + @n.xdrv.nmainn2[ids] + @n.xdrv.nmainn3[ids] + @n.xdrv.nmainn4[ids] + @n.xdrv.nmainn5[ids] + @n.xdrv.nmainn6[ids] + @n.xdrv.nmainn7[ids] + @n.xdrv.nmainn8[ids] + @n.xdrv.nmainn9[ids]
     let post_a = @n.xdrv.npostp0[ids] + @n.xdrv.npostp1[ids] + @n.xdrv.npostp2[ids] + @n.xdrv.npostp3[ids] + @n.xdrv.npostp4[ids] + @n.xdrv.npostp5[ids] + @n.xdrv.npostp6[ids] + @n.xdrv.npostp7[ids] + @n.xdrv.npostp8[ids] + @n.xdrv.npostp9[ids] + @n.xdrv.npostn0[ids] + @n.xdrv.npostn1[ids] + @n.xdrv.npostn2[ids] + @n.xdrv.npostn3[ids] + @n.xdrv.npostn4[ids] + @n.xdrv.npostn5[ids] + @n.xdrv.npostn6[ids] + @n.xdrv.npostn7[ids] + @n.xdrv.npostn8[ids] + @n.xdrv.npostn9[ids]
     let smallest = vecmin(margin)
@@ -139,12 +140,17 @@ while state < 2
       end
       let k = k+1
     end
+    let off_a = @n.xdrv.nmainn0[ids] + @n.xdrv.nmainn1[ids] + @n.xdrv.nmainn2[ids] + @n.xdrv.nmainn3[ids] + @n.xdrv.nmainn4[ids] + @n.xdrv.nmainn5[ids] + @n.xdrv.nmainn6[ids] + @n.xdrv.nmainn7[ids] + @n.xdrv.nmainn8[ids] + @n.xdrv.nmainn9[ids]
     set main_a = "$&main_a"
     set post_a = "$&post_a"
+    set off_a = "$&off_a"
     setplot const
     if state = 0
       let imain[n] = $main_a
       let ipost[n] = $post_a
+      if n = 0
+        let ioff = $off_a
+      end
     end
     if $low < worst
       let worst = $low
@@ -179,6 +185,9 @@ while n < 21
   echo "i_post_ma_n$&n = $&post_ma"
   let n = n+1
 end
+* Nmainp is on in state 0, so Nmainn is the off side
+let off_main_ma = 1000*abs(ioff)
+echo "i_off_main_ma_n0 = $&off_main_ma"
 echo "i_disabled_ua = $off_ua"
 echo "pad_disabled_p_v = $off_padp_v"
 echo "pad_disabled_n_v = $off_padn_v"

@@ -20,10 +20,25 @@ Ntail3 tail nbias vss vss nmos_lvt l=20n nfin=30 asej=13.77f adej=13.77f psej=27
 * HIGH-LEVEL OFFSET
 * A crossed pair puts a small current into the off side, so the high level sits below the rail
 * and the driver's on-side main device stays out of triode at the low pad level. Its tail gate is
-* a fixed fraction of vdd, so the offset is about 0.1 V at ff_hot and 15 mV at ss_cold.
-Noffp outp inp offtail vss nmos_lvt l=20n nfin=80 asej=36.72f adej=36.72f psej=680n pdej=680n $ switches with the input pair at lower current
-Noffn outn inn offtail vss nmos_lvt l=20n nfin=80 asej=36.72f adej=36.72f psej=680n pdej=680n $ matched to Noffp
-Nofftail offtail offbias vss vss nmos_lvt l=20n nfin=120 asej=55.08f adej=55.08f psej=1.02u pdej=1.02u $ 40 mV offset at ss_hot, where the driver units need the room
+* a fixed fraction of vdd, so the offset is about 0.1 V at ff_hot and 15 mV at ss_cold. Every
+* device is four or eight instances: one 29 mV draw on a single offset tail took a fifth of the
+* switched current at ff_hot.
+Noffp0 outp inp offtail vss nmos_lvt l=20n nfin=20 asej=9.18f adej=9.18f psej=170n pdej=170n $ 80 fins over the four, switches with the input pair at lower current
+Noffp1 outp inp offtail vss nmos_lvt l=20n nfin=20 asej=9.18f adej=9.18f psej=170n pdej=170n
+Noffp2 outp inp offtail vss nmos_lvt l=20n nfin=20 asej=9.18f adej=9.18f psej=170n pdej=170n
+Noffp3 outp inp offtail vss nmos_lvt l=20n nfin=20 asej=9.18f adej=9.18f psej=170n pdej=170n
+Noffn0 outn inn offtail vss nmos_lvt l=20n nfin=20 asej=9.18f adej=9.18f psej=170n pdej=170n $ matched to Noffp
+Noffn1 outn inn offtail vss nmos_lvt l=20n nfin=20 asej=9.18f adej=9.18f psej=170n pdej=170n
+Noffn2 outn inn offtail vss nmos_lvt l=20n nfin=20 asej=9.18f adej=9.18f psej=170n pdej=170n
+Noffn3 outn inn offtail vss nmos_lvt l=20n nfin=20 asej=9.18f adej=9.18f psej=170n pdej=170n
+Nofftail0 offtail offbias vss vss nmos_lvt l=20n nfin=15 asej=6.885f adej=6.885f psej=136n pdej=136n $ 120 fins over the eight, 40 mV offset at ss_hot, where the driver units need the room
+Nofftail1 offtail offbias vss vss nmos_lvt l=20n nfin=15 asej=6.885f adej=6.885f psej=136n pdej=136n
+Nofftail2 offtail offbias vss vss nmos_lvt l=20n nfin=15 asej=6.885f adej=6.885f psej=136n pdej=136n
+Nofftail3 offtail offbias vss vss nmos_lvt l=20n nfin=15 asej=6.885f adej=6.885f psej=136n pdej=136n
+Nofftail4 offtail offbias vss vss nmos_lvt l=20n nfin=15 asej=6.885f adej=6.885f psej=136n pdej=136n
+Nofftail5 offtail offbias vss vss nmos_lvt l=20n nfin=15 asej=6.885f adej=6.885f psej=136n pdej=136n
+Nofftail6 offtail offbias vss vss nmos_lvt l=20n nfin=15 asej=6.885f adej=6.885f psej=136n pdej=136n
+Nofftail7 offtail offbias vss vss nmos_lvt l=20n nfin=15 asej=6.885f adej=6.885f psej=136n pdej=136n
 Rofftop vdd offbias {22k*rscale} $ gate at 0.45 vdd, a ratio so that rscale cancels
 Roffbottom offbias vss {18k*rscale}
 Coffbias offbias vss {100f*cscale} $ holds the gate against the offset tail's Cgd

@@ -129,7 +129,8 @@ def dc_run(work, corner, seed, tcode, start):
     currents = {state: [figure(out, f"i_{state}_ma_n{n}") for n in range(CODES)] for state in states}
     legs = {f"{leg}_{level}": figure(out, f"leg_{leg}_{level}_ohm") for leg in "pn" for level in ("high", "low")}
     return {"db": dc_deemphasis(currents), "switched_ma": switched_current(currents, 0),
-            "replica_code": code, "legs": legs, "start": start}
+            "difference_pct": data_state_difference(currents), "replica_code": code, "legs": legs,
+            "start": start}
 
 
 def nominal_start(work, corner, tcode, code):
@@ -214,6 +215,14 @@ def switched_current(currents, n):
     return (currents["one_run"][n] - currents["zero_run"][n]) / 2
 
 
+def data_state_difference(currents):
+    """Difference of the two data states' pad currents in long runs at code 0, in % of the switched current."""
+    switched = switched_current(currents, 0)
+    if switched <= 0:
+        raise SystemExit(f"seeds_driver: code 0 does not switch ({switched:.4g} mA)")
+    return abs(currents["one_run"][0] + currents["zero_run"][0]) / switched * 100
+
+
 def pad_offsets(pad_db, dc_db):
     """Nominal pad less DC de-emphasis at every code.
 
@@ -286,10 +295,11 @@ def bench(work, corner):
     offsets = pad_offsets(pad_db, nominal["db"])
     print(f"dc_deemph_db_n20 = {nominal['db'][20]:.4f}")
     print(f"dc_switched_ma = {nominal['switched_ma']:.4f}")
+    print(f"data_state_difference_nominal_pct = {nominal['difference_pct']:.3f}")
     print(f"replica_code = {nominal['replica_code']}")
     print(f"term_error_nominal_pct = {termination_error(nominal['legs']):.3f}", flush=True)
 
-    results = {key: {} for key in ("deemph", "step", "reversals", "swing", "term")}
+    results = {key: {} for key in ("deemph", "step", "reversals", "swing", "term", "difference")}
     for seed in mismatch.SEEDS:
         run = dc_run(work, corner, seed, tcode, nominal["start"])
         db = seeded_deemphasis(run["db"], offsets)
@@ -299,13 +309,15 @@ def bench(work, corner):
         results["reversals"][seed] = reversals
         results["swing"][seed] = pad_swing * run["switched_ma"] / nominal["switched_ma"]
         results["term"][seed] = termination_error(run["legs"])
+        results["difference"][seed] = run["difference_pct"]
         print(f"seed {seed}: de-emphasis {db[20]:.3f} dB at code 20, largest step {step:.3f} dB, "
               f"{reversals} reversals, launch swing {results['swing'][seed]:.4f} Vppd, "
-              f"replica code {run['replica_code']}, termination error {results['term'][seed]:.3f} %", flush=True)
+              f"replica code {run['replica_code']}, termination error {results['term'][seed]:.3f} %, "
+              f"data-state difference {run['difference_pct']:.3f} %", flush=True)
 
     rows = (("seed_deemph_max_db", "deemph", min, 4), ("seed_deemph_step_db", "step", max, 4),
             ("seed_deemph_reversals", "reversals", max, 0), ("seed_launch_swing_vppd", "swing", min, 4),
-            ("seed_term_error_pct", "term", max, 3))
+            ("seed_term_error_pct", "term", max, 3), ("seed_data_state_difference_pct", "difference", max, 3))
     for name, key, pick, digits in rows:
         value, seed = worst(results[key], pick)
         print(f"{name}_worst_seed = {seed}")

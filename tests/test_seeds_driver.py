@@ -56,6 +56,24 @@ class Deemphasis(unittest.TestCase):
         self.assertAlmostEqual(seeds_driver.switched_current(ideal_currents(), 0), 8.0)
         self.assertAlmostEqual(seeds_driver.switched_current(ideal_currents(6.0), 0), 6.0)
 
+    def test_data_states_of_an_ideal_driver_agree(self):
+        self.assertAlmostEqual(seeds_driver.data_state_difference(ideal_currents()), 0.0, places=9)
+
+    def test_data_state_difference_in_both_orders(self):
+        currents = ideal_currents()
+        currents["one_run"][0], currents["zero_run"][0] = 8.0, -6.0
+        self.assertAlmostEqual(seeds_driver.data_state_difference(currents), 200 / 7)
+        currents["one_run"][0], currents["zero_run"][0] = 6.0, -8.0
+        self.assertAlmostEqual(seeds_driver.data_state_difference(currents), 200 / 7)
+        currents["one_run"][0], currents["zero_run"][0] = 7.6, -7.2
+        self.assertAlmostEqual(seeds_driver.data_state_difference(currents), 0.4 / 7.4 * 100)
+
+    def test_data_state_difference_without_switching_fails(self):
+        currents = ideal_currents()
+        currents["one_run"][0], currents["zero_run"][0] = -1.0, 1.0
+        with self.assertRaises(SystemExit):
+            seeds_driver.data_state_difference(currents)
+
     def test_offsets_at_measured_codes_and_between(self):
         dc = [0.1 * n for n in range(CODES)]
         pad = {0: 0.05, 16: 1.6 - 0.11, 17: 1.7, 18: 1.8, 19: 1.9, 20: 2.0 - 0.3}
