@@ -1,7 +1,7 @@
 .subckt predriver inp inn outp outn nbias pbias vdd vss cwire=0.15f
 
 * INPUT PAIR
-* Every matched device is four instances, to average their threshold offsets.
+* Every matched device is four or eight instances, to average their threshold offsets.
 Ninp0 outn inp tail vss nmos_lvt l=20n nfin=75 asej=34.43f adej=34.43f psej=646n pdej=646n $ 5 uA a fin over the four, so the tail node stays 30 mV above the tail's Vdsat at ss_hot
 Ninp1 outn inp tail vss nmos_lvt l=20n nfin=75 asej=34.43f adej=34.43f psej=646n pdej=646n
 Ninp2 outn inp tail vss nmos_lvt l=20n nfin=75 asej=34.43f adej=34.43f psej=646n pdej=646n
@@ -12,46 +12,59 @@ Ninn2 outp inn tail vss nmos_lvt l=20n nfin=75 asej=34.43f adej=34.43f psej=646n
 Ninn3 outp inn tail vss nmos_lvt l=20n nfin=75 asej=34.43f adej=34.43f psej=646n pdej=646n
 
 * TAIL
-Ntail0 tail nbias vss vss nmos_lvt l=20n nfin=30 asej=13.77f adej=13.77f psej=272n pdej=272n $ 1.5 mA over the four at 12.5 uA a fin, the density of the bias diode
-Ntail1 tail nbias vss vss nmos_lvt l=20n nfin=30 asej=13.77f adej=13.77f psej=272n pdej=272n
-Ntail2 tail nbias vss vss nmos_lvt l=20n nfin=30 asej=13.77f adej=13.77f psej=272n pdej=272n
-Ntail3 tail nbias vss vss nmos_lvt l=20n nfin=30 asej=13.77f adej=13.77f psej=272n pdej=272n
+Ntail0 tail nbias vss vss nmos_lvt l=20n nfin=15 asej=6.885f adej=6.885f psej=136n pdej=136n $ 1.5 mA over the eight at 12.5 uA a fin, the density of the bias diode
+Ntail1 tail nbias vss vss nmos_lvt l=20n nfin=15 asej=6.885f adej=6.885f psej=136n pdej=136n
+Ntail2 tail nbias vss vss nmos_lvt l=20n nfin=15 asej=6.885f adej=6.885f psej=136n pdej=136n
+Ntail3 tail nbias vss vss nmos_lvt l=20n nfin=15 asej=6.885f adej=6.885f psej=136n pdej=136n
+Ntail4 tail nbias vss vss nmos_lvt l=20n nfin=15 asej=6.885f adej=6.885f psej=136n pdej=136n
+Ntail5 tail nbias vss vss nmos_lvt l=20n nfin=15 asej=6.885f adej=6.885f psej=136n pdej=136n
+Ntail6 tail nbias vss vss nmos_lvt l=20n nfin=15 asej=6.885f adej=6.885f psej=136n pdej=136n
+Ntail7 tail nbias vss vss nmos_lvt l=20n nfin=15 asej=6.885f adej=6.885f psej=136n pdej=136n
 
 * HIGH-LEVEL OFFSET
-* A crossed pair puts a small current into the off side, so the high level sits below the rail
-* and the driver's on-side main device stays out of triode at the low pad level. Its tail gate is
-* a fixed fraction of vdd, so the offset is about 0.1 V at ff_hot and 15 mV at ss_cold. Every
-* device is four or eight instances: one 29 mV draw on a single offset tail took a fifth of the
-* switched current at ff_hot.
-Noffp0 outp inp offtail vss nmos_lvt l=20n nfin=20 asej=9.18f adej=9.18f psej=170n pdej=170n $ 80 fins over the four, switches with the input pair at lower current
-Noffp1 outp inp offtail vss nmos_lvt l=20n nfin=20 asej=9.18f adej=9.18f psej=170n pdej=170n
-Noffp2 outp inp offtail vss nmos_lvt l=20n nfin=20 asej=9.18f adej=9.18f psej=170n pdej=170n
-Noffp3 outp inp offtail vss nmos_lvt l=20n nfin=20 asej=9.18f adej=9.18f psej=170n pdej=170n
-Noffn0 outn inn offtail vss nmos_lvt l=20n nfin=20 asej=9.18f adej=9.18f psej=170n pdej=170n $ matched to Noffp
-Noffn1 outn inn offtail vss nmos_lvt l=20n nfin=20 asej=9.18f adej=9.18f psej=170n pdej=170n
-Noffn2 outn inn offtail vss nmos_lvt l=20n nfin=20 asej=9.18f adej=9.18f psej=170n pdej=170n
-Noffn3 outn inn offtail vss nmos_lvt l=20n nfin=20 asej=9.18f adej=9.18f psej=170n pdej=170n
-Nofftail0 offtail offbias vss vss nmos_lvt l=20n nfin=15 asej=6.885f adej=6.885f psej=136n pdej=136n $ 120 fins over the eight, 40 mV offset at ss_hot, where the driver units need the room
-Nofftail1 offtail offbias vss vss nmos_lvt l=20n nfin=15 asej=6.885f adej=6.885f psej=136n pdej=136n
-Nofftail2 offtail offbias vss vss nmos_lvt l=20n nfin=15 asej=6.885f adej=6.885f psej=136n pdej=136n
-Nofftail3 offtail offbias vss vss nmos_lvt l=20n nfin=15 asej=6.885f adej=6.885f psej=136n pdej=136n
-Nofftail4 offtail offbias vss vss nmos_lvt l=20n nfin=15 asej=6.885f adej=6.885f psej=136n pdej=136n
-Nofftail5 offtail offbias vss vss nmos_lvt l=20n nfin=15 asej=6.885f adej=6.885f psej=136n pdej=136n
-Nofftail6 offtail offbias vss vss nmos_lvt l=20n nfin=15 asej=6.885f adej=6.885f psej=136n pdej=136n
-Nofftail7 offtail offbias vss vss nmos_lvt l=20n nfin=15 asej=6.885f adej=6.885f psej=136n pdej=136n
-Rofftop vdd offbias {22k*rscale} $ gate at 0.45 vdd, a ratio so that rscale cancels
-Roffbottom offbias vss {18k*rscale}
-Coffbias offbias vss {100f*cscale} $ holds the gate against the offset tail's Cgd
+* A fixed sink on each output lowers both levels, so the high level sits below the rail and the
+* driver's on-side main device stays out of triode at the low pad level. The sinks' gate is a
+* fixed fraction of vdd, so the shift is about 80 mV at ff_hot and 10 mV at ss_cold. The shift
+* is common to both outputs to keep the full swing at the main pair: a crossed pair that put the
+* current into the off side alone left 0.15 V of it at ff_hot, and the off-side main device's
+* leakage then moved with every predriver offset.
+Noffp0 outp offbias vss vss nmos_lvt l=20n nfin=15 asej=6.885f adej=6.885f psej=136n pdej=136n $ 120 fins over the eight, 80 mV below the rail at ff_hot
+Noffp1 outp offbias vss vss nmos_lvt l=20n nfin=15 asej=6.885f adej=6.885f psej=136n pdej=136n
+Noffp2 outp offbias vss vss nmos_lvt l=20n nfin=15 asej=6.885f adej=6.885f psej=136n pdej=136n
+Noffp3 outp offbias vss vss nmos_lvt l=20n nfin=15 asej=6.885f adej=6.885f psej=136n pdej=136n
+Noffp4 outp offbias vss vss nmos_lvt l=20n nfin=15 asej=6.885f adej=6.885f psej=136n pdej=136n
+Noffp5 outp offbias vss vss nmos_lvt l=20n nfin=15 asej=6.885f adej=6.885f psej=136n pdej=136n
+Noffp6 outp offbias vss vss nmos_lvt l=20n nfin=15 asej=6.885f adej=6.885f psej=136n pdej=136n
+Noffp7 outp offbias vss vss nmos_lvt l=20n nfin=15 asej=6.885f adej=6.885f psej=136n pdej=136n
+Noffn0 outn offbias vss vss nmos_lvt l=20n nfin=15 asej=6.885f adej=6.885f psej=136n pdej=136n $ matched to Noffp
+Noffn1 outn offbias vss vss nmos_lvt l=20n nfin=15 asej=6.885f adej=6.885f psej=136n pdej=136n
+Noffn2 outn offbias vss vss nmos_lvt l=20n nfin=15 asej=6.885f adej=6.885f psej=136n pdej=136n
+Noffn3 outn offbias vss vss nmos_lvt l=20n nfin=15 asej=6.885f adej=6.885f psej=136n pdej=136n
+Noffn4 outn offbias vss vss nmos_lvt l=20n nfin=15 asej=6.885f adej=6.885f psej=136n pdej=136n
+Noffn5 outn offbias vss vss nmos_lvt l=20n nfin=15 asej=6.885f adej=6.885f psej=136n pdej=136n
+Noffn6 outn offbias vss vss nmos_lvt l=20n nfin=15 asej=6.885f adej=6.885f psej=136n pdej=136n
+Noffn7 outn offbias vss vss nmos_lvt l=20n nfin=15 asej=6.885f adej=6.885f psej=136n pdej=136n
+Rofftop vdd offbias {24k*rscale} $ gate at 0.40 vdd, a ratio so that rscale cancels
+Roffbottom offbias vss {16k*rscale}
+Coffbias offbias vss {100f*cscale} $ holds the gate against the sinks' Cgd
 
 * ACTIVE-INDUCTOR LOADS
-Nloadp0 outp gatep vdd vdd pmos_lvt l=20n nfin=30 asej=13.77f adej=13.77f psej=272n pdej=272n $ 0.25 V drop at 1.5 mA in triode over the four, gate 0.11 V at ss_hot to 0.29 V at ff
-Nloadp1 outp gatep vdd vdd pmos_lvt l=20n nfin=30 asej=13.77f adej=13.77f psej=272n pdej=272n
-Nloadp2 outp gatep vdd vdd pmos_lvt l=20n nfin=30 asej=13.77f adej=13.77f psej=272n pdej=272n
-Nloadp3 outp gatep vdd vdd pmos_lvt l=20n nfin=30 asej=13.77f adej=13.77f psej=272n pdej=272n
-Nloadn0 outn gaten vdd vdd pmos_lvt l=20n nfin=30 asej=13.77f adej=13.77f psej=272n pdej=272n $ matched to Nloadp
-Nloadn1 outn gaten vdd vdd pmos_lvt l=20n nfin=30 asej=13.77f adej=13.77f psej=272n pdej=272n
-Nloadn2 outn gaten vdd vdd pmos_lvt l=20n nfin=30 asej=13.77f adej=13.77f psej=272n pdej=272n
-Nloadn3 outn gaten vdd vdd pmos_lvt l=20n nfin=30 asej=13.77f adej=13.77f psej=272n pdej=272n
+Nloadp0 outp gatep vdd vdd pmos_lvt l=20n nfin=15 asej=6.885f adej=6.885f psej=136n pdej=136n $ 0.25 V drop at 1.5 mA in triode over the eight, gate 0.11 V at ss_hot to 0.29 V at ff
+Nloadp1 outp gatep vdd vdd pmos_lvt l=20n nfin=15 asej=6.885f adej=6.885f psej=136n pdej=136n
+Nloadp2 outp gatep vdd vdd pmos_lvt l=20n nfin=15 asej=6.885f adej=6.885f psej=136n pdej=136n
+Nloadp3 outp gatep vdd vdd pmos_lvt l=20n nfin=15 asej=6.885f adej=6.885f psej=136n pdej=136n
+Nloadp4 outp gatep vdd vdd pmos_lvt l=20n nfin=15 asej=6.885f adej=6.885f psej=136n pdej=136n
+Nloadp5 outp gatep vdd vdd pmos_lvt l=20n nfin=15 asej=6.885f adej=6.885f psej=136n pdej=136n
+Nloadp6 outp gatep vdd vdd pmos_lvt l=20n nfin=15 asej=6.885f adej=6.885f psej=136n pdej=136n
+Nloadp7 outp gatep vdd vdd pmos_lvt l=20n nfin=15 asej=6.885f adej=6.885f psej=136n pdej=136n
+Nloadn0 outn gaten vdd vdd pmos_lvt l=20n nfin=15 asej=6.885f adej=6.885f psej=136n pdej=136n $ matched to Nloadp
+Nloadn1 outn gaten vdd vdd pmos_lvt l=20n nfin=15 asej=6.885f adej=6.885f psej=136n pdej=136n
+Nloadn2 outn gaten vdd vdd pmos_lvt l=20n nfin=15 asej=6.885f adej=6.885f psej=136n pdej=136n
+Nloadn3 outn gaten vdd vdd pmos_lvt l=20n nfin=15 asej=6.885f adej=6.885f psej=136n pdej=136n
+Nloadn4 outn gaten vdd vdd pmos_lvt l=20n nfin=15 asej=6.885f adej=6.885f psej=136n pdej=136n
+Nloadn5 outn gaten vdd vdd pmos_lvt l=20n nfin=15 asej=6.885f adej=6.885f psej=136n pdej=136n
+Nloadn6 outn gaten vdd vdd pmos_lvt l=20n nfin=15 asej=6.885f adej=6.885f psej=136n pdej=136n
+Nloadn7 outn gaten vdd vdd pmos_lvt l=20n nfin=15 asej=6.885f adej=6.885f psej=136n pdej=136n
 Rgatep gatep pbias {2k*rscale} $ Rs with Cgg and the cross capacitor: zero near 6 GHz, gate recovers in 25 ps
 Rgaten gaten pbias {2k*rscale} $ matched to Rgatep
 
@@ -66,7 +79,6 @@ Ccrossn gaten outp {5f*cscale} $ matched to Ccrossp
 Cw_outp outp vss {cwire*cscale}
 Cw_outn outn vss {cwire*cscale}
 Cw_tail tail vss {cwire*cscale}
-Cw_offtail offtail vss {cwire*cscale}
 Cw_offbias offbias vss {cwire*cscale}
 Cw_gatep gatep vss {cwire*cscale}
 Cw_gaten gaten vss {cwire*cscale}
