@@ -111,8 +111,8 @@ while state < 2
 
     * MARGINS OF THIS POINT
     * device index: 0 to 63 driver units, 64 and 65 the main and post predriver tails,
-    * 66 and 67 their offset tails
-    let margin = vector(68)
+    * 66 to 69 the offset sinks of the main and post predrivers
+    let margin = vector(70)
     let k = 0
     while k < 44
       set index = "$&k"
@@ -126,15 +126,17 @@ while state < 2
     end
     let margin[64] = v(xpremain.tail) - @n.xpremain.ntail0[vdssat]
     let margin[65] = v(xprepost.tail) - @n.xprepost.ntail0[vdssat]
-    let margin[66] = v(xpremain.offtail) - @n.xpremain.nofftail0[vdssat]
-    let margin[67] = v(xprepost.offtail) - @n.xprepost.nofftail0[vdssat]
+    let margin[66] = v(mainp) - @n.xpremain.noffp0[vdssat]
+    let margin[67] = v(mainn) - @n.xpremain.noffn0[vdssat]
+    let margin[68] = v(postp) - @n.xprepost.noffp0[vdssat]
+    let margin[69] = v(postn) - @n.xprepost.noffn0[vdssat]
     let main_a = @n.xdrv.nmainp0[ids] + @n.xdrv.nmainp1[ids] + @n.xdrv.nmainp2[ids] + @n.xdrv.nmainp3[ids] + @n.xdrv.nmainp4[ids] + @n.xdrv.nmainp5[ids] + @n.xdrv.nmainp6[ids] + @n.xdrv.nmainp7[ids] + @n.xdrv.nmainp8[ids] + @n.xdrv.nmainp9[ids] + @n.xdrv.nmainn0[ids] + @n.xdrv.nmainn1[ids] + @n.xdrv.nmainn2[ids] + @n.xdrv.nmainn3[ids] + @n.xdrv.nmainn4[ids] + @n.xdrv.nmainn5[ids] + @n.xdrv.nmainn6[ids] + @n.xdrv.nmainn7[ids] + @n.xdrv.nmainn8[ids] + @n.xdrv.nmainn9[ids]
     let post_a = @n.xdrv.npostp0[ids] + @n.xdrv.npostp1[ids] + @n.xdrv.npostp2[ids] + @n.xdrv.npostp3[ids] + @n.xdrv.npostp4[ids] + @n.xdrv.npostp5[ids] + @n.xdrv.npostp6[ids] + @n.xdrv.npostp7[ids] + @n.xdrv.npostp8[ids] + @n.xdrv.npostp9[ids] + @n.xdrv.npostn0[ids] + @n.xdrv.npostn1[ids] + @n.xdrv.npostn2[ids] + @n.xdrv.npostn3[ids] + @n.xdrv.npostn4[ids] + @n.xdrv.npostn5[ids] + @n.xdrv.npostn6[ids] + @n.xdrv.npostn7[ids] + @n.xdrv.npostn8[ids] + @n.xdrv.npostn9[ids]
     let smallest = vecmin(margin)
     set low = "$&smallest"
     set where = 0
     let k = 0
-    while k < 68
+    while k < 70
       if margin[k] = smallest
         set where = "$&k"
       end
@@ -200,7 +202,7 @@ set index = "$&worstdevice"
 if worstdevice < 64
   echo "tail_margin_at xdrv.xunit{$index}.ntail"
 else
-  echo "tail_margin_at predriver tail, 64 main, 65 post, 66 and 67 their offset tails"
+  echo "tail_margin_at predriver tail, 64 main, 65 post, 66 to 69 their offset sinks"
 end
 .endc
 .end

@@ -16,7 +16,7 @@ Cw_codeb codeb vss {cwire*cscale}
 * MAIN PAIR
 * Ten instances a side: the pair steers only part of its current on the predriver's swing at
 * ff_hot, so one device's threshold offset moved the pad current by a third.
-Nmainp0 padn mainp main vss nmos_lvt l=20n nfin=90 asej=41.31f adej=41.31f psej=782n pdej=782n $ 900 fins at 8.9 uA a fin hold the main node near 0.22 V at ss_hot with the gate 40 mV below the rail
+Nmainp0 padn mainp main vss nmos_lvt l=20n nfin=90 asej=41.31f adej=41.31f psej=782n pdej=782n $ 900 fins at 8.9 uA a fin hold the main node near 0.22 V at ss_hot with the gate 25 mV below the rail
 Nmainp1 padn mainp main vss nmos_lvt l=20n nfin=90 asej=41.31f adej=41.31f psej=782n pdej=782n
 Nmainp2 padn mainp main vss nmos_lvt l=20n nfin=90 asej=41.31f adej=41.31f psej=782n pdej=782n
 Nmainp3 padn mainp main vss nmos_lvt l=20n nfin=90 asej=41.31f adej=41.31f psej=782n pdej=782n

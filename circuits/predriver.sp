@@ -24,11 +24,11 @@ Ntail7 tail nbias vss vss nmos_lvt l=20n nfin=15 asej=6.885f adej=6.885f psej=13
 * HIGH-LEVEL OFFSET
 * A fixed sink on each output lowers both levels, so the high level sits below the rail and the
 * driver's on-side main device stays out of triode at the low pad level. The sinks' gate is a
-* fixed fraction of vdd, so the shift is about 80 mV at ff_hot and 10 mV at ss_cold. The shift
-* is common to both outputs to keep the full swing at the main pair: a crossed pair that put the
-* current into the off side alone left 0.15 V of it at ff_hot, and the off-side main device's
-* leakage then moved with every predriver offset.
-Noffp0 outp offbias vss vss nmos_lvt l=20n nfin=15 asej=6.885f adej=6.885f psej=136n pdej=136n $ 120 fins over the eight, 80 mV below the rail at ff_hot
+* fixed fraction of vdd, so the high level is about 90 mV below the rail at ff_hot, 25 mV at
+* ss_hot and 5 mV at ss_cold. Both outputs move, so the main pair keeps the full swing. A crossed
+* pair that put the current into the off side alone left 0.15 V of swing at ff_hot, and the
+* off-side main device's leakage then moved with every predriver offset.
+Noffp0 outp offbias vss vss nmos_lvt l=20n nfin=15 asej=6.885f adej=6.885f psej=136n pdej=136n $ 120 fins over the eight, 0.66 mA at ff_hot and 0.23 mA at ss_hot
 Noffp1 outp offbias vss vss nmos_lvt l=20n nfin=15 asej=6.885f adej=6.885f psej=136n pdej=136n
 Noffp2 outp offbias vss vss nmos_lvt l=20n nfin=15 asej=6.885f adej=6.885f psej=136n pdej=136n
 Noffp3 outp offbias vss vss nmos_lvt l=20n nfin=15 asej=6.885f adej=6.885f psej=136n pdej=136n
