@@ -3,7 +3,7 @@ Ntail drain bias vss vss nmos_lvt l=20n nfin=20 asej=9.18f adej=9.18f psej=170n 
 .ends driver_unit
 
 .subckt driver_steer main post unit code vdd vss cwire=0.15f
-Npost post code unit vss nmos_lvt l=20n nfin=64 asej=29.38f adej=29.38f psej=544n pdej=544n $ 21 mV drop at 125 uA at ss_hot with 8.2 mA in the driver, which leaves the unit 37 mV above Vdsat
+Npost post code unit vss nmos_lvt l=20n nfin=64 asej=29.38f adej=29.38f psej=544n pdej=544n $ 21 mV drop at 125 uA at ss_hot with 8.2 mA in the driver, which leaves the unit 42 mV above Vdsat (driver_dc, transistors)
 Nmain main codeb unit vss nmos_lvt l=20n nfin=64 asej=29.38f adej=29.38f psej=544n pdej=544n $ matched to Npost
 Ninvp codeb code vdd vdd pmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n $ static code, minimum size
 Ninvn codeb code vss vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n $ static code, minimum size
@@ -194,8 +194,9 @@ Npsourcelower23 bias pgate psourcemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej
 
 * MIRROR AMPLIFIER
 * The amplifier holds fold at nbias, the drain voltage of the bias block's cascode, so Nref copies
-* the bias diode at its own drain voltage. The PMOS copy's drain sits at bias, 70 to 110 mV below
-* fold, and carries 2 to 8% more than the reference branch (8% at ss_hot).
+* the bias diode at its own drain voltage. The PMOS copy's drain sits at bias, 50 to 120 mV below
+* fold, and carries 2 to 8% more than the reference branch (8% at ss_hot, driver_dc bench at
+* code 0, transistors).
 Nsensefold0 ampmirror fold amptail vss nmos_lvt l=20n nfin=4 asej=1.836f adej=1.836f psej=34n pdej=34n $ 3 uA a fin, so the tail keeps some drain voltage at ss_cold
 Nsensefold1 ampmirror fold amptail vss nmos_lvt l=20n nfin=4 asej=1.836f adej=1.836f psej=34n pdej=34n
 Nsensebias0 pgate nbias amptail vss nmos_lvt l=20n nfin=4 asej=1.836f adej=1.836f psej=34n pdej=34n $ matched to Nsensefold
@@ -211,8 +212,8 @@ Cpgate pgate vdd {2p*cscale} $ dominant pole, below that of fold, and the PMOS g
 * UNIT DIODE
 * The diode's drain is held near the units' drain voltage by a replica of the main pair, and the
 * share of the diode that copies the steered units also sits under a replica of their switch.
-* At ss_hot xdiode rests 70 mV above the main node, which takes back most of the PMOS copy's
-* excess there.
+* At ss_hot xdiode rests 70 mV above the main node (driver_dc bench, transistors), which takes
+* back most of the PMOS copy's excess there.
 Nreplicap0 bias mainp xdiode vss nmos_lvt l=20n nfin=32 asej=14.69f adej=14.69f psej=272n pdej=272n $ a third of the main pair's density, so xdiode stays near the main node at ff_hot, where the replica has little drain voltage
 Nreplicap1 bias mainp xdiode vss nmos_lvt l=20n nfin=32 asej=14.69f adej=14.69f psej=272n pdej=272n
 Nreplican0 bias mainn xdiode vss nmos_lvt l=20n nfin=32 asej=14.69f adej=14.69f psej=272n pdej=272n $ matched to Nreplicap

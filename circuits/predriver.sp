@@ -25,9 +25,10 @@ Ntail7 tail nbias vss vss nmos_lvt l=20n nfin=15 asej=6.885f adej=6.885f psej=13
 * A fixed sink on each output lowers both levels, so the high level sits below the rail and the
 * driver's on-side main device stays out of triode at the low pad level. The sinks' gate is a
 * fixed fraction of vdd, so the high level is about 90 mV below the rail at ff_hot, 25 mV at
-* ss_hot and 5 mV at ss_cold. Both outputs move, so the main pair keeps the full swing. A crossed
-* pair that put the current into the off side alone left 0.15 V of swing at ff_hot, and the
-* off-side main device's leakage then moved with every predriver offset.
+* ss_hot and 5 mV at ss_cold (driver_dc bench, transistors). Both outputs move, so the main pair
+* keeps the full swing. A crossed pair that put the current into the off side alone left 0.15 V
+* of swing at ff_hot, and the off-side main device's leakage then moved with every predriver
+* offset (mismatch_driver bench, up to 16.8% between the data states).
 Noffp0 outp offbias vss vss nmos_lvt l=20n nfin=15 asej=6.885f adej=6.885f psej=136n pdej=136n $ 120 fins over the eight, 0.66 mA at ff_hot and 0.23 mA at ss_hot
 Noffp1 outp offbias vss vss nmos_lvt l=20n nfin=15 asej=6.885f adej=6.885f psej=136n pdej=136n
 Noffp2 outp offbias vss vss nmos_lvt l=20n nfin=15 asej=6.885f adej=6.885f psej=136n pdej=136n
