@@ -218,7 +218,7 @@ Nreplicap0 bias mainp xdiode vss nmos_lvt l=20n nfin=32 asej=14.69f adej=14.69f 
 Nreplicap1 bias mainp xdiode vss nmos_lvt l=20n nfin=32 asej=14.69f adej=14.69f psej=272n pdej=272n
 Nreplican0 bias mainn xdiode vss nmos_lvt l=20n nfin=32 asej=14.69f adej=14.69f psej=272n pdej=272n $ matched to Nreplicap
 Nreplican1 bias mainn xdiode vss nmos_lvt l=20n nfin=32 asej=14.69f adej=14.69f psej=272n pdej=272n
-Nreplicaswitch xdiode en xsteer vss nmos_lvt l=20n nfin=32 asej=14.69f adej=14.69f psej=272n pdej=272n $ half a steering switch at 62.5 uA, the switch's density
+Nreplicaswitch xdiode vdd xsteer vss nmos_lvt l=20n nfin=32 asej=14.69f adej=14.69f psej=272n pdej=272n $ half a steering switch at 62.5 uA, the switch's density
 Ndiodemain0 xdiode bias vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n $ the 44 fixed units' share of 200 uA at the unit density of 6.25 uA a fin
 Ndiodemain1 xdiode bias vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
 Ndiodemain2 xdiode bias vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
@@ -239,6 +239,7 @@ Cbias bias vss {200f*cscale} $ holds the unit gates against the main node's Cgd
 
 * ENABLE
 Npoff pgate en vdd vdd pmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n $ shuts the PMOS copy when disabled
+Nfoldoff fold enb vss vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n $ holds fold, which is otherwise left floating with the driver off
 Nbiasoff bias enb vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n $ pulls the unit gates to vss when disabled
 Nenbp enb en vdd vdd pmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n $ minimum size
 Nenbn enb en vss vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n $ minimum size
