@@ -51,11 +51,11 @@ class Launch(unittest.TestCase):
 
         def run_deck(name, folder, corner, params=None):
             texts = {"mux8": mux if mux is not None else mux_log(),
-                     "pad_impedance": "pad_impedance_error_pct = 4.5\n",
+                     "pad_impedance": "pad_impedance_error_pct = 4.5\nmain_margin_mv = 40.0\n",
                      "predriver_ac": "pre_zload_ratio_10g = 1.01\n"}
             return texts[name]
 
-        dc_text = f"tail_margin_mv = {dc_margin}\n"
+        dc_text = f"tail_margin_mv = {dc_margin}\ni_off_main_ma_n0 = 0.01\n"
         patches = [mock.patch.object(mite_bench, "termination_code", return_value=70),
                    mock.patch.object(mite_bench, "driver_dc",
                                      return_value=(dc_text, [7.0] * CODES, [0.5] * CODES)),
