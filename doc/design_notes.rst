@@ -181,6 +181,41 @@ Current-mode path
 - **Driver total current moves with the code** by up to 4% (7.70 to 8.04 mA at ss_cold),
   because a steered unit's drain sits at the post source node. Not fixed.
 
+- **The driver current did not track its reference.** From an ideal 100 uA the total at code 0
+  was 7.41 mA at ss_cold and 8.80 mA at ff_hot (sign-off run of 28dcedd), because each copy
+  stage worked at unequal drain voltages, and a 4% trim held it at tt only. The reference
+  device of the driver's local chain is now held at the bias diode's drain voltage by a small
+  amplifier that drives the PMOS copy's gate, the unit diode sits under a replica of the main
+  pair and, for the steered units' share, of a steering switch, and the trim is gone. The
+  steering switches went from 40 to 64 fins to keep the tail room at 8.2 mA. From
+  ``driver_dc`` on the driver branch the total is 8.10 mA at tt, 8.02 at ss_cold, 8.24 at
+  ss_hot and 8.23 at ff_cold and ff_hot, within 3% of 8 mA.
+- **Two first versions of the copy failed at ff_hot.** A wide-swing PMOS cascode with its own
+  bias diode left that diode 0.21 V, its lower device went into triode and the copy read 3 to
+  9% high. An amplifier holding the cascode's drain at the unit gate line put the cascode above
+  the reference into triode at ff_hot, where that line is 0.31 V, and the reference lost 4%.
+  The amplifier now holds it at nbias, where the bias block's own cascode drain sits.
+- **The PMOS copy's drain still sits below its reference's.** It rests 50 to 120 mV below and
+  carries 2 to 8% more (8% at ss_hot, where the reference stack has 0.175 V). The main-pair
+  replica under the unit diode is sized so that the diode's drain rests 70 mV above the main
+  node at ss_hot, which takes back most of it. This is a compensation, not a copy at the drain
+  voltage of what it copies, and it stays open.
+- **Parallel instances alone did not save the crossed offset pair.** With its devices split,
+  the ff_hot seeds still read up to 16.8% data-state difference and 0.276 Vppd of seeded swing,
+  because the offset left 0.15 V of the 0.25 V predriver swing and the off-side main device
+  leaked 0.64 mA, which the predriver loads' mismatch moved exponentially. A 0.42 vdd gate with
+  eight-instance loads still gave 7.7%. The offset is now a sink of 8 x 15 fins on each
+  predriver output with its gate at 0.40 vdd, so both levels drop together and the main pair
+  keeps the whole swing. The predriver tail and loads are eight instances. At ff_hot over the
+  16 seeds the data-state difference is 0.51%, the seeded swing 0.392 Vppd and the seeded
+  de-emphasis 8.00 dB (mismatch_driver on the driver branch).
+- **The bias replica does not see the offset sinks.** The predriver swing is therefore above
+  its 0.25 V target, 0.37 V at ff_hot from ``driver_dc``, and the sinks add about 1 mA at tt to
+  the supply. Not fixed; listed in ``signoff/pending``.
+- **Nodes floated with the driver off.** The amplifier's cascode drain floated and the disabled
+  operating point failed at ff_cold with trouble at node iref. It is now held low with the
+  driver off, and the switch replica is gated by vdd.
+
 Clocking
 --------
 
