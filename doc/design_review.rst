@@ -232,14 +232,19 @@ the item stands in ``signoff/pending``.
      - The single-instance offset pair with an open-loop tail took up to 20% of the switched
        current at ff_hot on one seed.
      - serious
-     - Offset devices from parallel instances, set by a vdd ratio.
+     - The crossed pair became a sink on each predriver output, eight instances with the
+       gate at 0.40 vdd, so both levels drop together; parallel instances alone still gave
+       16.8% of data-state difference at ff_hot. This change of the offset circuit has not had
+       a review reading of its own, and its replica gap stands in ``signoff/pending``.
      - Row data_state_difference and the seeded swing and de-emphasis rows, with pad
        transients on the three worst seeds (mismatch_driver).
    * - T5
      - The driver current ran from 7.41 to 8.80 mA over the corners, because the copy stages
        worked at unequal drain voltages.
      - serious
-     - Each copy at the drain voltage of what it copies, no trim; steering switches resized.
+     - The local reference held at the bias diode's drain voltage by an amplifier, the unit
+       diode under a main-pair and switch replica, no trim; steering switches at 64 fins. The
+       PMOS copy's drain is compensated, not matched, and stands in ``signoff/pending``.
      - Row driver_current (launch bench, every corner) with tail_headroom.
    * - T6
      - The model's current edge is read from the drain current, faster than the pad.
@@ -275,7 +280,7 @@ the item stands in ``signoff/pending``.
    * - E1
      - A fixed-fraction offset tail cannot serve both ff_hot and ss_hot.
      - serious
-     - The offset set by its vdd ratio, not a fraction of the predriver tail.
+     - The offset sinks' gate set by a vdd ratio, not a fraction of the predriver tail.
      - pad_impedance and tail_headroom at every corner, the main device's margin printed.
    * - E2
      - A tracking driver current uses up the ss_hot tail room.
