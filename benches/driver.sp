@@ -138,7 +138,9 @@ while k < 64
 end
 foreach side main post
   save @n.xpre{$side}.ntail0[vdssat] @n.xpre{$side}.ntail1[vdssat] @n.xpre{$side}.ntail2[vdssat]
-  save @n.xpre{$side}.ntail3[vdssat] @n.xpre{$side}.nofftail[vdssat]
+  save @n.xpre{$side}.ntail3[vdssat] @n.xpre{$side}.ntail4[vdssat] @n.xpre{$side}.ntail5[vdssat]
+  save @n.xpre{$side}.ntail6[vdssat] @n.xpre{$side}.ntail7[vdssat]
+  save @n.xpre{$side}.noffp0[vdssat] @n.xpre{$side}.noffn0[vdssat]
 end
 run
 let sentinel = 1e30
@@ -216,21 +218,24 @@ while k < 64
   let k = k + 1
 end
 
-* predriver tails and their offset tails
+* predriver tails and one instance of each offset sink, whose eight instances share their nodes
 let predriver_tail_min = sentinel
 foreach side main post
   let m = 0
-  foreach device ntail0 ntail1 ntail2 ntail3 nofftail
-    set node = tail
-    if m eq 4
-      set node = offtail
+  foreach device ntail0 ntail1 ntail2 ntail3 ntail4 ntail5 ntail6 ntail7 noffp0 noffn0
+    set node = "xpre{$side}.tail"
+    if m eq 8
+      set node = "{$side}p"
+    end
+    if m eq 9
+      set node = "{$side}n"
     end
     let vdsat_k = @n.xpre{$side}.{$device}[vdssat]
     if length(vdsat_k) ne length(time) or vecmin(vdsat_k) le 0
       echo "error: no transient Vdsat for xpre{$side}.{$device}"
       let failed = failed + 1
     else
-      let margin_k = vecmin(v(xpre{$side}.{$node}) - vdsat_k)
+      let margin_k = vecmin(v({$node}) - vdsat_k)
       if margin_k lt predriver_tail_min
         let predriver_tail_min = margin_k
         set predriver_tail_at = "xpre{$side}.{$device}"
