@@ -2,7 +2,7 @@ MITE driver operating points, tail currents and tail headroom at every code
 .include header.spice
 .include cells.spice
 
-* The new local bias loop of the driver left some operating points of the ss_cold sweep without a
+* The driver's local bias loop left some operating points of the ss_cold sweep without a
 * solution (trouble at node iref after gmin and source stepping). 1 pA a volt on every node
 * lets them converge and moves no current that the deck reads.
 .option rshunt=1e12
