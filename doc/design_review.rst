@@ -5,7 +5,9 @@ The architecture was reviewed before design work (R1 to R11), and a second readi
 architecture and the specification added two cases (S1, S2). The first lane was then read as
 netlists and waveforms (L1 to L7), and the plan for the logic, the model, the corners and the
 views was read again (P1 to P5). The trained lane at the corners was read again (T1 to T10),
-and the plan for its repair after it (E1 to E5). This table holds every finding,
+and the plan for its repair after it (E1 to E5); their rows name the benches and rows that
+cover them, and the sign-off run of 036c462 ran those benches at every corner. This table holds
+every finding,
 our fix, and the run or test that covers it. Where the covering part is not built yet the row says so, and
 the item stands in ``signoff/pending``.
 
