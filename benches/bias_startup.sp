@@ -6,6 +6,8 @@ MITE bias start-up from a supply ramp, with the lane's tail and load gates on ev
 .param tstop=500n
 .param tmax=200p
 .param band=0.01
+.param robust=0
+.csparam robust={robust}
 .csparam band={band}
 .csparam tstop={tstop}
 .tran 1n {tstop} 0 {tmax}
@@ -73,6 +75,11 @@ let target_pbias_mux = op1.target_pbias_mux
 let target_pbias_pre = op1.target_pbias_pre
 
 * START-UP
+* A run that stopped with 'timestep too small' is repeated with Gear and tighter charge
+* tolerances (seen at ff_cold, at the supply node 6 ns into the ramp).
+if robust > 0
+  option method=gear chgtol=1e-16 trtol=1 abstol=1e-13
+end
 run
 let end_time = time[length(time) - 1]
 let worst = 0

@@ -306,6 +306,13 @@ Bias start-up
 - **Supply overshoot at start-up.** The 2 ns ramp peaks the die supply at 755 mV at tt and 800 mV
   at ff. It is recorded here and not checked against any limit.
 
+- **The start-up bench stopped at ff_cold after the driver's new bias loop.** With the local
+  amplifier in the driver, the supply-ramp transient stopped with "timestep too small" at the
+  supply node 6 to 7.5 ns into the ramp at ff_cold (calibration bench of the sign-off run of
+  036c462), and a 1e12 ohm shunt, Gear alone or a 20 ps step did not help. A run that stops is
+  now repeated with Gear, chgtol 1e-16, trtol 1 and abstol 1e-13, which runs through and gives
+  a bias wait ratio of 5.57 at ff_cold; tt runs without the repeat and reads 3.48 as before.
+
 Logic
 -----
 

@@ -91,6 +91,22 @@ def bias_wait_cycles(path=SEQUENCER):
     return localparam_count(path, "BiasWaitCycles")
 
 
+def transient(folder, run_ns):
+    """The start-up deck over run_ns, repeated with Gear when the default integration stops."""
+    params = {"tstop": f"{run_ns}n"}
+    try:
+        return deck.run(DECK, folder, params, quiet=True)
+    except Unsettled:
+        raise
+    except SystemExit:
+        log = (folder / "bias_startup.log").read_text()
+        if "timestep too small" not in log.lower():
+            raise
+    (folder / "bias_startup.log").rename(folder / "bias_startup_stopped.log")
+    print("bias start-up stopped (log bias_startup_stopped.log), run again with Gear", flush=True)
+    return deck.run(DECK, folder, dict(params, robust=1))
+
+
 def startup(work_folder, corner, sequencer=SEQUENCER, runs_ns=RUNS_NS):
     """Run the start-up deck at corner; settling times, the bias wait and their ratio."""
     wait_ns = bias_wait_cycles(sequencer) * CLK500_NS
@@ -98,7 +114,7 @@ def startup(work_folder, corner, sequencer=SEQUENCER, runs_ns=RUNS_NS):
     deck.prepare(folder, corner)
     for number, run_ns in enumerate(runs_ns):
         try:
-            result = settling(deck.run(DECK, folder, {"tstop": f"{run_ns}n"}))
+            result = settling(transient(folder, run_ns))
             break
         except Unsettled as unsettled:
             if number == len(runs_ns) - 1:

@@ -113,7 +113,7 @@ class BiasWait(unittest.TestCase):
         path = sequencer("localparam int BiasWaitCycles = 100;\n")
         lengths = []
 
-        def run(deck_path, folder, params):
+        def run(deck_path, folder, params, **options):
             lengths.append(params["tstop"])
             return printouts[params["tstop"]]
         original_prepare, original_run = startup.deck.prepare, startup.deck.run
