@@ -3,7 +3,7 @@ Ntail drain bias vss vss nmos_lvt l=20n nfin=20 asej=9.18f adej=9.18f psej=170n 
 .ends driver_unit
 
 .subckt driver_steer main post unit code vdd vss cwire=0.15f
-Npost post code unit vss nmos_lvt l=20n nfin=64 asej=29.38f adej=29.38f psej=544n pdej=544n $ 21 mV drop at 125 uA at ss_hot with 8.2 mA in the driver, which leaves the unit 42 mV above Vdsat (driver_dc, transistors)
+Npost post code unit vss nmos_lvt l=20n nfin=64 asej=29.38f adej=29.38f psej=544n pdej=544n $ 64 fins for about 21 mV of drop at 125 uA at ss_hot, so a unit keeps 30 mV above Vdsat with the driver current at 8 mA
 Nmain main codeb unit vss nmos_lvt l=20n nfin=64 asej=29.38f adej=29.38f psej=544n pdej=544n $ matched to Npost
 Ninvp codeb code vdd vdd pmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n $ static code, minimum size
 Ninvn codeb code vss vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n $ static code, minimum size
@@ -16,7 +16,7 @@ Cw_codeb codeb vss {cwire*cscale}
 * MAIN PAIR
 * Ten instances a side: the pair steers only part of its current on the predriver's swing at
 * ff_hot, so one device's threshold offset moved the pad current by a third.
-Nmainp0 padn mainp main vss nmos_lvt l=20n nfin=90 asej=41.31f adej=41.31f psej=782n pdej=782n $ 900 fins at 8.9 uA a fin hold the main node near 0.22 V at ss_hot with the gate 25 mV below the rail
+Nmainp0 padn mainp main vss nmos_lvt l=20n nfin=90 asej=41.31f adej=41.31f psej=782n pdej=782n $ 900 fins at 8.9 uA a fin hold the main node near 0.22 V at ss_hot with the gate 40 mV below the rail
 Nmainp1 padn mainp main vss nmos_lvt l=20n nfin=90 asej=41.31f adej=41.31f psej=782n pdej=782n
 Nmainp2 padn mainp main vss nmos_lvt l=20n nfin=90 asej=41.31f adej=41.31f psej=782n pdej=782n
 Nmainp3 padn mainp main vss nmos_lvt l=20n nfin=90 asej=41.31f adej=41.31f psej=782n pdej=782n
@@ -62,23 +62,24 @@ Npostn9 padp postn post vss nmos_lvt l=20n nfin=28 asej=12.85f adej=12.85f psej=
 * LOCAL BIAS
 * The units run at half the density of the bias diode for a lower Vdsat, so nbias is copied
 * through a PMOS mirror into a local diode. The cascode gate is the enable. Every device of
-* the chain moves all 64 units at once, so each is built from parallel instances.
-Ncascode0 fold en refdrain vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n $ copy of the bias block's cascode, 12.5 uA a fin
-Ncascode1 fold en refdrain vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
-Ncascode2 fold en refdrain vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
-Ncascode3 fold en refdrain vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
-Ncascode4 fold en refdrain vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
-Ncascode5 fold en refdrain vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
-Ncascode6 fold en refdrain vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
-Ncascode7 fold en refdrain vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
-Ncascode8 fold en refdrain vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
-Ncascode9 fold en refdrain vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
-Ncascode10 fold en refdrain vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
-Ncascode11 fold en refdrain vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
-Ncascode12 fold en refdrain vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
-Ncascode13 fold en refdrain vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
-Ncascode14 fold en refdrain vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
-Ncascode15 fold en refdrain vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
+* the chain moves all 64 units at once, so each is four times the fins of one copy, written as
+* parallel instances: single devices gave a 35% spread of the driver current over the seeds.
+Ncascode0 pgate en refdrain vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n $ copy of the bias block's cascode, 12.5 uA a fin
+Ncascode1 pgate en refdrain vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
+Ncascode2 pgate en refdrain vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
+Ncascode3 pgate en refdrain vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
+Ncascode4 pgate en refdrain vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
+Ncascode5 pgate en refdrain vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
+Ncascode6 pgate en refdrain vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
+Ncascode7 pgate en refdrain vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
+Ncascode8 pgate en refdrain vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
+Ncascode9 pgate en refdrain vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
+Ncascode10 pgate en refdrain vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
+Ncascode11 pgate en refdrain vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
+Ncascode12 pgate en refdrain vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
+Ncascode13 pgate en refdrain vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
+Ncascode14 pgate en refdrain vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
+Ncascode15 pgate en refdrain vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
 Nref0 refdrain nbias vss vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n $ 200 uA over the sixteen, twice the bias diode
 Nref1 refdrain nbias vss vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
 Nref2 refdrain nbias vss vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
@@ -95,7 +96,7 @@ Nref12 refdrain nbias vss vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej
 Nref13 refdrain nbias vss vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
 Nref14 refdrain nbias vss vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
 Nref15 refdrain nbias vss vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
-Npdiodeupper0 pdiodemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n $ stacked pair at 1 uA a fin, so the current moves less with the drain voltage
+Npdiodeupper0 pdiodemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n $ stacked pair, so the copy's current moves less with its drain voltage
 Npdiodeupper1 pdiodemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
 Npdiodeupper2 pdiodemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
 Npdiodeupper3 pdiodemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
@@ -119,31 +120,31 @@ Npdiodeupper20 pdiodemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.
 Npdiodeupper21 pdiodemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
 Npdiodeupper22 pdiodemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
 Npdiodeupper23 pdiodemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npdiodelower0 fold pgate pdiodemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n $ as Npdiodeupper
-Npdiodelower1 fold pgate pdiodemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npdiodelower2 fold pgate pdiodemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npdiodelower3 fold pgate pdiodemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npdiodelower4 fold pgate pdiodemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npdiodelower5 fold pgate pdiodemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npdiodelower6 fold pgate pdiodemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npdiodelower7 fold pgate pdiodemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npdiodelower8 fold pgate pdiodemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npdiodelower9 fold pgate pdiodemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npdiodelower10 fold pgate pdiodemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npdiodelower11 fold pgate pdiodemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npdiodelower12 fold pgate pdiodemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npdiodelower13 fold pgate pdiodemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npdiodelower14 fold pgate pdiodemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npdiodelower15 fold pgate pdiodemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npdiodelower16 fold pgate pdiodemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npdiodelower17 fold pgate pdiodemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npdiodelower18 fold pgate pdiodemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npdiodelower19 fold pgate pdiodemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npdiodelower20 fold pgate pdiodemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npdiodelower21 fold pgate pdiodemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npdiodelower22 fold pgate pdiodemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npdiodelower23 fold pgate pdiodemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npsourceupper0 psourcemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n $ matched to Npdiodeupper
+Npdiodelower0 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n $ 1 uA a fin keeps pgate high enough for the cascode at ss_cold
+Npdiodelower1 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npdiodelower2 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npdiodelower3 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npdiodelower4 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npdiodelower5 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npdiodelower6 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npdiodelower7 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npdiodelower8 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npdiodelower9 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npdiodelower10 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npdiodelower11 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npdiodelower12 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npdiodelower13 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npdiodelower14 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npdiodelower15 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npdiodelower16 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npdiodelower17 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npdiodelower18 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npdiodelower19 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npdiodelower20 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npdiodelower21 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npdiodelower22 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npdiodelower23 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npsourceupper0 psourcemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n $ 4% above Npdiodeupper, which trims the total to 8.0 mA at tt
 Npsourceupper1 psourcemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
 Npsourceupper2 psourcemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
 Npsourceupper3 psourcemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
@@ -167,7 +168,8 @@ Npsourceupper20 psourcemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=
 Npsourceupper21 psourcemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
 Npsourceupper22 psourcemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
 Npsourceupper23 psourcemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npsourcelower0 bias pgate psourcemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n $ matched to Npdiodelower
+Npsourceupper24 psourcemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Npsourcelower0 bias pgate psourcemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n $ as Npsourceupper
 Npsourcelower1 bias pgate psourcemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
 Npsourcelower2 bias pgate psourcemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
 Npsourcelower3 bias pgate psourcemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
@@ -191,55 +193,27 @@ Npsourcelower20 bias pgate psourcemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej
 Npsourcelower21 bias pgate psourcemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
 Npsourcelower22 bias pgate psourcemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
 Npsourcelower23 bias pgate psourcemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-
-* MIRROR AMPLIFIER
-* The amplifier holds fold at nbias, the drain voltage of the bias block's cascode, so Nref copies
-* the bias diode at its own drain voltage. The PMOS copy's drain sits at bias, 50 to 120 mV below
-* fold, and carries 2 to 8% more than the reference branch (8% at ss_hot, driver_dc bench at
-* code 0, transistors).
-Nsensefold0 ampmirror fold amptail vss nmos_lvt l=20n nfin=4 asej=1.836f adej=1.836f psej=34n pdej=34n $ 3 uA a fin, so the tail keeps some drain voltage at ss_cold
-Nsensefold1 ampmirror fold amptail vss nmos_lvt l=20n nfin=4 asej=1.836f adej=1.836f psej=34n pdej=34n
-Nsensebias0 pgate nbias amptail vss nmos_lvt l=20n nfin=4 asej=1.836f adej=1.836f psej=34n pdej=34n $ matched to Nsensefold
-Nsensebias1 pgate nbias amptail vss nmos_lvt l=20n nfin=4 asej=1.836f adej=1.836f psej=34n pdej=34n
-Nampload0 ampmirror ampmirror vdd vdd pmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n $ mirror load
-Nampload1 ampmirror ampmirror vdd vdd pmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
-Nampout0 pgate ampmirror vdd vdd pmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n $ matched to Nampload
-Nampout1 pgate ampmirror vdd vdd pmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
-Nampenable amptail en ampsource vss nmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n $ wide, so the tail keeps its drain voltage
-Namptail ampsource nbias vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n $ 25 uA at the bias diode's density
-Cpgate pgate vdd {2p*cscale} $ dominant pole, below that of fold, and the PMOS gates follow vdd
-
-* UNIT DIODE
-* The diode's drain is held near the units' drain voltage by a replica of the main pair, and the
-* share of the diode that copies the steered units also sits under a replica of their switch.
-* At ss_hot xdiode rests 70 mV above the main node (driver_dc bench, transistors), which takes
-* back most of the PMOS copy's excess there.
-Nreplicap0 bias mainp xdiode vss nmos_lvt l=20n nfin=32 asej=14.69f adej=14.69f psej=272n pdej=272n $ a third of the main pair's density, so xdiode stays near the main node at ff_hot, where the replica has little drain voltage
-Nreplicap1 bias mainp xdiode vss nmos_lvt l=20n nfin=32 asej=14.69f adej=14.69f psej=272n pdej=272n
-Nreplican0 bias mainn xdiode vss nmos_lvt l=20n nfin=32 asej=14.69f adej=14.69f psej=272n pdej=272n $ matched to Nreplicap
-Nreplican1 bias mainn xdiode vss nmos_lvt l=20n nfin=32 asej=14.69f adej=14.69f psej=272n pdej=272n
-Nreplicaswitch xdiode vdd xsteer vss nmos_lvt l=20n nfin=32 asej=14.69f adej=14.69f psej=272n pdej=272n $ half a steering switch at 62.5 uA, the switch's density
-Ndiodemain0 xdiode bias vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n $ the 44 fixed units' share of 200 uA at the unit density of 6.25 uA a fin
-Ndiodemain1 xdiode bias vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
-Ndiodemain2 xdiode bias vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
-Ndiodemain3 xdiode bias vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
-Ndiodemain4 xdiode bias vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
-Ndiodemain5 xdiode bias vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
-Ndiodemain6 xdiode bias vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
-Ndiodemain7 xdiode bias vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
-Ndiodemain8 xdiode bias vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
-Ndiodemain9 xdiode bias vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
-Ndiodemain10 xdiode bias vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
-Ndiodesteer0 xsteer bias vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n $ the 20 steered units' share
-Ndiodesteer1 xsteer bias vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
-Ndiodesteer2 xsteer bias vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
-Ndiodesteer3 xsteer bias vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
-Ndiodesteer4 xsteer bias vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
-Cbias bias vss {200f*cscale} $ holds the unit gates against the main node's Cgd
+Npsourcelower24 bias pgate psourcemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
+Ndiode0 bias bias vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n $ 200 uA over the sixteen at the unit density of 6.25 uA a fin
+Ndiode1 bias bias vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
+Ndiode2 bias bias vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
+Ndiode3 bias bias vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
+Ndiode4 bias bias vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
+Ndiode5 bias bias vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
+Ndiode6 bias bias vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
+Ndiode7 bias bias vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
+Ndiode8 bias bias vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
+Ndiode9 bias bias vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
+Ndiode10 bias bias vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
+Ndiode11 bias bias vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
+Ndiode12 bias bias vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
+Ndiode13 bias bias vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
+Ndiode14 bias bias vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
+Ndiode15 bias bias vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
+Cbias bias vss {200f*cscale} $ holds the unit gates against the main node's Cgd kicks
 
 * ENABLE
 Npoff pgate en vdd vdd pmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n $ shuts the PMOS copy when disabled
-Nfoldoff fold enb vss vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n $ holds fold, which is otherwise left floating with the driver off
 Nbiasoff bias enb vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n $ pulls the unit gates to vss when disabled
 Nenbp enb en vdd vdd pmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n $ minimum size
 Nenbn enb en vss vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n $ minimum size
@@ -339,14 +313,8 @@ Cw_main main vss {cwire*cscale}
 Cw_post post vss {cwire*cscale}
 Cw_refdrain refdrain vss {cwire*cscale}
 Cw_pgate pgate vss {cwire*cscale}
-Cw_fold fold vss {cwire*cscale}
-Cw_ampmirror ampmirror vss {cwire*cscale}
-Cw_amptail amptail vss {cwire*cscale}
-Cw_ampsource ampsource vss {cwire*cscale}
 Cw_pdiodemid pdiodemid vss {cwire*cscale}
 Cw_psourcemid psourcemid vss {cwire*cscale}
 Cw_bias bias vss {cwire*cscale}
-Cw_xdiode xdiode vss {cwire*cscale}
-Cw_xsteer xsteer vss {cwire*cscale}
 Cw_enb enb vss {cwire*cscale}
 .ends driver

@@ -195,11 +195,16 @@ Current-mode path
   9% high. An amplifier holding the cascode's drain at the unit gate line put the cascode above
   the reference into triode at ff_hot, where that line is 0.31 V, and the reference lost 4%.
   The amplifier now holds it at nbias, where the bias block's own cascode drain sits.
-- **The PMOS copy's drain still sits below its reference's.** It rests 50 to 120 mV below and
-  carries 2 to 8% more (8% at ss_hot, where the reference stack has 0.175 V). The main-pair
-  replica under the unit diode is sized so that the diode's drain rests 70 mV above the main
-  node at ss_hot, which takes back most of it. This is a compensation, not a copy at the drain
-  voltage of what it copies, and it stays open.
+- **The tracking chain's loop settled too slowly for the lane.** In the sign-off run of 036c462
+  the lane's pad swing drifted over its whole 21 ns run (ss_hot 523 down to 418 mVpp, ff_cold
+  206 up to 257 mVpp), the eye fell to 86 mV at tt, 68 mV at ff_hot and 71 mV at ff_cold, and
+  model_eye_height missed by 44 to 151% at four corners, because the amplifier's 2 pF dominant
+  pole at a few microamps had not settled from the lane's transient operating point, and the
+  sequencer gives the driver only 32 ns after enable. Its PMOS copy's drain also sat 50 to
+  120 mV below its reference's, which a main-pair replica under the unit diode only
+  compensated. The chain was taken out again and the earlier mirror restored, with the
+  steering switches kept at 64 fins. The driver current row stands in ``signoff/pending`` with
+  the earlier figures (7.41 to 8.80 mA).
 - **Parallel instances alone did not save the crossed offset pair.** With its devices split,
   the ff_hot seeds still read up to 16.8% data-state difference and 0.276 Vppd of seeded swing,
   because the offset left 0.15 V of the 0.25 V predriver swing and the off-side main device

@@ -244,9 +244,10 @@ the item stands in ``signoff/pending``.
      - The driver current ran from 7.41 to 8.80 mA over the corners, because the copy stages
        worked at unequal drain voltages.
      - serious
-     - The local reference held at the bias diode's drain voltage by an amplifier, the unit
-       diode under a main-pair and switch replica, no trim; steering switches at 64 fins. The
-       PMOS copy's drain is compensated, not matched, and stands in ``signoff/pending``.
+     - Not fixed. A tracking chain (an amplifier holding the local reference at the bias
+       diode's drain voltage, the unit diode under a main-pair replica) held the total within
+       3% at DC, but its loop settled too slowly for the lane and was taken out; the steering
+       switches stay at 64 fins. The row stands in ``signoff/pending`` with its figures.
      - Row driver_current (launch bench, every corner) with tail_headroom.
    * - T6
      - The model's current edge is read from the drain current, faster than the pad.
@@ -287,8 +288,8 @@ the item stands in ``signoff/pending``.
    * - E2
      - A tracking driver current uses up the ss_hot tail room.
      - serious
-     - Steering switches resized in the same netlist.
-     - tail_headroom with driver_current.
+     - Steering switches at 64 fins, kept with the earlier mirror.
+     - tail_headroom; driver_current stands in ``signoff/pending``.
    * - E3
      - A settling wait in termcal overran the 128-cycle time-out.
      - serious
