@@ -35,6 +35,13 @@ logic on clk500: registers, sequencer (reset, bias wait, calibration, driver on,
 
 ## Results
 
+The table below is still the one made from the sign-off run of 28dcedd. The circuits and benches
+have changed since (calibration wait and divider, bias loops, predriver offset sinks, mux and
+steering switches, the lane's ripple window, cal_loop), and no complete sign-off run of the
+present netlist has been made yet: the run of 036c462 was stopped after its spec stage showed
+the lane drifting with a driver bias chain that has since been taken out. `signoff/pending` and
+`doc/design_notes.rst` hold what that run showed.
+
 <!-- results:begin -->
 Figures from the sign-off run of commit 28dcedd (`.ci/run` on a fresh clone, 2026-12-21), which ended SIGNOFF OPEN with only the three flow rows open, schematic transistor simulation in ngspice and the link model, as
 the last column says. The worst corner is shown. A row marked not built stands in
