@@ -96,8 +96,6 @@ def transient(folder, run_ns):
     params = {"tstop": f"{run_ns}n"}
     try:
         return deck.run(DECK, folder, params, quiet=True)
-    except Unsettled:
-        raise
     except SystemExit:
         log = (folder / "bias_startup.log").read_text()
         if "timestep too small" not in log.lower():
