@@ -82,7 +82,11 @@ vfar far_supply 0 0.7
 .control
 * Newton, gmin and source stepping all fail at ss_cold, so the operating point comes from
 * ngspice's transient op alone, with reset held and the phases at rest, at every corner.
-optran 0 0 0 50p 20n 0
+* It runs 1 us, longer than the sequencer spends before data (a 512 ns bias wait and a
+* 352 ns calibration time-out), because the bias loops take about 200 ns to settle: after
+* the earlier 20 ns, pbias_pre started the lane at 19 mV against its settled 290 mV at ff_hot,
+* and the eye was that of a bias still on its way. A 1 ns step stops at the first point at tt.
+optran 0 0 0 200p 1u 0
 save v(farp) v(farn) v(padp) v(padn) v(vdd_die) i(vsup) i(vfar) i(vref_supply)
 run
 set wr_singlescale

@@ -46,7 +46,7 @@ Each crossed corner is compared with the same bench at the locked corner nearest
      - 1.2, 1.2
      - ff_cold
 
-The tables were made by ``scripts/crossed.py`` on 2026-12-21. It runs the shortest bench of each
+The tables were made by ``scripts/crossed.py`` on 2026-12-22. It runs the shortest bench of each
 block once at each corner of the table above and at the locked corners named in it.
 The figures are schematic figures from ngspice on the ASAP7 BSIM-CMG models, with
 nominal devices and no mismatch.
@@ -67,7 +67,7 @@ corners where it was run.
 Calibration comparator
 ----------------------
 
-``benches/cal_comparator.sp`` as committed at 08e9fd7.
+``benches/cal_comparator.sp``.
 
 .. list-table::
    :header-rows: 1
@@ -85,64 +85,64 @@ Calibration comparator
      - x_ff_cold_r12
    * - offset_mv
      - within 5 mV
-     - --
-     - --
-     - --
-     - 0.5697
-     - 1.129
-     - 0.8891
-     - 0.6865
-     - 0.9114
-     - 0.7089
+     - 0.1537
+     - 0.3806
+     - 0.1054
+     - 0.3563
+     - 0.7404
+     - 0.6036
+     - 0.4063
+     - 0.7024
+     - 0.4012
    * - offset_swapped_mv
      - within 5 mV
-     - --
-     - --
-     - --
-     - 0.5697
-     - 1.129
-     - 0.8891
-     - 0.6865
-     - 0.9114
-     - 0.7089
+     - 0.05987
+     - 0.3892
+     - 0.1109
+     - 0.3612
+     - 0.7423
+     - 0.606
+     - 0.4083
+     - 0.7031
+     - 0.4019
    * - clk_to_out_ps
      - --
-     - --
-     - --
-     - --
-     - 64.13
-     - 43.19
-     - 48.12
-     - 45.19
-     - 37.93
-     - 38.13
+     - 73.88
+     - 70.69
+     - 85.13
+     - 81.4
+     - 54.88
+     - 60.1
+     - 56.6
+     - 46.25
+     - 47.49
    * - clk_to_out_swapped_ps
      - --
-     - --
-     - --
-     - --
-     - 75.33
-     - 50.59
-     - 56.32
-     - 53.09
-     - 44.13
-     - 44.73
+     - 83.36
+     - 73.74
+     - 86.36
+     - 81.75
+     - 54.62
+     - 60.56
+     - 57.93
+     - 46
+     - 49.81
    * - comparator_ref_error_pct
      - --
-     - --
-     - --
-     - --
-     - 0.04832
-     - 0.03283
-     - 0.03429
-     - 0.02195
-     - 0.02667
-     - 0.01778
+     - -0.01243
+     - 0.0381
+     - 0.02647
+     - 0.04792
+     - 0.03229
+     - 0.03368
+     - 0.01542
+     - 0.02612
+     - 0.01143
    * - result
      - --
-     - **fails**
-     - **fails**
-     - **fails**
+     - holds
+     - holds
+     - holds
      - holds
      - holds
      - holds
@@ -171,26 +171,26 @@ Retimer
      - x_ff_cold_r12
    * - rt_tcq_ps
      - --
-     - 37.2
-     - 34.89
-     - 43.03
-     - 40.56
-     - 27.43
-     - 30.2
-     - 28.77
-     - 23.56
-     - 24.78
+     - 39.26
+     - 36.94
+     - 45.57
+     - 42.99
+     - 28.55
+     - 31.52
+     - 29.91
+     - 24.58
+     - 25.82
    * - rt_edge_ps
      - --
-     - 12.27
-     - 12.1
-     - 17.18
-     - 16.95
-     - 10.73
-     - 11.64
-     - 10.88
-     - 8.215
-     - 8.332
+     - 12.51
+     - 12.34
+     - 17.21
+     - 17.16
+     - 10.86
+     - 11.79
+     - 11.02
+     - 8.418
+     - 8.521
    * - rt_setup_ok
      - 1
      - 1
@@ -226,15 +226,15 @@ Retimer
      - 1
    * - rt_disturb_mv
      - --
-     - 45.07
-     - 44.8
-     - 44.01
-     - 46
-     - 36.02
-     - 33.93
-     - 35.92
-     - 40.08
-     - 39.64
+     - 39.06
+     - 39.44
+     - 39.46
+     - 40.98
+     - 36.41
+     - 34.14
+     - 36.18
+     - 36.7
+     - 36.67
    * - result
      - --
      - holds
@@ -268,59 +268,59 @@ Phase buffer
      - x_ff_cold_r12
    * - pb_delay_ps
      - --
-     - 34.94
-     - 33.9
-     - 39.73
-     - 38.6
-     - 27.83
-     - 30.14
-     - 28.52
-     - 24.42
-     - 25.05
+     - 37.36
+     - 36.35
+     - 42.42
+     - 41.32
+     - 29.49
+     - 32
+     - 30.16
+     - 25.92
+     - 26.52
    * - pb_rise_ps
      - --
-     - 8.352
-     - 8.352
-     - 11.54
-     - 11.5
-     - 8.203
-     - 8.907
-     - 8.227
-     - 5.353
-     - 5.406
+     - 9.781
+     - 9.769
+     - 13.52
+     - 13.48
+     - 9.266
+     - 10.17
+     - 9.315
+     - 5.952
+     - 6.021
    * - pb_fall_ps
      - --
-     - 6.835
-     - 6.895
-     - 8.868
-     - 8.8
-     - 6.665
-     - 7.136
-     - 6.716
-     - 4.788
-     - 4.809
+     - 8.073
+     - 8.134
+     - 10.46
+     - 10.39
+     - 7.74
+     - 8.238
+     - 7.779
+     - 5.681
+     - 5.696
    * - pb_duty_err_ps
      - within 2 ps
-     - 1.169
-     - 1.132
-     - 0.7886
-     - 0.77
-     - -0.3273
-     - 0.0265
-     - -0.2814
-     - -0.5207
-     - -0.51
+     - 1.596
+     - 1.548
+     - 1.369
+     - 1.339
+     - -0.0427
+     - 0.3544
+     - 0.0085
+     - -0.2993
+     - -0.2879
    * - pb_clk_skew_ps
      - --
-     - -1.568
-     - -1.554
-     - -2.038
-     - -2.035
-     - -0.7895
-     - -1.031
-     - -0.8058
-     - -0.669
-     - -0.6735
+     - -2.288
+     - -2.283
+     - -2.869
+     - -2.87
+     - -1.361
+     - -1.668
+     - -1.376
+     - -1.154
+     - -1.158
    * - result
      - --
      - holds
@@ -354,59 +354,59 @@ Multiplexer
      - x_ff_cold_r12
    * - mux_swing_v
      - 0.30 V, 10%
-     - 0.2978
-     - 0.2983
-     - 0.2895
-     - 0.289
-     - 0.3175
-     - 0.2893
-     - 0.317
-     - 0.322
-     - 0.3216
+     - 0.293
+     - 0.2942
+     - 0.2836
+     - 0.2827
+     - 0.3068
+     - 0.2804
+     - 0.3072
+     - 0.314
+     - 0.3111
    * - mux_edge_ps
      - at most 25 ps
-     - 25.14 **misses**
-     - 25.18 **misses**
-     - 25.65 **misses**
-     - 25.67 **misses**
-     - 26.55 **misses**
-     - 26.05 **misses**
-     - 26.42 **misses**
-     - 20.8
-     - 20.18
+     - 26.75 **misses**
+     - 26.68 **misses**
+     - 25.99 **misses**
+     - 25.95 **misses**
+     - 29.85 **misses**
+     - 27.07 **misses**
+     - 31.9 **misses**
+     - 25.8 **misses**
+     - 29.59 **misses**
    * - mux_glitch_v
      - --
-     - 0.1722
-     - 0.1713
-     - 0.07705
-     - 0.07697
-     - 0.11
-     - 0.09681
-     - 0.1099
-     - 0.1907
-     - 0.1923
+     - 0.1659
+     - 0.1663
+     - 0.08044
+     - 0.08047
+     - 0.1085
+     - 0.09634
+     - 0.1084
+     - 0.1833
+     - 0.1859
    * - mux_tail_margin_v
      - above 0 V
-     - 0.005042
-     - 0.004992
-     - -0.02823 **misses**
-     - -0.02814 **misses**
-     - 0.07946
-     - 0.03779
-     - 0.07946
+     - 0.04344
+     - 0.04337
+     - 0.004112
+     - 0.004364
      - 0.1166
-     - 0.1166
+     - 0.07137
+     - 0.1163
+     - 0.1566
+     - 0.1572
    * - mux_tail_ma
      - --
-     - 0.6809
-     - 0.6805
-     - 0.7826
-     - 0.7821
-     - 0.8419
+     - 0.6853
+     - 0.6847
+     - 0.7857
+     - 0.7851
+     - 0.8415
      - 0.7972
-     - 0.8428
-     - 0.7444
-     - 0.7449
+     - 0.8424
+     - 0.747
+     - 0.7476
    * - result
      - --
      - **misses**
@@ -416,8 +416,8 @@ Multiplexer
      - **misses**
      - **misses**
      - **misses**
-     - holds
-     - holds
+     - **misses**
+     - **misses**
 
 Predriver
 ---------
@@ -440,59 +440,59 @@ Predriver
      - x_ff_cold_r12
    * - pre_swing_v
      - 0.25 V, 10%
-     - 0.2763 **misses**
-     - 0.2757 **misses**
-     - 0.2687
-     - 0.2687
-     - 0.1658 **misses**
-     - 0.1937 **misses**
-     - 0.166 **misses**
-     - 0.2284
-     - 0.2303
+     - 0.2515
+     - 0.2512
+     - 0.2622
+     - 0.262
+     - 0.3578 **misses**
+     - 0.3229 **misses**
+     - 0.3575 **misses**
+     - 0.4073 **misses**
+     - 0.4106 **misses**
    * - pre_edge_ps
      - at most 25 ps
-     - 17.15
-     - 21.26
-     - 21.7
-     - 25.13 **misses**
-     - 26.91 **misses**
-     - 26.36 **misses**
-     - 20.55
-     - 22.67
-     - 16.78
+     - 17.42
+     - 20.72
+     - 20.57
+     - 22.84
+     - 24.54
+     - 24.29
+     - 20.94
+     - 19.44
+     - 15.49
    * - pre_undershoot_v
      - --
-     - 0.1396
-     - 0.00472
-     - 0.03133
-     - 0.0006302
-     - 0.002079
-     - 0.0009843
-     - 0.04766
-     - 0.0182
-     - 0.2319
+     - 0.08071
+     - 0.002636
+     - 0.02077
+     - 0.0003248
+     - 0.009653
+     - 0.003969
+     - 0.05244
+     - 0.03552
+     - 0.127
    * - pre_tail_ma
      - --
-     - 1.719
-     - 1.751
-     - 1.987
-     - 2.003
-     - 2.522
-     - 2.223
-     - 2.509
-     - 2.191
-     - 2.147
+     - 1.706
+     - 1.72
+     - 2.098
+     - 2.11
+     - 2.764
+     - 2.375
+     - 2.736
+     - 2.117
+     - 2.062
    * - result
      - --
-     - **misses**
-     - **misses**
-     - holds
-     - **misses**
-     - **misses**
-     - **misses**
-     - **misses**
      - holds
      - holds
+     - holds
+     - holds
+     - **misses**
+     - **misses**
+     - **misses**
+     - **misses**
+     - **misses**
 
 Bias
 ----
@@ -515,92 +515,92 @@ Bias
      - x_ff_cold_r12
    * - drv_tail_ma
      - --
-     - 7.504
-     - 7.504
-     - 7.58
-     - 7.58
-     - 8.917
-     - 8.452
-     - 8.917
-     - 8.532
-     - 8.532
+     - 7.84
+     - 7.84
+     - 7.996
+     - 7.996
+     - 9.293
+     - 8.846
+     - 9.293
+     - 8.94
+     - 8.94
    * - mux_replica_error_mv
      - --
-     - -0.554
-     - -0.554
-     - -4.74
-     - -4.74
-     - 0.515
-     - -0.902
-     - 0.515
-     - 0.281
-     - 0.281
+     - 0.012
+     - 0.079
+     - 0.636
+     - 0.781
+     - 1.648
+     - 1.365
+     - 1.568
+     - 0.419
+     - 0.273
    * - pre_replica_error_mv
      - --
-     - -1.928
-     - -1.928
-     - -12.32
-     - -12.32
-     - 6.732
-     - -0.218
-     - 6.732
-     - 2.485
-     - 2.485
+     - -0.007
+     - 0.061
+     - 0.568
+     - 0.654
+     - 1.813
+     - 1.54
+     - 2.158
+     - 0.413
+     - 0.281
    * - pbias_mux_v
      - --
-     - 0.1764
-     - 0.1764
-     - 0.127
-     - 0.127
-     - 0.3023
+     - 0.1763
+     - 0.1763
+     - 0.1253
+     - 0.1253
+     - 0.3026
      - 0.2356
-     - 0.3023
-     - 0.3017
-     - 0.3017
+     - 0.3027
+     - 0.3016
+     - 0.3016
    * - pbias_pre_v
      - --
-     - 0.1422
-     - 0.1422
-     - 0.1082
-     - 0.1082
-     - 0.2941
-     - 0.2209
-     - 0.2941
-     - 0.2879
-     - 0.2879
+     - 0.1266
+     - 0.1265
+     - 0.05158
+     - 0.05149
+     - 0.29
+     - 0.2115
+     - 0.2899
+     - 0.2854
+     - 0.2854
    * - drv_source_v
      - --
-     - 0.2364
-     - 0.2364
-     - 0.2195
-     - 0.2195
-     - 0.2763
-     - 0.2462
-     - 0.2763
-     - 0.3064
-     - 0.3064
+     - 0.2438
+     - 0.2438
+     - 0.2338
+     - 0.2338
+     - 0.2843
+     - 0.2582
+     - 0.2844
+     - 0.331
+     - 0.331
    * - pre_loop_settle_ns
      - --
-     - 1.774
-     - 1.204
-     - 9.764
-     - 6.6
-     - 1.967
-     - 1.991
-     - 2.894
-     - 0.4462
-     - 0.6465
+     - 3.172
+     - 2.024
+     - 10.83
+     - 6.299
+     - 2.415
+     - 3.164
+     - 4.485
+     - 0.7729
+     - 1.247
    * - mux_loop_settle_ns
      - --
-     - 3.249
-     - 2.117
-     - 20.69
-     - 15.66
-     - 1.571
-     - 1.965
-     - 2.416
-     - 0.2672
-     - 0.4095
+     - 1.48
+     - 0.9793
+     - 5.943
+     - 3.731
+     - 1.659
+     - 2.025
+     - 2.764
+     - 0.6223
+     - 0.9028
    * - result
      - --
      - holds
@@ -634,52 +634,52 @@ Driver, DC
      - x_ff_cold_r12
    * - drv_total_ma_n0
      - --
-     - 7.407
-     - 7.413
-     - 7.48
-     - 7.493
-     - 8.811
-     - 8.36
-     - 8.8
-     - 8.429
-     - 8.419
+     - 7.451
+     - --
+     - 7.599
+     - 7.613
+     - 8.866
+     - 8.445
+     - 8.846
+     - 8.526
+     - 8.513
    * - drv_total_ma_n20
      - --
-     - 7.499
-     - 7.501
-     - 7.649
-     - 7.652
-     - 8.913
-     - 8.476
-     - 8.908
-     - 8.503
-     - 8.5
+     - 7.54
+     - --
+     - 7.752
+     - 7.756
+     - 8.982
+     - 8.564
+     - 8.977
+     - 8.6
+     - 8.596
    * - drv_deemph_dc_max_db
      - at least 6 dB
-     - 8.241
-     - 8.239
-     - 8.039
-     - 8.036
-     - 8.268
-     - 8.218
-     - 8.271
-     - 8.339
-     - 8.341
+     - 8.301
+     - --
+     - 8.175
+     - 8.172
+     - 8.312
+     - 8.284
+     - 8.316
+     - 8.371
+     - 8.374
    * - drv_deemph_dc_step_max_db
      - at most 1 dB
-     - 0.6353
-     - 0.6354
-     - 0.5879
-     - 0.5882
-     - 0.6397
-     - 0.6291
-     - 0.6397
-     - 0.6556
-     - 0.6556
+     - 0.6438
+     - --
+     - 0.6117
+     - 0.612
+     - 0.6437
+     - 0.6382
+     - 0.6435
+     - 0.6603
+     - 0.6602
    * - drv_deemph_dc_reversals
      - 0
      - 0
-     - 0
+     - --
      - 0
      - 0
      - 0
@@ -689,19 +689,19 @@ Driver, DC
      - 0
    * - tail_margin_mv
      - at least 30 mV
-     - 90.37
-     - 91.71
-     - 34.64
-     - 35.96
-     - 114.6
-     - 87.04
-     - 112.2
-     - 183.8
-     - 181.4
+     - 98.84
+     - --
+     - 46.95
+     - 46.99
+     - 72.2
+     - 79.37
+     - 72.38
+     - 134.5
+     - 134.4
    * - result
      - --
      - holds
-     - holds
+     - **fails**
      - holds
      - holds
      - holds
@@ -764,15 +764,15 @@ Termination replica
      - 1.104
    * - replica_ref_drift_mv
      - --
-     - 7.517e-06
-     - 4.429e-06
-     - 0.009289
-     - 0.01702
-     - 0.02204
-     - 0.02905
-     - 0.0105
-     - 9.21e-06
-     - 1.246e-05
+     - 1.477e-06
+     - 1.056e-06
+     - 0.002312
+     - 0.004248
+     - 0.00551
+     - 0.007257
+     - 0.002625
+     - 2.209e-06
+     - 2.728e-06
    * - result
      - --
      - holds
@@ -828,15 +828,15 @@ Pad
      - 216.9
    * - pad_edge_ps
      - about 30 ps
-     - 26.93
-     - 25.43
-     - 26.96
-     - 25.45
-     - 25.44
-     - 25.44
-     - 26.95
-     - 25.44
-     - 26.93
+     - 27.05
+     - 25.47
+     - 27.08
+     - 25.49
+     - 25.48
+     - 25.48
+     - 27.07
+     - 25.48
+     - 27.06
    * - result
      - --
      - holds
@@ -967,15 +967,15 @@ Bias operating point
      - x_ff_cold_r12
    * - bias_nbias_mux
      - --
-     - 0.336
-     - 0.336
-     - 0.3129
-     - 0.3129
-     - 0.2675
-     - 0.2661
-     - 0.2675
-     - 0.3038
-     - 0.3038
+     - 0.3354
+     - 0.3354
+     - 0.3103
+     - 0.3103
+     - 0.2667
+     - 0.2652
+     - 0.2667
+     - 0.3036
+     - 0.3036
    * - bias_nbias_drv
      - --
      - 0.4743
@@ -989,26 +989,26 @@ Bias operating point
      - 0.398
    * - bias_pbias_mux
      - --
-     - 0.1764
-     - 0.1764
-     - 0.127
-     - 0.127
-     - 0.3023
+     - 0.1763
+     - 0.1763
+     - 0.1253
+     - 0.1253
+     - 0.3026
      - 0.2356
-     - 0.3023
-     - 0.3017
-     - 0.3017
+     - 0.3027
+     - 0.3016
+     - 0.3016
    * - bias_pbias_pre
      - --
-     - 0.1422
-     - 0.1422
-     - 0.1082
-     - 0.1082
-     - 0.2941
-     - 0.2209
-     - 0.2941
-     - 0.2879
-     - 0.2879
+     - 0.1266
+     - 0.1265
+     - 0.05158
+     - 0.05149
+     - 0.29
+     - 0.2115
+     - 0.2899
+     - 0.2854
+     - 0.2854
    * - result
      - --
      - holds
@@ -1020,122 +1020,29 @@ Bias operating point
      - holds
      - holds
      - holds
-
-Serializer
-----------
-
-``benches/serializer.sp``.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Budget
-     - ss_cold
-     - x_ss_cold_r08
-     - ss_hot
-     - x_ss_hot_r08
-     - ff_hot
-     - x_ff_hot_lowv
-     - x_ff_hot_r12
-     - ff_cold
-     - x_ff_cold_r12
-   * - ser_tcq_min_ps
-     - at least 40 ps
-     - --
-     - --
-     - --
-     - --
-     - --
-     - 58.56
-     - --
-     - --
-     - 47.7
-   * - ser_tcq_max_ps
-     - at most 140 ps
-     - --
-     - --
-     - --
-     - --
-     - --
-     - 61.33
-     - --
-     - --
-     - 49.27
-   * - ser_errors
-     - 0
-     - --
-     - --
-     - --
-     - --
-     - --
-     - 0
-     - --
-     - --
-     - 0
-   * - ser_checks
-     - above 0
-     - --
-     - --
-     - --
-     - --
-     - --
-     - 119
-     - --
-     - --
-     - 119
-   * - ser_supply_ma
-     - --
-     - --
-     - --
-     - --
-     - --
-     - --
-     - 0.1437
-     - --
-     - --
-     - 0.14
-   * - result
-     - --
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - holds
-     - not run
-     - not run
-     - holds
-
-Not run: serializer at ss_cold, serializer at x_ss_cold_r08, serializer at ss_hot, serializer at x_ss_hot_r08, serializer at ff_hot, serializer at x_ff_hot_r12, serializer at ff_cold.
 
 Failures and misses
 -------------------
 
 These fail or miss at a crossed corner while the nearest locked corner holds:
 
-- Predriver at x_ss_hot_r08: pre_edge_ps = 25.13 above 25.
+- Driver, DC at x_ss_cold_r08: run failed (exit 1).
 - Termination at x_ss_hot_r08: term_switch_pct = 16.78 above 15.
 
 These fail or miss at a locked corner, or at a crossed corner as at its locked one:
 
-- Calibration comparator at ss_cold: run failed (exit 1) (locked corner).
-- Calibration comparator at x_ss_cold_r08: run failed (exit 1) (as at ss_cold).
-- Calibration comparator at ss_hot: run failed (exit 1) (locked corner).
-- Multiplexer at ss_cold: mux_edge_ps = 25.14 above 25 (locked corner).
-- Multiplexer at x_ss_cold_r08: mux_edge_ps = 25.18 above 25 (as at ss_cold).
-- Multiplexer at ss_hot: mux_edge_ps = 25.65 above 25 (locked corner).
-- Multiplexer at ss_hot: mux_tail_margin_v = -0.02823 below 0 (locked corner).
-- Multiplexer at x_ss_hot_r08: mux_edge_ps = 25.67 above 25 (as at ss_hot).
-- Multiplexer at x_ss_hot_r08: mux_tail_margin_v = -0.02814 below 0 (as at ss_hot).
-- Multiplexer at ff_hot: mux_edge_ps = 26.55 above 25 (locked corner).
-- Multiplexer at x_ff_hot_lowv: mux_edge_ps = 26.05 above 25 (as at ff_hot).
-- Multiplexer at x_ff_hot_r12: mux_edge_ps = 26.42 above 25 (as at ff_hot).
-- Predriver at ss_cold: pre_swing_v = 0.2763 above 0.275 (locked corner).
-- Predriver at x_ss_cold_r08: pre_swing_v = 0.2757 above 0.275 (as at ss_cold).
-- Predriver at ff_hot: pre_swing_v = 0.1658 below 0.225 (locked corner).
-- Predriver at ff_hot: pre_edge_ps = 26.91 above 25 (locked corner).
-- Predriver at x_ff_hot_lowv: pre_swing_v = 0.1937 below 0.225 (as at ff_hot).
-- Predriver at x_ff_hot_lowv: pre_edge_ps = 26.36 above 25 (as at ff_hot).
-- Predriver at x_ff_hot_r12: pre_swing_v = 0.166 below 0.225 (as at ff_hot).
+- Multiplexer at ss_cold: mux_edge_ps = 26.75 above 25 (locked corner).
+- Multiplexer at x_ss_cold_r08: mux_edge_ps = 26.68 above 25 (as at ss_cold).
+- Multiplexer at ss_hot: mux_edge_ps = 25.99 above 25 (locked corner).
+- Multiplexer at x_ss_hot_r08: mux_edge_ps = 25.95 above 25 (as at ss_hot).
+- Multiplexer at ff_hot: mux_edge_ps = 29.85 above 25 (locked corner).
+- Multiplexer at x_ff_hot_lowv: mux_edge_ps = 27.07 above 25 (as at ff_hot).
+- Multiplexer at x_ff_hot_r12: mux_edge_ps = 31.9 above 25 (as at ff_hot).
+- Multiplexer at ff_cold: mux_edge_ps = 25.8 above 25 (locked corner).
+- Multiplexer at x_ff_cold_r12: mux_edge_ps = 29.59 above 25 (as at ff_cold).
+- Predriver at ff_hot: pre_swing_v = 0.3578 above 0.275 (locked corner).
+- Predriver at x_ff_hot_lowv: pre_swing_v = 0.3229 above 0.275 (as at ff_hot).
+- Predriver at x_ff_hot_r12: pre_swing_v = 0.3575 above 0.275 (as at ff_hot).
+- Predriver at ff_cold: pre_swing_v = 0.4073 above 0.275 (locked corner).
+- Predriver at x_ff_cold_r12: pre_swing_v = 0.4106 above 0.275 (as at ff_cold).
 - Termination replica at ss_hot: replica_room_mv = 23.24 below 25 (locked corner).

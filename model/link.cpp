@@ -87,14 +87,18 @@ void forward_fft(std::vector<complex>& values) { transform(values, -1.0); }
 // RESPONSES
 double ramp_from_edge(double edge_10_90) { return edge_10_90 / 0.8; }
 
-std::vector<double> impulse_response(const Network& network, double ramp)
+namespace {
+
+// Impulse response from the spectrum of the drive's unit-area edge at each frequency bin.
+template <typename Edge>
+std::vector<double> impulse_with_edge(const Network& network, Edge edge)
 {
     const int size = response_points;
     const double frequency_step = 1.0 / response_period;  // Hz
     std::vector<complex> spectrum(static_cast<std::size_t>(size));
     for (int k = 0; k <= size / 2; ++k) {
         const double frequency = k * frequency_step;
-        spectrum[static_cast<std::size_t>(k)] = transimpedance(network, frequency) * ramp_spectrum(ramp, frequency);
+        spectrum[static_cast<std::size_t>(k)] = transimpedance(network, frequency) * edge(k, frequency);
     }
     spectrum[static_cast<std::size_t>(size / 2)] = spectrum[static_cast<std::size_t>(size / 2)].real();
     for (int k = size / 2 + 1; k < size; ++k)
@@ -108,10 +112,9 @@ std::vector<double> impulse_response(const Network& network, double ramp)
     return impulse;
 }
 
-std::vector<double> step_response(const Network& network, double ramp)
+// trapezoids, so that the step is not half a sample late
+std::vector<double> integrated(std::vector<double> step)
 {
-    // trapezoids, so that the step is not half a sample late
-    std::vector<double> step = impulse_response(network, ramp);
     double sum = 0.0;
     for (double& value : step) {
         const double area = value * time_step;
@@ -119,6 +122,51 @@ std::vector<double> step_response(const Network& network, double ramp)
         sum += area;
     }
     return step;
+}
+
+}
+
+std::vector<double> impulse_response(const Network& network, double ramp)
+{
+    return impulse_with_edge(network, [ramp](int, double frequency) { return ramp_spectrum(ramp, frequency); });
+}
+
+std::vector<double> step_response(const Network& network, double ramp)
+{
+    return integrated(impulse_response(network, ramp));
+}
+
+complex reference_admittance(const Network& network, double frequency)
+{
+    const double omega = 2.0 * pi * frequency;
+    return complex{1.0 / network.termination + 1.0 / network.reference_line, omega * network.near_capacitance};
+}
+
+std::vector<double> impulse_response_from_pad(const Network& network, const std::vector<double>& pad_step)
+{
+    const std::size_t count = pad_step.size();
+    if (count < 2 || count > static_cast<std::size_t>(response_points) / 2)
+        throw std::invalid_argument("the pad step needs 2 to half the response's points");
+    if (std::fabs(pad_step.front()) > 1e-9 || std::fabs(pad_step.back() - 1.0) > 1e-9)
+        throw std::invalid_argument("the pad step must start at 0 and end at 1");
+
+    // Unit-area edge of the step drawn straight between its samples: the change from sample
+    // n - 1 to n spread evenly over that interval, a box of one time_step that ends at n.
+    std::vector<complex> edge(static_cast<std::size_t>(response_points), complex{0.0});
+    for (std::size_t n = 1; n < count; ++n)
+        edge[n] = pad_step[n] - pad_step[n - 1];
+    forward_fft(edge);
+
+    const complex reference_dc = reference_admittance(network, 0.0);
+    return impulse_with_edge(network, [&](int k, double frequency) {
+        const complex box = ramp_spectrum(time_step, frequency) * std::polar(1.0, 2.0 * pi * frequency * time_step);
+        return edge[static_cast<std::size_t>(k)] * box * reference_admittance(network, frequency) / reference_dc;
+    });
+}
+
+std::vector<double> step_response_from_pad(const Network& network, const std::vector<double>& pad_step)
+{
+    return integrated(impulse_response_from_pad(network, pad_step));
 }
 
 // DRIVER

@@ -29,6 +29,7 @@ struct Network {
     double near_capacitance = 150e-15;  // F, pad and ESD
     double far_capacitance = 150e-15;   // F, bench receiver pad
     double far_load = 50.0;             // ohm
+    double reference_line = 50.0;       // ohm, the driver bench's matched lossless line and load
     channel::Line line;
 };
 
@@ -42,6 +43,15 @@ complex transimpedance(const Network& network, double frequency);  // ohm
 std::vector<double> impulse_response(const Network& network, double ramp);  // ohm/s
 std::vector<double> step_response(const Network& network, double ramp);     // ohm
 double ramp_from_edge(double edge_10_90);                                   // s
+
+// Response to the driver's own step. pad_step is the pad voltage step that the driver bench
+// gives into the reference load (the calibrated leg, the pad and a matched lossless line),
+// from 0 to 1, every time_step. The current that makes it is that step over the reference
+// load's impedance, so the far end is the step times Zt(f) Yref(f) / Yref(0): the pad's own
+// edge, capacitance and settling stay in, and the network after the pad is the lane's.
+complex reference_admittance(const Network& network, double frequency);     // S
+std::vector<double> impulse_response_from_pad(const Network& network, const std::vector<double>& pad_step);  // ohm/s
+std::vector<double> step_response_from_pad(const Network& network, const std::vector<double>& pad_step);     // ohm
 
 void inverse_fft(std::vector<complex>& values);  // unnormalised, size a power of two
 void forward_fft(std::vector<complex>& values);

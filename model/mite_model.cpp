@@ -11,6 +11,7 @@
 #include <cstdlib>
 #include <fstream>
 #include <memory>
+#include <stdexcept>
 #include <sstream>
 #include <string>
 #include <vector>
@@ -108,7 +109,9 @@ public:
         Network network;
         network.termination = parameters.termination[static_cast<std::size_t>(term_code)];
         network.near_capacitance = 150e-15 * parameters.cscale;
-        step_ = step_response(network, ramp_from_edge(parameters.pad_current_edge));
+        if (parameters.pad_step.size() < 2)
+            throw std::invalid_argument("the lane needs the driver's pad step (pad_step_samples at least 2)");
+        step_ = step_response_from_pad(network, parameters.pad_step);
         noise_.delay_per_volt = parameters.pad_delay_per_volt;
     }
 

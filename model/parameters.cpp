@@ -107,6 +107,23 @@ Parameters read_parameters(const std::string& path)
         key.store(parameters, found->second.first);
         values.erase(found);
     }
+    // The pad step: a count, then that many samples, none of them left over.
+    const auto count = values.find("pad_step_samples");
+    if (count == values.end())
+        throw ParameterError(path + ": missing key 'pad_step_samples'");
+    const double samples = count->second.first;
+    values.erase(count);
+    if (!(samples >= 0.0 && samples <= pad_step_limit) || samples != static_cast<double>(static_cast<int>(samples)))
+        throw ParameterError(path + ": key 'pad_step_samples' must be a whole number from 0 to "
+                             + std::to_string(pad_step_limit));
+    for (int k = 0; k < static_cast<int>(samples); ++k) {
+        const auto found = values.find("pad_step_k" + std::to_string(k));
+        if (found == values.end())
+            throw ParameterError(path + ": missing key 'pad_step_k" + std::to_string(k) + "'");
+        parameters.pad_step.push_back(found->second.first);
+        values.erase(found);
+    }
+
     if (!values.empty()) {
         const auto& [name, entry] = *values.begin();
         throw ParameterError(path + ":" + std::to_string(entry.second) + ": unknown key '" + name + "'");

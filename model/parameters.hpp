@@ -3,12 +3,14 @@
 #include <array>
 #include <stdexcept>
 #include <string>
+#include <vector>
 
 namespace model {
 
 constexpr int deemph_codes = 21;
 constexpr int term_codes = 128;
 constexpr int reference_samples = 40;  // clk500 cycles of the divider's settling, 80 ns
+constexpr int pad_step_limit = 4096;   // samples of the pad step, 2 ns at 0.5 ps
 
 struct ParameterError : std::runtime_error {
     using std::runtime_error::runtime_error;
@@ -22,6 +24,9 @@ struct Parameters {
     std::array<double, deemph_codes> main_current{};  // A, main tail at each de-emphasis code
     std::array<double, deemph_codes> post_current{};  // A, post tail
     double pad_current_edge = 0.0;                   // s, 10 to 90%
+    // Differential pad voltage step of the driver bench at code 0 into the reference load,
+    // from the settled zeros (0) to the settled ones (1), one sample every time_step.
+    std::vector<double> pad_step;
     double pad_delay_per_volt = 0.0;                 // s/V
     std::array<double, term_codes> termination{};    // ohm, pad leg at mid-swing
     std::array<double, term_codes> replica{};        // V, replica node

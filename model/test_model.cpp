@@ -210,6 +210,50 @@ int main(int argc, char** argv)
         c.near("largest difference over peak", worst / peak, 0.0, 0.002);
     });
 
+    // THE DRIVER'S OWN STEP
+    // A pad step through the matched lossless line comes back at the far end as the same step,
+    // 25 ohm per ampere, 190 ps later; with the pad capacitance in both the reference load and
+    // the lane, the ratio of the two cancels it and the step still comes back unchanged.
+    tally.run("pad step through the matched lossless line returns the same step, delayed", [](Case& c) {
+        std::vector<double> pad_step;
+        const int rise = 60;  // samples, a raised cosine over 30 ps
+        for (int n = 0; n <= rise; ++n)
+            pad_step.push_back(0.5 - 0.5 * std::cos(pi * n / rise));
+        for (double capacitance : {0.0, 150e-15}) {
+            Network network = lossless_matched();
+            network.near_capacitance = capacitance;
+            const std::vector<double> step = step_response_from_pad(network, pad_step);
+            double worst = 0.0;
+            for (int n = -20; n <= rise + 40; ++n) {
+                const double time = 190e-12 + n * time_step;
+                const double want = 25.0 * (n < 0 ? 0.0 : n > rise ? 1.0 : pad_step[static_cast<std::size_t>(n)]);
+                worst = std::max(worst, std::fabs(sample(step, time) - want));
+            }
+            c.near(capacitance > 0.0 ? "largest difference with 150 fF (ohm)" : "largest difference (ohm)", worst, 0.0,
+                   0.001 * 25.0);
+        }
+    });
+
+    tally.run("pad step from the tt parameter file: 51 samples from 0 to 1", [&](Case& c) {
+        const Parameters parameters = read_parameters(cases + "/params_tt.txt");
+        c.expect(parameters.pad_step.size() == 51, "pad step has " + std::to_string(parameters.pad_step.size()) + " samples");
+        if (parameters.pad_step.size() == 51) {
+            c.near("first sample", parameters.pad_step.front(), 0.0, 1e-12);
+            c.near("middle sample", parameters.pad_step[25], 0.5, 1e-12);
+            c.near("last sample", parameters.pad_step.back(), 1.0, 1e-12);
+        }
+    });
+
+    tally.run("a pad step that does not end at 1 is refused", [](Case& c) {
+        bool refused = false;
+        try {
+            step_response_from_pad(lossless_matched(), {0.0, 0.5, 0.9});
+        } catch (const std::invalid_argument&) {
+            refused = true;
+        }
+        c.expect(refused, "a step ending at 0.9 was taken");
+    });
+
     // TAPS
     tally.run("taps at code 0: ideal split, main only", [](Case& c) {
         const Taps taps = ideal_taps(0, 8e-3);

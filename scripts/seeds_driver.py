@@ -126,7 +126,7 @@ def dc_run(work, corner, seed, tcode, start):
     if start is None:
         start = nominal_start(work, corner, tcode, code)
     (folder / "start.spice").write_text(start)
-    out = deck.run(SEED_BENCH, folder, {"tcode": tcode, "calcode": code})
+    out = driver_deck(folder, seed, {"tcode": tcode, "calcode": code})
     figure(out, "seed_driver_done")
     states = ("one_run", "zero_run", "one_first", "zero_first")
     currents = {state: [figure(out, f"i_{state}_ma_n{n}") for n in range(CODES)] for state in states}
@@ -170,6 +170,30 @@ def replica_code(folder, seed):
         last = number == len(REPLICA_RETRIES)
         try:
             return int(figure(deck.run(retry, folder, quiet=not last), "replica_code"))
+        except SystemExit:
+            if last:
+                raise
+            failed = folder / (retry.stem + ".log")
+
+
+def driver_deck(folder, seed, params):
+    """The seeded driver deck, run again with each retry option while it fails.
+
+    At ff_cold on seed 6 the deck's operating point stopped with 'trouble with node iref' in
+    the bias block, and the same deck with any one of the retry options solved, each giving the
+    same currents (local run on the netlist of 157636c)."""
+    try:
+        return deck.run(SEED_BENCH, folder, params, quiet=True)
+    except SystemExit:
+        failed = folder / (SEED_BENCH.stem + ".log")
+    title, rest = SEED_BENCH.read_text().split("\n", 1)
+    for number, option in enumerate(REPLICA_RETRIES, 1):
+        print(f"seed {seed}: driver deck failed (see {failed}), running it again with {option}", flush=True)
+        retry = folder / f"{SEED_BENCH.stem}_retry{number}.sp"
+        retry.write_text(f"{title}\n{option}\n{rest}")
+        last = number == len(REPLICA_RETRIES)
+        try:
+            return deck.run(retry, folder, params, quiet=not last)
         except SystemExit:
             if last:
                 raise

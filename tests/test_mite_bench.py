@@ -87,9 +87,39 @@ class SwitchedShare(unittest.TestCase):
             return {"edge_ps": 17.1 if dvdd == 0 else 16.0, "tcross": tcross, "on_ma": on, "off_ma": off,
                     "swing": 0.4, "db": 0.0}
 
-        with mock.patch.object(mite_bench, "driver_run", driver_run):
+        with mock.patch.object(mite_bench, "driver_run", driver_run), \
+                mock.patch.object(mite_bench, "pad_step", lambda path, tcross: [0.0, 0.5, 1.0]):
             edge = mite_bench.pad_edge(pathlib.Path("unused"), "tt", 71)
         return edge, calls
+
+    def write_pad(self, folder, times, diff):
+        path = pathlib.Path(folder) / "pad_n0.txt"
+        rows = ["time v(padp) v(padn)"] + [f"{t:.6e} {0.35 + d / 2:.6e} {0.35 - d / 2:.6e}"
+                                             for t, d in zip(times, diff)]
+        path.write_text("\n".join(rows) + "\n")
+        return path
+
+    def test_pad_step_of_a_known_ramp(self):
+        # a 25 ps linear ramp from -0.2 to 0.2 V centred on tcross = 200 ps, written every 1 ps
+        times = [k * 1e-12 for k in range(801)]
+        diff = [max(-0.2, min(0.2, -0.2 + 0.4 * (t - 187.5e-12) / 25e-12)) for t in times]
+        with tempfile.TemporaryDirectory() as folder:
+            step = mite_bench.pad_step(self.write_pad(folder, times, diff), 200e-12)
+        samples = 1062 + 1   # 531 ps of 0.5 ps samples, the whole samples within 8.5 UI
+        self.assertEqual(len(step), samples)
+        self.assertEqual(step[0], 0.0)
+        self.assertEqual(step[-1], 1.0)
+        at_cross = int(round(mite_bench.UI / mite_bench.STEP_SAMPLE))
+        self.assertAlmostEqual(step[at_cross], 0.5, places=6)
+        self.assertAlmostEqual(step[at_cross + 10], 0.7, places=6)
+
+    def test_pad_step_short_or_falling_fails(self):
+        times = [k * 1e-12 for k in range(801)]
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(SystemExit):
+                mite_bench.pad_step(self.write_pad(folder, times[:300], [0.0] * 300), 200e-12)
+            with self.assertRaises(SystemExit):
+                mite_bench.pad_step(self.write_pad(folder, times, [0.2 - t * 1e9 for t in times]), 200e-12)
 
     def test_pad_edge_from_the_code_0_transients(self):
         edge, calls = self.runs(7.58, 0.42)
@@ -126,6 +156,7 @@ class SwitchedShare(unittest.TestCase):
                  "comparator_offset": lambda work, corner, seed: (0.0, 0.0),
                  "reference_settling": lambda work, corner, replica, reference: {
                      "settle_ns": 20.0, "excess_v": [0.0] * 40},
+                 "pad_step": lambda path, tcross: [0.0, 0.5, 1.0],
                  "run_model": run_model}
         with tempfile.TemporaryDirectory() as folder, mock.patch("builtins.print"), \
                 mock.patch.multiple(mite_bench, **stubs):
