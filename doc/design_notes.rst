@@ -300,6 +300,18 @@ Driver and predriver
 Bias start-up
 -------------
 
+- **The lane began on a bias still on its way.** The lane's transient operating point ran
+  20 ns, but the bias loops (1.5 pF on each flip node) take about 200 ns to settle: at ff_hot
+  pbias_pre started the lane at 19 mV against its settled 290 mV, and pbias_mux at 32 mV
+  against 302 mV, so the eye was that of a bias in motion. The operating point now runs 1 us
+  at a 200 ps step (``optran 0 0 0 200p 1u 0``); it converged at all five corners on bias-only
+  and lane decks and costs about 170 CPU s more a corner. A 1 ns or 500 ps step stops at tt.
+  With the settled start the lane at ff_hot gave 136.2 mV and 0.712 UI at code 11 against the
+  model's 183.1 mV and 0.896 UI (34.5% and 25.8%), and at tt 139.69 mV and 0.768 UI against
+  165.70 mV and 0.896 UI (18.6% and 16.7%; ``scripts/mite_bench lane`` on b3ea6e3, schematic
+  transistors, one run a corner). model_eye_height is missed at ff_hot; see the link model's
+  notes.
+
 - **pbias_mux settles by slew, not by a pole.** ``benches/bias_startup.sp`` ramps the supply through
   the package in 2 ns with no initial condition. The mux loop's dominant capacitor holds
   pbias_mux at the rail during the ramp, and the one-fin output stage then pulls it down at
@@ -334,6 +346,20 @@ Logic
 
 Link model
 ----------
+
+- **The model's ramp edge was not the driver's edge.** The model drove the network with a
+  linear ramp of the driver's drain-current edge. It now takes the differential pad voltage
+  step of the launch bench's code-0 transient into the reference load (0.5 ps samples from one
+  UI before the crossing to about 7.5 UI after it), turns it into the pad current through the
+  reference load's admittance and drives the lane's network with it. At ff_hot the model's
+  height at code 11 moved from 183.1 to 177.4 mV against 136.2 mV in the transistor lane, so
+  the edge is not the main cause. In the transistor lane at ff_hot a run after a transition
+  drops to about 159 mV at the pad and creeps to about 186 mV over about 300 ps, so the
+  de-emphasis acts weaker than its DC taps (about 2.7 against 3.7 dB at code 11). The driver
+  bench with CML inputs shows no creep, and a chain bench outside the project (main mux,
+  predriver and driver at code 0, a single step) gave a clean step, so the cause lies in the
+  post path or in a data-dependent bias or supply; it is not found yet. A least-squares fit of
+  the lane's far end to a linear symbol response was begun and not finished.
 
 - **A short FFT period read the step high.** The skin effect's tail is long, and with a 32 ns
   period the step read 0.6% high at 10 ns. The grid is now 262144 points at 0.5 ps, a period
@@ -523,6 +549,13 @@ draws. The seeded benches are ``mismatch_driver`` (``scripts/seeds_driver.py``),
   deck once and failed at ss_cold, x_ss_cold_r08 and ff_cold. It now uses the calibration
   bench's retries, and all three pass (two from the initial conditions, one at the fixed 2 ps
   step).
+
+- **The seeded driver deck lost its operating point at ff_cold.** In the sign-off run of
+  157636c, mismatch_driver at ff_cold stopped on seed 6 ("trouble with node
+  iref"). The seeded driver deck is now run again with KLU, then with a 1e12 ohm shunt on every
+  node, while it fails, as the replica deck is. At ff_cold seeds 6, 11, 12 and 14 needed KLU;
+  the worst figures were 7.68 dB de-emphasis range (seed 7), 0.893 dB step (seed 16) and no
+  reversal, 1160.8 CPU s (``scripts/mite_bench mismatch_driver --corner ff_cold``).
 
 Junctions
 ---------
