@@ -152,28 +152,34 @@ def nominal_start(work, corner, tcode, code):
 REPLICA_RETRIES = (".option klu", ".option rshunt=1e12")
 
 
+def run_with_retries(bench, folder, seed, what, params=None, read=lambda out: out):
+    """Runs bench, then again with each retry option while the run or its reading fails."""
+    try:
+        return read(deck.run(bench, folder, params, quiet=True))
+    except SystemExit:
+        failed = folder / (bench.stem + ".log")
+    title, rest = bench.read_text().split("\n", 1)
+    for number, option in enumerate(REPLICA_RETRIES, 1):
+        print(f"seed {seed}: {what} failed (see {failed}), running it again with {option}", flush=True)
+        retry = folder / f"{bench.stem}_retry{number}.sp"
+        retry.write_text(f"{title}\n{option}\n{rest}")
+        last = number == len(REPLICA_RETRIES)
+        try:
+            return read(deck.run(retry, folder, params, quiet=not last))
+        except SystemExit:
+            if last:
+                raise
+            failed = folder / (retry.stem + ".log")
+
+
 def replica_code(folder, seed):
     """Nearest code of the seeded replica, run again with each retry option while it fails.
 
     The deck's node set holds enable_b low for the sweep. At ss_cold on seed 5 its off-current
     operating point once came out as nan, and on seed 14 the first point of the code sweep
     failed under Sparse but not under KLU."""
-    try:
-        return int(figure(deck.run(REPLICA_BENCH, folder, quiet=True), "replica_code"))
-    except SystemExit:
-        failed = folder / (REPLICA_BENCH.stem + ".log")
-    title, rest = REPLICA_BENCH.read_text().split("\n", 1)
-    for number, option in enumerate(REPLICA_RETRIES, 1):
-        print(f"seed {seed}: replica run failed (see {failed}), running it again with {option}", flush=True)
-        retry = folder / f"{REPLICA_BENCH.stem}_retry{number}.sp"
-        retry.write_text(f"{title}\n{option}\n{rest}")
-        last = number == len(REPLICA_RETRIES)
-        try:
-            return int(figure(deck.run(retry, folder, quiet=not last), "replica_code"))
-        except SystemExit:
-            if last:
-                raise
-            failed = folder / (retry.stem + ".log")
+    return run_with_retries(REPLICA_BENCH, folder, seed, "replica run",
+                            read=lambda out: int(figure(out, "replica_code")))
 
 
 def driver_deck(folder, seed, params):
@@ -182,22 +188,7 @@ def driver_deck(folder, seed, params):
     At ff_cold on seed 6 the deck's operating point stopped with 'trouble with node iref' in
     the bias block, and the same deck with any one of the retry options solved, each giving the
     same currents (local run on the netlist of 157636c)."""
-    try:
-        return deck.run(SEED_BENCH, folder, params, quiet=True)
-    except SystemExit:
-        failed = folder / (SEED_BENCH.stem + ".log")
-    title, rest = SEED_BENCH.read_text().split("\n", 1)
-    for number, option in enumerate(REPLICA_RETRIES, 1):
-        print(f"seed {seed}: driver deck failed (see {failed}), running it again with {option}", flush=True)
-        retry = folder / f"{SEED_BENCH.stem}_retry{number}.sp"
-        retry.write_text(f"{title}\n{option}\n{rest}")
-        last = number == len(REPLICA_RETRIES)
-        try:
-            return deck.run(retry, folder, params, quiet=not last)
-        except SystemExit:
-            if last:
-                raise
-            failed = folder / (retry.stem + ".log")
+    return run_with_retries(SEED_BENCH, folder, seed, "driver deck", params)
 
 
 def node_set(raw, bench):

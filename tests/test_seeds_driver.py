@@ -179,7 +179,7 @@ class Replica(unittest.TestCase):
         self.addCleanup(folder.cleanup)
         decks = []
 
-        def run(path, where, quiet=False):
+        def run(path, where, params=None, quiet=False):
             decks.append(pathlib.Path(path))
             outcome = outcomes[len(decks) - 1]
             if outcome is None:
