@@ -12,6 +12,11 @@ the README's results, each with the run that made it.
 Driver and predrivers
 ---------------------
 
+``benches/launch_path.sp``: the phase buffers, the main mux, both predrivers and the driver at code
+0 into the reference load, sending a run of eight ones, then 01010101 and 10101010 after long zeros.
+It gives the link model its pad step and the mux output's settling; the lane bench runs it at
+each corner, and its figures are printed by the lane bench (mux_slow_share, mux_slow_tau_ps).
+
 ``benches/driver.sp``: the real predrivers drive the driver into the reference load (termination
 at the corner's code, pad, and a matched lossless line into 50 ohm to vdd), eight ones and eight
 zeros, code n = 0 (``--param n=0 --param tcode=CODE``).

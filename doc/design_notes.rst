@@ -360,6 +360,26 @@ Link model
   predriver and driver at code 0, a single step) gave a clean step, so the cause lies in the
   post path or in a data-dependent bias or supply; it is not found yet. A least-squares fit of
   the lane's far end to a linear symbol response was begun and not finished.
+- **The mux output does not settle within a UI.** The least-squares symbol response of the
+  transistor lane at ff_hot (code 12, the 127 counted bits, schematic transistors, a scratch
+  fit that is not part of the project) matched an ideal two-tap current driver through the
+  lane's channel within 3 mV a cursor at the pad, but its pad crossings spread 12.3 ps peak to
+  peak against 5.5 ps for the ideal driver: an edge after a single bit came 1.8 ps early and
+  one after four or more equal bits 5 to 7.7 ps late. The creep noted above is mostly the
+  channel's own: an ideal current step into the pad and the lossy line rises from 1.13 to 1.20
+  of its settled level over the first 375 ps. A launch path bench (``benches/launch_path.sp``:
+  phase buffers, main mux, predrivers and the driver at code 0 into the reference load) shows
+  the cause: during a run of eight ones the mux output climbs from 179 to 310 mV (19% of the
+  swing still to come at the crossing, settling over about 170 to 230 ps), the predriver
+  follows, and the driver limits it to a 3% creep at the pad, but the next edge starts from
+  further away and crosses later. The model now takes its pad step from that bench and moves
+  each data edge to where the superposed mux output crosses zero (``data_edge_shifts`` in
+  ``model/link.cpp``). From parameter runs on this netlist the model reads 161.2 mV and 0.824 UI at
+  ff_hot code 12 against 140.3 mV and 0.728 UI in the transistor lane (14.9% and 13.2%, from
+  27.2% and 22.0%), and 169.6 mV and 0.848 UI at ff_cold code 12 against 143.1 mV and 0.728 UI
+  at code 10. The mux itself is not changed: its output load of eight branches with 128-fin
+  data pairs is what sets the slow part, and a faster mux would open the transistor eye too;
+  it is left for a later netlist.
 
 - **A short FFT period read the step high.** The skin effect's tail is long, and with a 32 ns
   period the step read 0.6% high at 10 ns. The grid is now 262144 points at 0.5 ps, a period

@@ -196,11 +196,60 @@ std::vector<double> edge_shifts(const EdgeNoise& noise, int boundaries)
     return shifts;
 }
 
+// DATA-DEPENDENT EDGES
+double path_step(const PathSettling& path, double t)
+{
+    const double ramp = std::clamp(0.5 + path.slope * t, 0.0, 1.0);
+    if (t <= 0.0 || path.slow_share <= 0.0)
+        return ramp;
+    return std::min(ramp, 1.0 - path.slow_share * std::exp(-t / path.slow_tau));
+}
+
+std::vector<double> data_edge_shifts(const PathSettling& path, const std::vector<int>& bits)
+{
+    std::vector<double> shifts(bits.size(), 0.0);
+    if (path.slow_share <= 0.0)
+        return shifts;
+    if (!(path.slope > 0.0) || !(path.slow_tau > 0.0) || path.slow_share >= 0.5)
+        throw std::invalid_argument("the path settling needs a positive slope and time constant and a slow share below 0.5");
+
+    // Earlier edges whose slow part has fallen below a millionth are left out.
+    const long memory = static_cast<long>(std::ceil(path.slow_tau * std::log(1e6) / unit_interval)) + 2;
+    const auto symbol = [&](long k) { return k >= 0 && bits[static_cast<std::size_t>(k)] ? 1.0 : -1.0; };
+    for (long k = 0; k < static_cast<long>(bits.size()); ++k) {
+        if (symbol(k) == symbol(k - 1))
+            continue;
+        // mux output at time t from the nominal boundary k
+        const auto level = [&](double t) {
+            double value = symbol(std::max(-1L, k - memory - 1));
+            for (long j = std::max(0L, k - memory); j <= k; ++j) {
+                const double change = symbol(j) - symbol(j - 1);
+                if (change != 0.0)
+                    value += change * path_step(path, t + static_cast<double>(k - j) * unit_interval);
+            }
+            return value;
+        };
+        double low = -0.5 * unit_interval, high = 0.5 * unit_interval;
+        const double start = level(low);
+        if ((start < 0.0) == (level(high) < 0.0))
+            throw std::runtime_error("the mux output does not cross zero within half a UI of a data edge");
+        for (int n = 0; n < 50; ++n) {
+            const double middle = 0.5 * (low + high);
+            if ((level(middle) < 0.0) == (start < 0.0))
+                low = middle;
+            else
+                high = middle;
+        }
+        shifts[static_cast<std::size_t>(k)] = 0.5 * (low + high);
+    }
+    return shifts;
+}
+
 // FAR-END WAVEFORM
 std::vector<double> far_end_waveform(const std::vector<double>& step, const Taps& taps, const std::vector<int>& bits,
-                                     const std::vector<double>& shifts)
+                                     const std::vector<double>& clock_shifts, const std::vector<double>& data_shifts)
 {
-    if (shifts.size() < bits.size())
+    if (clock_shifts.size() < bits.size() || data_shifts.size() < bits.size())
         throw std::invalid_argument("fewer edge shifts than bits");
     if (step.size() < 2)
         throw std::invalid_argument("step response too short");
@@ -215,19 +264,10 @@ std::vector<double> far_end_waveform(const std::vector<double>& step, const Taps
     std::vector<double> wave(static_cast<std::size_t>(samples), 0.0);
     std::vector<double> settled_changes(static_cast<std::size_t>(samples) + 1, 0.0);
 
-    double current = drive_current(taps, 0, 0);  // A
-    const double start_level = settled * current;
-
-    for (std::size_t k = 0; k < bits.size(); ++k) {
-        const int previous = k ? bits[k - 1] : 0;
-        const double next = drive_current(taps, bits[k], previous);
-        const double change = next - current;
-        current = next;
+    // one step response of a current change (A) starting at start (s)
+    const auto add_step = [&](double change, double start) {
         if (change == 0.0)
-            continue;
-
-        // ramp start, and the first sample at or after it
-        const double start = static_cast<double>(k) * unit_interval + shifts[k];
+            return;
         const long first = std::max(0L, static_cast<long>(std::ceil(start / time_step)));
         const long last = std::min(samples, first + span);
         for (long n = first; n < last; ++n) {
@@ -242,6 +282,17 @@ std::vector<double> far_end_waveform(const std::vector<double>& step, const Taps
         }
         if (last < samples)
             settled_changes[static_cast<std::size_t>(last)] += change * settled;
+    };
+
+    const double start_level = settled * drive_current(taps, 0, 0);
+    const auto symbol = [&](long k) { return k >= 0 && bits[static_cast<std::size_t>(k)] ? 1.0 : -1.0; };
+    for (long k = 0; k < static_cast<long>(bits.size()); ++k) {
+        const double boundary = static_cast<double>(k) * unit_interval + clock_shifts[static_cast<std::size_t>(k)];
+        const double main_change = taps.main * (symbol(k) - symbol(k - 1));
+        const double post_change = -taps.post * (symbol(k - 1) - symbol(k - 2));
+        add_step(main_change, boundary + data_shifts[static_cast<std::size_t>(k)]);
+        if (k > 0)
+            add_step(post_change, boundary + data_shifts[static_cast<std::size_t>(k - 1)]);
     }
 
     double level = start_level;
@@ -250,6 +301,12 @@ std::vector<double> far_end_waveform(const std::vector<double>& step, const Taps
         wave[static_cast<std::size_t>(n)] += level;
     }
     return wave;
+}
+
+std::vector<double> far_end_waveform(const std::vector<double>& step, const Taps& taps, const std::vector<int>& bits,
+                                     const std::vector<double>& shifts)
+{
+    return far_end_waveform(step, taps, bits, shifts, std::vector<double>(bits.size(), 0.0));
 }
 
 // STATISTICAL EYE

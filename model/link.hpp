@@ -82,9 +82,35 @@ struct EdgeNoise {
 
 std::vector<double> edge_shifts(const EdgeNoise& noise, int boundaries);  // s
 
+// DATA-DEPENDENT EDGES
+// The mux output does not settle within a UI: after the fast part of its edge a share of the
+// swing is left, which decays with a time constant of several UI. A data edge therefore starts
+// from a level that depends on the bits before it, and the predriver and driver, which limit,
+// pass on the time at which the mux output crosses zero rather than its level. The mux output
+// for a step from settled -1 to settled +1 is -1 + 2 g(t), t from the crossing of that isolated
+// step:
+//   g(t) = 0.5 + slope t, held within 0 and 1, before the crossing
+//   g(t) = min(0.5 + slope t, 1 - slow_share exp(-t / slow_tau)) after it.
+// Each data edge sits where the superposed mux output crosses zero, against an isolated step.
+struct PathSettling {
+    double slope = 0.0;       // 1/s, of g at the crossing
+    double slow_share = 0.0;  // of the swing, still to come at the crossing
+    double slow_tau = 0.0;    // s
+};
+double path_step(const PathSettling& path, double t);  // g(t)
+// Shift of the data edge at each bit boundary k (into bit k), 0 where the bit does not change.
+// The run starts settled at bit 0 after a run of zeros.
+std::vector<double> data_edge_shifts(const PathSettling& path, const std::vector<int>& bits);  // s
+
 // FAR-END WAVEFORM
-// Superposes one ramped step response for each change of the drive current. The run starts
-// settled at the current of a bit 0 after a bit 0.
+// Superposes one step response for each change of a tap's current. The run starts settled at
+// the current of a bit 0 after a bit 0. The main tap's change at boundary k moves by
+// clock_shifts[k] + data_shifts[k]; the post tap's change there carries bit k - 1 through its
+// own mux, one UI later, so it moves by clock_shifts[k] + data_shifts[k - 1].
+std::vector<double> far_end_waveform(const std::vector<double>& step, const Taps& taps, const std::vector<int>& bits,
+                                     const std::vector<double>& clock_shifts,
+                                     const std::vector<double>& data_shifts);  // V, every time_step
+// The same with no data-dependent shift.
 std::vector<double> far_end_waveform(const std::vector<double>& step, const Taps& taps, const std::vector<int>& bits,
                                      const std::vector<double>& shifts);  // V, every time_step
 

@@ -7,6 +7,7 @@
 
 #include <verilated.h>
 
+#include <algorithm>
 #include <cstdio>
 #include <cstdlib>
 #include <fstream>
@@ -100,6 +101,8 @@ struct LinkRun {
     int code = 0;
     int simulated_bits = 0;
     meas::Eye eye;
+    double data_shift_low = 0.0;   // s, earliest data edge against an isolated step
+    double data_shift_high = 0.0;  // s, latest
 };
 
 class Link {
@@ -113,6 +116,7 @@ public:
             throw std::invalid_argument("the lane needs the driver's pad step (pad_step_samples at least 2)");
         step_ = step_response_from_pad(network, parameters.pad_step);
         noise_.delay_per_volt = parameters.pad_delay_per_volt;
+        path_ = {parameters.mux_slope, parameters.mux_slow_share, parameters.mux_slow_tau};
     }
 
     Taps taps(int code) const
@@ -124,7 +128,7 @@ public:
     LinkRun run(int code, const std::vector<int>& bits, int counted) const
     {
         const std::vector<double> shifts = edge_shifts(noise_, static_cast<int>(bits.size()));
-        const std::vector<double> wave = far_end_waveform(step_, taps(code), bits, shifts);
+        const std::vector<double> wave = far_end_waveform(step_, taps(code), bits, shifts, data_edge_shifts(path_, bits));
 
         meas::Signal far_end;
         far_end.value = wave;
@@ -143,6 +147,9 @@ public:
         result.code = code;
         result.simulated_bits = static_cast<int>(bits.size());
         result.eye = meas::measure_eye(far_end, bits, setup);
+        const std::vector<double> data = data_edge_shifts(path_, bits);
+        result.data_shift_low = *std::min_element(data.begin(), data.end());
+        result.data_shift_high = *std::max_element(data.begin(), data.end());
         return result;
     }
 
@@ -160,6 +167,7 @@ private:
     const Parameters& parameters_;
     std::vector<double> step_;
     EdgeNoise noise_;
+    PathSettling path_;
 };
 
 // DE-EMPHASIS THROUGH THE REGISTERS
@@ -277,6 +285,7 @@ int simulate(int argc, char** argv)
     std::printf("model_errors = %d\n", run.eye.errors);
     std::printf("model_eye_height_mv = %.3f\n", run.eye.height * 1e3);
     std::printf("model_eye_width_ui = %.4f\n", run.eye.width);
+    std::printf("model_data_edge_shift_ps = %.3f to %.3f\n", run.data_shift_low * 1e12, run.data_shift_high * 1e12);
     std::printf("model_jitter_rms_ps = %.3f\n", link.noise().jitter_rms * 1e12);
     std::printf("model_supply_ripple_mvpp = %.3f\n", link.noise().ripple_pp * 1e3);
     std::printf("model_ripple_edge_shift_pp_ps = %.4f\n", link.noise().ripple_shift_pp() * 1e12);

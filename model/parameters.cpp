@@ -45,6 +45,9 @@ std::vector<Key> keys()
         {"cscale", [](Parameters& p, double x) { p.cscale = x; }},
         {"pad_current_edge_ps", [](Parameters& p, double x) { p.pad_current_edge = x * 1e-12; }},
         {"pad_delay_ps_per_v", [](Parameters& p, double x) { p.pad_delay_per_volt = x * 1e-12; }},
+        {"mux_slope_per_ps", [](Parameters& p, double x) { p.mux_slope = x * 1e12; }},
+        {"mux_slow_share", [](Parameters& p, double x) { p.mux_slow_share = x; }},
+        {"mux_slow_tau_ps", [](Parameters& p, double x) { p.mux_slow_tau = x * 1e-12; }},
         {"replica_ref_v", [](Parameters& p, double x) { p.replica_reference = x; }},
         {"comparator_offset_mv", [](Parameters& p, double x) { p.comparator_offset = x * 1e-3; }},
     };

@@ -28,6 +28,10 @@ struct Parameters {
     // from the settled zeros (0) to the settled ones (1), one sample every time_step.
     std::vector<double> pad_step;
     double pad_delay_per_volt = 0.0;                 // s/V
+    // Mux output settling of the launch path bench at code 0 (PathSettling in link.hpp).
+    double mux_slope = 0.0;                          // 1/s
+    double mux_slow_share = 0.0;
+    double mux_slow_tau = 0.0;                       // s
     std::array<double, term_codes> termination{};    // ohm, pad leg at mid-swing
     std::array<double, term_codes> replica{};        // V, replica node
     double replica_reference = 0.0;                  // V, 3/4 vdd from the divider

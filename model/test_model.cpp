@@ -293,6 +293,55 @@ int main(int argc, char** argv)
         c.near("offset (mV)", parameters.comparator_offset * 1e3, 0.0, 1e-12);
     });
 
+    // DATA-DEPENDENT EDGES
+    tally.run("data edges: an edge after a long run has no shift, one after a single bit comes early", [](Case& c) {
+        const PathSettling path{0.02e12, 0.19, 232e-12};
+        std::vector<int> bits(40, 0);
+        bits[30] = 1;  // one bit: a rising edge at 30 after a long run, a falling edge at 31 after one bit
+        const std::vector<double> shifts = data_edge_shifts(path, bits);
+        c.near("edge after a long run (ps)", shifts[30] * 1e12, 0.0, 1e-6);
+        // The falling edge crosses where the rising edge's slow part, still a exp(-(UI + t) / tau)
+        // short of the top, equals what the falling ramp has covered: slope t = -a exp(-(UI + t) / tau).
+        double t = 0.0;
+        for (int n = 0; n < 100; ++n)
+            t = -path.slow_share * std::exp(-(unit_interval + t) / path.slow_tau) / path.slope;
+        c.near("edge after one bit (ps)", shifts[31] * 1e12, t * 1e12, 1e-6);
+        c.expect(t < -5e-12, "the single bit's edge should come more than 5 ps early, got " + std::to_string(t * 1e12));
+        c.near("no edge, no shift", shifts[32], 0.0, 0.0);
+    });
+
+    tally.run("data edges: with no slow share every shift is 0", [](Case& c) {
+        const PathSettling path{0.02e12, 0.0, 232e-12};
+        const std::vector<int> bits = {0, 1, 0, 1, 1, 0, 0, 1, 0};
+        for (double shift : data_edge_shifts(path, bits))
+            c.near("shift (s)", shift, 0.0, 0.0);
+    });
+
+    tally.run("data shifts move main and post edges as a clock shift does when they agree", [](Case& c) {
+        // With the same shift on every boundary, the post tap's shift from the previous
+        // boundary equals its own, so the waveform is the one with that clock shift.
+        const std::vector<double> step = step_response(lossless_matched(), 25e-12);
+        const Taps taps = ideal_taps(12, 8e-3);
+        const std::vector<int> bits = {0, 0, 1, 1, 0, 1, 0, 0, 0, 1, 1, 1, 0, 0};
+        const std::vector<double> shift(bits.size(), 3e-12), none(bits.size(), 0.0);
+        const std::vector<double> by_data = far_end_waveform(step, taps, bits, none, shift);
+        const std::vector<double> by_clock = far_end_waveform(step, taps, bits, shift, none);
+        double worst = 0.0;
+        for (std::size_t n = 0; n < by_data.size(); ++n)
+            worst = std::max(worst, std::fabs(by_data[n] - by_clock[n]));
+        c.near("largest difference (V)", worst, 0.0, 1e-12);
+
+        // A data shift on one boundary moves the post tap's edge one UI later, not its own.
+        std::vector<double> one(bits.size(), 0.0);
+        one[2] = 5e-12;
+        const std::vector<double> moved = far_end_waveform(step, {0.0, taps.post}, bits, none, one);
+        const std::vector<double> still = far_end_waveform(step, {0.0, taps.post}, bits, none, none);
+        const double later = 190e-12 + 3 * unit_interval + 0.5 * 25e-12;  // the post edge of bit 2, mid-ramp at the far end
+        c.expect(std::fabs(sample(moved, later) - sample(still, later)) > 1e-4, "the post edge of bit 2 did not move");
+        const double earlier = 190e-12 + 2 * unit_interval + 0.5 * 25e-12;
+        c.near("post tap at boundary 2 (V)", sample(moved, earlier), sample(still, earlier), 1e-9);
+    });
+
     // SYMBOL PULSE
     // One +1 symbol against -1 at code 20 through the matched lossless line: the main tap for
     // one UI, then the post tap with the opposite sign for the next.

@@ -1,6 +1,7 @@
 """Tests of the bench script's own arithmetic: termination error, switched share, figures."""
 import importlib.machinery
 import importlib.util
+import math
 import pathlib
 import tempfile
 import unittest
@@ -29,6 +30,9 @@ def levels(high, low, mid=50.0, codes=4, code=2):
 
 
 # TERMINATION ERROR
+
+MUX = {"slope_per_ps": 0.02, "slow_share": 0.19, "slow_tau_ps": 232.0, "fit_rms": 0.0}
+
 class TerminationError(unittest.TestCase):
     def test_low_side_below_target(self):
         self.assertAlmostEqual(mite_bench.termination_error(2, levels(52.0, 45.0)), 10.0, places=9)
@@ -88,7 +92,7 @@ class SwitchedShare(unittest.TestCase):
                     "swing": 0.4, "db": 0.0}
 
         with mock.patch.object(mite_bench, "driver_run", driver_run), \
-                mock.patch.object(mite_bench, "pad_step", lambda path, tcross: [0.0, 0.5, 1.0]):
+                mock.patch.object(mite_bench, "launch_path", lambda work, corner, tcode: ([0.0, 0.5, 1.0], MUX)):
             edge = mite_bench.pad_edge(pathlib.Path("unused"), "tt", 71)
         return edge, calls
 
@@ -156,7 +160,7 @@ class SwitchedShare(unittest.TestCase):
                  "comparator_offset": lambda work, corner, seed: (0.0, 0.0),
                  "reference_settling": lambda work, corner, replica, reference: {
                      "settle_ns": 20.0, "excess_v": [0.0] * 40},
-                 "pad_step": lambda path, tcross: [0.0, 0.5, 1.0],
+                 "launch_path": lambda work, corner, tcode: ([0.0, 0.5, 1.0], MUX),
                  "run_model": run_model}
         with tempfile.TemporaryDirectory() as folder, mock.patch("builtins.print"), \
                 mock.patch.multiple(mite_bench, **stubs):
@@ -167,6 +171,35 @@ class SwitchedShare(unittest.TestCase):
         self.assertAlmostEqual(float(values["i_post_ma_n0"]), 0.0, places=9)
         self.assertAlmostEqual(float(values["i_main_ma_n20"]), 2.75, places=5)
         self.assertAlmostEqual(float(values["i_post_ma_n20"]), 1.25, places=5)
+        self.assertAlmostEqual(float(values["mux_slow_share"]), 0.19, places=9)
+        self.assertAlmostEqual(float(values["mux_slow_tau_ps"]), 232.0, places=9)
+        self.assertAlmostEqual(float(values["mux_slope_per_ps"]), 0.02, places=9)
+        self.assertEqual(values["pad_step_samples"], "3")
+
+    def test_mux_settling_of_a_known_step(self):
+        # a linear edge through zero at 200 ps at 2% of the swing a ps, then 19% of the swing
+        # left at the crossing that decays with 232 ps
+        share, tau, slope = 0.19, 232e-12, 0.02e12
+        times = [k * 0.5e-12 for k in range(2001)]
+        low, high = -0.3, 0.3
+
+        def level(t):
+            x = t - 200e-12
+            g = min(max(0.5 + slope * x, 0.0), 1.0)
+            if x > 0:
+                g = min(g, 1.0 - share * math.exp(-x / tau))
+            return low + (high - low) * g
+        mux = [level(t) for t in times]
+        found = mite_bench.mux_settling(times, mux)
+        self.assertAlmostEqual(found["slope_per_ps"], 0.02, places=4)
+        self.assertAlmostEqual(found["slow_tau_ps"], 232.0, delta=2.0)
+        self.assertAlmostEqual(found["slow_share"], share, delta=0.002)
+        self.assertLess(found["fit_rms"], 1e-4)
+
+    def test_mux_settling_that_never_rises_fails(self):
+        times = [k * 1e-12 for k in range(1000)]
+        with self.assertRaises(SystemExit):
+            mite_bench.mux_settling(times, [-0.3] * 1000)
 
 
 # FIGURES

@@ -1,6 +1,6 @@
 # Link model
 
-The link model runs the Verilated logic (`rtl/mite_logic.sv`) on clk500 and drives an analog model of one lane with the codes that the logic finds. The driver is a differential current, stepped each bit with the pad current edge of the block bench, into the transimpedance from the pad current to the far-end differential voltage. That transimpedance holds the pad leg at the calibrated code (term_mid_ohm), 150 fF times cscale at each pad, the 30 mm line of `channel/rlgc.hpp` and the far end of 150 fF and 50 ohm per side. The line and the far end are not scaled by rscale or cscale.
+The link model runs the Verilated logic (`rtl/mite_logic.sv`) on clk500 and drives an analog model of one lane with the codes that the logic finds. The driver is a differential current, stepped each bit with the pad step of the launch path bench, into the transimpedance from the pad current to the far-end differential voltage. That transimpedance holds the pad leg at the calibrated code (term_mid_ohm), 150 fF times cscale at each pad, the 30 mm line of `channel/rlgc.hpp` and the far end of 150 fF and 50 ohm per side. The line and the far end are not scaled by rscale or cscale.
 
 ```
 make -C model                 # build/model/mite_model, logic_bench, test_model
@@ -11,7 +11,9 @@ build/model/mite_model PARAMS [--trace FILE] [--bits N] [--deemph n] [--calibrat
 
 ## Analog side
 
-The impulse and step responses come from one inverse FFT of 262144 points at 0.5 ps, a 131 ns period and a 7.63 MHz frequency step. The current's linear ramp lasts the 10 to 90% edge over 0.8. Each bit sets the differential current i(k) = Imain b(k) - Ipost b(k-1), with b = +1 or -1 and the tail currents measured at code n, and every change of current adds one ramped step response at its edge time.
+The impulse and step responses come from one inverse FFT of 262144 points at 0.5 ps, a 131 ns period and a 7.63 MHz frequency step. The edge is the differential pad voltage step of `benches/launch_path.sp` (the phase buffers, main mux, predrivers and the driver at code 0 into the reference load: the calibrated leg, the pad and a matched lossless line), from one UI before its crossing to 7.5 UI after it. The pad current that makes it is that step times the reference load's admittance over its DC value, and the lane's transimpedance carries it to the far end. Each bit sets the differential current i(k) = Imain b(k) - Ipost b(k-1), with b = +1 or -1 and the tail currents measured at code n, and every change of a tap's current adds one step response at its edge time.
+
+The mux output does not settle within a UI, so an edge's time depends on the bits before it. The mux output for a step from settled -1 to settled +1 is -1 + 2 g(t), with t from that isolated step's crossing, g(t) = 0.5 + slope t before the crossing and min(0.5 + slope t, 1 - share exp(-t / tau)) after it; slope, share and tau are fitted to the launch path bench's mux output. Each main-tap edge moves to where the superposed mux output crosses zero, against an isolated step, and the post tap's edge at the next boundary moves as the edge of the bit it carries. The eight branches' own delays and amplitudes, the clock path's duty-cycle error and phase spacing are not in the model.
 
 We use the following noise and jitter, and every model figure carries them:
 
@@ -39,6 +41,7 @@ The de-emphasis is then swept through DEEMPH from 0 to 20, and the code that the
 | model_bits | bits simulated at the chosen code |
 | model_eye_bits, model_errors | bits counted at the slicer, and its errors |
 | model_eye_height_mv, model_eye_width_ui | far-end eye with the noise and jitter above |
+| model_data_edge_shift_ps | earliest and latest data edge against an isolated step, at the chosen code |
 | stat_eye_width_ui | statistical eye width at 1e-12, an estimate with the same noise and jitter |
 
 `--trace FILE` writes the search steps and the sweep, which `model/plot_trace.py TRACE PNG` draws. `--calibrate-only` stops after calibration, so tables with zero tail currents can be used.
@@ -52,6 +55,8 @@ Lines are `name = number`, with `#` comments and blank lines. A missing file, a 
 | vdd_v, rscale, cscale | V, ratio, ratio |
 | i_main_ma_n0 to i_main_ma_n20, i_post_ma_n0 to i_post_ma_n20 (the switched current: the lane bench writes the tail currents times the share that switches between the pads in its code-0 driver transient) | mA |
 | pad_current_edge_ps, pad_delay_ps_per_v | ps, ps/V |
+| mux_slope_per_ps, mux_slow_share, mux_slow_tau_ps (the mux output's settling above) | 1/ps, ratio, ps |
+| pad_step_samples, pad_step_k0 onwards (the pad step above, 0 to 1, every 0.5 ps) | count, ratio |
 | term_mid_ohm_c0 to term_mid_ohm_c127 | ohm |
 | replica_v_c0 to replica_v_c127, replica_ref_v | V |
 | comparator_offset_mv | mV |
