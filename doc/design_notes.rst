@@ -377,7 +377,10 @@ Link model
   ``model/link.cpp``). From parameter runs on this netlist the model reads 161.2 mV and 0.824 UI at
   ff_hot code 12 against 140.3 mV and 0.728 UI in the transistor lane (14.9% and 13.2%, from
   27.2% and 22.0%), and 169.6 mV and 0.848 UI at ff_cold code 12 against 143.1 mV and 0.728 UI
-  at code 10. The mux itself is not changed: its output load of eight branches with 128-fin
+  at code 10. In the sign-off run of 08b8332 (127 counted bits a corner, schematic transistors)
+  the model stands 5.6 to 12.7% above the transistor lane on height and 4.9 to 12.8% on width
+  at the five corners, and the lane's own eye at ff_hot rose from 140.3 to 144.5 mV with the
+  model's new choice of code 13. The mux itself is not changed: its output load of eight branches with 128-fin
   data pairs is what sets the slow part, and a faster mux would open the transistor eye too;
   it is left for a later netlist.
 

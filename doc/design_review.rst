@@ -252,13 +252,20 @@ the item stands in ``signoff/pending``.
    * - T6
      - The model's current edge is read from the drain current, faster than the pad.
      - serious
-     - Not built yet: the model on the driver's own pad current step.
-     - model_eye_height at every corner; open in ``signoff/pending``.
+     - Partly built: the model takes the pad voltage step of ``benches/launch_path.sp`` (the
+       driver at code 0 behind its own mux and predrivers, into the reference load) at each
+       corner. In the sign-off run of 08b8332 (schematic transistors, 127 counted bits a corner)
+       the model stands 5.6 to 12.7% above the transistor lane on height; the aim of 8% is met
+       at ss_cold and ss_hot only.
+     - model_eye_height at every corner; model_edge stays in ``signoff/pending`` for the aim.
    * - T7
      - The model carries none of the clock path's timing.
      - serious
-     - Not built yet: duty cycle, phase spacing and data-dependent delay from block benches.
-     - model_eye_width and stat_eye_width_ui; open in ``signoff/pending``.
+     - Partly built: the data-dependent delay, from the mux output's settling in
+       ``benches/launch_path.sp``, moves each model edge; the duty cycle, the phase spacing, the
+       branches' own delays and the clock path's delay per volt are not built. In the sign-off
+       run of 08b8332 the model's width stands 4.9 to 12.8% above the transistor lane's.
+     - model_eye_width and stat_eye_width_ui; model_timing stays in ``signoff/pending``.
    * - T8
      - The mux tails left saturation at ss_hot, unseen by any row.
      - moderate

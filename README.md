@@ -35,15 +35,13 @@ logic on clk500: registers, sequencer (reset, bias wait, calibration, driver on,
 
 ## Results
 
-The table below is still the one made from the sign-off run of 28dcedd. The circuits and benches
-have changed since (calibration wait and divider, bias loops, predriver offset sinks, mux and
-steering switches, the lane's ripple window, cal_loop), and no complete sign-off run of the
-present netlist has been made yet: the run of 036c462 was stopped after its spec stage showed
-the lane drifting with a driver bias chain that has since been taken out. `signoff/pending` and
-`doc/design_notes.rst` hold what that run showed.
+The table below is made by `scripts/results_table.py` from the sign-off run of 08b8332, the
+present netlist, on this machine's 8 cores; that run used 28,989 CPU s of ngspice in its spec
+stage and about 105 minutes in all. `signoff/pending` holds every row and block not yet met or
+built, with its figures.
 
 <!-- results:begin -->
-Figures from the sign-off run of commit 28dcedd (`.ci/run` on a fresh clone, 2026-12-21), which ended SIGNOFF OPEN with only the three flow rows open, schematic transistor simulation in ngspice and the link model, as
+Figures from the sign-off run of commit 08b8332 (`.ci/run` on a fresh clone, 2026-12-22), which ended SIGNOFF OPEN with the three flow rows and driver_current open, schematic transistor simulation in ngspice and the link model, as
 the last column says. The worst corner is shown. A row marked not built stands in
 `signoff/pending`.
 
@@ -52,42 +50,48 @@ the last column says. The worst corner is shown. A row marked not built stands i
 | prbs_typical | PRBS7 through pads and channel, errors at the far-end slicer, transistors | 0 errors | at most 0 | tt | transistors |
 | prbs_corners | PRBS7 through pads and channel, errors at the far-end slicer, transistors | 0 errors | at most 0 | every corner | transistors |
 | prbs_bits | bits compared at the far-end slicer in one lane run, transistors | 127 bits | at least 127 | every corner | transistors |
-| eye_height | far-end differential eye height at the chosen de-emphasis, transistors | 128 mV | at least 60 | ss_hot | transistors |
-| eye_width | far-end differential eye width at the chosen de-emphasis, transistors | 0.8 UI | at least 0.55 | ss_hot | transistors |
-| energy | energy per bit of the lane with its phase buffers, transistors | 0.659 pJ/bit | at most 2.4 | tt | transistors |
-| ripple | die supply ripple while sending PRBS7 at 6 dB de-emphasis, transistors | 4.58 mVpp | at most 20 | ff_hot | transistors |
-| launch_swing | launch swing at the pad into the bench load at 0 dB de-emphasis, transistors | 0.364 Vppd | at least 0.3 | ss_hot | transistors |
-| deemphasis_range | largest de-emphasis at the pad, transistors | 7.68 dB | at least 6 | ff_hot | transistors |
-| deemphasis_step | largest step between adjacent de-emphasis codes at the pad, transistors | 0.65 dB | at most 1.0 | ff_cold | transistors |
+| eye_height | far-end differential eye height at the chosen de-emphasis, transistors | 130 mV | at least 60 | ss_hot | transistors |
+| eye_width | far-end differential eye width at the chosen de-emphasis, transistors | 0.792 UI | at least 0.55 | ss_hot | transistors |
+| energy | energy per bit of the lane with its phase buffers, transistors | 0.667 pJ/bit | at most 2.4 | tt | transistors |
+| ripple | die supply ripple while sending PRBS7 at 6 dB de-emphasis, transistors | 4.87 mVpp | at most 20 | ff_cold | transistors |
+| launch_swing | launch swing at the pad into the bench load at 0 dB de-emphasis, transistors | 0.37 Vppd | at least 0.3 | ss_hot | transistors |
+| deemphasis_range | largest de-emphasis at the pad, transistors | 8.03 dB | at least 6 | ss_hot | transistors |
+| deemphasis_step | largest step between adjacent de-emphasis codes at the pad, transistors | 0.653 dB | at most 1.0 | ff_cold | transistors |
 | deemphasis_monotonic | de-emphasis steps that do not increase, transistors | 0 steps | at most 0 | every corner | transistors |
 | termination | worst termination error from 50 ohm after calibration, at the pad's high and low data levels and over the comparator seeds, transistors | 1.02 % | at most 8 | ss_hot | transistors |
-| model_eye_height | model against transistors on far-end eye height | 16.3 % | at most 20 | ff_hot | model against transistors |
-| model_eye_width | model against transistors on far-end eye width | 15.8 % | at most 20 | ff_hot | model against transistors |
-| statistical_eye_width | estimated far-end eye width at 1e-12 from the model, with its stated random jitter and supply noise | 0.79 UI | at least 0.35 (stretch) | ss_cold, ff_cold | model, estimate |
+| model_eye_height | model against transistors on far-end eye height | 12.7 % | at most 20 | ff_cold | model against transistors |
+| model_eye_width | model against transistors on far-end eye width | 12.8 % | at most 20 | ff_cold | model against transistors |
+| statistical_eye_width | estimated far-end eye width at 1e-12 from the model, with its stated random jitter and supply noise | 0.792 UI | at least 0.35 (stretch) | ss_hot | model, estimate |
 | logic_bench | self-checking logic bench around the model | 0 failures | at most 0 | tt | logic on the model, Icarus |
-| logic_cases | cases run by the logic bench, one of them a calibration that cannot succeed | 38 cases | at least 2 | tt | logic on the model, Icarus |
+| logic_cases | cases run by the logic bench, one of them a calibration that cannot succeed | 52 cases | at least 2 | tt | logic on the model, Icarus |
 | logic_reset | output bits unknown after reset in Icarus | 0 bits | at most 0 | tt | logic on the model, Icarus |
 | flow_setup | worst setup slack of the routed logic at the slow and fast corners with 5% derate | not built | at least 0 | | |
 | flow_hold | worst hold slack of the routed logic at the slow and fast corners with 5% derate | not built | at least 0 | | |
 | flow_routing | violations left after detailed routing of the logic | not built | at most 0 | | |
-| predriver_load_rises | predriver load impedance at 10 GHz over DC, transistors | 1.08 ratio | at least 1.0 | ss_hot | transistors |
-| pad_impedance | pad impedance with the driver on, both states, at the lowest level of a 7-bit run at code 0, from 50 ohm, transistors | 6.52 % | at most 8 | ff_hot | transistors |
-| tail_headroom | smallest Vds above Vdsat of every driver and predriver tail unit, every code and data state, transistors | 36.7 mV | at least 30 | ss_hot | transistors |
-| bias_wait | sequencer bias wait over the bias block's worst settling time from a supply ramp, transistors | 3.34 ratio | at least 2 | ss_hot | transistors |
-| mismatch_eye_width | eye width at the predriver output lost to mismatch on the phase buffers, main mux and main predriver, worst seed against nominal; the far-end eye row's 0.55 UI against the nominal 0.856 UI at ss_hot leaves 19.1 ps, transistors | 8.85 ps | at most 19.1 | ss_cold | transistors |
+| predriver_load_rises | predriver load impedance at 10 GHz over DC, transistors | 1.05 ratio | at least 1.0 | ss_hot | transistors |
+| pad_impedance | pad impedance with the driver on, both states, at the lowest level of a 7-bit run at code 0, from 50 ohm, transistors | 3.76 % | at most 8 | ss_hot | transistors |
+| tail_headroom | smallest Vds above Vdsat of every driver and predriver tail unit, every code and data state at DC, and of the mux tails at mid-bit in the mux transient, transistors | 47 mV | at least 30 | ss_hot | transistors |
+| driver_current | total driver current at code 0 from the ideal 100 uA reference, error from 8 mA, transistors | 10.7 % | at most 5 | ff_hot | transistors |
+| bias_wait | sequencer bias wait over the bias block's worst settling time from a supply ramp, transistors | 2.61 ratio | at least 2 | ss_hot | transistors |
+| cal_wait | termcal's reference wait over the divider's settling from enable to a quarter of a code at the comparator, transistors | 2.81 ratio | at least 2 | ss_hot | transistors |
+| mismatch_eye_width | eye width at the predriver output lost to mismatch on the phase buffers, main mux and main predriver, worst seed against nominal; the far-end eye row's 0.55 UI against the nominal far-end width of 0.800 UI at ss_hot in the sign-off run of commit 28dcedd (schematic transistors) leaves (0.800 - 0.55) x 62.5 ps = 15.6 ps, transistors | 8.71 ps | at most 15.6 | ss_cold | transistors |
 | mismatch_retimer_setup | retimer setup margin against the serializer's data, worst seed, transistors | 72.8 ps | at least 0 | ss_hot | transistors |
 | mismatch_retimer_hold | retimer hold margin against the serializer's data, worst seed, transistors | 111 ps | at least 0 | ff_hot | transistors |
-| phase_spacing | largest departure of adjacent phase edges at the mux from 62.5 ps with no mismatch, transistors | 0.0551 ps | at most 2 | ss_hot | transistors |
-| seed_deemphasis_range | de-emphasis at code 20, nominal pad transient plus each seed's change in the DC unit currents, worst seed, transistors | 6.08 dB | at least 6 | ff_hot | transistors |
-| seed_deemphasis_step | largest de-emphasis step over codes 0 to 20, nominal pad transients plus each seed's DC change, worst seed, transistors | 0.85 dB | at most 1 | ff_cold | transistors |
+| phase_spacing | largest departure of adjacent phase edges at the mux from 62.5 ps with no mismatch, transistors | 0.0778 ps | at most 2 | ss_hot | transistors |
+| seed_deemphasis_range | de-emphasis at code 20, worst seed, the worse of the nominal pad transient plus each seed's change in the DC unit currents and, on the three worst seeds of that screen, the seed's own pad transient, transistors | 7.66 dB | at least 6 | ss_hot | transistors |
+| seed_deemphasis_step | largest de-emphasis step over codes 0 to 20, worst seed, nominal pad transients plus each seed's DC change, moved onto the seed's own pad transients at codes 0 and 20 on the three worst seeds where that is worse, transistors | 0.893 dB | at most 1 | ff_cold | transistors |
 | seed_deemphasis_monotonic | de-emphasis reversals over codes 0 to 20, worst seed, transistors | 0 steps | at most 0 | every corner | transistors |
-| seed_launch_swing | launch swing at code 0, the nominal pad swing times each seed's switched DC current over nominal, worst seed, transistors | 0.303 Vppd | at least 0.3 | ff_hot | transistors |
-| seed_termination | pad legs at the seeded replica's nearest code, high and low data levels, from 50 ohm, worst seed, transistors | 1.64 % | at most 8 | ss_hot | transistors |
-| bias_pre_room | room of the predriver replica loop's output before its error grows by 2 mV, worst of nominal and seeds, transistors | 23.4 mV | at least 20 | ss_hot | transistors |
-| bias_mux_room | room of the mux replica loop's output before its error grows by 2 mV, worst of nominal and seeds, transistors | 20.7 mV | at least 20 | ss_hot | transistors |
+| seed_launch_swing | launch swing at code 0, worst seed, the worse of the nominal pad swing times each seed's switched DC current over nominal and, on the three worst seeds of that screen, the seed's own pad transient, transistors | 0.344 Vppd | at least 0.3 | ss_cold | transistors |
+| seed_termination | pad legs at the seeded replica's nearest code, high and low data levels, from 50 ohm, worst seed, transistors | 1.55 % | at most 8 | ss_hot | transistors |
+| data_state_difference | difference of the two data states' pad currents in long runs at code 0, in % of the switched current, worst seed, transistors | 2.33 % | at most 5 | ss_hot | transistors |
+| bias_pre_room | room of the predriver replica loop's output before its error grows by 2 mV, worst of nominal and seeds, transistors | 29 mV | at least 20 | ss_hot | transistors |
+| bias_mux_room | room of the mux replica loop's output before its error grows by 2 mV, worst of nominal and seeds, transistors | 25.2 mV | at least 20 | ss_hot | transistors |
+| cal_loop_termination | pad leg at the code that termcal found through d_cosim on the replica, divider and comparator with the nominal comparator, worst of the high and low data levels, from 50 ohm, transistors | 1.02 % | at most 8 | ss_hot | transistors |
+| cal_loop_code | code found by the loop on transistors against the model's calibration at the same corner, nominal comparator | 1 codes | at most 2 | ss_cold, ff_cold | transistors |
 
 The lane at each corner, from the same run. Each lane run compares 127 bits after its
-lead-in, so it shows the eye but proves no low error rate.
+lead-in at the chosen code, then steps the de-emphasis code and compares 127 more in its
+ripple window, so it shows the eye but proves no low error rate.
 The model's eye carries its stated 0.5 ps rms random jitter and 20 mVpp supply ripple, and
 its width at 1e-12 is an estimate under those assumptions.
 
@@ -95,21 +99,23 @@ its width at 1e-12 is an estimate under those assumptions.
 |---|---|---|---|---|---|
 | errors | 0 | 0 | 0 | 0 | 0 |
 | bits compared | 127 | 127 | 127 | 127 | 127 |
-| bits simulated | 192 | 192 | 192 | 192 | 192 |
+| bits simulated | 339 | 339 | 339 | 339 | 339 |
 | lead-in (ns) | 3.9 | 3.9 | 3.9 | 3.9 | 3.9 |
-| eye height (mV) | 142 | 138 | 128 | 150 | 129 |
-| eye width (UI) | 0.8 | 0.824 | 0.8 | 0.768 | 0.76 |
-| energy (pJ/bit) | 0.659 | 0.578 | 0.622 | 0.726 | 0.795 |
-| de-emphasis code (model sweep) | 12 | 11 | 12 | 11 | 13 |
-| termination code (logic on the model) | 70 | 42 | 39 | 100 | 99 |
-| model eye height (mV) | 161 | 152 | 147 | 173 | 150 |
-| model eye width (UI) | 0.896 | 0.888 | 0.896 | 0.888 | 0.88 |
-| model eye width at 1e-12, estimate (UI) | 0.805 | 0.79 | 0.803 | 0.79 | 0.802 |
+| eye height (mV) | 143 | 139 | 130 | 151 | 144 |
+| eye width (UI) | 0.792 | 0.816 | 0.792 | 0.752 | 0.744 |
+| energy (pJ/bit) | 0.667 | 0.582 | 0.639 | 0.729 | 0.825 |
+| de-emphasis code (model sweep) | 12 | 12 | 13 | 12 | 13 |
+| termination code (logic on the model) | 70 | 43 | 39 | 100 | 99 |
+| model eye height (mV) | 159 | 148 | 138 | 170 | 162 |
+| model eye width (UI) | 0.84 | 0.856 | 0.856 | 0.848 | 0.832 |
+| model eye width at 1e-12, estimate (UI) | 0.803 | 0.802 | 0.792 | 0.808 | 0.803 |
 | bits run by the model at the chosen code | 1350 | 1350 | 1350 | 1350 | 1350 |
-| CPU s a simulated bit | 2.28 | 2.24 | 2.25 | 4.19 | 2.28 |
-| ripple bench: lowest code reaching 6 dB at the pad | 17 | 17 | 17 | 16 | 17 |
-| ripple bench: die supply ripple (mVpp) | 4.37 | 4.25 | 3.52 | 4.39 | 4.58 |
-| ripple bench: errors in its 127 bits | 0 | 0 | 0 | 0 | 0 |
+| CPU s a simulated bit | 5.56 | 5.65 | 5.4 | 5.93 | 5.63 |
+| ripple window: lowest code reaching 6 dB at the pad | 17 | 17 | 17 | 16 | 16 |
+| ripple window: die supply ripple (mVpp) | 4.71 | 4.49 | 3.62 | 4.87 | 4.75 |
+| ripple window: errors in its 127 bits | 0 | 0 | 0 | 0 | 0 |
+| ripple window: eye height (mV) | 139 | 130 | 130 | 148 | 152 |
+| ripple window: eye width (UI) | 0.856 | 0.888 | 0.872 | 0.8 | 0.784 |
 <!-- results:end -->
 
 In that run the spec stage took 29 minutes and the whole sign-off 35 minutes on eight cores,
