@@ -357,9 +357,9 @@ Link model
   drops to about 159 mV at the pad and creeps to about 186 mV over about 300 ps, so the
   de-emphasis acts weaker than its DC taps (about 2.7 against 3.7 dB at code 11). The driver
   bench with CML inputs shows no creep, and a chain bench outside the project (main mux,
-  predriver and driver at code 0, a single step) gave a clean step, so the cause lies in the
-  post path or in a data-dependent bias or supply; it is not found yet. A least-squares fit of
-  the lane's far end to a linear symbol response was begun and not finished.
+  predriver and driver at code 0, a single step) gave a clean step. The next note gives the
+  cause, found later: most of that creep is the lossy line's own, and the transistor lane's
+  loss against the model is in the timing of its edges.
 - **The mux output does not settle within a UI.** The least-squares symbol response of the
   transistor lane at ff_hot (code 12, the 127 counted bits, schematic transistors, a scratch
   fit that is not part of the project) matched an ideal two-tap current driver through the
@@ -369,20 +369,31 @@ Link model
   channel's own: an ideal current step into the pad and the lossy line rises from 1.13 to 1.20
   of its settled level over the first 375 ps. A launch path bench (``benches/launch_path.sp``:
   phase buffers, main mux, predrivers and the driver at code 0 into the reference load) shows
-  the cause: during a run of eight ones the mux output climbs from 179 to 310 mV (19% of the
-  swing still to come at the crossing, settling over about 170 to 230 ps), the predriver
+  the cause: during a run of eight ones the mux output climbs from 179 to 310 mV (at ff_hot; in
+  the sign-off run of 08b8332 the fit leaves 17.7 to 19.7% of the swing to come at the crossing,
+  settling with 112 to 176 ps over the corners), the predriver
   follows, and the driver limits it to a 3% creep at the pad, but the next edge starts from
   further away and crosses later. The model now takes its pad step from that bench and moves
   each data edge to where the superposed mux output crosses zero (``data_edge_shifts`` in
-  ``model/link.cpp``). From parameter runs on this netlist the model reads 161.2 mV and 0.824 UI at
-  ff_hot code 12 against 140.3 mV and 0.728 UI in the transistor lane (14.9% and 13.2%, from
-  27.2% and 22.0%), and 169.6 mV and 0.848 UI at ff_cold code 12 against 143.1 mV and 0.728 UI
-  at code 10. In the sign-off run of 08b8332 (127 counted bits a corner, schematic transistors)
+  ``model/link.cpp``). The lane runs of 07a0531 at ff_hot (code 12) and ff_cold (code 10),
+  schematic transistors with 127 counted bits, read 140.3 mV and 0.728 UI, and 143.1 mV and
+  0.728 UI, where the model read 27.2% and 22.0%, and 22.4% and 23.1% high. With the change, and
+  the circuits unchanged, the model alone, run on block benches at ff_hot, read 161.2 mV and
+  0.824 UI at code 12, 14.9% and 13.2% above that lane run. In the sign-off run of 08b8332 (127 counted bits a corner, schematic transistors)
   the model stands 5.6 to 12.7% above the transistor lane on height and 4.9 to 12.8% on width
   at the five corners, and the lane's own eye at ff_hot rose from 140.3 to 144.5 mV with the
   model's new choice of code 13. The mux itself is not changed: its output load of eight branches with 128-fin
   data pairs is what sets the slow part, and a faster mux would open the transistor eye too;
   it is left for a later netlist.
+- **The first fit of the mux settling read its time constant short.** It scaled the mux output
+  to its level 7.5 UI after the crossing and fitted 1 - a exp(-t / tau) to what was left, but
+  that level is still creeping, so the remainder was an exponential less a constant. Its
+  known-answer test (a step with 19% left at the crossing and 232 ps) read 158 ps. The fit now
+  takes the settled level as a third unknown, and the test reads 232 ps.
+- **A bench-script test ran a real deck.** The tests of the pad edge stubbed the driver bench
+  and the old pad step, but not the new launch path bench, so ``make test`` ran ngspice for
+  about 200 s. The stubs now answer for the launch path bench, and the tests run in under a
+  second.
 
 - **A short FFT period read the step high.** The skin effect's tail is long, and with a 32 ns
   period the step read 0.6% high at 10 ns. The grid is now 262144 points at 0.5 ps, a period

@@ -197,6 +197,16 @@ std::vector<double> edge_shifts(const EdgeNoise& noise, int boundaries)
 }
 
 // DATA-DEPENDENT EDGES
+namespace {
+
+// +1 or -1 for bit k, and -1 before the first bit, which follows a run of zeros
+double symbol_of(const std::vector<int>& bits, long k)
+{
+    return k >= 0 && bits[static_cast<std::size_t>(k)] ? 1.0 : -1.0;
+}
+
+}
+
 double path_step(const PathSettling& path, double t)
 {
     const double ramp = std::clamp(0.5 + path.slope * t, 0.0, 1.0);
@@ -215,7 +225,7 @@ std::vector<double> data_edge_shifts(const PathSettling& path, const std::vector
 
     // Earlier edges whose slow part has fallen below a millionth are left out.
     const long memory = static_cast<long>(std::ceil(path.slow_tau * std::log(1e6) / unit_interval)) + 2;
-    const auto symbol = [&](long k) { return k >= 0 && bits[static_cast<std::size_t>(k)] ? 1.0 : -1.0; };
+    const auto symbol = [&](long k) { return symbol_of(bits, k); };
     for (long k = 0; k < static_cast<long>(bits.size()); ++k) {
         if (symbol(k) == symbol(k - 1))
             continue;
@@ -285,7 +295,7 @@ std::vector<double> far_end_waveform(const std::vector<double>& step, const Taps
     };
 
     const double start_level = settled * drive_current(taps, 0, 0);
-    const auto symbol = [&](long k) { return k >= 0 && bits[static_cast<std::size_t>(k)] ? 1.0 : -1.0; };
+    const auto symbol = [&](long k) { return symbol_of(bits, k); };
     for (long k = 0; k < static_cast<long>(bits.size()); ++k) {
         const double boundary = static_cast<double>(k) * unit_interval + clock_shifts[static_cast<std::size_t>(k)];
         const double main_change = taps.main * (symbol(k) - symbol(k - 1));

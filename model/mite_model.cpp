@@ -128,7 +128,8 @@ public:
     LinkRun run(int code, const std::vector<int>& bits, int counted) const
     {
         const std::vector<double> shifts = edge_shifts(noise_, static_cast<int>(bits.size()));
-        const std::vector<double> wave = far_end_waveform(step_, taps(code), bits, shifts, data_edge_shifts(path_, bits));
+        const std::vector<double> data = data_edge_shifts(path_, bits);
+        const std::vector<double> wave = far_end_waveform(step_, taps(code), bits, shifts, data);
 
         meas::Signal far_end;
         far_end.value = wave;
@@ -147,7 +148,6 @@ public:
         result.code = code;
         result.simulated_bits = static_cast<int>(bits.size());
         result.eye = meas::measure_eye(far_end, bits, setup);
-        const std::vector<double> data = data_edge_shifts(path_, bits);
         result.data_shift_low = *std::min_element(data.begin(), data.end());
         result.data_shift_high = *std::max_element(data.begin(), data.end());
         return result;

@@ -1,4 +1,5 @@
 """Run ngspice decks at a corner, each in its own folder."""
+import math
 import os
 import pathlib
 import re
@@ -155,3 +156,28 @@ def show_progress(chunk, progress, shown):
                   flush=True)
             shown = tenth
     return shown
+
+
+# WAVEFORMS
+def read_waves(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise SystemExit(f"deck: {path} is missing")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise SystemExit(f"deck: {path} holds no waveform")
+    names = lines[0]
+    columns = {name: [] for name in names}
+    for number, words in enumerate(lines[1:], start=2):
+        if len(words) != len(names):
+            raise SystemExit(f"deck: {path} line {number} has {len(words)} values for {len(names)} names")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            values = [math.nan]
+        if not all(math.isfinite(value) for value in values):
+            raise SystemExit(f"deck: {path} line {number} is not numeric")
+        for name, value in zip(names, values):
+            columns[name].append(value)
+    return columns
