@@ -17,9 +17,11 @@ MITE launch path bench: phase buffers, main mux, predrivers and driver at code 0
 .param bit5={floor(tcode/32)-2*floor(tcode/64)}
 .param bit6={floor(tcode/64)-2*floor(tcode/128)}
 .param n=0
+* dvdd moves the supply alone (the phases and data keep their levels), for the path's delay against vdd
+.param dvdd=0
 
 * SUPPLY AND BIAS
-Vsupply vdd 0 {vdd}
+Vsupply vdd 0 {vdd+dvdd}
 Iref vdd iref 100u
 Xbias iref nbias_mux nbias_pre nbias_drv pbias_mux pbias_pre vdd 0 bias
 
@@ -198,12 +200,13 @@ Rloadn farn far 50
 * The operating point is the settled state of long zeros. The run of eight ones starts at bit 2.
 .option rshunt=1e12
 .option method=gear
-.tran 0.5p 1.2n 0 1p
+* to the crossing of the last change, at bit 26 (1.625 ns and the path's delay)
+.tran 0.5p 1.8n 0 1p
 
 .control
 run
 let end_time = time[length(time) - 1]
-if end_time lt 1.19e-9
+if end_time lt 1.79e-9
   echo "error: run ended at $&end_time"
 else
   let vdiff = v(padp) - v(padn)

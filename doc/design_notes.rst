@@ -395,6 +395,38 @@ Link model
   about 200 s. The stubs now answer for the launch path bench, and the tests run in under a
   second.
 
+- **Each de-emphasis code saw different bits.** The sweep drew fresh bits from the logic for
+  every code, so each code met a different PRBS7 phase: at ff_hot code 12 read 161.2 mV in the
+  sweep and 157.2 mV run alone, a spread larger than the 0.8 mV step from code 11 to 12 at tt.
+  The bits are now drawn once and every code runs them with the same jitter and ripple draws;
+  a test runs the model's sweep and the chosen code alone and finds the same height.
+- **The model's width missed the clock path's own timing.** The launch path bench now sends
+  00, eight ones, 01010101, 10101010 and 11, so every mux branch makes one rising and one
+  falling edge, and runs to 1.8 ns. The model fits its own crossings of that pattern against
+  the bench's: at ff_hot (block benches of this change, schematic transistors) the branch
+  offsets came out within -0.98 and +0.81 ps, the duty error -0.10 ps, and 0.90 ps rms is
+  left that the fit does not explain. The supply term now takes the whole launch path's delay
+  against vdd, -26 ps/V at tt, -43 at ss_hot and -60 at ff_hot, where the driver bench alone
+  had given a few ps/V; at 20 mVpp that is 0.5 to 1.2 ps peak to peak. With these and the
+  sweep on one set of bits, the model's settled width at ff_hot fell from 0.832 to 0.800 UI.
+- **The model and the lane did not count the same window.** The model counted 1270 bits after
+  64 bits of lead, while the transistor lane counts 127 bits from its latency, 8 bits after
+  its data leaves long zeros, when the lossy line's slow tail has not settled from them. The
+  lane bench now runs the model once more at the lane's code on the lane's own bits, counting
+  the same 127 bits from the same latency, and compares those. On the sign-off lane runs of
+  08b8332 (schematic transistors, 127 counted bits) and this change's block benches, the model
+  read 152.1 mV and 0.776 UI against 143.2 mV and 0.792 UI at tt (6.2% and 2.0%), 133.3 mV and
+  0.776 UI against 130.4 mV and 0.792 UI at ss_hot (2.2% and 2.0%), and 155.8 mV and 0.760 UI
+  against 144.5 mV and 0.744 UI at ff_hot (7.8% and 2.2%). The model's settled eye over 1270
+  bits stays its own figure and chooses the code.
+- **A duty error does not always narrow the eye by itself.** The first known-answer test gave
+  a 4 ps duty error at code 12 through the lossy line and found the eye 4 ps narrower one way
+  and 1 ps the other. Two causes: at code 12 the de-emphasis already spreads the crossings,
+  and the run starts settled after long zeros, so the skin effect's slow tail leaves the
+  baseline low and the rising crossings later than the falling ones. The test now asserts the
+  exact narrowing through the lossless line at code 0, where every crossing falls at one
+  time, and through the lossy line only in the sense that adds to that spread.
+
 - **A short FFT period read the step high.** The skin effect's tail is long, and with a 32 ns
   period the step read 0.6% high at 10 ns. The grid is now 262144 points at 0.5 ps, a period
   of 131 ns.

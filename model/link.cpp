@@ -4,6 +4,7 @@
 #include <cmath>
 #include <random>
 #include <stdexcept>
+#include <string>
 
 namespace model {
 
@@ -255,11 +256,184 @@ std::vector<double> data_edge_shifts(const PathSettling& path, const std::vector
     return shifts;
 }
 
-// FAR-END WAVEFORM
-std::vector<double> far_end_waveform(const std::vector<double>& step, const Taps& taps, const std::vector<int>& bits,
-                                     const std::vector<double>& clock_shifts, const std::vector<double>& data_shifts)
+// BRANCH TIMING
+namespace {
+
+// direction of the change into bit k: +1 rising, -1 falling, 0 none
+double direction(const std::vector<int>& bits, long k)
+{
+    return 0.5 * (symbol_of(bits, k) - symbol_of(bits, k - 1));
+}
+
+std::size_t branch_of(long k)
+{
+    return static_cast<std::size_t>(((k % branches) + branches) % branches);
+}
+
+// Solves a x = b by Gaussian elimination with partial pivoting.
+std::vector<double> solved(std::vector<std::vector<double>> a, std::vector<double> b)
+{
+    const std::size_t size = b.size();
+    for (std::size_t column = 0; column < size; ++column) {
+        std::size_t pivot = column;
+        for (std::size_t row = column + 1; row < size; ++row)
+            if (std::fabs(a[row][column]) > std::fabs(a[pivot][column]))
+                pivot = row;
+        if (std::fabs(a[pivot][column]) < 1e-12)
+            throw std::runtime_error("the launch edges do not fix every branch offset and the duty error");
+        std::swap(a[pivot], a[column]);
+        std::swap(b[pivot], b[column]);
+        for (std::size_t row = column + 1; row < size; ++row) {
+            const double factor = a[row][column] / a[column][column];
+            for (std::size_t k = column; k < size; ++k)
+                a[row][k] -= factor * a[column][k];
+            b[row] -= factor * b[column];
+        }
+    }
+    std::vector<double> x(size);
+    for (std::size_t row = size; row-- > 0;) {
+        double sum = b[row];
+        for (std::size_t k = row + 1; k < size; ++k)
+            sum -= a[row][k] * x[k];
+        x[row] = sum / a[row][row];
+    }
+    return x;
+}
+
+}
+
+std::vector<double> modelled_crossings(const std::vector<double>& pad_step, const PathSettling& path,
+                                       const std::vector<int>& bits)
+{
+    if (pad_step.size() < 2)
+        throw std::invalid_argument("the launch edges need the pad step");
+    const std::vector<double> data = data_edge_shifts(path, bits);
+    const long count = static_cast<long>(pad_step.size());
+    const auto step = [&](double t) {
+        const double position = t / time_step;
+        if (position <= 0.0)
+            return 0.0;
+        const long index = static_cast<long>(position);
+        if (index + 1 >= count)
+            return 1.0;
+        const double fraction = position - static_cast<double>(index);
+        return pad_step[static_cast<std::size_t>(index)] * (1.0 - fraction)
+               + pad_step[static_cast<std::size_t>(index + 1)] * fraction;
+    };
+    // pad from -1 (settled zeros) to +1 (settled ones)
+    const auto pad = [&](double t) {
+        double value = -1.0;
+        for (long k = 0; k < static_cast<long>(bits.size()); ++k) {
+            const double change = 2.0 * direction(bits, k);
+            if (change != 0.0)
+                value += change * step(t - static_cast<double>(k) * unit_interval - data[static_cast<std::size_t>(k)]);
+        }
+        return value;
+    };
+
+    std::vector<double> crossings;
+    for (long k = 0; k < static_cast<long>(bits.size()); ++k) {
+        const double sense = direction(bits, k);
+        if (sense == 0.0)
+            continue;
+        // the step crosses its middle about a UI after it starts
+        const double start = static_cast<double>(k) * unit_interval + data[static_cast<std::size_t>(k)];
+        double found = -1.0;
+        for (double t = start; t < start + 2.0 * unit_interval; t += time_step) {
+            const double before = pad(t) * sense, after = pad(t + time_step) * sense;
+            if (before < 0.0 && after >= 0.0) {
+                found = t + time_step * before / (before - after);
+                break;
+            }
+        }
+        if (found < 0.0)
+            throw std::runtime_error("the modelled launch pad does not cross at the change into bit " + std::to_string(k));
+        crossings.push_back(found);
+    }
+    const double first = crossings.empty() ? 0.0 : crossings.front();
+    for (double& crossing : crossings)
+        crossing -= first;
+    return crossings;
+}
+
+BranchTiming fit_branch_timing(const LaunchEdges& launch, const std::vector<double>& pad_step, const PathSettling& path)
+{
+    const std::vector<double> modelled = modelled_crossings(pad_step, path, launch.bits);
+    if (modelled.size() != launch.crossings.size())
+        throw std::invalid_argument("the launch bench gives " + std::to_string(launch.crossings.size())
+                                    + " crossings but its bits change " + std::to_string(modelled.size()) + " times");
+
+    // unknowns: a constant, offsets of branches 0 to 6 (branch 7 takes minus their sum), duty error
+    constexpr std::size_t unknowns = branches + 1;
+    std::vector<std::vector<double>> normal(unknowns, std::vector<double>(unknowns, 0.0));
+    std::vector<double> right(unknowns, 0.0);
+    std::vector<std::vector<double>> rows;
+    std::vector<double> residuals;
+    long edge = 0;
+    for (long k = 0; k < static_cast<long>(launch.bits.size()); ++k) {
+        const double sense = direction(launch.bits, k);
+        if (sense == 0.0)
+            continue;
+        std::vector<double> row(unknowns, 0.0);
+        row[0] = 1.0;
+        const std::size_t branch = branch_of(k);
+        for (std::size_t b = 0; b + 1 < branches; ++b)
+            row[1 + b] = branch == branches - 1 ? -1.0 : (b == branch ? 1.0 : 0.0);
+        row[branches] = 0.5 * sense;
+        const double residual = launch.crossings[static_cast<std::size_t>(edge)] - modelled[static_cast<std::size_t>(edge)];
+        for (std::size_t i = 0; i < unknowns; ++i) {
+            for (std::size_t j = 0; j < unknowns; ++j)
+                normal[i][j] += row[i] * row[j];
+            right[i] += row[i] * residual;
+        }
+        rows.push_back(row);
+        residuals.push_back(residual);
+        ++edge;
+    }
+    const std::vector<double> x = solved(normal, right);
+
+    BranchTiming timing;
+    double sum = 0.0;
+    for (std::size_t b = 0; b + 1 < branches; ++b) {
+        timing.offset[b] = x[1 + b];
+        sum += x[1 + b];
+    }
+    timing.offset[branches - 1] = -sum;
+    timing.duty_error = x[branches];
+    double squares = 0.0;
+    for (std::size_t n = 0; n < rows.size(); ++n) {
+        double fitted = 0.0;
+        for (std::size_t i = 0; i < unknowns; ++i)
+            fitted += rows[n][i] * x[i];
+        squares += (residuals[n] - fitted) * (residuals[n] - fitted);
+    }
+    timing.fit_rms = std::sqrt(squares / static_cast<double>(rows.size()));
+    return timing;
+}
+
+// TAP EDGES
+TapEdges tap_edges(const std::vector<int>& bits, const std::vector<double>& clock_shifts,
+                   const std::vector<double>& data_shifts, const BranchTiming& timing)
 {
     if (clock_shifts.size() < bits.size() || data_shifts.size() < bits.size())
+        throw std::invalid_argument("fewer edge shifts than bits");
+    TapEdges edges;
+    edges.main.resize(bits.size());
+    edges.post.resize(bits.size());
+    for (long k = 0; k < static_cast<long>(bits.size()); ++k) {
+        const std::size_t n = static_cast<std::size_t>(k);
+        const double phase = clock_shifts[n] + timing.offset[branch_of(k)];
+        edges.main[n] = phase + data_shifts[n] + 0.5 * timing.duty_error * direction(bits, k);
+        edges.post[n] = k > 0 ? phase + data_shifts[n - 1] + 0.5 * timing.duty_error * direction(bits, k - 1) : phase;
+    }
+    return edges;
+}
+
+// FAR-END WAVEFORM
+std::vector<double> far_end_waveform(const std::vector<double>& step, const Taps& taps, const std::vector<int>& bits,
+                                     const TapEdges& edges)
+{
+    if (edges.main.size() < bits.size() || edges.post.size() < bits.size())
         throw std::invalid_argument("fewer edge shifts than bits");
     if (step.size() < 2)
         throw std::invalid_argument("step response too short");
@@ -297,12 +471,12 @@ std::vector<double> far_end_waveform(const std::vector<double>& step, const Taps
     const double start_level = settled * drive_current(taps, 0, 0);
     const auto symbol = [&](long k) { return symbol_of(bits, k); };
     for (long k = 0; k < static_cast<long>(bits.size()); ++k) {
-        const double boundary = static_cast<double>(k) * unit_interval + clock_shifts[static_cast<std::size_t>(k)];
+        const double boundary = static_cast<double>(k) * unit_interval;
         const double main_change = taps.main * (symbol(k) - symbol(k - 1));
         const double post_change = -taps.post * (symbol(k - 1) - symbol(k - 2));
-        add_step(main_change, boundary + data_shifts[static_cast<std::size_t>(k)]);
+        add_step(main_change, boundary + edges.main[static_cast<std::size_t>(k)]);
         if (k > 0)
-            add_step(post_change, boundary + data_shifts[static_cast<std::size_t>(k - 1)]);
+            add_step(post_change, boundary + edges.post[static_cast<std::size_t>(k)]);
     }
 
     double level = start_level;
@@ -311,6 +485,12 @@ std::vector<double> far_end_waveform(const std::vector<double>& step, const Taps
         wave[static_cast<std::size_t>(n)] += level;
     }
     return wave;
+}
+
+std::vector<double> far_end_waveform(const std::vector<double>& step, const Taps& taps, const std::vector<int>& bits,
+                                     const std::vector<double>& clock_shifts, const std::vector<double>& data_shifts)
+{
+    return far_end_waveform(step, taps, bits, tap_edges(bits, clock_shifts, data_shifts, BranchTiming{}));
 }
 
 std::vector<double> far_end_waveform(const std::vector<double>& step, const Taps& taps, const std::vector<int>& bits,
@@ -362,10 +542,31 @@ std::vector<double> jitter_weights(const StatisticalSetup& setup)
         }
     }
 
-    std::vector<double> weights(gaussian.size() + ripple.size() - 1, 0.0);
-    for (std::size_t i = 0; i < gaussian.size(); ++i)
-        for (std::size_t j = 0; j < ripple.size(); ++j)
-            weights[i + j] += gaussian[i] * ripple[j];
+    // Each deterministic edge shift with equal weight, split between its two nearest phases.
+    std::vector<double> edges{1.0};
+    if (!setup.edge_shifts.empty()) {
+        double largest = 0.0;
+        for (double shift : setup.edge_shifts)
+            largest = std::max(largest, std::fabs(shift));
+        const long reach = static_cast<long>(std::ceil(largest / grid)) + 1;
+        edges.assign(static_cast<std::size_t>(2 * reach + 1), 0.0);
+        for (double shift : setup.edge_shifts) {
+            const double position = shift / grid + static_cast<double>(reach);
+            const long index = static_cast<long>(std::floor(position));
+            const double fraction = position - static_cast<double>(index);
+            edges[static_cast<std::size_t>(index)] += 1.0 - fraction;
+            edges[static_cast<std::size_t>(index + 1)] += fraction;
+        }
+    }
+
+    const auto convolved = [](const std::vector<double>& x, const std::vector<double>& y) {
+        std::vector<double> z(x.size() + y.size() - 1, 0.0);
+        for (std::size_t i = 0; i < x.size(); ++i)
+            for (std::size_t j = 0; j < y.size(); ++j)
+                z[i + j] += x[i] * y[j];
+        return z;
+    };
+    std::vector<double> weights = convolved(convolved(gaussian, ripple), edges);
     double total = 0.0;
     for (double weight : weights)
         total += weight;
@@ -471,10 +672,12 @@ StatisticalEye statistical_eye(const std::vector<double>& pulse, const Statistic
     long best = 0;
     long best_end = 0;
     long run = 0;
+    std::vector<double> rates(static_cast<std::size_t>(phases));
     for (long i = 0; i < phases; ++i) {
         double rate = 0.0;
         for (long m = 0; m < static_cast<long>(weights.size()); ++m)
             rate += weights[static_cast<std::size_t>(m)] * errors[static_cast<std::size_t>(i + m)];
+        rates[static_cast<std::size_t>(i)] = rate;
         run = rate < setup.error_rate ? run + 1 : 0;
         if (run > best) {
             best = run;
@@ -485,6 +688,10 @@ StatisticalEye statistical_eye(const std::vector<double>& pulse, const Statistic
     StatisticalEye eye;
     eye.width = std::min(1.0, best * setup.phase_step / unit_interval);
     eye.centre = first_phase + (best_end - 0.5 * (best - 1)) * setup.phase_step;
+    for (long i = 0; i < phases; ++i) {
+        eye.phase.push_back(first_phase + static_cast<double>(i) * setup.phase_step - eye.centre);
+        eye.rate.push_back(rates[static_cast<std::size_t>(i)]);
+    }
     return eye;
 }
 

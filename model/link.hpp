@@ -2,6 +2,7 @@
 
 #include "../channel/rlgc.hpp"
 
+#include <array>
 #include <cmath>
 #include <complex>
 #include <vector>
@@ -102,11 +103,55 @@ double path_step(const PathSettling& path, double t);  // g(t)
 // The run starts settled at bit 0 after a run of zeros.
 std::vector<double> data_edge_shifts(const PathSettling& path, const std::vector<int>& bits);  // s
 
+// BRANCH TIMING
+// Bit k goes out on mux branch k mod 8: the serializer puts bit j of each word on d[j mod 8],
+// and phase j opens branch j j UI into the word. Each branch's edges come offset[branch] late,
+// and the edge into a 1 comes duty_error later than the edge into a 0 (half of it either way).
+// Both are what the launch path bench's pad crossings show once the model's own pad step and
+// data edges are taken out of them.
+constexpr int branches = 8;
+
+struct BranchTiming {
+    std::array<double, branches> offset{};  // s, summing to 0
+    double duty_error = 0.0;                // s, rising edges against falling edges
+    double fit_rms = 0.0;                   // s, of the launch bench's crossings left after the fit
+};
+
+// The launch path bench: a pattern after long zeros (bit 0 on branch 0) and the pad's zero
+// crossing at each change of it, in order, from the first crossing.
+struct LaunchEdges {
+    std::vector<int> bits;
+    std::vector<double> crossings;  // s
+};
+
+// The model's own pad crossings for the launch pattern, the pad step put down at each change
+// of the bits and moved by the data edge shifts, from the first crossing.
+std::vector<double> modelled_crossings(const std::vector<double>& pad_step, const PathSettling& path,
+                                       const std::vector<int>& bits);  // s
+// Least squares of measured less modelled crossings on a constant, the eight offsets and the
+// duty error.
+BranchTiming fit_branch_timing(const LaunchEdges& launch, const std::vector<double>& pad_step,
+                               const PathSettling& path);
+
+// TAP EDGES
+// Start of each tap's current change at boundary k, from k UI. The main tap's change carries bit
+// k, so it moves by clock_shifts[k] + data_shifts[k] and by the timing of branch k mod 8 and of
+// bit k's direction. The post tap's change carries bit k - 1 through the post mux, whose branch
+// k - 1 is opened by phase k, one UI later: it moves by clock_shifts[k] + data_shifts[k - 1], by
+// the offset of phase k's branch and by the direction of bit k - 1.
+struct TapEdges {
+    std::vector<double> main;  // s
+    std::vector<double> post;  // s
+};
+TapEdges tap_edges(const std::vector<int>& bits, const std::vector<double>& clock_shifts,
+                   const std::vector<double>& data_shifts, const BranchTiming& timing);
+
 // FAR-END WAVEFORM
 // Superposes one step response for each change of a tap's current. The run starts settled at
-// the current of a bit 0 after a bit 0. The main tap's change at boundary k moves by
-// clock_shifts[k] + data_shifts[k]; the post tap's change there carries bit k - 1 through its
-// own mux, one UI later, so it moves by clock_shifts[k] + data_shifts[k - 1].
+// the current of a bit 0 after a bit 0.
+std::vector<double> far_end_waveform(const std::vector<double>& step, const Taps& taps, const std::vector<int>& bits,
+                                     const TapEdges& edges);  // V, every time_step
+// The same with clock and data shifts and no branch timing.
 std::vector<double> far_end_waveform(const std::vector<double>& step, const Taps& taps, const std::vector<int>& bits,
                                      const std::vector<double>& clock_shifts,
                                      const std::vector<double>& data_shifts);  // V, every time_step
@@ -117,11 +162,14 @@ std::vector<double> far_end_waveform(const std::vector<double>& step, const Taps
 // STATISTICAL EYE
 // The pulse is the far-end response to one bit of +1 against -1 symbols at the chosen code,
 // sampled every time_step. Pad jitter is applied as a shift of the sampling phase, which
-// passes it to the far end unfiltered.
+// passes it to the far end unfiltered. The deterministic edges (branch offsets, duty error and
+// data edges of a run) enter the same way, each edge of the run with equal weight and
+// independent of the ISI, which counts the worst edge with the worst neighbours.
 struct StatisticalSetup {
     double error_rate = 1e-12;
     double jitter_rms = 0.0;       // s
     double ripple_shift_pp = 0.0;  // s
+    std::vector<double> edge_shifts;  // s, deterministic shift of each data edge of a run
     double phase_step = 0.1e-12;   // s
     int cursors_after = 160;       // UI of the pulse's tail that carry ISI
     int cursors_before = 8;        // UI
@@ -130,6 +178,8 @@ struct StatisticalSetup {
 struct StatisticalEye {
     double width = 0.0;  // UI
     double centre = 0.0; // s, from the pulse's start
+    std::vector<double> phase;  // s, from the centre, over two UI: the bathtub
+    std::vector<double> rate;   // error rate at each phase
 };
 
 std::vector<double> symbol_pulse(const std::vector<double>& step, const Taps& taps);  // V

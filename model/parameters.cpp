@@ -44,7 +44,7 @@ std::vector<Key> keys()
         {"rscale", [](Parameters& p, double x) { p.rscale = x; }},
         {"cscale", [](Parameters& p, double x) { p.cscale = x; }},
         {"pad_current_edge_ps", [](Parameters& p, double x) { p.pad_current_edge = x * 1e-12; }},
-        {"pad_delay_ps_per_v", [](Parameters& p, double x) { p.pad_delay_per_volt = x * 1e-12; }},
+        {"path_delay_ps_per_v", [](Parameters& p, double x) { p.path_delay_per_volt = x * 1e-12; }},
         {"mux_slope_per_ps", [](Parameters& p, double x) { p.mux_slope = x * 1e12; }},
         {"mux_slow_share", [](Parameters& p, double x) { p.mux_slow_share = x; }},
         {"mux_slow_tau_ps", [](Parameters& p, double x) { p.mux_slow_tau = x * 1e-12; }},
@@ -110,22 +110,34 @@ Parameters read_parameters(const std::string& path)
         key.store(parameters, found->second.first);
         values.erase(found);
     }
-    // The pad step: a count, then that many samples, none of them left over.
-    const auto count = values.find("pad_step_samples");
-    if (count == values.end())
-        throw ParameterError(path + ": missing key 'pad_step_samples'");
-    const double samples = count->second.first;
-    values.erase(count);
-    if (!(samples >= 0.0 && samples <= pad_step_limit) || samples != static_cast<double>(static_cast<int>(samples)))
-        throw ParameterError(path + ": key 'pad_step_samples' must be a whole number from 0 to "
-                             + std::to_string(pad_step_limit));
-    for (int k = 0; k < static_cast<int>(samples); ++k) {
-        const auto found = values.find("pad_step_k" + std::to_string(k));
-        if (found == values.end())
-            throw ParameterError(path + ": missing key 'pad_step_k" + std::to_string(k) + "'");
-        parameters.pad_step.push_back(found->second.first);
-        values.erase(found);
+    // Lists: a count, then that many entries, none of them left over.
+    const auto list = [&](const std::string& count_key, const std::string& prefix, int limit) {
+        const auto count = values.find(count_key);
+        if (count == values.end())
+            throw ParameterError(path + ": missing key '" + count_key + "'");
+        const double entries = count->second.first;
+        values.erase(count);
+        if (!(entries >= 0.0 && entries <= limit) || entries != static_cast<double>(static_cast<int>(entries)))
+            throw ParameterError(path + ": key '" + count_key + "' must be a whole number from 0 to "
+                                 + std::to_string(limit));
+        std::vector<double> read;
+        for (int k = 0; k < static_cast<int>(entries); ++k) {
+            const auto found = values.find(prefix + std::to_string(k));
+            if (found == values.end())
+                throw ParameterError(path + ": missing key '" + prefix + std::to_string(k) + "'");
+            read.push_back(found->second.first);
+            values.erase(found);
+        }
+        return read;
+    };
+    parameters.pad_step = list("pad_step_samples", "pad_step_k", pad_step_limit);
+    for (double bit : list("launch_bits", "launch_bit_k", launch_limit)) {
+        if (bit != 0.0 && bit != 1.0)
+            throw ParameterError(path + ": the launch bits must be 0 or 1");
+        parameters.launch.bits.push_back(static_cast<int>(bit));
     }
+    for (double crossing : list("launch_crossings", "launch_crossing_ps_k", launch_limit))
+        parameters.launch.crossings.push_back(crossing * 1e-12);
 
     if (!values.empty()) {
         const auto& [name, entry] = *values.begin();

@@ -1,5 +1,7 @@
 #pragma once
 
+#include "link.hpp"
+
 #include <array>
 #include <stdexcept>
 #include <string>
@@ -11,6 +13,7 @@ constexpr int deemph_codes = 21;
 constexpr int term_codes = 128;
 constexpr int reference_samples = 40;  // clk500 cycles of the divider's settling, 80 ns
 constexpr int pad_step_limit = 4096;   // samples of the pad step, 2 ns at 0.5 ps
+constexpr int launch_limit = 256;      // bits and crossings of the launch path bench
 
 struct ParameterError : std::runtime_error {
     using std::runtime_error::runtime_error;
@@ -27,11 +30,14 @@ struct Parameters {
     // Differential pad voltage step of the driver bench at code 0 into the reference load,
     // from the settled zeros (0) to the settled ones (1), one sample every time_step.
     std::vector<double> pad_step;
-    double pad_delay_per_volt = 0.0;                 // s/V
+    // Shift of the pad crossings of the launch path bench (phase buffers to pads) against vdd.
+    double path_delay_per_volt = 0.0;                // s/V
     // Mux output settling of the launch path bench at code 0 (PathSettling in link.hpp).
     double mux_slope = 0.0;                          // 1/s
     double mux_slow_share = 0.0;
     double mux_slow_tau = 0.0;                       // s
+    // The launch path bench's pattern and its pad crossings, for the branch timing.
+    LaunchEdges launch;
     std::array<double, term_codes> termination{};    // ohm, pad leg at mid-swing
     std::array<double, term_codes> replica{};        // V, replica node
     double replica_reference = 0.0;                  // V, 3/4 vdd from the divider

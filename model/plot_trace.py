@@ -25,6 +25,8 @@ def read_trace(path):
                 calibration.append(values)
             elif words[0] == "sweep" and len(values) == 4:
                 sweep.append(values)
+            elif words[0] == "bits" and len(values) == 3:
+                continue
             elif words[0] == "result" and len(values) == 2:
                 result = [int(value) for value in values]
             else:

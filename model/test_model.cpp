@@ -2,9 +2,12 @@
 #include "link.hpp"
 #include "parameters.hpp"
 
+#include "../meas/eye.hpp"
+
 #include <sys/wait.h>
 
 #include <algorithm>
+#include <array>
 #include <cmath>
 #include <cstdio>
 #include <functional>
@@ -340,6 +343,129 @@ int main(int argc, char** argv)
         c.expect(std::fabs(sample(moved, later) - sample(still, later)) > 1e-4, "the post edge of bit 2 did not move");
         const double earlier = 190e-12 + 2 * unit_interval + 0.5 * 25e-12;
         c.near("post tap at boundary 2 (V)", sample(moved, earlier), sample(still, earlier), 1e-9);
+    });
+
+    // BRANCH TIMING
+    // Crossings made from the model's own plus stated branch offsets and a duty error give
+    // those back; a stated duty error narrows the noise-free eye by itself.
+    tally.run("branch timing: the launch fit returns stated offsets and duty error", [](Case& c) {
+        const PathSettling path{0.02e12, 0.19, 232e-12};
+        std::vector<double> pad_step;
+        for (int n = 0; n <= 60; ++n)
+            pad_step.push_back(0.5 - 0.5 * std::cos(pi * n / 60));
+        LaunchEdges launch;
+        launch.bits = {0, 0, 1, 1, 1, 1, 1, 1, 1, 1, 0, 1, 0, 1, 0, 1, 0, 1, 1, 0, 1, 0, 1, 0, 1, 0, 1, 1};
+        const std::array<double, branches> offset = {0.5e-12, -1.0e-12, 0.25e-12, 0.0, 1.2e-12, -0.3e-12, -0.4e-12, -0.25e-12};
+        const double duty = 2e-12;
+        const std::vector<double> own = modelled_crossings(pad_step, path, launch.bits);
+        c.expect(own.size() == 17, "the pattern changes " + std::to_string(own.size()) + " times, want 17");
+        std::size_t edge = 0;
+        for (std::size_t k = 0; k < launch.bits.size() && edge < own.size(); ++k) {
+            const int previous = k > 0 ? launch.bits[k - 1] : 0;
+            if (launch.bits[k] == previous)
+                continue;
+            const double rising = launch.bits[k] ? 0.5 : -0.5;
+            launch.crossings.push_back(own[edge++] + offset[k % branches] + rising * duty);
+        }
+        const double first = launch.crossings.front();
+        for (double& crossing : launch.crossings)
+            crossing -= first;
+        const BranchTiming timing = fit_branch_timing(launch, pad_step, path);
+        for (int b = 0; b < branches; ++b)
+            c.near("offset of branch " + std::to_string(b) + " (ps)", timing.offset[static_cast<std::size_t>(b)] * 1e12,
+                   offset[static_cast<std::size_t>(b)] * 1e12, 1e-6);
+        c.near("duty error (ps)", timing.duty_error * 1e12, 2.0, 1e-6);
+        c.near("fit rms (ps)", timing.fit_rms * 1e12, 0.0, 1e-6);
+    });
+
+    tally.run("a launch pattern that leaves a branch without an edge is refused", [](Case& c) {
+        const PathSettling path{0.02e12, 0.0, 232e-12};
+        LaunchEdges launch;
+        launch.bits = {0, 0, 1, 1, 1, 1, 1, 1, 1, 1, 0, 0};
+        launch.crossings = {0.0, 500e-12};
+        bool refused = false;
+        try {
+            fit_branch_timing(launch, {0.0, 0.5, 1.0}, path);
+        } catch (const std::exception&) {
+            refused = true;
+        }
+        c.expect(refused, "two edges gave eight offsets and a duty error");
+    });
+
+    // Through the lossless line at code 0 every crossing falls at one time, so the duty error
+    // alone sets the crossings' spread: whole picoseconds land on the eye's 0.5 ps phase grid.
+    // Through the lossy line the run starts settled after long zeros, and the skin effect's slow
+    // tail leaves the counted window's baseline low, so its rising crossings come later than its
+    // falling ones; a duty error that makes rising edges later still adds to that in full, while
+    // one the other way first cancels it (not asserted).
+    tally.run("a stated duty error narrows the noise-free width by exactly that", [](Case& c) {
+        std::vector<int> bits;
+        for (int k = 0, state = 0x7f; k < 64 + 127; ++k) {
+            const int bit = ((state >> 6) ^ (state >> 5)) & 1;
+            state = ((state << 1) | bit) & 0x7f;
+            bits.push_back(bit);
+        }
+        for (int k = 64; k < 64 + 127; ++k)
+            bits.push_back(1 - bits[static_cast<std::size_t>(k)]);
+        for (int k = 0; k < 16; ++k)
+            bits.push_back(bits[static_cast<std::size_t>(64 + k)]);
+        const std::vector<double> none(bits.size(), 0.0);
+        const auto width = [&](const std::vector<double>& step, int code, double duty) {
+            BranchTiming timing;
+            timing.duty_error = duty;
+            const std::vector<double> wave = far_end_waveform(step, ideal_taps(code, 8e-3), bits,
+                                                              tap_edges(bits, none, none, timing));
+            meas::Signal far_end;
+            far_end.value = wave;
+            for (std::size_t n = 0; n < wave.size(); ++n)
+                far_end.time.push_back(static_cast<double>(n) * time_step);
+            meas::EyeSetup setup;
+            setup.unit_interval = unit_interval;
+            setup.window_start = 64 * unit_interval;
+            setup.bits = 254;
+            setup.step = time_step;
+            setup.max_latency = 64 + 16;
+            return meas::measure_eye(far_end, bits, setup).width * unit_interval;
+        };
+        const std::vector<double> clean = step_response(lossless_matched(), 25e-12);
+        for (double duty : {4e-12, -4e-12, 1e-12})
+            c.near("lossless line: narrowing by " + std::to_string(duty * 1e12) + " ps (ps)",
+                   (width(clean, 0, 0.0) - width(clean, 0, duty)) * 1e12, std::fabs(duty) * 1e12, 1e-6);
+        c.near("lossless line: narrowing by 1.5 ps, to the eye's 0.5 ps grid (ps)",
+               (width(clean, 0, 0.0) - width(clean, 0, 1.5e-12)) * 1e12, 1.5, 0.5 + 1e-9);
+        const std::vector<double> lossy = step_response(Network{}, 25e-12);
+        for (int code : {12}) {
+            const double open = width(lossy, code, 0.0);
+            c.expect(open > 40e-12, "the lossy eye at code " + std::to_string(code) + " is only "
+                                        + std::to_string(open * 1e12) + " ps wide");
+            c.near("lossy line at code " + std::to_string(code) + ": narrowing by 4 ps (ps)",
+                   (open - width(lossy, code, 4e-12)) * 1e12, 4.0, 1e-6);
+        }
+    });
+
+    tally.run("the sweep gives every code the same bits and draws", [&](Case& c) {
+        const std::string path = cases + "/params_tt.txt";
+        const Command sweep = run(program + " " + path + " --bits 254");
+        c.expect(sweep.status == 0, "the sweep exited " + std::to_string(sweep.status));
+        const auto value = [](const std::string& text, const std::string& key) {
+            const auto at = text.find(key + " = ");
+            return at == std::string::npos ? std::string() : text.substr(at + key.size() + 3, text.find('\n', at) - at - key.size() - 3);
+        };
+        const std::string code = value(sweep.output, "deemph_code");
+        c.expect(!code.empty(), "no deemph_code");
+        if (code.empty())
+            return;
+        const auto at = sweep.output.find("sweep code " + code + ": eye ");
+        c.expect(at != std::string::npos, "no sweep line for code " + code);
+        const Command alone = run(program + " " + path + " --bits 254 --deemph " + code);
+        c.expect(alone.status == 0, "the run at code " + code + " exited " + std::to_string(alone.status));
+        c.expect(value(alone.output, "model_bits_checksum") == value(sweep.output, "model_bits_checksum"),
+                 "the bits differ between the sweep and the code alone");
+        if (at != std::string::npos) {
+            const double swept = std::stod(sweep.output.substr(at + 16 + code.size()));
+            c.near("height at the chosen code, swept against alone (mV)", swept,
+                   std::stod(value(alone.output, "model_eye_height_mv")), 0.006);
+        }
     });
 
     // SYMBOL PULSE

@@ -9,7 +9,6 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 UI = 62.5e-12
-LEAD_IN = 5.2e-9
 BITS = 127
 
 
@@ -27,12 +26,19 @@ def main():
     time = data[:, names.index("time")]
     diff = data[:, names.index("v(farp)")] - data[:, names.index("v(farn)")]
     text = open(args.log).read()
-    phase = float(re.search(r"slicer_phase_ps = ([0-9.eE+-]+)", text).group(1)) * 1e-12
+
+    def figure(name):
+        match = re.search(rf"(?m)^{name} = ([0-9.eE+-]+)", text)
+        if not match:
+            raise SystemExit(f"{args.log}: no {name}")
+        return float(match.group(1))
+    phase = figure("slicer_phase_ps") * 1e-12
+    lead_in = figure("lane_lead_in_ns") * 1e-9
 
     # two UI centred on the slicer
-    grid = np.arange(LEAD_IN, LEAD_IN + BITS * UI, 0.5e-12)
+    grid = np.arange(lead_in, lead_in + BITS * UI, 0.5e-12)
     wave = np.interp(grid, time, diff)
-    folded = ((grid - LEAD_IN - phase + UI) % (2 * UI)) - UI
+    folded = ((grid - lead_in - phase + UI) % (2 * UI)) - UI
     order = np.argsort(grid)
     figure, axis = plt.subplots(figsize=(6.4, 4.0), dpi=80)
     start = 0

@@ -82,17 +82,21 @@ class SwitchedShare(unittest.TestCase):
             self.assertAlmostEqual(got, want, places=12)
 
     def runs(self, on, off):
-        """pad_edge with driver_run answering for the nominal and the raised supply."""
+        """pad_edge with driver_run answering at code 0 and launch_path for the nominal and the
+        raised supply, whose crossings come 0.4 and 0.6 ps earlier."""
         calls = []
 
         def driver_run(work, corner, tcode, n, dvdd=0.0):
-            calls.append((n, dvdd))
-            tcross = 90e-12 if dvdd == 0 else 89.5e-12
-            return {"edge_ps": 17.1 if dvdd == 0 else 16.0, "tcross": tcross, "on_ma": on, "off_ma": off,
-                    "swing": 0.4, "db": 0.0}
+            calls.append(("driver", n, dvdd))
+            return {"edge_ps": 17.1, "tcross": 90e-12, "on_ma": on, "off_ma": off, "swing": 0.4, "db": 0.0}
+
+        def launch_path(work, corner, tcode, dvdd=0.0):
+            calls.append(("launch", 0, dvdd))
+            crossings = [200e-12, 700e-12] if dvdd == 0 else [199.6e-12, 699.4e-12]
+            return {"step": [0.0, 0.5, 1.0], "mux": MUX, "crossings": crossings}
 
         with mock.patch.object(mite_bench, "driver_run", driver_run), \
-                mock.patch.object(mite_bench, "launch_path", lambda work, corner, tcode: ([0.0, 0.5, 1.0], MUX)):
+                mock.patch.object(mite_bench, "launch_path", launch_path):
             edge = mite_bench.pad_edge(pathlib.Path("unused"), "tt", 71)
         return edge, calls
 
@@ -127,10 +131,11 @@ class SwitchedShare(unittest.TestCase):
 
     def test_pad_edge_from_the_code_0_transients(self):
         edge, calls = self.runs(7.58, 0.42)
-        self.assertEqual(sorted(calls), [(0, 0.0), (0, mite_bench.DVDD)])
+        self.assertEqual(sorted(calls), [("driver", 0, 0.0), ("launch", 0, 0.0), ("launch", 0, mite_bench.DVDD)])
         self.assertAlmostEqual(edge["switched"], 0.895, places=9)
         self.assertAlmostEqual(edge["edge_ps"], 17.1, places=9)
         self.assertAlmostEqual(edge["delay_ps_per_v"], -0.5 / mite_bench.DVDD, places=6)
+        self.assertEqual(edge["crossings"], [200e-12, 700e-12])
 
     def test_pad_edge_with_unequal_currents_in_both_orders(self):
         edge, _ = self.runs(6.0, 2.0)
@@ -160,7 +165,9 @@ class SwitchedShare(unittest.TestCase):
                  "comparator_offset": lambda work, corner, seed: (0.0, 0.0),
                  "reference_settling": lambda work, corner, replica, reference: {
                      "settle_ns": 20.0, "excess_v": [0.0] * 40},
-                 "launch_path": lambda work, corner, tcode: ([0.0, 0.5, 1.0], MUX),
+                 "launch_path": lambda work, corner, tcode, dvdd=0.0: {
+                     "step": [0.0, 0.5, 1.0], "mux": MUX,
+                     "crossings": [(100.0 + 62.5 * k) * 1e-12 for k in range(17)]},
                  "run_model": run_model}
         with tempfile.TemporaryDirectory() as folder, mock.patch("builtins.print"), \
                 mock.patch.multiple(mite_bench, **stubs):
@@ -175,6 +182,13 @@ class SwitchedShare(unittest.TestCase):
         self.assertAlmostEqual(float(values["mux_slow_tau_ps"]), 232.0, places=9)
         self.assertAlmostEqual(float(values["mux_slope_per_ps"]), 0.02, places=9)
         self.assertEqual(values["pad_step_samples"], "3")
+        self.assertEqual(values["launch_bits"], "28")
+        self.assertEqual([values[f"launch_bit_k{k}"] for k in range(28)],
+                         [str(bit) for bit in mite_bench.LAUNCH_BITS])
+        self.assertEqual(values["launch_crossings"], "17")
+        self.assertEqual(float(values["launch_crossing_ps_k0"]), 0.0)
+        self.assertAlmostEqual(float(values["launch_crossing_ps_k16"]), 1000.0, places=6)
+        self.assertAlmostEqual(float(values["path_delay_ps_per_v"]), 0.0, places=9)
 
     def test_mux_settling_of_a_known_step(self):
         # a linear edge through zero at 200 ps at 2% of the swing a ps, then 19% of the swing
@@ -195,6 +209,14 @@ class SwitchedShare(unittest.TestCase):
         self.assertAlmostEqual(found["slow_tau_ps"], 232.0, delta=2.0)
         self.assertAlmostEqual(found["slow_share"], share, delta=0.002)
         self.assertLess(found["fit_rms"], 1e-4)
+
+    def test_launch_crossings_either_way(self):
+        times = [k * 1e-12 for k in range(6)]
+        found = mite_bench.crossings(times, [-1.0, 1.0, 1.0, 0.5, -0.5, -1.0])
+        self.assertEqual(len(found), 2)
+        self.assertAlmostEqual(found[0], 0.5e-12, places=18)
+        self.assertAlmostEqual(found[1], 3.5e-12, places=18)
+        self.assertEqual(mite_bench.launch_changes(mite_bench.LAUNCH_BITS), 17)
 
     def test_mux_settling_that_never_rises_fails(self):
         times = [k * 1e-12 for k in range(1000)]

@@ -237,15 +237,20 @@ code is loaded only when none has passed.
 
 `model/` is C++17 around the Verilated logic. It reads a parameter file that the lane bench
 writes from its own block benches at the same corner: the main and post tail currents at every
-code, the pad current edge and its shift with vdd, the termination against its code, the
-replica against its code and the comparator offset. The logic calibrates the termination on
-the replica table, and the model then sweeps the de-emphasis code through the register port,
-drives the pad current bit by bit through the transimpedance from pad current to far-end
-voltage (termination, both pads, the analytic line of `channel/rlgc.hpp` and the far-end
-load), and reads the eye with the measurement library. It states its noise and jitter: 20 mVpp
-of supply ripple times the measured sensitivity of the pad edge to vdd, and 0.5 ps rms of random
-jitter from a fixed seed. Its statistical eye width at 1e-12 is an estimate under those
-assumptions, not a measured error rate.
+code, the pad step and mux settling of the launch path (phase buffers, mux, predrivers and the
+driver at code 0 into the reference load), that path's pad crossings and their shift with vdd,
+the termination against its code, the replica against its code and the comparator offset. The
+logic calibrates the termination on the replica table, and the model then sweeps the
+de-emphasis code through the register port, every code on the same bits and the same jitter
+draws. It drives the pad current bit by bit through the transimpedance from pad current to
+far-end voltage (termination, both pads, the analytic line of `channel/rlgc.hpp` and the
+far-end load), with each edge moved by its mux branch's offset, the duty error and the mux
+output's settling as the launch path shows them, and reads the eye with the measurement
+library. It states its noise and jitter: 20 mVpp of supply ripple times the launch path's
+delay against vdd, and 0.5 ps rms of random jitter from a fixed seed. Its statistical eye
+width at 1e-12 is an estimate under those assumptions and the run's deterministic edges, with
+no voltage noise, not a measured error rate. The lane bench compares the model with the
+transistors on the lane's own bits and counted window.
 
 ![training trace](doc/training_trace.png)
 
