@@ -1,8 +1,18 @@
 CORNER ?= tt
 
-.PHONY: all meas channel netlist model test launch calibration lane cal-loop logic step-check wire-loads crossed mismatch-driver signoff clean
+.PHONY: all meas channel netlist model ami python test launch calibration lane cal-loop logic step-check wire-loads crossed mismatch-driver signoff clean
 
-all: meas channel netlist model
+all: meas channel netlist model ami python
+
+# PYTHON
+# pyibis-ami for the AMI model's test and the lane bench's AMI check, in a venv of its own
+PYTHON := $(CURDIR)/build/pyenv/bin/python
+
+python: $(PYTHON)
+
+$(PYTHON):
+	python3 -m venv build/pyenv
+	build/pyenv/bin/pip install -q pyibis-ami==10.1.0
 
 meas:
 	$(MAKE) -C meas
@@ -16,6 +26,9 @@ netlist:
 model: meas
 	$(MAKE) -C model
 
+ami: meas
+	$(MAKE) -C ami
+
 # TESTS
 test: all
 	$(MAKE) -C meas test
@@ -23,7 +36,7 @@ test: all
 	$(MAKE) -C synth rtl-test
 	$(MAKE) -C rtl lint logic-test reset-test
 	$(MAKE) -C model test
-	python3 -m unittest discover -s tests -p 'test_*.py'
+	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
 
 # BENCHES
 launch calibration lane: all

@@ -181,3 +181,13 @@ def read_waves(path):
         for name, value in zip(names, values):
             columns[name].append(value)
     return columns
+
+
+# STIMULUS
+def prbs7(count, state=0x7F):
+    bits = []
+    for _ in range(count):
+        new = ((state >> 6) ^ (state >> 5)) & 1
+        state = ((state << 1) | new) & 0x7F
+        bits.append(new)
+    return bits
