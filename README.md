@@ -133,7 +133,9 @@ The machine needs ngspice (45, with OSDI and the d_cosim library for Icarus, ivl
 and Python 3.11 or newer, the ASAP7 kit under `$PDK_ROOT`, the kit's stock OpenROAD flow
 under `$FLOW_HOME` (the serializer's synthesis reads the Liberty files of
 `$FLOW_HOME/platforms/asap7/lib/NLDM`, which the kit itself does not ship), and the sign-off
-command `signoff`. The plots alone need numpy and matplotlib. Two commands do the rest:
+command `signoff`. `make` puts pyibis-ami 10.1.0, which the AMI model's test and the lane
+bench's AMI check load, into a venv of its own under `build/pyenv` from the package registry.
+The plots alone need numpy and matplotlib. Two commands do the rest:
 
 ```
 make lane      # builds everything, trains the lane on the model and runs it on transistors at tt
@@ -164,7 +166,7 @@ limits, lists the leaf blocks as cells and runs eight command benches through
 | launch | termination sweep, the driver's operating points and current at every code, the predrivers and driver into the reference load at every de-emphasis code, the mux transient, the pad impedance with the driver on, and the predriver's load impedance | launch_swing_vppd, deemph_max_db, deemph_step_max_db, deemph_reversals, tail_margin_mv, driver_current_error_pct, pad_impedance_error_pct, pre_zload_ratio_10g, and every tail's transient minimum |
 | calibration | the replica against its code, the termination at the pad's high and low levels, the divider's settling from enable, the comparator over 16 mismatch seeds, the logic on the model calibrating with each seed's offset and the measured settling, and the bias block's start-up | term_error_pct, cal_wait_ratio, bias_wait_ratio |
 | cal_loop | termcal through d_cosim (Icarus) on the transistor replica, divider and comparator with the 600 ohm reference, from cal_enable low, nominal comparator, and the model's calibration at the same corner | cal_loop_term_error_pct, cal_loop_code_error |
-| lane | the block benches that the model needs, the logic on the model for both codes, then one transistor run of the whole lane with PRBS7 through the channel: 127 counted bits at the model's code, then 127 at the lowest code reaching 6 dB at the pad | lane_bits, lane_errors, eye_height_mv, eye_width_ui, energy_pj_per_bit, model_height_error_pct, model_width_error_pct, stat_eye_width_ui, supply_ripple_mvpp |
+| lane | the block benches that the model needs (the launch path twice, the second with vdd 10 mV up), the logic on the model for both codes, then one transistor run of the whole lane with PRBS7 through the channel: 127 counted bits at the model's code, then 127 at the lowest code reaching 6 dB at the pad; the model once more on the lane's own bits and window, and the AMI model on the model's channel | lane_bits, lane_errors, eye_height_mv, eye_width_ui, energy_pj_per_bit, model_height_error_pct, model_width_error_pct (the model on the lane's bits and window against the transistors), stat_eye_width_ui, supply_ripple_mvpp, and ami_height_error_pct and ami_width_error_pct, printed |
 | mismatch_timing | the phase buffers, main mux and main predriver over a few UI, and the retimer's window, nominal and over 16 seeds | pre_eye_width_lost_ps, rt_setup_margin_ps, rt_hold_margin_ps, phase_spacing_error_nominal_ps |
 | mismatch_driver | the driver's currents at every code and data state in one DC sweep, the termination legs and the replica, nominal and over 16 seeds, with nominal pad transients at codes 0, 16 and 20 and the seeds' own pad transients at codes 0 and 20 on the three worst seeds | seed_deemph_max_db, seed_deemph_step_db, seed_deemph_reversals, seed_launch_swing_vppd, seed_term_error_pct, seed_data_state_difference_pct |
 | mismatch_bias | the bias block's replica loops, nominal and over 16 seeds | bias_pre_room_mv, bias_mux_room_mv, bias_pre_error_mv, bias_mux_error_mv |
@@ -263,6 +265,7 @@ transistors on the lane's own bits and counted window.
 | `rtl/` | the logic and the serializer, with their Icarus benches |
 | `synth/` | the serializer's synthesis to a kit-cell SPICE netlist |
 | `model/` | the link model, its tests and the logic bench around it |
+| `ami/` | the AMI model of the de-emphasis, its .ami file and the far-end step tool of its check |
 | `channel/` | the package line: analytic model, ladder generator, generated ladder and its test |
 | `meas/` | measurement library and `mite_measure` (eye, errors, energy, ripple, pattern figures) |
 | `scripts/` | `mite_bench` (sign-off benches), `run_deck` (one deck at one corner), `cal_tables.py` (replica tables for the logic bench), `mismatch.py` |
