@@ -751,6 +751,22 @@ Bias loops
   corner. The loop-break AC runs behind this (not a committed bench) gave 58 degrees of phase
   margin at ss_hot for the predriver loop and 65 for the mux loop.
 
+Flow
+----
+
+- **The reset timed on clk2g could not hold.** Repair after the clock tree stalled at -99.8 ps
+  of hold on rst_n into the clk500 registers, which sit a divider's delay behind clk2g. rst_n
+  is the logic's synchronous reset, so it is now timed on clk500.
+- **A constraint edited during a run rebuilt the flow from synthesis.** The stage times of
+  that run were wrong, so the script now starts every run from a clean work area.
+- **Several corners in one session time the divided clock wrongly.** The flow repairs with
+  both corners loaded, which gives clk500 the slow corner's latency at the fast one. The
+  printed slack comes from a session for each corner on the routed layout.
+- **The logic gets no reset in the flow's top.** The serializer's synchronous reset holds its
+  divider, so clk500 stays low while rst_n is low and the logic's synchronous reset sees no
+  clock edge. The benches clock the logic from their own clk500 and do not show it. It is
+  listed in ``signoff/pending`` and not fixed.
+
 Sign-off run time
 -----------------
 

@@ -159,7 +159,7 @@ the named corner. The seeded benches run as `scripts/mite_bench mismatch_timing 
 `signoff run signoff/mite.toml` runs the project's benches at every corner and holds each
 figure to the locked limits of the specification. The configuration includes the locked
 limits, lists the leaf blocks as cells and runs eight command benches through
-`scripts/mite_bench`:
+`scripts/mite_bench`, and the flow:
 
 | bench | what it runs at each corner | figures |
 |---|---|---|
@@ -171,6 +171,7 @@ limits, lists the leaf blocks as cells and runs eight command benches through
 | mismatch_driver | the driver's currents at every code and data state in one DC sweep, the termination legs and the replica, nominal and over 16 seeds, with nominal pad transients at codes 0, 16 and 20 and the seeds' own pad transients at codes 0 and 20 on the three worst seeds | seed_deemph_max_db, seed_deemph_step_db, seed_deemph_reversals, seed_launch_swing_vppd, seed_term_error_pct, seed_data_state_difference_pct |
 | mismatch_bias | the bias block's replica loops, nominal and over 16 seeds | bias_pre_room_mv, bias_mux_room_mv, bias_pre_error_mv, bias_mux_error_mv |
 | logic | once: the logic bench around the model, the Icarus logic bench and the Icarus reset test | failures, cases, reset_unknown_bits |
+| flow | once: `flow/run_flow`, the logic and the serializer through the kit's stock OpenROAD flow, timed after routing at its slow and fast library corners with a 5% derate | setup_slack_ns, hold_slack_ns, route_violations |
 
 Mismatch is a threshold offset of 10 mV sigma drawn for every device instance over the fixed
 seeds 1 to 16, so a device written as parallel instances averages its draws. The seeded
@@ -189,11 +190,13 @@ corners, and the retimer's setup and hold), of the bias loops (at least 20 mV of
 loop's output) and of the driver (de-emphasis range, step and monotonicity, launch swing and
 termination to the specification's limits on the worst seed, and data_state_difference, the two
 data states' pad currents at code 0 within 5% of the switched current), and phase_spacing.
-Three faults are planted in copies of the project: fault_logic (the swapped search reads the
+Four faults are planted in copies of the project: fault_logic (the swapped search reads the
 comparator without inverting it, caught by the logic bench), fault_circuit_model (the
 replica's base leg copied without its factor of four, caught by the termination row through the
-model's calibration) and fault_circuit (the predriver loop's balance resistor written 20k
-instead of 200k, caught by the room row of the bias loops).
+model's calibration), fault_circuit (the predriver loop's balance resistor written 20k
+instead of 200k, caught by the room row of the bias loops) and fault_layout (the serializer's
+outputs budgeted on clk500 with the logic's outputs in the flow's constraints, caught by
+flow_setup).
 
 Only a run whose last line is SIGNOFF PASS is signed off. While rows are open the run ends
 SIGNOFF OPEN, and `signoff/pending` lists every open row and every part not yet built, each
@@ -235,6 +238,17 @@ A search that ends at 0 or 127, two searches more than 80 codes apart, or a time
 cal_fail. TERM then keeps the code of the last calibration that passed since reset. The reset
 code is loaded only when none has passed.
 
+## Flow
+
+`flow/run_flow` takes `flow/mite_digital.sv` (the logic on clk500 feeding the serializer on
+clk2g, with clk500 from the serializer's divider through one kit buffer) through the stock
+ASAP7 flow in `$FLOW_HOME` on four threads, in `build/flow/`. Synthesis maps at the slow
+corner, and the later stages repair against the slow and fast corners together. The
+constraints (`flow/mite_digital.sdc`) give clk2g at 500 ps, clk500 as a divide-by-4 clock on
+the buffer, a 5% derate and the port budgets against the clock that launches each port. The
+routed layout is then timed one corner at a time with its extracted parasitics, and the worst
+slack of the two corners is printed. The flow's `make lvs` is not used.
+
 ## Link model
 
 `model/` is C++17 around the Verilated logic. It reads a parameter file that the lane bench
@@ -268,6 +282,7 @@ transistors on the lane's own bits and counted window.
 | `ami/` | the AMI model of the de-emphasis, its .ami file and the far-end step tool of its check |
 | `channel/` | the package line: analytic model, ladder generator, generated ladder and its test |
 | `meas/` | measurement library and `mite_measure` (eye, errors, energy, ripple, pattern figures) |
+| `flow/` | the logic's OpenROAD flow script, its configuration and constraints |
 | `scripts/` | `mite_bench` (sign-off benches), `run_deck` (one deck at one corner), `cal_tables.py` (replica tables for the logic bench), `mismatch.py` |
 | `signoff/` | configuration, the copied lock and the pending list |
 | `tests/` | test inputs (`cases/`), planted faults (`faults/`) and the start-up script's tests |
