@@ -1,6 +1,6 @@
 CORNER ?= tt
 
-.PHONY: all meas channel netlist model ami python test launch calibration lane cal-loop logic step-check wire-loads crossed mismatch-driver signoff clean
+.PHONY: all meas channel netlist model ami python ibis test launch calibration lane cal-loop logic step-check wire-loads crossed mismatch-driver signoff clean
 
 all: meas channel netlist model ami python
 
@@ -63,6 +63,10 @@ mismatch-driver: all
 	status=0; for corner in tt ss_cold ss_hot ff_cold ff_hot; do \
 	  scripts/mite_bench mismatch_driver --corner $$corner || status=1; \
 	done; exit $$status
+
+# the IBIS model of the pads at tt, ss_hot and ff_cold, about 210 CPU s; writes ibis/mite_tx.ibs
+ibis: all
+	scripts/write_ibis.py
 
 logic: all
 	scripts/mite_bench logic

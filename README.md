@@ -280,6 +280,7 @@ transistors on the lane's own bits and counted window.
 | `synth/` | the serializer's synthesis to a kit-cell SPICE netlist |
 | `model/` | the link model, its tests and the logic bench around it |
 | `ami/` | the AMI model of the de-emphasis, its .ami file and the far-end step tool of its check |
+| `ibis/` | the IBIS model of the pads, written by `scripts/write_ibis.py` (`make ibis`) from transistor benches at tt, ss_hot and ff_cold |
 | `channel/` | the package line: analytic model, ladder generator, generated ladder and its test |
 | `meas/` | measurement library and `mite_measure` (eye, errors, energy, ripple, pattern figures) |
 | `flow/` | the logic's OpenROAD flow script, its configuration and constraints |
