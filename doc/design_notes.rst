@@ -767,6 +767,24 @@ Flow
   clock edge. The benches clock the logic from their own clk500 and do not show it. It is
   listed in ``signoff/pending`` and not fixed.
 
+IBIS and AMI views
+------------------
+
+- **The off-state sweep read the wrong supply.** ``$&vdd`` after the AC run read that plot's
+  node vdd (0 V). The supply's vector in the control block is now named ``rail``.
+- **The pulldown table reversed by a few uA** at the default tolerances, from the difference
+  of two sweeps. The sweeps now run at reltol 1e-5, abstol 1e-13 and vntol 1e-8, and with the
+  tighter sweeps single points lost convergence at ff_cold and tt ("trouble with node iref")
+  until rshunt 1e12 and itl2 200 were both set.
+- **The fixture level at ss_hot lies above vdd.** The generator searched 0 V to vdd for the
+  level the fixture sets, but the high level at ss_hot is 0.680 V on a 0.665 V supply. It now
+  searches the whole table.
+- **pyibis-ami's initializer kept plain floats.** Its keyword arguments are not turned into
+  the ctypes values that the library call needs, so the AMI check sets the sample interval,
+  bit time and response through its properties.
+- **The AMI library exported the C++ runtime.** Linked in for older simulators, the runtime's
+  symbols were all exported, so a linker list now exports the three AMI functions alone.
+
 Sign-off run time
 -----------------
 
