@@ -252,20 +252,25 @@ the item stands in ``signoff/pending``.
    * - T6
      - The model's current edge is read from the drain current, faster than the pad.
      - serious
-     - Partly built: the model takes the pad voltage step of ``benches/launch_path.sp`` (the
-       driver at code 0 behind its own mux and predrivers, into the reference load) at each
-       corner. In the sign-off run of 08b8332 (schematic transistors, 127 counted bits a corner)
-       the model stands 5.6 to 12.7% above the transistor lane on height; the aim of 8% is met
-       at ss_cold and ss_hot only.
-     - model_eye_height at every corner; model_edge stays in ``signoff/pending`` for the aim.
+     - Built: the model takes the pad voltage step of ``benches/launch_path.sp`` (the driver at
+       code 0 behind its own phase buffers, mux and predrivers, into the reference load) at each
+       corner, and the lane bench compares it with the transistors on the lane's own bits and
+       counted window. On the block benches of 4b1b23c against the transistor lanes of the
+       sign-off run of 08b8332 (schematic transistors, 127 counted bits) it stands 1.9 to 7.8%
+       above them on height.
+     - model_eye_height at every corner; model_edge stays in ``signoff/pending`` until a
+       sign-off run shows the aim of 8%.
    * - T7
      - The model carries none of the clock path's timing.
      - serious
-     - Partly built: the data-dependent delay, from the mux output's settling in
-       ``benches/launch_path.sp``, moves each model edge; the duty cycle, the phase spacing, the
-       branches' own delays and the clock path's delay per volt are not built. In the sign-off
-       run of 08b8332 the model's width stands 4.9 to 12.8% above the transistor lane's.
-     - model_eye_width and stat_eye_width_ui; model_timing stays in ``signoff/pending``.
+     - Built: the model fits the launch path's 17 pad crossings for an offset on each mux
+       branch and a duty error, moves each edge by the mux output's settling, and takes the
+       launch path's delay against vdd into the supply term. The sweep runs every code on the
+       same bits and draws, and the statistical eye carries the run's deterministic edges, is
+       drawn as a bathtub and never exceeds the noise-free width. On the same runs the width
+       stands 2.0 to 3.9% from the transistors.
+     - model_eye_width and stat_eye_width_ui; model_timing stays in ``signoff/pending`` until a
+       sign-off run shows the aim of 8%.
    * - T8
      - The mux tails left saturation at ss_hot, unseen by any row.
      - moderate
