@@ -120,6 +120,433 @@ The tables below are written by ``scripts/results_table.py`` from a sign-off run
 lane logs, and the run is named in their first line.
 
 .. results:begin
+Figures from the sign-off run of commit 4a4b2a3 (``.ci/run`` on a fresh clone, 2026-12-23), which ended SIGNOFF OPEN with driver_current its one open row, schematic transistor simulation in ngspice and the link model, as
+the last column says. The worst corner is shown. A row marked not built stands in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - figure
+     - worst
+     - limit
+     - corner
+     - from
+   * - prbs_typical
+     - PRBS7 through pads and channel, errors at the far-end slicer, transistors
+     - 0 errors
+     - at most 0
+     - tt
+     - transistors
+   * - prbs_corners
+     - PRBS7 through pads and channel, errors at the far-end slicer, transistors
+     - 0 errors
+     - at most 0
+     - every corner
+     - transistors
+   * - prbs_bits
+     - bits compared at the far-end slicer in one lane run, transistors
+     - 127 bits
+     - at least 127
+     - every corner
+     - transistors
+   * - eye_height
+     - far-end differential eye height at the chosen de-emphasis, transistors
+     - 130 mV
+     - at least 60
+     - ss_hot
+     - transistors
+   * - eye_width
+     - far-end differential eye width at the chosen de-emphasis, transistors
+     - 0.792 UI
+     - at least 0.55
+     - ss_hot
+     - transistors
+   * - energy
+     - energy per bit of the lane with its phase buffers, transistors
+     - 0.667 pJ/bit
+     - at most 2.4
+     - tt
+     - transistors
+   * - ripple
+     - die supply ripple while sending PRBS7 at 6 dB de-emphasis, transistors
+     - 4.87 mVpp
+     - at most 20
+     - ff_cold
+     - transistors
+   * - launch_swing
+     - launch swing at the pad into the bench load at 0 dB de-emphasis, transistors
+     - 0.37 Vppd
+     - at least 0.3
+     - ss_hot
+     - transistors
+   * - deemphasis_range
+     - largest de-emphasis at the pad, transistors
+     - 8.03 dB
+     - at least 6
+     - ss_hot
+     - transistors
+   * - deemphasis_step
+     - largest step between adjacent de-emphasis codes at the pad, transistors
+     - 0.653 dB
+     - at most 1.0
+     - ff_cold
+     - transistors
+   * - deemphasis_monotonic
+     - de-emphasis steps that do not increase, transistors
+     - 0 steps
+     - at most 0
+     - every corner
+     - transistors
+   * - termination
+     - worst termination error from 50 ohm after calibration, at the pad's high and low data levels and over the comparator seeds, transistors
+     - 1.02 %
+     - at most 8
+     - ss_hot
+     - transistors
+   * - model_eye_height
+     - model against transistors on far-end eye height
+     - 10.7 %
+     - at most 20
+     - ff_cold
+     - model against transistors
+   * - model_eye_width
+     - model against transistors on far-end eye width
+     - 4.3 %
+     - at most 20
+     - ff_hot
+     - model against transistors
+   * - statistical_eye_width
+     - estimated far-end eye width at 1e-12 from the model, with its stated random jitter and supply noise
+     - 0.685 UI
+     - at least 0.35 (stretch)
+     - ff_hot
+     - model, estimate
+   * - logic_bench
+     - self-checking logic bench around the model
+     - 0 failures
+     - at most 0
+     - tt
+     - logic on the model, Icarus
+   * - logic_cases
+     - cases run by the logic bench, one of them a calibration that cannot succeed
+     - 52 cases
+     - at least 2
+     - tt
+     - logic on the model, Icarus
+   * - logic_reset
+     - output bits unknown after reset in Icarus
+     - 0 bits
+     - at most 0
+     - tt
+     - logic on the model, Icarus
+   * - flow_setup
+     - worst setup slack of the routed logic at the slow and fast corners with 5% derate
+     - 0.0207 ns
+     - at least 0
+     - tt
+     - routed logic, OpenROAD flow at its slow and fast libraries
+   * - flow_hold
+     - worst hold slack of the routed logic at the slow and fast corners with 5% derate
+     - 0.0193 ns
+     - at least 0
+     - tt
+     - routed logic, OpenROAD flow at its slow and fast libraries
+   * - flow_routing
+     - violations left after detailed routing of the logic
+     - 0 violations
+     - at most 0
+     - tt
+     - routed logic, OpenROAD flow at its slow and fast libraries
+   * - predriver_load_rises
+     - predriver load impedance at 10 GHz over DC, transistors
+     - 1.05 ratio
+     - at least 1.0
+     - ss_hot
+     - transistors
+   * - pad_impedance
+     - pad impedance with the driver on, both states, at the lowest level of a 7-bit run at code 0, from 50 ohm, transistors
+     - 3.76 %
+     - at most 8
+     - ss_hot
+     - transistors
+   * - tail_headroom
+     - smallest Vds above Vdsat of every driver and predriver tail unit, every code and data state at DC, and of the mux tails at mid-bit in the mux transient, transistors
+     - 47 mV
+     - at least 30
+     - ss_hot
+     - transistors
+   * - driver_current
+     - total driver current at code 0 from the ideal 100 uA reference, error from 8 mA, transistors
+     - 10.7 %
+     - at most 5
+     - ff_hot
+     - transistors
+   * - bias_wait
+     - sequencer bias wait over the bias block's worst settling time from a supply ramp, transistors
+     - 2.61 ratio
+     - at least 2
+     - ss_hot
+     - transistors
+   * - cal_wait
+     - termcal's reference wait over the divider's settling from enable to a quarter of a code at the comparator, transistors
+     - 2.81 ratio
+     - at least 2
+     - ss_hot
+     - transistors
+   * - mismatch_eye_width
+     - eye width at the predriver output lost to mismatch on the phase buffers, main mux and main predriver, worst seed against nominal; the far-end eye row's 0.55 UI against the nominal far-end width of 0.800 UI at ss_hot in the sign-off run of commit 28dcedd (schematic transistors) leaves (0.800 - 0.55) x 62.5 ps = 15.6 ps, transistors
+     - 8.71 ps
+     - at most 15.6
+     - ss_cold
+     - transistors
+   * - mismatch_retimer_setup
+     - retimer setup margin against the serializer's data, worst seed, transistors
+     - 72.8 ps
+     - at least 0
+     - ss_hot
+     - transistors
+   * - mismatch_retimer_hold
+     - retimer hold margin against the serializer's data, worst seed, transistors
+     - 111 ps
+     - at least 0
+     - ff_hot
+     - transistors
+   * - phase_spacing
+     - largest departure of adjacent phase edges at the mux from 62.5 ps with no mismatch, transistors
+     - 0.0778 ps
+     - at most 2
+     - ss_hot
+     - transistors
+   * - seed_deemphasis_range
+     - de-emphasis at code 20, worst seed, the worse of the nominal pad transient plus each seed's change in the DC unit currents and, on the three worst seeds of that screen, the seed's own pad transient, transistors
+     - 7.66 dB
+     - at least 6
+     - ss_hot
+     - transistors
+   * - seed_deemphasis_step
+     - largest de-emphasis step over codes 0 to 20, worst seed, nominal pad transients plus each seed's DC change, moved onto the seed's own pad transients at codes 0 and 20 on the three worst seeds where that is worse, transistors
+     - 0.893 dB
+     - at most 1
+     - ff_cold
+     - transistors
+   * - seed_deemphasis_monotonic
+     - de-emphasis reversals over codes 0 to 20, worst seed, transistors
+     - 0 steps
+     - at most 0
+     - every corner
+     - transistors
+   * - seed_launch_swing
+     - launch swing at code 0, worst seed, the worse of the nominal pad swing times each seed's switched DC current over nominal and, on the three worst seeds of that screen, the seed's own pad transient, transistors
+     - 0.344 Vppd
+     - at least 0.3
+     - ss_cold
+     - transistors
+   * - seed_termination
+     - pad legs at the seeded replica's nearest code, high and low data levels, from 50 ohm, worst seed, transistors
+     - 1.55 %
+     - at most 8
+     - ss_hot
+     - transistors
+   * - data_state_difference
+     - difference of the two data states' pad currents in long runs at code 0, in % of the switched current, worst seed, transistors
+     - 2.33 %
+     - at most 5
+     - ss_hot
+     - transistors
+   * - bias_pre_room
+     - room of the predriver replica loop's output before its error grows by 2 mV, worst of nominal and seeds, transistors
+     - 29 mV
+     - at least 20
+     - ss_hot
+     - transistors
+   * - bias_mux_room
+     - room of the mux replica loop's output before its error grows by 2 mV, worst of nominal and seeds, transistors
+     - 25.2 mV
+     - at least 20
+     - ss_hot
+     - transistors
+   * - cal_loop_termination
+     - pad leg at the code that termcal found through d_cosim on the replica, divider and comparator with the nominal comparator, worst of the high and low data levels, from 50 ohm, transistors
+     - 1.02 %
+     - at most 8
+     - ss_hot
+     - transistors
+   * - cal_loop_code
+     - code found by the loop on transistors against the model's calibration at the same corner, nominal comparator
+     - 1 codes
+     - at most 2
+     - ss_cold, ff_cold
+     - transistors
+
+The lane at each corner, from the same run. Each lane run compares 127 bits after its
+lead-in at the chosen code, then steps the de-emphasis code and compares 127 more in its
+ripple window, so it shows the eye but proves no low error rate.
+The model's eye carries its stated 0.5 ps rms random jitter and 20 mVpp supply ripple, and
+its width at 1e-12 is an estimate under those assumptions and the run's deterministic edges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - errors
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - bits compared
+     - 127
+     - 127
+     - 127
+     - 127
+     - 127
+   * - bits simulated
+     - 339
+     - 339
+     - 339
+     - 339
+     - 339
+   * - lead-in (ns)
+     - 3.9
+     - 3.9
+     - 3.9
+     - 3.9
+     - 3.9
+   * - eye height (mV)
+     - 143
+     - 139
+     - 130
+     - 147
+     - 147
+   * - eye width (UI)
+     - 0.792
+     - 0.816
+     - 0.792
+     - 0.736
+     - 0.744
+   * - energy (pJ/bit)
+     - 0.667
+     - 0.582
+     - 0.639
+     - 0.728
+     - 0.825
+   * - de-emphasis code (model sweep)
+     - 12
+     - 12
+     - 13
+     - 11
+     - 14
+   * - termination code (logic on the model)
+     - 70
+     - 43
+     - 39
+     - 100
+     - 99
+   * - model eye height (mV)
+     - 159
+     - 148
+     - 139
+     - 170
+     - 161
+   * - model eye width (UI)
+     - 0.808
+     - 0.808
+     - 0.824
+     - 0.808
+     - 0.8
+   * - model eye width with no random jitter or ripple (UI)
+     - 0.84
+     - 0.84
+     - 0.848
+     - 0.84
+     - 0.84
+   * - model on the lane's bits and window: eye height (mV)
+     - 152
+     - 141
+     - 133
+     - 162
+     - 155
+   * - model on the lane's bits and window: eye width (UI)
+     - 0.776
+     - 0.784
+     - 0.776
+     - 0.76
+     - 0.776
+   * - model eye width at 1e-12, estimate (UI)
+     - 0.723
+     - 0.725
+     - 0.715
+     - 0.717
+     - 0.685
+   * - bits run by the model at the chosen code
+     - 1350
+     - 1350
+     - 1350
+     - 1350
+     - 1350
+   * - CPU s a simulated bit
+     - 6.53
+     - 6.6
+     - 6.35
+     - 6.89
+     - 6.67
+   * - ripple window: lowest code reaching 6 dB at the pad
+     - 17
+     - 17
+     - 17
+     - 16
+     - 16
+   * - ripple window: die supply ripple (mVpp)
+     - 4.71
+     - 4.49
+     - 3.62
+     - 4.87
+     - 4.75
+   * - ripple window: errors in its 127 bits
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ripple window: eye height (mV)
+     - 139
+     - 130
+     - 130
+     - 148
+     - 152
+   * - ripple window: eye width (UI)
+     - 0.856
+     - 0.888
+     - 0.872
+     - 0.8
+     - 0.784
+
+Open items
+----------
+
+Every item left open in ``signoff/pending`` after that run, with its reason:
+
+- ``mismatch_coverage``: the timing bench seeds the main mux and predriver but not the post path, and the driver and timing benches keep the bias block nominal; the bias block's own seeds are run alone (mismatch_bias)
+- ``lane_cpu``: the lane (one run of 339 bits, 127 counted at the model's code and 127 in the ripple window) took 5.60 to 6.01 CPU seconds a simulated bit at a 2 ps maximum step and 10.29 at ff_cold, where the 2 ps run stops and the bench repeats it at 1 ps, in the sign-off run of 036c462 with eight or more runs on the machine (2.24 to 2.28 in that of 28dcedd with 192 bits); the aim is 1; attempts recorded in the design notes: the transient operating point (213 to 192 bits), the 2 ps step, a 3 ps step that stopped, and the lane and ripple in one run
+- ``bias_error``: the bias replica loops hold their targets within 13.3 mV (predriver loop, ff_hot) and 12.6 mV (mux loop) over the 16 seeds in the mismatch_bias runs of 655fa00 (schematic transistors), against the plan's aim of a few mV; the error is the first stage's offset, mostly the input pair's, and a larger pair would slow the bench; the room rows hold with 29.0 and 26.3 mV at ss_hot in the same runs; draws beyond the 16 fixed seeds were not run
+- ``replica_room``: the replica's room to code 0 at ss_hot is 23.24 mV against the plan's 25 mV (calibration bench at ss_hot on the netlist of 7697435, schematic transistors; the replica has not changed since), because the trim tops out about 38 codes from the target there; the searches do not saturate and the termination row holds
+- ``edge_budget``: the mux edge in benches/mux8.sp is 27.06 ps at ss_hot and 29.68 ps at ff_hot on 1666af0 with the 208-fin switches (26.24 and 28.31 ps before), against the plan's 25 ps; the predriver edge was 26.9 ps at ff_hot and up to 46 ps on the worst seed at ff_cold in earlier runs, and 25.1 ps at the crossed corner ss, 125 C, 0.665 V with the passives 20% low in the crossed record; the far-end eye holds at every corner
+- ``crossed_term_switch``: at the crossed corner ss, 125 C, 0.665 V with the passives 20% low, the termination switch is 16.8% of a leg's resistance against the 15% design rule (11.75% at ss_hot), because the trim resistors follow rscale and the slow, hot PMOS switch does not; the calibrated code moves to 97 and the termination still calibrates
+- ``ci_time``: the sign-off run of 4a4b2a3 on this machine's 8 cores used 34,373 CPU s of ngspice in its spec stage (lane 14,386, mismatch_driver 6,109 of which 2,097 at ff_cold with its retries, launch 5,959, mismatch_timing 3,934, calibration 2,286, cal_loop 1,207, mismatch_bias 491) and the flow about 8 minutes on 4 threads; the spec stage took 5,725 s and the faults 1,236 s, 116 minutes of sign-off in all, against the aim of 30 minutes; on a 2-core machine the ngspice alone is about 34,000 / 2 s, some 290 minutes, over CI's 120; the lane now runs the launch path twice a corner (the second with vdd 10 mV up) to 1.8 ns; attempts recorded in the design notes: the lane and ripple in one run, the pad transients at 1 ps, the comparator's divider at a quarter of its resistance with a 32-cycle wait
+- ``seed_replica_retries``: the seeded replica deck (benches/term_replica.sp with the seeds' cells) loses its operating point at the cold corners on some seeds with enable_b held low by its node set: at ss_cold seeds 5, 13 and 14 pass only when run again with KLU, and at ff_cold seeds 8 and 12 with KLU and seeds 7, 10 and 13 only with a 1e12 ohm shunt on every node (1 pA against about 1 mV a code); the deck's node set on enable_b has not been looked at; the seeded driver deck (benches/seed_driver.sp) at ff_cold passes on seeds 6, 11, 12 and 14 only when run again with KLU (mismatch_driver at ff_cold on b3ea6e3)
+- ``crossed_rerun``: the crossed-corner record (doc/crossed_corners.rst) was run again on the final netlists with scripts/crossed.py --jobs 4: driver_dc did not run at x_ss_cold_r08 (ngspice exit 1; it runs at ss_cold), replica_room reads 23.24 mV at ss_hot (listed above) and the termination switch 16.78% at x_ss_hot_r08 (crossed_term_switch); the driver_dc failure at x_ss_cold_r08 is not mended
+- ``model_edge``: the aim of 8% on model_eye_height is missed at ff_cold: in the sign-off run of 4a4b2a3 (schematic transistors, 127 counted bits, the model on the lane's own bits and window) the model stands 6.17% from the transistors at tt, 1.88% at ss_cold, 2.20% at ss_hot, 10.71% at ff_cold (162.4 against 146.7 mV at code 11) and 5.90% at ff_hot; at ff_cold the transistor lane loses 3.8 mV from code 12 to code 11 while the model keeps 162 mV, and the cause was not found; the eight mux branches' own amplitudes (about 1 mV either way at the pad) are not in the model
+- ``divider_offset``: with the comparator clocking, the reference divider settles 0.36 to 0.92 mV above the replica_ref_v of the DC replica bench (0.5 to 0.8 of a code, calibration benches of 142633d, schematic transistors); the model adds the measured excess to the DC level, so this offset is not in the model's calibration; the loop closed on transistors lands on the model's code at tt and ss_hot (cal_loop on 7697435)
+- ``predriver_sink_replica``: the predriver's offset sinks (8 x 15 fins a side, gate at 0.40 vdd) are not copied in the bias block's predriver replica, so the replica regulates the load for the tail alone and the predriver swing sits above its 0.25 V target (0.37 V at ff_hot from benches/driver_dc.sp on the netlist of 5cb767f, schematic transistors); the sinks also add about 1 mA at tt to the supply; a sink copy in the replica half-cell is not built
+- ``mite:spec:driver_current``: the driver's local bias chain is the mirror of the earlier netlist, so from the ideal 100 uA the total at code 0 is 8.03 mA at tt, 7.41 at ss_cold, 7.50 at ss_hot, 8.42 at ff_cold and 8.80 at ff_hot in the run of 28dcedd (up to 10% from 8 mA, row 5%), with the steering switches now 64 fins; three attempts are recorded in the design notes: a wide-swing PMOS cascode (3 to 9% high at ff_hot), an amplifier holding the reference's cascode at the unit gate line (4% low at ff_hot), and an amplifier holding it at nbias with a main-pair replica under the unit diode, which held the total within 3% in driver_dc but whose 2 pF loop settled so slowly that the lane's pad swing drifted over its run (sign-off run of 036c462: eye 86 mV at tt and model_eye_height 93% off), so that chain was taken out again
+- ``logic_reset_clock``: the serializer's synchronous reset holds its divider, so clk500 stays low while rst_n is low and the logic's synchronous reset on clk500 sees no edge when both take the same rst_n, as in the flow's top (flow/mite_digital.sv); the logic bench and the Icarus reset test clock the logic from their own clk500, so they do not show it; found in the flow's top, not fixed
 .. results:end
 
 Plots

@@ -418,7 +418,12 @@ Link model
   read 152.1 mV and 0.776 UI against 143.2 mV and 0.792 UI at tt (6.2% and 2.0%), 133.3 mV and
   0.776 UI against 130.4 mV and 0.792 UI at ss_hot (2.2% and 2.0%), and 155.8 mV and 0.760 UI
   against 144.5 mV and 0.744 UI at ff_hot (7.8% and 2.2%). The model's settled eye over 1270
-  bits stays its own figure and chooses the code.
+  bits stays its own figure and chooses the code. In the sign-off run of 4a4b2a3, where the
+  fair sweep chose code 11 at ff_cold and 14 at ff_hot, the model stood 1.9 to 6.2% from the
+  transistors on height at four corners and 10.7% at ff_cold, and 2.0 to 4.3% on width at
+  every corner. At ff_cold the transistor lane fell from 150.5 mV at code 12 to 146.7 mV at
+  code 11 while the model stayed at 162 mV, so the model's eye there follows the de-emphasis
+  code more weakly than the transistors' does. Its cause was not found.
 - **A duty error does not always narrow the eye by itself.** The first known-answer test gave
   a 4 ps duty error at code 12 through the lossy line and found the eye 4 ps narrower one way
   and 1 ps the other. Two causes: at code 12 the de-emphasis already spreads the crossings,

@@ -255,11 +255,10 @@ the item stands in ``signoff/pending``.
      - Built: the model takes the pad voltage step of ``benches/launch_path.sp`` (the driver at
        code 0 behind its own phase buffers, mux and predrivers, into the reference load) at each
        corner, and the lane bench compares it with the transistors on the lane's own bits and
-       counted window. On the block benches of 4b1b23c against the transistor lanes of the
-       sign-off run of 08b8332 (schematic transistors, 127 counted bits) it stands 1.9 to 7.8%
-       above them on height.
-     - model_eye_height at every corner; model_edge stays in ``signoff/pending`` until a
-       sign-off run shows the aim of 8%.
+       counted window. In the sign-off run of 4a4b2a3 (schematic transistors, 127 counted bits)
+       it stands 1.9 to 6.2% from them on height at four corners and 10.7% at ff_cold.
+     - model_eye_height at every corner (lane bench of that run); model_edge stays in
+       ``signoff/pending`` for the aim of 8% at ff_cold.
    * - T7
      - The model carries none of the clock path's timing.
      - serious
@@ -267,10 +266,9 @@ the item stands in ``signoff/pending``.
        branch and a duty error, moves each edge by the mux output's settling, and takes the
        launch path's delay against vdd into the supply term. The sweep runs every code on the
        same bits and draws, and the statistical eye carries the run's deterministic edges, is
-       drawn as a bathtub and never exceeds the noise-free width. On the same runs the width
-       stands 2.0 to 3.9% from the transistors.
-     - model_eye_width and stat_eye_width_ui; model_timing stays in ``signoff/pending`` until a
-       sign-off run shows the aim of 8%.
+       drawn as a bathtub (``doc/bathtub.png``, ss_hot) and stays below the noise-free width.
+       In the sign-off run of 4a4b2a3 the width stands 2.0 to 4.3% from the transistors.
+     - model_eye_width and stat_eye_width_ui at every corner (lane bench of that run).
    * - T8
      - The mux tails left saturation at ss_hot, unseen by any row.
      - moderate

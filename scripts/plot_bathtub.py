@@ -2,6 +2,7 @@
 """Draw the bathtub of the model's statistical eye from the bathtub file that mite_model writes
 in a lane run (--bathtub), with the jitter and noise it assumes (needs numpy and matplotlib)."""
 import argparse
+import textwrap
 
 import matplotlib
 matplotlib.use("Agg")
@@ -53,7 +54,7 @@ def main():
     axis.set_title(args.title, fontsize=9)
     assumed = [note for note in notes if note.startswith("random jitter")]
     if assumed:
-        axis.text(0.02, 0.03, assumed[0], transform=axis.transAxes, fontsize=7)
+        axis.text(0.03, 0.04, textwrap.fill(assumed[0], 48), transform=axis.transAxes, fontsize=7)
     axis.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(args.output)

@@ -51,7 +51,7 @@ def main():
     axis.axhline(0, color="gray", linewidth=0.8)
     axis.set_xlabel("time from the slicer (ps)")
     axis.set_ylabel("far-end differential (mV)")
-    axis.set_title(args.title)
+    axis.set_title(args.title, fontsize=9)
     axis.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(args.output)

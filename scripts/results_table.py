@@ -40,6 +40,8 @@ def source_of(figure, netlist):
         return "model, estimate"
     if figure.startswith("logic."):
         return "logic on the model, Icarus"
+    if figure.startswith("flow."):
+        return "routed logic, OpenROAD flow at its slow and fast libraries"
     return "transistors" if netlist == "schematic" else netlist
 
 
@@ -139,7 +141,7 @@ def main():
     sheet = [line.replace("`", "``") for line in intro] + restructured(rows_header, rows_table)
     sheet += [line.replace("`", "``") for line in lane_intro] + restructured(lane_header, lanes)
     sheet += ["", "Open items", "----------", "",
-              "Every item of ``signoff/pending`` when the figures above were made, with its reason:", ""]
+              "Every item left open in ``signoff/pending`` after that run, with its reason:", ""]
     for line in pending_lines:
         key, _, reason = line.partition(" ")
         sheet.append(f"- ``{key}``: {reason.strip()}")

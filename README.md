@@ -41,7 +41,7 @@ stage and about 105 minutes in all. `signoff/pending` holds every row and block 
 built, with its figures.
 
 <!-- results:begin -->
-Figures from the sign-off run of commit 08b8332 (`.ci/run` on a fresh clone, 2026-12-22), which ended SIGNOFF OPEN with the three flow rows and driver_current open, schematic transistor simulation in ngspice and the link model, as
+Figures from the sign-off run of commit 4a4b2a3 (`.ci/run` on a fresh clone, 2026-12-23), which ended SIGNOFF OPEN with driver_current its one open row, schematic transistor simulation in ngspice and the link model, as
 the last column says. The worst corner is shown. A row marked not built stands in
 `signoff/pending`.
 
@@ -59,15 +59,15 @@ the last column says. The worst corner is shown. A row marked not built stands i
 | deemphasis_step | largest step between adjacent de-emphasis codes at the pad, transistors | 0.653 dB | at most 1.0 | ff_cold | transistors |
 | deemphasis_monotonic | de-emphasis steps that do not increase, transistors | 0 steps | at most 0 | every corner | transistors |
 | termination | worst termination error from 50 ohm after calibration, at the pad's high and low data levels and over the comparator seeds, transistors | 1.02 % | at most 8 | ss_hot | transistors |
-| model_eye_height | model against transistors on far-end eye height | 12.7 % | at most 20 | ff_cold | model against transistors |
-| model_eye_width | model against transistors on far-end eye width | 12.8 % | at most 20 | ff_cold | model against transistors |
-| statistical_eye_width | estimated far-end eye width at 1e-12 from the model, with its stated random jitter and supply noise | 0.792 UI | at least 0.35 (stretch) | ss_hot | model, estimate |
+| model_eye_height | model against transistors on far-end eye height | 10.7 % | at most 20 | ff_cold | model against transistors |
+| model_eye_width | model against transistors on far-end eye width | 4.3 % | at most 20 | ff_hot | model against transistors |
+| statistical_eye_width | estimated far-end eye width at 1e-12 from the model, with its stated random jitter and supply noise | 0.685 UI | at least 0.35 (stretch) | ff_hot | model, estimate |
 | logic_bench | self-checking logic bench around the model | 0 failures | at most 0 | tt | logic on the model, Icarus |
 | logic_cases | cases run by the logic bench, one of them a calibration that cannot succeed | 52 cases | at least 2 | tt | logic on the model, Icarus |
 | logic_reset | output bits unknown after reset in Icarus | 0 bits | at most 0 | tt | logic on the model, Icarus |
-| flow_setup | worst setup slack of the routed logic at the slow and fast corners with 5% derate | not built | at least 0 | | |
-| flow_hold | worst hold slack of the routed logic at the slow and fast corners with 5% derate | not built | at least 0 | | |
-| flow_routing | violations left after detailed routing of the logic | not built | at most 0 | | |
+| flow_setup | worst setup slack of the routed logic at the slow and fast corners with 5% derate | 0.0207 ns | at least 0 | tt | routed logic, OpenROAD flow at its slow and fast libraries |
+| flow_hold | worst hold slack of the routed logic at the slow and fast corners with 5% derate | 0.0193 ns | at least 0 | tt | routed logic, OpenROAD flow at its slow and fast libraries |
+| flow_routing | violations left after detailed routing of the logic | 0 violations | at most 0 | tt | routed logic, OpenROAD flow at its slow and fast libraries |
 | predriver_load_rises | predriver load impedance at 10 GHz over DC, transistors | 1.05 ratio | at least 1.0 | ss_hot | transistors |
 | pad_impedance | pad impedance with the driver on, both states, at the lowest level of a 7-bit run at code 0, from 50 ohm, transistors | 3.76 % | at most 8 | ss_hot | transistors |
 | tail_headroom | smallest Vds above Vdsat of every driver and predriver tail unit, every code and data state at DC, and of the mux tails at mid-bit in the mux transient, transistors | 47 mV | at least 30 | ss_hot | transistors |
@@ -93,7 +93,7 @@ The lane at each corner, from the same run. Each lane run compares 127 bits afte
 lead-in at the chosen code, then steps the de-emphasis code and compares 127 more in its
 ripple window, so it shows the eye but proves no low error rate.
 The model's eye carries its stated 0.5 ps rms random jitter and 20 mVpp supply ripple, and
-its width at 1e-12 is an estimate under those assumptions.
+its width at 1e-12 is an estimate under those assumptions and the run's deterministic edges.
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -101,16 +101,19 @@ its width at 1e-12 is an estimate under those assumptions.
 | bits compared | 127 | 127 | 127 | 127 | 127 |
 | bits simulated | 339 | 339 | 339 | 339 | 339 |
 | lead-in (ns) | 3.9 | 3.9 | 3.9 | 3.9 | 3.9 |
-| eye height (mV) | 143 | 139 | 130 | 151 | 144 |
-| eye width (UI) | 0.792 | 0.816 | 0.792 | 0.752 | 0.744 |
-| energy (pJ/bit) | 0.667 | 0.582 | 0.639 | 0.729 | 0.825 |
-| de-emphasis code (model sweep) | 12 | 12 | 13 | 12 | 13 |
+| eye height (mV) | 143 | 139 | 130 | 147 | 147 |
+| eye width (UI) | 0.792 | 0.816 | 0.792 | 0.736 | 0.744 |
+| energy (pJ/bit) | 0.667 | 0.582 | 0.639 | 0.728 | 0.825 |
+| de-emphasis code (model sweep) | 12 | 12 | 13 | 11 | 14 |
 | termination code (logic on the model) | 70 | 43 | 39 | 100 | 99 |
-| model eye height (mV) | 159 | 148 | 138 | 170 | 162 |
-| model eye width (UI) | 0.84 | 0.856 | 0.856 | 0.848 | 0.832 |
-| model eye width at 1e-12, estimate (UI) | 0.803 | 0.802 | 0.792 | 0.808 | 0.803 |
+| model eye height (mV) | 159 | 148 | 139 | 170 | 161 |
+| model eye width (UI) | 0.808 | 0.808 | 0.824 | 0.808 | 0.8 |
+| model eye width with no random jitter or ripple (UI) | 0.84 | 0.84 | 0.848 | 0.84 | 0.84 |
+| model on the lane's bits and window: eye height (mV) | 152 | 141 | 133 | 162 | 155 |
+| model on the lane's bits and window: eye width (UI) | 0.776 | 0.784 | 0.776 | 0.76 | 0.776 |
+| model eye width at 1e-12, estimate (UI) | 0.723 | 0.725 | 0.715 | 0.717 | 0.685 |
 | bits run by the model at the chosen code | 1350 | 1350 | 1350 | 1350 | 1350 |
-| CPU s a simulated bit | 5.56 | 5.65 | 5.4 | 5.93 | 5.63 |
+| CPU s a simulated bit | 6.53 | 6.6 | 6.35 | 6.89 | 6.67 |
 | ripple window: lowest code reaching 6 dB at the pad | 17 | 17 | 17 | 16 | 16 |
 | ripple window: die supply ripple (mVpp) | 4.71 | 4.49 | 3.62 | 4.87 | 4.75 |
 | ripple window: errors in its 127 bits | 0 | 0 | 0 | 0 | 0 |
@@ -118,14 +121,13 @@ its width at 1e-12 is an estimate under those assumptions.
 | ripple window: eye width (UI) | 0.856 | 0.888 | 0.872 | 0.8 | 0.784 |
 <!-- results:end -->
 
-In that run the spec stage took 29 minutes and the whole sign-off 35 minutes on eight cores,
-with every bench inside its limit. The benches used 11,749 CPU seconds of ngspice in all (ripple
-3458, lane 3068, launch 1986, mismatch_timing 1254, mismatch_driver 1236, calibration 642,
-mismatch_bias 105). The lane at ff_cold is repeated at 1 ps because its 2 ps run stops, which is
-why it costs about twice as much a bit there. The faults stage caught all three faults in 389 s:
-fault_logic with 19 failures of the logic bench, fault_circuit with bias_pre_room at 6.9 mV at
-ss_hot, and fault_circuit_model with the termination at 21.8% at ss_hot. The run ended SIGNOFF
-OPEN, with the three flow rows open because the flow is not built yet.
+In that run the spec stage took 5,725 s and the faults 1,236 s on eight cores, 116 minutes of
+sign-off. The benches used 34,373 CPU seconds of ngspice (lane 14,386, mismatch_driver 6,109,
+launch 5,959, mismatch_timing 3,934, calibration 2,286, cal_loop 1,207, mismatch_bias 491),
+and the flow took 8.2 minutes on four threads. The faults stage caught all four faults. The run
+ended SIGNOFF OPEN with driver_current, which stands in `signoff/pending`, as its one open row.
+`.ci/run` itself exited 1 after it, because its time report found no time in the flow bench's
+log; the flow script now prints its run time.
 
 ## Set-up
 
