@@ -35,10 +35,10 @@ logic on clk500: registers, sequencer (reset, bias wait, calibration, driver on,
 
 ## Results
 
-The table below is made by `scripts/results_table.py` from the sign-off run of 08b8332, the
-present netlist, on this machine's 8 cores; that run used 28,989 CPU s of ngspice in its spec
-stage and about 105 minutes in all. `signoff/pending` holds every row and block not yet met or
-built, with its figures.
+The table below is made by `scripts/results_table.py` from the sign-off run of 4a4b2a3, the
+present netlist, on this machine's 8 cores, and the same script writes it into the datasheet
+(`doc/datasheet.rst`) with the open items. `signoff/pending` holds every row and block not yet
+met or built, with its figures.
 
 <!-- results:begin -->
 Figures from the sign-off run of commit 4a4b2a3 (`.ci/run` on a fresh clone, 2026-12-23), which ended SIGNOFF OPEN with driver_current its one open row, schematic transistor simulation in ngspice and the link model, as
@@ -308,8 +308,18 @@ peak, 1.6 ps in peak time and 0.2% in area. No compliance with any standard is c
 
 ## Eye
 
-The far-end eye at ss_hot, the slow corner with the smaller eye in the CI run of commit
-16e63e7, drawn by `scripts/plot_eye.py` from that run's waveform (schematic, 127 compared bits
-at the model's de-emphasis code 12 and the logic's termination code 39):
+The far-end eyes at tt and at ss_hot, the slow corner with the smaller eye, in the sign-off run
+of commit 4a4b2a3, drawn by `scripts/plot_eye.py` from that run's lane waveforms (schematic
+transistors, 127 compared bits, the model's de-emphasis codes 12 and 13 and the logic's
+termination codes 70 and 39):
+
+![far-end eye at tt](doc/eye_tt.png)
 
 ![far-end eye at ss_hot](doc/eye_ss_hot.png)
+
+The bathtub of the link model's statistical eye at ss_hot from the lane bench of the same run,
+drawn by `scripts/plot_bathtub.py`. It is a model estimate with 0.5 ps rms of random jitter,
+20 mVpp of supply ripple through the launch path's delay against vdd (0.86 ps peak to peak),
+the run's 685 deterministic data edges and no voltage noise:
+
+![bathtub at ss_hot](doc/bathtub.png)
