@@ -120,6 +120,7 @@ The tables below are written by ``scripts/results_table.py`` from a sign-off run
 lane logs, and the run is named in their first line.
 
 .. results:begin
+
 Figures from the sign-off run of commit 4a4b2a3 (``.ci/run`` on a fresh clone, 2026-12-23), which ended SIGNOFF OPEN with driver_current its one open row, schematic transistor simulation in ngspice and the link model, as
 the last column says. The worst corner is shown. A row marked not built stands in
 ``signoff/pending``.
@@ -547,6 +548,7 @@ Every item left open in ``signoff/pending`` after that run, with its reason:
 - ``predriver_sink_replica``: the predriver's offset sinks (8 x 15 fins a side, gate at 0.40 vdd) are not copied in the bias block's predriver replica, so the replica regulates the load for the tail alone and the predriver swing sits above its 0.25 V target (0.37 V at ff_hot from benches/driver_dc.sp on the netlist of 5cb767f, schematic transistors); the sinks also add about 1 mA at tt to the supply; a sink copy in the replica half-cell is not built
 - ``mite:spec:driver_current``: the driver's local bias chain is the mirror of the earlier netlist, so from the ideal 100 uA the total at code 0 is 8.03 mA at tt, 7.41 at ss_cold, 7.50 at ss_hot, 8.42 at ff_cold and 8.80 at ff_hot in the run of 28dcedd (up to 10% from 8 mA, row 5%), with the steering switches now 64 fins; three attempts are recorded in the design notes: a wide-swing PMOS cascode (3 to 9% high at ff_hot), an amplifier holding the reference's cascode at the unit gate line (4% low at ff_hot), and an amplifier holding it at nbias with a main-pair replica under the unit diode, which held the total within 3% in driver_dc but whose 2 pF loop settled so slowly that the lane's pad swing drifted over its run (sign-off run of 036c462: eye 86 mV at tt and model_eye_height 93% off), so that chain was taken out again
 - ``logic_reset_clock``: the serializer's synchronous reset holds its divider, so clk500 stays low while rst_n is low and the logic's synchronous reset on clk500 sees no edge when both take the same rst_n, as in the flow's top (flow/mite_digital.sv); the logic bench and the Icarus reset test clock the logic from their own clk500, so they do not show it; found in the flow's top, not fixed
+
 .. results:end
 
 Plots

@@ -145,7 +145,8 @@ def main():
     for line in pending_lines:
         key, _, reason = line.partition(" ")
         sheet.append(f"- ``{key}``: {reason.strip()}")
-    replaced(ROOT / "doc" / "datasheet.rst", ".. results:begin", ".. results:end", sheet)
+    # blank lines keep the comment markers apart from the text in reStructuredText
+    replaced(ROOT / "doc" / "datasheet.rst", ".. results:begin", ".. results:end", [""] + sheet + [""])
 
 
 if __name__ == "__main__":
