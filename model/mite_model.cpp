@@ -186,12 +186,13 @@ public:
         return shifts;
     }
 
-    StatisticalEye statistical(int code, const std::vector<int>& bits) const
+    // edges: the run's deterministic data edges (data_edges)
+    StatisticalEye statistical(int code, const std::vector<double>& edges) const
     {
         StatisticalSetup setup;
         setup.jitter_rms = noise_.jitter_rms;
         setup.ripple_shift_pp = noise_.ripple_shift_pp();
-        setup.edge_shifts = data_edges(bits);
+        setup.edge_shifts = edges;
         return statistical_eye(symbol_pulse(step_, taps(code)), setup);
     }
 
@@ -357,7 +358,7 @@ int simulate(int argc, char** argv)
     const LinkRun run = link.run(chosen, bits, options.bits);
     const LinkRun quiet = link.run(chosen, bits, options.bits, false);
     const std::vector<double> data_edges = link.data_edges(bits);
-    const StatisticalEye statistical = link.statistical(chosen, bits);
+    const StatisticalEye statistical = link.statistical(chosen, data_edges);
     const BranchTiming& timing = link.timing();
     trace << "# result: term_code deemph_code\nresult " << term_code << ' ' << chosen << '\n';
     std::printf("deemph_code = %d\n", chosen);
