@@ -37,7 +37,8 @@ module registers (
   logic       term_override_q, term_override_d;
 
   // WRITES
-  // A calibration load takes priority over a host write to TERM in the same cycle.
+  // A calibration load takes priority over a host write of a plain TERM code in the same cycle,
+  // but never over an override, which the sequencer only sees a cycle later.
   always_comb begin : next_registers
     enable_d        = enable_q;
     prbs_select_d   = prbs_select_q;
@@ -55,8 +56,10 @@ module registers (
       endcase
     end
 
-    if (term_load)    term_code_d = cal_code;
-    if (term_restore) term_code_d = TermResetCode;
+    if (!term_override_d) begin
+      if (term_load)    term_code_d = cal_code;
+      if (term_restore) term_code_d = TermResetCode;
+    end
   end
 
   always_ff @(posedge clk500) begin
@@ -101,6 +104,8 @@ module registers (
   always @(posedge clk500) begin
     if (rst_n) assert (deemph_q <= 5'(DeemphMax)) else $error("DEEMPH above %0d", DeemphMax);
     if (rst_n) assert (!(term_load && term_restore)) else $error("calibrated and reset code loaded together");
+    if (rst_n) assert (!(term_override_q && (term_load || term_restore)))
+      else $error("calibration code offered under a TERM override");
   end
 `endif
 
