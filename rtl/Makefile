@@ -7,11 +7,20 @@ LOGIC := mite_logic.sv registers.sv sequencer.sv termcal.sv prbs7.sv
 lint:
 	verilator --lint-only -Wall --top-module mite_logic $(LOGIC)
 
+# RUNS
+# vvp exits 0 after $error, so a run with an error line in its log fails here.
+define run_bench
+	vvp -n $< > $(basename $<).log; status=$$?; cat $(basename $<).log; \
+	errors=$$(grep -c '^ERROR:' $(basename $<).log); \
+	if [ $$errors -ne 0 ]; then echo "$(notdir $<): $$errors error lines" >&2; exit 1; fi; \
+	exit $$status
+endef
+
 reset-test: $(BUILD)/tb_reset.vvp
-	vvp -n $<
+	$(run_bench)
 
 logic-test: $(BUILD)/tb_logic.vvp
-	vvp -n $<
+	$(run_bench)
 
 $(BUILD)/%.vvp: %.sv $(LOGIC)
 	mkdir -p $(@D)

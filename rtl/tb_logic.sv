@@ -18,14 +18,15 @@ module tb_logic;
 
   localparam int  ResetCode    = 71;
   localparam int  BringUpLimit = 2000;   // cycles from enable to data
+  localparam int  ResetRelease = 8;      // register writes tried after rst_n rises
   localparam real VddMv        = 700.0;
   localparam real ReferenceMv  = 525.0;  // 3/4 vdd from the divider
   localparam int  NodeSettle   = 12;     // bench steps, 3 ns from a code or swap change
 
-  // Divider settling at ss_hot, from the calibration bench's divider transient on the circuits
-  // of 7bdc422 (schematic transistors)
-  localparam real SlowTauNs         = 13.06;
-  localparam real SlowFirstExcessMv = 137.8;  // above the settled reference at the first decision
+  // Divider settling at ss_hot, from the divider transient of the calibration bench
+  // (scripts/mite_bench calibration --corner ss_hot) on the circuits of 86ddbb0, schematic transistors
+  localparam real SlowTauNs         = 3.324;
+  localparam real SlowFirstExcessMv = 88.893;  // above the settled reference at the first decision
 
   logic        clk500 = 1'b0;
   logic        rst_n = 1'b0;
@@ -75,7 +76,7 @@ module tb_logic;
     cases++;
     in_case = 1'b0;
     if (case_failures != 0) failures++;
-    $display("case %-50s %s", case_name, case_failures == 0 ? "pass" : "FAIL");
+    $display("case %-68s %s", case_name, case_failures == 0 ? "pass" : "FAIL");
   endtask
 
   // REPLICA AND COMPARATOR
@@ -151,7 +152,17 @@ module tb_logic;
            $isunknown(comp_swap);
   endfunction
 
+  // STATUS as the register reads it, checked against the port whenever the port selects it
+  function automatic logic [7:0] status_value();
+    return {2'd0, dut.timeout, dut.cal_fail, dut.cal_done, dut.state};
+  endfunction
+
   bit monitor = 1'b0;
+
+  // The port is compared just before each rising edge, where no bench write is under way.
+  always @(posedge clk500) if (monitor && addr == AddrStatus && !we)
+    check(rdata === status_value(), $sformatf("STATUS reads %b, expected %b", rdata, status_value()));
+
   int present_state = StateReset;
   int state_cycles = 0;
   int last_bias_wait = -1;
@@ -161,6 +172,79 @@ module tb_logic;
   int data_with_driver = 0;
   int first_search = -1;
   int second_search = -1;
+
+  // WAITS MEASURED FROM THE OUTPUTS
+  // Each wait is counted in clk500 cycles between changes of the enables, the trial code and
+  // swap, and STATUS, and checked against the count that the logic's parameters give.
+  // termcal acts on the decision that the comparator took one edge before the trial code moves,
+  // so the reference wait ends one cycle before that move.
+  typedef enum int {BiasWait, ReferenceWait, DriverSettle, CalTimeout} wait_t;
+  localparam int Waits = 4;
+
+  string wait_name[Waits] = '{"bias wait", "reference wait", "driver settle", "calibration time-out"};
+  string wait_figure[Waits] = '{"bias_wait_cycles", "reference_wait_cycles", "driver_settle_cycles",
+                                "cal_timeout_cycles"};
+  int    wait_expected[Waits];
+  int    wait_count[Waits] = '{0, 0, 0, 0};  // waits measured
+  int    wait_smallest[Waits];
+  int    wait_largest[Waits];
+  int    wait_last[Waits] = '{-1, -1, -1, -1};
+  int    longest_calibration = 0;  // cycles of cal_enable in a calibration that finished
+
+  int         monitor_cycle = 0;
+  int         bias_start = -1;
+  int         cal_start = -1;
+  int         driver_start = -1;
+  bit         decided = 1'b0;
+  logic [7:0] entry_trial;
+  logic       previous_cal_enable = 1'b0;
+  logic       previous_driver_enable = 1'b0;
+  int         previous_state = StateReset;
+
+  task automatic record(input wait_t which, input int cycles);
+    check(cycles == wait_expected[which],
+          $sformatf("%s measured %0d cycles, expected %0d", wait_name[which], cycles, wait_expected[which]));
+    if (wait_count[which] == 0 || cycles < wait_smallest[which]) wait_smallest[which] = cycles;
+    if (wait_count[which] == 0 || cycles > wait_largest[which]) wait_largest[which] = cycles;
+    wait_last[which] = cycles;
+    wait_count[which]++;
+  endtask
+
+  task automatic measure_waits(input int state);
+    logic [7:0] trial;
+    trial = {comp_swap, term_code};
+
+    if (state == StateBiasWait && previous_state != StateBiasWait) bias_start = monitor_cycle;
+    if (previous_state == StateBiasWait && state != StateBiasWait) begin
+      if (cal_enable === 1'b1 || driver_enable === 1'b1) record(BiasWait, monitor_cycle - bias_start);
+      bias_start = -1;
+    end
+
+    if (cal_enable === 1'b1 && previous_cal_enable !== 1'b1) begin
+      cal_start   = monitor_cycle;
+      entry_trial = trial;
+      decided     = 1'b0;
+    end else if (cal_enable === 1'b1 && !decided && trial !== entry_trial) begin
+      record(ReferenceWait, monitor_cycle - cal_start - 1);
+      decided = 1'b1;
+    end
+    if (cal_enable !== 1'b1 && previous_cal_enable === 1'b1 && state == StateDriverOn) begin
+      if (dut.timeout === 1'b1) record(CalTimeout, monitor_cycle - cal_start);
+      else if (monitor_cycle - cal_start > longest_calibration) longest_calibration = monitor_cycle - cal_start;
+    end
+
+    if (driver_enable === 1'b1 && previous_driver_enable !== 1'b1) driver_start = monitor_cycle;
+    if (driver_enable !== 1'b1) driver_start = -1;
+    if (state == StateData && previous_state != StateData && driver_start >= 0) begin
+      record(DriverSettle, monitor_cycle - driver_start);
+      driver_start = -1;
+    end
+
+    previous_cal_enable    = cal_enable;
+    previous_driver_enable = driver_enable;
+    previous_state         = state;
+    monitor_cycle++;
+  endtask
 
   always @(negedge clk500) if (monitor) begin
     int state;
@@ -177,6 +261,7 @@ module tb_logic;
       first_search = int'(dut.u_termcal.first_q);
       second_search = int'(dut.u_termcal.code_q);
     end
+    measure_waits(state);
 
     if (state != present_state) begin
       case (present_state)
@@ -191,6 +276,13 @@ module tb_logic;
     end else begin
       state_cycles++;
     end
+  end
+
+  // Host writes of a TERM override in the cycle that a calibration offers its code
+  int term_loads_with_override = 0;
+
+  always @(posedge clk500) begin
+    if (we && addr == AddrTerm && wdata[7] && (dut.term_load || dut.term_restore)) term_loads_with_override++;
   end
 
   // HOST PORT
@@ -212,7 +304,11 @@ module tb_logic;
     addr = AddrStatus;
   endtask
 
+  // The logic may hold its reset a few cycles past rst_n, so a DEEMPH write is repeated until
+  // it reads back before any case writes the registers.
   task automatic apply_reset();
+    logic [7:0] value;
+    int         tries;
     monitor = 1'b0;
     @(negedge clk500);
     rst_n = 1'b0;
@@ -227,7 +323,23 @@ module tb_logic;
     data_with_driver = 0;
     first_search = -1;
     second_search = -1;
+    bias_start = -1;
+    cal_start = -1;
+    driver_start = -1;
+    decided = 1'b0;
+    previous_cal_enable = 1'b0;
+    previous_driver_enable = 1'b0;
+    previous_state = StateReset;
     monitor = 1'b1;
+
+    tries = 0;
+    do begin
+      write_register(AddrDeemph, 8'd1);
+      read_register(AddrDeemph, value);
+      tries++;
+    end while (value != 8'd1 && tries < ResetRelease);
+    check(value == 8'd1, $sformatf("registers still in reset %0d cycles after rst_n rose", 3 * tries));
+    write_register(AddrDeemph, 8'd0);
   endtask
 
   int waited_cycles = 0;
@@ -240,6 +352,15 @@ module tb_logic;
     end
     check(int'(dut.state) == StateData, $sformatf("no data state within %0d cycles", limit));
     repeat (4) @(negedge clk500);
+  endtask
+
+  task automatic wait_for_state(input int state, input int limit);
+    int waited = 0;
+    while (int'(dut.state) != state && waited < limit) begin
+      @(negedge clk500);
+      waited++;
+    end
+    check(int'(dut.state) == state, $sformatf("no state %0d within %0d cycles", state, limit));
   endtask
 
   task automatic start_calibration();
@@ -335,6 +456,10 @@ module tb_logic;
     logic [31:0] sent;
 
     seed = 11;
+    wait_expected[BiasWait]      = bias_wait_cycles;
+    wait_expected[ReferenceWait] = reference_wait_cycles + settle_cycles;
+    wait_expected[DriverSettle]  = driver_settle_cycles;
+    wait_expected[CalTimeout]    = cal_timeout_cycles;
 
     // BENCH CONSTANTS
     // Words 0 and 11 of the reference are those of the lane's bench script.
@@ -359,19 +484,131 @@ module tb_logic;
     calibration_case("reference shorted, node at 0", ReferenceShort, 1.0, 71.3, 0.0, 1'b0);
     calibration_case("searches 86 codes apart", Linear, 0.7, 64.0, 30.0, 1'b0);
 
-    // CALIBRATION TIME-OUT, TERMCAL HELD BY A BENCH FORCE ON ITS SETTLE COUNTER
+    // CALIBRATION TIME-OUT, TERMCAL HUNG BY A BENCH FORCE ON ITS FINISHED OUTPUT
     begin_case("calibration time-out");
     set_comparator(Linear, 1.0, 71.3, 0.0);
     apply_reset();
     write_register(AddrTerm, 8'd20);
-    force dut.u_termcal.settle_q = '0;
+    force dut.u_termcal.finished = 1'b0;
     write_register(AddrCtrl, 8'h01);
     wait_for_data(BringUpLimit);
-    release dut.u_termcal.settle_q;
+    release dut.u_termcal.finished;
     check_data(1'b0, 1'b1, 1'b1);
     check_reset_code();
-    check(last_calibration == cal_timeout_cycles,
-          $sformatf("calibration lasted %0d cycles, expected the time-out of %0d", last_calibration, cal_timeout_cycles));
+    check(wait_last[CalTimeout] == cal_timeout_cycles,
+          $sformatf("time-out measured %0d cycles, expected %0d", wait_last[CalTimeout], cal_timeout_cycles));
+    check(longest_calibration > 0 && wait_last[CalTimeout] > longest_calibration,
+          $sformatf("time-out of %0d cycles against a calibration of %0d", wait_last[CalTimeout], longest_calibration));
+    $display("  time-out %0d cycles, longest calibration %0d cycles", wait_last[CalTimeout], longest_calibration);
+    end_case();
+
+    // STATUS AT A RECALIBRATION
+    begin_case("recalibration clears STATUS at its start");
+    set_comparator(Linear, 1.0, 71.3, 0.0);
+    apply_reset();
+    write_register(AddrCtrl, 8'h01);
+    wait_for_data(BringUpLimit);
+    check_data(1'b1, 1'b0, 1'b0);
+    force dut.u_termcal.finished = 1'b0;
+    start_calibration();
+    read_register(AddrStatus, value);
+    check(value[5:3] == 3'b000, $sformatf("timeout, cal_fail, cal_done read %b in a recalibration, expected 000", value[5:3]));
+    wait_for_data(BringUpLimit);
+    release dut.u_termcal.finished;
+    check_data(1'b0, 1'b1, 1'b1);
+    start_calibration();
+    read_register(AddrStatus, value);
+    check(value[5:3] == 3'b000, $sformatf("timeout, cal_fail, cal_done read %b in a recalibration, expected 000", value[5:3]));
+    wait_for_data(BringUpLimit);
+    check_data(1'b1, 1'b0, 1'b0);
+    check(calibration_visits == 3, $sformatf("%0d visits to calibration, expected 3", calibration_visits));
+    end_case();
+
+    // TERM OVERRIDE DURING A CALIBRATION
+    // The calibration runs to its end and STATUS gives its verdict, but TERM keeps the override.
+    begin_case("TERM override written during a calibration stands");
+    set_comparator(Linear, 1.0, 71.3, 0.0);
+    apply_reset();
+    write_register(AddrCtrl, 8'h01);
+    wait_for_state(StateCalibration, BringUpLimit);
+    repeat (40) @(negedge clk500);
+    write_register(AddrTerm, 8'h80 | 8'd33);
+    wait_for_data(BringUpLimit);
+    check_data(1'b1, 1'b0, 1'b0);
+    read_register(AddrTerm, value);
+    check(value == (8'h80 | 8'd33) && term_code == 7'd33,
+          $sformatf("TERM reads %h and term_code %0d, written 80 | 33", value, term_code));
+    write_register(AddrTerm, 8'd20);
+    start_calibration();
+    @(posedge dut.u_termcal.finished);
+    expected = term_loads_with_override;
+    write_register(AddrTerm, 8'h80 | 8'd44);
+    check(term_loads_with_override == expected + 1, "the override write missed the cycle of the calibration's load");
+    wait_for_data(BringUpLimit);
+    read_register(AddrTerm, value);
+    check(value == (8'h80 | 8'd44) && term_code == 7'd44,
+          $sformatf("TERM reads %h and term_code %0d, written 80 | 44 with the calibration's load", value, term_code));
+    end_case();
+
+    begin_case("TERM override stands against a failed calibration");
+    set_comparator(StuckHigh, 1.0, 71.3, 0.0);
+    apply_reset();
+    write_register(AddrCtrl, 8'h01);
+    wait_for_state(StateCalibration, BringUpLimit);
+    repeat (40) @(negedge clk500);
+    write_register(AddrTerm, 8'h80 | 8'd33);
+    wait_for_data(BringUpLimit);
+    check_data(1'b0, 1'b1, 1'b0);
+    check(term_code == 7'd33, $sformatf("term_code %0d after a failed calibration, override 33", term_code));
+    end_case();
+
+    // START_CAL OUTSIDE DATA
+    begin_case("start_cal in bias wait is served by the calibration that follows");
+    set_comparator(Linear, 1.0, 71.3, 0.0);
+    apply_reset();
+    write_register(AddrCtrl, 8'h01);
+    wait_for_state(StateBiasWait, BringUpLimit);
+    repeat (20) @(negedge clk500);
+    write_register(AddrCtrl, 8'h05);
+    check(int'(dut.state) == StateBiasWait, $sformatf("state %0d after start_cal in bias wait", dut.state));
+    wait_for_data(BringUpLimit);
+    check_data(1'b1, 1'b0, 1'b0);
+    repeat (2 * cal_timeout_cycles) @(negedge clk500);
+    check(calibration_visits == 1 && int'(dut.state) == StateData,
+          $sformatf("%0d visits to calibration, expected 1, state %0d", calibration_visits, dut.state));
+    end_case();
+
+    begin_case("start_cal in calibration is served by the calibration that runs");
+    set_comparator(Linear, 1.0, 71.3, 0.0);
+    apply_reset();
+    write_register(AddrCtrl, 8'h01);
+    wait_for_state(StateCalibration, BringUpLimit);
+    repeat (20) @(negedge clk500);
+    write_register(AddrCtrl, 8'h05);
+    wait_for_data(BringUpLimit);
+    check_data(1'b1, 1'b0, 1'b0);
+    repeat (2 * cal_timeout_cycles) @(negedge clk500);
+    check(calibration_visits == 1 && int'(dut.state) == StateData,
+          $sformatf("%0d visits to calibration, expected 1, state %0d", calibration_visits, dut.state));
+    end_case();
+
+    begin_case("start_cal in driver-on is held until data and then runs");
+    set_comparator(Linear, 1.0, 71.3, 0.0);
+    apply_reset();
+    write_register(AddrCtrl, 8'h01);
+    wait_for_state(StateDriverOn, BringUpLimit);
+    set_comparator(Linear, 1.0, 52.6, 0.0);
+    write_register(AddrCtrl, 8'h05);
+    check(int'(dut.state) == StateDriverOn, $sformatf("state %0d after start_cal in driver-on", dut.state));
+    wait_for_state(StateData, BringUpLimit);
+    @(negedge clk500);
+    check(int'(dut.state) == StateCalibration, $sformatf("state %0d a cycle into data, expected calibration", dut.state));
+    wait_for_data(BringUpLimit);
+    check_data(1'b1, 1'b0, 1'b0);
+    check(term_code == 7'd52 || term_code == 7'd53, $sformatf("recalibrated code %0d, ideal 52.6", term_code));
+    repeat (2 * cal_timeout_cycles) @(negedge clk500);
+    check(calibration_visits == 2 && int'(dut.state) == StateData,
+          $sformatf("%0d visits to calibration, expected 2, state %0d", calibration_visits, dut.state));
     end_case();
 
     // TERM OVERRIDE
@@ -380,6 +617,8 @@ module tb_logic;
     apply_reset();
     write_register(AddrTerm, 8'h80 | 8'd33);
     write_register(AddrCtrl, 8'h01);
+    wait_for_state(StateDriverOn, BringUpLimit);
+    write_register(AddrCtrl, 8'h05);
     wait_for_data(BringUpLimit);
     check_data(1'b0, 1'b0, 1'b0);
     check(calibration_visits == 0, "calibration ran under override");
@@ -499,6 +738,17 @@ module tb_logic;
     end
     check(int'(dut.state) == StateData && driver_enable === 1'b1, "left data during host words");
     end_case();
+
+    // MEASURED WAITS
+    // The smallest of each is printed, and every one measured was checked as it ended.
+    for (int w = 0; w < Waits; w++) begin
+      check(wait_count[w] > 0, $sformatf("no %s measured", wait_name[w]));
+      if (wait_count[w] > 0) begin
+        $display("%s = %0d", wait_figure[w], wait_smallest[w]);
+        $display("  %s measured %0d times, largest %0d cycles, expected %0d", wait_name[w], wait_count[w],
+                 wait_largest[w], wait_expected[w]);
+      end
+    end
 
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
