@@ -30,9 +30,10 @@ $(MEAS):
 
 # VERILATED LOGIC
 # The generated makefile takes its flags from verilated.mk, so both are checked for
-# -march=native, under which gcc 12 miscompiles on some hosts.
+# -march=native, under which gcc 12 miscompiles on some hosts. The RTL's assertions are
+# compiled in, and the harness counts their errors.
 $(VERILATED)/stamp: $(LOGIC_SOURCES) | $(BUILD)
-	$(VERILATOR) --cc --build -j 1 -Wno-fatal --top-module mite_logic -y $(RTL) $(RTL)/mite_logic.sv --Mdir $(VERILATED)
+	$(VERILATOR) --cc --build -j 1 -Wno-fatal --assert --top-module mite_logic -y $(RTL) $(RTL)/mite_logic.sv --Mdir $(VERILATED)
 	test -f $(VERILATOR_ROOT)/include/verilated.mk
 	! grep -n -e '-march=native' $(VERILATED)/*.mk $(VERILATOR_ROOT)/include/verilated.mk
 	touch $@

@@ -1,6 +1,18 @@
 #include "harness.hpp"
 
+#include <limits>
+#include <stdexcept>
+#include <string>
+
 namespace model {
+
+namespace {
+
+constexpr int release_writes = 8;  // DEEMPH writes tried after rst_n rises
+
+}
+
+long Logic::finished_errors_ = 0;
 
 Logic::Logic() : Logic(nullptr) {}
 
@@ -16,11 +28,28 @@ Logic::Logic(VerilatedContext* context)
     top_->we = 0;
     top_->words_in = 0;
     top_->comp_out = 0;
+
+    // An assertion error is counted and the run goes on, so that the cases after it still run.
+    context_->errorLimit(std::numeric_limits<int>::max());
+    errors_before_ = context_->errorCount();
+    Verilated::threadContextp(context_);
     top_->eval();
 }
 
+Logic::~Logic()
+{
+    finished_errors_ += context_->errorCount() - errors_before_;
+}
+
+long Logic::assertion_errors()
+{
+    return finished_errors_;
+}
+
+// Verilator reports an assertion to the thread's context, so each edge sets it to this one.
 void Logic::half_cycle(int level)
 {
+    Verilated::threadContextp(context_);
     context_->timeInc(1);
     top_->clk500 = level;
     top_->eval();
@@ -65,6 +94,8 @@ void Logic::note_step()
     steps_.push_back(step);
 }
 
+// The logic may hold its reset a few cycles past rst_n, so a DEEMPH write is repeated until it
+// reads back before the caller writes any register.
 void Logic::reset(int cycles)
 {
     top_->rst_n = 0;
@@ -72,6 +103,14 @@ void Logic::reset(int cycles)
         cycle();
     top_->rst_n = 1;
     cycle();
+
+    for (int tries = 0; read(Register::deemph) != 1; ++tries) {
+        if (tries == release_writes)
+            throw std::runtime_error("registers still in reset after " + std::to_string(release_writes)
+                                     + " writes past rst_n");
+        write(Register::deemph, 1);
+    }
+    write(Register::deemph, 0);
 }
 
 void Logic::write(int address, int data)

@@ -38,6 +38,7 @@ class Logic {
 public:
     explicit Logic(VerilatedContext* context);
     Logic();  // on a context of its own, since a context's time only runs forward
+    ~Logic();
 
     void set_comparator(const Comparator* comparator) { comparator_ = comparator; }
     void set_words(uint32_t word) { top_->words_in = word; }
@@ -58,6 +59,9 @@ public:
     const std::vector<CalibrationStep>& steps() const { return steps_; }
     void final() { top_->final(); }
 
+    // Assertion errors of every Logic destroyed so far, each printed by Verilator as a %Error line
+    static long assertion_errors();
+
 private:
     void half_cycle(int level);
     void note_step();
@@ -72,6 +76,8 @@ private:
     std::vector<CalibrationStep> steps_;
     int last_code_ = -1;
     int last_swap_ = -1;
+    int errors_before_ = 0;  // of the context, when this Logic was made
+    static long finished_errors_;
 };
 
 }

@@ -407,6 +407,69 @@ int main(int argc, char** argv)
         expect_calibrated(outcome, second, nearest_code(slow), 1);
     });
 
+    // OVERRIDE AND START_CAL OUTSIDE DATA
+    bench.run("TERM override written during a calibration stands", [&](Outcome& outcome) {
+        const Comparator comparator = comparator_for(bench.table("tt"), 0.0);
+        Logic logic;
+        logic.set_comparator(&comparator);
+        logic.reset(reset_cycles);
+        logic.write(Register::ctrl, CtrlBit::ctrl_enable);
+        const bool calibrating = logic.run_until(State::state_calibration, bring_up_cycles);
+        for (int k = 0; k < 40; ++k)
+            logic.cycle();
+        logic.write(Register::term, 0x80 | 33);
+        const BringUp result = bring_up(logic, CtrlBit::ctrl_enable);
+        logic.final();
+        outcome.summary = describe(result);
+        outcome.expect(calibrating, "no calibration after enable");
+        expect_data(outcome, result);
+        outcome.expect(result.code == 33, "code " + std::to_string(result.code) + ", override 33");
+        outcome.expect(result.status.cal_done, "the calibration's verdict is not in STATUS");
+    });
+
+    bench.run("start_cal in bias wait is served by the calibration that follows", [&](Outcome& outcome) {
+        const Comparator comparator = comparator_for(bench.table("tt"), 0.0);
+        Logic logic;
+        logic.set_comparator(&comparator);
+        logic.reset(reset_cycles);
+        logic.write(Register::ctrl, CtrlBit::ctrl_enable);
+        const bool waiting = logic.run_until(State::state_bias_wait, bring_up_cycles);
+        logic.write(Register::ctrl, CtrlBit::ctrl_enable | CtrlBit::ctrl_start_cal);
+        const BringUp result = bring_up(logic, CtrlBit::ctrl_enable);
+        int calibrations = 0;
+        for (int k = 0; k < 400; ++k) {
+            logic.cycle();
+            calibrations += logic.status().state == State::state_calibration;
+        }
+        logic.final();
+        outcome.summary = describe(result) + ", cycles in calibration after data " + std::to_string(calibrations);
+        outcome.expect(waiting, "no bias wait after enable");
+        expect_calibrated(outcome, result, nearest_code(bench.table("tt")), 1);
+        outcome.expect(calibrations == 0, "a second calibration ran");
+    });
+
+    bench.run("start_cal in driver-on is held until data and then runs", [&](Outcome& outcome) {
+        Comparator comparator = comparator_for(bench.table("tt"), 0.0);
+        Logic logic;
+        logic.set_comparator(&comparator);
+        logic.reset(reset_cycles);
+        logic.write(Register::ctrl, CtrlBit::ctrl_enable);
+        const bool settling = logic.run_until(State::state_driver_on, bring_up_cycles);
+        const ReplicaTable slow = bench.table("ss_hot");
+        comparator = comparator_for(slow, 0.0);
+        logic.write(Register::ctrl, CtrlBit::ctrl_enable | CtrlBit::ctrl_start_cal);
+        const bool held = logic.status().state == State::state_driver_on;
+        const bool reached_data = logic.run_until(State::state_data, bring_up_cycles);
+        logic.cycle();
+        const bool recalibrating = logic.status().state == State::state_calibration;
+        const BringUp result = bring_up(logic, CtrlBit::ctrl_enable);
+        logic.final();
+        outcome.summary = describe(result) + ", nearest " + std::to_string(nearest_code(slow));
+        outcome.expect(settling && held, "start_cal left driver-on early");
+        outcome.expect(reached_data && recalibrating, "no calibration a cycle into data");
+        expect_calibrated(outcome, result, nearest_code(slow), 1);
+    });
+
     bench.run("DEEMPH thermometer code and clamp at 20", [&](Outcome& outcome) {
         Logic logic;
         logic.reset(reset_cycles);
@@ -447,9 +510,12 @@ int main(int argc, char** argv)
         outcome.summary = std::to_string(bits.size()) + " PRBS bits checked";
     });
 
+    // An assertion error fails the run apart from the cases, and scripts/mite_bench counts its lines.
     const int cases = bench.passed + bench.failed;
+    const long errors = Logic::assertion_errors();
+    std::printf("assertion_errors = %ld\n", errors);
     std::printf("failures = %d\n", bench.failed);
     std::printf("cases = %d\n", cases);
     std::printf("%d passed, %d failed\n", bench.passed, bench.failed);
-    return bench.failed ? 1 : 0;
+    return bench.failed || errors ? 1 : 0;
 }

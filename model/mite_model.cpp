@@ -437,10 +437,15 @@ int simulate(int argc, char** argv)
 
 int main(int argc, char** argv)
 {
+    int status = 1;
     try {
-        return simulate(argc, argv);
+        status = simulate(argc, argv);
     } catch (const std::exception& error) {
         std::fprintf(stderr, "mite_model: %s\n", error.what());
+    }
+    if (model::Logic::assertion_errors() != 0) {
+        std::fprintf(stderr, "mite_model: %ld assertion errors in the logic\n", model::Logic::assertion_errors());
         return 1;
     }
+    return status;
 }
