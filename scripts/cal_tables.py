@@ -171,7 +171,6 @@ def statistics_of(table):
 
 # REFERENCE DIVIDER
 
-TERMCAL = deck.ROOT / "rtl" / "termcal.sv"
 CLK500_NS = 2.0
 DIVIDER_SAMPLES = 40        # decisions in the divider run, as many as the model reads
 FINAL_SAMPLES = 5           # the last decisions, averaged for the settled level
@@ -189,11 +188,6 @@ def quarter_code(levels, reference):
     if not slope > 0:
         raise SystemExit(f"cal_tables: the replica table is flat at code {nearest}")
     return nearest, slope / 4
-
-
-def reference_wait_cycles(path=TERMCAL):
-    import startup
-    return startup.localparam_count(path, "ReferenceWaitCycles")
 
 
 def divider_settling(text, quarter_v):

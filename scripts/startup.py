@@ -1,4 +1,4 @@
-"""Bias start-up from a supply ramp, held against the sequencer's bias wait."""
+"""Bias start-up from a supply ramp, held against the sequencer's measured bias wait."""
 import argparse
 import math
 import pathlib
@@ -7,9 +7,9 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import deck  # noqa: E402
+import logic_waits  # noqa: E402
 
 DECK = deck.ROOT / "benches" / "bias_startup.sp"
-SEQUENCER = deck.ROOT / "rtl" / "sequencer.sv"
 NETS = ["nbias_mux", "nbias_pre", "nbias_drv", "pbias_mux", "pbias_pre"]
 CLK500_NS = 2.0
 
@@ -64,33 +64,6 @@ def settling(text):
     return result
 
 
-def localparam_count(path, name):
-    """A positive count from the one `localparam int NAME = N;` of an RTL file, comments taken out."""
-    path = pathlib.Path(path)
-    if not path.exists():
-        raise SystemExit(f"startup: {path} is missing, so {name} cannot be read")
-    text = path.read_text()
-    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.S)
-    text = re.sub(r"//[^\n]*", "", text)
-
-    declarations = re.findall(rf"\blocalparam\s+int\s+{re.escape(name)}\s*=\s*([^;]*);", text)
-    if len(declarations) != 1:
-        raise SystemExit(f"startup: {path} holds {len(declarations)} declarations of "
-                         f"'localparam int {name} = N;', one expected")
-    value = declarations[0].strip()
-    if not re.fullmatch(r"[0-9]+(_[0-9]+)*", value):
-        raise SystemExit(f"startup: {name} in {path} is '{value}', a plain decimal count expected")
-    cycles = int(value.replace("_", ""))
-    if cycles <= 0:
-        raise SystemExit(f"startup: {name} in {path} is {cycles}")
-    return cycles
-
-
-def bias_wait_cycles(path=SEQUENCER):
-    """BiasWaitCycles from its localparam declaration in the sequencer."""
-    return localparam_count(path, "BiasWaitCycles")
-
-
 def transient(folder, run_ns):
     """The start-up deck over run_ns, repeated with Gear when the default integration stops."""
     params = {"tstop": f"{run_ns}n"}
@@ -105,9 +78,9 @@ def transient(folder, run_ns):
     return deck.run(DECK, folder, dict(params, robust=1))
 
 
-def startup(work_folder, corner, sequencer=SEQUENCER, runs_ns=RUNS_NS):
-    """Run the start-up deck at corner; settling times, the bias wait and their ratio."""
-    wait_ns = bias_wait_cycles(sequencer) * CLK500_NS
+def startup(work_folder, corner, wait_cycles, runs_ns=RUNS_NS):
+    """Run the start-up deck at corner; settling times, the bias wait of wait_cycles and their ratio."""
+    wait_ns = wait_cycles * CLK500_NS
     folder = pathlib.Path(work_folder)
     deck.prepare(folder, corner)
     for number, run_ns in enumerate(runs_ns):
@@ -127,10 +100,10 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("corner")
     parser.add_argument("--dir", help="run folder (default build/startup/CORNER)")
-    parser.add_argument("--sequencer", default=str(SEQUENCER))
     args = parser.parse_args()
     folder = pathlib.Path(args.dir) if args.dir else deck.ROOT / "build" / "startup" / args.corner
-    for name, value in startup(folder, args.corner, args.sequencer).items():
+    wait_cycles = logic_waits.measure(folder / "logic_waits")["bias_wait_cycles"]
+    for name, value in startup(folder, args.corner, wait_cycles).items():
         print(f"{name} = {value:.4g}")
 
 

@@ -1,14 +1,12 @@
-"""Tests of the reference divider's settling figures and termcal's wait."""
+"""Tests of the reference divider's settling figures."""
 import math
 import pathlib
 import sys
-import tempfile
 import unittest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 import cal_tables  # noqa: E402
-import startup  # noqa: E402
 
 ENABLE_NS = 0.6
 SETTLED_V = 0.5
@@ -111,27 +109,6 @@ class QuarterCode(unittest.TestCase):
     def test_flat_table_fails(self):
         with self.assertRaises(SystemExit):
             cal_tables.quarter_code([0.5] * 128, 0.5)
-
-
-# TERMCAL'S WAIT
-class Wait(unittest.TestCase):
-    def test_termcal_wait_read(self):
-        self.assertGreater(cal_tables.reference_wait_cycles(), 0)
-
-    def test_known_value(self):
-        with tempfile.NamedTemporaryFile("w", suffix=".sv", delete=False) as handle:
-            handle.write("module t;\n  localparam int ReferenceWaitCycles = 96;  // note\nendmodule\n")
-        self.assertEqual(cal_tables.reference_wait_cycles(handle.name), 96)
-
-    def test_missing_declaration_fails(self):
-        with tempfile.NamedTemporaryFile("w", suffix=".sv", delete=False) as handle:
-            handle.write("// localparam int ReferenceWaitCycles = 96;\n")
-        with self.assertRaises(SystemExit):
-            cal_tables.reference_wait_cycles(handle.name)
-
-    def test_sequencer_copy_agrees(self):
-        sequencer = startup.localparam_count(ROOT / "rtl" / "sequencer.sv", "CalWaitCycles")
-        self.assertEqual(sequencer, cal_tables.reference_wait_cycles())
 
 
 if __name__ == "__main__":

@@ -1,7 +1,6 @@
-"""Tests of the start-up figures and the bias wait parser."""
+"""Tests of the start-up figures and the bias wait ratio."""
 import pathlib
 import sys
-import tempfile
 import unittest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "scripts"))
@@ -18,13 +17,6 @@ def printout(settle, run_ns=1000.0, worst=None, tstop_ns=None):
     lines.append(f"run_ns = {run_ns}")
     lines.append(f"settle_ns_worst = {max(settle) if worst is None else worst}")
     return "\n".join(lines) + "\n"
-
-
-def sequencer(body):
-    handle = tempfile.NamedTemporaryFile("w", suffix=".sv", delete=False)
-    handle.write(body)
-    handle.close()
-    return handle.name
 
 
 # SETTLING
@@ -77,40 +69,8 @@ class Settling(unittest.TestCase):
 
 # BIAS WAIT
 class BiasWait(unittest.TestCase):
-    def test_known_value(self):
-        path = sequencer("module s;\n  localparam int BiasWaitCycles = 256;  // note\nendmodule\n")
-        self.assertEqual(startup.bias_wait_cycles(path), 256)
-
-    def test_underscores(self):
-        path = sequencer("localparam int BiasWaitCycles = 1_024;\n")
-        self.assertEqual(startup.bias_wait_cycles(path), 1024)
-
-    def test_missing_file_fails(self):
-        with self.assertRaises(SystemExit):
-            startup.bias_wait_cycles("/nonexistent/sequencer.sv")
-
-    def test_missing_declaration_fails(self):
-        for body in ("module s;\nendmodule\n",
-                     "// localparam int BiasWaitCycles = 256;\n",
-                     "/* localparam int BiasWaitCycles = 256; */\n",
-                     "localparam BiasWaitCycles = 256;\n",
-                     "localparam int BiasWaitCycle = 256;\n"):
-            with self.assertRaises(SystemExit, msg=body):
-                startup.bias_wait_cycles(sequencer(body))
-
-    def test_garbled_fails(self):
-        for value in ("2*128", "8'd256", "'h100", "", "-4", "0", "256.0", "Cycles"):
-            with self.assertRaises(SystemExit, msg=value):
-                startup.bias_wait_cycles(sequencer(f"localparam int BiasWaitCycles = {value};\n"))
-
-    def test_duplicate_fails(self):
-        body = "localparam int BiasWaitCycles = 256;\nlocalparam int BiasWaitCycles = 128;\n"
-        with self.assertRaises(SystemExit):
-            startup.bias_wait_cycles(sequencer(body))
-
     def run_with(self, printouts, runs_ns=(500, 1000)):
         """startup() on canned printouts by run length, returning the result and the lengths run."""
-        path = sequencer("localparam int BiasWaitCycles = 100;\n")
         lengths = []
 
         def run(deck_path, folder, params, **options):
@@ -120,7 +80,7 @@ class BiasWait(unittest.TestCase):
         startup.deck.prepare = lambda folder, corner: None
         startup.deck.run = run
         try:
-            return startup.startup("/tmp/unused", "tt", path, runs_ns), lengths
+            return startup.startup("/tmp/unused", "tt", 100, runs_ns), lengths
         finally:
             startup.deck.prepare, startup.deck.run = original_prepare, original_run
 
