@@ -829,3 +829,38 @@ Sign-off run time
   ``doc/driver_step.rst``), for 42% less CPU, so the deck now runs at 1 ps.
 - **The ripple code at ff_cold sits on the threshold.** Code 16 gives 5.9988 dB at 0.5 ps and
   5.9996 dB at 1 ps, so the ripple window there runs at code 17 on the third decimal.
+
+Logic bench and measured waits
+------------------------------
+
+- **The wait rows read the RTL's text.** cal_wait and bias_wait took ``ReferenceWaitCycles`` and
+  ``BiasWaitCycles`` from their declarations, so a wait cut in its comparison passed both rows
+  and the logic bench. The Icarus logic bench now measures every wait in cycles from the
+  logic's outputs and checks it, and the calibration bench runs that bench itself and takes the
+  counts. termcal's first used decision comes 36 cycles after cal_enable rises (the 32-cycle
+  wait and one 4-cycle settle), so cal_wait is now 72 ns over the divider's settling instead of
+  64 ns: 3.159 against 2.808 at ss_hot, with the divider's settling unchanged at 22.79 ns
+  (calibration bench at ss_hot on 6630757 against 86ddbb0, schematic transistors). The enable's
+  clock-to-q and the comparator's early clock place that decision up to about 0.2 ns before the
+  36th edge, 0.3% of the ratio.
+- **A TERM override written during a calibration was overwritten.** The register block gave a
+  calibration's load priority over a host write, and the sequencer loaded its code whatever
+  the override. The sequencer now offers no code under an override, and the register block
+  never loads one over an override, even one written in the cycle of the load.
+- **A start_cal outside data was dropped.** The sequencer read the one-cycle request only in
+  data. A request in driver-on is now held until data, and one in bias wait or calibration is
+  served by the calibration that follows or runs.
+- **Assertion errors passed every bench.** vvp exits 0 after ``$error``, and the Verilated model
+  was built without ``--assert``, so its RTL assertions were compiled out. The Icarus make
+  targets now fail on any ``ERROR:`` line, the Verilated logic is built with its assertions and
+  the harness counts their errors, and the logic sign-off bench adds every error line to its
+  failures.
+- **The Icarus bench modelled the old divider.** Its settling reference took 13.06 ns and
+  137.8 mV at ss_hot from the divider before its resistance was quartered. It now takes
+  3.324 ns and 88.893 mV from the calibration bench's divider transient at ss_hot on 86ddbb0
+  (schematic transistors).
+- **Parameter cuts of the driver settle and the time-out are caught by no row.** The logic
+  bench checks each measured wait against the logic's own parameters, so a cut in a comparison
+  fails it, while a cut of ``BiasWaitCycles`` or ``ReferenceWaitCycles`` moves the bias_wait or
+  cal_wait row. ``DriverSettleCycles`` and ``CalTimeoutCycles`` have no transistor figure to be
+  held against.

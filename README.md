@@ -166,13 +166,13 @@ limits, lists the leaf blocks as cells and runs eight command benches through
 | bench | what it runs at each corner | figures |
 |---|---|---|
 | launch | termination sweep, the driver's operating points and current at every code, the predrivers and driver into the reference load at every de-emphasis code, the mux transient, the pad impedance with the driver on, and the predriver's load impedance | launch_swing_vppd, deemph_max_db, deemph_step_max_db, deemph_reversals, tail_margin_mv, driver_current_error_pct, pad_impedance_error_pct, pre_zload_ratio_10g, and every tail's transient minimum |
-| calibration | the replica against its code, the termination at the pad's high and low levels, the divider's settling from enable, the comparator over 16 mismatch seeds, the logic on the model calibrating with each seed's offset and the measured settling, and the bias block's start-up | term_error_pct, cal_wait_ratio, bias_wait_ratio |
+| calibration | the replica against its code, the termination at the pad's high and low levels, the divider's settling from enable, the comparator over 16 mismatch seeds, the logic on the model calibrating with each seed's offset and the measured settling, the bias block's start-up, and the logic's waits measured by the Icarus logic bench | term_error_pct, cal_wait_ratio, bias_wait_ratio |
 | cal_loop | termcal through d_cosim (Icarus) on the transistor replica, divider and comparator with the 600 ohm reference, from cal_enable low, nominal comparator, and the model's calibration at the same corner | cal_loop_term_error_pct, cal_loop_code_error |
 | lane | the block benches that the model needs (the launch path twice, the second with vdd 10 mV up), the logic on the model for both codes, then one transistor run of the whole lane with PRBS7 through the channel: 127 counted bits at the model's code, then 127 at the lowest code reaching 6 dB at the pad; the model once more on the lane's own bits and window, and the AMI model on the model's channel | lane_bits, lane_errors, eye_height_mv, eye_width_ui, energy_pj_per_bit, model_height_error_pct, model_width_error_pct (the model on the lane's bits and window against the transistors), stat_eye_width_ui, supply_ripple_mvpp, and ami_height_error_pct and ami_width_error_pct, printed |
 | mismatch_timing | the phase buffers, main mux and main predriver over a few UI, and the retimer's window, nominal and over 16 seeds | pre_eye_width_lost_ps, rt_setup_margin_ps, rt_hold_margin_ps, phase_spacing_error_nominal_ps |
 | mismatch_driver | the driver's currents at every code and data state in one DC sweep, the termination legs and the replica, nominal and over 16 seeds, with nominal pad transients at codes 0, 16 and 20 and the seeds' own pad transients at codes 0 and 20 on the three worst seeds | seed_deemph_max_db, seed_deemph_step_db, seed_deemph_reversals, seed_launch_swing_vppd, seed_term_error_pct, seed_data_state_difference_pct |
 | mismatch_bias | the bias block's replica loops, nominal and over 16 seeds | bias_pre_room_mv, bias_mux_room_mv, bias_pre_error_mv, bias_mux_error_mv |
-| logic | once: the logic bench around the model, the Icarus logic bench and the Icarus reset test | failures, cases, reset_unknown_bits |
+| logic | once: the logic bench around the model, the Icarus logic bench and the Icarus reset test, failing on any assertion error line | failures, cases, reset_unknown_bits, and the measured waits for information |
 | flow | once: `flow/run_flow`, the logic and the serializer through the kit's stock OpenROAD flow, timed after routing at its slow and fast library corners with a 5% derate | setup_slack_ns, hold_slack_ns, route_violations |
 
 Mismatch is a threshold offset of 10 mV sigma drawn for every device instance over the fixed
@@ -229,16 +229,32 @@ wdata[7:0], we, rdata[7:0]).
 With CTRL.enable set the sequencer waits 256 cycles (512 ns) for the bias loops, calibrates
 (90 cycles), turns the driver on for 16 cycles and enters data. The reference divider rests at
 vdd while it is off and is switched on with cal_enable, so termcal holds its first trial code
-for 32 cycles (64 ns) before its first decision. It does so on every entry, because a
-recalibration by start_cal comes straight from data with no bias wait. The project row cal_wait
-holds this wait at twice the divider's settling to a quarter of a code or more. termcal then
-runs two 7-bit searches, the second with the comparator inputs swapped, and loads the mean of
-the two taken half a code up and rounded. The calibration time-out is twice the wait and both
-searches together (176 cycles), so only a hung calibration trips it.
+for a wait of 32 cycles and a settle of 4, and the comparator takes the first decision that
+termcal uses 36 cycles (72 ns) after cal_enable rises. It does so on every entry, because a
+recalibration by start_cal comes straight from data with no bias wait. termcal then runs two
+7-bit searches, the second with the comparator inputs swapped, and loads the mean of the two
+taken half a code up and rounded. The calibration time-out is twice the wait and both searches
+together (176 cycles), so only a hung calibration trips it.
 
 A search that ends at 0 or 127, two searches more than 80 codes apart, or a time-out sets
 cal_fail. TERM then keeps the code of the last calibration that passed since reset. The reset
-code is loaded only when none has passed.
+code is loaded only when none has passed. Every entry to calibration clears cal_done, cal_fail
+and timeout, so STATUS always describes the latest calibration.
+
+A start_cal written in bias wait or during a calibration is served by the calibration that
+follows or runs, and one written in driver-on is held until data and then runs. A TERM override
+written during a calibration stands: the calibration runs to its end and STATUS gives its
+verdict, but its code is not loaded, and under an override start_cal is ignored.
+
+The Icarus logic bench (`make -C rtl logic-test`) measures the waits in cycles from the logic's
+own outputs: the bias wait from STATUS entering bias wait to the first enable, the reference
+wait from cal_enable to the comparator decision before the first move of the trial code, the
+driver settle from driver_enable to data, and the time-out of a termcal hung by a force on its
+finished output. It checks each against the logic's parameters and prints the smallest as
+`bias_wait_cycles`, `reference_wait_cycles`, `driver_settle_cycles` and `cal_timeout_cycles`.
+The calibration bench runs it itself, and the project rows bias_wait and cal_wait take those
+counts, so a wait cut in its comparison or its parameter moves the row. Both Icarus benches and
+the Verilated logic bench fail on any assertion error line, since vvp exits 0 after one.
 
 ## Flow
 
