@@ -75,6 +75,6 @@ Lines are `name = number`, with `#` comments and blank lines. A missing file, a 
 
 `test_model` checks a step through a matched lossless line (25 ohm from pad current to far end after 190 ps), the transimpedance at DC, the pulse against an inverse FFT of 25 S21 of the pad, line and far pad between 50 ohm ports, the taps at codes 0 and 20 with their far-end levels, the statistical eye of ideal pulses with a post-cursor or a pre-cursor, with jitter alone and with ripple alone, the branch timing fit on crossings made from the model's own plus stated offsets and duty error, a stated duty error narrowing the noise-free width by itself, the sweep giving every code the same bits (the swept height of the chosen code equals the height of that code run alone), and missing and garbled parameter files.
 
-`logic_bench` runs the Verilated logic with the model's comparator on the replica tables of `tests/cases/logic/replica_CORNER.txt`. It calibrates at every corner, with offsets of plus and minus 15 mV at both fast corners and 20 mV at ss_hot, and it runs calibrations that cannot succeed (reference open and shorted, comparator stuck low and high), each of which must end with cal_fail, TERM at 71 and the sequencer in data. It also checks TERM override, a restart by start_cal, the DEEMPH clamp and the PRBS7 words.
+`logic_bench` runs the Verilated logic with the model's comparator on the replica tables of `tests/cases/logic/replica_CORNER.txt`. It calibrates at every corner, with offsets of plus and minus 15 mV at both fast corners and 20 mV at ss_hot, and it runs calibrations that cannot succeed (reference open and shorted, comparator stuck low and high), each of which must end with cal_fail, TERM at 71 and the sequencer in data. It also checks TERM override, an override written during a calibration, a restart by start_cal, start_cal in bias wait and in driver-on, the DEEMPH clamp and the PRBS7 words. The logic is Verilated with its assertions, and any assertion error fails the run beside the failed cases.
 
 The settling cases take each corner's divider settling from `tests/cases/logic/reference_settling.txt` as an exponential, the excess at the first decision falling with the fitted time constant. At every corner a calibration and a recalibration from data on that reference must land within one code of a calibration on a settled reference. At ss_hot and ff_hot a good calibration followed by one with the comparator stuck high must leave TERM at the good code with cal_fail set. It prints one line for each case, `failures`, `cases` and `N passed, M failed`, and exits non-zero on a failure.
