@@ -1,11 +1,23 @@
 source /opt/signoff/sdc.tcl
 
+# The flow reads a copy of this file, so the budget is found from the original's folder.
+set sdc_folder [file dirname [expr {[info exists ::env(MITE_SDC)] ? $::env(MITE_SDC) : [file normalize [info script]]}]]
+source [file join $sdc_folder .. rtl serializer_budget.tcl]
+
 # CLOCKS
-create_clock -name clk2g -period 500 [get_ports clk2g]  ;# ps and fF, as in the kit's Liberty
+set clk2g_period 500  ;# ps and fF, as in the kit's Liberty
+create_clock -name clk2g -period $clk2g_period [get_ports clk2g]
 
 # Created on the divider's own register, clk500 crashes the clock tree builder, so it starts
 # at the buffer behind the register.
 create_generated_clock -name clk500 -source [get_ports clk2g] -divide_by 4 [get_pins u_clk500_root/Y]
+
+# The comparator is clocked from the divider's own output, ahead of the buffer. That clock
+# too would crash the tree builder, so it is created once the tree is built.
+set tree_built [expr {[info exists ::clock_tree_built] && $::clock_tree_built}]
+if {$tree_built} {
+  create_generated_clock -name clk500_comparator -source [get_ports clk2g] -divide_by 4 [get_pins u_clk500_root/A]
+}
 
 set_clock_uncertainty -setup 10 [all_clocks]
 set_clock_uncertainty -hold 5 [all_clocks]
@@ -21,7 +33,6 @@ set_driving_cell -lib_cell BUFx4f_ASAP7_75t_L -pin Y [get_ports clk2g]
 set_load 4 [all_outputs]
 
 # PORT BUDGETS
-set fast [at_mean_arrival clk2g]
 set slow [at_mean_arrival clk500]
 
 # The reset is the logic's and is timed on clk500, with the short budget of the serializer's
@@ -30,7 +41,7 @@ set slow [at_mean_arrival clk500]
 set_input_delay {*}$slow -max 150 [get_ports rst_n]
 set_input_delay {*}$slow -min 0 [get_ports rst_n]
 
-set host_inputs [get_ports {addr[*] wdata[*] we words_in[*] comp_out}]
+set host_inputs [get_ports {addr[*] wdata[*] we words_in[*]}]
 set_input_delay {*}$slow -max 800 $host_inputs
 set_input_delay {*}$slow -min 0 $host_inputs
 
@@ -38,8 +49,19 @@ set controls [get_ports {rdata[*] driver_enable deemph_code[*] term_code[*] cal_
 set_output_delay {*}$slow -max 800 $controls
 set_output_delay {*}$slow -min 0 $controls
 
-# The high nibble leaves on the falling edge of clk2g and is held until the next one.
-set_output_delay {*}$fast -max 150 [get_ports {d[0] d[1] d[2] d[3]}]
-set_output_delay {*}$fast -min 0 [get_ports {d[0] d[1] d[2] d[3]}]
-set_output_delay {*}$fast -clock_fall -max 150 [get_ports {d[4] d[5] d[6] d[7]}]
-set_output_delay {*}$fast -clock_fall -min 0 [get_ports {d[4] d[5] d[6] d[7]}]
+# The comparator's decision counts from the divider output that clocks it, which runs ahead of
+# the logic's registers by the buffer and the clk500 tree.
+set comparator $slow
+if {$tree_built} { set comparator [list -clock clk500_comparator -reference_pin [get_pins u_clk500_root/A]] }
+set_input_delay {*}$comparator -max 800 [get_ports comp_out]
+set_input_delay {*}$comparator -min 0 [get_ports comp_out]
+
+# The d ports count from the clk2g pin, where the retimers' budget is set, not from a register
+# behind the tree. The high nibble leaves on the falling edge and is held until the next one.
+set pin [list -clock clk2g -reference_pin [get_ports clk2g]]
+set d_rising [get_ports {d[0] d[1] d[2] d[3]}]
+set d_falling [get_ports {d[4] d[5] d[6] d[7]}]
+set_output_delay {*}$pin -max [expr {$clk2g_period - $d_change_latest_ps}] $d_rising
+set_output_delay {*}$pin -min [expr {-$d_change_earliest_ps}] $d_rising
+set_output_delay {*}$pin -clock_fall -max [expr {$clk2g_period - $d_change_latest_ps}] $d_falling
+set_output_delay {*}$pin -clock_fall -min [expr {-$d_change_earliest_ps}] $d_falling

@@ -36,3 +36,61 @@ foreach {side name} {max setup min hold} {
     if {abs($slack) > 1e-6} { error "no constrained $name path at $::env(TIMING_CORNER)" }
     puts [format "SLACK %s %s %.4f" $name $::env(TIMING_CORNER) [expr {$slack * 1e9}]]
 }
+
+# D CHANGES AGAINST THE CLK2G PIN
+# {clock edge} and the earliest (min) or latest (max) arrival in ps after that edge, over both
+# transitions at the pin.
+proc edge_arrivals {pin side} {
+  set vertex [lindex [$pin vertices] 0]
+  set found {}
+  foreach transition {rise fall} {
+    set paths [$vertex path_iterator $transition $side]
+    while {[$paths has_next]} {
+      set path [$paths next]
+      if {![regexp {^\S+ \S+ \S+ (\S+) ([v^]) } [$path tag] -> clock mark]} continue
+      set edge [expr {$mark eq "^" ? "rise" : "fall"}]
+      set time [expr {([$path arrival] - [[sta::find_clock $clock] time $edge]) * 1e12}]
+      set key [list $clock $edge]
+      if {[dict exists $found $key]} { set time [tcl::mathfunc::$side $time [dict get $found $key]] }
+      dict set found $key $time
+    }
+    $paths finish
+  }
+  return $found
+}
+
+proc edge_arrival {pin side clock edge} {
+  set found [edge_arrivals $pin $side]
+  if {![dict exists $found [list $clock $edge]]} {
+    error "no $side arrival from the $edge edge of $clock at [get_full_name $pin]"
+  }
+  return [dict get $found [list $clock $edge]]
+}
+
+# The driving cell's delay lies between the ideal edge and the pin, so the edge at the pin is
+# taken where it reaches the nearest load of the pin's net.
+proc pin_edge {side edge} {
+  set times {}
+  foreach pin [get_pins -of_objects [get_nets clk2g]] {
+    if {[get_property $pin direction] eq "input"} { lappend times [edge_arrival $pin $side clk2g $edge] }
+  }
+  if {![llength $times]} { error "the clk2g net reaches no load" }
+  return [tcl::mathfunc::min {*}$times]
+}
+
+foreach {group edge names} {rising rise {d[0] d[1] d[2] d[3]} falling fall {d[4] d[5] d[6] d[7]}} {
+  set earliest {}
+  set latest {}
+  foreach name $names {
+    set pin [sta::get_port_pin_error port [get_ports $name]]
+    lappend earliest [expr {[edge_arrival $pin min clk2g $edge] - [pin_edge min $edge]}]
+    lappend latest [expr {[edge_arrival $pin max clk2g $edge] - [pin_edge max $edge]}]
+  }
+  puts [format "D_CHANGE %s %s %.2f %.2f" $group $::env(TIMING_CORNER) \
+          [tcl::mathfunc::min {*}$earliest] [tcl::mathfunc::max {*}$latest]]
+}
+
+# COMPARATOR HOLD
+set comparator [lindex [find_timing_paths -from [get_ports comp_out] -path_delay min] 0]
+if {$comparator eq "" || [$comparator is_unconstrained]} { error "comp_out has no hold check" }
+puts [format "COMP_OUT_HOLD %s %.2f" $::env(TIMING_CORNER) [expr {[$comparator slack] * 1e12}]]
