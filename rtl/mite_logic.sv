@@ -1,7 +1,7 @@
 // Logic of the transmitter slice on clk500: registers, bring-up sequencer, termination calibration and PRBS7.
 module mite_logic (
   input  logic        clk500,
-  input  logic        rst_n,          // synchronous, active low
+  input  logic        rst_n,          // asynchronous, active low
   input  logic [3:0]  addr,           // register port
   input  logic [7:0]  wdata,
   input  logic        we,
@@ -16,6 +16,10 @@ module mite_logic (
   input  logic        comp_out        // comparator decision
 );
 
+  logic [1:0]  reset_sync_q;  // rst_n released on clk500
+  logic        reset_n;
+  logic        sequencer_driver_enable;
+  logic        sequencer_cal_enable;
   logic        enable;
   logic        prbs_select;
   logic        start_cal;
@@ -36,10 +40,20 @@ module mite_logic (
   logic [31:0] prbs_word;
   logic [31:0] words_q, words_d;
 
+  // RESET SYNCHRONISER
+  // Asserted at once, released two clk500 edges after rst_n rises. clk500 stops while rst_n is
+  // low, so the blocks behind it take their synchronous reset on those two edges.
+  always_ff @(posedge clk500 or negedge rst_n) begin
+    if (!rst_n) reset_sync_q <= 2'b00;
+    else        reset_sync_q <= {reset_sync_q[0], 1'b1};
+  end
+
+  assign reset_n = reset_sync_q[1];
+
   // BLOCKS
   registers u_registers (
     .clk500,
-    .rst_n,
+    .rst_n (reset_n),
     .addr,
     .wdata,
     .we,
@@ -61,15 +75,15 @@ module mite_logic (
 
   sequencer u_sequencer (
     .clk500,
-    .rst_n,
+    .rst_n (reset_n),
     .enable,
     .term_override,
     .start_cal,
     .cal_finished,
     .cal_failed,
     .state,
-    .driver_enable,
-    .cal_enable,
+    .driver_enable (sequencer_driver_enable),
+    .cal_enable    (sequencer_cal_enable),
     .term_load,
     .term_restore,
     .cal_done,
@@ -79,7 +93,7 @@ module mite_logic (
 
   termcal u_termcal (
     .clk500,
-    .rst_n,
+    .rst_n    (reset_n),
     .enable   (cal_enable),
     .comp_out,
     .code     (trial_code),
@@ -91,7 +105,7 @@ module mite_logic (
 
   prbs7 u_prbs7 (
     .clk500,
-    .rst_n,
+    .rst_n  (reset_n),
     .enable (prbs_select),
     .word   (prbs_word)
   );
@@ -101,13 +115,19 @@ module mite_logic (
   assign words_d = prbs_select ? prbs_word : words_in;
 
   always_ff @(posedge clk500) begin
-    if (!rst_n) words_q <= '0;
-    else        words_q <= words_d;
+    if (!reset_n) words_q <= '0;
+    else          words_q <= words_d;
   end
 
   assign words_out = words_q;
 
   // ANALOG CONTROLS
+  // The enables are cleared by the reset itself, because clk500 is stopped while rst_n is low.
+  // The sequencer's flops are cleared by the time the synchroniser lets go, so the gate cannot
+  // pulse at release.
+  assign driver_enable = sequencer_driver_enable & reset_n;
+  assign cal_enable    = sequencer_cal_enable & reset_n;
+
   always_comb begin : thermometer
     for (int j = 0; j < 20; j++) deemph_code[j] = deemph > 5'(j);
   end

@@ -30,16 +30,24 @@ foreach lib $libs { read_liberty -lib $lib }
 read_verilog -sv $rtl
 hierarchy -check -top serializer
 synth -top serializer -flatten
-dfflegalize -cell {$_DFF_P_} 01 -cell {$_DFF_N_} 01
+dfflegalize -cell {$_DFF_P_} 01 -cell {$_DFF_N_} 01 -cell {$_DFF_PN0_} 01
 splitnets
 opt_clean
 
 # FLOPS
+# The reset synchroniser alone has an asynchronous reset, and it takes the kit's one cell with
+# one (DFFASRHQNx1, set tied high). Every other flop keeps away from that cell.
+select -set sync_flops t:\$_DFF_PN0_
+select -assert-count 2 @sync_flops
+dfflibmap -liberty $seq {*}$dont_use @sync_flops
+select -assert-count 2 t:DFFASR*
+
 # Flops that drive a port are mapped to the Q-output cells so that no inverter follows them.
 select -set port_flops o:* %ci2 t:\$_DFF_P_ t:\$_DFF_N_ %u %i
 dfflibmap -liberty $seq {*}$dont_use -dont_use DFFH*N* -dont_use DFFL*N* -dont_use *ASR* @port_flops
-dfflibmap -liberty $seq {*}$dont_use -dont_use DFFHQx* -dont_use DFFLQx*
+dfflibmap -liberty $seq {*}$dont_use -dont_use DFFHQx* -dont_use DFFLQx* -dont_use *ASR*
 select -assert-none t:\$_DFF_*
+select -assert-count 2 t:DFFASR*
 
 # LOGIC
 set liberty_args {}

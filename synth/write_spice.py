@@ -122,8 +122,11 @@ def main():
             raise SystemExit(f"write_spice: cell {kind} ({name}) has no schematic in {cdl_path}")
         pins, body = cdl[kind]
         used[kind] = used.get(kind, 0) + 1
-        connections = cell["connections"]
-        directions = cell.get("port_directions", {})
+
+        # The Liberty and the schematic spell some pins differently (RESETN against RESETn).
+        spelling = {pin.upper(): pin for pin in pins}
+        connections = {spelling.get(pin.upper(), pin): bits for pin, bits in cell["connections"].items()}
+        directions = {spelling.get(pin.upper(), pin): way for pin, way in cell.get("port_directions", {}).items()}
         unknown = set(connections) - set(pins)
         if unknown:
             raise SystemExit(f"write_spice: {kind} has no pin {sorted(unknown)} in the schematic")
