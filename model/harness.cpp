@@ -65,13 +65,17 @@ void Logic::note_step()
     steps_.push_back(step);
 }
 
+// The reset synchroniser holds the logic through the two edges after release, so the logic
+// takes its first edge out of reset on the third.
 void Logic::reset(int cycles)
 {
     top_->rst_n = 0;
+    top_->eval();
     for (int k = 0; k < cycles; ++k)
         cycle();
     top_->rst_n = 1;
-    cycle();
+    for (int k = 0; k < 3; ++k)
+        cycle();
 }
 
 void Logic::write(int address, int data)

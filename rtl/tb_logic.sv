@@ -218,6 +218,9 @@ module tb_logic;
     rst_n = 1'b0;
     repeat (2) @(negedge clk500);
     rst_n = 1'b1;
+
+    // The reset synchroniser holds the logic through the next two rising edges.
+    repeat (2) @(negedge clk500);
     present_state = StateReset;
     state_cycles = 0;
     last_bias_wait = -1;

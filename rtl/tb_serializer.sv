@@ -33,12 +33,13 @@ module tb_serializer;
   endtask
 
   // BIT STREAM AT THE RETIMER SAMPLE POINTS
-  // Rising edge n (R1 first) is the n-th rising edge that samples rst_n high. Bit k of
-  // the cycle that starts on R(j) is sampled (k+4) UI after R(j), as its retimer does.
+  // Rising edge n (R1 first) is the n-th rising edge that samples rst_n high. The reset
+  // synchroniser holds the divider through R1 and R2, so word m is captured on R(4m+6). Bit k
+  // of the cycle that starts on R(j) is sampled (k+4) UI after R(j), as its retimer does.
   task automatic sample_cycle(input int j);
     int word, cycle;
-    word  = j / 4 - 1;
-    cycle = j % 4;
+    word  = (j - 6) / 4;
+    cycle = (j - 6) % 4;
     for (int k = 0; k < 8; k++) begin
       #(k == 0 ? 4 * UI : UI);
       if (word < WORDS)
@@ -50,7 +51,7 @@ module tb_serializer;
 
   always @(posedge clk2g) if (rst_n) begin
     rising = rising + 1;
-    if (checking && rising >= 4) fork sample_cycle(rising); join_none
+    if (checking && rising >= 6) fork sample_cycle(rising); join_none
   end
 
   // OUTPUT CHANGES ONLY ON THEIR OWN EDGE
@@ -62,16 +63,17 @@ module tb_serializer;
   always @(d[7:4]) if (checking) check($realtime == fall_time, "d[7:4] changed away from a falling edge");
 
   // CLK500 PHASE AND NO UNKNOWN
-  // Sampled mid-cycle: low in reset, then high after R4m+2 and R4m+3.
+  // Sampled mid-cycle: low in reset and through R1 to R3, then high after R4m and R4m+1.
   always @(negedge clk2g) if (checking) begin
     check(^{d, clk500} !== 1'bx, $sformatf("unknown output d=%b clk500=%b", d, clk500));
-    check(clk500 === (rst_n && (rising % 4) >= 2),
+    check(clk500 === (rst_n && rising >= 4 && (rising % 4) < 2),
           $sformatf("clk500=%b after R%0d", clk500, rising));
   end
 
   // STIMULUS
-  // A word is valid from mid-way before its capture edge to half a cycle after it,
-  // and unknown otherwise, so a capture on a wrong edge shows as an error.
+  // A word is set on the rising edge of clk500 before its capture edge, as the logic's
+  // registers set it, and is unknown from half a cycle after the capture edge to the next
+  // rising edge of clk500, so a late capture shows as an error.
   initial begin
     foreach (sent[m]) sent[m] = $random(seed);
     sent[0] = 32'h8000_0001;
@@ -87,12 +89,12 @@ module tb_serializer;
 
     // words
     for (int m = 0; m < WORDS; m++) begin
-      wait (rising == 4 * m + 2);
+      @(posedge clk500);
       words = sent[m];
-      wait (rising == 4 * m + 4);
+      wait (rising == 4 * m + 6);
       if (m < WORDS - 1) #(PERIOD / 2) words = 32'bx;
     end
-    wait (rising == 4 * WORDS + 6);
+    wait (rising == 4 * WORDS + 8);
     #(PERIOD / 2);
 
     if (passed < 8 * 4 * WORDS) failed++;
