@@ -87,11 +87,11 @@ vfar far_supply 0 0.7
 * the earlier 20 ns, pbias_pre started the lane at 19 mV against its settled 290 mV at ff_hot,
 * and the eye was that of a bias still on its way. A 1 ns step stops at the first point at tt.
 optran 0 0 0 200p 1u 0
-save v(farp) v(farn) v(padp) v(padn) v(vdd_die) i(vsup) i(vfar) i(vref_supply)
+save v(farp) v(farn) v(padp) v(padn) v(vdd_die) v(clk500) i(vsup) i(vfar) i(vref_supply)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata lane.dat v(farp) v(farn) v(padp) v(padn) v(vdd_die) i(vsup) i(vfar) i(vref_supply)
+wrdata lane.dat v(farp) v(farn) v(padp) v(padn) v(vdd_die) v(clk500) i(vsup) i(vfar) i(vref_supply)
 rusage all
 echo "lane_sim_done = 1"
 .endc

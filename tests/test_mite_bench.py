@@ -245,5 +245,54 @@ class Figures(unittest.TestCase):
             mite_bench.table(text, "term_high_ohm_c", 4)
 
 
+
+# WORD TIMING
+
+def clk500_run(folder, delay, tstop=8e-9, vdd=0.7, column="v(clk500)"):
+    """A lane.dat whose clk500 rises delay after each R(4k+4) of phase 0, with 20 ps edges, or
+    stays low with no delay."""
+    step, edge = 5e-12, 20e-12
+    first = mite_bench.FIRST_CAPTURE - mite_bench.WORD_PERIOD / 2
+    lines = [f"time v(farp) {column}"]
+    for i in range(int(tstop / step) + 1):
+        t = i * step
+        level = 0.0
+        if delay is not None and t >= first + delay - edge / 2:
+            k = math.floor((t - first - delay + edge / 2) / mite_bench.WORD_PERIOD)
+            since = t - (first + delay + k * mite_bench.WORD_PERIOD)
+            if since < edge / 2:
+                level = vdd * (since + edge / 2) / edge
+            elif since < 1e-9 - edge / 2:
+                level = vdd
+            elif since < 1e-9 + edge / 2:
+                level = vdd * (1e-9 + edge / 2 - since) / edge
+        lines.append(f"{t:.6e} 0 {level:.6g}")
+    (folder / "lane.dat").write_text("\n".join(lines) + "\n")
+
+
+class WordTiming(unittest.TestCase):
+    def check(self, delay, column="v(clk500)"):
+        with tempfile.TemporaryDirectory() as name, mock.patch("builtins.print"):
+            folder = pathlib.Path(name)
+            clk500_run(folder, delay, column=column)
+            mite_bench.word_timing(folder, 0.7)
+
+    def test_words_at_clk500_edges_pass(self):
+        self.check(mite_bench.CLK500_DELAY)
+        self.check(mite_bench.CLK500_DELAY + 0.8 * mite_bench.WORD_TOLERANCE)
+        self.check(mite_bench.CLK500_DELAY - 0.8 * mite_bench.WORD_TOLERANCE)
+
+    def test_words_away_from_clk500_edges_fail(self):
+        for offset in (1.2 * mite_bench.WORD_TOLERANCE, -1.2 * mite_bench.WORD_TOLERANCE, 1e-9):
+            with self.assertRaises(SystemExit):
+                self.check(mite_bench.CLK500_DELAY + offset)
+
+    def test_stopped_or_missing_clk500_fails(self):
+        with self.assertRaises(SystemExit):
+            self.check(None)
+        with self.assertRaises(SystemExit):
+            self.check(mite_bench.CLK500_DELAY, column="v(clk2g)")
+
+
 if __name__ == "__main__":
     unittest.main()
