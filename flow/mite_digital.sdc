@@ -35,11 +35,9 @@ set_load 4 [all_outputs]
 # PORT BUDGETS
 set slow [at_mean_arrival clk500]
 
-# The reset is the logic's and is timed on clk500, with the short budget of the serializer's
-# registers. They take it on the clk2g tree, ahead of clk500's by the divider, which leaves
-# their hold room and costs setup.
-set_input_delay {*}$slow -max 150 [get_ports rst_n]
-set_input_delay {*}$slow -min 0 [get_ports rst_n]
+# rst_n is asserted at any time and released through a two-flop synchroniser in each clock
+# domain, so it has no input delay. It clears both flops of each synchroniser.
+set_false_path -from [get_ports rst_n] -to [get_cells *reset_sync_q*]
 
 set host_inputs [get_ports {addr[*] wdata[*] we words_in[*]}]
 set_input_delay {*}$slow -max 800 $host_inputs

@@ -15,12 +15,16 @@ foreach register $d_registers {
   $instance setDoNotTouch 1
 }
 
-# Hold repair would pad d toward the flow's 20 ps hold margin and spend the window's late side.
+# The port buffers are one size up, which moves about 4 ps of the slow corner's late side to
+# 2 ps of the fast corner's early side. Hold repair would pad d toward the flow's 20 ps hold
+# margin and spend the window's late side, so the d cells and nets are fixed from here on.
+set port_buffer [[ord::get_db] findMaster BUFx3_ASAP7_75t_L]
 foreach bit {0 1 2 3 4 5 6 7} {
   set port_net [[$block findBTerm "d\[$bit\]"] getNet]
   set buffers [$port_net getITerms]
   if {[llength $buffers] != 1} { error "d\[$bit\] has [llength $buffers] cells on its net, not one port buffer" }
   set buffer [[lindex $buffers 0] getInst]
+  $buffer swapMaster $port_buffer
   $buffer setDoNotTouch 1
   foreach net [list $port_net [[$buffer findITerm A] getNet]] { $net setDoNotTouch 1 }
 }
