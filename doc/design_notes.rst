@@ -829,3 +829,36 @@ Sign-off run time
   ``doc/driver_step.rst``), for 42% less CPU, so the deck now runs at 1 ps.
 - **The ripple code at ff_cold sits on the threshold.** Code 16 gives 5.9988 dB at 0.5 ps and
   5.9996 dB at 1 ps, so the ripple window there runs at code 17 on the third decimal.
+
+The d pins' budget in the flow
+------------------------------
+
+- **The d ports were budgeted from a register's clock.** Their -max of 150 ps counted from a
+  clk2g register about 70 ps behind the pin and accepted a change about 410 ps after the pin,
+  against the retimers' 140 ps. The constraints now source ``rtl/serializer_budget.tcl`` and
+  hold every d bit between 40 and 140 ps after its own clk2g edge, with the clk2g port as the
+  reference pin.
+- **Against the pin the routed d left the window late.** Timed with the new constraints, the
+  layout of 86ddbb0 missed setup on d[5] by 65.8 ps at the slow corner: 75 ps of clock tree on
+  the falling edge, 88 ps of register and 30 ps of port buffer. The eight d registers are now
+  taken off the tree after it is built and clocked from the pin's own net, their port buffers
+  are BUFx3, and the d cells and nets are fixed, since hold repair toward the flow's 20 ps
+  margin would pad d past the late edge. In the flow run of 110615a (routed layout, 5% derate)
+  d[3:0] changes 92.0 to 108.2 ps and d[7:4] 94.7 to 113.6 ps after the pin at the slow corner,
+  and 49.2 to 56.4 and 51.4 to 58.5 ps at the fast corner. The setup slack is 7.9 ps (d[4],
+  slow) and the hold slack 8.3 ps (d[0], fast).
+- **The reference pin's edge comes before the driving cell.** OpenSTA takes the clk2g port's
+  edge ahead of the driver's delay into the pin's net (4.1 ps at the fast corner and 9.6 ps at
+  the slow one in the run of 110615a), which the check counts inside d. The printed changes
+  count from the edge at the nearest load of that net, so the fast corner's hold margin is
+  4.2 ps there against the check's 8.3 ps.
+- **With the d registers on the pin, the reset's input delay failed setup.** rst_n, timed on
+  clk500 with 150 ps, reached shift[2] 28.8 ps late at the slow corner (flow run of 8984f1a).
+  With the two-flop reset synchronisers, rst_n has no input delay and a false path to the
+  synchronisers' flops, which it clears both.
+- **comp_out missed hold against the comparator's clock.** The comparator samples on the
+  divider's own output, ahead of the clk500 buffer and tree. Counted from there with a
+  minimum of 0, comp_out missed hold by 18.7 ps at the fast corner on the layout of 86ddbb0.
+  The constraints create clk500_comparator on the buffer's input once the tree is built (it
+  would crash the tree builder before), and hold repair then pads the path: the hold slack is
+  129.2 ps at the fast corner in the run of 110615a.
