@@ -99,6 +99,7 @@ void Logic::note_step()
 void Logic::reset(int cycles)
 {
     top_->rst_n = 0;
+    top_->eval();
     for (int k = 0; k < cycles; ++k)
         cycle();
     top_->rst_n = 1;

@@ -1,6 +1,7 @@
 ROOT  := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
 BUILD := $(ROOT)/build/rtl
 LOGIC := mite_logic.sv registers.sv sequencer.sv termcal.sv prbs7.sv
+TOP   := ../flow/mite_digital.sv serializer.sv tb_clock_buffer.sv
 
 .PHONY: lint reset-test logic-test clean
 
@@ -21,6 +22,11 @@ reset-test: $(BUILD)/tb_reset.vvp
 
 logic-test: $(BUILD)/tb_logic.vvp
 	$(run_bench)
+
+# the digital top as the flow builds it
+$(BUILD)/tb_reset.vvp: tb_reset.sv $(TOP) $(LOGIC)
+	mkdir -p $(@D)
+	iverilog -g2012 -Wall -Wno-timescale -s tb_reset -o $@ $^
 
 $(BUILD)/%.vvp: %.sv $(LOGIC)
 	mkdir -p $(@D)
