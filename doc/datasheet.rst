@@ -66,7 +66,8 @@ Ports
      - eight phases of 2 GHz, phase k rising k UI after phase 0
    * - rst_n
      - in
-     - synchronous reset of the logic, active low
+     - reset of the logic and the serializer, active low, taken at once and released through a
+       synchroniser on each clock
    * - iref
      - in
      - bias reference current, 100 uA

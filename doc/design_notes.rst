@@ -769,8 +769,8 @@ Flow
   printed slack comes from a session for each corner on the routed layout.
 - **The logic gets no reset in the flow's top.** The serializer's synchronous reset holds its
   divider, so clk500 stays low while rst_n is low and the logic's synchronous reset sees no
-  clock edge. The benches clock the logic from their own clk500 and do not show it. It is
-  listed in ``signoff/pending`` and not fixed.
+  clock edge. The benches clock the logic from their own clk500 and do not show it. The
+  reset synchronisers under Reset below mend it.
 
 IBIS and AMI views
 ------------------
@@ -829,3 +829,44 @@ Sign-off run time
   ``doc/driver_step.rst``), for 42% less CPU, so the deck now runs at 1 ps.
 - **The ripple code at ff_cold sits on the threshold.** Code 16 gives 5.9988 dB at 0.5 ps and
   5.9996 dB at 1 ps, so the ripple window there runs at code 17 on the third decimal.
+
+Reset
+-----
+
+- **The logic never left reset in the flow's top.** The serializer's synchronous reset held its
+  divider, so clk500 stayed low while rst_n was low and the logic's synchronous reset on clk500
+  saw no edge. rst_n is now taken at once and released through a two-flop synchroniser on
+  clk2g in the serializer and another on clk500 in the logic. The divider runs from the third
+  rising edge of clk2g after release, so the logic's synchroniser sees clk500 edges before it
+  lets go, and driver_enable and cal_enable are gated by the logic's synchronised reset, which
+  turns the driver and the replica off while clk500 is stopped. The Icarus reset test now runs
+  the flow's top. With the earlier RTL it fails 34 of its 106 checks with 61 unknown bits, and
+  with the fix it passes all 106.
+- **A gate on rst_n itself pulses the enables at release.** The sequencer's flops keep their
+  state while clk500 is stopped and are cleared only on the two edges after release, so an
+  enable gated by the raw pin rose again for those two edges (driver_enable high at 719 ns in
+  the reset test, after a reset held in data). The gate takes the synchronised reset, which
+  rises on the second of those edges, when the flops are already cleared.
+- **The kit's asynchronous flop spells its pins two ways.** The Liberty names the pins of
+  DFFASRHQNx1 RESETN and SETN and the schematic RESETn and SETn, so ``synth/write_spice.py``
+  stopped with "has no pin". It now matches pin names without regard to case. The serializer's
+  netlist of 6aaa720 at tt (a 14 ns deck of the netlist alone, not a committed bench, 533 CPU s,
+  28,357 timepoints) released the
+  divider on the third edge after release, raised clk500 64 ps after the fourth, and on a
+  reset asserted mid-cycle cleared the synchroniser at once and d on the next edge.
+- **The synchroniser moved the word capture onto the words' own change.** The first word is
+  now loaded on the sixth rising edge of clk2g after release instead of the fourth, where the
+  benches changed the words. Every bench now changes its words on the rising edges of the
+  serializer's own clk500. In the lane they change 87.5 ps after phase 0's edge, where clk500
+  rose at tt in a 7.5 ns lane run on the bench's stimulus (99.5 ps at ss_cold and 80.7 ps at
+  ff_hot in the same runs on 58a0ebd), and the lane bench fails when a change lies more than
+  100 ps from a rising edge of the simulated clk500. The lead-in, code step and ripple window
+  moved 1 ns later with the same bit counts, so the lane simulates 355 bits. The lane bench of
+  58a0ebd at tt (``scripts/mite_bench lane --corner tt``, schematic transistors) put every
+  word change within 0.1 ps of clk500's edge and gave 0 errors in 127 bits, 142.2 mV and
+  0.776 UI of far-end eye, 0.667 pJ/bit and 4.43 mVpp of ripple with 0 errors in the ripple
+  window, against 143 mV, 0.792 UI, 0.667 pJ/bit and 4.71 mVpp in the sign-off run of
+  4a4b2a3. The lane run took 964 CPU s (13,235 timepoints, 52,334 transient iterations).
+- **The Icarus logic bench lost its first write after a reset.** Four of its 21 cases failed
+  because the first write fell on the synchroniser's two edges. Its reset task, and the model's
+  harness, now wait for them.

@@ -240,6 +240,13 @@ A search that ends at 0 or 127, two searches more than 80 codes apart, or a time
 cal_fail. TERM then keeps the code of the last calibration that passed since reset. The reset
 code is loaded only when none has passed.
 
+One pin, rst_n, resets both clock domains. It is taken at once and released through a two-flop
+synchroniser on each clock, first on clk2g for the serializer and its divider, then on clk500
+for the rest, so the divider runs before the logic lets go. clk500 is stopped while rst_n is
+low, so driver_enable and cal_enable are cleared by the reset itself and the driver and the
+replica turn off at once. The serializer loads its first word on the sixth rising edge of clk2g
+after release, and a bench changes its words on the rising edges of the serializer's own clk500.
+
 ## Flow
 
 `flow/run_flow` takes `flow/mite_digital.sv` (the logic on clk500 feeding the serializer on
