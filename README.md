@@ -256,6 +256,13 @@ The calibration bench runs it itself, and the project rows bias_wait and cal_wai
 counts, so a wait cut in its comparison or its parameter moves the row. Both Icarus benches and
 the Verilated logic bench fail on any assertion error line, since vvp exits 0 after one.
 
+One pin, rst_n, resets both clock domains. It is taken at once and released through a two-flop
+synchroniser on each clock, first on clk2g for the serializer and its divider, then on clk500
+for the rest, so the divider runs before the logic lets go. clk500 is stopped while rst_n is
+low, so driver_enable and cal_enable are cleared by the reset itself and the driver and the
+replica turn off at once. The serializer loads its first word on the sixth rising edge of clk2g
+after release, and a bench changes its words on the rising edges of the serializer's own clk500.
+
 ## Flow
 
 `flow/run_flow` takes `flow/mite_digital.sv` (the logic on clk500 feeding the serializer on
