@@ -105,6 +105,8 @@ class PlantedBugs(unittest.TestCase):
         self.folder = tempfile.TemporaryDirectory()
         self.root = pathlib.Path(self.folder.name)
         shutil.copytree(ROOT / "rtl", self.root / "rtl")
+        # the reset test runs the digital top of flow/
+        shutil.copytree(ROOT / "flow", self.root / "flow")
 
     def tearDown(self):
         self.folder.cleanup()
