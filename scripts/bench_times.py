@@ -1,33 +1,57 @@
 #!/usr/bin/env python3
-"""Print the time of each sign-off bench run and the total ngspice CPU, from the figures that
+"""Print the time and ngspice cost of each sign-off bench run, with totals, from the figures that
 mite_bench prints."""
 import collections
 import pathlib
 import re
 import sys
 
-spec = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/mite/spec")
-logs = sorted(spec.glob("*/*/command.log"))
-if not logs:
-    raise SystemExit(f"bench_times: no command logs under {spec}")
+FIGURES = {"seconds": float, "cpu_s": float, "timepoints": int, "iterations": int}
 
-by_bench = collections.Counter()
-missing = []
-for log in logs:
-    bench, corner = log.parent.parent.name, log.parent.name
-    text = log.read_text(errors="replace")
-    seconds = re.search(r"(?m)^bench_seconds = ([0-9.]+)$", text)
-    cpu = re.search(r"(?m)^bench_cpu_s = ([0-9.]+)$", text)
-    if not seconds or not cpu:
-        print(f"bench {bench} {corner}: NO TIME (the run did not finish, see {log})")
-        missing.append(f"{bench} {corner}")
-        continue
-    by_bench[bench] += float(cpu.group(1))
-    print(f"bench {bench} {corner}: {seconds.group(1)} s elapsed, {cpu.group(1)} CPU s in ngspice")
 
-for bench, cpu in by_bench.most_common():
-    print(f"bench {bench}: {cpu:.0f} CPU s in ngspice over its corners")
-print(f"signoff_ngspice_cpu_s = {sum(by_bench.values()):.0f}")
-if missing:
-    raise SystemExit(f"bench_times: no time in {len(missing)} of {len(logs)} bench logs ({', '.join(missing)}), "
-                     "so the total above is short")
+def read_log(text):
+    """Elapsed seconds, ngspice CPU seconds, timepoints and iterations of one bench log, or None
+    where any of them is missing or garbled."""
+    found = {}
+    for name, kind in FIGURES.items():
+        number = r"[0-9]+\.?[0-9]*" if kind is float else r"[0-9]+"
+        match = re.search(rf"(?m)^bench_{name} = ({number})$", text)
+        if not match:
+            return None
+        found[name] = kind(match.group(1))
+    return found
+
+
+def main():
+    spec = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/mite/spec")
+    logs = sorted(spec.glob("*/*/command.log"))
+    if not logs:
+        raise SystemExit(f"bench_times: no command logs under {spec}")
+
+    totals = collections.defaultdict(collections.Counter)
+    missing = []
+    for log in logs:
+        bench, corner = log.parent.parent.name, log.parent.name
+        run = read_log(log.read_text(errors="replace"))
+        if run is None:
+            print(f"bench {bench} {corner}: NO TIME OR COUNTS (the run did not finish, see {log})")
+            missing.append(f"{bench} {corner}")
+            continue
+        for name in ("cpu_s", "timepoints", "iterations"):
+            totals[bench][name] += run[name]
+        print(f"bench {bench} {corner}: {run['seconds']} s elapsed, {run['cpu_s']} CPU s, "
+              f"{run['timepoints']} timepoints and {run['iterations']} iterations in ngspice")
+
+    for bench, total in sorted(totals.items(), key=lambda item: -item[1]["cpu_s"]):
+        print(f"bench {bench}: {total['cpu_s']:.0f} CPU s, {total['timepoints']} timepoints and "
+              f"{total['iterations']} iterations in ngspice over its corners")
+    print(f"signoff_ngspice_cpu_s = {sum(t['cpu_s'] for t in totals.values()):.0f}")
+    print(f"signoff_ngspice_timepoints = {sum(t['timepoints'] for t in totals.values())}")
+    print(f"signoff_ngspice_iterations = {sum(t['iterations'] for t in totals.values())}")
+    if missing:
+        raise SystemExit(f"bench_times: no time or counts in {len(missing)} of {len(logs)} bench logs "
+                         f"({', '.join(missing)}), so the totals above are short")
+
+
+if __name__ == "__main__":
+    main()

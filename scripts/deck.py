@@ -115,7 +115,7 @@ def run(deck, folder, params=None, log_name=None, progress=None, quiet=False):
     CPU_SECONDS[str(target)] = cpu
     CPU_RUNS.append(cpu)
     fatal = re.search(r"(?im)^(error|.*fatal|.*simulation interrupted|.*aborted|.*timestep too small)", text)
-    if status != 0 or fatal:
+    if status != 0 or fatal or COUNTS[str(target)] is None:
         if not quiet:
             sys.stderr.write(text[-3000:])
         raise SystemExit(f"run_deck: {deck.name} failed at {folder} (see {log})")
@@ -127,9 +127,64 @@ def run(deck, folder, params=None, log_name=None, progress=None, quiet=False):
 CPU_SECONDS = {}
 CPU_RUNS = []               # every run, including a deck run again in the same folder
 
+# Transient timepoints and Newton iterations of each run, as ngspice counts them. CPU seconds
+# of the same deck differ between machines, these counts do not.
+COUNTS = {}                 # (timepoints, iterations) by deck path, None where the log held none
+COUNT_RUNS = []             # every run, like CPU_RUNS
+COUNT_BLOCK = ".control\nrusage all\n.endc\n"
+
+
+def with_counts(text):
+    """The deck text with ngspice's counts printed at its end and before each quit.
+
+    A deck without a .control block gets .option acct instead, since a control block would
+    stop batch mode from running its analyses."""
+    if COUNT_BLOCK in text:
+        return text
+    if not re.search(r"(?im)^\s*\.control\b", text):
+        first, _, rest = text.partition("\n")
+        return f"{first}\n.option acct\n{rest}"
+    lines, control = [], False
+    for line in text.split("\n"):
+        word = line.split()[0].lower() if line.split() else ""
+        control = (control or word == ".control") and word != ".endc"
+        if control and word in ("quit", "exit"):
+            lines.append(line[:len(line) - len(line.lstrip())] + "rusage all")
+        lines.append(line)
+    text = "\n".join(lines)
+    end = list(re.finditer(r"(?im)^\s*\.end\s*$", text))
+    if not end:
+        return text.rstrip("\n") + "\n" + COUNT_BLOCK
+    at = end[-1].start()
+    return text[:at] + COUNT_BLOCK + text[at:]
+
+
+def read_counts(text):
+    """Transient timepoints and Newton iterations from the last rusage report in a log, or None."""
+    found = []
+    for name in ("Transient timepoints", "Total iterations"):
+        values = re.findall(rf"(?m)^{name} = (\S+)\s*$", text)
+        if not values or not values[-1].isdigit():
+            return None
+        found.append(int(values[-1]))
+    return tuple(found)
+
+
+def bench_counts():
+    """Timepoints and iterations summed over every run; a run without counts fails the bench."""
+    missing = sum(1 for counts in COUNT_RUNS if counts is None)
+    if missing:
+        raise SystemExit(f"deck: {missing} of {len(COUNT_RUNS)} ngspice runs printed no timepoints "
+                         "and iterations")
+    return sum(c[0] for c in COUNT_RUNS), sum(c[1] for c in COUNT_RUNS)
+
 
 def ngspice(deck_name, folder, log, progress=None):
-    """Run ngspice in folder, copying its output to log; return the text, exit status and CPU seconds."""
+    """Run ngspice in folder, copying its output to log; return the text, exit status and CPU seconds.
+
+    The deck in folder is given its count report first, and the counts are kept in COUNTS."""
+    target = pathlib.Path(folder) / deck_name
+    target.write_text(with_counts(target.read_text()))
     child = subprocess.Popen(["ngspice", "-b", deck_name], cwd=folder, stdout=subprocess.PIPE,
                              stderr=subprocess.STDOUT)
     chunks = []
@@ -144,6 +199,8 @@ def ngspice(deck_name, folder, log, progress=None):
     child.returncode = os.waitstatus_to_exitcode(status)
     text = b"".join(chunks).decode(errors="replace")
     text = re.sub(r"\s*Reference value\s*:\s*\S+", "", text)
+    COUNTS[str(target)] = read_counts(text)
+    COUNT_RUNS.append(COUNTS[str(target)])
     return text, child.returncode, usage.ru_utime + usage.ru_stime
 
 
