@@ -829,3 +829,60 @@ Sign-off run time
   ``doc/driver_step.rst``), for 42% less CPU, so the deck now runs at 1 ps.
 - **The ripple code at ff_cold sits on the threshold.** Code 16 gives 5.9988 dB at 0.5 ps and
   5.9996 dB at 1 ps, so the ripple window there runs at code 17 on the third decimal.
+
+Lane start and run cost
+-----------------------
+
+- **The lane's start was a fifth of its run.** The 1 us transient operating point settled the
+  replica loops from a cold start, and it made about 11,000 of the lane deck's 58,000 to
+  65,000 Newton iterations. The lane now holds the loops' slow nodes (pbias_pre, pbias_mux
+  and the pull-down poles flippre and flipmux) at the bias bench's operating point, taken
+  below vdd_die, through a 60 ns transient op, and lets them go between 2 and 4 ps into the
+  run. The holds are bench elements whose current is zero from 4 ps on.
+- **A 20 ns start was too short at the slow corners.** With their loops held open, the error
+  amplifiers' first stages recover from the cold start only after about 35 ns at ss_cold and
+  ss_hot, so on the bias block alone a 20 ns op let pbias_pre move by 1.3 mV (ss_cold) and
+  2.4 mV (ss_hot) after the release. At 40 ns the movement was 0.06 mV at ss_hot and at
+  60 ns 0.001 mV or less at every corner. Holding the first-stage outputs as well stopped the
+  op on NaN at tt.
+- **The settled start gives the same lane at four corners.** Each corner's lane bench was run
+  with today's start on 86ddbb0 (``scripts/mite_bench lane``, outside signoff), and the lane
+  deck of 642c39f was run again in a copy of the same folder with the bias bench's hold
+  levels added, so netlist, stimulus and codes are the same. Figures are schematic
+  transistors, and the difference is the largest far-end differential difference over both
+  127-bit windows. CPU is ngspice's own, with four to six runs on the machine.
+
+  ======== ========== ========== ============ ========== ============ =========== =============== =================== ===================
+  corner   difference eye height eye width    errors     energy       ripple      CPU s           timepoints          Newton iterations
+           (mV)       (mV)       (UI)                    (pJ/bit)     (mVpp)      old / new       old / new           old / new
+  ======== ========== ========== ============ ========== ============ =========== =============== =================== ===================
+  tt       0.0036     143.23     0.792        0 / 0      0.6672       4.711       1016 / 825      12,646 / 12,633     61,055 / 50,296
+  ss_cold  0.0035     138.69     0.816        0 / 0      0.5818       4.488       990 / 787       12,647 / 12,633     61,292 / 50,422
+  ss_hot   0.099      130.43     0.792        0 / 0      0.6390       3.617       936 / 760       12,640 / 12,644     57,967 / 47,544
+  ff_hot   0.0036     146.68     0.744        0 / 0      0.8253       4.750       1044 / 836      12,626 / 12,633     60,832 / 50,745
+  ff_cold  0.0043     147.93     0.736        0 / 0      0.7283       4.765       1282 / 1164     23,149 / 23,152     95,103 / 84,880
+  ======== ========== ========== ============ ========== ============ =========== =============== =================== ===================
+
+  Eye height, width, energy and ripple agree to the digits shown (the eye height within
+  0.007 mV, energy within 0.00001 pJ/bit, ripple within 0.0001 mVpp). The 0.099 mV at ss_hot
+  is one sample on an edge at 6.79 ns, and the ripple window differs by at most 0.006 mV
+  there. The lane deck took 19 to 21% less CPU and 17 to 18% fewer Newton iterations, with
+  the same transient timepoints. The ff_cold row is at a 1 ps step for both starts (below).
+- **At ff_cold the settled start stopped at the 2 ps step.** The lane deck of 642c39f stopped
+  with "timestep too small" at node w0 at 0.9115 ns, during the reset release, after 60 CPU s,
+  578 timepoints and 4,891 iterations, where the run with today's start went through at 2 ps
+  (1043 CPU s, 13,578 timepoints, 65,204 iterations, lane bench on 86ddbb0). The bench repeats
+  a stopped run at 1 ps, so the lane at ff_cold would cost about 1,225 CPU s with the settled
+  start against 1,043 today. Both starts at 1 ps on the same folder agree within 0.0043 mV,
+  and the 1 ps run gives 147.93 mV and 4.765 mVpp against 146.73 mV and 4.871 mVpp at 2 ps
+  with today's start. The same stop at a clk500 edge had been seen at ff_cold with today's
+  start, so the 2 ps step sits near its edge there either way, and the settled start alone
+  does not decide it.
+- **CPU seconds are read beside ngspice's counts.** Every ngspice run gets a ``rusage all``
+  report at the end of its control block and before each ``quit`` (``.option acct`` where a
+  deck has no control block), and ``scripts/deck.py`` keeps its transient timepoints and
+  Newton iterations ("Total iterations", which include the operating point and any DC
+  sweeps). A run whose report is missing or garbled fails. The benches print
+  ``bench_timepoints`` and ``bench_iterations`` beside ``bench_cpu_s``, and
+  ``scripts/bench_times.py`` sums them per bench and in total. On the mismatch_bias bench at
+  tt (DC only) the counts read 0 timepoints and 69,880 iterations for 38.8 CPU s.
