@@ -2,10 +2,12 @@ Design review findings
 ======================
 
 The architecture was reviewed before design work (R1 to R11), and a second reading of the
-architecture and the specification added two cases (S1, S2). The first lane was then read as
+architecture and the specification added two cases (A1, A2). The first lane was then read as
 netlists and waveforms (L1 to L7), and the plan for the logic, the model, the corners and the
 views was read again (P1 to P5). The trained lane at the corners was read again (T1 to T10),
-and the plan for its repair after it (E1 to E5); their rows name the benches and rows that
+and the plan for its repair after it (E1 to E5). The signed-off lane, its logic and its views
+were read once more (S1 to S11), and the rows below hold the four of those that concern the
+logic and its timing (S1, S2, S3 and S7) and the lane's start (S10); their rows name the benches and rows that
 cover them, and the sign-off run of 036c462 ran those benches at every corner. This table holds
 every finding,
 our fix, and the run or test that covers it. Where the covering part is not built yet the row says so, and
@@ -104,7 +106,7 @@ the item stands in ``signoff/pending``.
      - As R1, mean rounded.
      - As R1. Each search ends half a code low, so the mean is taken half a code
        up before rounding; the logic bench holds the ff offset cases to one code.
-   * - S1
+   * - A1
      - A PMOS load whose gate returns through Rs alone has an impedance that falls
        with frequency: above 1/(Rs Cgg) Cgd pulls the gate along with the drain
        and the load turns on harder.
@@ -115,7 +117,7 @@ the item stands in ``signoff/pending``.
        bench runs ``benches/predriver_ac.sp`` at every corner and holds the load
        impedance at 10 GHz at or above its DC value. The same deck prints the ratio
        with Rs shorted and with Rs alone (0.92 to 0.94, the failing case).
-   * - S2
+   * - A2
      - A 40-code disagreement limit trips at about 15 mV of comparator offset at ss,
        about 3 sigma, and loads the reset code on good parts.
      - serious
@@ -318,3 +320,52 @@ the item stands in ``signoff/pending``.
        run at 1 ps.
      - ``.ci/run`` prints the sign-off run's ngspice CPU; the budget stands in
        ``signoff/pending`` while it is exceeded.
+   * - S1
+     - The serializer's synchronous reset held its divider, so clk500 stopped while rst_n was
+       low and the logic's synchronous reset never saw an edge. The digital top stayed unknown
+       after reset, and a reset in data left the driver on.
+     - serious
+     - rst_n is taken at once and released through a two-flop synchroniser on clk2g and on
+       clk500, driver_enable and cal_enable are cleared by the synchronised reset itself, and
+       every bench changes its words on a rising edge of the serializer's clk500.
+     - The Icarus reset test on ``flow/mite_digital.sv`` from unknown state, with resets held
+       in data and in calibration (logic bench, logic_reset); the lane bench checks each word
+       change against the simulated clk500.
+   * - S2
+     - The retimer margins belonged to a serializer that was not the routed one: the constraints
+       counted 150 ps from the register clock, about 70 ps behind the pin, and the routed
+       block's clock-to-d was 155 to 196 ps at the slow corner.
+     - serious
+     - One budget in ``rtl/serializer_budget.tcl`` (40 to 140 ps after the bit's own clk2g edge
+       at the pin), read by the constraints and the retimer bench; the d registers are clocked
+       from the clk2g pin's own net after the tree is built.
+     - flow_setup and flow_hold with d constrained to the budget (the flow prints each group's
+       earliest and latest change at both corners); mismatch_retimer_setup and
+       mismatch_retimer_hold with d at the budget's two ends at every corner.
+   * - S3
+     - The flow's worst setup slack was rst_n's, an asynchronous input.
+     - moderate
+     - A false path from rst_n to the synchronisers in place of its input delay.
+     - flow_setup, which now rests on the worst synchronous path.
+   * - S7
+     - The wait rows read the parameters' text, Icarus exited 0 on $error, a recalibration
+       kept cal_done, a TERM override during a calibration was overwritten and a start_cal
+       outside data was dropped.
+     - moderate
+     - The logic bench measures every wait in cycles from the logic's outputs, cal_wait and
+       bias_wait take those counts, any error line fails a logic run, and the override and
+       start_cal outside data have a defined behaviour.
+     - The Icarus and Verilated logic benches (logic_bench, logic_cases); planted copies in
+       ``tests/cases/rtl/`` with the reference wait and the driver settle cut in their
+       comparisons must fail them (``tests/test_logic_waits.py``). A cut of a wait's
+       parameter is held for the bias and reference waits by bias_wait and cal_wait only
+       (``signoff/pending``, logic_wait_parameters).
+   * - S10
+     - A fifth of the lane's CPU was its 1 us transient operating point, and CPU seconds for
+       the same decks differed 2.3 to 2.7 times between machines.
+     - moderate
+     - The lane starts from the bias block's operating point through a 60 ns transient op,
+       and every bench prints its transient timepoints and Newton iterations beside its CPU.
+       The smooth phases are not built yet.
+     - The old and new starts compared at every corner (design notes, lane start and run
+       cost); ``scripts/bench_times.py`` sums the counts in every sign-off run.

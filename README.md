@@ -274,6 +274,28 @@ the buffer, a 5% derate and the port budgets against the clock that launches eac
 routed layout is then timed one corner at a time with its extracted parasitics, and the worst
 slack of the two corners is printed. The flow's `make lvs` is not used.
 
+The serializer's d pins have one interface budget, kept in `rtl/serializer_budget.tcl` and read
+by the constraints and the retimer bench: every d bit changes no earlier than 40 ps and no
+later than 140 ps after its own clk2g edge at the block's clock pin (rising for d[3:0], falling
+for d[7:4]). The d ports are constrained to it against the clk2g pin, not against a register's
+clock. The clock tree costs 60 to 75 ps at the slow corner, so once the tree is built the eight
+d registers are clocked from the clk2g pin's own net, and their cells and nets are kept from
+repair. rst_n has a false path to the two reset synchronisers. comp_out is timed against the
+divider output that clocks the comparator, a clock created once the tree is built. `run_flow`
+prints each d group's earliest and latest change after the pin at both corners and comp_out's
+hold slack at the fast corner.
+
+| corner | d[3:0] (ps) | d[7:4] (ps) |
+|---|---|---|
+| slow | 92.7 to 108.0 | 94.6 to 113.5 |
+| fast | 50.0 to 56.4 | 51.4 to 58.4 |
+
+These are from a flow run of the merged logic at commit 2fa754d on this machine (routed layout,
+5% derate), with 7.9 ps of setup slack and 9.1 ps of hold slack. OpenSTA starts the port's
+edge after the clock input's driving cell, 4.1 ps at the fast corner and 9.6 ps at the slow
+one, so the figures count from the nearest load of the clk2g net, and measured from the pin the
+fast hold margin is about 5 ps.
+
 ## Link model
 
 `model/` is C++17 around the Verilated logic. It reads a parameter file that the lane bench
