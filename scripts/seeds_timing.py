@@ -14,6 +14,8 @@ PHASES = 8
 PERIOD_PS = PHASES * UI_PS
 PATH_DECK = deck.ROOT / "benches" / "seed_timing_path.sp"
 RETIMER_DECK = deck.ROOT / "benches" / "seed_timing_retimer.sp"
+SERIALIZER_DECK = deck.ROOT / "benches" / "serializer.sp"
+BUDGET_FILE = deck.ROOT / "rtl" / "serializer_budget.tcl"
 
 # PATH BENCH PATTERN
 # Bits sent by benches/seed_timing_path.sp from t = 0, bit n on branch n mod 8, after a long run of zeros.
@@ -21,8 +23,12 @@ BITS = "00" + "11111111" + "01010101" + "10101010" + "11"
 RUN_BOUNDARIES = (2, 10)    # the run of eight ones
 PHASE_FROM_PS = 500.0       # phase edges are read in the period from here
 
-# The serializer keeps every data change at least this far from the retimer's clock edge.
-RETIMER_WINDOW_PS = 100.0
+# RETIMER BENCH
+# The worst bit of each group is sampled four UI after its launching clk2g edge (setup), and the
+# next launching edge comes one UI after the sampling edge of the group's last bit (hold).
+SETUP_LAUNCH_UI = 4
+HOLD_LAUNCH_UI = 1
+GROUPS = {"low": "rise", "high": "fall"}    # d[3:0] and d[7:4], and the clk2g edge that launches them
 BRACKET_PS = 6.0            # seeded searches start this far either side of the nominal offset
 NARROW_STEPS = 6            # two runs at the bounds and four halvings, 0.75 ps
 
@@ -50,7 +56,8 @@ def seeded_cells(text, copies, seed):
 
 PATH_COPIES = {**{f"phase_buffer_seed{k}": "phase_buffer" for k in range(PHASES)},
                "mux8_seed": "mux8", "predriver_seed": "predriver"}
-RETIMER_COPIES = {"retimer_seed": "retimer"}
+RETIMER_COPIES = {"retimer_seed": "retimer", "phase_buffer_clk2g": "phase_buffer",
+                  "phase_buffer_sample": "phase_buffer"}
 
 
 # WAVEFORMS
@@ -199,6 +206,42 @@ def path_figures(waves, vdd):
     return found
 
 
+# BUDGET
+BUDGET_NAMES = ("d_change_earliest_ps", "d_change_latest_ps")
+
+
+def read_budget(path=BUDGET_FILE):
+    """Earliest and latest d change (ps after its own clk2g edge) from the serializer's budget file."""
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise SystemExit(f"seeds_timing: the d budget {path} is missing")
+    found = {}
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        if not any(name in line for name in BUDGET_NAMES):
+            continue
+        if len(words) != 3 or words[0] != "set" or words[1] not in BUDGET_NAMES:
+            raise SystemExit(f"seeds_timing: garbled line in {path.name}: {line.strip()}")
+        try:
+            value = float(words[2])
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise SystemExit(f"seeds_timing: {words[1]} in {path.name} is not a number ({words[2]})")
+        if words[1] in found:
+            raise SystemExit(f"seeds_timing: {words[1]} is set twice in {path.name}")
+        found[words[1]] = value
+    missing = [name for name in BUDGET_NAMES if name not in found]
+    if missing:
+        raise SystemExit(f"seeds_timing: {', '.join(missing)} missing from {path.name}")
+    earliest, latest = (found[name] for name in BUDGET_NAMES)
+    if not 0 <= earliest < latest:
+        raise SystemExit(f"seeds_timing: the d budget in {path.name} is not a window ({earliest:g} to {latest:g} ps)")
+    return earliest, latest
+
+
 # RETIMER
 def figure(text, name):
     match = re.search(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text)
@@ -213,11 +256,77 @@ def figure(text, name):
     return value
 
 
-def retimer_figures(text):
-    return {"rt_setup_margin_ps": RETIMER_WINDOW_PS - figure(text, "rt_setup_ps"),
-            "rt_hold_margin_ps": RETIMER_WINDOW_PS - figure(text, "rt_hold_ps"),
-            "setup_planned_ps": figure(text, "rt_setup_planned_ps"),
-            "hold_planned_ps": figure(text, "rt_hold_planned_ps")}
+def retimer_margins(text, budget):
+    """Setup and hold margins (ps) of each bit group, worst over the captured bit, from the deck's crossings.
+
+    Each search reports the crossing of d and of the sampling phase at the retimer's pins in its last
+    passing run, and the mid crossing of the sampling phase's source. The launching clk2g edge lies a
+    fixed number of UI from that source, moved by the clk2g buffer's delay for the group's edge, so the
+    margin is d's distance beyond the budget's latest change (setup) or before its earliest (hold)."""
+    earliest, latest = budget
+    delay = {"rise": figure(text, "rt_clk2g_rise_delay_ps"), "fall": figure(text, "rt_clk2g_fall_delay_ps")}
+    found = {"rt_clk2g_high_extra_ps": delay["fall"] - delay["rise"]}
+    setup_times, hold_times = [], []
+    for group, edge in GROUPS.items():
+        setup, hold = [], []
+        for bit in (0, 1):
+            data = figure(text, f"rt_setup{bit}_data_ps")
+            source = figure(text, f"rt_setup{bit}_source_ps")
+            launch = source - SETUP_LAUNCH_UI * UI_PS + delay[edge]
+            setup.append(data - launch - latest)
+            setup_times.append(figure(text, f"rt_setup{bit}_clock_ps") - data)
+
+            data = figure(text, f"rt_hold{bit}_data_ps")
+            source = figure(text, f"rt_hold{bit}_source_ps")
+            launch = source + HOLD_LAUNCH_UI * UI_PS + delay[edge]
+            hold.append(earliest - (data - launch))
+            hold_times.append(data - figure(text, f"rt_hold{bit}_clock_ps"))
+        found[f"rt_setup_margin_{group}_ps"] = min(setup)
+        found[f"rt_hold_margin_{group}_ps"] = min(hold)
+    found["rt_setup_margin_ps"] = min(found[f"rt_setup_margin_{group}_ps"] for group in GROUPS)
+    found["rt_hold_margin_ps"] = min(found[f"rt_hold_margin_{group}_ps"] for group in GROUPS)
+    found["rt_setup_time_ps"] = max(setup_times)
+    found["rt_hold_time_ps"] = max(hold_times)
+    return found
+
+
+def retimer_offsets(text):
+    """Passing offset (ps) of each search, by kind and captured bit, for the seeded searches' bounds."""
+    return {f"{kind}{bit}": figure(text, f"rt_{kind}{bit}_offset_ps") for kind in ("setup", "hold") for bit in (0, 1)}
+
+
+# SERIALIZER
+def serializer_figures(text):
+    """Clock to d of the serializer bench, earliest and latest over every d change, and its clock pin charge."""
+    checks, errors = figure(text, "ser_checks"), figure(text, "ser_errors")
+    if checks < 1 or errors != 0:
+        raise SystemExit(f"seeds_timing: the serializer bench found {errors:g} errors in {checks:g} checks")
+    if figure(text, "ser_transitions") < 1:
+        raise SystemExit("seeds_timing: the serializer bench saw no d change")
+    return {"serializer_d_earliest_ps": figure(text, "ser_tcq_min_ps"),
+            "serializer_d_latest_ps": figure(text, "ser_tcq_max_ps"),
+            "serializer_clock_pin_ff": figure(text, "ser_clk_cin_ff")}
+
+
+def budget_misses(found, budget):
+    """Messages for each end of the serializer's clock to d that lies outside the d budget."""
+    earliest, latest = budget
+    misses = []
+    if found["serializer_d_earliest_ps"] < earliest:
+        misses.append(f"d changes {found['serializer_d_earliest_ps']:.1f} ps after its clk2g edge, "
+                      f"before the budget's earliest {earliest:g} ps")
+    if found["serializer_d_latest_ps"] > latest:
+        misses.append(f"d changes {found['serializer_d_latest_ps']:.1f} ps after its clk2g edge, "
+                      f"after the budget's latest {latest:g} ps")
+    return misses
+
+
+def run_serializer(work, corner):
+    """Figures and CPU seconds of the serializer bench."""
+    folder = work / "serializer"
+    deck.prepare(folder, corner)
+    log = deck.run(SERIALIZER_DECK, folder)
+    return serializer_figures(log), deck.CPU_SECONDS[str(folder / SERIALIZER_DECK.name)]
 
 
 # WORST SEED
@@ -241,6 +350,13 @@ REPORTED = (
     ("phase_duty_max_pct", max),
     ("rt_setup_margin_ps", min),
     ("rt_hold_margin_ps", min),
+    ("rt_setup_margin_low_ps", min),
+    ("rt_setup_margin_high_ps", min),
+    ("rt_hold_margin_low_ps", min),
+    ("rt_hold_margin_high_ps", min),
+    ("rt_setup_time_ps", max),
+    ("rt_hold_time_ps", max),
+    ("rt_clk2g_high_extra_ps", max),
 )
 
 
@@ -308,22 +424,31 @@ def run_path(work, corner, seed, vdd, start=None):
     return path_figures(read_waves(waves), vdd), deck.CPU_SECONDS[str(folder / PATH_DECK.name)], operating_point(log)
 
 
-def run_retimer(work, corner, seed, nominal=None):
-    """Setup and hold margins; a seeded search starts within BRACKET_PS of the nominal result."""
+def narrowed(offsets):
+    """Seeded search bounds around the nominal offsets, the worse captured bit of each kind first."""
+    params = {"steps": NARROW_STEPS, "full": 0, "check": 1}
+    for kind in ("setup", "hold"):
+        for bit in (0, 1):
+            middle = offsets[f"{kind}{bit}"]
+            params[f"{kind}_pass{bit}"] = f"{middle - BRACKET_PS:.3f}p"
+            params[f"{kind}_fail{bit}"] = f"{middle + BRACKET_PS:.3f}p"
+        params[f"{kind}_first"] = 0 if offsets[f"{kind}0"] <= offsets[f"{kind}1"] else 1
+    return params
+
+
+def run_retimer(work, corner, seed, budget, clk2g_load_ff, nominal=None):
+    """Margins and search offsets of one seed, and CPU seconds; a seeded search starts near the nominal one."""
     folder = work / f"retimer_s{seed}"
     deck.prepare(folder, corner)
     cells = (folder / "cells.spice").read_text()
     (folder / "seeded.spice").write_text(seeded_cells(cells, RETIMER_COPIES, seed))
     target = str(folder / RETIMER_DECK.name)
+    params = {"earliest": f"{budget[0]:g}p", "latest": f"{budget[1]:g}p", "clk2g_load": f"{clk2g_load_ff:.4g}f"}
     cpu = 0.0
     if nominal:
-        setup, hold = nominal["setup_planned_ps"], nominal["hold_planned_ps"]
-        narrow = {"setup_pass": f"{setup + BRACKET_PS:.3f}p", "setup_fail": f"{setup - BRACKET_PS:.3f}p",
-                  "hold_pass": f"{hold + BRACKET_PS:.3f}p", "hold_fail": f"{hold - BRACKET_PS:.3f}p",
-                  "steps": NARROW_STEPS}
         try:
-            log = deck.run(RETIMER_DECK, folder, narrow, quiet=True)
-            return retimer_figures(log), deck.CPU_SECONDS[target]
+            log = deck.run(RETIMER_DECK, folder, {**params, **narrowed(nominal)}, quiet=True)
+            return retimer_margins(log, budget), retimer_offsets(log), deck.CPU_SECONDS[target]
         except SystemExit:
             cpu = deck.CPU_SECONDS[target]
             print(f"seed {seed}: retimer outside {BRACKET_PS:g} ps of nominal, searched again over the full range",
@@ -332,21 +457,37 @@ def run_retimer(work, corner, seed, nominal=None):
             deck.prepare(folder, corner)
             (folder / "seeded.spice").write_text(seeded_cells(cells, RETIMER_COPIES, seed))
             target = str(folder / RETIMER_DECK.name)
-    log = deck.run(RETIMER_DECK, folder)
-    return retimer_figures(log), cpu + deck.CPU_SECONDS[target]
+    log = deck.run(RETIMER_DECK, folder, params)
+    return retimer_margins(log, budget), retimer_offsets(log), cpu + deck.CPU_SECONDS[target]
 
 
 def bench(work, corner, seeds=mismatch.SEEDS):
     vdd = float(os.environ.get("SIGNOFF_VDD", deck.corners()[corner]["vdd"]))
     work = pathlib.Path(work)
+    budget = read_budget()
+    print(f"d budget: every d bit changes {budget[0]:g} to {budget[1]:g} ps after its own clk2g edge at the "
+          f"serializer's clock pin ({BUDGET_FILE.relative_to(deck.ROOT)})", flush=True)
+
+    # SERIALIZER
+    serializer, serializer_cpu = run_serializer(work, corner)
+    for name, value in serializer.items():
+        print(f"{name} = {value:.4g}")
+    misses = budget_misses(serializer, budget)
+    print(f"serializer clock to d at {corner}: {serializer['serializer_d_earliest_ps']:.1f} to "
+          f"{serializer['serializer_d_latest_ps']:.1f} ps, {'outside' if misses else 'inside'} the budget, "
+          f"kit-cell transistors ({serializer_cpu:.1f} CPU s)", flush=True)
+
     print(f"mismatch of {mismatch.SIGMA_V * 1e3:g} mV sigma on every device of the phase buffers, main mux, "
           f"main predriver and retimer, seeds {min(seeds)} to {max(seeds)}, seed 0 nominal", flush=True)
     results = {}
+    offsets = None
     start = None
     for seed in (0, *seeds):
         found, path_cpu, point = run_path(work, corner, seed, vdd, start)
         start = start or point
-        timing, retimer_cpu = run_retimer(work, corner, seed, results.get(0))
+        timing, searched, retimer_cpu = run_retimer(work, corner, seed, budget,
+                                                    serializer["serializer_clock_pin_ff"], offsets)
+        offsets = offsets or searched
         found.update(timing)
         results[seed] = found
         print(f"seed {seed}: shortest UI {found['pre_ui_shortest_ps']:.2f} ps, eye width "
@@ -368,3 +509,7 @@ def bench(work, corner, seeds=mismatch.SEEDS):
         value, seed = worst(results, name, direction)
         print(f"{name} = {value:.4g}")
         print(f"{name}_worst_seed = {seed}")
+
+    if misses:
+        raise SystemExit("seeds_timing: serializer clock to d outside the d budget at " + corner + ": "
+                         + "; ".join(misses))

@@ -201,15 +201,140 @@ class Inputs(unittest.TestCase):
             with self.assertRaises(SystemExit):
                 seeds_timing.read_waves(self.write(text))
 
-    def test_retimer_figures(self):
-        text = "rt_setup_ps = 16.5\nrt_hold_ps = -12.5\nrt_setup_planned_ps = 30\nrt_hold_planned_ps = -20\n"
-        found = seeds_timing.retimer_figures(text)
-        self.assertAlmostEqual(found["rt_setup_margin_ps"], 83.5)
-        self.assertAlmostEqual(found["rt_hold_margin_ps"], 112.5)
+
+
+# RETIMER MARGINS
+def retimer_log(rise=27.0, fall=33.5, setup=(60.0, 62.0), hold=(50.0, 52.0), clock=(80.0, 70.0), source=40.0):
+    """Deck figures with d crossing at the given times in each search's last passing run."""
+    lines = [f"rt_clk2g_rise_delay_ps = {rise}", f"rt_clk2g_fall_delay_ps = {fall}"]
+    for kind, data, at in (("setup", setup, clock[0]), ("hold", hold, clock[1])):
+        for bit in (0, 1):
+            lines += [f"rt_{kind}{bit}_data_ps = {data[bit]}", f"rt_{kind}{bit}_clock_ps = {at}",
+                      f"rt_{kind}{bit}_source_ps = {source}", f"rt_{kind}{bit}_offset_ps = {90 + bit}"]
+    return "\n".join(lines) + "\n"
+
+
+class RetimerMargins(unittest.TestCase):
+    budget = (40.0, 140.0)
+
+    def test_known_edges(self):
+        # Setup: the low group's clk2g edge is at 40 - 250 + 27 = -183 ps, so d at 60 ps changes
+        # 243 ps after it, 103 ps past the budget; the high group's edge is 6.5 ps later.
+        # Hold: the next low edge is at 40 + 62.5 + 27 = 129.5 ps, so d at 50 ps changes 79.5 ps
+        # before it, 119.5 ps ahead of the budget's earliest change.
+        found = seeds_timing.retimer_margins(retimer_log(), self.budget)
+        self.assertAlmostEqual(found["rt_setup_margin_low_ps"], 103.0)
+        self.assertAlmostEqual(found["rt_setup_margin_high_ps"], 96.5)
+        self.assertAlmostEqual(found["rt_setup_margin_ps"], 96.5)
+        self.assertAlmostEqual(found["rt_hold_margin_low_ps"], 117.5)
+        self.assertAlmostEqual(found["rt_hold_margin_high_ps"], 124.0)
+        self.assertAlmostEqual(found["rt_hold_margin_ps"], 117.5)
+        self.assertAlmostEqual(found["rt_setup_time_ps"], 20.0)
+        self.assertAlmostEqual(found["rt_hold_time_ps"], -18.0)
+        self.assertAlmostEqual(found["rt_clk2g_high_extra_ps"], 6.5)
+
+    def test_groups_swap_with_the_clk2g_edges(self):
+        found = seeds_timing.retimer_margins(retimer_log(rise=33.5, fall=27.0), self.budget)
+        self.assertAlmostEqual(found["rt_setup_margin_low_ps"], 96.5)
+        self.assertAlmostEqual(found["rt_setup_margin_high_ps"], 103.0)
+        self.assertAlmostEqual(found["rt_hold_margin_low_ps"], 124.0)
+        self.assertAlmostEqual(found["rt_hold_margin_high_ps"], 117.5)
+        self.assertAlmostEqual(found["rt_clk2g_high_extra_ps"], -6.5)
+
+    def test_worse_captured_bit(self):
+        found = seeds_timing.retimer_margins(retimer_log(setup=(60.0, 57.0), hold=(53.0, 50.0)), self.budget)
+        self.assertAlmostEqual(found["rt_setup_margin_high_ps"], 93.5)
+        self.assertAlmostEqual(found["rt_hold_margin_low_ps"], 116.5)
+
+    def test_budget_moves_the_margins(self):
+        found = seeds_timing.retimer_margins(retimer_log(), (30.0, 150.0))
+        self.assertAlmostEqual(found["rt_setup_margin_ps"], 86.5)
+        self.assertAlmostEqual(found["rt_hold_margin_ps"], 107.5)
+
+    def test_missing_or_garbled_figure_fails(self):
+        text = retimer_log()
         with self.assertRaises(SystemExit):
-            seeds_timing.retimer_figures(text.replace("rt_hold_ps = -12.5\n", ""))
+            seeds_timing.retimer_margins(text.replace("rt_hold1_data_ps = 52.0\n", ""), self.budget)
         with self.assertRaises(SystemExit):
-            seeds_timing.retimer_figures(text.replace("-12.5", "nan"))
+            seeds_timing.retimer_margins(text.replace("= 33.5", "= nan"), self.budget)
+        with self.assertRaises(SystemExit):
+            seeds_timing.retimer_margins(text.replace("= 60.0", "= 1e30x"), self.budget)
+
+    def test_offsets_and_narrowed_bounds(self):
+        offsets = seeds_timing.retimer_offsets(retimer_log())
+        self.assertEqual(offsets, {"setup0": 90.0, "setup1": 91.0, "hold0": 90.0, "hold1": 91.0})
+        params = seeds_timing.narrowed({"setup0": 88.0, "setup1": 85.0, "hold0": 110.0, "hold1": 112.0})
+        self.assertEqual(params["setup_pass1"], "79.000p")
+        self.assertEqual(params["setup_fail1"], "91.000p")
+        self.assertEqual(params["setup_first"], 1)
+        self.assertEqual(params["hold_first"], 0)
+        self.assertEqual((params["full"], params["check"]), (0, 1))
+
+
+# D BUDGET
+class Budget(unittest.TestCase):
+    text = ("# D PIN BUDGET\n# d_change_earliest_ps and d_change_latest_ps in ps\n"
+            "set d_change_earliest_ps 40\nset d_change_latest_ps 140\n")
+
+    def write(self, text):
+        handle = tempfile.NamedTemporaryFile("w", suffix=".tcl", delete=False)
+        handle.write(text)
+        handle.close()
+        return handle.name
+
+    def test_known_budget(self):
+        self.assertEqual(seeds_timing.read_budget(self.write(self.text)), (40.0, 140.0))
+
+    def test_project_budget_reads(self):
+        earliest, latest = seeds_timing.read_budget()
+        self.assertLess(earliest, latest)
+
+    def test_missing_file_or_line_fails(self):
+        with self.assertRaises(SystemExit):
+            seeds_timing.read_budget("/nonexistent/serializer_budget.tcl")
+        with self.assertRaises(SystemExit):
+            seeds_timing.read_budget(self.write(self.text.replace("set d_change_latest_ps 140\n", "")))
+
+    def test_garbled_line_fails(self):
+        for line in ("set d_change_latest_ps\n", "set d_change_latest_ps 14O\n", "set d_change_latest_ps 140 ps\n",
+                     "set d_change_latest_ps nan\n", "set d_change_latest_ps [expr 140]\n",
+                     "d_change_latest_ps 140\n", "set d_change_latest 140\n"):
+            with self.assertRaises(SystemExit, msg=line):
+                seeds_timing.read_budget(self.write(self.text.replace("set d_change_latest_ps 140\n", line)))
+
+    def test_twice_or_reversed_fails(self):
+        with self.assertRaises(SystemExit):
+            seeds_timing.read_budget(self.write(self.text + "set d_change_latest_ps 150\n"))
+        with self.assertRaises(SystemExit):
+            seeds_timing.read_budget(self.write(self.text.replace(" 40\n", " 140\n")))
+
+
+# SERIALIZER CLOCK TO D
+class Serializer(unittest.TestCase):
+    log = ("ser_tcq_rise_ps = 63.67\nser_tcq_fall_ps = 63.96\nser_tcq_min_ps = 61.16\nser_tcq_max_ps = 63.97\n"
+           "ser_supply_ma = 0.13\nser_clk_cin_ff = 0.38\nser_transitions = 48\nser_checks = 119\nser_errors = 0\n")
+
+    def test_known_figures(self):
+        found = seeds_timing.serializer_figures(self.log)
+        self.assertEqual(found, {"serializer_d_earliest_ps": 61.16, "serializer_d_latest_ps": 63.97,
+                                 "serializer_clock_pin_ff": 0.38})
+        self.assertEqual(seeds_timing.budget_misses(found, (40.0, 140.0)), [])
+
+    def test_each_end_outside_the_budget(self):
+        found = seeds_timing.serializer_figures(self.log)
+        self.assertEqual(len(seeds_timing.budget_misses(found, (62.0, 140.0))), 1)
+        self.assertEqual(len(seeds_timing.budget_misses(found, (40.0, 63.0))), 1)
+        self.assertEqual(len(seeds_timing.budget_misses(found, (62.0, 63.0))), 2)
+        self.assertEqual(seeds_timing.budget_misses(found, (61.16, 63.97)), [])
+
+    def test_bit_errors_or_missing_figures_fail(self):
+        for text in (self.log.replace("ser_errors = 0", "ser_errors = 2"),
+                     self.log.replace("ser_checks = 119", "ser_checks = 0"),
+                     self.log.replace("ser_transitions = 48", "ser_transitions = 0"),
+                     self.log.replace("ser_tcq_max_ps = 63.97\n", ""),
+                     self.log.replace("61.16", "-1E+12x")):
+            with self.assertRaises(SystemExit):
+                seeds_timing.serializer_figures(text)
 
 
 # OPERATING POINT
