@@ -10,76 +10,100 @@ Vss vss 0 0
 * 18 ps edges behind 100 ohm; rising edges start at 0.25 ns + k 0.5 ns
 Vclk clk_src 0 pulse(0 {vdd} 250p 18p 18p 232p 500p)
 Rclk clk_src clk2g 100
-* Release between the rising edges at 1.75 and 2.25 ns, so R1 = 2.25 ns
-Vrst rst_src 0 pwl(0 0 2n 0 2.02n {vdd})
+* released between the rising edges at 0.75 and 1.25 ns
+Vrst rst_src 0 pwl(0 0 1n 0 1.02n {vdd})
 Rrst rst_src rst_n 1k
 
 * WORDS
-* 0x96C35AF1, 0x3E1DA487 and 0xC05B7E29, each applied mid-way before its capture edge
-* (R4 = 3.75 ns, R8 = 5.75 ns, R12 = 7.75 ns)
-Vw0 ws0 0 pwl(0 0 2.75n 0 2.77n {vdd})
+* 0x96C35AF1, 0x3E1DA487 and 0xC05B7E29 from a word register on the serializer's own clk500, as the
+* logic's registered words arrive: a two-bit count of clk500 rising edges, cleared while rst_n is
+* low, picks zero and then each word in turn, so every word is captured two clk2g cycles after it
+* changes, wherever the divider's first edge falls.
+aclk500 [clk500 rst_n] [clk500_bit rst_bit] threshold
+.model threshold adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
+aclear rst_bit clear inverter
+.model inverter d_inverter(rise_delay=1p fall_delay=1p input_load=0)
+acount0 count0_next clk500_bit NULL clear count0 count0_next counter
+acount1 count1_next clk500_bit NULL clear count1 NULL counter
+.model counter d_dff(clk_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic=0 data_load=0 clk_load=0 reset_load=0)
+acarry [count0 count1] count1_next carry
+.model carry d_xor(rise_delay=1p fall_delay=1p input_load=0)
+* table entries for counts 0 to 3: zero, then bit n of each word
+.model bits_0000 d_lut(table_values="0000" rise_delay=1p fall_delay=1p input_load=0)
+.model bits_0001 d_lut(table_values="0001" rise_delay=1p fall_delay=1p input_load=0)
+.model bits_0010 d_lut(table_values="0010" rise_delay=1p fall_delay=1p input_load=0)
+.model bits_0011 d_lut(table_values="0011" rise_delay=1p fall_delay=1p input_load=0)
+.model bits_0100 d_lut(table_values="0100" rise_delay=1p fall_delay=1p input_load=0)
+.model bits_0101 d_lut(table_values="0101" rise_delay=1p fall_delay=1p input_load=0)
+.model bits_0110 d_lut(table_values="0110" rise_delay=1p fall_delay=1p input_load=0)
+.model bits_0111 d_lut(table_values="0111" rise_delay=1p fall_delay=1p input_load=0)
+aw0 [count0 count1] wbit0 bits_0111
+aw1 [count0 count1] wbit1 bits_0010
+aw2 [count0 count1] wbit2 bits_0010
+aw3 [count0 count1] wbit3 bits_0001
+aw4 [count0 count1] wbit4 bits_0100
+aw5 [count0 count1] wbit5 bits_0101
+aw6 [count0 count1] wbit6 bits_0100
+aw7 [count0 count1] wbit7 bits_0110
+aw8 [count0 count1] wbit8 bits_0000
+aw9 [count0 count1] wbit9 bits_0101
+aw10 [count0 count1] wbit10 bits_0011
+aw11 [count0 count1] wbit11 bits_0101
+aw12 [count0 count1] wbit12 bits_0101
+aw13 [count0 count1] wbit13 bits_0011
+aw14 [count0 count1] wbit14 bits_0101
+aw15 [count0 count1] wbit15 bits_0010
+aw16 [count0 count1] wbit16 bits_0111
+aw17 [count0 count1] wbit17 bits_0101
+aw18 [count0 count1] wbit18 bits_0010
+aw19 [count0 count1] wbit19 bits_0011
+aw20 [count0 count1] wbit20 bits_0011
+aw21 [count0 count1] wbit21 bits_0000
+aw22 [count0 count1] wbit22 bits_0101
+aw23 [count0 count1] wbit23 bits_0100
+aw24 [count0 count1] wbit24 bits_0000
+aw25 [count0 count1] wbit25 bits_0110
+aw26 [count0 count1] wbit26 bits_0110
+aw27 [count0 count1] wbit27 bits_0010
+aw28 [count0 count1] wbit28 bits_0110
+aw29 [count0 count1] wbit29 bits_0010
+aw30 [count0 count1] wbit30 bits_0001
+aw31 [count0 count1] wbit31 bits_0101
+* 20 ps edges behind 1k
+aword [wbit0 wbit1 wbit2 wbit3 wbit4 wbit5 wbit6 wbit7 wbit8 wbit9 wbit10 wbit11 wbit12 wbit13 wbit14 wbit15 wbit16 wbit17 wbit18 wbit19 wbit20 wbit21 wbit22 wbit23 wbit24 wbit25 wbit26 wbit27 wbit28 wbit29 wbit30 wbit31]
++ [ws0 ws1 ws2 ws3 ws4 ws5 ws6 ws7 ws8 ws9 ws10 ws11 ws12 ws13 ws14 ws15 ws16 ws17 ws18 ws19 ws20 ws21 ws22 ws23 ws24 ws25 ws26 ws27 ws28 ws29 ws30 ws31] word_driver
+.model word_driver dac_bridge(out_low=0 out_high={vdd} t_rise=20p t_fall=20p input_load=0)
 Rw0 ws0 w0 1k
-Vw1 ws1 0 pwl(0 0 4.75n 0 4.77n {vdd} 6.75n {vdd} 6.77n 0)
 Rw1 ws1 w1 1k
-Vw2 ws2 0 pwl(0 0 4.75n 0 4.77n {vdd} 6.75n {vdd} 6.77n 0)
 Rw2 ws2 w2 1k
-Vw3 ws3 0 pwl(0 0 6.75n 0 6.77n {vdd})
 Rw3 ws3 w3 1k
-Vw4 ws4 0 pwl(0 0 2.75n 0 2.77n {vdd} 4.75n {vdd} 4.77n 0)
 Rw4 ws4 w4 1k
-Vw5 ws5 0 pwl(0 0 2.75n 0 2.77n {vdd} 4.75n {vdd} 4.77n 0 6.75n 0 6.77n {vdd})
 Rw5 ws5 w5 1k
-Vw6 ws6 0 pwl(0 0 2.75n 0 2.77n {vdd} 4.75n {vdd} 4.77n 0)
 Rw6 ws6 w6 1k
-Vw7 ws7 0 pwl(0 0 2.75n 0 2.77n {vdd} 6.75n {vdd} 6.77n 0)
 Rw7 ws7 w7 1k
-Vw8 ws8 0 pwl(0 0)
 Rw8 ws8 w8 1k
-Vw9 ws9 0 pwl(0 0 2.75n 0 2.77n {vdd} 4.75n {vdd} 4.77n 0 6.75n 0 6.77n {vdd})
 Rw9 ws9 w9 1k
-Vw10 ws10 0 pwl(0 0 4.75n 0 4.77n {vdd})
 Rw10 ws10 w10 1k
-Vw11 ws11 0 pwl(0 0 2.75n 0 2.77n {vdd} 4.75n {vdd} 4.77n 0 6.75n 0 6.77n {vdd})
 Rw11 ws11 w11 1k
-Vw12 ws12 0 pwl(0 0 2.75n 0 2.77n {vdd} 4.75n {vdd} 4.77n 0 6.75n 0 6.77n {vdd})
 Rw12 ws12 w12 1k
-Vw13 ws13 0 pwl(0 0 4.75n 0 4.77n {vdd})
 Rw13 ws13 w13 1k
-Vw14 ws14 0 pwl(0 0 2.75n 0 2.77n {vdd} 4.75n {vdd} 4.77n 0 6.75n 0 6.77n {vdd})
 Rw14 ws14 w14 1k
-Vw15 ws15 0 pwl(0 0 4.75n 0 4.77n {vdd} 6.75n {vdd} 6.77n 0)
 Rw15 ws15 w15 1k
-Vw16 ws16 0 pwl(0 0 2.75n 0 2.77n {vdd})
 Rw16 ws16 w16 1k
-Vw17 ws17 0 pwl(0 0 2.75n 0 2.77n {vdd} 4.75n {vdd} 4.77n 0 6.75n 0 6.77n {vdd})
 Rw17 ws17 w17 1k
-Vw18 ws18 0 pwl(0 0 4.75n 0 4.77n {vdd} 6.75n {vdd} 6.77n 0)
 Rw18 ws18 w18 1k
-Vw19 ws19 0 pwl(0 0 4.75n 0 4.77n {vdd})
 Rw19 ws19 w19 1k
-Vw20 ws20 0 pwl(0 0 4.75n 0 4.77n {vdd})
 Rw20 ws20 w20 1k
-Vw21 ws21 0 pwl(0 0)
 Rw21 ws21 w21 1k
-Vw22 ws22 0 pwl(0 0 2.75n 0 2.77n {vdd} 4.75n {vdd} 4.77n 0 6.75n 0 6.77n {vdd})
 Rw22 ws22 w22 1k
-Vw23 ws23 0 pwl(0 0 2.75n 0 2.77n {vdd} 4.75n {vdd} 4.77n 0)
 Rw23 ws23 w23 1k
-Vw24 ws24 0 pwl(0 0)
 Rw24 ws24 w24 1k
-Vw25 ws25 0 pwl(0 0 2.75n 0 2.77n {vdd} 6.75n {vdd} 6.77n 0)
 Rw25 ws25 w25 1k
-Vw26 ws26 0 pwl(0 0 2.75n 0 2.77n {vdd} 6.75n {vdd} 6.77n 0)
 Rw26 ws26 w26 1k
-Vw27 ws27 0 pwl(0 0 4.75n 0 4.77n {vdd} 6.75n {vdd} 6.77n 0)
 Rw27 ws27 w27 1k
-Vw28 ws28 0 pwl(0 0 2.75n 0 2.77n {vdd} 6.75n {vdd} 6.77n 0)
 Rw28 ws28 w28 1k
-Vw29 ws29 0 pwl(0 0 4.75n 0 4.77n {vdd} 6.75n {vdd} 6.77n 0)
 Rw29 ws29 w29 1k
-Vw30 ws30 0 pwl(0 0 6.75n 0 6.77n {vdd})
 Rw30 ws30 w30 1k
-Vw31 ws31 0 pwl(0 0 2.75n 0 2.77n {vdd} 4.75n {vdd} 4.77n 0 6.75n 0 6.77n {vdd})
 Rw31 ws31 w31 1k
 
 * SERIALIZER AND RETIMER LOADS
@@ -97,7 +121,9 @@ Cclk500 clk500 vss 2f
 
 * The operating point of the flops does not converge at the cold corners, so the run
 * starts from zero with uic and the reset cycles clear the state.
-.tran 0.5p 10n uic
+.tran 0.5p 10n 0 {max_step} uic
+.param max_step=1p
+.save v(clk2g) v(clk500) v(rst_n) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(vdd) i(Vdd) i(Vclk)
 
 .control
 run
@@ -108,7 +134,21 @@ let word[1] = 1042130055
 let word[2] = 3227221545
 let ui = 62.5p
 let period = 500p
-let first = 2.25n
+
+* FIRST CYCLE
+* R1 is the clk2g rising edge a period before the one that first raises clk500 after reset, so that
+* R4m is a capture edge wherever reset leaves the divider.
+let released = -1
+meas tran released when v(rst_n)=$&half rise=1 > /dev/null
+let clk500_first = -1
+meas tran clk500_first when v(clk500)=$&half rise=1 from=$&released > /dev/null
+let start = clk500_first - period/2
+let raising = -1
+meas tran raising when v(clk2g)=$&half rise=1 from=$&start > /dev/null
+let first = raising - period
+if released < 0 or clk500_first < 0 or raising < 0 or raising > clk500_first
+  echo "error: no clk500 rising edge after reset and its clk2g edge"
+end
 
 * CLOCK EDGES
 * rise[j] and fall[j] are the mid-swing times of R(j) and of the falling edge after it;
@@ -121,11 +161,17 @@ while j < 17
   let edge = -1
   meas tran edge when v(clk2g)=$&half rise=1 from=$&start > /dev/null
   let rise[j] = edge
+  if edge < 0
+    echo "error: no clk2g rising edge R$&j"
+  end
   if j < 16
     let start = start + 250p
     let edge = -1
     meas tran edge when v(clk2g)=$&half fall=1 from=$&start > /dev/null
     let fall[j] = edge
+    if edge < 0
+      echo "error: no clk2g falling edge after R$&j"
+    end
   end
   let j = j + 1
 end
@@ -173,6 +219,9 @@ while j < 16
       end
       let change = -1
       meas tran change when v($node)=$&half cross=1 from=$&edge > /dev/null
+      if change < 0
+        echo "error: d$&k did not change after R$&j"
+      end
       let tcq = change - edge
       let transitions = transitions + 1
       if tcq < tcq_min
@@ -209,7 +258,7 @@ let k = 0
 while k < 8
   set node = d{$&k}
   let level = -1
-  meas tran level find v($node) at=1.9n > /dev/null
+  meas tran level find v($node) at=0.95n > /dev/null
   let checks = checks + 1
   if abs(level) > 0.2 * half
     let errors = errors + 1
@@ -251,6 +300,6 @@ echo "ser_clk_cin_ff = $&clk_cin_ff"
 echo "ser_transitions = $&transitions"
 echo "ser_checks = $&checks"
 echo "ser_errors = $&errors"
-rusage time
+rusage all
 .endc
 .end
