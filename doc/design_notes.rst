@@ -995,3 +995,22 @@ Lane start and run cost
   ``bench_timepoints`` and ``bench_iterations`` beside ``bench_cpu_s``, and
   ``scripts/bench_times.py`` sums them per bench and in total. On the mismatch_bias bench at
   tt (DC only) the counts read 0 timepoints and 69,880 iterations for 38.8 CPU s.
+
+Retimer margins at the d budget's ends
+--------------------------------------
+
+- **The retimer window was a fixed 100 ps.** The seeded retimer bench placed every d change at
+  least 100 ps from the sampling edge, so its margins described no particular serializer. It now
+  reads the budget from ``rtl/serializer_budget.tcl``, takes clk2g and the sampling phase from
+  phase buffers as the lane does, and finds each bit group's setup beyond the budget's latest
+  change and hold before its earliest. The buffer's extra high time (5.7 ps at tt) delays the
+  falling edge that launches d[7:4]. In the mismatch_timing bench of 8820b03 (schematic
+  transistors, 16 seeds) the worst setup margin is 85.5 ps at tt (seed 2, d[7:4]) and the worst
+  hold margin 113.2 ps (seed 13, d[3:0]), against the plan's arithmetic of about 110 and 102 ps,
+  because that arithmetic left out the retimer's own setup time (18.1 ps at tt) and hold time
+  (-13.8 ps). ff_cold in the same commit kept at least 90 ps of setup and 111 ps of hold.
+- **The serializer bench timed its words from rst_n.** With the reset synchroniser the capture
+  moved onto two of its word changes. Its words now come from a bench register counting the
+  serializer's own clk500 rising edges, and the bench runs inside mismatch_timing at every
+  corner and fails when its clock-to-d leaves the budget. At tt it reads 61.7 to 64.5 ps at a
+  1 ps step (158 CPU s), within 0.35 ps of a 2 ps run.
