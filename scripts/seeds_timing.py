@@ -8,6 +8,7 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import deck  # noqa: E402
 import mismatch  # noqa: E402
+from seeds_driver import run_with_retries  # noqa: E402
 
 UI_PS = 62.5
 PHASES = 8
@@ -442,23 +443,22 @@ def run_retimer(work, corner, seed, budget, clk2g_load_ff, nominal=None):
     deck.prepare(folder, corner)
     cells = (folder / "cells.spice").read_text()
     (folder / "seeded.spice").write_text(seeded_cells(cells, RETIMER_COPIES, seed))
-    target = str(folder / RETIMER_DECK.name)
     params = {"earliest": f"{budget[0]:g}p", "latest": f"{budget[1]:g}p", "clk2g_load": f"{clk2g_load_ff:.4g}f"}
-    cpu = 0.0
+    # A seed's operating point can fail at ss_cold (seed 3 in the sign-off run of 8820b03 stopped
+    # on the clk2g buffer's input), so each run is repeated with the seeded decks' retry options.
+    runs = len(deck.CPU_RUNS)
     if nominal:
         try:
-            log = deck.run(RETIMER_DECK, folder, {**params, **narrowed(nominal)}, quiet=True)
-            return retimer_margins(log, budget), retimer_offsets(log), deck.CPU_SECONDS[target]
+            log = run_with_retries(RETIMER_DECK, folder, seed, "retimer run", {**params, **narrowed(nominal)})
+            return retimer_margins(log, budget), retimer_offsets(log), sum(deck.CPU_RUNS[runs:])
         except SystemExit:
-            cpu = deck.CPU_SECONDS[target]
             print(f"seed {seed}: retimer outside {BRACKET_PS:g} ps of nominal, searched again over the full range",
                   flush=True)
             folder = work / f"retimer_s{seed}_full"
             deck.prepare(folder, corner)
             (folder / "seeded.spice").write_text(seeded_cells(cells, RETIMER_COPIES, seed))
-            target = str(folder / RETIMER_DECK.name)
-    log = deck.run(RETIMER_DECK, folder, params)
-    return retimer_margins(log, budget), retimer_offsets(log), cpu + deck.CPU_SECONDS[target]
+    log = run_with_retries(RETIMER_DECK, folder, seed, "retimer run", params)
+    return retimer_margins(log, budget), retimer_offsets(log), sum(deck.CPU_RUNS[runs:])
 
 
 def bench(work, corner, seeds=mismatch.SEEDS):
