@@ -1014,3 +1014,17 @@ Retimer margins at the d budget's ends
   serializer's own clk500 rising edges, and the bench runs inside mismatch_timing at every
   corner and fails when its clock-to-d leaves the budget. At tt it reads 61.7 to 64.5 ps at a
   1 ps step (158 CPU s), within 0.35 ps of a 2 ps run.
+
+Sign-off run of 8820b03
+-----------------------
+
+- **The lane and cal_loop benches stopped before any simulation.** The divider's settling
+  function gained termcal's measured wait as an argument for the calibration bench, and its two
+  other callers did not pass one, so every lane and cal_loop run ended in a Python error at
+  every corner. The wait is now optional, and only the calibration bench takes the ratio.
+- **Seed 3 of the retimer bench lost its operating point at ss_cold.** The transient operating
+  point stopped with "timestep too small" at the clk2g buffer's input, first in the narrowed
+  search and then in the full one. The seeded retimer runs are now repeated with the retry
+  options of the other seeded decks. KLU failed in the same way, and the 1e12 ohm shunt solved
+  it, with setup and hold offsets within 3 ps and 1 ps of seed 2's (mismatch_timing at ss_cold
+  on 4f2c8ca, schematic transistors).
