@@ -1028,3 +1028,9 @@ Sign-off run of 8820b03
   options of the other seeded decks. KLU failed in the same way, and the 1e12 ohm shunt solved
   it, with setup and hold offsets within 3 ps and 1 ps of seed 2's (mismatch_timing at ss_cold
   on 4f2c8ca, schematic transistors).
+- **The settled start failed at ff_cold once the words moved.** In the sign-off run of 4f2c8ca
+  the lane's 60 ns transient op with the held bias nodes stopped with "timestep too small" at
+  ff_cold, at both 2 ps and 1 ps, with the words now timed from the reset synchroniser. The
+  same deck with the 1 us transient op and no holds passed its operating point and its first
+  3 ns at 2 ps (a cut-down run of that folder's deck). The lane keeps the 1 us start, and the
+  settled start stands in the pending list.

@@ -364,8 +364,9 @@ the item stands in ``signoff/pending``.
      - A fifth of the lane's CPU was its 1 us transient operating point, and CPU seconds for
        the same decks differed 2.3 to 2.7 times between machines.
      - moderate
-     - The lane starts from the bias block's operating point through a 60 ns transient op,
-       and every bench prints its transient timepoints and Newton iterations beside its CPU.
-       The smooth phases are not built yet.
-     - The old and new starts compared at every corner (design notes, lane start and run
-       cost); ``scripts/bench_times.py`` sums the counts in every sign-off run.
+     - Every bench prints its transient timepoints and Newton iterations beside its CPU. A
+       start from the bias block's operating point was built and compared at every corner,
+       but its transient op failed at ff_cold with the new word timing, so the lane keeps the
+       1 us start. The smooth phases are not built yet.
+     - ``scripts/bench_times.py`` sums the counts in every sign-off run; the settled start
+       stands in ``signoff/pending`` (lane_settled_start).
