@@ -928,7 +928,7 @@ Reset
   serializer's own clk500. In the lane they change 87.5 ps after phase 0's edge, where clk500
   rose at tt in a 7.5 ns lane run on the bench's stimulus (99.5 ps at ss_cold and 80.7 ps at
   ff_hot in the same runs on 58a0ebd), and the lane bench fails when a change lies more than
-  100 ps from a rising edge of the simulated clk500. The lead-in, code step and ripple window
+  100 ps from a rising edge of the simulated clk500. The lane's lead-in, code step and ripple window
   moved 1 ns later with the same bit counts, so the lane simulates 355 bits. The lane bench of
   58a0ebd at tt (``scripts/mite_bench lane --corner tt``, schematic transistors) put every
   word change within 0.1 ps of clk500's edge and gave 0 errors in 127 bits, 142.2 mV and
@@ -944,10 +944,12 @@ Lane start and run cost
 
 - **The lane's start was a fifth of its run.** The 1 us transient operating point settled the
   replica loops from a cold start, and it made about 11,000 of the lane deck's 58,000 to
-  65,000 Newton iterations. The lane now holds the loops' slow nodes (pbias_pre, pbias_mux
+  65,000 Newton iterations. A settled start held the loops' slow nodes (pbias_pre, pbias_mux
   and the pull-down poles flippre and flipmux) at the bias bench's operating point, taken
-  below vdd_die, through a 60 ns transient op, and lets them go between 2 and 4 ps into the
-  run. The holds are bench elements whose current is zero from 4 ps on.
+  below vdd_die, through a 60 ns transient op, and let them go between 2 and 4 ps into the
+  run, with holds whose current is zero from 4 ps on. It was taken out again in 0c63073,
+  because its op failed at ff_cold with the new word timing (see the sign-off run of 8820b03
+  below), so the lane keeps the 1 us start.
 - **A 20 ns start was too short at the slow corners.** With their loops held open, the error
   amplifiers' first stages recover from the cold start only after about 35 ns at ss_cold and
   ss_hot, so on the bias block alone a 20 ns op let pbias_pre move by 1.3 mV (ss_cold) and
