@@ -1,5 +1,9 @@
 #include "harness.hpp"
 
+#if VM_COVERAGE
+#include <verilated_cov.h>
+#endif
+
 #include <limits>
 #include <stdexcept>
 #include <string>
@@ -10,9 +14,14 @@ namespace {
 
 constexpr int release_writes = 8;  // DEEMPH writes tried after rst_n rises
 
+const char* const state_names[] = {"reset", "bias wait", "calibration", "driver-on", "data"};
+
 }
 
 long Logic::finished_errors_ = 0;
+long Logic::finished_cycles_ = 0;
+std::string Logic::coverage_folder_;
+int Logic::coverage_files_ = 0;
 
 Logic::Logic() : Logic(nullptr) {}
 
@@ -39,11 +48,21 @@ Logic::Logic(VerilatedContext* context)
 Logic::~Logic()
 {
     finished_errors_ += context_->errorCount() - errors_before_;
+    finished_cycles_ += cycles_;
+#if VM_COVERAGE
+    if (!coverage_folder_.empty())
+        context_->coveragep()->write(coverage_folder_ + "/logic_" + std::to_string(++coverage_files_) + ".dat");
+#endif
 }
 
 long Logic::assertion_errors()
 {
     return finished_errors_;
+}
+
+long Logic::cycles_run()
+{
+    return finished_cycles_;
 }
 
 // Verilator reports an assertion to the thread's context, so each edge sets it to this one.
@@ -149,6 +168,15 @@ bool Logic::run_until(int state, long cycles)
         cycle();
     }
     return status().state == state;
+}
+
+void Logic::wait_for(int state, long cycles)
+{
+    if (run_until(state, cycles))
+        return;
+    const int now = status().state;
+    throw WaitTimeout("no " + std::string(state_names[state]) + " state within " + std::to_string(cycles)
+                      + " cycles of clk500 (state " + std::to_string(now) + ")");
 }
 
 std::vector<int> Logic::data_bits(int count)

@@ -8,6 +8,8 @@
 
 #include <cstdint>
 #include <memory>
+#include <stdexcept>
+#include <string>
 #include <vector>
 
 namespace model {
@@ -33,6 +35,11 @@ struct CalibrationStep {
     int decision = 0;
 };
 
+// A wait that ran out its bound of cycles
+struct WaitTimeout : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
 // The Verilated logic on clk500 with the model's comparator on comp_out.
 class Logic {
 public:
@@ -50,6 +57,7 @@ public:
 
     // Runs until STATUS shows the state, at most the given count of cycles.
     bool run_until(int state, long cycles);
+    void wait_for(int state, long cycles);  // run_until, throwing WaitTimeout when it runs out
     std::vector<int> data_bits(int count);  // bit i of word m is bit 32 m + i
 
     int deemph_code() const;  // popcount of the thermometer code, -1 when it is no thermometer
@@ -61,6 +69,11 @@ public:
 
     // Assertion errors of every Logic destroyed so far, each printed by Verilator as a %Error line
     static long assertion_errors();
+    static long cycles_run();  // clk500 cycles of every Logic destroyed so far
+
+    // A coverage build writes each Logic's counts to a file of its own in the folder, since
+    // every Logic has a context and a coverage database of its own.
+    static void write_coverage_to(const std::string& folder) { coverage_folder_ = folder; }
 
 private:
     void half_cycle(int level);
@@ -78,6 +91,9 @@ private:
     int last_swap_ = -1;
     int errors_before_ = 0;  // of the context, when this Logic was made
     static long finished_errors_;
+    static long finished_cycles_;
+    static std::string coverage_folder_;
+    static int coverage_files_;
 };
 
 }

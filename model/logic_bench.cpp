@@ -24,7 +24,7 @@ namespace {
 using namespace model;
 
 constexpr int reset_cycles = 4;
-constexpr long bring_up_cycles = 20000;  // enable to data, far above the sequencer's time-outs
+constexpr long bring_up_cycles = 1000;  // enable to data, twice the bias wait, time-out and driver settle
 constexpr int reset_code = 71;
 constexpr int prbs_words = 8;
 constexpr int settling_decisions = 200;  // 400 ns of the reference's excess, far past any wait
@@ -109,7 +109,6 @@ std::vector<double> excess_from(const Settling& settling)
 
 // BRING-UP
 struct BringUp {
-    bool reached_data = false;
     Status status;
     int code = 0;
     int register_code = 0;
@@ -121,7 +120,7 @@ BringUp bring_up(Logic& logic, int ctrl)
 {
     BringUp result;
     logic.write(Register::ctrl, ctrl);
-    result.reached_data = logic.run_until(State::state_data, bring_up_cycles);
+    logic.wait_for(State::state_data, bring_up_cycles);
     result.status = logic.status();
     result.code = logic.term_code();
     result.register_code = logic.read(Register::term) & 0x7f;
@@ -140,7 +139,7 @@ std::string describe(const BringUp& run)
 
 void expect_data(Outcome& outcome, const BringUp& run)
 {
-    outcome.expect(run.reached_data, "sequencer not in data (state " + std::to_string(run.status.state) + ")");
+    outcome.expect(run.status.state == State::state_data, "sequencer not in data (state " + std::to_string(run.status.state) + ")");
     outcome.expect(run.driver_enable, "driver_enable low in data");
     outcome.expect(run.register_code == run.code, "TERM reads " + std::to_string(run.register_code)
                                                       + " against term_code " + std::to_string(run.code));
@@ -182,6 +181,8 @@ struct Bench {
         Outcome outcome;
         try {
             body(outcome);
+        } catch (const WaitTimeout& error) {
+            outcome.misses.push_back(std::string("timed out: ") + error.what());
         } catch (const std::exception& error) {
             outcome.misses.push_back(std::string("could not run: ") + error.what());
         }
@@ -260,8 +261,17 @@ int main(int argc, char** argv)
         const std::string word = argv[k];
         if (word.rfind("+verilator", 0) == 0)
             continue;
+        if (word == "--coverage" && k + 1 < argc) {
+#if VM_COVERAGE
+            Logic::write_coverage_to(argv[++k]);
+            continue;
+#else
+            std::fprintf(stderr, "logic_bench: built without coverage, so --coverage cannot be taken\n");
+            return 2;
+#endif
+        }
         if (word[0] == '-') {
-            std::fprintf(stderr, "usage: logic_bench [REPLICA_TABLE_FOLDER]\n");
+            std::fprintf(stderr, "usage: logic_bench [--coverage FOLDER] [REPLICA_TABLE_FOLDER]\n");
             return 2;
         }
         bench.folder = word;
@@ -414,14 +424,13 @@ int main(int argc, char** argv)
         logic.set_comparator(&comparator);
         logic.reset(reset_cycles);
         logic.write(Register::ctrl, CtrlBit::ctrl_enable);
-        const bool calibrating = logic.run_until(State::state_calibration, bring_up_cycles);
+        logic.wait_for(State::state_calibration, bring_up_cycles);
         for (int k = 0; k < 40; ++k)
             logic.cycle();
         logic.write(Register::term, 0x80 | 33);
         const BringUp result = bring_up(logic, CtrlBit::ctrl_enable);
         logic.final();
         outcome.summary = describe(result);
-        outcome.expect(calibrating, "no calibration after enable");
         expect_data(outcome, result);
         outcome.expect(result.code == 33, "code " + std::to_string(result.code) + ", override 33");
         outcome.expect(result.status.cal_done, "the calibration's verdict is not in STATUS");
@@ -433,7 +442,7 @@ int main(int argc, char** argv)
         logic.set_comparator(&comparator);
         logic.reset(reset_cycles);
         logic.write(Register::ctrl, CtrlBit::ctrl_enable);
-        const bool waiting = logic.run_until(State::state_bias_wait, bring_up_cycles);
+        logic.wait_for(State::state_bias_wait, bring_up_cycles);
         logic.write(Register::ctrl, CtrlBit::ctrl_enable | CtrlBit::ctrl_start_cal);
         const BringUp result = bring_up(logic, CtrlBit::ctrl_enable);
         int calibrations = 0;
@@ -443,7 +452,6 @@ int main(int argc, char** argv)
         }
         logic.final();
         outcome.summary = describe(result) + ", cycles in calibration after data " + std::to_string(calibrations);
-        outcome.expect(waiting, "no bias wait after enable");
         expect_calibrated(outcome, result, nearest_code(bench.table("tt")), 1);
         outcome.expect(calibrations == 0, "a second calibration ran");
     });
@@ -454,19 +462,19 @@ int main(int argc, char** argv)
         logic.set_comparator(&comparator);
         logic.reset(reset_cycles);
         logic.write(Register::ctrl, CtrlBit::ctrl_enable);
-        const bool settling = logic.run_until(State::state_driver_on, bring_up_cycles);
+        logic.wait_for(State::state_driver_on, bring_up_cycles);
         const ReplicaTable slow = bench.table("ss_hot");
         comparator = comparator_for(slow, 0.0);
         logic.write(Register::ctrl, CtrlBit::ctrl_enable | CtrlBit::ctrl_start_cal);
         const bool held = logic.status().state == State::state_driver_on;
-        const bool reached_data = logic.run_until(State::state_data, bring_up_cycles);
+        logic.wait_for(State::state_data, bring_up_cycles);
         logic.cycle();
         const bool recalibrating = logic.status().state == State::state_calibration;
         const BringUp result = bring_up(logic, CtrlBit::ctrl_enable);
         logic.final();
         outcome.summary = describe(result) + ", nearest " + std::to_string(nearest_code(slow));
-        outcome.expect(settling && held, "start_cal left driver-on early");
-        outcome.expect(reached_data && recalibrating, "no calibration a cycle into data");
+        outcome.expect(held, "start_cal left driver-on early");
+        outcome.expect(recalibrating, "no calibration a cycle into data");
         expect_calibrated(outcome, result, nearest_code(slow), 1);
     });
 
@@ -513,6 +521,7 @@ int main(int argc, char** argv)
     // An assertion error fails the run apart from the cases, and scripts/mite_bench counts its lines.
     const int cases = bench.passed + bench.failed;
     const long errors = Logic::assertion_errors();
+    std::printf("clk500_cycles = %ld\n", Logic::cycles_run());
     std::printf("assertion_errors = %ld\n", errors);
     std::printf("failures = %d\n", bench.failed);
     std::printf("cases = %d\n", cases);

@@ -18,6 +18,7 @@ module tb_logic;
 
   localparam int  ResetCode    = 71;
   localparam int  BringUpLimit = 2000;   // cycles from enable to data
+  localparam int  FinishLimit  = 176;    // cycles from calibration to termcal's finished, the time-out
   localparam int  ResetRelease = 8;      // register writes tried after rst_n rises
   localparam real VddMv        = 700.0;
   localparam real ReferenceMv  = 525.0;  // 3/4 vdd from the divider
@@ -366,6 +367,21 @@ module tb_logic;
     check(int'(dut.state) == state, $sformatf("no state %0d within %0d cycles", state, limit));
   endtask
 
+  // A wait on an edge gives up after its limit, because with clk500 free-running a missing
+  // edge would keep vvp waiting for ever.
+  task automatic wait_for_finished(input int limit);
+    bit risen = 1'b0;
+    fork
+      begin
+        @(posedge dut.u_termcal.finished);
+        risen = 1'b1;
+      end
+      repeat (limit) @(negedge clk500);
+    join_any
+    disable fork;
+    if (!risen) check(1'b0, $sformatf("no rise of termcal's finished within %0d cycles", limit));
+  endtask
+
   task automatic start_calibration();
     int waited = 0;
     write_register(AddrCtrl, 8'h05);
@@ -543,7 +559,7 @@ module tb_logic;
           $sformatf("TERM reads %h and term_code %0d, written 80 | 33", value, term_code));
     write_register(AddrTerm, 8'd20);
     start_calibration();
-    @(posedge dut.u_termcal.finished);
+    wait_for_finished(FinishLimit);
     expected = term_loads_with_override;
     write_register(AddrTerm, 8'h80 | 8'd44);
     check(term_loads_with_override == expected + 1, "the override write missed the cycle of the calibration's load");

@@ -129,14 +129,32 @@ module tb_reset;
           $sformatf("%s: driver_enable=%b cal_enable=%b comp_swap=%b", when, driver_enable, cal_enable, comp_swap));
   endtask
 
+  // CLK500 EDGES WITH A BOUND
+  // clk2g runs whether or not the divider does, so a wait on clk500 gives up after EdgeLimit
+  // cycles of clk2g and fails, instead of keeping vvp waiting for ever.
+  localparam int EdgeLimit = 8;  // two clk500 cycles
+
+  task automatic clk500_fall(input string what);
+    bit seen = 1'b0;
+    fork
+      begin
+        @(negedge dut.clk500);
+        seen = 1'b1;
+      end
+      repeat (EdgeLimit) @(posedge clk2g);
+    join_any
+    disable fork;
+    if (!seen) check(1'b0, $sformatf("no falling edge of clk500 within %0d cycles of clk2g, %s", EdgeLimit, what));
+  endtask
+
   // HOST PORT
   // Writes are set up on the falling edge of clk500 and taken on its rising edge.
   task automatic write_register(input logic [3:0] address, input logic [7:0] value);
-    @(negedge dut.clk500);
+    clk500_fall($sformatf("writing %h to address %0d", value, address));
     addr = address;
     wdata = value;
     we = 1'b1;
-    @(negedge dut.clk500);
+    clk500_fall($sformatf("writing %h to address %0d", value, address));
     we = 1'b0;
     addr = AddrStatus;
   endtask
@@ -145,7 +163,7 @@ module tb_reset;
     int cycles = 0;
     logic [7:0] value;
     do begin
-      @(negedge dut.clk500);
+      clk500_fall($sformatf("waiting for %s", name));
       read_register(AddrStatus, value);
       cycles++;
     end while (value[2:0] !== state && cycles < BringUpLimit);
@@ -211,7 +229,7 @@ module tb_reset;
     enables_allowed = 1'b1;
     write_register(AddrCtrl, 8'h01);
     wait_for_state(StateCalibration, "calibration");
-    repeat (70) @(negedge dut.clk500);
+    repeat (70) clk500_fall("waiting for the second search");
     check(cal_enable === 1'b1 && comp_swap === 1'b1,
           $sformatf("calibration not in its second search: cal_enable=%b comp_swap=%b", cal_enable, comp_swap));
     reset_and_release(HeldReset, "a reset in calibration");

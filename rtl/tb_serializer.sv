@@ -70,6 +70,31 @@ module tb_serializer;
           $sformatf("clk500=%b after R%0d", clk500, rising));
   end
 
+  // WAITS WITH A BOUND
+  // clk2g runs whether or not the divider does, so each wait gives up after WaitLimit cycles of
+  // clk2g and fails, instead of keeping vvp waiting for ever.
+  localparam int WaitLimit = 8;  // two clk500 cycles
+
+  int clk500_rises = 0;
+  always @(posedge clk500) clk500_rises = clk500_rises + 1;
+
+  // rising moves once a clk2g cycle while rst_n is high, so a wait on its changes is a count of
+  // clk2g cycles. The waits count them instead of forking a watchdog, because under Verilator
+  // (the coverage run) a fork with disable fork moved the words against the capture edges.
+  task automatic clk500_rise(input string what);
+    int target;
+    target = clk500_rises + 1;
+    for (int waited = 0; clk500_rises < target && waited < WaitLimit; waited++) @(clk500_rises or rising);
+    if (clk500_rises < target)
+      check(1'b0, $sformatf("no rise of clk500 within %0d cycles of clk2g, %s", WaitLimit, what));
+  endtask
+
+  task automatic rising_edge(input int count, input string what);
+    for (int waited = 0; rising != count && waited < WaitLimit; waited++) @(rising);
+    if (rising != count) check(1'b0, $sformatf("no rising edge R%0d of clk2g within %0d cycles, %s (at R%0d)",
+                                               count, WaitLimit, what, rising));
+  endtask
+
   // STIMULUS
   // A word is set on the rising edge of clk500 before its capture edge, as the logic's
   // registers set it, and is unknown from half a cycle after the capture edge to the next
@@ -89,12 +114,12 @@ module tb_serializer;
 
     // words
     for (int m = 0; m < WORDS; m++) begin
-      @(posedge clk500);
+      clk500_rise($sformatf("before word %0d", m));
       words = sent[m];
-      wait (rising == 4 * m + 6);
+      rising_edge(4 * m + 6, $sformatf("capture of word %0d", m));
       if (m < WORDS - 1) #(PERIOD / 2) words = 32'bx;
     end
-    wait (rising == 4 * WORDS + 8);
+    rising_edge(4 * WORDS + 8, "end of the last word");
     #(PERIOD / 2);
 
     if (passed < 8 * 4 * WORDS) failed++;
