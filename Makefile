@@ -35,7 +35,7 @@ test: all
 	$(MAKE) -C channel test
 	$(MAKE) -C synth rtl-test
 	$(MAKE) -C rtl lint logic-test reset-test
-	$(MAKE) -C model test logic
+	$(MAKE) -C model test logic coverage
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
 
 # BENCHES

@@ -478,6 +478,31 @@ int main(int argc, char** argv)
         expect_calibrated(outcome, result, nearest_code(slow), 1);
     });
 
+    bench.run("writes to STATUS and unused addresses change no register", [&](Outcome& outcome) {
+        Logic logic;
+        logic.reset(reset_cycles);
+        logic.write(Register::deemph, 7);
+        logic.write(Register::term, 0x80 | 33);
+        for (int address = Register::status; address < 16; ++address)
+            logic.write(address, 0xff);
+        logic.cycle();
+        const int ctrl = logic.read(Register::ctrl);
+        const int deemph = logic.read(Register::deemph);
+        const int term = logic.read(Register::term);
+        const int status = logic.read(Register::status);
+        int unused = 0;
+        for (int address = Register::status + 1; address < 16; ++address)
+            unused += logic.read(address) != 0;
+        logic.final();
+        outcome.summary = "CTRL " + std::to_string(ctrl) + ", DEEMPH " + std::to_string(deemph) + ", TERM "
+                          + std::to_string(term) + ", STATUS " + std::to_string(status);
+        outcome.expect(ctrl == 0, "CTRL reads " + std::to_string(ctrl) + ", expected 0");
+        outcome.expect(deemph == 7, "DEEMPH reads " + std::to_string(deemph) + ", written 7");
+        outcome.expect(term == (0x80 | 33), "TERM reads " + std::to_string(term) + ", written 0x80 | 33");
+        outcome.expect(status == 0, "STATUS reads " + std::to_string(status) + ", expected 0 in reset");
+        outcome.expect(unused == 0, std::to_string(unused) + " unused addresses read other than 0");
+    });
+
     bench.run("DEEMPH thermometer code and clamp at 20", [&](Outcome& outcome) {
         Logic logic;
         logic.reset(reset_cycles);

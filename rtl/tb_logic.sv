@@ -279,11 +279,13 @@ module tb_logic;
     end
   end
 
-  // Host writes of a TERM override in the cycle that a calibration offers its code
+  // Host writes in the cycle that a calibration offers its code, TERM overrides apart
   int term_loads_with_override = 0;
+  int term_loads_with_write = 0;
 
   always @(posedge clk500) begin
     if (we && addr == AddrTerm && wdata[7] && (dut.term_load || dut.term_restore)) term_loads_with_override++;
+    else if (we && (dut.term_load || dut.term_restore)) term_loads_with_write++;
   end
 
   // HOST PORT
@@ -451,6 +453,25 @@ module tb_logic;
     end_case();
   endtask
 
+  // KNOWN ANSWERS
+  // On the linear node with slope 1 mV a code, the search with swap low ends on the last code
+  // below ideal + offset and the swapped search on the last code below ideal - offset, so both
+  // searches and the code are known exactly.
+  task automatic known_answer_case(input string name, input real ideal, input real offset, input int first,
+                                   input int second, input int code, input bit good);
+    begin_case(name);
+    set_comparator(Linear, 1.0, ideal, offset);
+    apply_reset();
+    write_register(AddrTerm, 8'd20);
+    write_register(AddrCtrl, 8'h01);
+    wait_for_data(BringUpLimit);
+    check_data(good, !good, 1'b0);
+    check(first_search == first && second_search == second,
+          $sformatf("searches ended on %0d and %0d, expected %0d and %0d", first_search, second_search, first, second));
+    check(int'(term_code) == code, $sformatf("term_code %0d, expected %0d", term_code, code));
+    end_case();
+  endtask
+
   // PRBS7 REFERENCE
   // The sequence as the lane's bench script computes it, one new bit a step.
   function automatic logic [31:0] prbs_word(input int index);
@@ -502,6 +523,17 @@ module tb_logic;
     calibration_case("reference open, node at vdd", ReferenceOpen, 1.0, 71.3, 0.0, 1'b0);
     calibration_case("reference shorted, node at 0", ReferenceShort, 1.0, 71.3, 0.0, 1'b0);
     calibration_case("searches 86 codes apart", Linear, 0.7, 64.0, 30.0, 1'b0);
+
+    // KNOWN ANSWERS
+    // The mean is taken half a code up, which moves the code only when the searches sum to an
+    // even code. The searches may lie 80 codes apart, and a code next to a rail stands.
+    known_answer_case("known answer, searches 70 and 70", 70.6, 0.0, 70, 70, 71, 1'b1);
+    known_answer_case("known answer, searches 52 and 28", 40.4, 12.3, 52, 28, 41, 1'b1);
+    known_answer_case("known answer, searches 53 and 28", 40.9, 12.3, 53, 28, 41, 1'b1);
+    known_answer_case("known answer, searches 80 codes apart", 64.3, 40.0, 104, 24, 65, 1'b1);
+    known_answer_case("known answer, searches 81 codes apart", 64.3, 40.5, 104, 23, ResetCode, 1'b0);
+    known_answer_case("known answer, searches 126 and 126", 126.6, 0.0, 126, 126, 127, 1'b1);
+    known_answer_case("known answer, searches 1 and 1", 1.4, 0.0, 1, 1, 2, 1'b1);
 
     // CALIBRATION TIME-OUT, TERMCAL HUNG BY A BENCH FORCE ON ITS FINISHED OUTPUT
     begin_case("calibration time-out");
@@ -567,6 +599,38 @@ module tb_logic;
     read_register(AddrTerm, value);
     check(value == (8'h80 | 8'd44) && term_code == 7'd44,
           $sformatf("TERM reads %h and term_code %0d, written 80 | 44 with the calibration's load", value, term_code));
+    end_case();
+
+    // HOST WRITES IN THE CYCLE OF A LOAD
+    // A plain TERM write and a write of another register give way to the calibrated code.
+    begin_case("host writes in a load's cycle leave the calibrated code");
+    set_comparator(Linear, 1.0, 71.3, 0.0);
+    apply_reset();
+    write_register(AddrCtrl, 8'h01);
+    wait_for_data(BringUpLimit);
+    check_data(1'b1, 1'b0, 1'b0);
+    set_comparator(Linear, 1.0, 52.6, 0.0);
+    start_calibration();
+    wait_for_finished(FinishLimit);
+    expected = term_loads_with_write;
+    write_register(AddrTerm, 8'd20);
+    check(term_loads_with_write == expected + 1, "the TERM write missed the cycle of the calibration's load");
+    wait_for_data(BringUpLimit);
+    read_register(AddrTerm, value);
+    check(value == 8'd53 && term_code == 7'd53,
+          $sformatf("TERM reads %h and term_code %0d, expected the calibrated 53 over a write of 20", value, term_code));
+    set_comparator(Linear, 1.0, 70.6, 0.0);
+    start_calibration();
+    wait_for_finished(FinishLimit);
+    expected = term_loads_with_write;
+    write_register(AddrDeemph, 8'd5);
+    check(term_loads_with_write == expected + 1, "the DEEMPH write missed the cycle of the calibration's load");
+    wait_for_data(BringUpLimit);
+    read_register(AddrTerm, value);
+    check(value == 8'd71 && term_code == 7'd71,
+          $sformatf("TERM reads %h and term_code %0d, expected the calibrated 71 beside a DEEMPH write", value, term_code));
+    read_register(AddrDeemph, value);
+    check(value == 8'd5, $sformatf("DEEMPH reads %0d, written 5 in the cycle of the load", value));
     end_case();
 
     begin_case("TERM override stands against a failed calibration");
