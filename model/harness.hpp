@@ -63,6 +63,7 @@ public:
     int deemph_code() const;  // popcount of the thermometer code, -1 when it is no thermometer
     int term_code() const { return top_->term_code; }
     bool driver_enabled() const { return top_->driver_enable; }
+    bool calibrating() const { return top_->cal_enable; }
     long cycles() const { return cycles_; }
     const std::vector<CalibrationStep>& steps() const { return steps_; }
     void final() { top_->final(); }

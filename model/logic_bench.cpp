@@ -64,6 +64,18 @@ Comparator comparator_for(const ReplicaTable& table, double offset, Comparator::
     return comparator;
 }
 
+// Replica node falling 1 mV a code through the settled reference at the ideal code, so that both
+// searches and the code are known exactly (the Icarus bench runs the same known answers).
+Comparator linear_comparator(double ideal, double offset)
+{
+    Comparator comparator;
+    comparator.reference = 0.525;
+    for (int c = 0; c < term_codes; ++c)
+        comparator.replica.push_back(comparator.reference + 1e-3 * (ideal - c));
+    comparator.offset = offset;
+    return comparator;
+}
+
 // REFERENCE SETTLING
 // Lines of `corner first_excess_mv tau_ns`: the divider above its settled level at the first
 // decision after enable, and the time constant of its fall.
@@ -355,6 +367,82 @@ int main(int argc, char** argv)
                                                           + std::to_string(first.code));
         });
     }
+
+    // KNOWN ANSWERS
+    // The mean is taken half a code up, which moves the code only when the searches sum to an
+    // even code. The searches may lie 80 codes apart, and a code next to a rail stands.
+    struct KnownAnswer {
+        double ideal;
+        double offset;  // mV
+        int code;       // the reset code where the calibration must fail
+        bool good;
+    };
+    const KnownAnswer answers[] = {{70.6, 0.0, 71, true},   {40.4, 12.3, 41, true},   {40.9, 12.3, 41, true},
+                                   {64.3, 40.0, 65, true},  {64.3, 40.5, 71, false},  {126.6, 0.0, 127, true},
+                                   {1.4, 0.0, 2, true}};
+    for (const KnownAnswer& answer : answers) {
+        std::ostringstream name;
+        name << "known answer, ideal code " << answer.ideal << ", offset " << answer.offset << " mV";
+        bench.run(name.str(), [&](Outcome& outcome) {
+            const BringUp result = bench.calibrate(linear_comparator(answer.ideal, answer.offset * 1e-3));
+            outcome.summary = describe(result) + ", expected " + std::to_string(answer.code);
+            if (answer.good)
+                expect_calibrated(outcome, result, answer.code, 0, "the known code");
+            else
+                expect_failed(outcome, result);
+        });
+    }
+
+    // HOST WRITES IN THE CYCLE OF A LOAD
+    // The recalibration's length is counted on one Logic, and a second one, run the same way,
+    // makes a plain TERM write and then a DEEMPH write on the edge where each calibration loads.
+    bench.run("host writes in a load's cycle leave the calibrated code", [&](Outcome& outcome) {
+        const double ideals[] = {71.3, 52.6, 70.6};
+        auto recalibrate = [&](Logic& logic, Comparator& comparator, double ideal) {
+            comparator = linear_comparator(ideal, 0.0);
+            logic.write(Register::ctrl, CtrlBit::ctrl_enable | CtrlBit::ctrl_start_cal);
+        };
+        long length = 0;
+        {
+            Comparator comparator = linear_comparator(ideals[0], 0.0);
+            Logic logic;
+            logic.set_comparator(&comparator);
+            logic.reset(reset_cycles);
+            bring_up(logic, CtrlBit::ctrl_enable);
+            recalibrate(logic, comparator, ideals[1]);
+            bool entered = false;
+            while (length < bring_up_cycles && (!entered || logic.calibrating())) {
+                logic.cycle();
+                ++length;
+                entered = entered || logic.calibrating();
+            }
+            logic.final();
+        }
+        Comparator comparator = linear_comparator(ideals[0], 0.0);
+        Logic logic;
+        logic.set_comparator(&comparator);
+        logic.reset(reset_cycles);
+        bring_up(logic, CtrlBit::ctrl_enable);
+        int on_load_edge = 0;
+        int codes[2] = {0, 0};
+        for (int k = 0; k < 2; ++k) {
+            recalibrate(logic, comparator, ideals[k + 1]);
+            for (long n = 1; n < length; ++n)
+                logic.cycle();
+            const bool before = logic.calibrating();
+            logic.write(k == 0 ? Register::term : Register::deemph, k == 0 ? 20 : 5);
+            on_load_edge += before && !logic.calibrating();
+            codes[k] = bring_up(logic, CtrlBit::ctrl_enable).register_code;
+        }
+        const int deemph = logic.read(Register::deemph);
+        logic.final();
+        outcome.summary = "calibration of " + std::to_string(length) + " cycles, TERM " + std::to_string(codes[0])
+                          + " after a TERM write of 20 and " + std::to_string(codes[1]) + " after a DEEMPH write";
+        outcome.expect(on_load_edge == 2, "a write missed the edge of the calibration's load");
+        outcome.expect(codes[0] == 53, "TERM " + std::to_string(codes[0]) + ", expected the calibrated 53");
+        outcome.expect(codes[1] == 71, "TERM " + std::to_string(codes[1]) + ", expected the calibrated 71");
+        outcome.expect(deemph == 5, "DEEMPH reads " + std::to_string(deemph) + ", written 5");
+    });
 
     // CALIBRATION THAT CANNOT SUCCEED
     bench.run("reference resistor open, node at vdd", [&](Outcome& outcome) {
