@@ -417,6 +417,9 @@ int main(int argc, char** argv)
                 entered = entered || logic.calibrating();
             }
             logic.final();
+            if (logic.calibrating() || !entered)
+                throw WaitTimeout("no end of the recalibration within " + std::to_string(bring_up_cycles)
+                                  + " cycles of clk500");
         }
         Comparator comparator = linear_comparator(ideals[0], 0.0);
         Logic logic;
