@@ -1036,3 +1036,93 @@ Sign-off run of 8820b03
   same deck with the 1 us transient op and no holds passed its operating point and its first
   3 ns at 2 ps (a cut-down run of that folder's deck). The lane keeps the 1 us start, and the
   settled start stands in the pending list.
+
+Bounded waits and coverage of the logic
+---------------------------------------
+
+- **Three one-line slips hung a logic bench.** With termcal no longer idled by its enable, it
+  stays finished after its first calibration, and the Icarus logic bench waited for ever on the
+  next rise of its finished output. With start_cal and prbs_select swapped in the CTRL write
+  (or enable and prbs_select), no recalibration started and the same wait never ended. With the
+  serializer's count not cleared by its reset, clk500 stays unknown, and the reset test and the
+  serializer test waited for ever on its edges. vvp keeps running while the bench's own clock
+  runs, so nothing was printed and CI would have stopped only at its time limit. Every wait on
+  the logic now has a bound in cycles and fails the case with what it waited for:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - bench
+       - wait
+       - bound
+     * - Icarus logic bench
+       - termcal's finished after start_cal
+       - 176 clk500 cycles (the sequencer's time-out)
+     * - Icarus logic bench
+       - a sequencer state after enable or start_cal
+       - 2000 clk500 cycles
+     * - reset test
+       - each falling edge of clk500
+       - 8 clk2g cycles
+     * - serializer test
+       - each rise of clk500 and each capture edge
+       - 8 clk2g cycles
+     * - Verilated logic bench
+       - a sequencer state after enable or start_cal
+       - 1000 clk500 cycles, about twice the bias wait, time-out and driver settle (448)
+
+  Waits on a bench's own free-running clock need no bound. Planted copies of the three slips
+  (``tests/cases/rtl/``, run by ``tests/test_bench_bounds.py``) now end by themselves with a
+  failure that names the case: the Icarus logic bench after about 13,900 clk500 cycles (0.72 and
+  0.80 CPU s), the reset test after 17,318 clk2g cycles (0.07 s) and the serializer test after
+  206 (0.01 s), on a20ee87.
+- **Two one-line slips passed every bench.** termcal's mean rounded without the half code up
+  moves the code by one only when the searches sum to an even code, which every bench's
+  tolerance of one code accepted. A calibration's load dropped under any host write in its cycle
+  was never tried, since the only write in a load's cycle was a TERM override. Both benches now
+  calibrate a linear replica with known searches and codes (two searches 80 codes apart pass and
+  81 fail, codes next to either rail stand), and make a plain TERM write and a DEEMPH write in
+  the cycle of a load, after which TERM must hold the calibrated code. Both slips fail both
+  benches in their planted copies.
+- **Line and branch coverage.** ``make -C model coverage`` builds the Verilated logic bench again
+  with Verilator's line coverage, and the serializer test Verilated with it, each in its own
+  folder under ``build/model/coverage``, and writes the annotated sources and a summary there. A
+  branch is each arm of an ``if`` or ``case`` as Verilator counts it, and a point counts as hit
+  when it ran once. Coverage shows what ran, not what was checked, as both slips above lay on
+  covered lines. On a20ee87 (RTL in Verilator, no corner):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - module
+       - run
+       - lines hit
+       - branches hit
+     * - sequencer
+       - Verilated logic bench
+       - 73 of 78
+       - 23 of 24
+     * - termcal
+       - Verilated logic bench
+       - 67 of 67
+       - 16 of 16
+     * - registers
+       - Verilated logic bench
+       - 42 of 42
+       - 13 of 13
+     * - prbs7
+       - Verilated logic bench
+       - 15 of 15
+       - 7 of 7
+     * - serializer
+       - serializer test in Verilator
+       - 11 of 11
+       - 7 of 7
+
+  Writes to STATUS and to the unused addresses (``registers.sv`` lines 55 and 90) were not hit
+  before, and the Verilated bench now has a case for them. Two misses remain. The sequencer's
+  calibration time-out (``sequencer.sv`` lines 93 to 97) cannot be reached in the Verilated
+  bench, because termcal always finishes in 89 cycles and the harness has no force; the Icarus
+  logic bench forces termcal's finished and settle count in its two time-out cases instead. The
+  ``default`` arm of the state decode (line 113) is unreachable, since the state register holds
+  only the five encoded states, which an assertion also checks.

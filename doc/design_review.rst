@@ -8,7 +8,8 @@ views was read again (P1 to P5). The trained lane at the corners was read again 
 and the plan for its repair after it (E1 to E5). The signed-off lane, its logic and its views
 were read once more (S1 to S11), and the rows below hold the four of those that concern the
 logic and its timing (S1, S2, S3 and S7) and the lane's start (S10); their rows name the benches and rows that
-cover them, and the sign-off run of 036c462 ran those benches at every corner. This table holds
+cover them, and the sign-off run of 036c462 ran those benches at every corner. A review of the
+chip from power-up added C3, on the logic benches' waits. This table holds
 every finding,
 our fix, and the run or test that covers it. Where the covering part is not built yet the row says so, and
 the item stands in ``signoff/pending``.
@@ -370,3 +371,14 @@ the item stands in ``signoff/pending``.
        1 us start. The smooth phases are not built yet.
      - ``scripts/bench_times.py`` sums the counts in every sign-off run; the settled start
        stands in ``signoff/pending`` (lane_settled_start).
+   * - C3
+     - The logic benches waited on events with no bound: with termcal not idled by its enable,
+       the CTRL bits swapped or the serializer's count not cleared by its reset, an Icarus bench
+       waited for ever with nothing printed.
+     - moderate
+     - Every wait on the logic in the Icarus and Verilated benches has a bound in cycles (176
+       cycles for termcal's finished, the time-out) and fails the case with what it waited for.
+     - ``tests/test_bench_bounds.py``: planted copies of the three slips end the Icarus logic
+       bench, the reset test and the serializer test with the bound's failure, and fail the
+       Verilated logic bench where it compiles the slip, each within a limit in cycles, and the two slips that passed every bench (termcal's
+       result, a load dropped under a host write) fail the new known-answer cases.

@@ -6,6 +6,7 @@ The link model runs the Verilated logic (`rtl/mite_logic.sv`) on clk500 and driv
 make -C model                 # build/model/mite_model, logic_bench, test_model
 make -C model test            # known-answer tests
 make -C model logic           # the logic bench on tests/cases/logic
+make -C model coverage        # the logic bench and the serializer test with line coverage
 build/model/mite_model PARAMS [--trace FILE] [--bathtub FILE] [--bits N] [--deemph n] [--calibrate-only]
 ```
 
@@ -75,6 +76,8 @@ Lines are `name = number`, with `#` comments and blank lines. A missing file, a 
 
 `test_model` checks a step through a matched lossless line (25 ohm from pad current to far end after 190 ps), the transimpedance at DC, the pulse against an inverse FFT of 25 S21 of the pad, line and far pad between 50 ohm ports, the taps at codes 0 and 20 with their far-end levels, the statistical eye of ideal pulses with a post-cursor or a pre-cursor, with jitter alone and with ripple alone, the branch timing fit on crossings made from the model's own plus stated offsets and duty error, a stated duty error narrowing the noise-free width by itself, the sweep giving every code the same bits (the swept height of the chosen code equals the height of that code run alone), and missing and garbled parameter files.
 
-`logic_bench` runs the Verilated logic with the model's comparator on the replica tables of `tests/cases/logic/replica_CORNER.txt`. It calibrates at every corner, with offsets of plus and minus 15 mV at both fast corners and 20 mV at ss_hot, and it runs calibrations that cannot succeed (reference open and shorted, comparator stuck low and high), each of which must end with cal_fail, TERM at 71 and the sequencer in data. It also checks TERM override, an override written during a calibration, a restart by start_cal, start_cal in bias wait and in driver-on, the DEEMPH clamp and the PRBS7 words. The logic is Verilated with its assertions, and any assertion error fails the run beside the failed cases.
+`logic_bench` runs the Verilated logic with the model's comparator on the replica tables of `tests/cases/logic/replica_CORNER.txt`. It calibrates at every corner, with offsets of plus and minus 15 mV at both fast corners and 20 mV at ss_hot, and it runs calibrations that cannot succeed (reference open and shorted, comparator stuck low and high), each of which must end with cal_fail, TERM at 71 and the sequencer in data. It also checks TERM override, an override written during a calibration, a restart by start_cal, start_cal in bias wait and in driver-on, the DEEMPH clamp and the PRBS7 words. On a linear replica of 1 mV a code it checks known codes (searches 80 codes apart pass, 81 fail, codes next to either rail stand), and it writes TERM and DEEMPH in the cycle of a calibration's load and writes STATUS and the unused addresses, none of which may move a register. The logic is Verilated with its assertions, and any assertion error fails the run beside the failed cases.
 
-The settling cases take each corner's divider settling from `tests/cases/logic/reference_settling.txt` as an exponential, the excess at the first decision falling with the fitted time constant. At every corner a calibration and a recalibration from data on that reference must land within one code of a calibration on a settled reference. At ss_hot and ff_hot a good calibration followed by one with the comparator stuck high must leave TERM at the good code with cal_fail set. It prints one line for each case, `failures`, `cases` and `N passed, M failed`, and exits non-zero on a failure.
+The settling cases take each corner's divider settling from `tests/cases/logic/reference_settling.txt` as an exponential, the excess at the first decision falling with the fitted time constant. At every corner a calibration and a recalibration from data on that reference must land within one code of a calibration on a settled reference. At ss_hot and ff_hot a good calibration followed by one with the comparator stuck high must leave TERM at the good code with cal_fail set. It prints one line for each case, `clk500_cycles` (all cases together), `failures`, `cases` and `N passed, M failed`, and exits non-zero on a failure. Every wait for a sequencer state gives up after 1000 clk500 cycles, about twice the bias wait, time-out and driver settle, and fails its case with the state it waited for.
+
+`make -C model coverage` builds the same bench in `build/model/coverage` with Verilator's line coverage (each Logic writes its own counts, which verilator_coverage merges), runs the serializer test Verilated beside it, and writes the annotated sources and a summary of lines and branches hit for sequencer, termcal, registers, prbs7 and serializer; `make test` runs it.
