@@ -24,7 +24,7 @@ namespace {
 using namespace model;
 
 constexpr int reset_cycles = 4;
-constexpr long bring_up_cycles = 20000;  // enable to data, far above the sequencer's time-outs
+constexpr long bring_up_cycles = 1000;  // enable to data, twice the bias wait, time-out and driver settle
 constexpr int reset_code = 71;
 constexpr int prbs_words = 8;
 constexpr int settling_decisions = 200;  // 400 ns of the reference's excess, far past any wait
@@ -61,6 +61,18 @@ Comparator comparator_for(const ReplicaTable& table, double offset, Comparator::
     comparator.reference = table.reference;
     comparator.offset = offset;
     comparator.fault = fault;
+    return comparator;
+}
+
+// Replica node falling 1 mV a code through the settled reference at the ideal code, so that both
+// searches and the code are known exactly (the Icarus bench runs the same known answers).
+Comparator linear_comparator(double ideal, double offset)
+{
+    Comparator comparator;
+    comparator.reference = 0.525;
+    for (int c = 0; c < term_codes; ++c)
+        comparator.replica.push_back(comparator.reference + 1e-3 * (ideal - c));
+    comparator.offset = offset;
     return comparator;
 }
 
@@ -109,7 +121,6 @@ std::vector<double> excess_from(const Settling& settling)
 
 // BRING-UP
 struct BringUp {
-    bool reached_data = false;
     Status status;
     int code = 0;
     int register_code = 0;
@@ -121,7 +132,7 @@ BringUp bring_up(Logic& logic, int ctrl)
 {
     BringUp result;
     logic.write(Register::ctrl, ctrl);
-    result.reached_data = logic.run_until(State::state_data, bring_up_cycles);
+    logic.wait_for(State::state_data, bring_up_cycles);
     result.status = logic.status();
     result.code = logic.term_code();
     result.register_code = logic.read(Register::term) & 0x7f;
@@ -140,7 +151,7 @@ std::string describe(const BringUp& run)
 
 void expect_data(Outcome& outcome, const BringUp& run)
 {
-    outcome.expect(run.reached_data, "sequencer not in data (state " + std::to_string(run.status.state) + ")");
+    outcome.expect(run.status.state == State::state_data, "sequencer not in data (state " + std::to_string(run.status.state) + ")");
     outcome.expect(run.driver_enable, "driver_enable low in data");
     outcome.expect(run.register_code == run.code, "TERM reads " + std::to_string(run.register_code)
                                                       + " against term_code " + std::to_string(run.code));
@@ -182,6 +193,8 @@ struct Bench {
         Outcome outcome;
         try {
             body(outcome);
+        } catch (const WaitTimeout& error) {
+            outcome.misses.push_back(std::string("timed out: ") + error.what());
         } catch (const std::exception& error) {
             outcome.misses.push_back(std::string("could not run: ") + error.what());
         }
@@ -260,8 +273,17 @@ int main(int argc, char** argv)
         const std::string word = argv[k];
         if (word.rfind("+verilator", 0) == 0)
             continue;
+        if (word == "--coverage" && k + 1 < argc) {
+#if VM_COVERAGE
+            Logic::write_coverage_to(argv[++k]);
+            continue;
+#else
+            std::fprintf(stderr, "logic_bench: built without coverage, so --coverage cannot be taken\n");
+            return 2;
+#endif
+        }
         if (word[0] == '-') {
-            std::fprintf(stderr, "usage: logic_bench [REPLICA_TABLE_FOLDER]\n");
+            std::fprintf(stderr, "usage: logic_bench [--coverage FOLDER] [REPLICA_TABLE_FOLDER]\n");
             return 2;
         }
         bench.folder = word;
@@ -346,6 +368,85 @@ int main(int argc, char** argv)
         });
     }
 
+    // KNOWN ANSWERS
+    // The mean is taken half a code up, which moves the code only when the searches sum to an
+    // even code. The searches may lie 80 codes apart, and a code next to a rail stands.
+    struct KnownAnswer {
+        double ideal;
+        double offset;  // mV
+        int code;       // the reset code where the calibration must fail
+        bool good;
+    };
+    const KnownAnswer answers[] = {{70.6, 0.0, 71, true},   {40.4, 12.3, 41, true},   {40.9, 12.3, 41, true},
+                                   {64.3, 40.0, 65, true},  {64.3, 40.5, 71, false},  {126.6, 0.0, 127, true},
+                                   {1.4, 0.0, 2, true}};
+    for (const KnownAnswer& answer : answers) {
+        std::ostringstream name;
+        name << "known answer, ideal code " << answer.ideal << ", offset " << answer.offset << " mV";
+        bench.run(name.str(), [&](Outcome& outcome) {
+            const BringUp result = bench.calibrate(linear_comparator(answer.ideal, answer.offset * 1e-3));
+            outcome.summary = describe(result) + ", expected " + std::to_string(answer.code);
+            if (answer.good)
+                expect_calibrated(outcome, result, answer.code, 0, "the known code");
+            else
+                expect_failed(outcome, result);
+        });
+    }
+
+    // HOST WRITES IN THE CYCLE OF A LOAD
+    // The recalibration's length is counted on one Logic, and a second one, run the same way,
+    // makes a plain TERM write and then a DEEMPH write on the edge where each calibration loads.
+    bench.run("host writes in a load's cycle leave the calibrated code", [&](Outcome& outcome) {
+        const double ideals[] = {71.3, 52.6, 70.6};
+        auto recalibrate = [&](Logic& logic, Comparator& comparator, double ideal) {
+            comparator = linear_comparator(ideal, 0.0);
+            logic.write(Register::ctrl, CtrlBit::ctrl_enable | CtrlBit::ctrl_start_cal);
+        };
+        long length = 0;
+        {
+            Comparator comparator = linear_comparator(ideals[0], 0.0);
+            Logic logic;
+            logic.set_comparator(&comparator);
+            logic.reset(reset_cycles);
+            bring_up(logic, CtrlBit::ctrl_enable);
+            recalibrate(logic, comparator, ideals[1]);
+            bool entered = false;
+            while (length < bring_up_cycles && (!entered || logic.calibrating())) {
+                logic.cycle();
+                ++length;
+                entered = entered || logic.calibrating();
+            }
+            logic.final();
+            if (logic.calibrating() || !entered)
+                throw WaitTimeout("no end of the recalibration within " + std::to_string(bring_up_cycles)
+                                  + " cycles of clk500");
+        }
+        Comparator comparator = linear_comparator(ideals[0], 0.0);
+        Logic logic;
+        logic.set_comparator(&comparator);
+        logic.reset(reset_cycles);
+        bring_up(logic, CtrlBit::ctrl_enable);
+        int on_load_edge = 0;
+        int codes[2] = {0, 0};
+        for (int k = 0; k < 2; ++k) {
+            recalibrate(logic, comparator, ideals[k + 1]);
+            for (long n = 1; n < length; ++n)
+                logic.cycle();
+            const bool before = logic.calibrating();
+            logic.write(k == 0 ? Register::term : Register::deemph, k == 0 ? 20 : 5);
+            on_load_edge += before && !logic.calibrating();
+            codes[k] = bring_up(logic, CtrlBit::ctrl_enable).register_code;
+        }
+        const int deemph = logic.read(Register::deemph);
+        logic.final();
+        outcome.summary = "calibration of " + std::to_string(length) + " cycles, TERM " + std::to_string(codes[0])
+                          + " after a TERM write of 20 and " + std::to_string(codes[1]) + " after a DEEMPH write";
+        outcome.expect(on_load_edge == 2, "a write missed the edge of the calibration's load");
+        outcome.expect(codes[0] == 53, "TERM " + std::to_string(codes[0]) + ", expected the calibrated 53");
+        outcome.expect(codes[1] == 71, "TERM " + std::to_string(codes[1]) + ", expected the calibrated 71");
+        outcome.expect(deemph == 5, "DEEMPH reads " + std::to_string(deemph) + ", written 5");
+    });
+
     // CALIBRATION THAT CANNOT SUCCEED
     bench.run("reference resistor open, node at vdd", [&](Outcome& outcome) {
         ReplicaTable replica = bench.table("tt");
@@ -414,14 +515,13 @@ int main(int argc, char** argv)
         logic.set_comparator(&comparator);
         logic.reset(reset_cycles);
         logic.write(Register::ctrl, CtrlBit::ctrl_enable);
-        const bool calibrating = logic.run_until(State::state_calibration, bring_up_cycles);
+        logic.wait_for(State::state_calibration, bring_up_cycles);
         for (int k = 0; k < 40; ++k)
             logic.cycle();
         logic.write(Register::term, 0x80 | 33);
         const BringUp result = bring_up(logic, CtrlBit::ctrl_enable);
         logic.final();
         outcome.summary = describe(result);
-        outcome.expect(calibrating, "no calibration after enable");
         expect_data(outcome, result);
         outcome.expect(result.code == 33, "code " + std::to_string(result.code) + ", override 33");
         outcome.expect(result.status.cal_done, "the calibration's verdict is not in STATUS");
@@ -433,7 +533,7 @@ int main(int argc, char** argv)
         logic.set_comparator(&comparator);
         logic.reset(reset_cycles);
         logic.write(Register::ctrl, CtrlBit::ctrl_enable);
-        const bool waiting = logic.run_until(State::state_bias_wait, bring_up_cycles);
+        logic.wait_for(State::state_bias_wait, bring_up_cycles);
         logic.write(Register::ctrl, CtrlBit::ctrl_enable | CtrlBit::ctrl_start_cal);
         const BringUp result = bring_up(logic, CtrlBit::ctrl_enable);
         int calibrations = 0;
@@ -443,7 +543,6 @@ int main(int argc, char** argv)
         }
         logic.final();
         outcome.summary = describe(result) + ", cycles in calibration after data " + std::to_string(calibrations);
-        outcome.expect(waiting, "no bias wait after enable");
         expect_calibrated(outcome, result, nearest_code(bench.table("tt")), 1);
         outcome.expect(calibrations == 0, "a second calibration ran");
     });
@@ -454,20 +553,45 @@ int main(int argc, char** argv)
         logic.set_comparator(&comparator);
         logic.reset(reset_cycles);
         logic.write(Register::ctrl, CtrlBit::ctrl_enable);
-        const bool settling = logic.run_until(State::state_driver_on, bring_up_cycles);
+        logic.wait_for(State::state_driver_on, bring_up_cycles);
         const ReplicaTable slow = bench.table("ss_hot");
         comparator = comparator_for(slow, 0.0);
         logic.write(Register::ctrl, CtrlBit::ctrl_enable | CtrlBit::ctrl_start_cal);
         const bool held = logic.status().state == State::state_driver_on;
-        const bool reached_data = logic.run_until(State::state_data, bring_up_cycles);
+        logic.wait_for(State::state_data, bring_up_cycles);
         logic.cycle();
         const bool recalibrating = logic.status().state == State::state_calibration;
         const BringUp result = bring_up(logic, CtrlBit::ctrl_enable);
         logic.final();
         outcome.summary = describe(result) + ", nearest " + std::to_string(nearest_code(slow));
-        outcome.expect(settling && held, "start_cal left driver-on early");
-        outcome.expect(reached_data && recalibrating, "no calibration a cycle into data");
+        outcome.expect(held, "start_cal left driver-on early");
+        outcome.expect(recalibrating, "no calibration a cycle into data");
         expect_calibrated(outcome, result, nearest_code(slow), 1);
+    });
+
+    bench.run("writes to STATUS and unused addresses change no register", [&](Outcome& outcome) {
+        Logic logic;
+        logic.reset(reset_cycles);
+        logic.write(Register::deemph, 7);
+        logic.write(Register::term, 0x80 | 33);
+        for (int address = Register::status; address < 16; ++address)
+            logic.write(address, 0xff);
+        logic.cycle();
+        const int ctrl = logic.read(Register::ctrl);
+        const int deemph = logic.read(Register::deemph);
+        const int term = logic.read(Register::term);
+        const int status = logic.read(Register::status);
+        int unused = 0;
+        for (int address = Register::status + 1; address < 16; ++address)
+            unused += logic.read(address) != 0;
+        logic.final();
+        outcome.summary = "CTRL " + std::to_string(ctrl) + ", DEEMPH " + std::to_string(deemph) + ", TERM "
+                          + std::to_string(term) + ", STATUS " + std::to_string(status);
+        outcome.expect(ctrl == 0, "CTRL reads " + std::to_string(ctrl) + ", expected 0");
+        outcome.expect(deemph == 7, "DEEMPH reads " + std::to_string(deemph) + ", written 7");
+        outcome.expect(term == (0x80 | 33), "TERM reads " + std::to_string(term) + ", written 0x80 | 33");
+        outcome.expect(status == 0, "STATUS reads " + std::to_string(status) + ", expected 0 in reset");
+        outcome.expect(unused == 0, std::to_string(unused) + " unused addresses read other than 0");
     });
 
     bench.run("DEEMPH thermometer code and clamp at 20", [&](Outcome& outcome) {
@@ -513,6 +637,7 @@ int main(int argc, char** argv)
     // An assertion error fails the run apart from the cases, and scripts/mite_bench counts its lines.
     const int cases = bench.passed + bench.failed;
     const long errors = Logic::assertion_errors();
+    std::printf("clk500_cycles = %ld\n", Logic::cycles_run());
     std::printf("assertion_errors = %ld\n", errors);
     std::printf("failures = %d\n", bench.failed);
     std::printf("cases = %d\n", cases);
