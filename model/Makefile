@@ -58,7 +58,7 @@ $(BUILD)/test_model: $(BUILD)/test_model.o $(LINK_OBJECTS) $(MEAS)
 # COVERAGE BUILD
 # The logic bench again on the logic Verilated with line coverage, and the serializer's own bench
 # Verilated with it, each in a folder of its own so that the normal build is unchanged. Every
-# Logic of the bench writes its own counts, and verilator_coverage merges them.
+# run of the bench writes its own counts, and verilator_coverage merges them.
 COVERAGE := $(BUILD)/coverage
 COVERED := $(COVERAGE)/verilated
 COVERED_SERIALIZER := $(COVERAGE)/serializer
