@@ -29,6 +29,8 @@ echo "bias_nbias_pre = $&v(nbias_pre)"
 echo "bias_nbias_drv = $&v(nbias_drv)"
 echo "bias_pbias_mux = $&v(pbias_mux)"
 echo "bias_pbias_pre = $&v(pbias_pre)"
+echo "bias_flippre = $&v(xbias.flippre)"
+echo "bias_flipmux = $&v(xbias.flipmux)"
 let pre_error_mv = (v(xbias.replicapre) - v(xbias.targetpre))*1000
 let mux_error_mv = (v(xbias.replicamux) - v(xbias.targetmux))*1000
 let bias_current_ua = -i(vsupply)*1e6

@@ -79,19 +79,32 @@ Rfarp farp far_supply 50
 Rfarn farn far_supply 50
 vfar far_supply 0 0.7
 
+* START
+* The replica loops take about 200 ns to settle from a cold start, so their outputs and
+* pull-down poles are held at the bias bench's operating point below vdd_die (hold_ levels in
+* stimulus.inc) through the transient op, and let go between 2 and 4 ps into the run. The op
+* sees the sources at time zero, so the holds act there alone. They are 0.01 S because at
+* 1 S the op stopped with "timestep too small" at ff_cold.
+.param hold_conductance=0.01
+vhold hold 0 pwl(0 1 2p 1 4p 0)
+bhold_pbias_pre xtx.pbias_pre vdd_die i={hold_conductance}*v(hold)*(v(xtx.pbias_pre)-v(vdd_die)-{hold_pbias_pre})
+bhold_pbias_mux xtx.pbias_mux vdd_die i={hold_conductance}*v(hold)*(v(xtx.pbias_mux)-v(vdd_die)-{hold_pbias_mux})
+bhold_flippre xtx.xbias.flippre vdd_die i={hold_conductance}*v(hold)*(v(xtx.xbias.flippre)-v(vdd_die)-{hold_flippre})
+bhold_flipmux xtx.xbias.flipmux vdd_die i={hold_conductance}*v(hold)*(v(xtx.xbias.flipmux)-v(vdd_die)-{hold_flipmux})
+
 .control
 * Newton, gmin and source stepping all fail at ss_cold, so the operating point comes from
-* ngspice's transient op alone, with reset held and the phases at rest, at every corner.
-* It runs 1 us, longer than the sequencer spends before data (a 512 ns bias wait and a
-* 352 ns calibration time-out), because the bias loops take about 200 ns to settle: after
-* the earlier 20 ns, pbias_pre started the lane at 19 mV against its settled 290 mV at ff_hot,
-* and the eye was that of a bias still on its way. A 1 ns step stops at the first point at tt.
-optran 0 0 0 200p 1u 0
+* ngspice's transient op alone, with reset held, the phases at rest and the loops held. It
+* runs 60 ns because the error amplifiers, with their loops held open, take about 35 ns to
+* recover from the cold start at ss_hot and ss_cold, and a 20 ns op let pbias_pre move by
+* 2.4 mV after the release at ss_hot. A 1 ns step stops at the first point at tt.
+optran 0 0 0 200p 60n 0
 save v(farp) v(farn) v(padp) v(padn) v(vdd_die) v(clk500) i(vsup) i(vfar) i(vref_supply)
+save v(xtx.pbias_pre) v(xtx.pbias_mux) v(xtx.xbias.flippre) v(xtx.xbias.flipmux)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata lane.dat v(farp) v(farn) v(padp) v(padn) v(vdd_die) v(clk500) i(vsup) i(vfar) i(vref_supply)
+wrdata lane.dat v(farp) v(farn) v(padp) v(padn) v(vdd_die) v(clk500) i(vsup) i(vfar) i(vref_supply) v(xtx.pbias_pre) v(xtx.pbias_mux) v(xtx.xbias.flippre) v(xtx.xbias.flipmux)
 rusage all
 echo "lane_sim_done = 1"
 .endc
