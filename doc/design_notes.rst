@@ -947,9 +947,9 @@ Lane start and run cost
   65,000 Newton iterations. A settled start held the loops' slow nodes (pbias_pre, pbias_mux
   and the pull-down poles flippre and flipmux) at the bias bench's operating point, taken
   below vdd_die, through a 60 ns transient op, and let them go between 2 and 4 ps into the
-  run, with holds whose current is zero from 4 ps on. It was taken out again in 0c63073,
-  because its op failed at ff_cold with the new word timing (see the sign-off run of 8820b03
-  below), so the lane keeps the 1 us start.
+  run, with holds whose current is zero from 4 ps on. It was taken out in 0c63073, because
+  its op failed at ff_cold with the new word timing (see the sign-off run of 8820b03 below),
+  and came back with weaker holds (see Settled start at every corner).
 - **A 20 ns start was too short at the slow corners.** With their loops held open, the error
   amplifiers' first stages recover from the cold start only after about 35 ns at ss_cold and
   ss_hot, so on the bias block alone a 20 ns op let pbias_pre move by 1.3 mV (ss_cold) and
@@ -1034,5 +1034,77 @@ Sign-off run of 8820b03
   the lane's 60 ns transient op with the held bias nodes stopped with "timestep too small" at
   ff_cold, at both 2 ps and 1 ps, with the words now timed from the reset synchroniser. The
   same deck with the 1 us transient op and no holds passed its operating point and its first
-  3 ns at 2 ps (a cut-down run of that folder's deck). The lane keeps the 1 us start, and the
-  settled start stands in the pending list.
+  3 ns at 2 ps (a cut-down run of that folder's deck). The lane went back to the 1 us start
+  until the holds were weakened (below).
+
+Settled start at every corner
+-----------------------------
+
+- **The 1 S holds stopped the transient op at ff_cold.** In the sign-off run of 4f2c8ca the
+  lane's 60 ns transient op stopped with "timestep too small" at its 200 ps step at ff_cold.
+  The lane deck of cf23693 with the holds at 1 S, cut to 2 ns at ff_cold, does the same,
+  with every node at NaN at the stop: a 10 or 15 ns op passes, and a 20, 25, 30 or 60 ns op
+  stops after the same 1,414 Newton iterations. The stop follows the holds on the pull-down
+  poles. With 1 S on flippre and flipmux and 0.01 S on pbias_pre and pbias_mux the op stops,
+  and with the reverse it passes.
+  Which device first goes to NaN, 15 to 20 ns into the op, was not found. A 20 ps op step
+  also passed at 1 S in an earlier cut of that run's folder, for ten times the op's
+  timepoints.
+- **The holds are 0.01 S.** A weaker hold lets a held node sit off its level by the loop's
+  error current over the conductance, so the lane bench prints each held node at the run's
+  first point against the bias bench's level, both taken below their own supply
+  (``lane_start_pbias_pre_mv`` and the like). vdd_die sits 0.15 to 0.25 mV below vdd there.
+  The holds are still released between 2 and 4 ps into the run and carry no current after.
+
+  ======== ============================ ============================
+  corner   settled start, largest       1 us start, largest
+           offset of the four (mV)      offset of the four (mV)
+  ======== ============================ ============================
+  tt       0.0064 (flippre)             0.025 (pbias_pre)
+  ss_cold  0.0072 (flippre)             0.041 (pbias_pre)
+  ss_hot   0.0054 (flippre, flipmux)    0.264 (flippre)
+  ff_cold  0.019 (flipmux)              0.015 (pbias_mux)
+  ff_hot   0.017 (flipmux)              0.022 (pbias_pre)
+  ======== ============================ ============================
+
+- **Both starts give the same lane at every corner.** Each corner's lane bench was run on
+  cf23693 with the settled start (``scripts/mite_bench lane``, outside signoff), and the lane
+  deck of 1f0f0a0 (the 1 us start, no holds) was run again in a copy of the same run folder,
+  so netlist, stimulus and codes are the same. Both starts ran at the 2 ps step at every
+  corner, ff_cold too. Figures are schematic transistors. The difference is the largest
+  far-end differential difference, on a 0.25 ps grid, over the whole run and over the two
+  127-bit windows. Where the two starts differ in the digits shown, the settled start comes
+  first. CPU is ngspice's own, with two to five of these runs on the machine at once.
+
+  ======= ========== ========== ========== ========= ====== ======== ======== ========== =============== =================
+  corner  difference difference eye height eye width errors energy   ripple   CPU s      timepoints      Newton iterations
+          run (mV)   windows    (mV)       (UI)             (pJ/bit) (mVpp)   settled /  settled /       settled / 1 us
+                     (mV)                                                     1 us       1 us
+  ======= ========== ========== ========== ========= ====== ======== ======== ========== =============== =================
+  tt      0.014      0.0032     142.20     0.776     0 / 0  0.6673   4.427    802 / 1177 13,232 / 13,235 52,564 / 63,203
+  ss_cold 1.36       0.0029     137.61     0.816     0 / 0  0.5819   5.001    836 / 1187 13,231 / 13,228 52,628 / 63,212
+  ss_hot  0.033      0.021      129.54 /   0.784     0 / 0  0.6390   3.7525 / 753 / 1121 13,239 / 13,243 49,359 / 59,748
+                                129.53                               3.7524
+  ff_cold 1.14       0.081      145.78     0.736     0 / 0  0.7286   5.007    917 / 1262 14,167 / 14,177 57,397 / 68,002
+  ff_hot  0.017      0.0033     145.65     0.744     0 / 0  0.8255   4.633    815 / 1147 13,231 / 13,224 52,992 / 63,170
+  ======= ========== ========== ========== ========= ====== ======== ======== ========== =============== =================
+
+  Errors count both windows, and the ripple window's eye agrees to 0.001 mV. The lane deck
+  took 16 to 17% fewer Newton iterations with the settled start, with the same timepoints
+  within 10. Its CPU fell by 27 to 33%, more than the iterations would give. Cut to 20 ps at
+  ss_cold, the settled start's op took 24.8 CPU s for 1,240 iterations and the 1 us op
+  225.7 CPU s for 11,370, which is 201 s of the 351 s between the two full runs there, so
+  the CPU column carries the machine's load as well.
+- **The cold corners differ on one edge before reset.** The 1.36 mV at ss_cold and 1.14 mV
+  at ff_cold lie on the far-end edge at 0.62 ns, before the reset's release, on the same
+  timepoints in both runs, and the difference is below 0.01 mV from 1 ns to the first
+  window. With the phases at rest the nodes between the mux's stacked switches (top and
+  mid), the comparator's stacks and the serializer cells' internal stack nodes float on
+  leakage, which is slowest when cold, and the two ops leave them at different levels. At
+  ss_cold the mux's top nodes start at 602 mV after the 60 ns op and at 620 mV after the
+  1 us op, and 227 of the 1,916 named nodes differ by more than 1 mV at the first point
+  (the held nodes by at most 0.04 mV). At ff_cold the same 227 nodes differ, with the top
+  nodes at 684 and 691 mV. The difference is gone once the phases have run. The
+  0.081 mV in the windows at ff_cold lies on edges after 10.4 ns, where the two runs'
+  timepoints sit 0.2 ps apart, within what linear interpolation between 2 ps points gives on
+  those edges.

@@ -364,9 +364,11 @@ the item stands in ``signoff/pending``.
      - A fifth of the lane's CPU was its 1 us transient operating point, and CPU seconds for
        the same decks differed 2.3 to 2.7 times between machines.
      - moderate
-     - Every bench prints its transient timepoints and Newton iterations beside its CPU. A
-       start from the bias block's operating point was built and compared at every corner,
-       but its transient op failed at ff_cold with the new word timing, so the lane keeps the
-       1 us start. The smooth phases are not built yet.
-     - ``scripts/bench_times.py`` sums the counts in every sign-off run; the settled start
-       stands in ``signoff/pending`` (lane_settled_start).
+     - The lane starts from the bias block's operating point through a 60 ns transient op,
+       with the replica loops' slow nodes held at 0.01 S and released in the first 4 ps, and
+       every bench prints its transient timepoints and Newton iterations beside its CPU. The
+       smooth phases are not built yet.
+     - The settled and 1 us starts compared at every corner on cf23693 (design notes,
+       settled start at every corner), and the lane bench prints each held node's start
+       against the bias bench; ``scripts/bench_times.py`` sums the counts in every sign-off
+       run.
