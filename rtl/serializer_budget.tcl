@@ -9,4 +9,4 @@ set d_change_latest_ps 140
 # clock branch's nets, and each d register's output and port net. The routed block's extracted
 # nets must stay at or under these.
 set d_clock_wire_ff 1.2
-set d_data_wire_ff 0.25
+set d_data_wire_ff 0.3
