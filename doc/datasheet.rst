@@ -79,13 +79,15 @@ Ports
      - differential line output
    * - clk500
      - out
-     - word clock, clk2g divided by four
+     - word clock, clk2g divided by four through a fixed buffer; it clocks the calibration
+       comparator, and the host takes the words and the register port on it
    * - vdd, vss
      - supply
      - 0.7 V
 
 The logic reaches its registers through a synchronous port (addr[3:0], wdata[7:0], we and
-rdata[7:0]) on clk500.
+rdata[7:0]) on clk500. The host's inputs, its words and rdata are timed against clk500 at the
+pin, where the logic's own registers run about 130 ps later at the flow's slow corner.
 
 Registers
 ---------
@@ -113,6 +115,39 @@ Registers
 With CTRL.enable set the sequencer waits 512 ns for the bias, calibrates the termination in
 two binary searches (the second with the comparator inputs swapped), turns the driver on and
 enters data. The link model chooses DEEMPH by sweeping every code over the same bits.
+
+Serializer timing
+-----------------
+
+Every d bit changes 40 to 140 ps after its own clk2g edge at the serializer's clock pin (rising
+for d[3:0], falling for d[7:4]), and the retimers' margins are measured with d at those two
+ends. On transistors the serializer's d changes as below after the pin (serializer bench in
+mismatch_timing on b4ca7c5, schematic transistors with the routed d path's wire loads).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - earliest (ps)
+     - latest (ps)
+   * - tt
+     - 59.2
+     - 61.6
+   * - ss_cold
+     - 69.0
+     - 72.1
+   * - ss_hot
+     - 78.2
+     - 82.7
+   * - ff_cold
+     - 46.7
+     - 48.0
+   * - ff_hot
+     - 53.2
+     - 55.1
+
+The routed block, timed in the flow's slow library (0.63 V, 100 C), changes d up to 159.2 ps
+after the pin and misses the late edge there, which stands as an open item.
 
 Results
 -------

@@ -1036,3 +1036,117 @@ Sign-off run of 8820b03
   same deck with the 1 us transient op and no holds passed its operating point and its first
   3 ns at 2 ps (a cut-down run of that folder's deck). The lane keeps the 1 us start, and the
   settled start stands in the pending list.
+
+Routed d path and the clk500 port
+---------------------------------
+
+- **The lane simulated a d path that was not built.** The serializer's netlist for the lane and
+  the serializer bench had three tree buffers in front of every flop and no port buffer (d 42.0
+  to 42.9 ps after the clk2g pin at ff_cold), while the routed block clocked the eight d
+  registers from the pin's own net through BUFx3 port buffers, which on the kit's schematic
+  cells changed d 30.4 to 31.3 ps after the pin at ff_cold, inside the budget's 40 ps. The
+  flow's fast library (0.77 V, 0 C) put the same path at 50.0 ps and could not see it. Fix:
+  the d path is written in kit cells in ``rtl/serializer.sv``, a branch of two buffers off the
+  pin (BUFx2 and BUFx4f), the eight d registers (DFFHQx4 and DFFLQx4) on the branch and a BUFx3
+  on each d port, and the divider's clock leaves through a BUFx4f. Synthesis and the flow keep
+  these cells, and both check every connection of the path.
+- **Yosys and the tree builder both moved the branch behind the tree.** clkbufmap puts its
+  buffer between a net's driver and all of its loads, and TritonCTS takes the branch's first
+  buffer as a sink of the clk2g pin and builds a tree of its own on the branch. With the cells
+  fixed, CTS stopped on ODB-0370. Fix: ``synth/synth.tcl`` reconnects the branch to the pin
+  after clkbufmap and keeps clkbufmap off the branch's nets, and in the flow
+  ``flow/pre_cts.tcl`` lifts the branch's input off the pin for the tree and
+  ``flow/post_cts.tcl`` puts it back.
+- **The host's ports counted from the clk500 port needed hundreds of hold buffers.** With
+  the port's clock created as a clock of its own, the hold checks from the host's ports into
+  the logic got no clock reconvergence credit, showed about 200 ps of violation, and hold
+  repair stopped at the buffer limit (RSZ-0060). clk500 is now created at the port buffer's
+  output, so the port and the logic's registers share its source, and rdata counts from the
+  port too, since the host reads it there. The logic's registers still sit about 130 ps behind
+  the port at the slow corner (root buffer and tree), so every host input needs about 100 ps of
+  padding, and repair may now use buffers up to half the design: 382 hold buffers in the flow
+  run of b4ca7c5, with 23.2 ps of hold slack at the fast corner and 25.0 ps on comp_out.
+- **The d budget cannot be met at the flow's slow library and on transistors at ff_cold at
+  once (open).** Every kit cell is 3.2 to 3.5 times slower in the slow library (0.63 V, 100 C)
+  than on the schematic at ff_cold: the pin-clocked register and BUFx3 take 106 ps in the
+  library without wires against 32 ps on the schematic, and a BUFx4f branch adds 24 ps against
+  7 ps (a trial deck of the kit cells, 4 fF loads, not in the project). The flow leaves d
+  130 ps at the slow corner, after the 10 ps uncertainty, the 5% derate and the clock driver's
+  delay, which counts inside the check. Any path that changes at or after 40 ps at ff_cold
+  therefore lands after that. The two-buffer branch was chosen for the budget on transistors:
+  the serializer bench reads 46.7 to 48.0 ps at ff_cold and at most 82.7 ps at ss_hot, while
+  the flow run of b4ca7c5 misses setup on d by 33.1 ps at the slow corner (d[7:4] 133.7 to
+  159.2 ps after the pin). The pin-clocked path before it kept 7.9 ps of setup slack and
+  changed at 30.4 ps at ff_cold. A single BUFx4f reaches 39.4 ps at ff_cold on the trial deck
+  and would miss setup by an estimated 17 ps. flow_setup is open in ``signoff/pending``.
+  Closing it needs a decision on the budget's late edge or on the corner that holds it.
+- **The planted flow fault no longer stands apart.** The fault that budgets d on clk500 was
+  rewritten for the new constraints (the old patch applied only with fuzz). Its copy misses
+  setup by 488.5 ps (flow run of b4ca7c5 with the patch), but while flow_setup is open the
+  unpatched flow fails the same row.
+
+The d window on transistors against the retimer margins, from ``scripts/mite_bench
+mismatch_timing`` at each corner on b4ca7c5 (schematic transistors, kit cell schematics, the
+serializer's d path nets at 1.2 and 0.3 fF). The d window is the serializer bench's earliest
+and latest change after the clk2g pin. The retimer margins are the worst of the nominal run and
+16 seeds with d at the budget's two ends (40 and 140 ps), so the margin left is the retimer's
+margin plus the d window's distance from the budget's end.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - d earliest (ps)
+     - d latest (ps)
+     - retimer setup margin (ps)
+     - retimer hold margin (ps)
+     - setup left (ps)
+     - hold left (ps)
+     - CPU (s)
+   * - tt
+     - 59.2
+     - 61.6
+     - 85.5
+     - 113.2
+     - 163.9
+     - 132.4
+     - 617
+   * - ss_cold
+     - 69.0
+     - 72.1
+     - 82.3
+     - 115.0
+     - 150.3
+     - 144.0
+     - 691
+   * - ss_hot
+     - 78.2
+     - 82.7
+     - 77.9
+     - 114.4
+     - 135.2
+     - 152.6
+     - 626
+   * - ff_cold
+     - 46.7
+     - 48.0
+     - 90.1
+     - 111.8
+     - 182.2
+     - 118.5
+     - 645
+   * - ff_hot
+     - 53.2
+     - 55.1
+     - 89.5
+     - 111.2
+     - 174.4
+     - 124.4
+     - 591
+
+The worst setup margin is seed 2's at every corner and the worst hold margin seed 13's or 9's.
+Each run took about 101,400 to 103,000 transient timepoints and 341,000 to 482,000 Newton
+iterations; the serializer bench alone took 223 to 266 CPU s of it. The serializer bench drives
+clk2g through 100 ohm. With the lane's phase buffer driving the pin, the pin-clocked path read
+30.4 ps at ff_cold against 32.1 ps on a trial deck with the bench's source, so the lane's d may
+change about 2 ps earlier than the bench's.

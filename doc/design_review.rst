@@ -8,7 +8,8 @@ views was read again (P1 to P5). The trained lane at the corners was read again 
 and the plan for its repair after it (E1 to E5). The signed-off lane, its logic and its views
 were read once more (S1 to S11), and the rows below hold the four of those that concern the
 logic and its timing (S1, S2, S3 and S7) and the lane's start (S10); their rows name the benches and rows that
-cover them, and the sign-off run of 036c462 ran those benches at every corner. This table holds
+cover them, and the sign-off run of 036c462 ran those benches at every corner. The chip was then
+read from power-up (C1 to C3), and the rows hold the routed d path (C1) and the clock port (C2). This table holds
 every finding,
 our fix, and the run or test that covers it. Where the covering part is not built yet the row says so, and
 the item stands in ``signoff/pending``.
@@ -370,3 +371,25 @@ the item stands in ``signoff/pending``.
        1 us start. The smooth phases are not built yet.
      - ``scripts/bench_times.py`` sums the counts in every sign-off run; the settled start
        stands in ``signoff/pending`` (lane_settled_start).
+   * - C1
+     - The routed d path changed d about 31 ps after the clk2g pin at ff_cold on the kit's
+       schematic cells, inside the budget's 40 ps, while the lane simulated a different
+       netlist (42 ps) and the flow's fast library reported 50 ps.
+     - serious
+     - One d path in kit cells in ``rtl/serializer.sv`` (two-buffer clock branch off the pin,
+       eight d registers, a BUFx3 on each d port), kept by synthesis and the flow, with the
+       routed nets' extracted capacitance held under the serializer bench's wire loads. The
+       flow's slow library then misses setup on d by 33.1 ps (open).
+     - mismatch_timing at every corner (the serializer bench fails outside the budget, 46.7 ps
+       earliest at ff_cold); flow_d_path_load; ``flow/post_cts.tcl`` and ``synth/synth.tcl``
+       fail on any other d path structure; flow_setup is open in ``signoff/pending``.
+   * - C2
+     - The routed digital top had no clock output, so a slice built from it had no clock for
+       the calibration comparator or the host.
+     - serious
+     - A clk500 port driven from the divider through a fixed BUFx4f inside the serializer,
+       which also feeds the logic's tree root; comp_out, the host's inputs and rdata are timed
+       against the clock at that port.
+     - The Icarus reset test requires clk500 known and running at the port; flow_setup,
+       flow_hold and the comp_out hold slack printed by ``flow/run_flow``; the lane's
+       comparator takes the serializer's buffered clk500.
