@@ -34,8 +34,8 @@ module serializer (
   assign load    = count == 2'd3;
 
   // CYCLE COUNT AND WORD SHIFT
-  // Reset is synchronous so that the output flops drive d with no gate behind them. clk2g runs
-  // through reset, so the divider and d are cleared on its first edge.
+  // Reset is synchronous so that no gate sits between the d registers and their port buffers.
+  // clk2g runs through reset, so the divider and d are cleared on its first edge.
   always_ff @(posedge clk2g) begin
     if (!reset_n) begin
       count <= 2'd0;

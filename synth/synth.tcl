@@ -57,11 +57,10 @@ opt_clean -purge
 select -assert-none t:\$_*
 
 # CLOCK TREE
-# The kit's schematic flops drive their outputs about 25 ps after their clock at ff_cold, so
-# three buffers stand in for the routed block's tree. Each clkbufmap puts its buffer next to the
-# sinks, which gives BUFx2, BUFx2, BUFx4f from the pin. The d path's own branch gets no tree
-# buffer, and its first buffer, which clkbufmap moves behind the tree with every other load of
-# the pin, is put back on the pin.
+# Three buffers stand in for the routed block's clock tree in front of every flop but the d
+# registers. Each clkbufmap puts its buffer next to the sinks, which gives BUFx2, BUFx2, BUFx4f
+# from the pin. The d path's own branch gets no tree buffer, and its first buffer, which
+# clkbufmap moves behind the tree with every other load of the pin, is put back on the pin.
 setattr -set clkbuf_sink 1 =DFF*/CLK
 setattr -set clkbuf_inhibit 1 w:d_clock_*
 clkbufmap -buf BUFx2_ASAP7_75t_L Y:A
