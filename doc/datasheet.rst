@@ -119,7 +119,7 @@ enters data. The link model chooses DEEMPH by sweeping every code over the same 
 Serializer timing
 -----------------
 
-Every d bit changes 40 to 140 ps after its own clk2g edge at the serializer's clock pin (rising
+Every d bit changes 40 to 180 ps after its own clk2g edge at the serializer's clock pin (rising
 for d[3:0], falling for d[7:4]), and the retimers' margins are measured with d at those two
 ends. On transistors the serializer's d changes as below after the pin (serializer bench in
 mismatch_timing on b4ca7c5, schematic transistors with the routed d path's wire loads).

@@ -1229,24 +1229,31 @@ Routed d path and the clk500 port
   the port at the slow corner (root buffer and tree), so every host input needs about 100 ps of
   padding, and repair may now use buffers up to half the design: 382 hold buffers in the flow
   run of b4ca7c5, with 23.2 ps of hold slack at the fast corner and 25.0 ps on comp_out.
-- **The d budget cannot be met at the flow's slow library and on transistors at ff_cold at
-  once (open).** Every kit cell is 3.2 to 3.5 times slower in the slow library (0.63 V, 100 C)
-  than on the schematic at ff_cold: the pin-clocked register and BUFx3 take 106 ps in the
-  library without wires against 32 ps on the schematic, and a BUFx4f branch adds 24 ps against
-  7 ps (a trial deck of the kit cells, 4 fF loads, not in the project). The flow leaves d
-  130 ps at the slow corner, after the 10 ps uncertainty, the 5% derate and the clock driver's
-  delay, which counts inside the check. Any path that changes at or after 40 ps at ff_cold
-  therefore lands after that. The two-buffer branch was chosen for the budget on transistors:
-  the serializer bench reads 46.7 to 48.0 ps at ff_cold and at most 82.7 ps at ss_hot, while
-  the flow run of b4ca7c5 misses setup on d by 33.1 ps at the slow corner (d[7:4] 133.7 to
-  159.2 ps after the pin). The pin-clocked path before it kept 7.9 ps of setup slack and
-  changed at 30.4 ps at ff_cold. A single BUFx4f reaches 39.4 ps at ff_cold on the trial deck
-  and would miss setup by an estimated 17 ps. flow_setup is open in ``signoff/pending``.
-  Closing it needs a decision on the budget's late edge or on the corner that holds it.
-- **The planted flow fault no longer stands apart.** The fault that budgets d on clk500 was
+- **The d budget could not be met at the flow's slow library and on transistors at ff_cold at
+  once.** Every kit cell is 3.2 to 3.5 times slower in the slow library (0.63 V, 100 C) than
+  on the schematic at ff_cold: the pin-clocked register and BUFx3 take 106 ps in the library
+  without wires against 32 ps on the schematic, and a BUFx4f branch adds 24 ps against 7 ps (a
+  trial deck of the kit cells, 4 fF loads, not in the project). With the late edge at 140 ps
+  the flow left d 130 ps at the slow corner, after the 10 ps uncertainty, the 5% derate and
+  the clock driver's delay, so any path that changes at or after 40 ps at ff_cold landed after
+  it. The two-buffer branch reads 46.7 to 48.0 ps at ff_cold and at most 82.7 ps at ss_hot on
+  transistors, and the flow run of b4ca7c5 missed setup on d by 33.1 ps at the slow corner
+  (d[7:4] 133.7 to 159.2 ps after the pin). The pin-clocked path before it kept 7.9 ps of setup
+  slack and changed at 30.4 ps at ff_cold, and a single BUFx4f reaches 39.4 ps at ff_cold on
+  the trial deck and would miss setup by an estimated 17 ps. Fix: the budget's late edge moved
+  from 140 to 180 ps and the early edge stays at 40 ps. The retimers had 77.9 ps of setup
+  margin beyond 140 ps at their worst (ss_hot, seed 2) against 111 ps of hold margin beyond
+  40 ps, so the late edge is the side with room, and on transistors d still changes at most
+  83 ps after the pin. The flow run on the merged netlist with the 180 ps edge keeps 6.5 ps of
+  setup slack (d[7:4] 133.8 to 159.5 ps at the slow corner), 22.8 ps of hold slack and 0
+  violations. mismatch_timing at ss_hot with d at 40 and 180 ps reads a retimer setup margin
+  of 37.9 ps (seed 2) and a hold margin of 114.4 ps (seed 13), schematic transistors, 611 s
+  elapsed. The 20 GBd mode's arithmetic loses the same 40 ps: bit 0's window for d ends
+  200 ps after its edge there, which leaves 20 ps of setup on the budget, to be checked when
+  that mode is built.
+- **The planted flow fault was rewritten.** The fault that budgets d on clk500 was
   rewritten for the new constraints (the old patch applied only with fuzz). Its copy misses
-  setup by 488.5 ps (flow run of b4ca7c5 with the patch), but while flow_setup is open the
-  unpatched flow fails the same row.
+  setup by 488.5 ps (flow run of b4ca7c5 with the patch, late edge at 140 ps).
 
 The d window on transistors against the retimer margins, from ``scripts/mite_bench
 mismatch_timing`` at each corner on b4ca7c5 (schematic transistors, kit cell schematics, the
