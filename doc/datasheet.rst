@@ -157,7 +157,7 @@ lane logs, and the run is named in their first line.
 
 .. results:begin
 
-Figures from the sign-off run of commit 4a4b2a3 (``.ci/run`` on a fresh clone, 2026-12-23), which ended SIGNOFF OPEN with driver_current its one open row, schematic transistor simulation in ngspice and the link model, as
+Figures from the sign-off run of commit ae2c3b3 (``.ci/run`` on a fresh clone, 2026-12-23), which ended SIGNOFF OPEN with driver_current its one open row, schematic transistor simulation in ngspice and the link model, as
 the last column says. The worst corner is shown. A row marked not built stands in
 ``signoff/pending``.
 
@@ -196,21 +196,21 @@ the last column says. The worst corner is shown. A row marked not built stands i
      - transistors
    * - eye_width
      - far-end differential eye width at the chosen de-emphasis, transistors
-     - 0.792 UI
+     - 0.784 UI
      - at least 0.55
      - ss_hot
      - transistors
    * - energy
      - energy per bit of the lane with its phase buffers, transistors
-     - 0.667 pJ/bit
+     - 0.668 pJ/bit
      - at most 2.4
      - tt
      - transistors
    * - ripple
      - die supply ripple while sending PRBS7 at 6 dB de-emphasis, transistors
-     - 4.87 mVpp
+     - 4.96 mVpp
      - at most 20
-     - ff_cold
+     - ss_cold
      - transistors
    * - launch_swing
      - launch swing at the pad into the bench load at 0 dB de-emphasis, transistors
@@ -244,7 +244,7 @@ the last column says. The worst corner is shown. A row marked not built stands i
      - transistors
    * - model_eye_height
      - model against transistors on far-end eye height
-     - 10.7 %
+     - 10.6 %
      - at most 20
      - ff_cold
      - model against transistors
@@ -268,7 +268,7 @@ the last column says. The worst corner is shown. A row marked not built stands i
      - logic on the model, Icarus
    * - logic_cases
      - cases run by the logic bench, one of them a calibration that cannot succeed
-     - 52 cases
+     - 78 cases
      - at least 2
      - tt
      - logic on the model, Icarus
@@ -280,13 +280,13 @@ the last column says. The worst corner is shown. A row marked not built stands i
      - logic on the model, Icarus
    * - flow_setup
      - worst setup slack of the routed logic at the slow and fast corners with 5% derate
-     - 0.0207 ns
+     - 0.0065 ns
      - at least 0
      - tt
      - routed logic, OpenROAD flow at its slow and fast libraries
    * - flow_hold
      - worst hold slack of the routed logic at the slow and fast corners with 5% derate
-     - 0.0193 ns
+     - 0.0228 ns
      - at least 0
      - tt
      - routed logic, OpenROAD flow at its slow and fast libraries
@@ -328,7 +328,7 @@ the last column says. The worst corner is shown. A row marked not built stands i
      - transistors
    * - cal_wait
      - termcal's reference wait over the divider's settling from enable to a quarter of a code at the comparator, transistors
-     - 2.81 ratio
+     - 3.16 ratio
      - at least 2
      - ss_hot
      - transistors
@@ -339,13 +339,13 @@ the last column says. The worst corner is shown. A row marked not built stands i
      - ss_cold
      - transistors
    * - mismatch_retimer_setup
-     - retimer setup margin against the serializer's data, worst seed, transistors
-     - 72.8 ps
+     - retimer setup margin beyond the d budget's latest change after clk2g at the serializer's clock pin, clk2g and the sampling phase from phase buffers, worst seed, bit group and captured bit, transistors
+     - 37.9 ps
      - at least 0
      - ss_hot
      - transistors
    * - mismatch_retimer_hold
-     - retimer hold margin against the serializer's data, worst seed, transistors
+     - retimer hold margin ahead of the d budget's earliest change after clk2g at the serializer's clock pin, clk2g and the sampling phase from phase buffers, worst seed, bit group and captured bit, transistors
      - 111 ps
      - at least 0
      - ff_hot
@@ -416,6 +416,12 @@ the last column says. The worst corner is shown. A row marked not built stands i
      - at most 2
      - ss_cold, ff_cold
      - transistors
+   * - flow_d_path_load
+     - wire load that the netlist of the serializer bench and the lane puts on each d path net (rtl/serializer_budget.tcl) less the routed block's largest extracted net of the same kind, the smaller of the clock branch's and the data nets' room, routed layout
+     - 0.126 fF
+     - at least 0
+     - tt
+     - routed logic, OpenROAD flow at its slow and fast libraries
 
 The lane at each corner, from the same run. Each lane run compares 127 bits after its
 lead-in at the chosen code, then steps the de-emphasis code and compares 127 more in its
@@ -445,35 +451,35 @@ its width at 1e-12 is an estimate under those assumptions and the run's determin
      - 127
      - 127
    * - bits simulated
-     - 339
-     - 339
-     - 339
-     - 339
-     - 339
+     - 355
+     - 355
+     - 355
+     - 355
+     - 355
    * - lead-in (ns)
-     - 3.9
-     - 3.9
-     - 3.9
-     - 3.9
-     - 3.9
+     - 4.9
+     - 4.9
+     - 4.9
+     - 4.9
+     - 4.9
    * - eye height (mV)
-     - 143
-     - 139
+     - 142
+     - 138
      - 130
      - 147
-     - 147
+     - 146
    * - eye width (UI)
-     - 0.792
+     - 0.776
      - 0.816
-     - 0.792
+     - 0.784
      - 0.736
      - 0.744
    * - energy (pJ/bit)
-     - 0.667
-     - 0.582
-     - 0.639
-     - 0.728
-     - 0.825
+     - 0.668
+     - 0.583
+     - 0.64
+     - 0.729
+     - 0.826
    * - de-emphasis code (model sweep)
      - 12
      - 12
@@ -529,11 +535,11 @@ its width at 1e-12 is an estimate under those assumptions and the run's determin
      - 1350
      - 1350
    * - CPU s a simulated bit
-     - 6.53
-     - 6.6
-     - 6.35
-     - 6.89
-     - 6.67
+     - 3.03
+     - 3.08
+     - 2.81
+     - 5.94
+     - 3.03
    * - ripple window: lowest code reaching 6 dB at the pad
      - 17
      - 17
@@ -541,11 +547,11 @@ its width at 1e-12 is an estimate under those assumptions and the run's determin
      - 16
      - 16
    * - ripple window: die supply ripple (mVpp)
-     - 4.71
-     - 4.49
-     - 3.62
-     - 4.87
-     - 4.75
+     - 4.45
+     - 4.96
+     - 4.09
+     - 4.79
+     - 4.63
    * - ripple window: errors in its 127 bits
      - 0
      - 0
@@ -556,7 +562,7 @@ its width at 1e-12 is an estimate under those assumptions and the run's determin
      - 139
      - 130
      - 130
-     - 148
+     - 149
      - 152
    * - ripple window: eye width (UI)
      - 0.856
@@ -583,7 +589,8 @@ Every item left open in ``signoff/pending`` after that run, with its reason:
 - ``divider_offset``: with the comparator clocking, the reference divider settles 0.36 to 0.92 mV above the replica_ref_v of the DC replica bench (0.5 to 0.8 of a code, calibration benches of 142633d, schematic transistors); the model adds the measured excess to the DC level, so this offset is not in the model's calibration; the loop closed on transistors lands on the model's code at tt and ss_hot (cal_loop on 7697435)
 - ``predriver_sink_replica``: the predriver's offset sinks (8 x 15 fins a side, gate at 0.40 vdd) are not copied in the bias block's predriver replica, so the replica regulates the load for the tail alone and the predriver swing sits above its 0.25 V target (0.37 V at ff_hot from benches/driver_dc.sp on the netlist of 5cb767f, schematic transistors); the sinks also add about 1 mA at tt to the supply; a sink copy in the replica half-cell is not built
 - ``mite:spec:driver_current``: the driver's local bias chain is the mirror of the earlier netlist, so from the ideal 100 uA the total at code 0 is 8.03 mA at tt, 7.41 at ss_cold, 7.50 at ss_hot, 8.42 at ff_cold and 8.80 at ff_hot in the run of 28dcedd (up to 10% from 8 mA, row 5%), with the steering switches now 64 fins; three attempts are recorded in the design notes: a wide-swing PMOS cascode (3 to 9% high at ff_hot), an amplifier holding the reference's cascode at the unit gate line (4% low at ff_hot), and an amplifier holding it at nbias with a main-pair replica under the unit diode, which held the total within 3% in driver_dc but whose 2 pF loop settled so slowly that the lane's pad swing drifted over its run (sign-off run of 036c462: eye 86 mV at tt and model_eye_height 93% off), so that chain was taken out again
-- ``logic_reset_clock``: the serializer's synchronous reset holds its divider, so clk500 stays low while rst_n is low and the logic's synchronous reset on clk500 sees no edge when both take the same rst_n, as in the flow's top (flow/mite_digital.sv); the logic bench and the Icarus reset test clock the logic from their own clk500, so they do not show it; found in the flow's top, not fixed
+- ``logic_wait_parameters``: the logic bench measures every wait in cycles and checks it against the logic's own parameters, so a wait cut in its comparison fails (planted copies in tests/cases/rtl/, tests/test_logic_waits.py), but a cut of DriverSettleCycles or CalTimeoutCycles in its parameter passes, because no transistor row holds the driver's settling or the time-out; the bias and reference waits are held by bias_wait and cal_wait
+- ``flow_reset_bound``: rst_n has no input delay and a false path to both flops of each reset synchroniser, so the flow's check_setup warns of one input port without an input delay at both corners (flow run of 110615a); the kit's timing guidance for asynchronous inputs (signoff help timing) keeps a bound with set_max_delay -ignore_clock_latency and set_false_path -hold, which is not written
 
 .. results:end
 

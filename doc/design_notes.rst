@@ -1251,6 +1251,13 @@ Routed d path and the clk500 port
   elapsed. The 20 GBd mode's arithmetic loses the same 40 ps: bit 0's window for d ends
   200 ps after its edge there, which leaves 20 ps of setup on the budget, to be checked when
   that mode is built.
+- **The lane's 2 ps step stopped at ff_cold on the new netlist.** In the sign-off run of
+  ae2c3b3 the lane at ff_cold stopped at 6.66 ns with "timestep too small" on the word input w0,
+  which now feeds the d registers' next-state logic of the kit-cell d path, and the bench ran it
+  again at 1 ps, as it does for a stopped run (2,108 CPU s against 996 to 1,093 at the other
+  corners, 0 errors, 146.8 mV and 0.736 UI). The settled start's own runs on cf23693, with the
+  earlier netlist, went through at 2 ps at ff_cold. The word lines' 30 ps edges behind 200 ohm
+  were not changed, and the cost stands in the pending list (lane_cpu).
 - **The planted flow fault was rewritten.** The fault that budgets d on clk500 was
   rewritten for the new constraints (the old patch applied only with fuzz). Its copy misses
   setup by 488.5 ps (flow run of b4ca7c5 with the patch, late edge at 140 ps).
