@@ -577,12 +577,12 @@ Open items
 Every item left open in ``signoff/pending`` after that run, with its reason:
 
 - ``mismatch_coverage``: the timing bench seeds the main mux and predriver but not the post path, and the driver and timing benches keep the bias block nominal; the bias block's own seeds are run alone (mismatch_bias)
-- ``lane_cpu``: the lane (one run of 339 bits, 127 counted at the model's code and 127 in the ripple window) took 5.60 to 6.01 CPU seconds a simulated bit at a 2 ps maximum step and 10.29 at ff_cold, where the 2 ps run stops and the bench repeats it at 1 ps, in the sign-off run of 036c462 with eight or more runs on the machine (2.24 to 2.28 in that of 28dcedd with 192 bits); the aim is 1; attempts recorded in the design notes: the transient operating point (213 to 192 bits), the 2 ps step, a 3 ps step that stopped, and the lane and ripple in one run
+- ``lane_cpu``: the lane (one run of 355 bits, 127 counted at the model's code and 127 in the ripple window) took 2.81 to 3.08 CPU seconds a simulated bit at a 2 ps maximum step and 5.94 at ff_cold, where the 2 ps run stopped at 6.66 ns on the word input w0 and the bench repeated it at 1 ps, in the sign-off run of ae2c3b3 with the settled start; the aim is 1; attempts recorded in the design notes: the transient operating point (213 to 192 bits), the 2 ps step, a 3 ps step that stopped, the lane and ripple in one run, and the settled start
 - ``bias_error``: the bias replica loops hold their targets within 13.3 mV (predriver loop, ff_hot) and 12.6 mV (mux loop) over the 16 seeds in the mismatch_bias runs of 655fa00 (schematic transistors), against the plan's aim of a few mV; the error is the first stage's offset, mostly the input pair's, and a larger pair would slow the bench; the room rows hold with 29.0 and 26.3 mV at ss_hot in the same runs; draws beyond the 16 fixed seeds were not run
 - ``replica_room``: the replica's room to code 0 at ss_hot is 23.24 mV against the plan's 25 mV (calibration bench at ss_hot on the netlist of 7697435, schematic transistors; the replica has not changed since), because the trim tops out about 38 codes from the target there; the searches do not saturate and the termination row holds
 - ``edge_budget``: the mux edge in benches/mux8.sp is 27.06 ps at ss_hot and 29.68 ps at ff_hot on 1666af0 with the 208-fin switches (26.24 and 28.31 ps before), against the plan's 25 ps; the predriver edge was 26.9 ps at ff_hot and up to 46 ps on the worst seed at ff_cold in earlier runs, and 25.1 ps at the crossed corner ss, 125 C, 0.665 V with the passives 20% low in the crossed record; the far-end eye holds at every corner
 - ``crossed_term_switch``: at the crossed corner ss, 125 C, 0.665 V with the passives 20% low, the termination switch is 16.8% of a leg's resistance against the 15% design rule (11.75% at ss_hot), because the trim resistors follow rscale and the slow, hot PMOS switch does not; the calibrated code moves to 97 and the termination still calibrates
-- ``ci_time``: the sign-off run of 4a4b2a3 on this machine's 8 cores used 34,373 CPU s of ngspice in its spec stage (lane 14,386, mismatch_driver 6,109 of which 2,097 at ff_cold with its retries, launch 5,959, mismatch_timing 3,934, calibration 2,286, cal_loop 1,207, mismatch_bias 491) and the flow about 8 minutes on 4 threads; the spec stage took 5,725 s and the faults 1,236 s, 116 minutes of sign-off in all, against the aim of 30 minutes; on a 2-core machine the ngspice alone is about 34,000 / 2 s, some 290 minutes, over CI's 120; the lane now runs the launch path twice a corner (the second with vdd 10 mV up) to 1.8 ns; attempts recorded in the design notes: the lane and ripple in one run, the pad transients at 1 ps, the comparator's divider at a quarter of its resistance with a 32-cycle wait
+- ``ci_time``: the sign-off run of ae2c3b3 on this machine's 8 cores used 18,369 CPU s of ngspice in its spec stage, 1,360,450 transient timepoints and 6,456,010 Newton iterations (lane 7,731 CPU s of which 2,108 at ff_cold with its 1 ps repeat, mismatch_timing 3,361, mismatch_driver 2,827 of which 1,070 at ff_cold with its retries, launch 2,638, calibration 1,036, cal_loop 554, mismatch_bias 222) and the flow 4.4 minutes on 4 threads; the spec stage took 3,029 s and the faults 568 s, 59 minutes of sign-off, against the aim of 30 minutes and the plan's 9,000 CPU s of ngspice; on a 2-core machine the ngspice alone is about 18,400 / 2 s, some 150 minutes, over CI's 120; attempts recorded in the design notes: the lane and ripple in one run, the pad transients at 1 ps, the comparator's divider at a quarter of its resistance with a 32-cycle wait, the settled lane start (27 to 33% of the lane deck's CPU)
 - ``seed_replica_retries``: the seeded replica deck (benches/term_replica.sp with the seeds' cells) loses its operating point at the cold corners on some seeds with enable_b held low by its node set: at ss_cold seeds 5, 13 and 14 pass only when run again with KLU, and at ff_cold seeds 8 and 12 with KLU and seeds 7, 10 and 13 only with a 1e12 ohm shunt on every node (1 pA against about 1 mV a code); the deck's node set on enable_b has not been looked at; the seeded driver deck (benches/seed_driver.sp) at ff_cold passes on seeds 6, 11, 12 and 14 only when run again with KLU (mismatch_driver at ff_cold on b3ea6e3)
 - ``crossed_rerun``: the crossed-corner record (doc/crossed_corners.rst) was run again on the final netlists with scripts/crossed.py --jobs 4: driver_dc did not run at x_ss_cold_r08 (ngspice exit 1; it runs at ss_cold), replica_room reads 23.24 mV at ss_hot (listed above) and the termination switch 16.78% at x_ss_hot_r08 (crossed_term_switch); the driver_dc failure at x_ss_cold_r08 is not mended
 - ``model_edge``: the aim of 8% on model_eye_height is missed at ff_cold: in the sign-off run of 4a4b2a3 (schematic transistors, 127 counted bits, the model on the lane's own bits and window) the model stands 6.17% from the transistors at tt, 1.88% at ss_cold, 2.20% at ss_hot, 10.71% at ff_cold (162.4 against 146.7 mV at code 11) and 5.90% at ff_hot; at ff_cold the transistor lane loses 3.8 mV from code 12 to code 11 while the model keeps 162 mV, and the cause was not found; the eight mux branches' own amplitudes (about 1 mV either way at the pad) are not in the model
@@ -591,6 +591,7 @@ Every item left open in ``signoff/pending`` after that run, with its reason:
 - ``mite:spec:driver_current``: the driver's local bias chain is the mirror of the earlier netlist, so from the ideal 100 uA the total at code 0 is 8.03 mA at tt, 7.41 at ss_cold, 7.50 at ss_hot, 8.42 at ff_cold and 8.80 at ff_hot in the run of 28dcedd (up to 10% from 8 mA, row 5%), with the steering switches now 64 fins; three attempts are recorded in the design notes: a wide-swing PMOS cascode (3 to 9% high at ff_hot), an amplifier holding the reference's cascode at the unit gate line (4% low at ff_hot), and an amplifier holding it at nbias with a main-pair replica under the unit diode, which held the total within 3% in driver_dc but whose 2 pF loop settled so slowly that the lane's pad swing drifted over its run (sign-off run of 036c462: eye 86 mV at tt and model_eye_height 93% off), so that chain was taken out again
 - ``logic_wait_parameters``: the logic bench measures every wait in cycles and checks it against the logic's own parameters, so a wait cut in its comparison fails (planted copies in tests/cases/rtl/, tests/test_logic_waits.py), but a cut of DriverSettleCycles or CalTimeoutCycles in its parameter passes, because no transistor row holds the driver's settling or the time-out; the bias and reference waits are held by bias_wait and cal_wait
 - ``flow_reset_bound``: rst_n has no input delay and a false path to both flops of each reset synchroniser, so the flow's check_setup warns of one input port without an input delay at both corners (flow run of 110615a); the kit's timing guidance for asynchronous inputs (signoff help timing) keeps a bound with set_max_delay -ignore_clock_latency and set_false_path -hold, which is not written
+- ``d_budget_late_edge``: the d budget's late edge moved from the plan's 140 ps to 180 ps (rtl/serializer_budget.tcl), because every kit cell is 3.2 to 3.5 times slower in the flow's slow library (0.63 V, 100 C) than on the schematic at ff_cold, so no d path changes at or after 40 ps at ff_cold on transistors and before 140 ps in that library (flow run of b4ca7c5: setup -33.1 ps at 140 ps with the two-buffer branch; the pin-clocked path changed at 30.4 ps at ff_cold); with 180 ps the flow keeps 6.5 ps of setup slack and the retimers 37.9 ps of setup margin (ss_hot, seed 2) against 77.9 ps at 140 ps, and on transistors d changes at most 82.7 ps after the pin (sign-off run of ae2c3b3); the change to the plan has not been reviewed, and the 20 GBd mode's arithmetic then leaves 20 ps of setup on bit 0
 
 .. results:end
 
