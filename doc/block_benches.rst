@@ -207,7 +207,7 @@ Serializer
 ``benches/serializer.sp`` clocks the kit-cell netlist at 2 GHz, loads three words and checks
 119 bits and phases. Clock to d is 58.2 to 60.9 ps at tt, 65.5 to 68.9 ps at ss_cold, 74.5 to
 79.7 ps at ss_hot, 47.3 to 48.9 ps at ff_cold and 54.2 to 56.3 ps at ff_hot, inside the 40 to
-140 ps window of that commit, with no bit wrong at any corner.
+140 ps window, with no bit wrong at any corner.
 
 Termination and supply
 ----------------------

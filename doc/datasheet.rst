@@ -79,15 +79,13 @@ Ports
      - differential line output
    * - clk500
      - out
-     - word clock, clk2g divided by four through a fixed buffer; it clocks the calibration
-       comparator, and the host takes the words and the register port on it
+     - word clock, clk2g divided by four
    * - vdd, vss
      - supply
      - 0.7 V
 
 The logic reaches its registers through a synchronous port (addr[3:0], wdata[7:0], we and
-rdata[7:0]) on clk500. The host's inputs, its words and rdata are timed against clk500 at the
-pin, where the logic's own registers run about 130 ps later at the flow's slow corner.
+rdata[7:0]) on clk500.
 
 Registers
 ---------
@@ -116,39 +114,6 @@ With CTRL.enable set the sequencer waits 512 ns for the bias, calibrates the ter
 two binary searches (the second with the comparator inputs swapped), turns the driver on and
 enters data. The link model chooses DEEMPH by sweeping every code over the same bits.
 
-Serializer timing
------------------
-
-Every d bit changes 40 to 180 ps after its own clk2g edge at the serializer's clock pin (rising
-for d[3:0], falling for d[7:4]), and the retimers' margins are measured with d at those two
-ends. On transistors the serializer's d changes as below after the pin (serializer bench in
-mismatch_timing on b4ca7c5, schematic transistors with the routed d path's wire loads).
-
-.. list-table::
-   :header-rows: 1
-
-   * - corner
-     - earliest (ps)
-     - latest (ps)
-   * - tt
-     - 59.2
-     - 61.6
-   * - ss_cold
-     - 69.0
-     - 72.1
-   * - ss_hot
-     - 78.2
-     - 82.7
-   * - ff_cold
-     - 46.7
-     - 48.0
-   * - ff_hot
-     - 53.2
-     - 55.1
-
-The routed block, timed in the flow's slow library (0.63 V, 100 C), changes d up to 159.2 ps
-after the pin and misses the late edge there, which stands as an open item.
-
 Results
 -------
 
@@ -157,7 +122,7 @@ lane logs, and the run is named in their first line.
 
 .. results:begin
 
-Figures from the sign-off run of commit ae2c3b3 (``.ci/run`` on a fresh clone, 2026-12-23), which ended SIGNOFF OPEN with driver_current its one open row, schematic transistor simulation in ngspice and the link model, as
+Figures from the sign-off run of commit ae2c3b3 (``.ci/run`` on a fresh clone, 2026-12-23), which ended SIGNOFF OPEN with driver_current its one open row; that commit carried a kit-cell d path with the d budget's late edge at 180 ps, which was taken out after the run, so the flow and retimer rows below are those of that d path and not of the present netlist, schematic transistor simulation in ngspice and the link model, as
 the last column says. The worst corner is shown. A row marked not built stands in
 ``signoff/pending``.
 
@@ -416,12 +381,6 @@ the last column says. The worst corner is shown. A row marked not built stands i
      - at most 2
      - ss_cold, ff_cold
      - transistors
-   * - flow_d_path_load
-     - wire load that the netlist of the serializer bench and the lane puts on each d path net (rtl/serializer_budget.tcl) less the routed block's largest extracted net of the same kind, the smaller of the clock branch's and the data nets' room, routed layout
-     - 0.126 fF
-     - at least 0
-     - tt
-     - routed logic, OpenROAD flow at its slow and fast libraries
 
 The lane at each corner, from the same run. Each lane run compares 127 bits after its
 lead-in at the chosen code, then steps the de-emphasis code and compares 127 more in its
@@ -591,7 +550,8 @@ Every item left open in ``signoff/pending`` after that run, with its reason:
 - ``mite:spec:driver_current``: the driver's local bias chain is the mirror of the earlier netlist, so from the ideal 100 uA the total at code 0 is 8.03 mA at tt, 7.41 at ss_cold, 7.50 at ss_hot, 8.42 at ff_cold and 8.80 at ff_hot in the run of 28dcedd (up to 10% from 8 mA, row 5%), with the steering switches now 64 fins; three attempts are recorded in the design notes: a wide-swing PMOS cascode (3 to 9% high at ff_hot), an amplifier holding the reference's cascode at the unit gate line (4% low at ff_hot), and an amplifier holding it at nbias with a main-pair replica under the unit diode, which held the total within 3% in driver_dc but whose 2 pF loop settled so slowly that the lane's pad swing drifted over its run (sign-off run of 036c462: eye 86 mV at tt and model_eye_height 93% off), so that chain was taken out again
 - ``logic_wait_parameters``: the logic bench measures every wait in cycles and checks it against the logic's own parameters, so a wait cut in its comparison fails (planted copies in tests/cases/rtl/, tests/test_logic_waits.py), but a cut of DriverSettleCycles or CalTimeoutCycles in its parameter passes, because no transistor row holds the driver's settling or the time-out; the bias and reference waits are held by bias_wait and cal_wait
 - ``flow_reset_bound``: rst_n has no input delay and a false path to both flops of each reset synchroniser, so the flow's check_setup warns of one input port without an input delay at both corners (flow run of 110615a); the kit's timing guidance for asynchronous inputs (signoff help timing) keeps a bound with set_max_delay -ignore_clock_latency and set_false_path -hold, which is not written
-- ``d_budget_late_edge``: the d budget's late edge moved from the plan's 140 ps to 180 ps (rtl/serializer_budget.tcl), because every kit cell is 3.2 to 3.5 times slower in the flow's slow library (0.63 V, 100 C) than on the schematic at ff_cold, so no d path changes at or after 40 ps at ff_cold on transistors and before 140 ps in that library (flow run of b4ca7c5: setup -33.1 ps at 140 ps with the two-buffer branch; the pin-clocked path changed at 30.4 ps at ff_cold); with 180 ps the flow keeps 6.5 ps of setup slack and the retimers 37.9 ps of setup margin (ss_hot, seed 2) against 77.9 ps at 140 ps, and on transistors d changes at most 82.7 ps after the pin (sign-off run of ae2c3b3); the change to the plan has not been reviewed, and the 20 GBd mode's arithmetic then leaves 20 ps of setup on bit 0
+- ``routed_d_path``: the lane and the serializer bench simulate the synthesised serializer (three clock buffers on every flop, no port buffer, d 42.0 to 42.9 ps after the clk2g pin at ff_cold on transistors) while the routed block clocks the d registers from the pin's own net through BUFx3 port buffers (30.4 to 31.3 ps at ff_cold on the kit's schematic cells, inside the d budget's 40 ps); one d path in kit cells for both (a BUFx2 and BUFx4f branch, the d registers, a BUFx3 on each port) was built and reached 46.7 ps at ff_cold on transistors (serializer bench, commit b4ca7c5), but missed flow_setup by 33.1 ps at the flow's slow library, which puts the kit cells 3.2 to 3.5 times later than the schematic at ff_cold, so no d path meets 40 ps at ff_cold and 140 ps in that library; moving the budget's late edge to 180 ps closed the flow (sign-off run of ae2c3b3, retimer setup margin 37.9 ps) but loosens the budget, so it was taken out again; the d path needs a budget or corner decision on the plan before it is built
+- ``clock_port``: the routed digital top has no clk500 output for the comparator and the host; a port through a fixed BUFx4f in the serializer, with comp_out, the host inputs and rdata timed against it (382 hold buffers, 22.8 ps of hold slack, flow run of the merged netlist with the kit-cell d path), was built with the kit-cell d path and taken out with it, since both changed the serializer netlist and the constraints together
 
 .. results:end
 

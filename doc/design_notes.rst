@@ -1200,8 +1200,21 @@ Bounded waits and coverage of the logic
   ``default`` arm of the state decode (line 113) is unreachable, since the state register holds
   only the five encoded states, which an assertion also checks.
 
-Routed d path and the clk500 port
----------------------------------
+
+Routed d path and the clk500 port, built and taken out
+------------------------------------------------------
+
+The kit-cell d path and the clk500 port below were built, signed off in the run of ae2c3b3 with
+the d budget's late edge at 180 ps, and then taken out again, because that edge loosens the
+budget that the flow and the serializer bench hold. The netlist and the constraints are those
+of 1f0f0a0 again, and both items stand in the pending list (routed_d_path, clock_port).
+On that netlist, after the change was taken out, the flow kept 7.9 ps of setup slack, 9.1 ps
+of hold slack and 0 violations (routed layout, 5% derate, d 50.0 to 58.4 ps at the fast
+corner and up to 113.5 ps at the slow corner), and mismatch_timing at ff_cold read the
+serializer's d 49.8 to 51.3 ps after the pin with a retimer setup margin of 90.1 ps and a hold
+margin of 111.8 ps, worst seed (schematic transistors, 778 CPU s, 101,484 timepoints and
+430,939 Newton iterations). Those runs were made on the working tree of the commit that took
+the change out, before a whole sign-off run of it.
 
 - **The lane simulated a d path that was not built.** The serializer's netlist for the lane and
   the serializer bench had three tree buffers in front of every flop and no port buffer (d 42.0
@@ -1240,8 +1253,8 @@ Routed d path and the clk500 port
   transistors, and the flow run of b4ca7c5 missed setup on d by 33.1 ps at the slow corner
   (d[7:4] 133.7 to 159.2 ps after the pin). The pin-clocked path before it kept 7.9 ps of setup
   slack and changed at 30.4 ps at ff_cold, and a single BUFx4f reaches 39.4 ps at ff_cold on
-  the trial deck and would miss setup by an estimated 17 ps. Fix: the budget's late edge moved
-  from 140 to 180 ps and the early edge stays at 40 ps. The retimers had 77.9 ps of setup
+  the trial deck and would miss setup by an estimated 17 ps. Tried: the budget's late edge
+  moved from 140 to 180 ps with the early edge at 40 ps, taken out again as above. The retimers had 77.9 ps of setup
   margin beyond 140 ps at their worst (ss_hot, seed 2) against 111 ps of hold margin beyond
   40 ps, so the late edge is the side with room, and on transistors d still changes at most
   83 ps after the pin. The flow run on the merged netlist with the 180 ps edge keeps 6.5 ps of

@@ -8,8 +8,8 @@ views was read again (P1 to P5). The trained lane at the corners was read again 
 and the plan for its repair after it (E1 to E5). The signed-off lane, its logic and its views
 were read once more (S1 to S11), and the rows below hold the four of those that concern the
 logic and its timing (S1, S2, S3 and S7) and the lane's start (S10); their rows name the benches and rows that
-cover them, and the sign-off run of 036c462 ran those benches at every corner. The chip was then
-read from power-up (C1 to C3): the routed d path (C1), the clock port (C2) and the logic benches' waits (C3). This table holds
+cover them, and the sign-off run of 036c462 ran those benches at every corner. A review of the
+chip from power-up added C1 to C3, the routed d path, the clock port and the logic benches' waits. This table holds
 every finding,
 our fix, and the run or test that covers it. Where the covering part is not built yet the row says so, and
 the item stands in ``signoff/pending``.
@@ -389,22 +389,15 @@ the item stands in ``signoff/pending``.
        schematic cells, inside the budget's 40 ps, while the lane simulated a different
        netlist (42 ps) and the flow's fast library reported 50 ps.
      - serious
-     - One d path in kit cells in ``rtl/serializer.sv`` (two-buffer clock branch off the pin,
-       eight d registers, a BUFx3 on each d port), kept by synthesis and the flow, with the
-       routed nets' extracted capacitance held under the serializer bench's wire loads. The
-       budget's late edge moved from 140 to 180 ps, since no path meets 40 ps at ff_cold on
-       transistors and 140 ps in the flow's slow library (design notes, routed d path).
-     - mismatch_timing at every corner (the serializer bench fails outside the budget, 46.7 ps
-       earliest at ff_cold); flow_d_path_load; ``flow/post_cts.tcl`` and ``synth/synth.tcl``
-       fail on any other d path structure; flow_setup with d at 180 ps, and the retimer rows
-       with d at 180 ps.
+     - Not built. One d path in kit cells reached 46.7 ps at ff_cold on transistors but missed
+       flow_setup by 33.1 ps at the flow's slow library, and no d path meets both ends of the
+       budget there; closing it with a 180 ps late edge loosens the budget and was taken out
+       (design notes, routed d path and the clk500 port).
+     - ``signoff/pending`` (routed_d_path).
    * - C2
      - The routed digital top had no clock output, so a slice built from it had no clock for
        the calibration comparator or the host.
      - serious
-     - A clk500 port driven from the divider through a fixed BUFx4f inside the serializer,
-       which also feeds the logic's tree root; comp_out, the host's inputs and rdata are timed
-       against the clock at that port.
-     - The Icarus reset test requires clk500 known and running at the port; flow_setup,
-       flow_hold and the comp_out hold slack printed by ``flow/run_flow``; the lane's
-       comparator takes the serializer's buffered clk500.
+     - Not built. A port through a fixed buffer in the serializer was built with the kit-cell
+       d path and taken out with it.
+     - ``signoff/pending`` (clock_port).

@@ -1,54 +1,32 @@
-# D PATH AFTER THE TREE
-# The branch's first buffer, lifted off the clk2g pin for the tree by pre_cts.tcl, goes back on
-# the pin's own net. Every other connection of the d path is checked as the RTL writes it: the
-# branch's last buffer drives the eight d registers alone, and each register drives its own
-# port buffer, the only cell on its d port.
+# D REGISTERS ON THE CLK2G PIN
+# The tree puts 60 to 75 ps between the clk2g pin and its registers at the slow corner, which
+# with a register and a port buffer behind it takes d past the window's late edge. The eight
+# registers that drive d are therefore taken off the tree and clocked from the pin's own net.
+# A branch of its own keeps the kit's port buffer and leaves the tree builder's settings alone.
 set block [ord::get_db_block]
 set pin_net [[$block findBTerm clk2g] getNet]
-
-proc d_path_cell {name} {
-  set instance [[ord::get_db_block] findInst u_serializer.$name]
-  if {$instance eq "NULL"} { error "the d path has no cell u_serializer.$name" }
-  return $instance
+set d_registers [get_fanin -to [get_ports {d[*]}] -startpoints_only -only_cells -flat]
+if {[llength $d_registers] != 8} { error "d is driven by [llength $d_registers] registers, not 8" }
+foreach register $d_registers {
+  set instance [sta::sta_to_db_inst $register]
+  set clock_pin [$instance findITerm CLK]
+  $clock_pin disconnect
+  $clock_pin connect $pin_net
+  $instance setDoNotTouch 1
 }
 
-proc net_cells {net} {
-  set names {}
-  foreach iterm [$net getITerms] { lappend names "[[$iterm getInst] getName]/[[$iterm getMTerm] getName]" }
-  return [lsort $names]
-}
-
-proc expect_cells {net expected} {
-  set found [net_cells $net]
-  if {$found ne [lsort $expected]} { error "net [$net getName] connects $found, not [lsort $expected]" }
-}
-
-set first [d_path_cell u_d_clock_0]
-set first_input [$first findITerm A]
-if {[$first_input getNet] ne "NULL"} { error "u_serializer.u_d_clock_0/A is on [[$first_input getNet] getName] after the tree" }
-$first setDoNotTouch 0
-$first_input connect $pin_net
-$first setDoNotTouch 1
-$pin_net setDoNotTouch 1
-
-expect_cells [[[d_path_cell u_d_clock_0] findITerm Y] getNet] {u_serializer.u_d_clock_0/Y u_serializer.u_d_clock_1/A}
-set branch [[[d_path_cell u_d_clock_1] findITerm Y] getNet]
-set registers {u_serializer.u_d_clock_1/Y}
-foreach bit {0 1 2 3 4 5 6 7} { lappend registers u_serializer.u_d_register_$bit/CLK }
-expect_cells $branch $registers
+# The port buffers are one size up, which moves about 4 ps of the slow corner's late side to
+# 2 ps of the fast corner's early side. Hold repair would pad d toward the flow's 20 ps hold
+# margin and spend the window's late side, so the d cells and nets are fixed from here on.
+set port_buffer [[ord::get_db] findMaster BUFx3_ASAP7_75t_L]
 foreach bit {0 1 2 3 4 5 6 7} {
-  expect_cells [[[d_path_cell u_d_register_$bit] findITerm Q] getNet] \
-    [list u_serializer.u_d_register_$bit/Q u_serializer.u_d_port_$bit/A]
   set port_net [[$block findBTerm "d\[$bit\]"] getNet]
-  expect_cells $port_net [list u_serializer.u_d_port_$bit/Y]
-}
-if {[lsearch -exact [net_cells $pin_net] u_serializer.u_d_clock_0/A] < 0} { error "the d branch is not on the clk2g pin's net" }
-
-set launching [lsort [lmap register [get_fanin -to [get_ports {d[*]}] -startpoints_only -only_cells -flat] {
-  get_full_name $register
-}]]
-if {$launching ne [lsort [lmap bit {0 1 2 3 4 5 6 7} { string cat u_serializer.u_d_register_ $bit }]]} {
-  error "d is launched by $launching, not the eight d registers"
+  set buffers [$port_net getITerms]
+  if {[llength $buffers] != 1} { error "d\[$bit\] has [llength $buffers] cells on its net, not one port buffer" }
+  set buffer [[lindex $buffers 0] getInst]
+  $buffer swapMaster $port_buffer
+  $buffer setDoNotTouch 1
+  foreach net [list $port_net [[$buffer findITerm A] getNet]] { $net setDoNotTouch 1 }
 }
 
 # PORT BUDGETS FROM THE BUILT TREE
@@ -58,9 +36,6 @@ set_propagated_clock [all_clocks]
 estimate_parasitics -placement
 
 # TIMING REPAIR
-# The host's inputs and comp_out count from the clk500 port, about 130 ps ahead of the logic's
-# registers at the slow corner, so hold repair pads every one of them and needs more buffers
-# than the default fifth of the design.
-repair_timing_helper -max_buffer_percent 50
+repair_timing_helper
 detailed_placement
 check_placement -verbose

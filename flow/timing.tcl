@@ -94,22 +94,3 @@ foreach {group edge names} {rising rise {d[0] d[1] d[2] d[3]} falling fall {d[4]
 set comparator [lindex [find_timing_paths -from [get_ports comp_out] -path_delay min] 0]
 if {$comparator eq "" || [$comparator is_unconstrained]} { error "comp_out has no hold check" }
 puts [format "COMP_OUT_HOLD %s %.2f" $::env(TIMING_CORNER) [expr {[$comparator slack] * 1e12}]]
-
-# D PATH ON THE PIN
-set branch_input [get_full_name [get_nets -of_objects [get_pins u_serializer.u_d_clock_0/A]]]
-if {$branch_input ne "clk2g"} { error "the d branch starts on net $branch_input, not on the clk2g pin's net" }
-
-# D PATH WIRE CAPACITANCE
-# Extracted wire capacitance of each net of the d path, in fF, against the serializer bench's
-# wire loads.
-array set scene_keys {}
-set scene [sta::parse_scene_or_default scene_keys]
-foreach {class pattern pin} {clock u_d_clock_* Y data u_d_register_* Q data u_d_port_* Y} {
-  set cells [get_cells u_serializer.$pattern]
-  if {![llength $cells]} { error "no d path cells u_serializer.$pattern" }
-  foreach cell $cells {
-    set net [get_nets -of_objects [get_pins [get_full_name $cell]/$pin]]
-    puts [format "D_PATH_NET %s %s %s %.4f" $::env(TIMING_CORNER) $class [get_full_name $net] \
-            [expr {[$net wire_capacitance $scene max] * 1e15}]]
-  }
-}

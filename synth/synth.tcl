@@ -42,8 +42,8 @@ select -assert-count 2 @sync_flops
 dfflibmap -liberty $seq {*}$dont_use @sync_flops
 select -assert-count 2 t:DFFASR*
 
-# Flops that drive a port buffer are mapped to the Q-output cells so that no inverter follows them.
-select -set port_flops c:u_*_port* %ci2 t:\$_DFF_P_ t:\$_DFF_N_ %u %i
+# Flops that drive a port are mapped to the Q-output cells so that no inverter follows them.
+select -set port_flops o:* %ci2 t:\$_DFF_P_ t:\$_DFF_N_ %u %i
 dfflibmap -liberty $seq {*}$dont_use -dont_use DFFH*N* -dont_use DFFL*N* -dont_use *ASR* @port_flops
 dfflibmap -liberty $seq {*}$dont_use -dont_use DFFHQx* -dont_use DFFLQx* -dont_use *ASR*
 select -assert-none t:\$_DFF_*
@@ -57,29 +57,14 @@ opt_clean -purge
 select -assert-none t:\$_*
 
 # CLOCK TREE
-# Three buffers stand in for the routed block's clock tree in front of every flop but the d
-# registers. Each clkbufmap puts its buffer next to the sinks, which gives BUFx2, BUFx2, BUFx4f
-# from the pin. The d path's own branch gets no tree buffer, and its first buffer, which
-# clkbufmap moves behind the tree with every other load of the pin, is put back on the pin.
+# The kit's schematic flops drive d about 25 ps after their clock at ff_cold, under the 40 ps
+# that the retimers need after the clk2g pin, so three buffers delay the clock of every flop.
+# Each clkbufmap puts its buffer next to the sinks, which gives BUFx2, BUFx2, BUFx4f from the pin.
 setattr -set clkbuf_sink 1 =DFF*/CLK
-setattr -set clkbuf_inhibit 1 w:d_clock_*
 clkbufmap -buf BUFx2_ASAP7_75t_L Y:A
 clkbufmap -buf BUFx2_ASAP7_75t_L Y:A
 clkbufmap -buf BUFx4f_ASAP7_75t_L Y:A
-connect -port u_d_clock_0 A clk2g
-opt_clean
-select -assert-count 3 t:BUF* c:u_* %d
-
-# D PATH
-# The pin drives the tree's first buffer and the branch alone, and the branch's last buffer
-# the eight d registers alone, each register its own port buffer.
-select -assert-count 2 w:clk2g %co1 c:* %i
-select -assert-count 1 w:clk2g %co1 c:u_d_clock_0 %i
-select -assert-count 1 w:d_clock_0 %co1 c:* %i
-select -assert-count 8 w:d_clock_1 %co1 c:* %i
-select -assert-count 8 w:d_clock_1 %co1 c:u_d_register_* %i
-select -assert-count 8 c:u_d_register_* %co2 c:u_d_port_* %i
-select -assert-count 8 o:d %ci1 c:u_d_port_* %i
+select -assert-count 3 t:BUF*
 
 # REPORTS AND NETLIST
 tee -o $build/stat.txt stat {*}$liberty_args

@@ -31,18 +31,18 @@ termination x2 (to vdd, 7-bit code) --> padp, padn (150 fF each) --> 30 mm chann
 term_replica (quarter conductance) --> rref pin, 600 ohm to ground --> cal_comparator (against 3/4 vdd, swap) --> termcal
 iref 100 uA --> bias --> tail gates, replica loops for the PMOS loads        decap 100 pF with 1.5 ohm
 logic on clk500: registers, sequencer (reset, bias wait, calibration, driver on, data), termcal, PRBS7
-serializer divider --> clk500 buffer --> clk500 pin (cal_comparator, host, logic's clock tree)
 ```
 
 ## Results
 
-The table below is made by `scripts/results_table.py` from the sign-off run of ae2c3b3, the
-present netlist, on this machine's 8 cores, and the same script writes it into the datasheet
+The table below is made by `scripts/results_table.py` from the sign-off run of ae2c3b3 on this
+machine's 8 cores, whose serializer d path and d budget were taken out after it (see the table's
+first line), and the same script writes it into the datasheet
 (`doc/datasheet.rst`) with the open items. `signoff/pending` holds every row and block not yet
 met or built, with its figures.
 
 <!-- results:begin -->
-Figures from the sign-off run of commit ae2c3b3 (`.ci/run` on a fresh clone, 2026-12-23), which ended SIGNOFF OPEN with driver_current its one open row, schematic transistor simulation in ngspice and the link model, as
+Figures from the sign-off run of commit ae2c3b3 (`.ci/run` on a fresh clone, 2026-12-23), which ended SIGNOFF OPEN with driver_current its one open row; that commit carried a kit-cell d path with the d budget's late edge at 180 ps, which was taken out after the run, so the flow and retimer rows below are those of that d path and not of the present netlist, schematic transistor simulation in ngspice and the link model, as
 the last column says. The worst corner is shown. A row marked not built stands in
 `signoff/pending`.
 
@@ -89,7 +89,6 @@ the last column says. The worst corner is shown. A row marked not built stands i
 | bias_mux_room | room of the mux replica loop's output before its error grows by 2 mV, worst of nominal and seeds, transistors | 25.2 mV | at least 20 | ss_hot | transistors |
 | cal_loop_termination | pad leg at the code that termcal found through d_cosim on the replica, divider and comparator with the nominal comparator, worst of the high and low data levels, from 50 ohm, transistors | 1.02 % | at most 8 | ss_hot | transistors |
 | cal_loop_code | code found by the loop on transistors against the model's calibration at the same corner, nominal comparator | 1 codes | at most 2 | ss_cold, ff_cold | transistors |
-| flow_d_path_load | wire load that the netlist of the serializer bench and the lane puts on each d path net (rtl/serializer_budget.tcl) less the routed block's largest extracted net of the same kind, the smaller of the clock branch's and the data nets' room, routed layout | 0.126 fF | at least 0 | tt | routed logic, OpenROAD flow at its slow and fast libraries |
 
 The lane at each corner, from the same run. Each lane run compares 127 bits after its
 lead-in at the chosen code, then steps the de-emphasis code and compares 127 more in its
@@ -131,7 +130,8 @@ the flow took 4.4 minutes on four threads. The lane at ff_cold stopped at 6.66 n
 step ("timestep too small" on the word input w0) and was run again at 1 ps, which made it
 2,108 CPU s against 996 to 1,093 at the other corners. The faults stage caught all four faults.
 The run ended SIGNOFF OPEN with driver_current, which stands in `signoff/pending`, as its one
-open row.
+open row. On the present netlist the flow and retimer figures are those of the flow run and
+the mismatch_timing runs named in the design notes (routed d path and the clk500 port).
 
 ## Set-up
 
@@ -177,7 +177,7 @@ limits, lists the leaf blocks as cells and runs eight command benches through
 | mismatch_driver | the driver's currents at every code and data state in one DC sweep, the termination legs and the replica, nominal and over 16 seeds, with nominal pad transients at codes 0, 16 and 20 and the seeds' own pad transients at codes 0 and 20 on the three worst seeds | seed_deemph_max_db, seed_deemph_step_db, seed_deemph_reversals, seed_launch_swing_vppd, seed_term_error_pct, seed_data_state_difference_pct |
 | mismatch_bias | the bias block's replica loops, nominal and over 16 seeds | bias_pre_room_mv, bias_mux_room_mv, bias_pre_error_mv, bias_mux_error_mv |
 | logic | once: the logic bench around the model, the Icarus logic bench and the Icarus reset test, failing on any assertion error line | failures, cases, reset_unknown_bits, and the measured waits for information |
-| flow | once: `flow/run_flow`, the logic and the serializer through the kit's stock OpenROAD flow, timed after routing at its slow and fast library corners with a 5% derate, with the d path's extracted wire capacitance | setup_slack_ns, hold_slack_ns, route_violations, d_path_load_room_ff |
+| flow | once: `flow/run_flow`, the logic and the serializer through the kit's stock OpenROAD flow, timed after routing at its slow and fast library corners with a 5% derate | setup_slack_ns, hold_slack_ns, route_violations |
 
 Mismatch is a threshold offset of 10 mV sigma drawn for every device instance over the fixed
 seeds 1 to 16, so a device written as parallel instances averages its draws. The seeded
@@ -195,9 +195,7 @@ width lost at the predriver output against the room that the eye row leaves at t
 corners, and the retimer's setup and hold), of the bias loops (at least 20 mV of room at each
 loop's output) and of the driver (de-emphasis range, step and monotonicity, launch swing and
 termination to the specification's limits on the worst seed, and data_state_difference, the two
-data states' pad currents at code 0 within 5% of the switched current), phase_spacing, and
-flow_d_path_load (the serializer netlist's wire loads on the d path at or above the routed
-nets' extracted capacitance).
+data states' pad currents at code 0 within 5% of the switched current), and phase_spacing.
 Four faults are planted in copies of the project: fault_logic (the swapped search reads the
 comparator without inverting it, caught by the logic bench), fault_circuit_model (the
 replica's base leg copied without its factor of four, caught by the termination row through the
@@ -272,59 +270,35 @@ after release, and a bench changes its words on the rising edges of the serializ
 ## Flow
 
 `flow/run_flow` takes `flow/mite_digital.sv` (the logic on clk500 feeding the serializer on
-clk2g) through the stock ASAP7 flow in `$FLOW_HOME` on four threads, in `build/flow/`.
-Synthesis maps at the slow corner, and the later stages repair against the slow and fast
-corners together. The constraints (`flow/mite_digital.sdc`) give clk2g at 500 ps, clk500 as a
-divide-by-4 clock on the serializer's clk500 port buffer, a 5% derate and the port budgets
-against the clock that launches each port. The routed layout is then timed one corner at a
-time with its extracted parasitics, and the worst slack of the two corners is printed. The
-flow's `make lvs` is not used.
-
-| port | direction | function |
-|---|---|---|
-| clk2g | in | serializer clock, 2 GHz, from the phase buffer of phase 0 |
-| rst_n | in | reset of both clock domains, taken at once, released through a synchroniser on each |
-| addr[3:0], wdata[7:0], we | in | register port, from the host on clk500 |
-| rdata[7:0] | out | register port, to the host on clk500 |
-| words_in[31:0] | in | data word from the host on clk500 |
-| d[7:0] | out | serializer bits to the retimers |
-| driver_enable, deemph_code[19:0] | out | driver enable and post-tap thermometer code |
-| term_code[6:0], cal_enable, comp_swap | out | termination code and calibration controls |
-| comp_out | in | calibration comparator decision |
-| clk500 | out | clk2g divided by four through a fixed buffer, the clock of the comparator and the host |
+clk2g, with clk500 from the serializer's divider through one kit buffer) through the stock
+ASAP7 flow in `$FLOW_HOME` on four threads, in `build/flow/`. Synthesis maps at the slow
+corner, and the later stages repair against the slow and fast corners together. The
+constraints (`flow/mite_digital.sdc`) give clk2g at 500 ps, clk500 as a divide-by-4 clock on
+the buffer, a 5% derate and the port budgets against the clock that launches each port. The
+routed layout is then timed one corner at a time with its extracted parasitics, and the worst
+slack of the two corners is printed. The flow's `make lvs` is not used.
 
 The serializer's d pins have one interface budget, kept in `rtl/serializer_budget.tcl` and read
 by the constraints and the retimer bench: every d bit changes no earlier than 40 ps and no
-later than 180 ps after its own clk2g edge at the block's clock pin (rising for d[3:0], falling
+later than 140 ps after its own clk2g edge at the block's clock pin (rising for d[3:0], falling
 for d[7:4]). The d ports are constrained to it against the clk2g pin, not against a register's
-clock. The late edge is 180 ps because the flow's slow library (0.63 V, 100 C) puts the kit
-cells about 3.3 times later than the schematic at ff_cold, so a path that changes after 40 ps
-at ff_cold on transistors lands after 140 ps there; on transistors d changes at most 83 ps
-after the pin at ss_hot. The d path is written in kit cells in `rtl/serializer.sv`, so the routed block and the
-netlist that the lane simulates carry the same one: a branch of two buffers off the clk2g pin,
-the eight d registers on it, and a BUFx3 on each d port. The flow keeps these cells and nets
-from repair, lifts the branch off the pin while the tree is built and checks every connection
-after it. The same budget file holds the wire loads that the serializer's netlist puts on the
-d path's nets (1.2 fF on the branch, 0.3 fF on each register output and d port), and
-`run_flow` prints each routed net's extracted capacitance and the room left (row
-flow_d_path_load). rst_n has a false path to the two reset synchronisers. comp_out, the host's
-inputs and rdata are timed against the clock at the clk500 port. `run_flow` prints each d
-group's earliest and latest change after the pin at both corners and comp_out's hold slack at
-the fast corner.
+clock. The clock tree costs 60 to 75 ps at the slow corner, so once the tree is built the eight
+d registers are clocked from the clk2g pin's own net, and their cells and nets are kept from
+repair. rst_n has a false path to the two reset synchronisers. comp_out is timed against the
+divider output that clocks the comparator, a clock created once the tree is built. `run_flow`
+prints each d group's earliest and latest change after the pin at both corners and comp_out's
+hold slack at the fast corner.
 
 | corner | d[3:0] (ps) | d[7:4] (ps) |
 |---|---|---|
-| slow | 129.1 to 151.5 | 133.8 to 159.5 |
-| fast | 70.4 to 80.1 | 71.5 to 81.8 |
+| slow | 92.7 to 108.0 | 94.6 to 113.5 |
+| fast | 50.0 to 56.4 | 51.4 to 58.4 |
 
-These are from a flow run of the merged netlist with the 180 ps late edge on this machine
-(routed layout, 5% derate), before the sign-off run. Setup slack is 6.5 ps (d at the slow
-corner), the hold slack 22.8 ps and comp_out's 25.0 ps at the fast corner, and the largest
-routed d path nets are 0.958 fF on the branch and 0.174 fF on the data nets. On the kit's schematic cells the same
-path changes d 46.7 to 48.0 ps after the pin at ff_cold (serializer bench), because the slow
-library (0.63 V, 100 C) is far slower than the schematic at the project's corners. OpenSTA
-starts the port's edge after the clock input's driving cell, so the printed changes count from
-the nearest load of the clk2g net.
+These are from a flow run of the merged logic at commit 2fa754d on this machine (routed layout,
+5% derate), with 7.9 ps of setup slack and 9.1 ps of hold slack. OpenSTA starts the port's
+edge after the clock input's driving cell, 4.1 ps at the fast corner and 9.6 ps at the slow
+one, so the figures count from the nearest load of the clk2g net, and measured from the pin the
+fast hold margin is about 5 ps.
 
 ## Link model
 
