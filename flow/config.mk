@@ -31,5 +31,6 @@ export PLACE_DENSITY    = 0.60
 # Repair after the tree waits for the hook, which first counts the port budgets from the built tree.
 export HOLD_SLACK_MARGIN      = 20
 export SKIP_CTS_REPAIR_TIMING = 1
-export PRE_FLOORPLAN_TCL      = $(FLOW_DIR)/keep_clock_root.tcl
+export PRE_FLOORPLAN_TCL      = $(FLOW_DIR)/keep_fixed_cells.tcl
+export PRE_CTS_TCL            = $(FLOW_DIR)/pre_cts.tcl
 export POST_CTS_TCL           = $(FLOW_DIR)/post_cts.tcl

@@ -9,15 +9,9 @@ set clk2g_period 500  ;# ps and fF, as in the kit's Liberty
 create_clock -name clk2g -period $clk2g_period [get_ports clk2g]
 
 # Created on the divider's own register, clk500 crashes the clock tree builder, so it starts
-# at the buffer behind the register.
-create_generated_clock -name clk500 -source [get_ports clk2g] -divide_by 4 [get_pins u_clk500_root/Y]
-
-# The comparator is clocked from the divider's own output, ahead of the buffer. That clock
-# too would crash the tree builder, so it is created once the tree is built.
+# at the clk500 port buffer behind the register.
+create_generated_clock -name clk500 -source [get_ports clk2g] -divide_by 4 [get_pins u_serializer.u_clk500_port/Y]
 set tree_built [expr {[info exists ::clock_tree_built] && $::clock_tree_built}]
-if {$tree_built} {
-  create_generated_clock -name clk500_comparator -source [get_ports clk2g] -divide_by 4 [get_pins u_clk500_root/A]
-}
 
 set_clock_uncertainty -setup 10 [all_clocks]
 set_clock_uncertainty -hold 5 [all_clocks]
@@ -39,20 +33,19 @@ set slow [at_mean_arrival clk500]
 # domain, so it has no input delay. It clears both flops of each synchroniser.
 set_false_path -from [get_ports rst_n] -to [get_cells *reset_sync_q*]
 
-set host_inputs [get_ports {addr[*] wdata[*] we words_in[*]}]
-set_input_delay {*}$slow -max 800 $host_inputs
-set_input_delay {*}$slow -min 0 $host_inputs
-
-set controls [get_ports {rdata[*] driver_enable deemph_code[*] term_code[*] cal_enable comp_swap}]
+set controls [get_ports {driver_enable deemph_code[*] term_code[*] cal_enable comp_swap}]
 set_output_delay {*}$slow -max 800 $controls
 set_output_delay {*}$slow -min 0 $controls
 
-# The comparator's decision counts from the divider output that clocks it, which runs ahead of
-# the logic's registers by the buffer and the clk500 tree.
-set comparator $slow
-if {$tree_built} { set comparator [list -clock clk500_comparator -reference_pin [get_pins u_clk500_root/A]] }
-set_input_delay {*}$comparator -max 800 [get_ports comp_out]
-set_input_delay {*}$comparator -min 0 [get_ports comp_out]
+# The host and the comparator are clocked from the clk500 port, which runs ahead of the logic's
+# registers by the root buffer and the tree, so their ports count from the clock at that port.
+set port_clock $slow
+if {$tree_built} { set port_clock [list -clock clk500 -reference_pin [get_ports clk500]] }
+set port_inputs [get_ports {addr[*] wdata[*] we words_in[*] comp_out}]
+set_input_delay {*}$port_clock -max 800 $port_inputs
+set_input_delay {*}$port_clock -min 0 $port_inputs
+set_output_delay {*}$port_clock -max 800 [get_ports {rdata[*]}]
+set_output_delay {*}$port_clock -min 0 [get_ports {rdata[*]}]
 
 # The d ports count from the clk2g pin, where the retimers' budget is set, not from a register
 # behind the tree. The high nibble leaves on the falling edge and is held until the next one.

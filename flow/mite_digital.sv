@@ -13,11 +13,11 @@ module mite_digital (
   output logic [6:0]  term_code,
   output logic        cal_enable,
   output logic        comp_swap,
-  input  logic        comp_out
+  input  logic        comp_out,
+  output logic        clk500
 );
 
-  logic        divided;
-  logic        clk500;
+  logic        clk500_tree;
   logic [31:0] words;
 
   serializer u_serializer (
@@ -25,19 +25,18 @@ module mite_digital (
     .rst_n,
     .words,
     .d,
-    .clk500 (divided)
+    .clk500
   );
 
   // CLK500 ROOT
-  // The generated clock clk500 is created on this buffer's output. Created on the divider's
-  // own register it crashes the clock tree builder.
+  // The logic's clk500 tree starts at this buffer, behind the clk500 port.
   BUFx4f_ASAP7_75t_L u_clk500_root (
-    .A (divided),
-    .Y (clk500)
+    .A (clk500),
+    .Y (clk500_tree)
   );
 
   mite_logic u_logic (
-    .clk500,
+    .clk500 (clk500_tree),
     .rst_n,
     .addr,
     .wdata,

@@ -1,32 +1,50 @@
-# D REGISTERS ON THE CLK2G PIN
-# The tree puts 60 to 75 ps between the clk2g pin and its registers at the slow corner, which
-# with a register and a port buffer behind it takes d past the window's late edge. The eight
-# registers that drive d are therefore taken off the tree and clocked from the pin's own net.
-# A branch of its own keeps the kit's port buffer and leaves the tree builder's settings alone.
+# D PATH AFTER THE TREE
+# The d registers, lifted off the clk2g pin for the tree by pre_cts.tcl, go back on the pin's
+# own net. Every other connection of the d path is checked as the RTL writes it: each register
+# drives its own port buffer, the only cell on its d port.
 set block [ord::get_db_block]
 set pin_net [[$block findBTerm clk2g] getNet]
-set d_registers [get_fanin -to [get_ports {d[*]}] -startpoints_only -only_cells -flat]
-if {[llength $d_registers] != 8} { error "d is driven by [llength $d_registers] registers, not 8" }
-foreach register $d_registers {
-  set instance [sta::sta_to_db_inst $register]
-  set clock_pin [$instance findITerm CLK]
-  $clock_pin disconnect
-  $clock_pin connect $pin_net
-  $instance setDoNotTouch 1
+
+proc d_path_cell {name} {
+  set instance [[ord::get_db_block] findInst u_serializer.$name]
+  if {$instance eq "NULL"} { error "the d path has no cell u_serializer.$name" }
+  return $instance
 }
 
-# The port buffers are one size up, which moves about 4 ps of the slow corner's late side to
-# 2 ps of the fast corner's early side. Hold repair would pad d toward the flow's 20 ps hold
-# margin and spend the window's late side, so the d cells and nets are fixed from here on.
-set port_buffer [[ord::get_db] findMaster BUFx3_ASAP7_75t_L]
+proc net_cells {net} {
+  set names {}
+  foreach iterm [$net getITerms] { lappend names "[[$iterm getInst] getName]/[[$iterm getMTerm] getName]" }
+  return [lsort $names]
+}
+
+proc expect_cells {net expected} {
+  set found [net_cells $net]
+  if {$found ne [lsort $expected]} { error "net [$net getName] connects $found, not [lsort $expected]" }
+}
+
 foreach bit {0 1 2 3 4 5 6 7} {
+  set register [d_path_cell u_d_register_$bit]
+  set clock_input [$register findITerm CLK]
+  if {[$clock_input getNet] ne "NULL"} {
+    error "u_serializer.u_d_register_$bit/CLK is on [[$clock_input getNet] getName] after the tree"
+  }
+  $register setDoNotTouch 0
+  $clock_input connect $pin_net
+  $register setDoNotTouch 1
+}
+$pin_net setDoNotTouch 1
+
+foreach bit {0 1 2 3 4 5 6 7} {
+  expect_cells [[[d_path_cell u_d_register_$bit] findITerm Q] getNet] \
+    [list u_serializer.u_d_register_$bit/Q u_serializer.u_d_port_$bit/A]
   set port_net [[$block findBTerm "d\[$bit\]"] getNet]
-  set buffers [$port_net getITerms]
-  if {[llength $buffers] != 1} { error "d\[$bit\] has [llength $buffers] cells on its net, not one port buffer" }
-  set buffer [[lindex $buffers 0] getInst]
-  $buffer swapMaster $port_buffer
-  $buffer setDoNotTouch 1
-  foreach net [list $port_net [[$buffer findITerm A] getNet]] { $net setDoNotTouch 1 }
+  expect_cells $port_net [list u_serializer.u_d_port_$bit/Y]
+}
+set launching [lsort [lmap register [get_fanin -to [get_ports {d[*]}] -startpoints_only -only_cells -flat] {
+  get_full_name $register
+}]]
+if {$launching ne [lsort [lmap bit {0 1 2 3 4 5 6 7} { string cat u_serializer.u_d_register_ $bit }]]} {
+  error "d is launched by $launching, not the eight d registers"
 }
 
 # PORT BUDGETS FROM THE BUILT TREE
@@ -36,6 +54,9 @@ set_propagated_clock [all_clocks]
 estimate_parasitics -placement
 
 # TIMING REPAIR
-repair_timing_helper
+# The host's inputs and comp_out count from the clk500 port, about 130 ps ahead of the logic's
+# registers at the slow corner, so hold repair pads every one of them and needs more buffers
+# than the default fifth of the design.
+repair_timing_helper -max_buffer_percent 50
 detailed_placement
 check_placement -verbose

@@ -94,3 +94,28 @@ foreach {group edge names} {rising rise {d[0] d[1] d[2] d[3]} falling fall {d[4]
 set comparator [lindex [find_timing_paths -from [get_ports comp_out] -path_delay min] 0]
 if {$comparator eq "" || [$comparator is_unconstrained]} { error "comp_out has no hold check" }
 puts [format "COMP_OUT_HOLD %s %.2f" $::env(TIMING_CORNER) [expr {[$comparator slack] * 1e12}]]
+
+# D PATH ON THE PIN
+foreach register [get_cells u_serializer.u_d_register_*] {
+  set clock_net [get_full_name [get_nets -of_objects [get_pins [get_full_name $register]/CLK]]]
+  if {$clock_net ne "clk2g"} { error "[get_full_name $register] is clocked from net $clock_net, not the clk2g pin's net" }
+}
+
+# D PATH WIRE CAPACITANCE
+# Extracted wire capacitance of each net of the d path, in fF, against the serializer bench's
+# wire loads: the registers' clock net, and each register's output and port net.
+array set scene_keys {}
+set scene [sta::parse_scene_or_default scene_keys]
+foreach {class pattern pin} {clock u_d_register_* CLK data u_d_register_* Q data u_d_port_* Y} {
+  set cells [get_cells u_serializer.$pattern]
+  if {[llength $cells] != 8} { error "[llength $cells] d path cells u_serializer.$pattern, not 8" }
+  set nets {}
+  foreach cell $cells {
+    set net [get_nets -of_objects [get_pins [get_full_name $cell]/$pin]]
+    dict set nets [get_full_name $net] $net
+  }
+  dict for {name net} $nets {
+    puts [format "D_PATH_NET %s %s %s %.4f" $::env(TIMING_CORNER) $class $name \
+            [expr {[$net wire_capacitance $scene max] * 1e15}]]
+  }
+}

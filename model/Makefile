@@ -73,7 +73,7 @@ $(COVERED)/stamp: $(LOGIC_SOURCES) | $(COVERAGE)
 	! grep -n -e '-march=native' $(COVERED)/*.mk $(VERILATOR_ROOT)/include/verilated.mk
 	touch $@
 
-$(COVERED_SERIALIZER)/stamp: $(RTL)/tb_serializer.sv $(RTL)/serializer.sv | $(COVERAGE)
+$(COVERED_SERIALIZER)/stamp: $(RTL)/tb_serializer.sv $(RTL)/serializer.sv $(RTL)/kit_cells.sv | $(COVERAGE)
 	$(VERILATOR) --binary --timing -j 1 -Wno-fatal -Wno-ZERODLY --assert --coverage-line --top-module tb_serializer $^ --Mdir $(COVERED_SERIALIZER)
 	! grep -n -e '-march=native' $(COVERED_SERIALIZER)/*.mk
 	touch $@

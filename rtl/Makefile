@@ -1,7 +1,7 @@
 ROOT  := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
 BUILD := $(ROOT)/build/rtl
 LOGIC := mite_logic.sv registers.sv sequencer.sv termcal.sv prbs7.sv
-TOP   := ../flow/mite_digital.sv serializer.sv tb_clock_buffer.sv
+TOP   := ../flow/mite_digital.sv serializer.sv kit_cells.sv
 
 .PHONY: lint reset-test logic-test clean
 

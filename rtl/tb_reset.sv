@@ -34,6 +34,7 @@ module tb_reset;
   logic        cal_enable;
   logic        comp_swap;
   logic        comp_out = 1'b0;
+  logic        clk500;
 
   int passed = 0;
   int failed = 0;
@@ -51,11 +52,11 @@ module tb_reset;
     end
   endtask
 
-  // CLK500 EDGES
+  // CLK500 EDGES AT THE PORT
   real last_rise = -1.0;
   real previous_rise = -1.0;
 
-  always @(posedge dut.clk500) begin
+  always @(posedge clk500) begin
     previous_rise = last_rise;
     last_rise = $realtime;
   end
@@ -100,6 +101,7 @@ module tb_reset;
     check_port("term_code", 64'(term_code), 7, when);
     check_port("cal_enable", 64'(cal_enable), 1, when);
     check_port("comp_swap", 64'(comp_swap), 1, when);
+    check_port("clk500", 64'(clk500), 1, when);
     for (int a = 0; a < 16; a++) begin
       read_register(4'(a), value);
       check_port($sformatf("rdata at address %0d", a), 64'(value), 8, when);

@@ -1,6 +1,7 @@
 ROOT    := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
 BUILD   := $(ROOT)/build/serializer
 RTL     := $(ROOT)/rtl/serializer.sv
+BUDGET  := $(ROOT)/rtl/serializer_budget.tcl
 CDL     := $(PDK_ROOT)/asap7/netlist/asap7sc7p5t_28_L.cdl
 LIB_DIR := $(FLOW_HOME)/platforms/asap7/lib/NLDM
 PYTHON  ?= python3
@@ -25,13 +26,13 @@ $(BUILD)/lib/%.lib:
 $(BUILD)/serializer.json: $(RTL) synth.tcl $(LIBS:%=$(BUILD)/lib/%.lib)
 	RTL=$(RTL) BUILD=$(BUILD) CDL=$(CDL) yosys -q -l $(BUILD)/yosys.log -c synth.tcl
 
-$(BUILD)/serializer.sp: $(BUILD)/serializer.json write_spice.py $(CDL)
-	$(PYTHON) write_spice.py $(BUILD)/serializer.json $(CDL) $@
+$(BUILD)/serializer.sp: $(BUILD)/serializer.json write_spice.py $(CDL) $(BUDGET)
+	$(PYTHON) write_spice.py $(BUILD)/serializer.json $(CDL) $(BUDGET) $@
 
 rtl-test:
 	mkdir -p $(BUILD)
 	iverilog -g2012 -Wall -Wno-timescale -o $(BUILD)/tb_serializer.vvp \
-	    $(ROOT)/rtl/tb_serializer.sv $(RTL)
+	    $(ROOT)/rtl/tb_serializer.sv $(RTL) $(ROOT)/rtl/kit_cells.sv
 	vvp -n $(BUILD)/tb_serializer.vvp
 
 clean:

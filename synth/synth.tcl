@@ -42,8 +42,8 @@ select -assert-count 2 @sync_flops
 dfflibmap -liberty $seq {*}$dont_use @sync_flops
 select -assert-count 2 t:DFFASR*
 
-# Flops that drive a port are mapped to the Q-output cells so that no inverter follows them.
-select -set port_flops o:* %ci2 t:\$_DFF_P_ t:\$_DFF_N_ %u %i
+# Flops that drive a port buffer are mapped to the Q-output cells so that no inverter follows them.
+select -set port_flops c:u_*_port* %ci2 t:\$_DFF_P_ t:\$_DFF_N_ %u %i
 dfflibmap -liberty $seq {*}$dont_use -dont_use DFFH*N* -dont_use DFFL*N* -dont_use *ASR* @port_flops
 dfflibmap -liberty $seq {*}$dont_use -dont_use DFFHQx* -dont_use DFFLQx* -dont_use *ASR*
 select -assert-none t:\$_DFF_*
@@ -57,14 +57,25 @@ opt_clean -purge
 select -assert-none t:\$_*
 
 # CLOCK TREE
-# The kit's schematic flops drive d about 25 ps after their clock at ff_cold, under the 40 ps
-# that the retimers need after the clk2g pin, so three buffers delay the clock of every flop.
-# Each clkbufmap puts its buffer next to the sinks, which gives BUFx2, BUFx2, BUFx4f from the pin.
+# Three buffers stand in for the routed block's clock tree in front of every flop but the d
+# registers. Each clkbufmap puts its buffer next to the sinks, which gives BUFx2, BUFx2, BUFx4f
+# from the pin. clkbufmap also moves the d registers behind the tree with every other load of
+# the pin, so they are put back on the pin's own net.
 setattr -set clkbuf_sink 1 =DFF*/CLK
 clkbufmap -buf BUFx2_ASAP7_75t_L Y:A
 clkbufmap -buf BUFx2_ASAP7_75t_L Y:A
 clkbufmap -buf BUFx4f_ASAP7_75t_L Y:A
-select -assert-count 3 t:BUF*
+foreach bit {0 1 2 3 4 5 6 7} { connect -port u_d_register_$bit CLK clk2g }
+opt_clean
+select -assert-count 3 t:BUF* c:u_* %d
+
+# D PATH
+# The pin drives the tree's first buffer and the eight d registers alone, and each register
+# its own port buffer, the only cell on its d port.
+select -assert-count 9 w:clk2g %co1 c:* %i
+select -assert-count 8 w:clk2g %co1 c:u_d_register_* %i
+select -assert-count 8 c:u_d_register_* %co2 c:u_d_port_* %i
+select -assert-count 8 o:d %ci1 c:u_d_port_* %i
 
 # REPORTS AND NETLIST
 tee -o $build/stat.txt stat {*}$liberty_args
