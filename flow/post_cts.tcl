@@ -1,8 +1,7 @@
 # D PATH AFTER THE TREE
-# The branch's buffer, lifted off the clk2g pin for the tree by pre_cts.tcl, goes back on the
-# pin's own net. Every other connection of the d path is checked as the RTL writes it: the
-# branch drives the eight d registers alone, and each register its own port buffer, the only
-# cell on its d port.
+# The d registers, lifted off the clk2g pin for the tree by pre_cts.tcl, go back on the pin's
+# own net. Every other connection of the d path is checked as the RTL writes it: each register
+# drives its own port buffer, the only cell on its d port.
 set block [ord::get_db_block]
 set pin_net [[$block findBTerm clk2g] getNet]
 
@@ -23,17 +22,18 @@ proc expect_cells {net expected} {
   if {$found ne [lsort $expected]} { error "net [$net getName] connects $found, not [lsort $expected]" }
 }
 
-set first [d_path_cell u_d_clock_0]
-set first_input [$first findITerm A]
-if {[$first_input getNet] ne "NULL"} { error "u_serializer.u_d_clock_0/A is on [[$first_input getNet] getName] after the tree" }
-$first setDoNotTouch 0
-$first_input connect $pin_net
-$first setDoNotTouch 1
+foreach bit {0 1 2 3 4 5 6 7} {
+  set register [d_path_cell u_d_register_$bit]
+  set clock_input [$register findITerm CLK]
+  if {[$clock_input getNet] ne "NULL"} {
+    error "u_serializer.u_d_register_$bit/CLK is on [[$clock_input getNet] getName] after the tree"
+  }
+  $register setDoNotTouch 0
+  $clock_input connect $pin_net
+  $register setDoNotTouch 1
+}
 $pin_net setDoNotTouch 1
 
-set registers {u_serializer.u_d_clock_0/Y}
-foreach bit {0 1 2 3 4 5 6 7} { lappend registers u_serializer.u_d_register_$bit/CLK }
-expect_cells [[$first findITerm Y] getNet] $registers
 foreach bit {0 1 2 3 4 5 6 7} {
   expect_cells [[[d_path_cell u_d_register_$bit] findITerm Q] getNet] \
     [list u_serializer.u_d_register_$bit/Q u_serializer.u_d_port_$bit/A]

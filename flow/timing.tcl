@@ -96,8 +96,10 @@ if {$comparator eq "" || [$comparator is_unconstrained]} { error "comp_out has n
 puts [format "COMP_OUT_HOLD %s %.2f" $::env(TIMING_CORNER) [expr {[$comparator slack] * 1e12}]]
 
 # D PATH ON THE PIN
-set branch_input [get_full_name [get_nets -of_objects [get_pins u_serializer.u_d_clock_0/A]]]
-if {$branch_input ne "clk2g"} { error "the d branch starts on net $branch_input, not on the clk2g pin's net" }
+foreach register [get_cells u_serializer.u_d_register_*] {
+  set clock_net [get_full_name [get_nets -of_objects [get_pins [get_full_name $register]/CLK]]]
+  if {$clock_net ne "clk2g"} { error "[get_full_name $register] is clocked from net $clock_net, not the clk2g pin's net" }
+}
 
 # D PATH WIRE CAPACITANCE
 # Extracted wire capacitance of each net of the d path, in fF, against the serializer bench's

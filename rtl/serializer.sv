@@ -19,7 +19,6 @@ module serializer (
   logic [31:4] shift;         // bits 3:0 are the d registers
   logic [7:0]  d_next;
   logic [7:0]  d_register;
-  logic        d_clock;       // the d registers' clock
   logic        load;
 
   // RESET SYNCHRONISER
@@ -50,18 +49,16 @@ module serializer (
 
   // D PATH
   // Kit cells, so that the routed block and the netlist that the lane simulates carry the same
-  // path. The d registers are clocked through one buffer off the clk2g pin, ahead of the tree,
-  // and each drives its d port through a BUFx3. The high nibble is taken on the falling edge.
-  BUFx2_ASAP7_75t_L  u_d_clock_0 (.A (clk2g), .Y (d_clock));
-
-  DFFHQx4_ASAP7_75t_L u_d_register_0 (.CLK (d_clock), .D (d_next[0]), .Q (d_register[0]));
-  DFFHQx4_ASAP7_75t_L u_d_register_1 (.CLK (d_clock), .D (d_next[1]), .Q (d_register[1]));
-  DFFHQx4_ASAP7_75t_L u_d_register_2 (.CLK (d_clock), .D (d_next[2]), .Q (d_register[2]));
-  DFFHQx4_ASAP7_75t_L u_d_register_3 (.CLK (d_clock), .D (d_next[3]), .Q (d_register[3]));
-  DFFLQx4_ASAP7_75t_L u_d_register_4 (.CLK (d_clock), .D (d_next[4]), .Q (d_register[4]));
-  DFFLQx4_ASAP7_75t_L u_d_register_5 (.CLK (d_clock), .D (d_next[5]), .Q (d_register[5]));
-  DFFLQx4_ASAP7_75t_L u_d_register_6 (.CLK (d_clock), .D (d_next[6]), .Q (d_register[6]));
-  DFFLQx4_ASAP7_75t_L u_d_register_7 (.CLK (d_clock), .D (d_next[7]), .Q (d_register[7]));
+  // path. The d registers are clocked from the clk2g pin's own net, ahead of the tree, and each
+  // drives its d port through a BUFx3. The high nibble is taken on the falling edge.
+  DFFHQx4_ASAP7_75t_L u_d_register_0 (.CLK (clk2g), .D (d_next[0]), .Q (d_register[0]));
+  DFFHQx4_ASAP7_75t_L u_d_register_1 (.CLK (clk2g), .D (d_next[1]), .Q (d_register[1]));
+  DFFHQx4_ASAP7_75t_L u_d_register_2 (.CLK (clk2g), .D (d_next[2]), .Q (d_register[2]));
+  DFFHQx4_ASAP7_75t_L u_d_register_3 (.CLK (clk2g), .D (d_next[3]), .Q (d_register[3]));
+  DFFLQx4_ASAP7_75t_L u_d_register_4 (.CLK (clk2g), .D (d_next[4]), .Q (d_register[4]));
+  DFFLQx4_ASAP7_75t_L u_d_register_5 (.CLK (clk2g), .D (d_next[5]), .Q (d_register[5]));
+  DFFLQx4_ASAP7_75t_L u_d_register_6 (.CLK (clk2g), .D (d_next[6]), .Q (d_register[6]));
+  DFFLQx4_ASAP7_75t_L u_d_register_7 (.CLK (clk2g), .D (d_next[7]), .Q (d_register[7]));
 
   BUFx3_ASAP7_75t_L u_d_port_0 (.A (d_register[0]), .Y (d[0]));
   BUFx3_ASAP7_75t_L u_d_port_1 (.A (d_register[1]), .Y (d[1]));

@@ -59,24 +59,21 @@ select -assert-none t:\$_*
 # CLOCK TREE
 # Three buffers stand in for the routed block's clock tree in front of every flop but the d
 # registers. Each clkbufmap puts its buffer next to the sinks, which gives BUFx2, BUFx2, BUFx4f
-# from the pin. The d path's own branch gets no tree buffer, and its buffer, which clkbufmap
-# moves behind the tree with every other load of the pin, is put back on the pin.
+# from the pin. clkbufmap also moves the d registers behind the tree with every other load of
+# the pin, so they are put back on the pin's own net.
 setattr -set clkbuf_sink 1 =DFF*/CLK
-setattr -set clkbuf_inhibit 1 w:d_clock
 clkbufmap -buf BUFx2_ASAP7_75t_L Y:A
 clkbufmap -buf BUFx2_ASAP7_75t_L Y:A
 clkbufmap -buf BUFx4f_ASAP7_75t_L Y:A
-connect -port u_d_clock_0 A clk2g
+foreach bit {0 1 2 3 4 5 6 7} { connect -port u_d_register_$bit CLK clk2g }
 opt_clean
 select -assert-count 3 t:BUF* c:u_* %d
 
 # D PATH
-# The pin drives the tree's first buffer and the branch's buffer alone, the branch the eight d
-# registers alone, and each register its own port buffer, the only cell on its d port.
-select -assert-count 2 w:clk2g %co1 c:* %i
-select -assert-count 1 w:clk2g %co1 c:u_d_clock_0 %i
-select -assert-count 8 w:d_clock %co1 c:* %i
-select -assert-count 8 w:d_clock %co1 c:u_d_register_* %i
+# The pin drives the tree's first buffer and the eight d registers alone, and each register
+# its own port buffer, the only cell on its d port.
+select -assert-count 9 w:clk2g %co1 c:* %i
+select -assert-count 8 w:clk2g %co1 c:u_d_register_* %i
 select -assert-count 8 c:u_d_register_* %co2 c:u_d_port_* %i
 select -assert-count 8 o:d %ci1 c:u_d_port_* %i
 
