@@ -205,9 +205,11 @@ Serializer
 ----------
 
 ``benches/serializer.sp`` clocks the kit-cell netlist at 2 GHz, loads three words and checks
-119 bits and phases. Clock to d is 58.2 to 60.9 ps at tt, 65.5 to 68.9 ps at ss_cold, 74.5 to
-79.7 ps at ss_hot, 47.3 to 48.9 ps at ff_cold and 54.2 to 56.3 ps at ff_hot, inside the 40 to
-140 ps window, with no bit wrong at any corner.
+119 bits and phases. With the d registers on the clock pin's own net, clock to d is 38.2 to
+40.4 ps at tt, 43.8 to 46.8 ps at ss_cold, 49.0 to 53.2 ps at ss_hot, 30.7 to 32.0 ps at
+ff_cold and 34.9 to 36.5 ps at ff_hot (netlist of b73fcac), with no bit wrong at any corner.
+The early side lies before the d budget's 40 ps at tt, ff_cold and ff_hot (row
+serializer_d_early, an open item).
 
 Termination and supply
 ----------------------

@@ -79,13 +79,15 @@ Ports
      - differential line output
    * - clk500
      - out
-     - word clock, clk2g divided by four
+     - word clock, clk2g divided by four through a fixed buffer; it clocks the calibration
+       comparator, and the host takes the words and the register port on it
    * - vdd, vss
      - supply
      - 0.7 V
 
 The logic reaches its registers through a synchronous port (addr[3:0], wdata[7:0], we and
-rdata[7:0]) on clk500.
+rdata[7:0]) on clk500. The host's inputs, its words and rdata are timed against clk500 at the
+pin, where the logic's own registers run about 80 ps later at the flow's fast corner.
 
 Registers
 ---------
@@ -113,6 +115,41 @@ Registers
 With CTRL.enable set the sequencer waits 512 ns for the bias, calibrates the termination in
 two binary searches (the second with the comparator inputs swapped), turns the driver on and
 enters data. The link model chooses DEEMPH by sweeping every code over the same bits.
+
+Serializer timing
+-----------------
+
+Every d bit must change 40 to 140 ps after its own clk2g edge at the serializer's clock pin
+(rising for d[3:0], falling for d[7:4]), and the retimers' margins are measured with d at those
+two ends. The serializer's d registers are clocked from the pin's own net with a BUFx3 on each
+d port, and on transistors d changes as below after the pin (serializer bench on b73fcac,
+kit-cell schematic transistors with the routed d path's wire loads).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - earliest (ps)
+     - latest (ps)
+   * - tt
+     - 38.2
+     - 40.4
+   * - ss_cold
+     - 43.8
+     - 46.8
+   * - ss_hot
+     - 49.0
+     - 53.2
+   * - ff_cold
+     - 30.7
+     - 32.0
+   * - ff_hot
+     - 34.9
+     - 36.5
+
+At tt, ff_cold and ff_hot d changes before the early edge, which stands as an open item
+(serializer_d_early). The routed block, timed in the flow's slow library (0.63 V, 100 C),
+changes d at most 114.4 ps after the pin.
 
 Results
 -------

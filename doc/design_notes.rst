@@ -1201,86 +1201,46 @@ Bounded waits and coverage of the logic
   only the five encoded states, which an assertion also checks.
 
 
-Routed d path and the clk500 port, built and taken out
-------------------------------------------------------
+Routed d path and the clk500 port
+---------------------------------
 
-The kit-cell d path and the clk500 port below were built, signed off in the run of ae2c3b3 with
-the d budget's late edge at 180 ps, and then taken out again, because that edge loosens the
-budget that the flow and the serializer bench hold. The netlist and the constraints are those
-of 1f0f0a0 again, and both items stand in the pending list (routed_d_path, clock_port).
-On that netlist, after the change was taken out, the flow kept 7.9 ps of setup slack, 9.1 ps
-of hold slack and 0 violations (routed layout, 5% derate, d 50.0 to 58.4 ps at the fast
-corner and up to 113.5 ps at the slow corner), and mismatch_timing at ff_cold read the
-serializer's d 49.8 to 51.3 ps after the pin with a retimer setup margin of 90.1 ps and a hold
-margin of 111.8 ps, worst seed (schematic transistors, 778 CPU s, 101,484 timepoints and
-430,939 Newton iterations). Those runs were made on the working tree of the commit that took
-the change out, before a whole sign-off run of it.
+The serializer's d path is written in kit cells in ``rtl/serializer.sv``, and the netlist that
+the lane and the serializer bench simulate carries the same path as the routed block. The eight
+d registers (DFFHQx4 for d[3:0], DFFLQx4 for d[7:4]) are clocked from the clk2g pin's own net,
+ahead of the tree, and each drives its d port through a BUFx3. The divider's clock leaves the
+serializer through a fixed BUFx4f (u_clk500_port) on the clk500 port, which clocks the
+calibration comparator in ``circuits/mite_tx.sp``, the host, and the logic's own tree behind its
+root buffer. Synthesis and the flow keep these 17 cells and fail on any other connection of the
+path, and ``flow/run_flow`` prints the extracted wire capacitance of each d path net against
+the serializer netlist's wire loads (row flow_d_path_load).
 
-- **The lane simulated a d path that was not built.** The serializer's netlist for the lane and
-  the serializer bench had three tree buffers in front of every flop and no port buffer (d 42.0
-  to 42.9 ps after the clk2g pin at ff_cold), while the routed block clocked the eight d
-  registers from the pin's own net through BUFx3 port buffers, which on the kit's schematic
-  cells changed d 30.4 to 31.3 ps after the pin at ff_cold, inside the budget's 40 ps. The
-  flow's fast library (0.77 V, 0 C) put the same path at 50.0 ps and could not see it. Fix:
-  the d path is written in kit cells in ``rtl/serializer.sv``, a branch of two buffers off the
-  pin (BUFx2 and BUFx4f), the eight d registers (DFFHQx4 and DFFLQx4) on the branch and a BUFx3
-  on each d port, and the divider's clock leaves through a BUFx4f. Synthesis and the flow keep
-  these cells, and both check every connection of the path.
-- **Yosys and the tree builder both moved the branch behind the tree.** clkbufmap puts its
-  buffer between a net's driver and all of its loads, and TritonCTS takes the branch's first
-  buffer as a sink of the clk2g pin and builds a tree of its own on the branch. With the cells
-  fixed, CTS stopped on ODB-0370. Fix: ``synth/synth.tcl`` reconnects the branch to the pin
-  after clkbufmap and keeps clkbufmap off the branch's nets, and in the flow
-  ``flow/pre_cts.tcl`` lifts the branch's input off the pin for the tree and
-  ``flow/post_cts.tcl`` puts it back.
-- **The host's ports counted from the clk500 port needed hundreds of hold buffers.** With
-  the port's clock created as a clock of its own, the hold checks from the host's ports into
-  the logic got no clock reconvergence credit, showed about 200 ps of violation, and hold
-  repair stopped at the buffer limit (RSZ-0060). clk500 is now created at the port buffer's
-  output, so the port and the logic's registers share its source, and rdata counts from the
-  port too, since the host reads it there. The logic's registers still sit about 130 ps behind
-  the port at the slow corner (root buffer and tree), so every host input needs about 100 ps of
-  padding, and repair may now use buffers up to half the design: 382 hold buffers in the flow
-  run of b4ca7c5, with 23.2 ps of hold slack at the fast corner and 25.0 ps on comp_out.
-- **The d budget could not be met at the flow's slow library and on transistors at ff_cold at
-  once.** Every kit cell is 3.2 to 3.5 times slower in the slow library (0.63 V, 100 C) than
-  on the schematic at ff_cold: the pin-clocked register and BUFx3 take 106 ps in the library
-  without wires against 32 ps on the schematic, and a BUFx4f branch adds 24 ps against 7 ps (a
-  trial deck of the kit cells, 4 fF loads, not in the project). With the late edge at 140 ps
-  the flow left d 130 ps at the slow corner, after the 10 ps uncertainty, the 5% derate and
-  the clock driver's delay, so any path that changes at or after 40 ps at ff_cold landed after
-  it. The two-buffer branch reads 46.7 to 48.0 ps at ff_cold and at most 82.7 ps at ss_hot on
-  transistors, and the flow run of b4ca7c5 missed setup on d by 33.1 ps at the slow corner
-  (d[7:4] 133.7 to 159.2 ps after the pin). The pin-clocked path before it kept 7.9 ps of setup
-  slack and changed at 30.4 ps at ff_cold, and a single BUFx4f reaches 39.4 ps at ff_cold on
-  the trial deck and would miss setup by an estimated 17 ps. Tried: the budget's late edge
-  moved from 140 to 180 ps with the early edge at 40 ps, taken out again as above. The retimers had 77.9 ps of setup
-  margin beyond 140 ps at their worst (ss_hot, seed 2) against 111 ps of hold margin beyond
-  40 ps, so the late edge is the side with room, and on transistors d still changes at most
-  83 ps after the pin. The flow run on the merged netlist with the 180 ps edge keeps 6.5 ps of
-  setup slack (d[7:4] 133.8 to 159.5 ps at the slow corner), 22.8 ps of hold slack and 0
-  violations. mismatch_timing at ss_hot with d at 40 and 180 ps reads a retimer setup margin
-  of 37.9 ps (seed 2) and a hold margin of 114.4 ps (seed 13), schematic transistors, 611 s
-  elapsed. The 20 GBd mode's arithmetic loses the same 40 ps: bit 0's window for d ends
-  200 ps after its edge there, which leaves 20 ps of setup on the budget, to be checked when
-  that mode is built.
-- **The lane's 2 ps step stopped at ff_cold on the new netlist.** In the sign-off run of
-  ae2c3b3 the lane at ff_cold stopped at 6.66 ns with "timestep too small" on the word input w0,
-  which now feeds the d registers' next-state logic of the kit-cell d path, and the bench ran it
-  again at 1 ps, as it does for a stopped run (2,108 CPU s against 996 to 1,093 at the other
-  corners, 0 errors, 146.8 mV and 0.736 UI). The settled start's own runs on cf23693, with the
-  earlier netlist, went through at 2 ps at ff_cold. The word lines' 30 ps edges behind 200 ohm
-  were not changed, and the cost stands in the pending list (lane_cpu).
-- **The planted flow fault was rewritten.** The fault that budgets d on clk500 was
-  rewritten for the new constraints (the old patch applied only with fuzz). Its copy misses
-  setup by 488.5 ps (flow run of b4ca7c5 with the patch, late edge at 140 ps).
+The flow run of b73fcac (routed layout, 5% derate) keeps 6.0 ps of setup slack (d[5] at the
+slow corner), 10.0 ps of hold slack (d[3] at the fast corner) and 0 routing violations, with
+377 hold buffers, 25.1 ps of hold slack on comp_out at the fast corner and 435 CPU s of flow
+tools (4.4 minutes on four threads). The registers' clock net (the clk2g pin's net, which also
+reaches the tree's root) extracts at 2.615 fF against the netlist's 3.0 fF, and the largest
+data net (d[2]) at 0.195 fF against 0.3 fF.
 
-The d window on transistors against the retimer margins, from ``scripts/mite_bench
-mismatch_timing`` at each corner on b4ca7c5 (schematic transistors, kit cell schematics, the
-serializer's d path nets at 1.2 and 0.3 fF). The d window is the serializer bench's earliest
-and latest change after the clk2g pin. The retimer margins are the worst of the nominal run and
-16 seeds with d at the budget's two ends (40 and 140 ps), so the margin left is the retimer's
-margin plus the d window's distance from the budget's end.
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - d[3:0] (ps)
+     - d[7:4] (ps)
+   * - slow library
+     - 93.2 to 109.2
+     - 95.1 to 114.4
+   * - fast library
+     - 50.2 to 57.1
+     - 51.7 to 59.0
+
+This path meets the budget's late edge but not its early one. On transistors d changes before
+40 ps at tt, ff_cold and ff_hot, and the row serializer_d_early stands in the pending list with
+routed_d_path. The d window below is the serializer bench's earliest and latest change after
+the clk2g pin over its 48 d changes (kit-cell schematic transistors, the routed path's wire
+loads of 3.0 and 0.3 fF): at ff_cold and ss_hot inside mismatch_timing, at the other corners
+run alone with ``scripts/run_deck benches/serializer.sp``, all on the netlist of b73fcac. Each
+run took 10,262 transient timepoints.
 
 .. list-table::
    :header-rows: 1
@@ -1288,55 +1248,117 @@ margin plus the d window's distance from the budget's end.
    * - corner
      - d earliest (ps)
      - d latest (ps)
-     - retimer setup margin (ps)
-     - retimer hold margin (ps)
-     - setup left (ps)
-     - hold left (ps)
+     - Newton iterations
      - CPU (s)
    * - tt
-     - 59.2
-     - 61.6
-     - 85.5
-     - 113.2
-     - 163.9
-     - 132.4
-     - 617
+     - 38.2
+     - 40.4
+     - 26,095
+     - 223
    * - ss_cold
-     - 69.0
-     - 72.1
-     - 82.3
-     - 115.0
-     - 150.3
-     - 144.0
-     - 691
+     - 43.8
+     - 46.8
+     - 26,844
+     - 229
    * - ss_hot
-     - 78.2
-     - 82.7
-     - 77.9
-     - 114.4
-     - 135.2
-     - 152.6
-     - 626
-   * - ff_cold
-     - 46.7
-     - 48.0
-     - 90.1
-     - 111.8
-     - 182.2
-     - 118.5
-     - 645
-   * - ff_hot
+     - 49.0
      - 53.2
-     - 55.1
-     - 89.5
-     - 111.2
-     - 174.4
-     - 124.4
-     - 591
+     - 26,377
+     - 246
+   * - ff_cold
+     - 30.7
+     - 32.0
+     - 26,124
+     - 236
+   * - ff_hot
+     - 34.9
+     - 36.5
+     - 26,128
+     - 227
 
-The worst setup margin is seed 2's at every corner and the worst hold margin seed 13's or 9's.
-Each run took about 101,400 to 103,000 transient timepoints and 341,000 to 482,000 Newton
-iterations; the serializer bench alone took 223 to 266 CPU s of it. The serializer bench drives
-clk2g through 100 ohm. With the lane's phase buffer driving the pin, the pin-clocked path read
-30.4 ps at ff_cold against 32.1 ps on a trial deck with the bench's source, so the lane's d may
-change about 2 ps earlier than the bench's.
+mismatch_timing on b73fcac at ff_cold and ss_hot (schematic transistors, nominal and 16
+seeds, d at the budget's two ends) reads a retimer setup margin of 89.5 and 76.6 ps (seed 2)
+and a hold margin of 112.5 ps (seed 9) and 115.6 ps (seed 13), in 735 and 726 CPU s, 101,457
+and 101,448 transient timepoints and 430,983 and 383,973 Newton iterations. The hold margin
+counts from the budget's 40 ps, so with d at 30.7 ps at ff_cold about 103 ps of it is left.
+
+- **The lane simulated a d path that was not built.** The serializer's netlist for the lane and
+  the serializer bench had three tree buffers in front of every flop and no port buffer (d 42.0
+  to 42.9 ps after the clk2g pin at ff_cold), while the routed block clocked the eight d
+  registers from the pin's own net through BUFx3 port buffers (30.4 to 31.3 ps at ff_cold on
+  the kit's schematic cells). The flow's fast library (0.77 V, 0 C) put the same path at
+  50.0 ps and could not see it. Fix: the d path above, one in both.
+- **Yosys and the tree builder both moved the d path behind the tree.** clkbufmap puts its
+  buffer between a net's driver and all of its loads, and TritonCTS takes every cell on the
+  clk2g pin as a sink of its tree (with the cells fixed, CTS stopped on ODB-0370). Fix:
+  ``synth/synth.tcl`` puts the d registers back on the pin after clkbufmap, and in the flow
+  ``flow/pre_cts.tcl`` lifts their clock inputs off the pin for the tree and
+  ``flow/post_cts.tcl`` puts them back and fixes the pin's net.
+- **The host's ports counted from the clk500 port needed hundreds of hold buffers.** With
+  the port's clock created as a clock of its own, the hold checks from the host's ports into
+  the logic got no clock reconvergence credit, showed about 200 ps of violation, and hold
+  repair stopped at the buffer limit (RSZ-0060). clk500 is now created at the port buffer's
+  output, so the port and the logic's registers share its source, and rdata counts from the
+  port too, since the host reads it there. The logic's registers still sit about 80 ps behind
+  the port at the fast corner (root buffer and tree), so every host input is padded, and
+  repair may use buffers up to half the design (377 hold buffers in the run of b73fcac).
+- **The serializer netlist's clock wire load was under the routed net's.** The first flow run
+  of the pin-clocked path read 2.615 fF on the clk2g pin's net against the 1.2 fF that the
+  earlier branch's nets carried, and flow_d_path_load read -1.415 fF. Fix: the registers'
+  clock net carries 3.0 fF in the netlist (``rtl/serializer_budget.tcl``).
+- **mismatch_timing stopped on a d budget miss.** The bench exited when the serializer's d lay
+  outside the budget, so at a corner where the early edge misses it printed no retimer figure.
+  Fix: the rows serializer_d_early and serializer_d_late hold the two edges at every corner,
+  and the bench prints the miss and goes on.
+- **The d budget cannot be met at the flow's slow library and on transistors at the fast
+  corners at once.** Every kit cell is 3.2 to 3.5 times slower in the slow library (0.63 V,
+  100 C) than on the schematic at ff_cold: the pin-clocked register and BUFx3 take 106 ps in
+  the library without wires against 32 ps on the schematic, and a BUFx4f branch adds 24 ps
+  against 7 ps (a trial deck of the kit cells, 4 fF loads, not in the project). With the late
+  edge at 140 ps the flow leaves d 130 ps at the slow corner, after the 10 ps uncertainty, the
+  5% derate and the clock input's driving cell, so a path that changes at or after 40 ps at
+  ff_cold lands after it. Three attempts to delay d were made, and each missed flow_setup or
+  loosened the budget:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - clock to the d registers
+       - commit
+       - d at ff_cold (ps)
+       - d at ss_hot (ps)
+       - flow setup slack (ps)
+     * - clk2g pin's own net (present)
+       - b73fcac
+       - 30.7 to 32.0
+       - 49.0 to 53.2
+       - 6.0
+     * - BUFx2 and BUFx4f off the pin
+       - b4ca7c5
+       - 46.7 to 48.0
+       - 78.2 to 82.7
+       - -33.1
+     * - BUFx2 and BUFx4f, late edge at 180 ps
+       - ae2c3b3
+       - 46.7 to 48.0
+       - 78.2 to 82.7
+       - 6.5 against 180 ps
+     * - one BUFx2 off the pin
+       - 050e135
+       - 43.4 to 44.7
+       - 75.3 to 79.3
+       - -21.1
+
+  The d windows are the serializer bench's (kit-cell schematic transistors). The 180 ps late
+  edge closed the flow and kept a retimer setup margin of 37.9 ps at ss_hot (seed 2), but it
+  loosens the budget, so it was taken out in 2bb663b. The one-BUFx2 branch was run through the
+  flow on 050e135 and taken out in b73fcac: d[7:4] changed 122.2 to 147.2 ps after the pin at
+  the slow corner (routed layout, 5% derate, 396.6 CPU s of flow tools, 382 hold buffers,
+  22.0 ps of hold slack), and the registers' clock net extracted at 1.122 fF. Its serializer
+  bench runs took 270 and 231 CPU s at ff_cold and ss_hot, 10,266 and 10,262 timepoints and
+  26,229 and 26,536 Newton iterations, with the branch net at 3.0 fF. One BUFx4f off the pin
+  reads 39.96 to 41.27 ps at ff_cold on the same bench (252 CPU s, 10,262 timepoints, 25,896
+  Newton iterations), under the early edge, and was not run through the flow.
+- **The planted flow fault was rewritten.** The fault that budgets d on clk500 was
+  rewritten for the kit-cell constraints (the old patch applied only with fuzz). Its copy missed
+  setup by 488.5 ps in the flow run of b4ca7c5 with the patch.

@@ -389,15 +389,25 @@ the item stands in ``signoff/pending``.
        schematic cells, inside the budget's 40 ps, while the lane simulated a different
        netlist (42 ps) and the flow's fast library reported 50 ps.
      - serious
-     - Not built. One d path in kit cells reached 46.7 ps at ff_cold on transistors but missed
-       flow_setup by 33.1 ps at the flow's slow library, and no d path meets both ends of the
-       budget there; closing it with a 180 ps late edge loosens the budget and was taken out
-       (design notes, routed d path and the clk500 port).
-     - ``signoff/pending`` (routed_d_path).
+     - One d path in kit cells in ``rtl/serializer.sv`` for the routed block and the lane's
+       netlist: the d registers on the clk2g pin's own net and a BUFx3 on each d port, kept
+       by synthesis and the flow, with the routed nets' extracted capacitance held under the
+       netlist's wire loads. It keeps 6.0 ps of flow setup slack but changes d 30.7 ps after
+       the pin at ff_cold on transistors. Three attempts to delay d past 40 ps (two clock
+       branches and a 180 ps late edge) missed flow_setup or loosened the budget (design
+       notes, routed d path and the clk500 port).
+     - serializer_d_early and serializer_d_late (the serializer bench in mismatch_timing at
+       every corner); flow_d_path_load; ``synth/synth.tcl`` and ``flow/post_cts.tcl`` fail on
+       any other d path structure. The early edge at tt, ff_cold and ff_hot stands in
+       ``signoff/pending`` (routed_d_path, serializer_d_early).
    * - C2
      - The routed digital top had no clock output, so a slice built from it had no clock for
        the calibration comparator or the host.
      - serious
-     - Not built. A port through a fixed buffer in the serializer was built with the kit-cell
-       d path and taken out with it.
-     - ``signoff/pending`` (clock_port).
+     - A clk500 port driven from the divider through a fixed BUFx4f inside the serializer,
+       which also feeds the logic's tree root; comp_out, the host's inputs, words_in and rdata
+       are timed against the clock at that port.
+     - flow_setup, flow_hold and flow_routing, with comp_out's hold slack at the fast corner
+       printed by ``flow/run_flow``; the Icarus reset test requires clk500 known and running
+       at the port; the lane and the serializer bench simulate the buffered clk500, which
+       clocks the lane's comparator.

@@ -31,6 +31,7 @@ termination x2 (to vdd, 7-bit code) --> padp, padn (150 fF each) --> 30 mm chann
 term_replica (quarter conductance) --> rref pin, 600 ohm to ground --> cal_comparator (against 3/4 vdd, swap) --> termcal
 iref 100 uA --> bias --> tail gates, replica loops for the PMOS loads        decap 100 pF with 1.5 ohm
 logic on clk500: registers, sequencer (reset, bias wait, calibration, driver on, data), termcal, PRBS7
+serializer divider --> clk500 buffer --> clk500 pin (cal_comparator, host, logic's clock tree)
 ```
 
 ## Results
@@ -130,8 +131,9 @@ the flow took 4.4 minutes on four threads. The lane at ff_cold stopped at 6.66 n
 step ("timestep too small" on the word input w0) and was run again at 1 ps, which made it
 2,108 CPU s against 996 to 1,093 at the other corners. The faults stage caught all four faults.
 The run ended SIGNOFF OPEN with driver_current, which stands in `signoff/pending`, as its one
-open row. On the present netlist the flow and retimer figures are those of the flow run and
-the mismatch_timing runs named in the design notes (routed d path and the clk500 port).
+open row. On the present netlist (the d registers on the clk2g pin's own net) the flow and
+serializer figures are those of the runs named in the design notes (routed d path and the
+clk500 port), which this table does not yet hold.
 
 ## Set-up
 
@@ -173,11 +175,11 @@ limits, lists the leaf blocks as cells and runs eight command benches through
 | calibration | the replica against its code, the termination at the pad's high and low levels, the divider's settling from enable, the comparator over 16 mismatch seeds, the logic on the model calibrating with each seed's offset and the measured settling, the bias block's start-up, and the logic's waits measured by the Icarus logic bench | term_error_pct, cal_wait_ratio, bias_wait_ratio |
 | cal_loop | termcal through d_cosim (Icarus) on the transistor replica, divider and comparator with the 600 ohm reference, from cal_enable low, nominal comparator, and the model's calibration at the same corner | cal_loop_term_error_pct, cal_loop_code_error |
 | lane | the block benches that the model needs (the launch path twice, the second with vdd 10 mV up), the logic on the model for both codes, then one transistor run of the whole lane with PRBS7 through the channel: 127 counted bits at the model's code, then 127 at the lowest code reaching 6 dB at the pad; the model once more on the lane's own bits and window, and the AMI model on the model's channel | lane_bits, lane_errors, eye_height_mv, eye_width_ui, energy_pj_per_bit, model_height_error_pct, model_width_error_pct (the model on the lane's bits and window against the transistors), stat_eye_width_ui, supply_ripple_mvpp, and ami_height_error_pct and ami_width_error_pct, printed |
-| mismatch_timing | the serializer's clock-to-d against the d budget (the bench fails outside it), the phase buffers, main mux and main predriver over a few UI, and the retimer's setup and hold with d at the budget's two ends and clk2g and the sampling phase from phase buffers, nominal and over 16 seeds | serializer_d_earliest_ps, serializer_d_latest_ps, pre_eye_width_lost_ps, rt_setup_margin_ps, rt_hold_margin_ps, phase_spacing_error_nominal_ps |
+| mismatch_timing | the serializer's clock-to-d against the d budget (the rows serializer_d_early and serializer_d_late), the phase buffers, main mux and main predriver over a few UI, and the retimer's setup and hold with d at the budget's two ends and clk2g and the sampling phase from phase buffers, nominal and over 16 seeds | serializer_d_earliest_ps, serializer_d_latest_ps, pre_eye_width_lost_ps, rt_setup_margin_ps, rt_hold_margin_ps, phase_spacing_error_nominal_ps |
 | mismatch_driver | the driver's currents at every code and data state in one DC sweep, the termination legs and the replica, nominal and over 16 seeds, with nominal pad transients at codes 0, 16 and 20 and the seeds' own pad transients at codes 0 and 20 on the three worst seeds | seed_deemph_max_db, seed_deemph_step_db, seed_deemph_reversals, seed_launch_swing_vppd, seed_term_error_pct, seed_data_state_difference_pct |
 | mismatch_bias | the bias block's replica loops, nominal and over 16 seeds | bias_pre_room_mv, bias_mux_room_mv, bias_pre_error_mv, bias_mux_error_mv |
 | logic | once: the logic bench around the model, the Icarus logic bench and the Icarus reset test, failing on any assertion error line | failures, cases, reset_unknown_bits, and the measured waits for information |
-| flow | once: `flow/run_flow`, the logic and the serializer through the kit's stock OpenROAD flow, timed after routing at its slow and fast library corners with a 5% derate | setup_slack_ns, hold_slack_ns, route_violations |
+| flow | once: `flow/run_flow`, the logic and the serializer through the kit's stock OpenROAD flow, timed after routing at its slow and fast library corners with a 5% derate, with the d path's extracted wire capacitance | setup_slack_ns, hold_slack_ns, route_violations, d_path_load_room_ff |
 
 Mismatch is a threshold offset of 10 mV sigma drawn for every device instance over the fixed
 seeds 1 to 16, so a device written as parallel instances averages its draws. The seeded
@@ -195,7 +197,10 @@ width lost at the predriver output against the room that the eye row leaves at t
 corners, and the retimer's setup and hold), of the bias loops (at least 20 mV of room at each
 loop's output) and of the driver (de-emphasis range, step and monotonicity, launch swing and
 termination to the specification's limits on the worst seed, and data_state_difference, the two
-data states' pad currents at code 0 within 5% of the switched current), and phase_spacing.
+data states' pad currents at code 0 within 5% of the switched current), phase_spacing,
+serializer_d_early and serializer_d_late (the serializer's d on transistors inside the d budget
+at every corner), and flow_d_path_load (the serializer netlist's wire loads on the d path at or
+above the routed block's extracted ones).
 Four faults are planted in copies of the project: fault_logic (the swapped search reads the
 comparator without inverting it, caught by the logic bench), fault_circuit_model (the
 replica's base leg copied without its factor of four, caught by the termination row through the
@@ -270,35 +275,56 @@ after release, and a bench changes its words on the rising edges of the serializ
 ## Flow
 
 `flow/run_flow` takes `flow/mite_digital.sv` (the logic on clk500 feeding the serializer on
-clk2g, with clk500 from the serializer's divider through one kit buffer) through the stock
-ASAP7 flow in `$FLOW_HOME` on four threads, in `build/flow/`. Synthesis maps at the slow
-corner, and the later stages repair against the slow and fast corners together. The
-constraints (`flow/mite_digital.sdc`) give clk2g at 500 ps, clk500 as a divide-by-4 clock on
-the buffer, a 5% derate and the port budgets against the clock that launches each port. The
-routed layout is then timed one corner at a time with its extracted parasitics, and the worst
-slack of the two corners is printed. The flow's `make lvs` is not used.
+clk2g) through the stock ASAP7 flow in `$FLOW_HOME` on four threads, in `build/flow/`.
+Synthesis maps at the slow corner, and the later stages repair against the slow and fast
+corners together. The constraints (`flow/mite_digital.sdc`) give clk2g at 500 ps, clk500 as a
+divide-by-4 clock on the serializer's clk500 port buffer, a 5% derate and the port budgets
+against the clock that launches each port. The routed layout is then timed one corner at a
+time with its extracted parasitics, and the worst slack of the two corners is printed. The
+flow's `make lvs` is not used.
+
+| port | direction | function |
+|---|---|---|
+| clk2g | in | serializer clock, 2 GHz, from the phase buffer of phase 0 |
+| rst_n | in | reset of both clock domains, taken at once, released through a synchroniser on each |
+| addr[3:0], wdata[7:0], we | in | register port, from the host on clk500 |
+| rdata[7:0] | out | register port, to the host on clk500 |
+| words_in[31:0] | in | data word from the host on clk500 |
+| d[7:0] | out | serializer bits to the retimers |
+| driver_enable, deemph_code[19:0] | out | driver enable and post-tap thermometer code |
+| term_code[6:0], cal_enable, comp_swap | out | termination code and calibration controls |
+| comp_out | in | calibration comparator decision |
+| clk500 | out | clk2g divided by four through a fixed buffer, the clock of the comparator and the host |
 
 The serializer's d pins have one interface budget, kept in `rtl/serializer_budget.tcl` and read
 by the constraints and the retimer bench: every d bit changes no earlier than 40 ps and no
 later than 140 ps after its own clk2g edge at the block's clock pin (rising for d[3:0], falling
 for d[7:4]). The d ports are constrained to it against the clk2g pin, not against a register's
-clock. The clock tree costs 60 to 75 ps at the slow corner, so once the tree is built the eight
-d registers are clocked from the clk2g pin's own net, and their cells and nets are kept from
-repair. rst_n has a false path to the two reset synchronisers. comp_out is timed against the
-divider output that clocks the comparator, a clock created once the tree is built. `run_flow`
-prints each d group's earliest and latest change after the pin at both corners and comp_out's
-hold slack at the fast corner.
+clock. The d path is written in kit cells in `rtl/serializer.sv`, so the routed block and the
+netlist that the lane simulates carry the same one: the eight d registers on the clk2g pin's
+own net, ahead of the tree, and a BUFx3 on each d port. The flow keeps these cells and nets
+from repair, lifts the registers off the pin while the tree is built and checks every
+connection after it. The same budget file holds the wire loads that the serializer's netlist
+puts on the d path's nets (3.0 fF on the registers' clock net, 0.3 fF on each register output
+and d port), and `run_flow` prints each routed net's extracted capacitance and the room left
+(row flow_d_path_load). rst_n has a false path to the two reset synchronisers. comp_out, the
+host's inputs and rdata are timed against the clock at the clk500 port. `run_flow` prints each
+d group's earliest and latest change after the pin at both corners and comp_out's hold slack at
+the fast corner.
 
 | corner | d[3:0] (ps) | d[7:4] (ps) |
 |---|---|---|
-| slow | 92.7 to 108.0 | 94.6 to 113.5 |
-| fast | 50.0 to 56.4 | 51.4 to 58.4 |
+| slow | 93.2 to 109.2 | 95.1 to 114.4 |
+| fast | 50.2 to 57.1 | 51.7 to 59.0 |
 
-These are from a flow run of the merged logic at commit 2fa754d on this machine (routed layout,
-5% derate), with 7.9 ps of setup slack and 9.1 ps of hold slack. OpenSTA starts the port's
-edge after the clock input's driving cell, 4.1 ps at the fast corner and 9.6 ps at the slow
-one, so the figures count from the nearest load of the clk2g net, and measured from the pin the
-fast hold margin is about 5 ps.
+These are from the flow run of b73fcac on this machine (routed layout, 5% derate). Setup slack
+is 6.0 ps (d at the slow corner), the hold slack 10.0 ps (d at the fast corner) and comp_out's
+25.1 ps at the fast corner, and the largest routed d path nets are 2.615 fF on the registers'
+clock net and 0.195 fF on the data nets. The flow's fast library (0.77 V, 0 C) is slower than
+the kit's schematic at ff_cold, where the same path changes d 30.7 ps after the pin, before
+the budget's early edge (serializer bench, schematic transistors; row serializer_d_early, in
+`signoff/pending`). OpenSTA starts the port's edge after the clock input's driving cell, so
+the printed changes count from the nearest load of the clk2g net.
 
 ## Link model
 
