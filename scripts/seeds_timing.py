@@ -513,4 +513,3 @@ def bench(work, corner, seeds=mismatch.SEEDS):
         value, seed = worst(results, name, direction)
         print(f"{name} = {value:.4g}")
         print(f"{name}_worst_seed = {seed}")
-
