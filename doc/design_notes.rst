@@ -1359,6 +1359,15 @@ counts from the budget's 40 ps, so with d at 30.7 ps at ff_cold about 103 ps of 
   26,229 and 26,536 Newton iterations, with the branch net at 3.0 fF. One BUFx4f off the pin
   reads 39.96 to 41.27 ps at ff_cold on the same bench (252 CPU s, 10,262 timepoints, 25,896
   Newton iterations), under the early edge, and was not run through the flow.
+- **The lane's 2 ps step stops at ff_cold on the kit-cell netlist.** On b73fcac the lane at
+  ff_cold stopped at 4.16 ns with "timestep too small" on the word input w0, which feeds the d
+  registers' next-state logic, as it did at 6.66 ns in the sign-off run of ae2c3b3 with the
+  two-buffer branch. The bench ran it again at 1 ps, as it does for a stopped run: 0 errors in
+  127 bits, 146.8 mV and 0.736 UI, and 2,007 CPU s for both lane runs (5.65 CPU s a simulated
+  bit; 24,241 transient timepoints and 87,113 Newton iterations in the 1 ps run). At tt the
+  2 ps run went through (0 errors, 142.2 mV, 0.776 UI, 1,096 CPU s, 13,232 timepoints and
+  51,591 Newton iterations). The word lines' edges were not changed, and the cost stands in the
+  pending list (lane_cpu).
 - **The planted flow fault was rewritten.** The fault that budgets d on clk500 was
   rewritten for the kit-cell constraints (the old patch applied only with fuzz). Its copy missed
   setup by 488.5 ps in the flow run of b4ca7c5 with the patch.
