@@ -175,6 +175,7 @@ alter isinkn dc = 0
 let last = 20*block+3*turn
 dc vpath 0 $&last 1
 let idiff = 1000*(i(vsensen)-i(vsensep))
+let itotal = 1000*(i(vsensen)+i(vsensep))
 let n = 0
 while n < 21
   let base = n*block
@@ -189,6 +190,9 @@ while n < 21
   echo "i_zero_first_ma_n$&n = $&value"
   let n = n+1
 end
+* total at code 0 in a long run of ones
+let value = itotal[2*turn]
+echo "i_total_ma_n0 = $&value"
 echo "seed_driver_done = 1"
 .endc
 .end

@@ -1,14 +1,9 @@
-.subckt bias iref nbias_mux nbias_pre nbias_drv pbias_mux pbias_pre vdd vss cwire=0.15f
-
-* DRIVER AND PREDRIVER REFERENCE
-* The diode runs at 12.5 uA a fin under a cascode whose gate is at vdd. nbias_pre sets the
-* predriver tails and the predriver replica tail at that density. nbias_drv goes only to the
-* driver's own local bias chain, which sets the current and density of its tail units.
-Ncasdrv0 iref vdd refdrv vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n $ 12.5 uA a fin, four instances since the diode works below its Vdsat at ss_hot and its gate follows this drain level
-Ncasdrv1 iref vdd refdrv vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
-Ncasdrv2 iref vdd refdrv vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
-Ncasdrv3 iref vdd refdrv vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
-Nrefdrv0 refdrv iref vss vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n $ 100 uA at the tail density, eight instances since every tail current follows this diode
+.subckt bias_reference iref vdd vss cwire=0.15f
+Ncasdrv0 iref vdd refdrv vss nmos_lvt l=20n nfin=3 asej=1.377f adej=1.377f psej=34n pdej=34n $ 12 fins, a main-pair device's density, so refdrv rests near the main node
+Ncasdrv1 iref vdd refdrv vss nmos_lvt l=20n nfin=3 asej=1.377f adej=1.377f psej=34n pdej=34n
+Ncasdrv2 iref vdd refdrv vss nmos_lvt l=20n nfin=3 asej=1.377f adej=1.377f psej=34n pdej=34n
+Ncasdrv3 iref vdd refdrv vss nmos_lvt l=20n nfin=3 asej=1.377f adej=1.377f psej=34n pdej=34n
+Nrefdrv0 refdrv iref vss vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n $ 100 uA at the unit density
 Nrefdrv1 refdrv iref vss vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
 Nrefdrv2 refdrv iref vss vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
 Nrefdrv3 refdrv iref vss vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
@@ -16,6 +11,26 @@ Nrefdrv4 refdrv iref vss vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=
 Nrefdrv5 refdrv iref vss vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
 Nrefdrv6 refdrv iref vss vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
 Nrefdrv7 refdrv iref vss vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
+Nrefdrv8 refdrv iref vss vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
+Nrefdrv9 refdrv iref vss vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
+Nrefdrv10 refdrv iref vss vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
+Nrefdrv11 refdrv iref vss vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
+Nrefdrv12 refdrv iref vss vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
+Nrefdrv13 refdrv iref vss vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
+Nrefdrv14 refdrv iref vss vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
+Nrefdrv15 refdrv iref vss vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
+Cw_refdrv refdrv vss {cwire*cscale}
+.ends bias_reference
+
+.subckt bias iref nbias_mux nbias_pre nbias_drv pbias_mux pbias_pre vdd vss cwire=0.15f
+
+* DRIVER AND PREDRIVER REFERENCE
+* The reference diode runs at the driver units' density of 6.25 uA a fin, and its cascode holds
+* the diode's drain near the driver's main node, so the units copy it with no stage between.
+* nbias_drv goes to the unit gates alone, nbias_pre to the predriver tails and their replica.
+* The diode is a subcircuit of its own, so that the seeded driver bench can draw its mismatch
+* with the driver's.
+Xreference iref vdd vss bias_reference cwire={cwire}
 Rfiltdrv iref nbias_drv {2k*rscale} $ 1 ns filter with the decoupling below
 Cdecdrv nbias_drv vss {500f*cscale} $ holds nbias_drv against Cgd kicks from the driver
 Rfiltpre iref nbias_pre {2k*rscale} $ separate line, so predriver kicks stay off the driver's bias
@@ -23,8 +38,8 @@ Cdecpre nbias_pre vss {500f*cscale} $ holds nbias_pre against the tail drains' C
 
 * MIRROR TO PMOS
 * Two instances a stage in the chain to the mux tail, which moves the mux loop's operating point.
-Nmirror0 pmirror iref vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n $ 50 uA
-Nmirror1 pmirror iref vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
+Nmirror0 pmirror iref vss vss nmos_lvt l=20n nfin=4 asej=1.836f adej=1.836f psej=34n pdej=34n $ 50 uA at the reference's density
+Nmirror1 pmirror iref vss vss nmos_lvt l=20n nfin=4 asej=1.836f adej=1.836f psej=34n pdej=34n
 Npdiode0 pmirror pmirror vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n $ 50 uA at low density, so the copy saturates with 0.15 V
 Npdiode1 pmirror pmirror vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
 Nsrcmux0 nbias_mux pmirror vdd vdd pmos_lvt l=20n nfin=7 asej=3.213f adej=3.213f psej=68n pdej=68n $ 47 uA in 13 fins, one sixteenth of the mux tail, less 10% for its larger drain-source voltage
@@ -54,15 +69,15 @@ Cdecmux nbias_mux vss {500f*cscale} $ holds nbias_mux against the tail drain's C
 
 * PREDRIVER REPLICA HALF-CELL
 * The tail and load set where pbias_pre rests, which is close to ground at ss_hot, so each is
-* eight single-fin instances.
-Nreptailpre0 reptailpre nbias_pre vss vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n $ one fifteenth of the predriver tail in 8 fins, 100 uA
-Nreptailpre1 reptailpre nbias_pre vss vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
-Nreptailpre2 reptailpre nbias_pre vss vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
-Nreptailpre3 reptailpre nbias_pre vss vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
-Nreptailpre4 reptailpre nbias_pre vss vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
-Nreptailpre5 reptailpre nbias_pre vss vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
-Nreptailpre6 reptailpre nbias_pre vss vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
-Nreptailpre7 reptailpre nbias_pre vss vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
+* eight small instances.
+Nreptailpre0 reptailpre nbias_pre vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n $ one fifteenth of the predriver tail in 16 fins, 100 uA
+Nreptailpre1 reptailpre nbias_pre vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
+Nreptailpre2 reptailpre nbias_pre vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
+Nreptailpre3 reptailpre nbias_pre vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
+Nreptailpre4 reptailpre nbias_pre vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
+Nreptailpre5 reptailpre nbias_pre vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
+Nreptailpre6 reptailpre nbias_pre vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
+Nreptailpre7 reptailpre nbias_pre vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
 Nrepinpre0 replicapre vdd reptailpre vss nmos_lvt l=20n nfin=4 asej=1.836f adej=1.836f psej=34n pdej=34n $ one fifteenth of the 300-fin input device in 20 fins, gate at the high level
 Nrepinpre1 replicapre vdd reptailpre vss nmos_lvt l=20n nfin=4 asej=1.836f adej=1.836f psej=34n pdej=34n
 Nrepinpre2 replicapre vdd reptailpre vss nmos_lvt l=20n nfin=4 asej=1.836f adej=1.836f psej=34n pdej=34n
@@ -257,7 +272,6 @@ Nstartdownmux startgatemux replicamux vss vss nmos_lvt l=20n nfin=4 asej=1.836f 
 Nstartmux pbias_mux startgatemux vss vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
 
 * WIRE LOAD
-Cw_refdrv refdrv vss {cwire*cscale}
 Cw_pmirror pmirror vss {cwire*cscale}
 Cw_amp_bias amp_bias vss {cwire*cscale}
 Cw_upmux upmux vss {cwire*cscale}

@@ -59,161 +59,15 @@ Npostn7 padp postn post vss nmos_lvt l=20n nfin=28 asej=12.85f adej=12.85f psej=
 Npostn8 padp postn post vss nmos_lvt l=20n nfin=28 asej=12.85f adej=12.85f psej=238n pdej=238n
 Npostn9 padp postn post vss nmos_lvt l=20n nfin=28 asej=12.85f adej=12.85f psej=238n pdej=238n
 
-* LOCAL BIAS
-* The units run at half the density of the bias diode for a lower Vdsat, so nbias is copied
-* through a PMOS mirror into a local diode. The cascode gate is the enable. Every device of
-* the chain moves all 64 units at once, so each is four times the fins of one copy, written as
-* parallel instances: single devices gave a 35% spread of the driver current over the seeds.
-Ncascode0 pgate en refdrain vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n $ copy of the bias block's cascode, 12.5 uA a fin
-Ncascode1 pgate en refdrain vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
-Ncascode2 pgate en refdrain vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
-Ncascode3 pgate en refdrain vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
-Ncascode4 pgate en refdrain vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
-Ncascode5 pgate en refdrain vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
-Ncascode6 pgate en refdrain vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
-Ncascode7 pgate en refdrain vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
-Ncascode8 pgate en refdrain vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
-Ncascode9 pgate en refdrain vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
-Ncascode10 pgate en refdrain vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
-Ncascode11 pgate en refdrain vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
-Ncascode12 pgate en refdrain vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
-Ncascode13 pgate en refdrain vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
-Ncascode14 pgate en refdrain vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
-Ncascode15 pgate en refdrain vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
-Nref0 refdrain nbias vss vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n $ 200 uA over the sixteen, twice the bias diode
-Nref1 refdrain nbias vss vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
-Nref2 refdrain nbias vss vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
-Nref3 refdrain nbias vss vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
-Nref4 refdrain nbias vss vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
-Nref5 refdrain nbias vss vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
-Nref6 refdrain nbias vss vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
-Nref7 refdrain nbias vss vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
-Nref8 refdrain nbias vss vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
-Nref9 refdrain nbias vss vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
-Nref10 refdrain nbias vss vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
-Nref11 refdrain nbias vss vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
-Nref12 refdrain nbias vss vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
-Nref13 refdrain nbias vss vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
-Nref14 refdrain nbias vss vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
-Nref15 refdrain nbias vss vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
-Npdiodeupper0 pdiodemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n $ stacked pair, so the copy's current moves less with its drain voltage
-Npdiodeupper1 pdiodemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npdiodeupper2 pdiodemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npdiodeupper3 pdiodemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npdiodeupper4 pdiodemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npdiodeupper5 pdiodemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npdiodeupper6 pdiodemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npdiodeupper7 pdiodemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npdiodeupper8 pdiodemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npdiodeupper9 pdiodemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npdiodeupper10 pdiodemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npdiodeupper11 pdiodemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npdiodeupper12 pdiodemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npdiodeupper13 pdiodemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npdiodeupper14 pdiodemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npdiodeupper15 pdiodemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npdiodeupper16 pdiodemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npdiodeupper17 pdiodemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npdiodeupper18 pdiodemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npdiodeupper19 pdiodemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npdiodeupper20 pdiodemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npdiodeupper21 pdiodemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npdiodeupper22 pdiodemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npdiodeupper23 pdiodemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npdiodelower0 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n $ 1 uA a fin keeps pgate high enough for the cascode at ss_cold
-Npdiodelower1 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npdiodelower2 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npdiodelower3 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npdiodelower4 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npdiodelower5 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npdiodelower6 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npdiodelower7 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npdiodelower8 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npdiodelower9 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npdiodelower10 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npdiodelower11 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npdiodelower12 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npdiodelower13 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npdiodelower14 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npdiodelower15 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npdiodelower16 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npdiodelower17 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npdiodelower18 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npdiodelower19 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npdiodelower20 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npdiodelower21 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npdiodelower22 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npdiodelower23 pgate pgate pdiodemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npsourceupper0 psourcemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n $ 4% above Npdiodeupper, which trims the total to 8.0 mA at tt
-Npsourceupper1 psourcemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npsourceupper2 psourcemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npsourceupper3 psourcemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npsourceupper4 psourcemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npsourceupper5 psourcemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npsourceupper6 psourcemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npsourceupper7 psourcemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npsourceupper8 psourcemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npsourceupper9 psourcemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npsourceupper10 psourcemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npsourceupper11 psourcemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npsourceupper12 psourcemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npsourceupper13 psourcemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npsourceupper14 psourcemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npsourceupper15 psourcemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npsourceupper16 psourcemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npsourceupper17 psourcemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npsourceupper18 psourcemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npsourceupper19 psourcemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npsourceupper20 psourcemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npsourceupper21 psourcemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npsourceupper22 psourcemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npsourceupper23 psourcemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npsourceupper24 psourcemid pgate vdd vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npsourcelower0 bias pgate psourcemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n $ as Npsourceupper
-Npsourcelower1 bias pgate psourcemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npsourcelower2 bias pgate psourcemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npsourcelower3 bias pgate psourcemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npsourcelower4 bias pgate psourcemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npsourcelower5 bias pgate psourcemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npsourcelower6 bias pgate psourcemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npsourcelower7 bias pgate psourcemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npsourcelower8 bias pgate psourcemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npsourcelower9 bias pgate psourcemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npsourcelower10 bias pgate psourcemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npsourcelower11 bias pgate psourcemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npsourcelower12 bias pgate psourcemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npsourcelower13 bias pgate psourcemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npsourcelower14 bias pgate psourcemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npsourcelower15 bias pgate psourcemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npsourcelower16 bias pgate psourcemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npsourcelower17 bias pgate psourcemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npsourcelower18 bias pgate psourcemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npsourcelower19 bias pgate psourcemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npsourcelower20 bias pgate psourcemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npsourcelower21 bias pgate psourcemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npsourcelower22 bias pgate psourcemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npsourcelower23 bias pgate psourcemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Npsourcelower24 bias pgate psourcemid vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n
-Ndiode0 bias bias vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n $ 200 uA over the sixteen at the unit density of 6.25 uA a fin
-Ndiode1 bias bias vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
-Ndiode2 bias bias vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
-Ndiode3 bias bias vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
-Ndiode4 bias bias vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
-Ndiode5 bias bias vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
-Ndiode6 bias bias vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
-Ndiode7 bias bias vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
-Ndiode8 bias bias vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
-Ndiode9 bias bias vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
-Ndiode10 bias bias vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
-Ndiode11 bias bias vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
-Ndiode12 bias bias vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
-Ndiode13 bias bias vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
-Ndiode14 bias bias vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
-Ndiode15 bias bias vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
+* UNIT GATE LINE
+* nbias is the gate of the bias block's reference diode, which runs at the unit density with
+* its drain near the main node, so the units copy it with no stage between them. The switch
+* carries no current, so it drops nothing while enabled.
+Nbiason bias en nbias vss nmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n $ with Nbiasonp, about 3 kohm into the unit gates at ss_cold
+Nbiasonp bias enb nbias vdd pmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n $ matched to Nbiason, since neither alone has 0.3 V of drive at ss_cold
 Cbias bias vss {200f*cscale} $ holds the unit gates against the main node's Cgd kicks
 
 * ENABLE
-Npoff pgate en vdd vdd pmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n $ shuts the PMOS copy when disabled
 Nbiasoff bias enb vss vss nmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n $ pulls the unit gates to vss when disabled
 Nenbp enb en vdd vdd pmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n $ minimum size
 Nenbn enb en vss vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n $ minimum size
@@ -311,10 +165,6 @@ Cw_padp padp vss {cwire*cscale}
 Cw_padn padn vss {cwire*cscale}
 Cw_main main vss {cwire*cscale}
 Cw_post post vss {cwire*cscale}
-Cw_refdrain refdrain vss {cwire*cscale}
-Cw_pgate pgate vss {cwire*cscale}
-Cw_pdiodemid pdiodemid vss {cwire*cscale}
-Cw_psourcemid psourcemid vss {cwire*cscale}
 Cw_bias bias vss {cwire*cscale}
 Cw_enb enb vss {cwire*cscale}
 .ends driver

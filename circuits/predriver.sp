@@ -12,14 +12,14 @@ Ninn2 outp inn tail vss nmos_lvt l=20n nfin=75 asej=34.43f adej=34.43f psej=646n
 Ninn3 outp inn tail vss nmos_lvt l=20n nfin=75 asej=34.43f adej=34.43f psej=646n pdej=646n
 
 * TAIL
-Ntail0 tail nbias vss vss nmos_lvt l=20n nfin=15 asej=6.885f adej=6.885f psej=136n pdej=136n $ 1.5 mA over the eight at 12.5 uA a fin, the density of the bias diode
-Ntail1 tail nbias vss vss nmos_lvt l=20n nfin=15 asej=6.885f adej=6.885f psej=136n pdej=136n
-Ntail2 tail nbias vss vss nmos_lvt l=20n nfin=15 asej=6.885f adej=6.885f psej=136n pdej=136n
-Ntail3 tail nbias vss vss nmos_lvt l=20n nfin=15 asej=6.885f adej=6.885f psej=136n pdej=136n
-Ntail4 tail nbias vss vss nmos_lvt l=20n nfin=15 asej=6.885f adej=6.885f psej=136n pdej=136n
-Ntail5 tail nbias vss vss nmos_lvt l=20n nfin=15 asej=6.885f adej=6.885f psej=136n pdej=136n
-Ntail6 tail nbias vss vss nmos_lvt l=20n nfin=15 asej=6.885f adej=6.885f psej=136n pdej=136n
-Ntail7 tail nbias vss vss nmos_lvt l=20n nfin=15 asej=6.885f adej=6.885f psej=136n pdej=136n
+Ntail0 tail nbias vss vss nmos_lvt l=20n nfin=30 asej=13.77f adej=13.77f psej=272n pdej=272n $ 1.5 mA over the eight at 6.25 uA a fin, the density of the bias diode
+Ntail1 tail nbias vss vss nmos_lvt l=20n nfin=30 asej=13.77f adej=13.77f psej=272n pdej=272n
+Ntail2 tail nbias vss vss nmos_lvt l=20n nfin=30 asej=13.77f adej=13.77f psej=272n pdej=272n
+Ntail3 tail nbias vss vss nmos_lvt l=20n nfin=30 asej=13.77f adej=13.77f psej=272n pdej=272n
+Ntail4 tail nbias vss vss nmos_lvt l=20n nfin=30 asej=13.77f adej=13.77f psej=272n pdej=272n
+Ntail5 tail nbias vss vss nmos_lvt l=20n nfin=30 asej=13.77f adej=13.77f psej=272n pdej=272n
+Ntail6 tail nbias vss vss nmos_lvt l=20n nfin=30 asej=13.77f adej=13.77f psej=272n pdej=272n
+Ntail7 tail nbias vss vss nmos_lvt l=20n nfin=30 asej=13.77f adej=13.77f psej=272n pdej=272n
 
 * HIGH-LEVEL OFFSET
 * A fixed sink on each output lowers both levels, so the high level sits below the rail and the

@@ -93,7 +93,7 @@ def bench(work, corner):
         if nominal is None:
             nominal = (folder / "cells.spice").read_text()
             subcircuit(nominal, "bias")
-        cells = nominal if seed == 0 else mismatch.apply(nominal, seed, ["bias"])
+        cells = nominal if seed == 0 else mismatch.apply(nominal, seed, ["bias", "bias_reference"])
         runs.append((seed, run(folder, cells)))
 
     nominal_figures = runs[0][1]

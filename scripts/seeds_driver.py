@@ -27,8 +27,11 @@ COPIES = {"predriver": ("predriver_main", "predriver_post"), "termination": ("te
 
 # A predriver's offset moves the main pair's gate levels and so the share of the tail current
 # that switches between the pads (16% of it and 0.8 dB at code 20 on one seed at tt), so both
-# predrivers are seeded with the driver. The legs in the driver's own load stay nominal.
-SEEDED = ["driver", "predriver_main", "predriver_post", "termination_p", "termination_n", "term_replica"]
+# predrivers are seeded with the driver. The bias block's reference diode sets every unit's gate,
+# so it is seeded too. The legs in the driver's own load stay nominal.
+SEEDED = ["driver", "bias_reference", "predriver_main", "predriver_post", "termination_p", "termination_n",
+          "term_replica"]
+TOTAL_MA = 8.0
 
 
 def figure(text, name):
@@ -131,7 +134,9 @@ def dc_run(work, corner, seed, tcode, start):
     states = ("one_run", "zero_run", "one_first", "zero_first")
     currents = {state: [figure(out, f"i_{state}_ma_n{n}") for n in range(CODES)] for state in states}
     legs = {f"{leg}_{level}": figure(out, f"leg_{leg}_{level}_ohm") for leg in "pn" for level in ("high", "low")}
+    total = figure(out, "i_total_ma_n0")
     return {"db": dc_deemphasis(currents), "switched_ma": switched_current(currents, 0),
+            "current_error_pct": current_error(total), "total_ma": total,
             "difference_pct": data_state_difference(currents), "replica_code": code, "legs": legs,
             "start": start}
 
@@ -239,6 +244,11 @@ def data_state_difference(currents):
     if switched <= 0:
         raise SystemExit(f"seeds_driver: code 0 does not switch ({switched:.4g} mA)")
     return abs(currents["one_run"][0] + currents["zero_run"][0]) / switched * 100
+
+
+def current_error(total_ma):
+    """Total driver current at code 0 from 8 mA, in %."""
+    return abs(total_ma - TOTAL_MA) / TOTAL_MA * 100
 
 
 def pad_offsets(pad_db, dc_db):
@@ -385,10 +395,11 @@ def bench(work, corner):
     print(f"dc_deemph_db_n20 = {nominal['db'][20]:.4f}")
     print(f"dc_switched_ma = {nominal['switched_ma']:.4f}")
     print(f"data_state_difference_nominal_pct = {nominal['difference_pct']:.3f}")
+    print(f"driver_current_nominal_ma = {nominal['total_ma']:.4f}")
     print(f"replica_code = {nominal['replica_code']}")
     print(f"term_error_nominal_pct = {termination_error(nominal['legs']):.3f}", flush=True)
 
-    results = {key: {} for key in ("deemph", "step", "reversals", "swing", "term", "difference")}
+    results = {key: {} for key in ("deemph", "step", "reversals", "swing", "term", "difference", "current")}
     curves = {}
     for seed in mismatch.SEEDS:
         run = dc_run(work, corner, seed, tcode, nominal["start"])
@@ -400,16 +411,19 @@ def bench(work, corner):
         results["swing"][seed] = pad_swing * run["switched_ma"] / nominal["switched_ma"]
         results["term"][seed] = termination_error(run["legs"])
         results["difference"][seed] = run["difference_pct"]
+        results["current"][seed] = run["current_error_pct"]
         print(f"seed {seed}: de-emphasis {db[20]:.3f} dB at code 20, largest step {step:.3f} dB, "
               f"{reversals} reversals, launch swing {results['swing'][seed]:.4f} Vppd, "
               f"replica code {run['replica_code']}, termination error {results['term'][seed]:.3f} %, "
-              f"data-state difference {run['difference_pct']:.3f} %", flush=True)
+              f"data-state difference {run['difference_pct']:.3f} %, "
+              f"driver current {run['total_ma']:.4f} mA", flush=True)
 
     seeded_pad_check(work, corner, tcode, results, curves)
 
     rows = (("seed_deemph_max_db", "deemph", min, 4), ("seed_deemph_step_db", "step", max, 4),
             ("seed_deemph_reversals", "reversals", max, 0), ("seed_launch_swing_vppd", "swing", min, 4),
-            ("seed_term_error_pct", "term", max, 3), ("seed_data_state_difference_pct", "difference", max, 3))
+            ("seed_term_error_pct", "term", max, 3), ("seed_data_state_difference_pct", "difference", max, 3),
+            ("seed_driver_current_error_pct", "current", max, 3))
     for name, key, pick, digits in rows:
         value, seed = worst(results[key], pick)
         print(f"{name}_worst_seed = {seed}")
