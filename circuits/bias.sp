@@ -1,9 +1,9 @@
 .subckt bias_reference iref vdd vss cwire=0.15f
-Ncasdrv0 iref vdd refdrv vss nmos_lvt l=20n nfin=3 asej=1.377f adej=1.377f psej=34n pdej=34n $ 12 fins, a main-pair device's density, so refdrv rests near the main node
+Ncasdrv0 iref vdd refdrv vss nmos_lvt l=20n nfin=3 asej=1.377f adej=1.377f psej=34n pdej=34n $ 12 fins at 8.3 uA a fin, near the main pair's density, so refdrv rests near the main node
 Ncasdrv1 iref vdd refdrv vss nmos_lvt l=20n nfin=3 asej=1.377f adej=1.377f psej=34n pdej=34n
 Ncasdrv2 iref vdd refdrv vss nmos_lvt l=20n nfin=3 asej=1.377f adej=1.377f psej=34n pdej=34n
 Ncasdrv3 iref vdd refdrv vss nmos_lvt l=20n nfin=3 asej=1.377f adej=1.377f psej=34n pdej=34n
-Nrefdrv0 refdrv iref vss vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n $ 100 uA at the unit density
+Nrefdrv0 refdrv iref vss vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n $ 16 fins, 100 uA at the unit density of 6.25 uA a fin
 Nrefdrv1 refdrv iref vss vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
 Nrefdrv2 refdrv iref vss vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
 Nrefdrv3 refdrv iref vss vss nmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
