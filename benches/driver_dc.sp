@@ -6,6 +6,10 @@ MITE driver operating points, tail currents and tail headroom at every code
 * solution (trouble at node iref after gmin and source stepping). 1 pA a volt on every node
 * lets them converge and moves no current that the deck reads.
 .option rshunt=1e12
+* At ff_cold with termination code 99 one operating point of the sweep (code 8, second data
+* state) ended with iref at nan after gmin and source stepping. A node set on iref, within the
+* corners' 0.31 to 0.39 V, lets it converge.
+.nodeset v(iref)=0.33
 
 .param tcode=71
 .param bit0={tcode-2*floor(tcode/2)}

@@ -7,7 +7,7 @@ netlists and waveforms (L1 to L7), and the plan for the logic, the model, the co
 views was read again (P1 to P5). The trained lane at the corners was read again (T1 to T10),
 and the plan for its repair after it (E1 to E5). The signed-off lane, its logic and its views
 were read once more (S1 to S11), and the rows below hold the four of those that concern the
-logic and its timing (S1, S2, S3 and S7) and the lane's start (S10); their rows name the benches and rows that
+logic and its timing (S1, S2, S3 and S7), the driver current (S5) and the lane's start (S10); their rows name the benches and rows that
 cover them, and the sign-off run of 036c462 ran those benches at every corner. A review of the
 chip from power-up added C1 to C3, the routed d path, the clock port and the logic benches' waits. This table holds
 every finding,
@@ -348,6 +348,19 @@ the item stands in ``signoff/pending``.
      - moderate
      - A false path from rst_n to the synchronisers in place of its input delay.
      - flow_setup, which now rests on the worst synchronous path.
+   * - S5
+     - From the ideal 100 uA the driver total at code 0 spread from 7.45 to 8.86 mA over the
+       corners: the PMOS turnaround's upper devices sat at 44 to 48 mV, the 1-fin cascode's
+       drain moved 99 mV above and 152 mV below the bias block's, and the units' drains sat
+       away from their diode's.
+     - serious
+     - The units copy the bias block's reference diode itself, which now runs at their 6.25 uA
+       a fin under a 12-fin cascode that holds its drain near the main node. The driver's local
+       chain and its turnaround are gone, and no loop is used. The predriver tails follow the
+       diode at the same density.
+     - Row driver_current (launch bench, every corner) with tail_headroom, pad_impedance and
+       the seeded rows; the seeded driver bench seeds the reference diode with the driver and
+       prints the worst seed's total current (seed_driver_current_error_pct, not gated).
    * - S7
      - The wait rows read the parameters' text, Icarus exited 0 on $error, a recalibration
        kept cal_done, a TERM override during a calibration was overwritten and a start_cal

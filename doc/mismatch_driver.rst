@@ -5,8 +5,11 @@ The seeded driver bench (``scripts/mite_bench mismatch_driver``, all corners wit
 ``make mismatch-driver``) holds the de-emphasis range, step and monotonicity, the launch swing
 and the termination to the specification's limits under mismatch. Each figure is the nominal
 pad transient plus the seed's change in the driver's DC currents, over the fixed seeds 1 to 16
-with 10 mV sigma of threshold on every device instance of the driver, the predrivers, the
-termination legs and the replica. The bias block is nominal.
+with 10 mV sigma of threshold on every device instance of the driver, the bias block's
+reference diode and its cascode, the predrivers, the termination legs and the replica. The rest
+of the bias block is nominal. The units copy the reference diode with no stage between, so the
+bench also prints the worst seed's total driver current at code 0 from 8 mA
+(seed_driver_current_error_pct), which no row gates.
 
 The DC method carries the nominal pad edge, which does not hold for a seed whose predriver
 swing collapses: seed 4 at ff_hot read 8.768 dB by it against 8.300 dB in its own pad transient

@@ -174,7 +174,7 @@ limits, lists the leaf blocks as cells and runs eight command benches through
 | cal_loop | termcal through d_cosim (Icarus) on the transistor replica, divider and comparator with the 600 ohm reference, from cal_enable low, nominal comparator, and the model's calibration at the same corner | cal_loop_term_error_pct, cal_loop_code_error |
 | lane | the block benches that the model needs (the launch path twice, the second with vdd 10 mV up), the logic on the model for both codes, then one transistor run of the whole lane with PRBS7 through the channel: 127 counted bits at the model's code, then 127 at the lowest code reaching 6 dB at the pad; the model once more on the lane's own bits and window, and the AMI model on the model's channel | lane_bits, lane_errors, eye_height_mv, eye_width_ui, energy_pj_per_bit, model_height_error_pct, model_width_error_pct (the model on the lane's bits and window against the transistors), stat_eye_width_ui, supply_ripple_mvpp, and ami_height_error_pct and ami_width_error_pct, printed |
 | mismatch_timing | the serializer's clock-to-d against the d budget (the bench fails outside it), the phase buffers, main mux and main predriver over a few UI, and the retimer's setup and hold with d at the budget's two ends and clk2g and the sampling phase from phase buffers, nominal and over 16 seeds | serializer_d_earliest_ps, serializer_d_latest_ps, pre_eye_width_lost_ps, rt_setup_margin_ps, rt_hold_margin_ps, phase_spacing_error_nominal_ps |
-| mismatch_driver | the driver's currents at every code and data state in one DC sweep, the termination legs and the replica, nominal and over 16 seeds, with nominal pad transients at codes 0, 16 and 20 and the seeds' own pad transients at codes 0 and 20 on the three worst seeds | seed_deemph_max_db, seed_deemph_step_db, seed_deemph_reversals, seed_launch_swing_vppd, seed_term_error_pct, seed_data_state_difference_pct |
+| mismatch_driver | the driver's currents at every code and data state in one DC sweep, the termination legs and the replica, nominal and over 16 seeds, with nominal pad transients at codes 0, 16 and 20 and the seeds' own pad transients at codes 0 and 20 on the three worst seeds | seed_deemph_max_db, seed_deemph_step_db, seed_deemph_reversals, seed_launch_swing_vppd, seed_term_error_pct, seed_data_state_difference_pct, and seed_driver_current_error_pct, printed |
 | mismatch_bias | the bias block's replica loops, nominal and over 16 seeds | bias_pre_room_mv, bias_mux_room_mv, bias_pre_error_mv, bias_mux_error_mv |
 | logic | once: the logic bench around the model, the Icarus logic bench and the Icarus reset test, failing on any assertion error line | failures, cases, reset_unknown_bits, and the measured waits for information |
 | flow | once: `flow/run_flow`, the logic and the serializer through the kit's stock OpenROAD flow, timed after routing at its slow and fast library corners with a 5% derate | setup_slack_ns, hold_slack_ns, route_violations |
