@@ -205,6 +205,49 @@ Current-mode path
   compensated. The chain was taken out again and the earlier mirror restored, with the
   steering switches kept at 64 fins. The driver current row stands in ``signoff/pending`` with
   the earlier figures (7.41 to 8.80 mA).
+- **Fourth attempt at the driver current: the units copy the reference diode itself.** The
+  driver's local chain is gone (its reference copy under 1-fin cascodes, the stacked PMOS
+  turnaround and the local diode). The bias block's reference diode now runs at the units' 6.25
+  uA a fin, as sixteen single-fin instances for the 100 uA, under a 12-fin cascode at 8.3 uA a
+  fin with its gate at vdd, near the main pair's density, so the diode's drain rests near the
+  main node: 0.238 V against the main node's 0.236 V at ss_cold and 0.254 V against 0.295 V at
+  ff_hot, at code 0 with termination code 71 (one operating point of the driver_dc circuit on
+  5cbfa9a, run outside the benches). nbias_drv reaches the unit gates through a transmission
+  gate on the enable, so neither a copy stage nor a loop stands between the reference and the
+  units. The predriver tails and their replica take the same gate at the same density (240 fins
+  a predriver, 16 in the replica), and the mirror to the mux and amplifier bias doubles its
+  fins. The chain's own 0.4 mA from vdd is saved (the lane's energy at tt is 0.644 pJ/bit
+  against 0.668). From the ideal 100 uA the total at code 0 is 8.044 mA at tt, 7.970 at ss_cold,
+  7.939 at ss_hot, 8.147 at ff_cold and 8.144 at ff_hot (launch bench on 5522651, schematic
+  transistors), at most 1.84% from 8 mA at ff_cold. At the fast corners the main node rests
+  above the diode's drain (41 mV at ff_hot), which leaves the total about 2% high there. In the
+  same runs tail_headroom reads at least 49.3 mV (ss_hot) and pad_impedance at most 4.43%
+  (ss_hot, 3.76% before, since the total there rose from 7.50 to 7.94 mA). The lane at every
+  corner on the same commit held every lane row with no drift of the pad swing over the run: the
+  pad's peak-to-peak differential voltage rose by 1.3 to 1.9% from the first 32 UI of the first
+  counted window to its last 32 UI (427.5 to 433.1 mVpp at ss_hot, 448.8 to 457.4 at ff_cold),
+  where the PRBS content differs, and moved by less than 0.5% over the ripple window, against
+  523 down to 418 mVpp at ss_hot in the run of 036c462 (read from the lane waveforms outside the
+  bench). The calibration bench at tt and ss_hot held its rows (bias_wait 2.67 at ss_hot).
+- **The seeded reference moves every unit at once.** With the reference diode and its cascode
+  seeded with the driver in mismatch_driver, the worst seed's total at code 0 is 7.98% from 8 mA
+  at tt, 7.42 at ss_cold, 5.67 at ss_hot, 11.86 at ff_cold and 9.20 at ff_hot (same commit,
+  schematic transistors). The sixteen single-fin devices average their draws to 2.5 mV, and at
+  the unit density the 100 uA reference has no room for more instances, so every unit moves with
+  the reference's own draw. The figure is printed (seed_driver_current_error_pct) and not gated,
+  and every seeded row holds.
+- **The enable switch alone was slow at ss_cold.** A single 4-fin NMOS between nbias_drv and the
+  unit gates had its gate at 0.665 V against a 0.39 V line, about 15 kohm into about 0.7 pF
+  (the unit gates and Cbias), so after an enable step the far-end supply current reached 1% of its final value 25 ns
+  later at ss_cold (enable step on the driver_dc circuit, run outside the benches), against the
+  sequencer's 32 ns. An 8-fin NMOS and PMOS pair brings it to 16.7 ns. What is left is the
+  reference diode recharging the two 500 fF decouplings through their 2 kohm filters.
+- **driver_dc lost an operating point at ff_cold.** With termination code 99 the sweep's
+  operating point at code 8 in the second data state ended with iref at nan after gmin and
+  source stepping (lane bench at ff_cold on 102c38a). The cause inside the iteration was not
+  isolated. The node is fed by the ideal reference, with the cascoded diode as its only path to
+  ground. A node set on iref at 0.33 V, within the corners' 0.31 to 0.39 V, lets every point
+  converge, and the deck now carries it.
 - **Parallel instances alone did not save the crossed offset pair.** With its devices split,
   the ff_hot seeds still read up to 16.8% data-state difference and 0.276 Vppd of seeded swing,
   because the offset left 0.15 V of the 0.25 V predriver swing and the off-side main device

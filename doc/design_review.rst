@@ -247,10 +247,11 @@ the item stands in ``signoff/pending``.
      - The driver current ran from 7.41 to 8.80 mA over the corners, because the copy stages
        worked at unequal drain voltages.
      - serious
-     - Not fixed. A tracking chain (an amplifier holding the local reference at the bias
-       diode's drain voltage, the unit diode under a main-pair replica) held the total within
-       3% at DC, but its loop settled too slowly for the lane and was taken out; the steering
-       switches stay at 64 fins. The row stands in ``signoff/pending`` with its figures.
+     - A tracking chain (an amplifier holding the local reference at the bias diode's drain
+       voltage, the unit diode under a main-pair replica) held the total within 3% at DC, but
+       its loop settled too slowly for the lane and was taken out; the steering switches stay
+       at 64 fins. The fix is the one under S5, where the units copy the reference diode
+       itself.
      - Row driver_current (launch bench, every corner) with tail_headroom.
    * - T6
      - The model's current edge is read from the drain current, faster than the pad.
