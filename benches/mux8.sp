@@ -167,6 +167,29 @@ end
 meas tran mux_tail avg i(vmuxvss) from=2n to=3n
 let mux_tail_ma = mux_tail*1000
 
+* CREEP OVER THE RUN
+* The run of eight zeros holds every branch's data low, so the idle branches load the low side.
+* Each output's creep is its change over the run to the middle of the eighth bit, in % of that
+* level, taken from its own crossing. The mux's is taken from the second bit, because the middle
+* of its first still lies on its edge.
+let pdiff = v(mainp) - v(mainn)
+meas tran pfall when pdiff=0 fall=1 from=$&tfall
+let tmuxfirst = tfall + 1.5*62.5e-12
+let tprefirst = pfall + 0.5*62.5e-12
+let tprelast = pfall + 7.5*62.5e-12
+meas tran mux_first_diff find vdiff at=$&tmuxfirst
+meas tran mux_last_diff find vdiff at=$&tlow
+meas tran pre_first_diff find pdiff at=$&tprefirst
+meas tran pre_last_diff find pdiff at=$&tprelast
+let mux_creep_pct = 100*(mux_last_diff - mux_first_diff)/mux_last_diff
+let pre_creep_pct = 100*(pre_last_diff - pre_first_diff)/pre_last_diff
+let pre_first_mv = -1000*pre_first_diff
+let pre_last_mv = -1000*pre_last_diff
+echo "pre_first_mv = $&pre_first_mv"
+echo "pre_last_mv = $&pre_last_mv"
+echo "mux_creep_pct = $&mux_creep_pct"
+echo "pre_creep_pct = $&pre_creep_pct"
+
 * PAD RIPPLE
 * The run of eight zeros through predriver and driver, from its second bit to its eighth
 let padd = v(padp) - v(padn)

@@ -54,6 +54,11 @@ alter @c.xprers.ccrossn[capacitance]=1e-21
 op
 let pre_mid_v = v(outp)
 echo "pre_mid_v = $&pre_mid_v"
+* load state at the low level, the sinks' current included
+let pre_low_drop_v = v(vdd) - v(loutn)
+let pre_load_low_vdsat_v = @n.xprelow.nloadn0[vdssat]
+echo "pre_low_drop_v = $&pre_low_drop_v"
+echo "pre_load_low_vdsat_v = $&pre_load_low_vdsat_v"
 
 * RESPONSE AND LOAD IMPEDANCE WITH RS
 ac dec 40 10meg 50g

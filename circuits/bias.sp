@@ -76,6 +76,8 @@ Nrepldpre4 replicapre pbias_pre vdd vdd pmos_lvt l=20n nfin=1 asej=0.459f adej=0
 Nrepldpre5 replicapre pbias_pre vdd vdd pmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
 Nrepldpre6 replicapre pbias_pre vdd vdd pmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
 Nrepldpre7 replicapre pbias_pre vdd vdd pmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
+Nrepdiodepre0 replicapre replicapre vdd vdd pmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n $ one fifteenth of the 30-fin diode in 2 fins
+Nrepdiodepre1 replicapre replicapre vdd vdd pmos_lvt l=20n nfin=1 asej=0.459f adej=0.459f psej=34n pdej=34n
 
 * PREDRIVER TARGET
 * vdd less 0.25 V at 0.7 V, a ratio so that rscale cancels
@@ -174,6 +176,8 @@ Nrepupmux reptopmux vdd repmidmux vss nmos_lvt l=20n nfin=13 asej=5.967f adej=5.
 Nrepdatmux replicamux vdd reptopmux vss nmos_lvt l=20n nfin=8 asej=3.672f adej=3.672f psej=68n pdej=68n $ one sixteenth of the data device
 Nrepldmux0 replicamux pbias_mux vdd vdd pmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n $ one sixteenth of the load
 Nrepldmux1 replicamux pbias_mux vdd vdd pmos_lvt l=20n nfin=2 asej=0.918f adej=0.918f psej=34n pdej=34n
+Nrepdiodemux0 replicamux replicamux vdd vdd pmos_lvt l=20n nfin=3 asej=1.377f adej=1.377f psej=34n pdej=34n $ one sixteenth of the 96-fin diode
+Nrepdiodemux1 replicamux replicamux vdd vdd pmos_lvt l=20n nfin=3 asej=1.377f adej=1.377f psej=34n pdej=34n
 
 * MUX TARGET
 * vdd less 0.3 V at 0.7 V, a ratio so that rscale cancels

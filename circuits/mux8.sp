@@ -47,8 +47,10 @@ Nupper7 top7 ph7 mid7 vss nmos_lvt l=20n nfin=208 asej=95.47f adej=95.47f psej=1
 Nlower7 mid7 ph4 tail vss nmos_lvt l=20n nfin=208 asej=95.47f adej=95.47f psej=1.768u pdej=1.768u
 
 * LOADS
-* Four instances a side, to average their threshold offsets.
-Nloadp0 outp pbias vdd vdd pmos_lvt l=20n nfin=16 asej=7.344f adej=7.344f psej=136n pdej=136n $ 0.3 V drop at 0.75 mA in triode over the four, gate set by the replica
+* Four instances a side, to average their threshold offsets. The gate-biased loads are saturated
+* at the low level at every corner but ss_hot, so each output also carries a diode-connected
+* device, whose small-signal resistance stays near its large-signal one over a run.
+Nloadp0 outp pbias vdd vdd pmos_lvt l=20n nfin=16 asej=7.344f adej=7.344f psej=136n pdej=136n $ 0.3 V drop at 0.75 mA shared with the diodes, gate set by the replica
 Nloadp1 outp pbias vdd vdd pmos_lvt l=20n nfin=16 asej=7.344f adej=7.344f psej=136n pdej=136n
 Nloadp2 outp pbias vdd vdd pmos_lvt l=20n nfin=16 asej=7.344f adej=7.344f psej=136n pdej=136n
 Nloadp3 outp pbias vdd vdd pmos_lvt l=20n nfin=16 asej=7.344f adej=7.344f psej=136n pdej=136n
@@ -56,6 +58,14 @@ Nloadn0 outn pbias vdd vdd pmos_lvt l=20n nfin=16 asej=7.344f adej=7.344f psej=1
 Nloadn1 outn pbias vdd vdd pmos_lvt l=20n nfin=16 asej=7.344f adej=7.344f psej=136n pdej=136n
 Nloadn2 outn pbias vdd vdd pmos_lvt l=20n nfin=16 asej=7.344f adej=7.344f psej=136n pdej=136n
 Nloadn3 outn pbias vdd vdd pmos_lvt l=20n nfin=16 asej=7.344f adej=7.344f psej=136n pdej=136n
+Ndiodep0 outp outp vdd vdd pmos_lvt l=20n nfin=24 asej=11.02f adej=11.02f psej=204n pdej=204n $ 96 fins a side for 62 ps at the low level at ss_cold; 128 slowed the replica loop's start-up past half the bias wait at ss_hot
+Ndiodep1 outp outp vdd vdd pmos_lvt l=20n nfin=24 asej=11.02f adej=11.02f psej=204n pdej=204n
+Ndiodep2 outp outp vdd vdd pmos_lvt l=20n nfin=24 asej=11.02f adej=11.02f psej=204n pdej=204n
+Ndiodep3 outp outp vdd vdd pmos_lvt l=20n nfin=24 asej=11.02f adej=11.02f psej=204n pdej=204n
+Ndioden0 outn outn vdd vdd pmos_lvt l=20n nfin=24 asej=11.02f adej=11.02f psej=204n pdej=204n $ matched to Ndiodep
+Ndioden1 outn outn vdd vdd pmos_lvt l=20n nfin=24 asej=11.02f adej=11.02f psej=204n pdej=204n
+Ndioden2 outn outn vdd vdd pmos_lvt l=20n nfin=24 asej=11.02f adej=11.02f psej=204n pdej=204n
+Ndioden3 outn outn vdd vdd pmos_lvt l=20n nfin=24 asej=11.02f adej=11.02f psej=204n pdej=204n
 
 * WIRE LOAD
 Cw_outp outp vss {cwire*cscale}

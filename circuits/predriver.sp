@@ -50,7 +50,10 @@ Roffbottom offbias vss {16k*rscale}
 Coffbias offbias vss {100f*cscale} $ holds the gate against the sinks' Cgd
 
 * ACTIVE-INDUCTOR LOADS
-Nloadp0 outp gatep vdd vdd pmos_lvt l=20n nfin=15 asej=6.885f adej=6.885f psej=136n pdej=136n $ 0.25 V drop at 1.5 mA in triode over the eight, gate 0.11 V at ss_hot to 0.29 V at ff
+* With the offset sinks' current the gate-biased loads saturate at the low level at the fast
+* corners, and the output crept about 20% over a run at ff_hot. A diode-connected device on each
+* output, copied in the replica, holds the low side. It is off at the high level.
+Nloadp0 outp gatep vdd vdd pmos_lvt l=20n nfin=15 asej=6.885f adej=6.885f psej=136n pdej=136n $ 0.25 V drop at 1.5 mA over the eight and the diodes, gate set by the replica
 Nloadp1 outp gatep vdd vdd pmos_lvt l=20n nfin=15 asej=6.885f adej=6.885f psej=136n pdej=136n
 Nloadp2 outp gatep vdd vdd pmos_lvt l=20n nfin=15 asej=6.885f adej=6.885f psej=136n pdej=136n
 Nloadp3 outp gatep vdd vdd pmos_lvt l=20n nfin=15 asej=6.885f adej=6.885f psej=136n pdej=136n
@@ -66,6 +69,10 @@ Nloadn4 outn gaten vdd vdd pmos_lvt l=20n nfin=15 asej=6.885f adej=6.885f psej=1
 Nloadn5 outn gaten vdd vdd pmos_lvt l=20n nfin=15 asej=6.885f adej=6.885f psej=136n pdej=136n
 Nloadn6 outn gaten vdd vdd pmos_lvt l=20n nfin=15 asej=6.885f adej=6.885f psej=136n pdej=136n
 Nloadn7 outn gaten vdd vdd pmos_lvt l=20n nfin=15 asej=6.885f adej=6.885f psej=136n pdej=136n
+Ndiodep0 outp outp vdd vdd pmos_lvt l=20n nfin=15 asej=6.885f adej=6.885f psej=136n pdej=136n $ 30 fins a side, a run's creep 2.4% at ff_hot; 60 fins gave 0.2% but cost 33 mV of swing
+Ndiodep1 outp outp vdd vdd pmos_lvt l=20n nfin=15 asej=6.885f adej=6.885f psej=136n pdej=136n
+Ndioden0 outn outn vdd vdd pmos_lvt l=20n nfin=15 asej=6.885f adej=6.885f psej=136n pdej=136n $ matched to Ndiodep
+Ndioden1 outn outn vdd vdd pmos_lvt l=20n nfin=15 asej=6.885f adej=6.885f psej=136n pdej=136n
 Rgatep gatep pbias {2k*rscale} $ Rs with Cgg and the cross capacitor: zero near 6 GHz, gate recovers in 25 ps
 Rgaten gaten pbias {2k*rscale} $ matched to Rgatep
 

@@ -21,7 +21,8 @@ CODES = mite_bench.CODES
 
 
 def mux_log(midbit="41.5", lowest="-3.25"):
-    lines = ["mux_edge_ps = 26.4", "mux_swing_v = 0.285"]
+    lines = ["mux_edge_ps = 26.4", "mux_swing_v = 0.285", "mux_creep_pct = 2.1", "pre_first_mv = 331.0",
+             "pre_last_mv = 340.2", "pre_creep_pct = 2.7"]
     if midbit is not None:
         lines.append(f"mux_tail_margin_midbit_mv = {midbit}")
     if lowest is not None:
@@ -52,7 +53,9 @@ class Launch(unittest.TestCase):
         def run_deck(name, folder, corner, params=None):
             texts = {"mux8": mux if mux is not None else mux_log(),
                      "pad_impedance": "pad_impedance_error_pct = 4.5\nmain_margin_mv = 40.0\n",
-                     "predriver_ac": "pre_zload_ratio_10g = 1.01\n"}
+                     "predriver_ac": "pre_zload_ratio_10g = 1.01\npre_low_drop_v = 0.40\npre_load_low_vdsat_v = 0.29\n",
+                     "mux8_ac": "mux_low_drop_v = 0.30\nmux_load_vdsat_v = 0.21\nmux_low_r_ohm = 250.0\n"
+                                "mux_low_c_ff = 180.0\nmux_low_tau_ps = 45.0\n"}
             return texts[name]
 
         dc_text = f"tail_margin_mv = {dc_margin}\ni_off_main_ma_n0 = 0.01\n"
