@@ -210,6 +210,35 @@ class SwitchedShare(unittest.TestCase):
         self.assertAlmostEqual(found["slow_share"], share, delta=0.002)
         self.assertLess(found["fit_rms"], 1e-4)
 
+    def test_path_settling_keeps_a_slow_part(self):
+        # the known step above keeps its fit
+        share, tau, slope = 0.19, 232e-12, 0.02e12
+        times = [k * 0.5e-12 for k in range(2001)]
+
+        def level(t):
+            x = t - 200e-12
+            g = min(max(0.5 + slope * x, 0.0), 1.0)
+            if x > 0:
+                g = min(g, 1.0 - share * math.exp(-x / tau))
+            return -0.3 + 0.6 * g
+        found = mite_bench.path_settling(times, [level(t) for t in times])
+        self.assertAlmostEqual(found["slow_share"], share, delta=0.002)
+        self.assertNotIn("settled_at_edge", found)
+
+    def test_path_settling_of_a_fast_edge_has_no_slow_part(self):
+        # two poles of 20 ps from -0.3 V at 200 ps, settled within a UI: the fit takes the edge
+        # for its slow part (a share of 0.62)
+        times = [k * 0.5e-12 for k in range(2001)]
+
+        def level(t):
+            x = max(t - 200e-12, 0.0) / 20e-12
+            return -0.3 + 0.6 * (1.0 - (1.0 + x) * math.exp(-x))
+        mux = [level(t) for t in times]
+        self.assertGreaterEqual(mite_bench.mux_settling(times, mux)["slow_share"], 0.5)
+        found = mite_bench.path_settling(times, mux)
+        self.assertEqual(found["slow_share"], 0.0)
+        self.assertEqual(found["settled_at_edge"], 1)
+
     def test_launch_crossings_either_way(self):
         times = [k * 1e-12 for k in range(6)]
         found = mite_bench.crossings(times, [-1.0, 1.0, 1.0, 0.5, -0.5, -1.0])
