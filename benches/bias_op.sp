@@ -59,15 +59,28 @@ let mux_op_v = op1.mux_op_v
 * replica error has grown by room_growth, and its gain is read over the first step.
 * The rail sweeps stop near 70% of the replica tail current, because past the tail current the
 * replica node leaves the supply and the sweep fails to converge at ff_cold. A loop that holds
-* over the whole sweep is given the output's excursion as its room, which is a lower bound.
+* over the whole sweep is given the output's excursion as its room, which is a lower bound. The
+* floor sweeps do the same: with the diode copies the loads rest weaker, and at ff_cold the mux
+* loop held over all 150 uA on one seed.
 dc iforcepre 0 300u $&room_step
 let error = v(xbias.replicapre) - v(xbias.targetpre)
 let growth = abs(error - error[0])
-meas dc pre_floor_v find v(pbias_pre) when growth=$&room_growth cross=1
+let points = length(growth)
+let pre_floor_held = 0
+if points < 300u/$&room_step + 0.5
+  echo "error: pre floor sweep stopped after $&points points"
+end
+if vecmax(growth) < $&room_growth
+  let pre_floor_held = 1
+  let pre_floor_v = v(pbias_pre)[points - 1]
+else
+  meas dc pre_floor_v find v(pbias_pre) when growth=$&room_growth cross=1
+end
 let pre_loop_gain_vv = abs((v(pbias_pre)[1] - v(pbias_pre)[0])/(error[1] - error[0]))
 let pre_room_floor_mv = (pre_op_v - pre_floor_v)*1000
 echo "pre_loop_gain_vv = $&pre_loop_gain_vv"
 echo "pre_room_floor_mv = $&pre_room_floor_mv"
+echo "pre_floor_held = $&pre_floor_held"
 dc iforcepre 0 -$&pre_rail_stop -$&room_step
 let error = v(xbias.replicapre) - v(xbias.targetpre)
 let growth = abs(error - error[0])
@@ -89,11 +102,22 @@ echo "pre_rail_held = $&pre_rail_held"
 dc iforcemux 0 150u $&room_step
 let error = v(xbias.replicamux) - v(xbias.targetmux)
 let growth = abs(error - error[0])
-meas dc mux_floor_v find v(pbias_mux) when growth=$&room_growth cross=1
+let points = length(growth)
+let mux_floor_held = 0
+if points < 150u/$&room_step + 0.5
+  echo "error: mux floor sweep stopped after $&points points"
+end
+if vecmax(growth) < $&room_growth
+  let mux_floor_held = 1
+  let mux_floor_v = v(pbias_mux)[points - 1]
+else
+  meas dc mux_floor_v find v(pbias_mux) when growth=$&room_growth cross=1
+end
 let mux_loop_gain_vv = abs((v(pbias_mux)[1] - v(pbias_mux)[0])/(error[1] - error[0]))
 let mux_room_floor_mv = (mux_op_v - mux_floor_v)*1000
 echo "mux_loop_gain_vv = $&mux_loop_gain_vv"
 echo "mux_room_floor_mv = $&mux_room_floor_mv"
+echo "mux_floor_held = $&mux_floor_held"
 dc iforcemux 0 -$&mux_rail_stop -$&room_step
 let error = v(xbias.replicamux) - v(xbias.targetmux)
 let growth = abs(error - error[0])

@@ -50,9 +50,10 @@ Roffbottom offbias vss {16k*rscale}
 Coffbias offbias vss {100f*cscale} $ holds the gate against the sinks' Cgd
 
 * ACTIVE-INDUCTOR LOADS
-* With the offset sinks' current the gate-biased loads saturate at the low level at the fast
-* corners, and the output crept about 20% over a run at ff_hot. A diode-connected device on each
-* output, copied in the replica, holds the low side. It is off at the high level.
+* With the offset sinks' current the gate-biased loads are saturated at the low level at tt and
+* the fast corners, and the output crept about 20% over a run at ff_hot. A diode-connected
+* device on each output, copied in the replica, holds the low side there. It is off at the high
+* level.
 Nloadp0 outp gatep vdd vdd pmos_lvt l=20n nfin=15 asej=6.885f adej=6.885f psej=136n pdej=136n $ 0.25 V drop at 1.5 mA over the eight and the diodes, gate set by the replica
 Nloadp1 outp gatep vdd vdd pmos_lvt l=20n nfin=15 asej=6.885f adej=6.885f psej=136n pdej=136n
 Nloadp2 outp gatep vdd vdd pmos_lvt l=20n nfin=15 asej=6.885f adej=6.885f psej=136n pdej=136n
