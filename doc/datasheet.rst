@@ -546,7 +546,7 @@ Every item left open in ``signoff/pending`` after that run, with its reason:
 - ``crossed_rerun``: the crossed-corner record (doc/crossed_corners.rst) was run again on the final netlists with scripts/crossed.py --jobs 4: driver_dc did not run at x_ss_cold_r08 (ngspice exit 1; it runs at ss_cold), replica_room reads 23.24 mV at ss_hot (listed above) and the termination switch 16.78% at x_ss_hot_r08 (crossed_term_switch); the driver_dc failure at x_ss_cold_r08 is not mended
 - ``model_edge``: the aim of 8% on model_eye_height is missed at ff_cold: in the sign-off run of 4a4b2a3 (schematic transistors, 127 counted bits, the model on the lane's own bits and window) the model stands 6.17% from the transistors at tt, 1.88% at ss_cold, 2.20% at ss_hot, 10.71% at ff_cold (162.4 against 146.7 mV at code 11) and 5.90% at ff_hot; at ff_cold the transistor lane loses 3.8 mV from code 12 to code 11 while the model keeps 162 mV, and the cause was not found; the eight mux branches' own amplitudes (about 1 mV either way at the pad) are not in the model
 - ``divider_offset``: with the comparator clocking, the reference divider settles 0.36 to 0.92 mV above the replica_ref_v of the DC replica bench (0.5 to 0.8 of a code, calibration benches of 142633d, schematic transistors); the model adds the measured excess to the DC level, so this offset is not in the model's calibration; the loop closed on transistors lands on the model's code at tt and ss_hot (cal_loop on 7697435)
-- ``predriver_sink_replica``: the predriver's offset sinks (8 x 15 fins a side, gate at 0.40 vdd) are not copied in the bias block's predriver replica, so the replica regulates the load for the tail alone and the predriver swing sits above its 0.25 V target (0.37 V at ff_hot from benches/driver_dc.sp on the netlist of 5cb767f, schematic transistors); the sinks also add about 1 mA at tt to the supply; a sink copy in the replica half-cell is not built
+- ``predriver_sink_replica``: the predriver's offset sinks (8 x 15 fins a side, gate at 0.40 vdd) are not copied in the bias block's predriver replica, so the replica regulates the load for the tail alone and the predriver swing sits above its 0.25 V target (0.37 V at ff_hot from benches/driver_dc.sp on the netlist of 5cb767f, and 0.324 V at the eighth bit of a run in benches/mux8.sp at ff_hot on aa309ad with the diode-connected devices beside the loads, schematic transistors); the sinks also add about 1 mA at tt to the supply; a sink copy in the replica half-cell is not built
 - ``mite:spec:driver_current``: the driver's local bias chain is the mirror of the earlier netlist, so from the ideal 100 uA the total at code 0 is 8.03 mA at tt, 7.41 at ss_cold, 7.50 at ss_hot, 8.42 at ff_cold and 8.80 at ff_hot in the run of 28dcedd (up to 10% from 8 mA, row 5%), with the steering switches now 64 fins; three attempts are recorded in the design notes: a wide-swing PMOS cascode (3 to 9% high at ff_hot), an amplifier holding the reference's cascode at the unit gate line (4% low at ff_hot), and an amplifier holding it at nbias with a main-pair replica under the unit diode, which held the total within 3% in driver_dc but whose 2 pF loop settled so slowly that the lane's pad swing drifted over its run (sign-off run of 036c462: eye 86 mV at tt and model_eye_height 93% off), so that chain was taken out again
 - ``logic_wait_parameters``: the logic bench measures every wait in cycles and checks it against the logic's own parameters, so a wait cut in its comparison fails (planted copies in tests/cases/rtl/, tests/test_logic_waits.py), but a cut of DriverSettleCycles or CalTimeoutCycles in its parameter passes, because no transistor row holds the driver's settling or the time-out; the bias and reference waits are held by bias_wait and cal_wait
 - ``flow_reset_bound``: rst_n has no input delay and a false path to both flops of each reset synchroniser, so the flow's check_setup warns of one input port without an input delay at both corners (flow run of 110615a); the kit's timing guidance for asynchronous inputs (signoff help timing) keeps a bound with set_max_delay -ignore_clock_latency and set_false_path -hold, which is not written

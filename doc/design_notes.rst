@@ -1340,3 +1340,236 @@ iterations; the serializer bench alone took 223 to 266 CPU s of it. The serializ
 clk2g through 100 ohm. With the lane's phase buffer driving the pin, the pin-clocked path read
 30.4 ps at ff_cold against 32.1 ps on a trial deck with the bench's source, so the lane's d may
 change about 2 ps earlier than the bench's.
+
+Mux and predriver loads at the low level
+----------------------------------------
+
+The gate-biased PMOS loads of the mux carry the whole tail at 0.3 V of drop, and at the low level
+they were saturated at ff_hot, ff_cold and ss_cold, so their small-signal resistance was 908 to
+1389 ohm and the low side settled in three to four UI. Each mux output now also carries a
+diode-connected PMOS of 96 fins (four of 24) beside its loads, and the mux replica in the bias
+block carries a 6-fin copy (two of 3), one sixteenth as the rest of the replica, so the loop
+still holds 0.3 V. The predriver's loads carry the offset sinks' current on top of the tail, so
+at the low level they were saturated at ff_hot (0.458 V against a Vdsat of 0.286 V) and its
+output crept over a run. Each predriver output now carries a 30-fin diode-connected PMOS (two of
+15) and the predriver replica a 2-fin copy (one fifteenth). Both diodes are off at the high
+level.
+
+The project row mux_settling holds the mux output's time constant at its low level at 65 ps or
+less. ``benches/mux8_ac.sp`` holds branch 3 on with every data bit at one, so every idle
+branch's data device is on towards the low side, loads the mux with its predriver and driver,
+and takes the time constant from the -3 dB frequency of the low side's impedance. The launch
+bench runs it at every corner, and prints each output's creep over the run of eight zeros in
+``benches/mux8.sp`` (mux_creep_pct from the second bit, since the middle of the first still lies
+on the mux edge, and pre_creep_pct from the first), with the predriver loads' drop and Vdsat at
+the low level from ``benches/predriver_ac.sp``.
+
+- **The 64-fin diode missed the 65 ps row at ss_cold.** With 64 fins and a 4-fin copy the low
+  side read 563 ohm and 139 fF, 78.4 ps, at ss_cold, and 52.1 ps at ff_hot, 59.2 ps at ff_cold,
+  53.2 ps at ss_hot and 60.8 ps at tt (``benches/mux8_ac.sp``, schematic transistors, on the
+  working tree after 2bb663b). The idle branches' data devices pointing low put their drains on
+  the low side, and at ss_cold the diode works below its threshold at 0.285 V. Fix: 96 fins,
+  62.1 ps at ss_cold.
+- **The 128-fin diode slowed the mux loop's start-up past half the bias wait.** With 128 fins
+  and an 8-fin copy the low side read 30.2 to 51.5 ps over the five corners, but from the supply
+  ramp pbias_mux settled in 267.2 ns at ss_hot (``benches/bias_startup.sp``), so the 512 ns
+  bias wait gave 1.92 against the row's 2. The diode copy lowers the replica node's resistance
+  and with it the loop gain, so the loop pulled pbias_mux down to 0.05 V, below its 0.228 V,
+  and climbed back at about 3 uA on the 2 pF pole capacitor. The start-up inverter hardly fired,
+  with its gate at 36 mV at most, because the diode copy holds the replica near 0.31 V while the
+  loads are off. 96 fins settled in 243.2 ns there and 64 fins in 200.2 ns. Fix: 96 fins,
+  with bias_wait at 2.105 at ss_hot (calibration bench on aa309ad). The predriver's 2-fin copy
+  moved pbias_pre from 196.4 to 230.1 ns there in the same way. The row holds with 5% to spare,
+  so any further load on the replica nodes needs the loops' compensation looked at.
+- **The mux creep from the first bit read the edge.** Measured from the middle of the first
+  bit, the mux output crept 35.6% over the run with the diodes and 37.2% without them at
+  ff_hot (``benches/mux8.sp``), because half a UI after the crossing the edge is not over. From
+  the second bit it reads 4.4% with the diodes against 19.5% without (247 to 307 mV without,
+  295 to 309 mV with). Fix: mux_creep_pct starts at the second bit.
+- **The predriver crept 6.9% with the mux diodes alone.** At ff_hot the predriver output went
+  from 296 to 370 mV over the run on the netlists of 2bb663b (19.9%), and from 348 to 374 mV
+  (6.9%) with the mux diodes. With 30 diode fins it reads 2.4% at 324 mV, and with 60 fins 0.2%
+  at 291 mV, so 30 fins keep 33 mV more of the driver's gate swing. Fix: 30 fins.
+- **The lane's model stopped at ff_hot.** The launch path's mux output at ff_hot now settles
+  within about a UI, and the fit of a slow part from 0.5 UI took the edge itself for one
+  (share 0.836 at 22 ps), which the model refuses at 0.5 or more. From 1.5 UI the fit found no
+  exponential either: after the edge the output moves only with the branch hand-over glitches
+  (about 30 to 60 mV a UI). Fix: a fit whose share reaches 0.5 counts the mux as settled at its
+  edge, with no slow part, and what is left stays in the pad step (``path_settling`` in
+  ``scripts/mite_bench``, 58519c8). The other corners' fits are below 0.5 and unchanged.
+- **The bias room sweep failed at ff_cold.** With the diode copies the loads rest weaker, and
+  on seed 4 at ff_cold the mux loop held its replica within 2 mV over the whole 150 uA floor
+  sweep, so the room measure found no crossing and mismatch_bias stopped. Fix: a floor sweep
+  that holds gives the output's excursion as its room, a lower bound, as the rail sweeps already
+  did (``benches/bias_op.sp``, ea1cebf); seeds 4 and 7 at ff_cold hold to the floor.
+
+The figures below are from the launch and calibration benches on aa309ad, the mismatch_bias
+bench on ea1cebf, and the lane bench on aa309ad (tt, ss_cold, ss_hot, ff_cold) and 58519c8
+(ff_hot), each run once at its corner with ``scripts/mite_bench BENCH --corner X`` (schematic
+transistors). The netlists are the same in all three commits, and the change of 58519c8 acts only
+where the mux fit's share reaches 0.5, which at the other four corners it does not. The creep
+is over the run of eight zeros in ``benches/mux8.sp``, in % of the eighth bit's level, so a
+negative value is a first bit above the settled level.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - mux low-side time constant, row at most 65 (ps)
+     - 45.55
+     - 62.06
+     - 43.19
+     - 42.91
+     - 38.45
+   * - mux low-side resistance (ohm) and capacitance (fF)
+     - 250.7, 181.7
+     - 438.1, 141.6
+     - 273.9, 157.7
+     - 198.0, 216.7
+     - 168.6, 228.1
+   * - mux load drop and Vdsat at the low level (V)
+     - 0.300, 0.209
+     - 0.285, 0.218
+     - 0.284, 0.311
+     - 0.315, 0.155
+     - 0.313, 0.190
+   * - mux creep from the second bit (%)
+     - 4.59
+     - 7.97
+     - 4.55
+     - 4.13
+     - 4.36
+   * - predriver first and eighth bit (mV)
+     - 325.3, 295.8
+     - 303.5, 250.0
+     - 256.4, 253.5
+     - 358.4, 333.6
+     - 316.7, 324.4
+   * - predriver creep (%)
+     - -9.96
+     - -21.38
+     - -1.12
+     - -7.42
+     - 2.37
+   * - predriver load drop and Vdsat at the low level (V)
+     - 0.319, 0.266
+     - 0.256, 0.266
+     - 0.280, 0.419
+     - 0.359, 0.191
+     - 0.397, 0.277
+   * - predriver_load_rises (ratio)
+     - 1.078
+     - 1.058
+     - 1.054
+     - 1.082
+     - 1.182
+   * - tail_headroom (mV)
+     - 140.5
+     - 99.0
+     - 49.4
+     - 197.2
+     - 120.6
+   * - pbias_mux settling from the supply ramp (ns)
+     - 157.6
+     - 177.9
+     - 243.3
+     - 109.7
+     - 127.5
+   * - bias_wait (ratio)
+     - 3.248
+     - 2.878
+     - 2.105
+     - 4.669
+     - 4.016
+   * - bias_mux_room and bias_pre_room (mV)
+     - 117.7, 139.8
+     - 116.2, 116.3
+     - 127.1, 41.8
+     - 75.2, 95.2
+     - 145.8, 148.4
+
+The predriver's first bit stands 7 to 21% above its settled level at tt, ss_cold and ff_cold.
+That is the active inductor's peaking, sized to stay above Cgd at ff, and not a creep; at
+ss_cold it read -23.6% on the netlists of 2bb663b as well, so the diodes did not cause it, and
+it is left as it is. Against the netlists of 2bb663b at ff_hot the diodes moved the mux 10 to
+90% edge in ``benches/mux8.sp`` from 29.8 to 34.9 ps, the on-side main device's margin from
+24.3 to 13.9 mV, pad_impedance from 2.79 to 3.39%, driver_current from 10.70 to 11.19% and the
+DC tail margin from 72.2 to 120.6 mV, because the predriver's low level now sits higher.
+
+The lane at each corner from the same runs (schematic transistors and the link model). Every
+lane row holds: no errors in either window, the slow corners' eye above 60 mV and 0.55 UI, the
+energy at tt under 2.4 pJ/bit, the ripple under 20 mVpp and the model within 20% of the
+transistors. The fast corners' eye widths rose from 0.736 and 0.744 UI in the sign-off run of
+ae2c3b3 to 0.752 and 0.760 UI, short of the 0.82 UI aimed at; the mux now settles within about
+a UI there, and what is left of the width was not traced in this work. At ss_cold the width
+fell from 0.816 to 0.800 UI, and at tt and ss_hot it rose by 0.008 UI. That run carried the
+kit-cell d path since taken out, so the comparison is not of the mux change alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - errors, first and ripple window (of 127 bits each)
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - eye height (mV)
+     - 140.5
+     - 136.0
+     - 129.7
+     - 143.3
+     - 144.8
+   * - eye width (UI)
+     - 0.784
+     - 0.800
+     - 0.792
+     - 0.752
+     - 0.760
+   * - energy (pJ/bit)
+     - 0.668
+     - 0.582
+     - 0.638
+     - 0.731
+     - 0.828
+   * - supply ripple (mVpp)
+     - 4.45
+     - 4.95
+     - 3.92
+     - 5.06
+     - 4.95
+   * - model against transistors, height and width (%)
+     - 9.78, 3.06
+     - 4.36, 0.00
+     - 3.61, 2.02
+     - 17.05, 7.45
+     - 14.55, 11.58
+   * - statistical eye width at 1e-12 (UI, model)
+     - 0.730
+     - 0.734
+     - 0.720
+     - 0.733
+     - 0.754
+   * - mux fit: share and time constant (ps)
+     - 0.438, 28
+     - 0.182, 76
+     - 0.354, 32
+     - 0.425, 26
+     - settled at the edge
+   * - lane bench CPU (s)
+     - 1354
+     - 1423
+     - 1256
+     - 1468
+     - 1341

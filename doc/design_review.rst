@@ -6,8 +6,8 @@ architecture and the specification added two cases (A1, A2). The first lane was 
 netlists and waveforms (L1 to L7), and the plan for the logic, the model, the corners and the
 views was read again (P1 to P5). The trained lane at the corners was read again (T1 to T10),
 and the plan for its repair after it (E1 to E5). The signed-off lane, its logic and its views
-were read once more (S1 to S11), and the rows below hold the four of those that concern the
-logic and its timing (S1, S2, S3 and S7) and the lane's start (S10); their rows name the benches and rows that
+were read once more (S1 to S11), and the rows below hold those that concern the
+logic and its timing (S1, S2, S3 and S7), the mux and predriver settling (S4) and the lane's start (S10); their rows name the benches and rows that
 cover them, and the sign-off run of 036c462 ran those benches at every corner. A review of the
 chip from power-up added C1 to C3, the routed d path, the clock port and the logic benches' waits. This table holds
 every finding,
@@ -348,6 +348,22 @@ the item stands in ``signoff/pending``.
      - moderate
      - A false path from rst_n to the synchronisers in place of its input delay.
      - flow_setup, which now rests on the worst synchronous path.
+   * - S4
+     - The mux loads were saturated at the low level at ff_hot, ff_cold and ss_cold, so the
+       low side's time constant was 83 to 254 ps and the output climbed from 179 to 310 mV over
+       eight ones. The predriver's loads were saturated at the low level at ff_hot with the
+       offset sinks' current, and its output crept from 295 to 359 mV over a run.
+     - serious
+     - A diode-connected PMOS beside the gate-biased loads of each mux output (96 fins) and
+       of each predriver output (30 fins), each copied at its replica's ratio in the bias
+       block, so the loops still hold 0.3 V and 0.25 V.
+     - The project's row mux_settling, from an AC run of the mux loaded by its predriver with
+       every idle branch's data on the low side (``benches/mux8_ac.sp`` in the launch bench at
+       every corner), with tail_headroom, bias_mux_room and bias_wait; the launch bench prints
+       each output's creep over a run of eight (pre_creep_pct, mux_creep_pct), and
+       predriver_load_rises still holds. Run at every corner: the launch and calibration benches
+       on aa309ad, mismatch_bias on ea1cebf and the lane (design notes, mux and predriver loads
+       at the low level).
    * - S7
      - The wait rows read the parameters' text, Icarus exited 0 on $error, a recalibration
        kept cal_done, a TERM override during a calibration was overwritten and a start_cal
