@@ -1407,7 +1407,8 @@ The figures below are from the launch and calibration benches on aa309ad, the mi
 bench on ea1cebf, and the lane bench on aa309ad (tt, ss_cold, ss_hot, ff_cold) and 58519c8
 (ff_hot), each run once at its corner with ``scripts/mite_bench BENCH --corner X`` (schematic
 transistors). The netlists are the same in all three commits, and the change of 58519c8 acts only
-where the mux fit's share reaches 0.5, which at the other four corners it does not. The creep
+where the mux fit's share reaches 0.5, which at the other four corners it does not. The launch
+and calibration benches run again at every corner on 5c5564a printed the same figures. The creep
 is over the run of eight zeros in ``benches/mux8.sp``, in % of the eighth bit's level, so a
 negative value is a first bit above the settled level.
 

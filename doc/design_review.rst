@@ -362,7 +362,7 @@ the item stands in ``signoff/pending``.
        every corner), with tail_headroom, bias_mux_room and bias_wait; the launch bench prints
        each output's creep over a run of eight (pre_creep_pct, mux_creep_pct), and
        predriver_load_rises still holds. Run at every corner: the launch and calibration benches
-       on aa309ad, mismatch_bias on ea1cebf and the lane (design notes, mux and predriver loads
+       on aa309ad and 5c5564a, mismatch_bias on ea1cebf and the lane (design notes, mux and predriver loads
        at the low level).
    * - S7
      - The wait rows read the parameters' text, Icarus exited 0 on $error, a recalibration
