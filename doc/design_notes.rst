@@ -1415,6 +1415,7 @@ counts from the budget's 40 ps, so with d at 30.7 ps at ff_cold about 103 ps of 
   rewritten for the kit-cell constraints (the old patch applied only with fuzz). Its copy missed
   setup by 488.5 ps in the flow run of b4ca7c5 with the patch, and by 465.9 ps on the
   pin-clocked path (flow run of a copy of 392cc3d with the patch, outside sign-off).
+
 Mux and predriver loads at the low level
 ----------------------------------------
 
