@@ -933,7 +933,11 @@ The d pins' budget in the flow
 - **With the d registers on the pin, the reset's input delay failed setup.** rst_n, timed on
   clk500 with 150 ps, reached shift[2] 28.8 ps late at the slow corner (flow run of 8984f1a).
   With the two-flop reset synchronisers, rst_n has no input delay and a false path to the
-  synchronisers' flops, which it clears both.
+  synchronisers' flops, which it clears both. That left rst_n with no input delay, which check_setup
+  reported at both corners. rst_n now has an input delay of 0 on clk2g, a maximum delay of one
+  clk2g period to the synchronisers' flops with the clock latency ignored, and no hold check
+  (flow run of the working tree after 2bb663b's merges: 490.2 ps of slack on the bound at the
+  slow corner, check_setup clean of it).
 - **comp_out missed hold against the comparator's clock.** The comparator samples on the
   divider's own output, ahead of the clk500 buffer and tree. Counted from there with a
   minimum of 0, comp_out missed hold by 18.7 ps at the fast corner on the layout of 86ddbb0.

@@ -30,8 +30,11 @@ set_load 4 [all_outputs]
 set slow [at_mean_arrival clk500]
 
 # rst_n is asserted at any time and released through a two-flop synchroniser in each clock
-# domain, so it has no input delay. It clears both flops of each synchroniser.
-set_false_path -from [get_ports rst_n] -to [get_cells *reset_sync_q*]
+# domain, which it clears. Its arrival at both flops of each synchroniser is bounded to one
+# clk2g period, and it has no hold check, since its release is resynchronised.
+set_input_delay 0 -clock clk2g [get_ports rst_n]
+set_max_delay -ignore_clock_latency $clk2g_period -from [get_ports rst_n] -to [get_cells *reset_sync_q*]
+set_false_path -hold -from [get_ports rst_n] -to [get_cells *reset_sync_q*]
 
 set controls [get_ports {driver_enable deemph_code[*] term_code[*] cal_enable comp_swap}]
 set_output_delay {*}$slow -max 800 $controls

@@ -307,7 +307,8 @@ from repair, lifts the registers off the pin while the tree is built and checks 
 connection after it. The same budget file holds the wire loads that the serializer's netlist
 puts on the d path's nets (3.0 fF on the registers' clock net, 0.3 fF on each register output
 and d port), and `run_flow` prints each routed net's extracted capacitance and the room left
-(row flow_d_path_load). rst_n has a false path to the two reset synchronisers. comp_out, the
+(row flow_d_path_load). rst_n must reach both flops of the two reset synchronisers within one
+clk2g period and has no hold check. comp_out, the
 host's inputs and rdata are timed against the clock at the clk500 port. `run_flow` prints each
 d group's earliest and latest change after the pin at both corners and comp_out's hold slack at
 the fast corner.
