@@ -347,7 +347,8 @@ the item stands in ``signoff/pending``.
    * - S3
      - The flow's worst setup slack was rst_n's, an asynchronous input.
      - moderate
-     - A false path from rst_n to the synchronisers in place of its input delay.
+     - A false path from rst_n to the synchronisers in place of its input delay, since replaced
+       by a bound of one clk2g period into them with no hold check.
      - flow_setup, which now rests on the worst synchronous path.
    * - S4
      - The mux loads were saturated at the low level at ff_hot, ff_cold and ss_cold, so the
