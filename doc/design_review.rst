@@ -203,7 +203,8 @@ the item stands in ``signoff/pending``.
        faults aim at calibration and logic.
      - ``signoff/mite.toml``: fault_circuit_model on termination, fault_logic on
        logic_bench, fault_circuit on bias_pre_room of ``mismatch_bias`` (the
-       predriver loop's balance resistor written 20k instead of 200k).
+       predriver loop's balance resistor written 2k instead of 200k; written 20k, as at first,
+       it is no longer caught, see the design notes).
    * - P5
      - Nothing held the sequencer's bias wait.
      - moderate

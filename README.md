@@ -204,7 +204,7 @@ above the routed block's extracted ones).
 Four faults are planted in copies of the project: fault_logic (the swapped search reads the
 comparator without inverting it, caught by the logic bench), fault_circuit_model (the
 replica's base leg copied without its factor of four, caught by the termination row through the
-model's calibration), fault_circuit (the predriver loop's balance resistor written 20k
+model's calibration), fault_circuit (the predriver loop's balance resistor written 2k
 instead of 200k, caught by the room row of the bias loops) and fault_layout (the serializer's
 outputs budgeted on clk500 with the logic's outputs in the flow's constraints, caught by
 flow_setup).
