@@ -36,14 +36,14 @@ serializer divider --> clk500 buffer --> clk500 pin (cal_comparator, host, logic
 
 ## Results
 
-The table below is made by `scripts/results_table.py` from the sign-off run of ae2c3b3 on this
-machine's 8 cores, whose serializer d path and d budget were taken out after it (see the table's
-first line), and the same script writes it into the datasheet
+The table below is made by `scripts/results_table.py` from the sign-off run of 224ecee on this
+machine's 8 cores (schematic transistors, the flow on the routed layout), and the same script
+writes it into the datasheet
 (`doc/datasheet.rst`) with the open items. `signoff/pending` holds every row and block not yet
 met or built, with its figures.
 
 <!-- results:begin -->
-Figures from the sign-off run of commit ae2c3b3 (`.ci/run` on a fresh clone, 2026-12-23), which ended SIGNOFF OPEN with driver_current its one open row; that commit carried a kit-cell d path with the d budget's late edge at 180 ps, which was taken out after the run, so the flow and retimer rows below are those of that d path and not of the present netlist, schematic transistor simulation in ngspice and the link model, as
+Figures from the sign-off run of 224ecee (a fresh clone on this machine's 8 cores; its fault stage failed on the planted circuit slip, replaced in 3425a2b), schematic transistor simulation in ngspice and the link model, as
 the last column says. The worst corner is shown. A row marked not built stands in
 `signoff/pending`.
 
@@ -52,44 +52,48 @@ the last column says. The worst corner is shown. A row marked not built stands i
 | prbs_typical | PRBS7 through pads and channel, errors at the far-end slicer, transistors | 0 errors | at most 0 | tt | transistors |
 | prbs_corners | PRBS7 through pads and channel, errors at the far-end slicer, transistors | 0 errors | at most 0 | every corner | transistors |
 | prbs_bits | bits compared at the far-end slicer in one lane run, transistors | 127 bits | at least 127 | every corner | transistors |
-| eye_height | far-end differential eye height at the chosen de-emphasis, transistors | 130 mV | at least 60 | ss_hot | transistors |
+| eye_height | far-end differential eye height at the chosen de-emphasis, transistors | 134 mV | at least 60 | ss_hot | transistors |
 | eye_width | far-end differential eye width at the chosen de-emphasis, transistors | 0.784 UI | at least 0.55 | ss_hot | transistors |
-| energy | energy per bit of the lane with its phase buffers, transistors | 0.668 pJ/bit | at most 2.4 | tt | transistors |
-| ripple | die supply ripple while sending PRBS7 at 6 dB de-emphasis, transistors | 4.96 mVpp | at most 20 | ss_cold | transistors |
-| launch_swing | launch swing at the pad into the bench load at 0 dB de-emphasis, transistors | 0.37 Vppd | at least 0.3 | ss_hot | transistors |
-| deemphasis_range | largest de-emphasis at the pad, transistors | 8.03 dB | at least 6 | ss_hot | transistors |
-| deemphasis_step | largest step between adjacent de-emphasis codes at the pad, transistors | 0.653 dB | at most 1.0 | ff_cold | transistors |
+| energy | energy per bit of the lane with its phase buffers, transistors | 0.645 pJ/bit | at most 2.4 | tt | transistors |
+| ripple | die supply ripple while sending PRBS7 at 6 dB de-emphasis, transistors | 5.68 mVpp | at most 20 | ff_cold | transistors |
+| launch_swing | launch swing at the pad into the bench load at 0 dB de-emphasis, transistors | 0.385 Vppd | at least 0.3 | ss_hot | transistors |
+| deemphasis_range | largest de-emphasis at the pad, transistors | 7.97 dB | at least 6 | ss_hot | transistors |
+| deemphasis_step | largest step between adjacent de-emphasis codes at the pad, transistors | 0.656 dB | at most 1.0 | ff_cold | transistors |
 | deemphasis_monotonic | de-emphasis steps that do not increase, transistors | 0 steps | at most 0 | every corner | transistors |
 | termination | worst termination error from 50 ohm after calibration, at the pad's high and low data levels and over the comparator seeds, transistors | 1.02 % | at most 8 | ss_hot | transistors |
-| model_eye_height | model against transistors on far-end eye height | 10.6 % | at most 20 | ff_cold | model against transistors |
-| model_eye_width | model against transistors on far-end eye width | 4.3 % | at most 20 | ff_hot | model against transistors |
-| statistical_eye_width | estimated far-end eye width at 1e-12 from the model, with its stated random jitter and supply noise | 0.685 UI | at least 0.35 (stretch) | ff_hot | model, estimate |
+| model_eye_height | model against transistors on far-end eye height | 15.8 % | at most 20 | ff_cold | model against transistors |
+| model_eye_width | model against transistors on far-end eye width | 11.6 % | at most 20 | ff_hot | model against transistors |
+| statistical_eye_width | estimated far-end eye width at 1e-12 from the model, with its stated random jitter and supply noise | 0.704 UI | at least 0.35 (stretch) | ss_hot | model, estimate |
 | logic_bench | self-checking logic bench around the model | 0 failures | at most 0 | tt | logic on the model, Icarus |
 | logic_cases | cases run by the logic bench, one of them a calibration that cannot succeed | 78 cases | at least 2 | tt | logic on the model, Icarus |
 | logic_reset | output bits unknown after reset in Icarus | 0 bits | at most 0 | tt | logic on the model, Icarus |
-| flow_setup | worst setup slack of the routed logic at the slow and fast corners with 5% derate | 0.0065 ns | at least 0 | tt | routed logic, OpenROAD flow at its slow and fast libraries |
-| flow_hold | worst hold slack of the routed logic at the slow and fast corners with 5% derate | 0.0228 ns | at least 0 | tt | routed logic, OpenROAD flow at its slow and fast libraries |
+| flow_setup | worst setup slack of the routed logic at the slow and fast corners with 5% derate | 0.006 ns | at least 0 | tt | routed logic, OpenROAD flow at its slow and fast libraries |
+| flow_hold | worst hold slack of the routed logic at the slow and fast corners with 5% derate | 0.01 ns | at least 0 | tt | routed logic, OpenROAD flow at its slow and fast libraries |
 | flow_routing | violations left after detailed routing of the logic | 0 violations | at most 0 | tt | routed logic, OpenROAD flow at its slow and fast libraries |
-| predriver_load_rises | predriver load impedance at 10 GHz over DC, transistors | 1.05 ratio | at least 1.0 | ss_hot | transistors |
-| pad_impedance | pad impedance with the driver on, both states, at the lowest level of a 7-bit run at code 0, from 50 ohm, transistors | 3.76 % | at most 8 | ss_hot | transistors |
-| tail_headroom | smallest Vds above Vdsat of every driver and predriver tail unit, every code and data state at DC, and of the mux tails at mid-bit in the mux transient, transistors | 47 mV | at least 30 | ss_hot | transistors |
-| driver_current | total driver current at code 0 from the ideal 100 uA reference, error from 8 mA, transistors | 10.7 % | at most 5 | ff_hot | transistors |
-| bias_wait | sequencer bias wait over the bias block's worst settling time from a supply ramp, transistors | 2.61 ratio | at least 2 | ss_hot | transistors |
+| predriver_load_rises | predriver load impedance at 10 GHz over DC, transistors | 1.06 ratio | at least 1.0 | ss_hot | transistors |
+| pad_impedance | pad impedance with the driver on, both states, at the lowest level of a 7-bit run at code 0, from 50 ohm, transistors | 4.63 % | at most 8 | ss_hot | transistors |
+| mux_settling | time constant of the mux output at its low level with every idle branch's data pointing low, from the -3 dB frequency of its impedance in an AC run of the mux loaded by its predriver and driver, transistors | 63.5 ps | at most 65 | ss_cold | transistors |
+| tail_headroom | smallest Vds above Vdsat of every driver and predriver tail unit, every code and data state at DC, and of the mux tails at mid-bit in the mux transient, transistors | 49.4 mV | at least 30 | ss_hot | transistors |
+| driver_current | total driver current at code 0 from the ideal 100 uA reference, error from 8 mA, transistors | 2.25 % | at most 5 | ff_hot | transistors |
+| bias_wait | sequencer bias wait over the bias block's worst settling time from a supply ramp, transistors | 2.23 ratio | at least 2 | ss_hot | transistors |
 | cal_wait | termcal's reference wait over the divider's settling from enable to a quarter of a code at the comparator, transistors | 3.16 ratio | at least 2 | ss_hot | transistors |
-| mismatch_eye_width | eye width at the predriver output lost to mismatch on the phase buffers, main mux and main predriver, worst seed against nominal; the far-end eye row's 0.55 UI against the nominal far-end width of 0.800 UI at ss_hot in the sign-off run of commit 28dcedd (schematic transistors) leaves (0.800 - 0.55) x 62.5 ps = 15.6 ps, transistors | 8.71 ps | at most 15.6 | ss_cold | transistors |
-| mismatch_retimer_setup | retimer setup margin beyond the d budget's latest change after clk2g at the serializer's clock pin, clk2g and the sampling phase from phase buffers, worst seed, bit group and captured bit, transistors | 37.9 ps | at least 0 | ss_hot | transistors |
-| mismatch_retimer_hold | retimer hold margin ahead of the d budget's earliest change after clk2g at the serializer's clock pin, clk2g and the sampling phase from phase buffers, worst seed, bit group and captured bit, transistors | 111 ps | at least 0 | ff_hot | transistors |
-| phase_spacing | largest departure of adjacent phase edges at the mux from 62.5 ps with no mismatch, transistors | 0.0778 ps | at most 2 | ss_hot | transistors |
-| seed_deemphasis_range | de-emphasis at code 20, worst seed, the worse of the nominal pad transient plus each seed's change in the DC unit currents and, on the three worst seeds of that screen, the seed's own pad transient, transistors | 7.66 dB | at least 6 | ss_hot | transistors |
-| seed_deemphasis_step | largest de-emphasis step over codes 0 to 20, worst seed, nominal pad transients plus each seed's DC change, moved onto the seed's own pad transients at codes 0 and 20 on the three worst seeds where that is worse, transistors | 0.893 dB | at most 1 | ff_cold | transistors |
+| mismatch_eye_width | eye width at the predriver output lost to mismatch on the phase buffers, main mux and main predriver, worst seed against nominal; the far-end eye row's 0.55 UI against the nominal far-end width of 0.800 UI at ss_hot in the sign-off run of commit 28dcedd (schematic transistors) leaves (0.800 - 0.55) x 62.5 ps = 15.6 ps, transistors | 4.09 ps | at most 15.6 | ss_cold | transistors |
+| mismatch_retimer_setup | retimer setup margin beyond the d budget's latest change after clk2g at the serializer's clock pin, clk2g and the sampling phase from phase buffers, worst seed, bit group and captured bit, transistors | 76.6 ps | at least 0 | ss_hot | transistors |
+| mismatch_retimer_hold | retimer hold margin ahead of the d budget's earliest change after clk2g at the serializer's clock pin, clk2g and the sampling phase from phase buffers, worst seed, bit group and captured bit, transistors | 112 ps | at least 0 | ff_hot | transistors |
+| phase_spacing | largest departure of adjacent phase edges at the mux from 62.5 ps with no mismatch, transistors | 0.0814 ps | at most 2 | ss_hot | transistors |
+| seed_deemphasis_range | de-emphasis at code 20, worst seed, the worse of the nominal pad transient plus each seed's change in the DC unit currents and, on the three worst seeds of that screen, the seed's own pad transient, transistors | 7.41 dB | at least 6 | ff_cold | transistors |
+| seed_deemphasis_step | largest de-emphasis step over codes 0 to 20, worst seed, nominal pad transients plus each seed's DC change, moved onto the seed's own pad transients at codes 0 and 20 on the three worst seeds where that is worse, transistors | 0.839 dB | at most 1 | ff_cold | transistors |
 | seed_deemphasis_monotonic | de-emphasis reversals over codes 0 to 20, worst seed, transistors | 0 steps | at most 0 | every corner | transistors |
-| seed_launch_swing | launch swing at code 0, worst seed, the worse of the nominal pad swing times each seed's switched DC current over nominal and, on the three worst seeds of that screen, the seed's own pad transient, transistors | 0.344 Vppd | at least 0.3 | ss_cold | transistors |
-| seed_termination | pad legs at the seeded replica's nearest code, high and low data levels, from 50 ohm, worst seed, transistors | 1.55 % | at most 8 | ss_hot | transistors |
-| data_state_difference | difference of the two data states' pad currents in long runs at code 0, in % of the switched current, worst seed, transistors | 2.33 % | at most 5 | ss_hot | transistors |
-| bias_pre_room | room of the predriver replica loop's output before its error grows by 2 mV, worst of nominal and seeds, transistors | 29 mV | at least 20 | ss_hot | transistors |
-| bias_mux_room | room of the mux replica loop's output before its error grows by 2 mV, worst of nominal and seeds, transistors | 25.2 mV | at least 20 | ss_hot | transistors |
+| seed_launch_swing | launch swing at code 0, worst seed, the worse of the nominal pad swing times each seed's switched DC current over nominal and, on the three worst seeds of that screen, the seed's own pad transient, transistors | 0.362 Vppd | at least 0.3 | ss_hot | transistors |
+| seed_termination | pad legs at the seeded replica's nearest code, high and low data levels, from 50 ohm, worst seed, transistors | 1.25 % | at most 8 | ss_hot | transistors |
+| data_state_difference | difference of the two data states' pad currents in long runs at code 0, in % of the switched current, worst seed, transistors | 2.29 % | at most 5 | ss_hot | transistors |
+| bias_pre_room | room of the predriver replica loop's output before its error grows by 2 mV, worst of nominal and seeds, transistors | 56.6 mV | at least 20 | ss_hot | transistors |
+| bias_mux_room | room of the mux replica loop's output before its error grows by 2 mV, worst of nominal and seeds, transistors | 75.5 mV | at least 20 | ff_cold | transistors |
 | cal_loop_termination | pad leg at the code that termcal found through d_cosim on the replica, divider and comparator with the nominal comparator, worst of the high and low data levels, from 50 ohm, transistors | 1.02 % | at most 8 | ss_hot | transistors |
 | cal_loop_code | code found by the loop on transistors against the model's calibration at the same corner, nominal comparator | 1 codes | at most 2 | ss_cold, ff_cold | transistors |
+| serializer_d_early | earliest d change after its own clk2g edge at the serializer's clock pin, every d change of the serializer bench, the netlist that the lane simulates with the routed d path's cells, transistors | 30.7 ps | at least 40 | ff_cold | transistors |
+| serializer_d_late | latest d change after its own clk2g edge at the serializer's clock pin, every d change of the serializer bench, the netlist that the lane simulates with the routed d path's cells, transistors | 53.2 ps | at most 140 | ss_hot | transistors |
+| flow_d_path_load | wire load that the netlist of the serializer bench and the lane puts on each d path net (rtl/serializer_budget.tcl) less the routed block's largest extracted net of the same kind, the smaller of the registers' clock net's and the data nets' room, routed layout | 0.105 fF | at least 0 | tt | routed logic, OpenROAD flow at its slow and fast libraries |
 
 The lane at each corner, from the same run. Each lane run compares 127 bits after its
 lead-in at the chosen code, then steps the de-emphasis code and compares 127 more in its
@@ -103,37 +107,37 @@ its width at 1e-12 is an estimate under those assumptions and the run's determin
 | bits compared | 127 | 127 | 127 | 127 | 127 |
 | bits simulated | 355 | 355 | 355 | 355 | 355 |
 | lead-in (ns) | 4.9 | 4.9 | 4.9 | 4.9 | 4.9 |
-| eye height (mV) | 142 | 138 | 130 | 147 | 146 |
-| eye width (UI) | 0.776 | 0.816 | 0.784 | 0.736 | 0.744 |
-| energy (pJ/bit) | 0.668 | 0.583 | 0.64 | 0.729 | 0.826 |
-| de-emphasis code (model sweep) | 12 | 12 | 13 | 11 | 14 |
+| eye height (mV) | 139 | 144 | 134 | 138 | 134 |
+| eye width (UI) | 0.776 | 0.8 | 0.784 | 0.752 | 0.76 |
+| energy (pJ/bit) | 0.645 | 0.58 | 0.622 | 0.697 | 0.778 |
+| de-emphasis code (model sweep) | 12 | 12 | 13 | 11 | 12 |
 | termination code (logic on the model) | 70 | 43 | 39 | 100 | 99 |
-| model eye height (mV) | 159 | 148 | 139 | 170 | 161 |
-| model eye width (UI) | 0.808 | 0.808 | 0.824 | 0.808 | 0.8 |
-| model eye width with no random jitter or ripple (UI) | 0.84 | 0.84 | 0.848 | 0.84 | 0.84 |
-| model on the lane's bits and window: eye height (mV) | 152 | 141 | 133 | 162 | 155 |
-| model on the lane's bits and window: eye width (UI) | 0.776 | 0.784 | 0.776 | 0.76 | 0.776 |
-| model eye width at 1e-12, estimate (UI) | 0.723 | 0.725 | 0.715 | 0.717 | 0.685 |
+| model eye height (mV) | 159 | 157 | 144 | 167 | 159 |
+| model eye width (UI) | 0.84 | 0.816 | 0.832 | 0.848 | 0.872 |
+| model eye width with no random jitter or ripple (UI) | 0.864 | 0.856 | 0.864 | 0.864 | 0.888 |
+| model on the lane's bits and window: eye height (mV) | 153 | 151 | 139 | 160 | 153 |
+| model on the lane's bits and window: eye width (UI) | 0.808 | 0.792 | 0.792 | 0.808 | 0.848 |
+| model eye width at 1e-12, estimate (UI) | 0.726 | 0.725 | 0.704 | 0.733 | 0.754 |
 | bits run by the model at the chosen code | 1350 | 1350 | 1350 | 1350 | 1350 |
-| CPU s a simulated bit | 3.03 | 3.08 | 2.81 | 5.94 | 3.03 |
-| ripple window: lowest code reaching 6 dB at the pad | 17 | 17 | 17 | 16 | 16 |
-| ripple window: die supply ripple (mVpp) | 4.45 | 4.96 | 4.09 | 4.79 | 4.63 |
+| CPU s a simulated bit | 2.76 | 2.81 | 2.57 | 5.53 | 2.78 |
+| ripple window: lowest code reaching 6 dB at the pad | 17 | 17 | 17 | 16 | 17 |
+| ripple window: die supply ripple (mVpp) | 5.03 | 4.84 | 4.15 | 5.68 | 5.6 |
 | ripple window: errors in its 127 bits | 0 | 0 | 0 | 0 | 0 |
-| ripple window: eye height (mV) | 139 | 130 | 130 | 149 | 152 |
-| ripple window: eye width (UI) | 0.856 | 0.888 | 0.872 | 0.8 | 0.784 |
+| ripple window: eye height (mV) | 138 | 139 | 136 | 145 | 139 |
+| ripple window: eye width (UI) | 0.848 | 0.888 | 0.872 | 0.808 | 0.84 |
 <!-- results:end -->
 
-In that run the spec stage took 3,029 s and the faults 568 s on eight cores, 59 minutes of
-sign-off, and `.ci/run` exited 0. The benches used 18,369 CPU seconds of ngspice, 1,360,450
-transient timepoints and 6,456,010 Newton iterations (lane 7,731 CPU s, mismatch_timing 3,361,
-mismatch_driver 2,827, launch 2,638, calibration 1,036, cal_loop 554, mismatch_bias 222), and
-the flow took 4.4 minutes on four threads. The lane at ff_cold stopped at 6.66 ns at the 2 ps
-step ("timestep too small" on the word input w0) and was run again at 1 ps, which made it
-2,108 CPU s against 996 to 1,093 at the other corners. The faults stage caught all four faults.
-The run ended SIGNOFF OPEN with driver_current, which stands in `signoff/pending`, as its one
-open row. On the present netlist (the d registers on the clk2g pin's own net) the flow and
-serializer figures are those of the runs named in the design notes (routed d path and the
-clk500 port), which this table does not yet hold.
+In that run the spec stage took 2,206 s and the faults 554 s on eight cores, 46 minutes of
+sign-off. The benches used 15,254 CPU seconds of ngspice, 1,367,216 transient timepoints and
+6,123,795 Newton iterations (lane 6,801 CPU s, mismatch_timing 3,274, launch 1,826,
+mismatch_driver 1,614, calibration 970, cal_loop 530, mismatch_bias 240), and the flow took
+367 CPU s on four threads. The lane at ff_cold stopped at the 2 ps step ("timestep too small"
+on the word input w0) and was run again at 1 ps, which made it 2,168 CPU s against 1,070 to
+1,229 at the other corners. The spec stage ended OPEN with serializer_d_early, which stands in
+`signoff/pending`, as its one open row. The faults stage caught three of the four faults: the
+planted circuit slip of that commit, the predriver loop's balance resistor written 20k, no
+longer fails the room row, so the planted slip is now the resistor written 2k (design notes,
+the planted circuit fault no longer caught).
 
 ## Set-up
 
